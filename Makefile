@@ -1,13 +1,18 @@
-# oxbiasscan -- body-biased SKY130 standard cells.  The whole flow starts here.
+# oxbiasscan -- body-biased SKY130 standard cells.  The whole flow starts here;
+# `make help` lists every target.
 #
-#   make            build every view of every cell, update the committed LEF and
-#                   Liberty, write reports/  (the library's main job)
-#   make test       rebuild from source and run every check; prints "N passed, N failed"
-#   make cell CELL=oxb__inv_1     every view and check of one cell
-#   make <view>-<cell>            one view: mag gds drc lvs pex lef sim char
+#   make            build every view of every cell, run every check, write
+#                   reports/; only when every check passed, copy the LEF and
+#                   Liberty over the committed ones (else say so, exit 1)
+#   make test       rebuild from source and run every check, the committed
+#                   views compared too; prints "N passed, N failed"
+#   make cell CELL=oxb__inv_1     every check of one cell
+#   make test CELL=oxb__inv_1     the same, in the stages of `make test`
+#   make <view>-<cell>            one view: mag gds pex (built), drc lvs lef sim
+#                                 char xor (built and checked)
 #
-# Views are written under build/ (never committed); LEF and Liberty are copied
-# to cells/<cell>/ and lib/ only by `make`, and compared with them by `make test`.
+# Every entry point prints its failures and exits non-zero when a check fails
+# or did not run.  Views are written under build/ (never committed).
 
 SHELL        := bash
 .SHELLFLAGS  := -eo pipefail -c
@@ -40,53 +45,128 @@ ifdef CORNER
 endif
 
 MAGS := $(CELLS:%=$(B)/mag/%.mag)
+# in a run's sub-makes (mk/run.sh), RUN, VIEW and CELL say which run it is
+RUN ?= test
 
 # ---------------------------------------------------------------- views, checks
 include mk/views.mk
 include mk/checks.mk
 include mk/pnr.mk
 include mk/macro.mk
+-include mk/env.mk
+-include mk/figures.mk
+
+# ---------------------------------------------------------------- runs
+# every check of the library; a run takes a subset:
+#   $(call run_checks,run,view,cell): test (all), all (all but the comparisons
+#   with the committed views, which `make` then updates), cell, view, pnr, macro
+ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
+              $(ENV_CHECKS) $(FIGURE_CHECKS)
+CHECKS_pnr   := $(PNR_CHECKS)
+CHECKS_macro := $(MACRO_CHECKS)
+VIEW_CHECKS_drc  := drc_magic drc_mr drc_feol
+VIEW_CHECKS_lvs  := lvs bodies
+VIEW_CHECKS_lef  := lef_pins lef_equal
+VIEW_CHECKS_sim  := $(CORNERS:%=sim_%)
+VIEW_CHECKS_char := arc $(CORNERS:%=lib_equal_%)
+VIEW_CHECKS_xor  := xor_kit
+run_checks = $(strip \
+  $(if $(filter view,$(1)),$(addprefix $(3).,$(VIEW_CHECKS_$(2))),\
+  $(if $(filter pnr macro,$(1)),$(CHECKS_$(1)),\
+  $(if $(3),$(addprefix $(3).,$(CELL_CHECKS)),\
+  $(if $(filter all,$(1)),$(filter-out $(EQUAL_CHECKS),$(ALL_CHECKS)),$(ALL_CHECKS))))))
+RUN_CHECKS = $(call run_checks,$(RUN),$(VIEW),$(CELL))
+RUN_CELLS  = $(if $(CELL),$(CELL),$(CELLS))
+res = $(patsubst %,$(R)/%.res,$(1))
+pick = $(call res,$(filter $(foreach k,$(1),$(RUN_CELLS:%=%.$(k))),$(RUN_CHECKS)))
+
+# one run: $(call run,stages,variables for the sub-makes,checks).  Earlier
+# results of these checks are removed first (none can be read stale), the
+# stages run one sub-make each (mk/run.sh: times, signals), then
+# tcl/summarize.tcl prints failures, unmet figures and the counts.
+define run_stages
+@mkdir -p $(R) && rm -f $(call res,$(3)) $(R)/unmet.txt $(R)/counts.txt $(R)/stages.failed $(R)/stage-*.log $(R)/stage-*.time
+@printf '%s\n' $(3) >$(R)/expected.txt
+@exec mk/run.sh $(R) "$(1)" $(MAKE) --no-print-directory -k $(2)
+endef
+define run
+$(call run_stages,$(1),$(2),$(3))
+@tclsh tcl/summarize.tcl $(R) $(R)/expected.txt
+endef
+
+# `make test` and `make` run in stages so that CI prints each stage's time
+STAGES := layout drc lvs sim views pnr macro checks figures
+stage-layout:  $(RUN_CELLS:%=$(B)/mag/%.mag) $(RUN_CELLS:%=$(B)/magnl/%.mag) $(RUN_CELLS:%=$(B)/gds/%.gds)
+stage-drc:     $(call pick,drc_magic drc_mr drc_feol bodies xor_kit)
+stage-lvs:     $(call pick,lvs lef_pins)
+stage-sim:     $(call pick,$(CORNERS:%=sim_%))
+stage-views:   $(RUN_CELLS:%=$(B)/lef/%.lef) $(foreach k,$(CORNERS),$(RUN_CELLS:%=$(B)/char/%/$(k).lib)) \
+               $(if $(CELL),,lib $(MB)/oxb_cfg8x8.lef)
+stage-pnr:     $(call res,$(filter $(PNR_CHECKS),$(RUN_CHECKS)))
+stage-macro:   $(call res,$(filter $(MACRO_CHECKS),$(RUN_CHECKS)))
+stage-checks:  $(call res,$(filter-out $(FIGURE_CHECKS),$(RUN_CHECKS)))
+stage-compare: compare
+stage-figures: $(if $(CELL),,figures)
+.PHONY: $(addprefix stage-,$(STAGES) compare)
 
 # ---------------------------------------------------------------- top targets
-.PHONY: all views checks test cell clean lib compare
-all: views compare
-	$(MAKE) -k checks || true
-	tclsh tcl/report.tcl $(ROOT) $(B) "$(CELLS)" "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)"
-	@echo "library built; reports in reports/"
-
-
-views: $(CELLS:%=lef-%) lib $(MB)/oxb_cfg8x8.lef
-	for c in $(CELLS); do cp $(B)/lef/$$c.lef cells/$$c/$$c.lef; done
-	for k in $(CORNERS); do cp $(B)/lib/oxbiasscan__$$k.lib lib/; done
-	cp $(MB)/oxb_cfg8x8.lef macro/oxb_cfg8x8.lef
-
-checks: $(CELLS:%=check-%) $(LIB_CHECKS:%=$(B)/results/%.res) $(MACRO_CHECKS:%=$(R)/%.res)
-
-# `make test` runs in stages so CI can print each stage's time
-STAGES := layout drc lvs sim views pnr checks macro
-stage-layout: $(MAGS) $(CELLS:%=$(B)/magnl/%.mag) $(CELLS:%=$(B)/gds/%.gds)
-stage-drc:    $(foreach k,drc_magic drc_mr drc_feol bodies xor_kit,$(CELLS:%=$(R)/%.$(k).res))
-stage-lvs:    $(CELLS:%=$(R)/%.lvs.res) $(CELLS:%=$(R)/%.lef_pins.res)
-stage-sim:    $(foreach k,$(CORNERS),$(CELLS:%=$(R)/%.sim_$(k).res))
-stage-views:  $(CELLS:%=$(B)/lef/%.lef) lib $(MB)/oxb_cfg8x8.lef
-stage-checks: checks
-stage-macro:  $(MACRO_CHECKS:%=$(R)/%.res)
-.PHONY: $(STAGES:%=stage-%)
+.PHONY: all test cell help clean lib compare
+all:
+	$(if $(CELL),$(error `make` builds the whole library; one cell: make cell CELL=$(CELL)))
+	$(call run_stages,$(filter-out figures,$(STAGES)) compare figures,RUN=all,$(call run_checks,all,,))
+	@tclsh tcl/report.tcl $(ROOT) $(B) "$(CELLS)" "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)" || echo "FAILED: tcl/report.tcl" >>$(R)/stages.failed
+	@if tclsh tcl/summarize.tcl $(R) $(R)/expected.txt >$(R)/summary.txt; then \
+	  for c in $(CELLS); do cp $(B)/lef/$$c.lef cells/$$c/$$c.lef; done; \
+	  for k in $(CORNERS); do cp $(B)/lib/oxbiasscan__$$k.lib lib/; done; \
+	  cp $(MB)/oxb_cfg8x8.lef macro/oxb_cfg8x8.lef; \
+	  echo "every check passed: committed LEF (cells/, macro/) and Liberty (lib/) updated; reports in reports/"; \
+	  cat $(R)/summary.txt; \
+	else cat $(R)/summary.txt; echo "committed LEF and Liberty NOT updated: a check failed (reports/ written)"; exit 1; fi
 
 test:
-	rm -rf $(B)/results && mkdir -p $(B)/results
-	@printf '%s\n' $(EXPECTED) > $(B)/results/expected.txt
-	@t0=$$(date +%s); for s in $(STAGES); do \
-	  t=$$(date +%s); st=ok; $(MAKE) --no-print-directory -k stage-$$s >$(B)/results/stage-$$s.log 2>&1 || st="a step failed, see stage-$$s.log"; \
-	  echo "stage $$s: $$(( $$(date +%s) - t )) s ($$st)"; done; \
-	  echo "stages total: $$(( $$(date +%s) - t0 )) s"; \
-	  grep -h '\*\*\*' $(B)/results/stage-*.log | head -20 || true
-	tclsh tcl/summarize.tcl $(B)/results
+	$(call run,$(STAGES),RUN=test,$(call run_checks,test,,$(CELL)))
 
-cell: check-$(CELL)
+cell:
+	$(if $(CELL),,$(error make cell needs CELL=<cell>; cells are: $(CELLS)))
+	$(call run,checks,RUN=cell,$(call run_checks,cell,,$(CELL)))
+
+# one view of one cell: built (mag gds pex) or built and checked
+need_cell = $(if $(filter $(1),$(CELLS)),$(2),$(error unknown cell '$(1)'; cells are: $(CELLS)))
+mag-%: $$(call need_cell,$$*,$(B)/mag/$$*.mag) ;
+gds-%: $$(call need_cell,$$*,$(B)/gds/$$*.gds) ;
+pex-%: $$(call need_cell,$$*,$(B)/ext/$$*/pex.spice) ;
+define view_target
+$(1)-%:
+	$$(call need_cell,$$*,)
+	$$(call run,checks,RUN=view VIEW=$(1) CELL=$$*,$$(call run_checks,view,$(1),$$*))
+endef
+$(foreach v,drc lvs lef sim char xor,$(eval $(call view_target,$(v))))
+
+lib: $(CORNERS:%=$(B)/lib/oxbiasscan__%.lib)
 
 clean:
 	rm -rf $(B)
 
-# the P&R block (mk/pnr.mk) and the macro (mk/macro.mk) are checked too
-EXPECTED := $(foreach c,$(CELLS),$(foreach k,$(CELL_CHECKS),$(c).$(k))) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS)
+help:
+	@echo 'oxbiasscan -- make targets (views under build/, never committed)'
+	@echo '  make                  every view and check; reports/; committed LEF/Liberty updated only if all pass'
+	@echo '  make test             rebuild and run every check, committed views compared: "N passed, N failed"'
+	@echo '  make test CELL=<c>    the checks of one cell, in the stages of make test'
+	@echo '  make cell CELL=<c>    every check of one cell'
+	@echo '  make mag-<c> gds-<c> pex-<c>          one view, built'
+	@echo '  make drc-<c>          Magic drc(full), KLayout mr and lydrc (FEOL) in the context'
+	@echo '  make lvs-<c>          netgen LVS vs cells/<c>/<c>.spice; bodies on their straps'
+	@echo '  make lef-<c>          LEF, its pins on the layout, equal to the committed one'
+	@echo '  make sim-<c>          function on the PEX netlist vs the Verilog model, per corner'
+	@echo '  make char-<c>         Liberty groups; one arc re-simulated; equal to lib/*.lib'
+	@echo '  make xor-<c>          no kit look-alike (XOR vs same-width kit cells)'
+	@echo '  make lib              the Liberty files (build/lib)'
+	@echo '  make compare          every cell beside its kit cell (build/compare)'
+	@echo '  make figures          the unmet-figures list (FIGURES.md)'
+	@echo '  make pnr / pnr-test   the P&R block (pnr/) and its checks'
+	@echo '  make macro / macro-test / macro-leak  the scan bank (macro/) and its checks'
+	@echo '  make parasitics       reports/parasitics.md (one-off study)'
+	@echo '  make xor-table        closest kit cell per cell'
+	@echo '  make clean            remove build/'
+	@echo 'Variables: CELL=<cell>, CORNER=<corner> ($(CORNERS)), PDK_ROOT, PDK=sky130A.'
+	@echo 'Cells: $(CELLS)'

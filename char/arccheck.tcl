@@ -1,10 +1,12 @@
 # arccheck.tcl -- re-simulate one timing arc of a cell at a point between the
 # table indices (slew between index 2 and 3, load between index 2 and 3, at
 # their geometric means) on the PEX netlist, and compare cell_rise/cell_fall
-# with what the committed Liberty table gives there.  Pass within 10%.
+# with what the Liberty table gives there.  Pass within 10%.
 # Flops (Verilog model with `always @`): the CLK->Q arc (cell_rise, cell_fall,
 # rise/fall_transition) at CLK slew and Q load between the same indices, with
-# the bench of char/liberty_seq.tcl.
+# the bench of char/liberty_seq.tcl.  <lib> is the cell's regenerated Liberty
+# group (build/char/<cell>/<corner>.lib); the committed library is compared
+# with it by tcl/viewcmp.tcl -cell.
 # usage: tclsh arccheck.tcl <root> <cell> <corner> <pex.spice> <lib> <workdir>
 lassign $argv root cell corner pex lib work
 source $root/char/corners.tcl
@@ -49,7 +51,8 @@ if {[dict get $info seq]} {
     exit [expr {$bad ? 1 : 0}]
 }
 set arcs [oxb::comb_arcs $info]
-if {[llength $arcs] == 0} { puts "PASS: no timing arc (no logic)"; exit 0 }
+# exit 77: not applicable (the make rule writes N/A, not PASS)
+if {[llength $arcs] == 0} { puts "no timing arc: the cell has no input, there is nothing to re-simulate"; exit 77 }
 set arc [lindex $arcs 0]
 set sl [oxb::slew_index]; set ld [oxb::load_index $cell]
 set s [expr {sqrt([lindex $sl 2]*[lindex $sl 3])}]

@@ -194,20 +194,34 @@ switch $kind {
         set vout [split [string trim [exec vvp -n $outdir/tb_$corner.vvp]] \n]
         set vout [lsearch -all -inline -regexp $vout {=}]
         if {[llength $vout] != [llength $steps]} { puts "FAIL: Verilog printed [llength $vout] steps of [llength $steps]"; exit 1 }
+        # The model must give 0 or 1: a combinational model at every step, a
+        # flop's from its first defined value on (before the first clock its
+        # state is x).  Any other x is a fault, and a run that compared
+        # nothing fails.
+        set seq [dict get $info seq]
+        set compared 0
         foreach bias {0 0.3} {
+            set defined {}
             for {set k 0} {$k < [llength $steps]} {incr k} {
                 set line "bias $bias step $k [lindex $steps $k] :"
                 foreach o $outs {
                     set v [ngval $out "s_${bias}_${k}_[string tolower $o]"]
+                    set exp ?
                     regexp "$o=(\\S)" [lindex $vout $k] -> exp
                     if {$v eq ""} { set got "?" } elseif {$v > 0.8*$vdd} { set got 1 } elseif {$v < 0.2*$vdd} { set got 0 } else { set got X }
                     append line " $o spice=[format %.3f [expr {$v eq {} ? -1 : $v}]]($got) model=$exp"
-                    if {$exp in {0 1} && $got ne $exp} { incr fails; append line " MISMATCH" }
+                    if {$exp in {0 1}} {
+                        incr compared; dict set defined $o 1
+                        if {$got ne $exp} { incr fails; append line " MISMATCH" }
+                    } elseif {!$seq || [dict exists $defined $o]} {
+                        incr fails; append line " MODEL-UNDEFINED"
+                    }
                 }
                 puts $r $line
             }
         }
-        puts $r "[llength $steps] steps x [llength $outs] outputs x 2 bias points, $fails mismatches"
+        puts $r "[llength $steps] steps x [llength $outs] outputs x 2 bias points: $compared compared, $fails faults"
+        if {$compared == 0} { incr fails; puts $r "no output was compared (the model gave no 0/1 value)" }
     }
     tie {
         foreach o $outs {

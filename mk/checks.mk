@@ -1,44 +1,63 @@
-# checks.mk -- every check writes build/results/<cell>.<check>.res holding one
-# line "PASS <what>" or "FAIL <what>: <why>".  A check whose inputs could not
-# be built leaves no .res; tcl/summarize.tcl counts it as failed.
+# checks.mk -- every check writes build/results/<name>.res holding one line:
+# "PASS <what>", "FAIL <what>: <why>" or "N/A <what>: <why>" (the check cannot
+# fail on this cell; counted neither passed nor failed).  A check runs its
+# tool inside the verdict, so a tool that crashes, is killed or writes no
+# report is a FAIL of that check; a check whose inputs could not be built
+# leaves no .res, and tcl/summarize.tcl counts it failed.  Every rule lists
+# every file its check reads, committed views included, and removes the
+# reports of an earlier run before it starts.
 R := $(B)/results
-# the per-cell checks; sim/arc are per corner
-CELL_CHECKS := drc_magic drc_mr drc_feol lvs lef_pins bodies xor_kit $(CORNERS:%=sim_%) lef_equal arc
+# the per-cell checks; sim/lib_equal per corner.  arc and lib_equal compare the
+# cell's own regenerated Liberty group, so one cell is checked alone
+CELL_CHECKS := drc_magic drc_mr drc_feol lvs lef_pins bodies xor_kit $(CORNERS:%=sim_%) lef_equal arc \
+               $(CORNERS:%=lib_equal_%)
 LIB_CHECKS  := $(CORNERS:%=lib_equal_%) sta_read xor_selftest
-check-%: $(foreach k,$(CELL_CHECKS),$(R)/%.$(k).res) ;
+# the checks that compare a regenerated view with the committed one: `make`
+# runs every other check and then updates the committed views
+EQUAL_CHECKS := %.lef_equal $(CORNERS:%=%.lib_equal_%) $(CORNERS:%=lib_equal_%) macro.lef_equal
 
-# pass/fail helper: $(call verdict,condition-command,what,why-if-failed)
+KLAYOUT ?= klayout -b
+NETGEN  ?= netgen -batch
+STA     ?= sta -no_init -no_splash -exit
+
+# $(call verdict,condition-command,what,why): the condition's exit status
+# decides (it runs in a subshell): 0 PASS, 77 N/A, anything else FAIL.
 define verdict
-@mkdir -p $(R); if { $(1); } >/dev/null 2>&1; then echo "PASS $(2)"; else echo "FAIL $(2): $(3)"; fi > $@.tmp && mv $@.tmp $@; cat $@
+@mkdir -p $(R); st=0; ( $(1) ) >/dev/null 2>&1 || st=$$?; \
+  case $$st in 0) l="PASS $(2)";; 77) l="N/A $(2): $(3)";; *) l="FAIL $(2): $(3)";; esac; \
+  echo "$$l" >$@.tmp && mv $@.tmp $@; cat $@
 endef
 
+# a Magic batch step as a condition: exit status 0 and no ERROR line
+magic_ok = OXB_ROOT=$(ROOT) $(MAGIC) $(ROOT)/tcl/magic/$(1) </dev/null >$(2) 2>&1 && ! grep -q '^ERROR' $(2)
+
+# a KLayout deck: $(call klayout_run,deck,gds,report,log,more options); its exit
+# status goes to <report>.rc, read by tcl/lyrdb_count.tcl
+klayout_run = rm -f $(3) $(3).rc; st=0; $(KLAYOUT) -r $(1) -rd input=$(2) -rd report=$(3) $(5) >$(4) 2>&1 || st=$$?; echo $$st >$(3).rc
+
 # Magic drc(full) on the flattened context
-$(R)/%.drc_magic.res: $(B)/ctx/%/ctx.gds tcl/magic/drc.tcl
-	@OXB_TOP=ctx__$* OXB_PATH="$(B)/ctx/$* $(B)/mag" OXB_REPORT=$(B)/ctx/$*/magic_drc.rpt \
-	  $(call magic_step,drc.tcl,$(B)/ctx/$*/magic_drc.log)
-	$(call verdict,grep -qx 'magic_drc_errors 0' $(B)/ctx/$*/magic_drc.rpt,$* Magic drc(full) in context,$$(head -1 $(B)/ctx/$*/magic_drc.rpt) (build/ctx/$*/magic_drc.rpt))
+$(R)/%.drc_magic.res: $(B)/ctx/%/ctx.gds tcl/magic/drc.tcl tcl/magic/common.tcl
+	@rm -f $(B)/ctx/$*/magic_drc.rpt
+	$(call verdict,OXB_TOP=ctx__$* OXB_PATH="$(B)/ctx/$* $(B)/mag" OXB_REPORT=$(B)/ctx/$*/magic_drc.rpt $(call magic_ok,drc.tcl,$(B)/ctx/$*/magic_drc.log) && grep -qx 'magic_drc_errors 0' $(B)/ctx/$*/magic_drc.rpt,$* Magic drc(full) in context,$$(head -1 $(B)/ctx/$*/magic_drc.rpt 2>/dev/null || echo 'Magic did not finish: see build/ctx/$*/magic_drc.log') (build/ctx/$*/magic_drc.rpt))
 
 # the kit's KLayout mr deck, front- and back-end
-$(R)/%.drc_mr.res: $(B)/ctx/%/ctx.gds
-	@klayout -b -r $(MR_DECK) -rd input=$< -rd topcell=ctx__$* -rd report=$(B)/ctx/$*/mr.lyrdb \
-	  -rd feol=true -rd beol=true -rd thr=1 >$(B)/ctx/$*/mr.log 2>&1 || true
-	$(call verdict,tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/mr.lyrdb,$* KLayout sky130A_mr.drc in context,see build/ctx/$*/mr.lyrdb)
+$(R)/%.drc_mr.res: $(B)/ctx/%/ctx.gds tcl/lyrdb_count.tcl
+	@$(call klayout_run,$(MR_DECK),$<,$(B)/ctx/$*/mr.lyrdb,$(B)/ctx/$*/mr.log,-rd topcell=ctx__$* -rd feol=true -rd beol=true -rd thr=1)
+	$(call verdict,tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/mr.lyrdb mr,$* KLayout sky130A_mr.drc in context,$$(tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/mr.lyrdb mr 2>&1) (build/ctx/$*/mr.lyrdb))
 
 # the kit's sky130A.lydrc with FEOL on (nwell.5/.7)
-$(R)/%.drc_feol.res: $(B)/ctx/%/ctx.gds $(B)/tech/sky130A_feol.drc
-	@klayout -b -r $(B)/tech/sky130A_feol.drc -rd input=$< -rd report=$(B)/ctx/$*/feol.lyrdb \
-	  >$(B)/ctx/$*/feol.log 2>&1 || true
-	$(call verdict,tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/feol.lyrdb,$* KLayout sky130A.lydrc (FEOL on) in context,see build/ctx/$*/feol.lyrdb)
+$(R)/%.drc_feol.res: $(B)/ctx/%/ctx.gds $(B)/tech/sky130A_feol.drc tcl/lyrdb_count.tcl
+	@$(call klayout_run,$(B)/tech/sky130A_feol.drc,$<,$(B)/ctx/$*/feol.lyrdb,$(B)/ctx/$*/feol.log)
+	$(call verdict,tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/feol.lyrdb feol,$* KLayout sky130A.lydrc (FEOL on) in context,$$(tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/feol.lyrdb feol 2>&1) (build/ctx/$*/feol.lyrdb))
 
 # netgen LVS against the hand-written schematic in the cell's folder
-$(R)/%.lvs.res: $(B)/ext/%/lvs.spice cells/$$*/$$*.spice
-	@netgen -batch lvs "$< $*" "cells/$*/$*.spice $*" $(NETGEN_SETUP) $(B)/ext/$*/lvs.rpt \
-	  >$(B)/ext/$*/lvs.log 2>&1 || true
-	$(call verdict,tclsh tcl/lvs_ok.tcl $(B)/ext/$*/lvs.rpt,$* netgen LVS vs cells/$*/$*.spice,see build/ext/$*/lvs.rpt)
+$(R)/%.lvs.res: $(B)/ext/%/lvs.spice cells/$$*/$$*.spice tcl/lvs_ok.tcl
+	@rm -f $(B)/ext/$*/lvs.rpt
+	$(call verdict,$(NETGEN) lvs "$< $*" "cells/$*/$*.spice $*" $(NETGEN_SETUP) $(B)/ext/$*/lvs.rpt >$(B)/ext/$*/lvs.log 2>&1 && tclsh tcl/lvs_ok.tcl $(B)/ext/$*/lvs.rpt,$* netgen LVS vs cells/$*/$*.spice,see build/ext/$*/lvs.rpt and lvs.log)
 
 # every LEF pin lies on a labelled shape of the same net and layer in the layout
 $(R)/%.lef_pins.res: $(B)/lef/%.lef $(B)/mag/%.mag tcl/lef_pins.tcl
-	$(call verdict,tclsh tcl/lef_pins.tcl $(B)/lef/$*.lef $(B)/mag/$*.mag >$(B)/lef/$*.pins.log 2>&1,$* LEF pins on layout shapes,see build/lef/$*.pins.log)
+	$(call verdict,tclsh tcl/lef_pins.tcl $(B)/lef/$*.lef $(B)/mag/$*.mag >$(B)/lef/$*.pins.log 2>&1,$* LEF pins on layout shapes,$$(tail -1 $(B)/lef/$*.pins.log) (build/lef/$*.pins.log))
 
 # every device body reaches its VNB/VPB strap through a real tap (context
 # built without well labels)
@@ -48,37 +67,45 @@ $(R)/%.bodies.res: $(B)/ctxnl/%/bodies.spice tcl/bodies_ok.tcl
 # function bench on the PEX netlist, per corner
 define sim_rule
 $(R)/%.sim_$(1).res: $(B)/ext/%/pex.spice cells/$$$$*/$$$$*.v char/functest.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $$$$(wildcard tests/cases/$$$$*.vec)
+	@rm -f $(B)/sim/$$*/func_$(1).txt
 	$$(call verdict,tclsh char/functest.tcl $(ROOT) $$* $(1) $$< $(B)/sim/$$* >$(B)/ext/$$*/sim_$(1).log 2>&1,$$* function at $(1) on PEX netlist,$$$$(tail -1 $(B)/ext/$$*/sim_$(1).log) (build/sim/$$*/func_$(1).txt))
 endef
 $(foreach k,$(CORNERS),$(eval $(call sim_rule,$(k))))
 
 # regenerated LEF equals the committed one (tcl/viewcmp.tcl defines equality)
-$(R)/%.lef_equal.res: $(B)/lef/%.lef
+$(R)/%.lef_equal.res: $(B)/lef/%.lef cells/$$*/$$*.lef tcl/viewcmp.tcl
 	$(call verdict,tclsh tcl/viewcmp.tcl $< cells/$*/$*.lef >$(B)/lef/$*.cmp.log 2>&1,$* regenerated LEF equals cells/$*/$*.lef,$$(cat $(B)/lef/$*.cmp.log))
 
-# regenerated Liberty equals the committed one, per corner
-$(R)/lib_equal_%.res: $(B)/lib/oxbiasscan__%.lib
-	$(call verdict,tclsh tcl/viewcmp.tcl $< lib/oxbiasscan__$*.lib >$(B)/lib/$*.cmp.log 2>&1,regenerated Liberty equals lib/oxbiasscan__$*.lib,$$(cat $(B)/lib/$*.cmp.log))
+# the cell's regenerated Liberty group equals its group in the committed
+# library, per corner; and the whole library (header, templates, every cell)
+define lib_equal_rule
+$(R)/%.lib_equal_$(1).res: $(B)/char/%/$(1).lib lib/oxbiasscan__$(1).lib tcl/viewcmp.tcl
+	$$(call verdict,tclsh tcl/viewcmp.tcl -cell $$* $$< lib/oxbiasscan__$(1).lib >$(B)/char/$$*/$(1).cmp.log 2>&1,$$* regenerated Liberty group equals its group in lib/oxbiasscan__$(1).lib,$$$$(cat $(B)/char/$$*/$(1).cmp.log))
+$(R)/lib_equal_$(1).res: $(B)/lib/oxbiasscan__$(1).lib lib/oxbiasscan__$(1).lib tcl/viewcmp.tcl
+	$$(call verdict,tclsh tcl/viewcmp.tcl $$< lib/oxbiasscan__$(1).lib >$(B)/lib/$(1).cmp.log 2>&1,regenerated Liberty equals lib/oxbiasscan__$(1).lib,$$$$(cat $(B)/lib/$(1).cmp.log))
+endef
+$(foreach k,$(CORNERS),$(eval $(call lib_equal_rule,$(k))))
 
-# one arc per cell re-simulated between table points, against the committed
-# tt Liberty (10%)
-$(R)/%.arc.res: $(B)/ext/%/pex.spice lib/oxbiasscan__tt_025C_1v80.lib char/arccheck.tcl char/libread.tcl $(CHAR_SRC)
+# one arc per cell re-simulated between table points against the cell's
+# regenerated tt Liberty group (10%); N/A for a cell with no timing arc
+$(R)/%.arc.res: $(B)/ext/%/pex.spice $(B)/char/%/tt_025C_1v80.lib char/arccheck.tcl char/libread.tcl $(CHAR_SRC)
 	@mkdir -p $(B)/sim/$*
-	$(call verdict,tclsh char/arccheck.tcl $(ROOT) $* tt_025C_1v80 $< lib/oxbiasscan__tt_025C_1v80.lib $(B)/sim/$* >$(B)/sim/$*.arc.txt 2>&1,$* arc re-simulated within 10% of lib/oxbiasscan__tt_025C_1v80.lib,$$(tail -2 $(B)/sim/$*.arc.txt | tr '\n' ' '))
+	$(call verdict,tclsh char/arccheck.tcl $(ROOT) $* tt_025C_1v80 $< $(B)/char/$*/tt_025C_1v80.lib $(B)/sim/$* >$(B)/sim/$*.arc.txt 2>&1,$* arc re-simulated within 10% of its tt Liberty table,$$(tail -2 $(B)/sim/$*.arc.txt | tr '\n' ' '))
 
-# OpenSTA reads both committed Liberty files and sees every cell
-$(R)/sta_read.res: $(CORNERS:%=lib/oxbiasscan__%.lib) tcl/sta_read.tcl
-	@mkdir -p $(B)/sta
-	$(call verdict,sta -no_splash -exit tcl/sta_read.tcl >$(B)/sta/read.log 2>&1 && tclsh tcl/sta_ok.tcl $(B)/sta/read.log $(CELLS),OpenSTA reads lib/*.lib with every cell,see build/sta/read.log)
+# OpenSTA reads the Liberty files and sees every cell: the committed ones,
+# or in `make` (RUN=all) the regenerated ones it is about to commit
+STA_LIBS := $(if $(filter all,$(RUN)),$(CORNERS:%=$(B)/lib/oxbiasscan__%.lib),$(CORNERS:%=lib/oxbiasscan__%.lib))
+$(R)/sta_read.res: $(STA_LIBS) tcl/sta_read.tcl tcl/sta_ok.tcl
+	@mkdir -p $(B)/sta && rm -f $(B)/sta/read.log
+	$(call verdict,OXB_LIBS="$(STA_LIBS)" $(STA) tcl/sta_read.tcl >$(B)/sta/read.log 2>&1 && tclsh tcl/sta_ok.tcl $(B)/sta/read.log $(CELLS),OpenSTA reads $(notdir $(STA_LIBS)) with every cell,see build/sta/read.log)
 
 # no kit look-alike: diff/poly/met1 of the Magic GDS XORed against every kit
 # sky130_fd_sc_hd cell of the same width (kit GDS read in place); fails when
-# some kit cell matches exactly on all three layers.  Report: build/xor/<cell>.txt
+# some kit cell matches exactly on all three layers; N/A when the kit has no
+# cell of this width (nothing to compare).  Report: build/xor/<cell>.txt
 $(R)/%.xor_kit.res: $(B)/gds/%.gds klayout/xor_kit.py
 	@mkdir -p $(B)/xor && rm -f $(B)/xor/$*.txt
-	@klayout -b -r klayout/xor_kit.py -rd gds=$< -rd cell=$* -rd kit=$(KIT_SC) \
-	  -rd report=$(B)/xor/$*.txt >$(B)/xor/$*.log 2>&1 || true
-	$(call verdict,grep -Eq '^result (DISTINCT|NO_SAME_WIDTH) ' $(B)/xor/$*.txt,$* no kit look-alike (diff/poly/met1 XOR vs same-width sky130_fd_sc_hd),$$(grep '^result ' $(B)/xor/$*.txt || echo 'no report; see build/xor/$*.log') (build/xor/$*.txt))
+	$(call verdict,$(KLAYOUT) -r klayout/xor_kit.py -rd gds=$< -rd cell=$* -rd kit=$(KIT_SC) -rd report=$(B)/xor/$*.txt >$(B)/xor/$*.log 2>&1 && { grep -Eq '^result DISTINCT [1-9][0-9]* ' $(B)/xor/$*.txt || { grep -q '^result NO_SAME_WIDTH' $(B)/xor/$*.txt && exit 77; }; },$* no kit look-alike (diff/poly/met1 XOR vs same-width sky130_fd_sc_hd),$$(grep '^result ' $(B)/xor/$*.txt || echo 'no report; see build/xor/$*.log') (build/xor/$*.txt))
 
 # the look-alike check fails on renamed copies of a kit cell (made at test
 # time under build/xor_selftest from the kit GDS)
@@ -92,8 +119,10 @@ xor-table: $(CELLS:%=$(R)/%.xor_kit.res)
 	tclsh tcl/xor_table.tcl $(B)/xor/closest.md $(CELLS:%=$(B)/xor/%.txt)
 	@cat $(B)/xor/closest.md
 
-# damaged copies (tests/cases/damage.tcl): each must be caught by its checks
+# damaged copies (tests/cases/damage.tcl): each must be caught by its checks.
+# A copy is made of every source file, so each result depends on them all.
 DAMAGE_CASES := $(shell echo 'source tests/cases/damage.tcl; puts [dict keys $$cases]' | tclsh)
 LIB_CHECKS += $(DAMAGE_CASES:%=damage_%)
-$(R)/damage_%.res: tests/damage.tcl tests/cases/damage.tcl
+SOURCES := $(shell git ls-files -co --exclude-standard 2>/dev/null)
+$(R)/damage_%.res: tests/damage.tcl tests/cases/damage.tcl $(SOURCES)
 	$(call verdict,tclsh tests/damage.tcl $(ROOT) $* $(B)/damage/$* >$(B)/damage_$*.log 2>&1,damaged copy '$*' is caught,$$(tail -1 $(B)/damage_$*.log) (build/damage_$*.log))

@@ -22,11 +22,7 @@ MACRO_CHECKS := tile.drc_magic tile.drc_mr tile.drc_feol tile.lvs tile.bodies ti
 .PHONY: macro macro-test macro-leak
 macro: $(MB)/mag/oxb_cfg8x8.gds $(MB)/oxb_cfg8x8.lef
 macro-test:
-	@rm -f $(MACRO_CHECKS:%=$(MR)/%.res) && mkdir -p $(MR) $(MB)
-	@t=$$(date +%s); $(MAKE) --no-print-directory -k $(MACRO_CHECKS:%=$(MR)/%.res) >$(MB)/macro-test.log 2>&1 || true; \
-	  cat $(MACRO_CHECKS:%=$(MR)/%.res) 2>/dev/null; \
-	  p=$$(cat $(MACRO_CHECKS:%=$(MR)/%.res) 2>/dev/null | grep -c '^PASS' || true); \
-	  echo "macro-test: $$p passed, $$(( $(words $(MACRO_CHECKS)) - p )) failed or missing ($$(( $$(date +%s) - t )) s; log $(MB)/macro-test.log)"
+	$(call run,checks,RUN=macro,$(MACRO_CHECKS))
 macro-leak: $(MB)/sim/leak_tt_025C_1v80.txt $(MB)/sim/leak_ss_100C_1v60.txt
 	@cat $^
 
@@ -74,20 +70,17 @@ $(MR)/macro.lef_equal.res: $(MB)/oxb_cfg8x8.lef tcl/viewcmp.tcl
 # The slice is checked in its context (3 rows, middle flipped, end caps).
 # $(call mdrc,name,top,gds,dir)
 define mdrc
-$(MR)/$(1).drc_magic.res: $(3) tcl/magic/drc.tcl
+$(MR)/$(1).drc_magic.res: $(3) tcl/magic/drc.tcl tcl/magic/common.tcl
+	@mkdir -p $(4) && rm -f $(4)/$(1)_magic_drc.rpt
+	$$(call verdict,OXB_TOP=$(2) OXB_PATH="$$(dir $(3)) $(B)/mag" OXB_REPORT=$(4)/$(1)_magic_drc.rpt $$(call magic_ok,drc.tcl,$(4)/$(1)_magic_drc.log) && grep -qx 'magic_drc_errors 0' $(4)/$(1)_magic_drc.rpt,$(2) Magic drc(full),$$$$(head -1 $(4)/$(1)_magic_drc.rpt 2>/dev/null || echo 'Magic did not finish: see $(4)/$(1)_magic_drc.log') ($(4)/$(1)_magic_drc.rpt))
+$(MR)/$(1).drc_mr.res: $(3) tcl/lyrdb_count.tcl
 	@mkdir -p $(4)
-	@OXB_TOP=$(2) OXB_PATH="$$(dir $(3)) $(B)/mag" OXB_REPORT=$(4)/$(1)_magic_drc.rpt \
-	  $$(call magic_step,drc.tcl,$(4)/$(1)_magic_drc.log)
-	$$(call verdict,grep -qx 'magic_drc_errors 0' $(4)/$(1)_magic_drc.rpt,$(2) Magic drc(full),$$$$(head -1 $(4)/$(1)_magic_drc.rpt) ($(4)/$(1)_magic_drc.rpt))
-$(MR)/$(1).drc_mr.res: $(3)
+	@$$(call klayout_run,$(MR_DECK),$(3),$(4)/$(1)_mr.lyrdb,$(4)/$(1)_mr.log,-rd topcell=$(2) -rd feol=true -rd beol=true -rd thr=2)
+	$$(call verdict,tclsh tcl/lyrdb_count.tcl $(4)/$(1)_mr.lyrdb mr,$(2) KLayout sky130A_mr.drc (feol+beol),$$$$(tclsh tcl/lyrdb_count.tcl $(4)/$(1)_mr.lyrdb mr 2>&1) ($(4)/$(1)_mr.lyrdb))
+$(MR)/$(1).drc_feol.res: $(3) $(B)/tech/sky130A_feol.drc tcl/lyrdb_count.tcl
 	@mkdir -p $(4)
-	@klayout -b -r $(MR_DECK) -rd input=$(3) -rd topcell=$(2) -rd report=$(4)/$(1)_mr.lyrdb \
-	  -rd feol=true -rd beol=true -rd thr=2 >$(4)/$(1)_mr.log 2>&1 || true
-	$$(call verdict,tclsh tcl/lyrdb_count.tcl $(4)/$(1)_mr.lyrdb,$(2) KLayout sky130A_mr.drc (feol+beol),$$$$(tclsh tcl/lyrdb_count.tcl $(4)/$(1)_mr.lyrdb 2>&1) ($(4)/$(1)_mr.lyrdb))
-$(MR)/$(1).drc_feol.res: $(3) $(B)/tech/sky130A_feol.drc
-	@mkdir -p $(4)
-	@klayout -b -r $(B)/tech/sky130A_feol.drc -rd input=$(3) -rd report=$(4)/$(1)_feol.lyrdb >$(4)/$(1)_feol.log 2>&1 || true
-	$$(call verdict,tclsh tcl/lyrdb_count.tcl $(4)/$(1)_feol.lyrdb,$(2) KLayout sky130A.lydrc (FEOL on),$$$$(tclsh tcl/lyrdb_count.tcl $(4)/$(1)_feol.lyrdb 2>&1) ($(4)/$(1)_feol.lyrdb))
+	@$$(call klayout_run,$(B)/tech/sky130A_feol.drc,$(3),$(4)/$(1)_feol.lyrdb,$(4)/$(1)_feol.log)
+	$$(call verdict,tclsh tcl/lyrdb_count.tcl $(4)/$(1)_feol.lyrdb feol,$(2) KLayout sky130A.lydrc (FEOL on),$$$$(tclsh tcl/lyrdb_count.tcl $(4)/$(1)_feol.lyrdb feol 2>&1) ($(4)/$(1)_feol.lyrdb))
 endef
 $(eval $(call mdrc,tile,oxb_cfg_tile_ctx,$(MB)/mag/oxb_cfg_tile_ctx.gds,$(MB)/drc))
 $(eval $(call mdrc,macro,oxb_cfg8x8,$(MB)/mag/oxb_cfg8x8.gds,$(MB)/drc))
@@ -100,11 +93,9 @@ $(MB)/lvs/$(1)/$(2).lvs.spice: $(3) macro/extract.tcl
 	@rm -rf $$(@D) && mkdir -p $$(@D)
 	@OXB_TOP=$(2) OXB_PATH="$$(dir $(3)) $(B)/mag" OXB_OUT=$$(@D) $$(call mstep,extract.tcl,$$(@D)/extract.log)
 	@test -f $$@ || { echo "FAILED: extraction of $(2), see $$(@D)/extract.log"; exit 1; }
-$(MR)/$(1).lvs.res: $(MB)/lvs/$(1)/$(2).lvs.spice $(4) $(MACRO_SPICE) macro/lvs.tcl
-	@cd $(MB)/lvs/$(1) && OXB_ROOT=$(ROOT) OXB_LAYOUT=$$< OXB_SCHEM="$(addprefix $(ROOT)/,$(4))" OXB_TOP=$(2) \
-	  OXB_SETUP=$(NETGEN_SETUP) OXB_REPORT=lvs.rpt OXB_CELLS="$(MACRO_CELLS)" \
-	  netgen -batch source $(ROOT)/macro/lvs.tcl >lvs.log 2>&1 || true
-	$$(call verdict,tclsh tcl/lvs_ok.tcl $(MB)/lvs/$(1)/lvs.rpt && ! grep -h '^merge' $(MB)/lvs/$(1)/*.ext | grep -q '"VSUBS"',$(2) netgen LVS vs $(lastword $(4)) (no net merged into the substrate),see $(MB)/lvs/$(1)/lvs.rpt)
+$(MR)/$(1).lvs.res: $(MB)/lvs/$(1)/$(2).lvs.spice $(4) $(MACRO_SPICE) macro/lvs.tcl tcl/lvs_ok.tcl
+	@rm -f $(MB)/lvs/$(1)/lvs.rpt
+	$$(call verdict,cd $(MB)/lvs/$(1) && OXB_ROOT=$(ROOT) OXB_LAYOUT=$$< OXB_SCHEM="$(addprefix $(ROOT)/,$(4))" OXB_TOP=$(2) OXB_SETUP=$(NETGEN_SETUP) OXB_REPORT=lvs.rpt OXB_CELLS="$(MACRO_CELLS)" $(NETGEN) source $(ROOT)/macro/lvs.tcl >lvs.log 2>&1 && cd $(ROOT) && tclsh tcl/lvs_ok.tcl $(MB)/lvs/$(1)/lvs.rpt && ! grep -h '^merge' $(MB)/lvs/$(1)/*.ext | grep -q '"VSUBS"',$(2) netgen LVS vs $(lastword $(4)) (no net merged into the substrate),see $(MB)/lvs/$(1)/lvs.rpt)
 endef
 $(eval $(call mlvs,tile,oxb_cfg_tile,$(MB)/mag/oxb_cfg_tile.mag,macro/oxb_cfg_tile.spice))
 $(eval $(call mlvs,macro,oxb_cfg8x8,$(MB)/mag/oxb_cfg8x8.mag,macro/oxb_cfg_tile.spice macro/oxb_cfg8x8.spice))

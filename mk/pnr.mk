@@ -28,9 +28,7 @@ pnr-checks: $(PNR_CHECKS:%=$(R)/%.res)
 stage-pnr: pnr-checks
 .PHONY: pnr-test
 pnr-test:
-	rm -f $(R)/pnr_*.res
-	$(MAKE) -k pnr-checks || true
-	@cat $(R)/pnr_*.res
+	$(call run,checks,RUN=pnr,$(PNR_CHECKS))
 
 # one OpenROAD step: $(call pnr_step,name); the step reads the previous .odb
 define pnr_step
@@ -74,16 +72,14 @@ $(PNR)/magic_drc.rpt: $(PNR)/mag/$(PNR_TOP).mag pnr/scripts/magic_drc.tcl
 	  $(call pnr_magic,magic_drc.tcl,$(PNR)/magic_drc.log)
 	@mv $@.tmp $@
 # the kit's KLayout decks on the merged GDS
+# the kit's KLayout decks on the merged GDS (exit status in <report>.rc)
 $(PNR)/mr.lyrdb: $(PNR)/mag/$(PNR_TOP).gds
-	@klayout -b -r $(MR_DECK) -rd input=$< -rd topcell=$(PNR_TOP) -rd report=$@ \
-	  -rd feol=true -rd beol=true -rd thr=2 >$(PNR)/mr.log 2>&1 || true
-	@test -f $@ || { echo "FAILED: KLayout sky130A_mr.drc wrote no report, see $(PNR)/mr.log"; exit 1; }
+	@$(call klayout_run,$(MR_DECK),$<,$@,$(PNR)/mr.log,-rd topcell=$(PNR_TOP) -rd feol=true -rd beol=true -rd thr=2)
 $(PNR)/feol.lyrdb: $(PNR)/mag/$(PNR_TOP).gds $(B)/tech/sky130A_feol.drc
-	@klayout -b -r $(B)/tech/sky130A_feol.drc -rd input=$< -rd report=$@ >$(PNR)/feol.log 2>&1 || true
-	@test -f $@ || { echo "FAILED: KLayout sky130A.lydrc wrote no report, see $(PNR)/feol.log"; exit 1; }
+	@$(call klayout_run,$(B)/tech/sky130A_feol.drc,$<,$@,$(PNR)/feol.log)
 
 $(R)/pnr_drc.res: $(PNR)/magic_drc.rpt $(PNR)/mr.lyrdb $(PNR)/feol.lyrdb tcl/lyrdb_count.tcl
-	$(call verdict,grep -qx 'magic_drc_errors 0' $(PNR)/magic_drc.rpt && tclsh tcl/lyrdb_count.tcl $(PNR)/mr.lyrdb >/dev/null && tclsh tcl/lyrdb_count.tcl $(PNR)/feol.lyrdb >/dev/null,$(PNR_TOP) merged layout: Magic drc(full)$(,) KLayout sky130A_mr.drc (feol+beol)$(,) sky130A.lydrc (FEOL on),$$(head -1 $(PNR)/magic_drc.rpt) [$$(grep '^# [0-9]' $(PNR)/magic_drc.rpt | cut -c3- | tr '\n' ';')]; mr $$(tclsh tcl/lyrdb_count.tcl $(PNR)/mr.lyrdb); lydrc $$(tclsh tcl/lyrdb_count.tcl $(PNR)/feol.lyrdb) (build/pnr))
+	$(call verdict,grep -qx 'magic_drc_errors 0' $(PNR)/magic_drc.rpt && tclsh tcl/lyrdb_count.tcl $(PNR)/mr.lyrdb mr && tclsh tcl/lyrdb_count.tcl $(PNR)/feol.lyrdb feol,$(PNR_TOP) merged layout: Magic drc(full)$(,) KLayout sky130A_mr.drc (feol+beol)$(,) sky130A.lydrc (FEOL on),$$(head -1 $(PNR)/magic_drc.rpt) [$$(grep '^# [0-9]' $(PNR)/magic_drc.rpt | cut -c3- | tr '\n' ';')]; mr $$(tclsh tcl/lyrdb_count.tcl $(PNR)/mr.lyrdb mr); lydrc $$(tclsh tcl/lyrdb_count.tcl $(PNR)/feol.lyrdb feol) (build/pnr))
 
 # LVS: hierarchical Magic extraction vs OpenROAD's Verilog + cells' schematics
 $(PNR)/ext/$(PNR_TOP).spice: $(PNR)/mag/$(PNR_TOP).mag pnr/scripts/magic_extract.tcl
@@ -92,9 +88,10 @@ $(PNR)/ext/$(PNR_TOP).spice: $(PNR)/mag/$(PNR_TOP).mag pnr/scripts/magic_extract
 	  $(call pnr_magic,magic_extract.tcl,$(@D)/extract.log)
 	@test -f $@ || { echo "FAILED: extraction, see $(@D)/extract.log"; exit 1; }
 $(PNR)/ext/lvs.rpt: $(PNR)/ext/$(PNR_TOP).spice $(PNR)/$(PNR_TOP).v pnr/scripts/netgen_lvs.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
-	@cd $(@D) && OXB_ROOT=$(ROOT) OXB_LAYOUT=$< OXB_VERILOG=$(PNR)/$(PNR_TOP).v OXB_TOP=$(PNR_TOP) \
+	@rm -f $@.tmp && cd $(@D) && OXB_ROOT=$(ROOT) OXB_LAYOUT=$< OXB_VERILOG=$(PNR)/$(PNR_TOP).v OXB_TOP=$(PNR_TOP) \
 	  OXB_SETUP=$(NETGEN_SETUP) OXB_REPORT=$@.tmp OXB_CELLS="$(CELLS)" \
-	  netgen -batch source $(ROOT)/pnr/scripts/netgen_lvs.tcl >$(@D)/lvs.log 2>&1 || true
+	  $(NETGEN) source $(ROOT)/pnr/scripts/netgen_lvs.tcl >$(@D)/lvs.log 2>&1 \
+	  || { echo "FAILED: netgen LVS of $(PNR_TOP), see $(@D)/lvs.log"; exit 1; }
 	@mv $@.tmp $@
 # netgen alone cannot see an isolated pwell (VNB) merged into the substrate:
 # no device sits on the substrate, so the LVS netlists are identical either

@@ -4,7 +4,7 @@
 
 # layout: the cell's Magic Tcl script is the source; the .mag is rebuilt
 $(B)/mag/%.mag: cells/$$*/$$*.tcl tcl/oxb_template.tcl tcl/magic/layout.tcl
-	@mkdir -p $(B)/mag/tmp.$*
+	@rm -f $(R)/$*.*.res && mkdir -p $(B)/mag/tmp.$*
 	@OXB_CELL=$* OXB_OUT=$(B)/mag/tmp.$* $(call magic_step,layout.tcl,$(B)/mag/$*.layout.log)
 	@mv $(B)/mag/tmp.$*/$*.mag $@ && rmdir $(B)/mag/tmp.$*
 
@@ -53,7 +53,6 @@ $(B)/lef/%.lef: $(B)/mag/%.mag tcl/magic/lef.tcl
 	@mkdir -p $(@D)
 	@OXB_CELL=$* OXB_MAG=$(B)/mag OXB_OUT=$@.tmp $(call magic_step,lef.tcl,$(B)/lef/$*.log)
 	@mv $@.tmp $@
-lef-%: $(B)/lef/%.lef ;
 
 # the kit's KLayout deck with its front-end checks switched on (a run-time
 # copy under build/, never in the repository)

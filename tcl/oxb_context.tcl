@@ -88,12 +88,12 @@ proc oxb::write_context {top rows widths dir} {
     close $f
 }
 
-# The three rows of a context.  Rows that share a rail must not mirror each
-# other: with the same row three times every cell only ever faced itself across
-# a rail, and the P&R block showed hvtp.2 between different cells of
-# neighbouring rows.  The flipped middle row takes the other cells in reverse
-# order, one site further right; the top row starts them halfway through the
-# list, two sites further right.  So the cell meets many different cells above
+# The four rows of a context (the 2nd and 4th flipped): the cell beside every
+# other cell; the others in reverse order, one site further right; the cell
+# repeated; the others from halfway through the list, two sites further right.
+# Rows that share a rail must not mirror each other: with the same row three
+# times every cell only ever faced itself across a rail, and the P&R block
+# showed hvtp.2 between different cells of neighbouring rows.  So the cell meets many different cells above
 # and below at several site offsets.  Rows are padded with fillers to one
 # length (the dnwell and the end caps line up as in a block).
 proc oxb::context_rows {cell others widths {first ""}} {

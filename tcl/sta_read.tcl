@@ -1,5 +1,6 @@
-# sta_read.tcl -- OpenSTA reads both corner files and lists every cell's arcs.
-foreach lib [glob lib/oxbiasscan__*.lib] {
+# sta_read.tcl -- OpenSTA reads each Liberty file of OXB_LIBS (the committed
+# ones in `make test`, the regenerated ones in `make`) and lists every cell.
+foreach lib $::env(OXB_LIBS) {
     read_liberty $lib
     set name [file rootname [file tail $lib]]
     foreach cell [get_lib_cells $name/*] {

@@ -9,14 +9,31 @@
 # result is the smallest passing value simulated: two runs land within one
 # bisection step of the same threshold, so they may differ by up to that
 # step (5 ps, char/liberty_seq.tcl): 0.005 ns there.
-# Comment blocks /* */ are compared too.  usage: tclsh viewcmp.tcl new committed
+# Comment blocks /* */ are compared too.  With -cell, only that cell's group
+# of each Liberty file is compared (the committed library against the cell's
+# regenerated group, build/char/<cell>/<corner>.lib).  Nothing compared (an
+# empty file, a missing cell group) is a failure.
+# usage: tclsh viewcmp.tcl ?-cell name? new committed
+set cell ""
+if {[lindex $argv 0] eq "-cell"} { set argv [lassign $argv - cell] }
 lassign $argv a b
 foreach x [list $a $b] { if {![file exists $x]} { puts "missing $x"; exit 1 } }
-proc toks {file} {
+proc toks {file cell} {
     set f [open $file]; set t [read $f]; close $f
+    if {$cell ne ""} {
+        # the group from the cell line to its closing brace
+        set i [string first "cell (\"$cell\") \{" $t]
+        if {$i < 0} { puts "$file: no group of cell $cell"; exit 1 }
+        set depth 0
+        for {set j [string first "\{" $t $i]} {$j < [string length $t]} {incr j} {
+            switch -- [string index $t $j] { "\{" { incr depth } "\}" { if {[incr depth -1] == 0} break } }
+        }
+        set t [string range $t $i $j]
+    }
     return [regexp -all -inline {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[A-Za-z_][\w.]*|\S} $t]
 }
-set ta [toks $a]; set tb [toks $b]
+set ta [toks $a $cell]; set tb [toks $b $cell]
+if {[llength $ta] == 0} { puts "$a: nothing to compare"; exit 1 }
 if {[llength $ta] != [llength $tb]} {
     puts "$b: [llength $tb] tokens, regenerated [llength $ta]"; exit 1
 }
@@ -35,4 +52,5 @@ foreach x $ta y $tb {
     }
     puts "$b: token $n is '$y', regenerated '$x'"; exit 1
 }
+puts "equal: [llength $ta] tokens compared"
 exit 0

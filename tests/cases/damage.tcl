@@ -65,6 +65,13 @@ set cases {
         what "committed tt Liberty: oxb__inv_1 cell_rise table halved"
         file lib/oxbiasscan__tt_025C_1v80.lib
         libhalve {oxb__inv_1 cell_rise}
+        expect {oxb__inv_1.lib_equal_tt_025C_1v80}
+    }
+    char_delay_halved {
+        what "the characterizer writes every cell_rise table halved (oxb__inv_1's regenerated tt group)"
+        file char/libfmt.tcl
+        old  "proc oxb::lib_table {name tmpl rows slews loads} \{\n"
+        new  "proc oxb::lib_table {name tmpl rows slews loads} \{\n    if {\$name eq \"cell_rise\"} { set rows \[lmap r \$rows {lmap v \$r {expr {\$v/2.0}}}\] }\n"
         expect {oxb__inv_1.arc}
     }
 }
