@@ -50,6 +50,10 @@ proc oxb::tran {tstep tstop tmax {indent ""}} {
 # (model warnings, measure errors) to log.err.  In one file the two streams
 # interleave mid-line (stderr is unbuffered) and split a `name = value` line.
 # Raises an error when ngspice exits non-zero.
+# -n (--no-spiceinit): without it ngspice-45 reads the first of .spiceinit
+# beside the deck, ./.spiceinit, ./spice.rc, ~/.spiceinit, and any `option`
+# or `set` there (gmin, ngbehavior...) changes every result.  ngspice's own
+# spinit (code models) is still read.  tests/sealed.sh checks it.
 proc oxb::ngspice {deck log} {
-    exec ngspice -b $deck > $log 2> $log.err
+    exec ngspice -n -b $deck > $log 2> $log.err
 }

@@ -5,7 +5,7 @@ ifeq ($(strip $(PDK_ROOT)),)
 endif
 PDK ?= sky130A
 ifneq ($(PDK),sky130A)
-  $(error PDK '$(PDK)' is not supported: oxbiasscan is drawn for sky130A)
+  $(error PDK '$(PDK)' is not supported: oxbiasscan is drawn for sky130A (unset PDK or set PDK=sky130A))
 endif
 TECH := $(PDK_ROOT)/$(PDK)
 ifeq ($(wildcard $(TECH)/libs.tech/magic/sky130A.magicrc),)
@@ -13,10 +13,33 @@ ifeq ($(wildcard $(TECH)/libs.tech/magic/sky130A.magicrc),)
 endif
 
 TOOLS := magic netgen klayout ngspice iverilog vvp sta tclsh
-$(foreach t,$(TOOLS),$(if $(shell command -v $(t)),,$(error required tool '$(t)' is not on PATH)))
+$(foreach t,$(TOOLS),$(if $(shell command -v $(t)),,$(error required tool '$(t)' is not on PATH (expected versions: tcl/versions.tcl))))
 
 MAGICRC   := $(TECH)/libs.tech/magic/sky130A.magicrc
-MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+# ---- sealed tools: no run reads the user's rc files (tests/sealed.sh runs a
+# cell's views under a hostile HOME and compares; findings by experiment):
+# Magic 8.3.629: with -rcfile it reads neither ~/.magicrc nor ./.magicrc
+#   (without -rcfile it reads both); the kit's magicrc takes $MAGTYPE (mag or
+#   maglef views of the kit libraries) from the environment: unset here.
+MAGIC     := env -u MAGTYPE magic -dnull -noconsole -rcfile $(MAGICRC)
+# netgen 1.5.321 -batch reads no rc file (~/.netgenrc, ~/.tclshrc, ./.netgenrc
+#   tried); every LVS here names its setup file (else it reads ./setup.tcl).
+NETGEN    := netgen -batch
+# KLayout 0.30.8: -b (= -zz -nc -rx) reads no klayoutrc and runs no autorun
+#   macro, but its Python still puts ~/.klayout/python and the user site
+#   ~/.local/lib/python3.*/site-packages on sys.path and runs that site's .pth
+#   files, and it honours KLAYOUT_HOME, KLAYOUT_PATH, RUBYOPT and RUBYLIB.
+#   HOME is a directory under build/ that nothing creates.
+SEALED_HOME := $(B)/no-home
+KLAYOUT   := env -u KLAYOUT_HOME -u KLAYOUT_PATH -u RUBYOPT -u RUBYLIB HOME=$(SEALED_HOME) klayout -b
+# OpenSTA 3.1.0 sources ~/.sta unless -no_init (OpenROAD ~/.openroad likewise:
+#   mk/pnr.mk runs it with -no_init).
+STA       := sta -no_init -no_splash -exit
+# ngspice-45 reads .spiceinit beside the deck, ./.spiceinit, ./spice.rc or
+#   ~/.spiceinit unless -n: its one call site is oxb::ngspice in char/spice.tcl
+#   (`ngspice -n -b`).  tclsh reads ~/.tclshrc only when interactive; Icarus
+#   (iverilog, vvp) reads no rc file.
 NETGEN_SETUP := $(TECH)/libs.tech/netgen/sky130A_setup.tcl
 MR_DECK   := $(TECH)/libs.tech/klayout/drc/sky130A_mr.drc
 LY_DECK   := $(TECH)/libs.tech/klayout/drc/sky130A.lydrc
