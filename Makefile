@@ -53,7 +53,7 @@ include mk/views.mk
 include mk/checks.mk
 include mk/pnr.mk
 include mk/macro.mk
--include mk/env.mk
+include mk/env.mk
 -include mk/figures.mk
 
 # ---------------------------------------------------------------- runs
@@ -95,7 +95,8 @@ $(call run_stages,$(1),$(2),$(3))
 endef
 
 # `make test` and `make` run in stages so that CI prints each stage's time
-STAGES := layout drc lvs sim views pnr macro checks figures
+STAGES := env layout drc lvs sim views pnr macro checks figures
+stage-env:     $(call res,$(filter $(ENV_CHECKS),$(RUN_CHECKS)))
 stage-layout:  $(RUN_CELLS:%=$(B)/mag/%.mag) $(RUN_CELLS:%=$(B)/magnl/%.mag) $(RUN_CELLS:%=$(B)/gds/%.gds)
 stage-drc:     $(call pick,drc_magic drc_mr drc_feol bodies xor_kit)
 stage-lvs:     $(call pick,lvs lef_pins)

@@ -16,10 +16,6 @@ LIB_CHECKS  := $(CORNERS:%=lib_equal_%) sta_read xor_selftest
 # runs every other check and then updates the committed views
 EQUAL_CHECKS := %.lef_equal $(CORNERS:%=%.lib_equal_%) $(CORNERS:%=lib_equal_%) macro.lef_equal
 
-KLAYOUT ?= klayout -b
-NETGEN  ?= netgen -batch
-STA     ?= sta -no_init -no_splash -exit
-
 # $(call verdict,condition-command,what,why): the condition's exit status
 # decides (it runs in a subshell): 0 PASS, 77 N/A, anything else FAIL.
 define verdict
@@ -111,7 +107,7 @@ $(R)/%.xor_kit.res: $(B)/gds/%.gds klayout/xor_kit.py
 # time under build/xor_selftest from the kit GDS)
 $(R)/xor_selftest.res: klayout/xor_kit.py tests/xor_selftest.sh tests/xor_selftest_copy.py
 	@mkdir -p $(B)/xor_selftest
-	$(call verdict,bash tests/xor_selftest.sh $(ROOT) $(B)/xor_selftest $(KIT_SC) >$(B)/xor_selftest.log 2>&1,xor_kit self-test: kit copies are caught,$$(grep -m1 '^BAD\|failed' $(B)/xor_selftest.log) (build/xor_selftest.log))
+	$(call verdict,KLAYOUT="$(KLAYOUT)" bash tests/xor_selftest.sh $(ROOT) $(B)/xor_selftest $(KIT_SC) >$(B)/xor_selftest.log 2>&1,xor_kit self-test: kit copies are caught,$$(grep -m1 '^BAD\|failed' $(B)/xor_selftest.log) (build/xor_selftest.log))
 
 # closest kit cell per cell, one table: build/xor/closest.md
 .PHONY: xor-table

@@ -1,5 +1,7 @@
 # setup.mk -- the process kit and tools, checked by name before anything runs.
 
+# `make help` and `make clean` need neither kit nor tools
+ifneq ($(filter-out help clean,$(or $(MAKECMDGOALS),all)),)
 ifeq ($(strip $(PDK_ROOT)),)
   $(error PDK_ROOT is not set: export PDK_ROOT=/path/holding/sky130A (e.g. /opt/pdk))
 endif
@@ -12,8 +14,11 @@ ifeq ($(wildcard $(TECH)/libs.tech/magic/sky130A.magicrc),)
   $(error no sky130A kit at $(TECH): $(TECH)/libs.tech/magic/sky130A.magicrc is missing)
 endif
 
-TOOLS := magic netgen klayout ngspice iverilog vvp sta tclsh
+TOOLS := magic netgen klayout ngspice iverilog vvp sta openroad tclsh
 $(foreach t,$(TOOLS),$(if $(shell command -v $(t)),,$(error required tool '$(t)' is not on PATH (expected versions: tcl/versions.tcl))))
+endif
+PDK ?= sky130A
+TECH := $(PDK_ROOT)/$(PDK)
 
 MAGICRC   := $(TECH)/libs.tech/magic/sky130A.magicrc
 

@@ -8,13 +8,15 @@
 set -u
 root=$1; dir=$2; kit=$3
 kitcell=sky130_fd_sc_hd__inv_1
+# the project's sealed KLayout command (mk/setup.mk), or plain batch mode
+KLAYOUT=${KLAYOUT:-klayout -b}
 rm -rf "$dir" && mkdir -p "$dir" || exit 1
-klayout -b -r "$root/tests/xor_selftest_copy.py" -rd kit="$kit" -rd kitcell=$kitcell \
+$KLAYOUT -r "$root/tests/xor_selftest_copy.py" -rd kit="$kit" -rd kitcell=$kitcell \
   -rd out="$dir" >"$dir/copy.log" 2>&1 || { echo "copy step failed, see $dir/copy.log"; exit 1; }
 bad=0
 check() {  # check <cell> <expected result word> <expected kit cell in the line>
     local cell=$1 want=$2 who=$3
-    klayout -b -r "$root/klayout/xor_kit.py" -rd gds="$dir/$cell.gds" -rd cell=$cell \
+    $KLAYOUT -r "$root/klayout/xor_kit.py" -rd gds="$dir/$cell.gds" -rd cell=$cell \
       -rd kit="$kit" -rd report="$dir/$cell.txt" >"$dir/$cell.log" 2>&1
     local got; got=$(grep '^result ' "$dir/$cell.txt" 2>/dev/null || echo "result none (no report, see $dir/$cell.log)")
     local near; near=$(grep '^closest ' "$dir/$cell.txt" 2>/dev/null)
