@@ -122,3 +122,10 @@ LIB_CHECKS += $(DAMAGE_CASES:%=damage_%)
 SOURCES := $(shell git ls-files -co --exclude-standard 2>/dev/null)
 $(R)/damage_%.res: tests/damage.tcl tests/cases/damage.tcl $(SOURCES)
 	$(call verdict,tclsh tests/damage.tcl $(ROOT) $* $(B)/damage/$* >$(B)/damage_$*.log 2>&1,damaged copy '$*' is caught,$$(tail -1 $(B)/damage_$*.log) (build/damage_$*.log))
+
+# the verdict scripts themselves: KLayout killed part-way, reports cut short,
+# missing results, an empty run, an empty view: each must fail, the whole
+# run must pass (tests/checkers_selftest.sh, on oxb__inv_1's context)
+LIB_CHECKS += checkers_selftest
+$(R)/checkers_selftest.res: tests/checkers_selftest.sh $(B)/ctx/oxb__inv_1/ctx.gds $(B)/tech/sky130A_feol.drc tcl/lyrdb_count.tcl tcl/summarize.tcl tcl/viewcmp.tcl
+	$(call verdict,KLAYOUT="$(KLAYOUT)" MR_DECK=$(MR_DECK) FEOL_DECK=$(B)/tech/sky130A_feol.drc bash tests/checkers_selftest.sh $(ROOT) $(B)/checkers_selftest $(B)/ctx/oxb__inv_1/ctx.gds ctx__oxb__inv_1 >$(B)/checkers_selftest.log 2>&1,verdict scripts: a killed or cut-short KLayout run$(,) a missing result$(,) an empty run or view fail; a whole run passes,$$(grep -m2 '^BAD' $(B)/checkers_selftest.log | tr '\n' ' ') (build/checkers_selftest.log))

@@ -17,18 +17,60 @@ an 8-word x 8-bit scan configuration bank tiled from a 4-bit slice (`macro/`, se
 
 ```sh
 export PDK_ROOT=/opt/pdk PDK=sky130A     # the kit; nothing of it is copied here
-make -j"$(nproc)"                         # build every view of every cell, run the checks, write reports/
+make help                                 # every target
 make -j"$(nproc)" test                    # rebuild from source and run every check: "N passed, N failed"
+make -j"$(nproc)"                         # the same checks, reports/; then, only if all passed, update
+                                          # the committed LEF (cells/, macro/) and Liberty (lib/)
 ```
 
-`.ci/run` runs the same `make test` (from a fresh clone on 2 cores: 42 minutes, 24 of them
-the Liberty runs; each stage prints its time). Tools used (already on the `chip` machine, checked by name
-before anything runs, see `mk/setup.mk`): magic, netgen, klayout, ngspice, iverilog/vvp, sta,
-openroad, tclsh. No package is installed by the project; none is needed beyond these.
+`.ci/run` is what CI runs: `.ci/install.sh` (the apt packages the flow calls, installed only when
+missing, after one `apt-get update`; no pip package is needed: the project's Python runs inside
+KLayout and imports only the standard library and `pya`), `tcl/versions.tcl` (every tool by name and
+exact version, and the kit's own record, against one table; writes `reports/versions.md`; a missing
+tool, another version or `PDK=nokit` stops with its name), then `make test`.  It passes with an
+empty `HOME`.  From a fresh clone on 2 cores it takes CI_TIME_TBD minutes; each stage prints its
+wall time and writes its CPU time (`build/results/stage-*.time`).
 
-One cell or one view: `make cell CELL=oxb__inv_1`, `make lef-oxb__inv_1`, `make lib`,
-`make compare`, `make xor-table`. An unknown cell or corner (`CORNER=...`) stops with the list of
-known ones; a missing `$PDK_ROOT`, kit or tool stops with its name.
+One cell or one view: `make cell CELL=oxb__inv_1` (or `make test CELL=oxb__inv_1`: the same checks
+in the stages of `make test`), `make drc-oxb__inv_1`, `lvs-`, `lef-`, `sim-`, `char-`, `xor-`
+(built and checked), `mag-`, `gds-`, `pex-` (built), `make lib`, `make compare`, `make xor-table`.
+An unknown cell or corner (`CORNER=...`) stops with the list of known ones; a missing `$PDK_ROOT`,
+kit or tool stops with its name.
+
+### How a check reports, and why it cannot lie
+
+- Every check writes `build/results/<check>.res`: `PASS what`, `FAIL what: why`, or `N/A what: why`
+  for a check that cannot fail on that cell (the arc re-simulation of a cell with no input; the
+  XOR of a cell no kit cell is as wide as); N/A is listed and counted neither passed nor failed.
+- Every entry point (`make`, `make test`, `make cell`, `make <view>-<cell>`, `make macro-test`,
+  `make pnr-test`) removes the earlier results of its checks, runs them in stages (`mk/run.sh`,
+  one sub-make each), and `tcl/summarize.tcl` prints each failure, the unmet figures and
+  `N passed, N failed`, and exits non-zero when any check failed, did not run (its inputs failed
+  to build) or a stage failed.  A run that checked nothing fails.
+- A tool runs inside its check: a crash, a kill or a missing report is a FAIL of that check.
+  KLayout's exit status is kept (`<report>.rc`) and its report must be whole and hold every rule
+  of the deck (`tcl/lyrdb_count.tcl`); Magic's report must end with its error count.  The function
+  bench counts what it compared and fails at zero, and a model that gives `x` where it must give
+  0/1 is a fault.  Every equality check counts the tokens it compared.
+- Each rule lists every file its check reads, the committed LEF and Liberty included.  `make`
+  compares nothing with the committed views (it is about to replace them); it copies them only
+  when every other check passed, and otherwise says so and exits 1.
+- A stage runs in a process group of its own: `kill` (TERM), Ctrl-C (INT) or HUP to `make` stops
+  every tool of the running stage and no later stage starts.
+- Sealed tools (`mk/setup.mk`): ngspice `-n` (no `.spiceinit` or `spice.rc` anywhere), Magic with
+  the kit's rc only, KLayout `-b` with no user Python site or KLayout paths, OpenSTA and OpenROAD
+  `-no_init`; `tests/sealed.sh` builds a cell twice, under an empty and a hostile `HOME` (and rc files
+  in the work folders), and shows every output byte-identical (check `sealed`).
+  `tests/env_selftest.sh`: `PDK=nokit`, no `PDK_ROOT`, a missing tool and a tool of another
+  version each stop with a message naming them (check `env_selftest`).
+
+### Unmet figures
+
+`FIGURES.md` holds every figure an issue has set (figure, goal, how measured).  The last stage of
+`make test` and `make` (`make figures`, `tcl/figures.tcl`) measures each from the run's results
+and prints `unmet figures: N` and a row per unmet figure before the counts; a figure that could
+not be measured is unmet.  Unmet figures do not fail a run; the check `release` fails when a git
+tag exists while any figure is unmet.
 
 ## The template (tcl/oxb_template.tcl)
 
@@ -82,8 +124,8 @@ MHz); above that, split the load.
 | function | ngspice on PEX at tt and ss, zero and 0.3 V reverse bias, vs Icarus on the Verilog model | `char/functest.tcl` |
 | LEF | Magic `lef write`: wells from `-hide`; on li1/met1/met2 pins = all the net's shapes and OBS = every other net exactly, or, for a pin with a labelled met1 way in, only its labelled met1 (committed in `cells/<cell>/`); LEF pins checked against layout shapes and nets, every li1/met1 shape under a pin or OBS | `tcl/magic/lef.tcl`, `tcl/lef_pins.tcl` |
 | Liberty | Tcl characterizer driving ngspice, one session per cell and corner (committed in `lib/`); flops: `ff` group, CLK->Q 7x7, setup/hold, recovery/removal, pulse widths | `char/liberty.tcl`, `char/liberty_seq.tcl` |
-| regenerated = committed | token compare: numbers within 0.5 % or 1e-5; internal power 2 %; setup/hold/recovery/removal/pulse widths within one bisection step (5 ps) | `tcl/viewcmp.tcl` |
-| arc re-simulation | one arc between table points within 10 % of the committed tt table | `char/arccheck.tcl` |
+| regenerated = committed | token compare: numbers within 0.5 % or 1e-5; internal power 2 %; setup/hold/recovery/removal/pulse widths within one bisection step (5 ps); LEF per cell, Liberty per cell group (`-cell`) and whole | `tcl/viewcmp.tcl` |
+| arc re-simulation | one arc between table points within 10 % of the cell's regenerated tt group (which the committed library equals) | `char/arccheck.tcl` |
 | no kit look-alike | KLayout XOR of diff/poly/met1 vs same-width kit cells | `klayout/xor_kit.py` |
 | damaged copies | each must be caught (`reports/damage.md`) | `tests/damage.tcl`, `tests/cases/damage.tcl` |
 | block P&R (stage pnr of `make test`; `make pnr-test`) | OpenROAD (with CTS), merged GDS DRC, LVS, bodies | `pnr/`, `mk/pnr.mk` |
