@@ -67,6 +67,13 @@ set cases {
         libhalve {oxb__inv_1 cell_rise}
         expect {oxb__inv_1.lib_equal_tt_025C_1v80}
     }
+    vec_model_undefined {
+        what "Verilog model of oxb__inv_1 gives Y = 1'bx (the function bench must not pass on zero comparisons)"
+        file cells/oxb__inv_1/oxb__inv_1.v
+        old  "assign Y = ~A;"
+        new  "assign Y = 1'bx;"
+        expect {oxb__inv_1.sim_tt_025C_1v80}
+    }
     char_delay_halved {
         what "the characterizer writes every cell_rise table halved (oxb__inv_1's regenerated tt group)"
         file char/libfmt.tcl
