@@ -16,8 +16,14 @@ set -u
 dir=$1; stages=$2; shift 2
 mkdir -p "$dir" && rm -f "$dir/stages.failed"
 pid=
+# TERM for every signal: Magic and ngspice take INT as "interrupt the command"
+# and run on; a tool that still lives after 50 polls (~5 s) gets KILL
 stop() {  # stop <signal> <exit status>
-    [ -n "$pid" ] && kill -"$1" -- -"$pid" 2>/dev/null && wait "$pid" 2>/dev/null
+    if [ -n "$pid" ]; then
+        kill -TERM -- -"$pid" 2>/dev/null
+        for i in $(seq 50); do ps -o stat= -g "$pid" | grep -qv '^Z' || break; sleep 0.1; done
+        kill -KILL -- -"$pid" 2>/dev/null; wait "$pid" 2>/dev/null
+    fi
     echo "run stopped by SIG$1"; exit "$2"
 }
 trap 'stop TERM 143' TERM
