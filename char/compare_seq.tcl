@@ -49,8 +49,15 @@
 #               it; standby power = VDD I(VPWR) + |VNB| I(VNB) + VPB I(VPB),
 #               all supplied power (VGND and the substrate are at 0 V).
 #
-# usage: tclsh compare_seq.tcl <root> <cell-as-modelled> <subckt> <netlist> <corner> <out.txt>
-lassign $argv root model subckt netlist corner out
+# parts: "all" (the default: everything above) or "light": the light-load
+# clock-to-Q/energy run and the leakage runs only, with the same deck lines
+# as in "all" (no heavy-load run, no setup): the same numbers for a third of
+# the time (tcl/figures.tcl, FIGURES.md); the output says "parts light".
+#
+# usage: tclsh compare_seq.tcl <root> <cell-as-modelled> <subckt> <netlist> <corner> <out.txt> ?<parts>?
+lassign $argv root model subckt netlist corner out parts
+if {$parts eq ""} { set parts all }
+if {$parts ni {all light}} { error "parts '$parts' is neither all nor light" }
 source $root/char/corners.tcl
 source $root/char/cellinfo.tcl
 source $root/char/spice.tcl
@@ -80,6 +87,8 @@ set n [oxb::drive $model]
 set slew 0.053
 set r [expr {$slew/0.6*1e-9}]
 set loads [list 0.005 [expr {0.05*$n}]]
+# the loads of the clock-to-Q runs (light: the light load only)
+set tloads [expr {$parts eq "all" ? $loads : [lrange $loads 0 0]}]
 set offsets {0 0.1 0.2 0.3}
 set P 10e-9
 set dseq {0 1 0 1 0 0 0 1 1 1}
@@ -120,7 +129,7 @@ lappend dpts [expr {$tend + 1e-9}] [expr {[lindex $dseq end]*$vdd}]
 proc pwl {pts} { set s {}; foreach x $pts { lappend s [tt $x] }; return "\[ [join $s] \]" }
 append d "alter @V_CLK\[pwl\] = [pwl $cpts]\nalter @V_D\[pwl\] = [pwl $dpts]\n"
 set li 0
-foreach l $loads {
+foreach l $tloads {
     append d "alter C_Q c = [expr {$l*1e-12}]\n"
     append d [oxb::tran 10e-12 $tend [oxb::max_step $model $slew $l 1e-9]]
     set w1 [tt [expr {$t0 + $P - $r}]]; set w2 [tt [expr {$t0 + 2*$P - $r}]]
@@ -140,38 +149,40 @@ foreach l $loads {
     incr li
 }
 
-# ---- setup of D (light load)
-set tc0 0.3e-9; set tf0 [expr {$tc0 + 2e-9}]; set tc1 5e-9
-set tail [expr {$corner eq "ss_100C_1v60" ? 4e-9 : 3e-9}]
-set tend [expr {$tc1 + $tail}]
-set slo -0.5e-9; set shi 2.0e-9; set res 2e-12
-set rounds [expr {int(ceil(log(($shi-$slo)/$res)/log(2)))}]
-append d "alter C_Q c = [expr {[lindex $loads 0]*1e-12}]\n"
-append d "alter @V_CLK\[pwl\] = [pwl [list 0 0 [expr {$tc0-$r/2}] 0 [expr {$tc0+$r/2}] $vdd [expr {$tf0-$r/2}] $vdd \
-    [expr {$tf0+$r/2}] 0 [expr {$tc1-$r/2}] 0 [expr {$tc1+$r/2}] $vdd [expr {$tend+1e-9}] $vdd]]\n"
-foreach dir {rise fall} {
-    set old [expr {$dir eq "rise" ? 0 : 1}]; set new [expr {1-$old}]
-    set vo [expr {$old*$vdd}]; set vn [expr {$new*$vdd}]
-    set tcq [expr {$dir eq "rise" ? "tcq_r" : "tcq_f"}]
-    append d "let lo = [tt $slo]\nlet hi = [tt $shi]\nlet k = 0\nlet bad = 0\nlet npass = 0\n"
-    append d "while k < [expr {$rounds + 2}]\n"
-    append d "  if k = 0\n    let mid = hi\n  else\n    if k = 1\n      let mid = lo\n    else\n      let mid = (lo + hi)/2\n    end\n  end\n"
-    append d "  let tx = [tt [expr {$tc1 - $r/2}]] - mid\n  let tx2 = tx + [tt $r]\n"
-    append d "  alter @V_D\[pwl\] = \[ 0 $vo \$&tx $vo \$&tx2 $vn [tt [expr {$tend+1e-9}]] $vn \]\n"
-    append d [oxb::tran 1e-11 $tend 5e-12 "  "]
-    append d "  meas tran q0 find v(Q) at=[tt [expr {$tc1 - $r}]]\n"
-    append d "  if q0 [expr {$old ? "<" : ">"}] $h\n    let bad = bad + 1\n  end\n"
-    append d "  let w0 = [tt $tc1] + 1.1*$tcq\n"
-    if {$new} {
-        append d "  meas tran qx min v(Q) from=\$&w0 to=[tt $tend]\n  let ok = qx - $h\n"
-    } else {
-        append d "  meas tran qx max v(Q) from=\$&w0 to=[tt $tend]\n  let ok = $h - qx\n"
+# ---- setup of D (light load; not in parts light)
+if {$parts eq "all"} {
+    set tc0 0.3e-9; set tf0 [expr {$tc0 + 2e-9}]; set tc1 5e-9
+    set tail [expr {$corner eq "ss_100C_1v60" ? 4e-9 : 3e-9}]
+    set tend [expr {$tc1 + $tail}]
+    set slo -0.5e-9; set shi 2.0e-9; set res 2e-12
+    set rounds [expr {int(ceil(log(($shi-$slo)/$res)/log(2)))}]
+    append d "alter C_Q c = [expr {[lindex $loads 0]*1e-12}]\n"
+    append d "alter @V_CLK\[pwl\] = [pwl [list 0 0 [expr {$tc0-$r/2}] 0 [expr {$tc0+$r/2}] $vdd [expr {$tf0-$r/2}] $vdd \
+        [expr {$tf0+$r/2}] 0 [expr {$tc1-$r/2}] 0 [expr {$tc1+$r/2}] $vdd [expr {$tend+1e-9}] $vdd]]\n"
+    foreach dir {rise fall} {
+        set old [expr {$dir eq "rise" ? 0 : 1}]; set new [expr {1-$old}]
+        set vo [expr {$old*$vdd}]; set vn [expr {$new*$vdd}]
+        set tcq [expr {$dir eq "rise" ? "tcq_r" : "tcq_f"}]
+        append d "let lo = [tt $slo]\nlet hi = [tt $shi]\nlet k = 0\nlet bad = 0\nlet npass = 0\n"
+        append d "while k < [expr {$rounds + 2}]\n"
+        append d "  if k = 0\n    let mid = hi\n  else\n    if k = 1\n      let mid = lo\n    else\n      let mid = (lo + hi)/2\n    end\n  end\n"
+        append d "  let tx = [tt [expr {$tc1 - $r/2}]] - mid\n  let tx2 = tx + [tt $r]\n"
+        append d "  alter @V_D\[pwl\] = \[ 0 $vo \$&tx $vo \$&tx2 $vn [tt [expr {$tend+1e-9}]] $vn \]\n"
+        append d [oxb::tran 1e-11 $tend 5e-12 "  "]
+        append d "  meas tran q0 find v(Q) at=[tt [expr {$tc1 - $r}]]\n"
+        append d "  if q0 [expr {$old ? "<" : ">"}] $h\n    let bad = bad + 1\n  end\n"
+        append d "  let w0 = [tt $tc1] + 1.1*$tcq\n"
+        if {$new} {
+            append d "  meas tran qx min v(Q) from=\$&w0 to=[tt $tend]\n  let ok = qx - $h\n"
+        } else {
+            append d "  meas tran qx max v(Q) from=\$&w0 to=[tt $tend]\n  let ok = $h - qx\n"
+        }
+        append d "  if k = 0\n    let hiok = ok\n  end\n  if k = 1\n    let look = ok\n  end\n"
+        append d "  if ok > 0\n    let hi = mid\n    let npass = npass + 1\n  else\n    let lo = mid\n  end\n"
+        append d "  let k = k + 1\n  destroy all\nend\n"
+        append d "let su_$dir = hi\nlet su_${dir}_hiok = hiok\nlet su_${dir}_look = look\nlet su_${dir}_bad = bad\n"
+        append d "print su_$dir\nprint su_${dir}_hiok\nprint su_${dir}_look\nprint su_${dir}_bad\n"
     }
-    append d "  if k = 0\n    let hiok = ok\n  end\n  if k = 1\n    let look = ok\n  end\n"
-    append d "  if ok > 0\n    let hi = mid\n    let npass = npass + 1\n  else\n    let lo = mid\n  end\n"
-    append d "  let k = k + 1\n  destroy all\nend\n"
-    append d "let su_$dir = hi\nlet su_${dir}_hiok = hiok\nlet su_${dir}_look = look\nlet su_${dir}_bad = bad\n"
-    append d "print su_$dir\nprint su_${dir}_hiok\nprint su_${dir}_look\nprint su_${dir}_bad\n"
 }
 
 # ---- leakage: one Gear transient per stored state, bodies stepping
@@ -227,8 +238,9 @@ proc val {name} {
 }
 set o "cell $subckt corner $corner\n"
 append o "hold [join [lmap {p v} $side {string cat $p = $v}] { }]\n"
+if {$parts eq "light"} { append o "parts light: the light-load run and the leakage runs only (no heavy load, no setup)\n" }
 set li 0
-foreach l $loads {
+foreach l $tloads {
     for {set k 0} {$k < 10} {incr k} {
         set q [val l${li}_q$k]; set want [lindex $dseq $k]
         if {($want && $q < 0.9*$vdd) || (!$want && $q > 0.1*$vdd)} {
@@ -238,12 +250,14 @@ foreach l $loads {
     append o [format "clkq load %.4g pF: rise %.4f ns fall %.4f ns\n" $l [expr {[val l${li}_rise]*1e9}] [expr {[val l${li}_fall]*1e9}]]
     incr li
 }
-foreach dir {rise fall} {
-    if {[val su_${dir}_bad] > 0} { error "setup $dir: Q was not at its old value at the tested edge" }
-    if {[val su_${dir}_hiok] <= 0} { error "setup $dir: the bracket's upper end ($shi s) fails" }
-    if {[val su_${dir}_look] > 0} { error "setup $dir: the bracket's lower end ($slo s) passes" }
+if {$parts eq "all"} {
+    foreach dir {rise fall} {
+        if {[val su_${dir}_bad] > 0} { error "setup $dir: Q was not at its old value at the tested edge" }
+        if {[val su_${dir}_hiok] <= 0} { error "setup $dir: the bracket's upper end ($shi s) fails" }
+        if {[val su_${dir}_look] > 0} { error "setup $dir: the bracket's lower end ($slo s) passes" }
+    }
+    append o [format "setup D: rise %.4f ns fall %.4f ns\n" [expr {[val su_rise]*1e9}] [expr {[val su_fall]*1e9}]]
 }
-append o [format "setup D: rise %.4f ns fall %.4f ns\n" [expr {[val su_rise]*1e9}] [expr {[val su_fall]*1e9}]]
 set e {}
 for {set k 1} {$k < 10} {incr k} { dict set e $k [expr {-[val e$k]*$vdd*1e15}] }
 set etog [expr {([dict get $e 1]+[dict get $e 2]+[dict get $e 3]+[dict get $e 4])/4.0}]

@@ -1,0 +1,174 @@
+#!/usr/bin/env bash
+# figures_selftest.sh -- tcl/figures.tcl on fake inputs in a scratch directory
+# (never the real build/): the committed FIGURES.md, a scratch git repository
+# with and without a tag, fake compare texts, .mag, kit LEF and stage times.
+#   (a) a tag and an unmet figure: release.res FAIL, naming the tag
+#   (b) no tag: release.res PASS
+#   (c) a tag and every figure met: release.res PASS, "unmet figures: 0"
+#   (d) an input missing, an input unparsable, an id with no proc: unmet
+#       "missing: ..." and figures_measured.res FAIL
+#   (e) each goal's operator at its edge: just past is unmet, just inside and
+#       exactly at "<=" are met; both ways of measuring the CI time
+#   (f) FIGURES.md with no row or no table: exit 2, release.res FAIL
+# usage: bash figures_selftest.sh <root> <scratch dir> "<KIT_PAIRS>" "<KIT_SEQ_PAIRS>"
+# Prints "ok ..." per case, "BAD ..." per failure; exit 1 on any BAD.
+set -uo pipefail
+root=$1; s=$2; pairs=$3; seqpairs=$4
+fig="$root/tcl/figures.tcl"
+rm -rf "$s" && mkdir -p "$s"
+repo=$s/repo; b=$s/build; R=$b/results
+bad=0
+ok()  { echo "ok $*"; }
+BAD() { echo "BAD $*"; bad=1; }
+
+# scratch repository (its tags are what release.res reads)
+git init -q "$repo" && git -C "$repo" -c user.name=t -c user.email=t@t commit -q --allow-empty -m scratch || { echo "BAD cannot make a scratch git repository"; exit 1; }
+
+# fake kit: one LEF whose sdfxtp_1 is 5.00 x 5.44 um (27.2 um2)
+export PDK_ROOT=$s/pdk PDK=sky130A
+mkdir -p "$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lef"
+printf 'MACRO sky130_fd_sc_hd__sdfxtp_1\n  CLASS CORE ;\n  SIZE 5.00 BY 5.44 ;\nEND sky130_fd_sc_hd__sdfxtp_1\n' \
+  >"$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+unset OXB_CI_START
+export OXB_FIGURES_TEST_NPROC=8
+
+md=$root/FIGURES.md
+run() { tclsh "$fig" run "$repo" "$b" "$md" "$pairs" "$seqpairs" "$stages" >"$s/out.txt" 2>&1; }
+stages="layout sim"
+
+# the files the procs read, as make's FIGURE_INPUTS gets them
+inputs=$(tclsh "$fig" inputs "$repo" "$b" "$md" "$pairs" "$seqpairs")
+[ -n "$inputs" ] && ok "inputs mode lists $(echo "$inputs" | wc -l) files" || BAD "inputs mode lists no file"
+flops=" $(for p in $seqpairs; do printf '%s ' "${p%%:*}"; done)"
+
+# writers in the formats of char/compare_seq.tcl and char/compare.tcl
+seqtxt() { # file rise fall standby0
+  mkdir -p "$(dirname "$1")"
+  printf 'cell x corner tt_025C_1v80\nhold SCE=0\nclkq load 0.005 pF: rise %s ns fall %s ns\nclkq load 0.05 pF: rise 9.9 ns fall 9.9 ns\nsetup D: rise 0.1 ns fall 0.1 ns\nenergy 100 MHz load 0.005 pF: toggling 80.00 fJ/cycle; not toggling 40.00 fJ/cycle (Q=0 40.00, Q=1 40.00)\noffset 0.0 V: I(VPWR) 0.25 pA  I(VNB) 0.0045 pA  I(VPB) 13 pA  standby %s pW\noffset 0.1 V: I(VPWR) 0.12 pA  I(VNB) 0.016 pA  I(VPB) 15 pA  standby 999 pW\nngspice 1.0 s\n' "$2" "$3" "$4" >"$1"
+}
+combtxt() { # file rise fall
+  mkdir -p "$(dirname "$1")"
+  printf 'cell x corner tt_025C_1v80\nload 0.005 pF: rise %s ns fall %s ns; energy/cycle 0.01 pJ; cin 0.002 pF\nload 0.2 pF: rise 9.9 ns fall 9.9 ns; energy/cycle 0.05 pJ; cin 0.002 pF\noffset 0.0 V: I(VPWR) 1 pA  I(VNB) 1 pA  I(VPB) 1 pA  standby 5 pW\n' "$2" "$3" >"$1"
+}
+# every figure met: ratios 1, area 27.2 / 27.2, CPU 600 s / 2 = 5 min
+allmet() {
+  rm -rf "$b" && mkdir -p "$R"
+  for f in $inputs; do
+    c=$(basename "$(dirname "$f")")
+    case $f in
+      *.mag) mkdir -p "$(dirname "$f")"; printf 'magic\ntech sky130A\nstring FIXED_BBOX 0 0 1000 1088\n' >"$f" ;;
+      *.txt) if [[ $flops == *" $c "* ]]; then seqtxt "$f" 0.4000 0.4000 20.00; else combtxt "$f" 0.1000 0.1000; fi ;;
+      *) BAD "unexpected input $f" ;;
+    esac
+  done
+  for st in $stages; do echo "wall 100 user 200 sys 100" >"$R/stage-$st.time"; done
+}
+res() { cat "$R/$1.res" 2>/dev/null; }
+row() { grep "^| $1 |" "$R/figures.txt"; }   # figures.txt row of an id
+met() { row "$1" | grep -q '| yes |$'; }
+unmet() { row "$1" | grep -q '| no |$'; }
+f1=${flops# }; f1=${f1%% *}                    # the first flop
+c1=$(for f in $inputs; do c=$(basename "$(dirname "$f")"); [[ $f == *.oxb.txt && $flops != *" $c "* ]] && echo "$c"; done | head -1)
+[ -n "$f1" ] && [ -n "$c1" ] || BAD "no flop or no drive cell among the inputs"
+# their texts, ours and the kit's PEX, as the inputs name them
+pick() { echo "$inputs" | grep "/compare/$1/.*\.$2\." | head -1; }
+f1o=$(pick "$f1" oxb); f1k=$(pick "$f1" kpex); c1o=$(pick "$c1" oxb); c1k=$(pick "$c1" kpex)
+[ -n "$f1o" ] && [ -n "$f1k" ] && [ -n "$c1o" ] && [ -n "$c1k" ] || BAD "no .oxb/.kpex text of $f1 or $c1 among the inputs"
+
+# (c) a tag and every figure met
+git -C "$repo" tag v0.0-selftest
+allmet; run; rc=$?
+[ $rc = 0 ] && grep -qx 'unmet figures: 0' "$s/out.txt" && [ "$(tail -1 "$s/out.txt")" = "unmet figures: 0" ] \
+  && res release | grep -q '^PASS ' && res figures_measured | grep -q '^PASS ' \
+  && ! grep -q '| no |$' "$R/figures.txt" \
+  && ok "(c) tag, every figure met: $(res release)" || { BAD "(c) tag with every figure met"; cat "$s/out.txt"; }
+
+# (a) a tag and one unmet figure (oxb__sdfxtp_1 area 35.03 / 27.2 = 1.29 x)
+sed -i 's/FIXED_BBOX 0 0 1000 1088/FIXED_BBOX 0 0 1288 1088/' "$b/mag/oxb__sdfxtp_1.mag"
+run; rc=$?
+[ $rc = 0 ] && grep -qx 'unmet figures: 1' "$s/out.txt" && tail -1 "$s/out.txt" | grep -q '^| `oxb__sdfxtp_1` area | <= 1.25 x kit | 1.288 x ' \
+  && res release | grep -q '^FAIL release: git tag(s) v0.0-selftest exist while 1 figure' \
+  && ok "(a) tag and an unmet figure: $(res release)" || { BAD "(a) tag with an unmet figure"; cat "$s/out.txt"; res release; }
+
+# (b) no tag, same unmet figure
+git -C "$repo" tag -d v0.0-selftest >/dev/null
+run; rc=$?
+[ $rc = 0 ] && res release | grep -q '^PASS release: 0 git tag(s), 1 unmet' \
+  && ok "(b) no tag: $(res release)" || { BAD "(b) no tag"; res release; }
+
+# (d) missing and unparsable inputs, an id with no proc
+allmet; rm "$f1k"
+run
+unmet flop_clkq && row flop_clkq | grep -qF "missing: no build/${f1k#$b/}" \
+  && unmet flop_standby && res figures_measured | grep -q '^FAIL .*flop_clkq, flop_standby' \
+  && grep -q "^| flop clock-to-Q.*missing: " "$s/out.txt" \
+  && ok "(d) missing input: $(row flop_clkq | cut -c1-140)" || { BAD "(d) missing input"; cat "$R/figures.txt"; res figures_measured; }
+allmet; sed -i 's/^load 0.005 pF: rise 0.1000/load 0.005 pF: rise x.y/' "$c1o"
+run
+unmet drive_delay && row drive_delay | grep -q 'missing: ' && met flop_clkq \
+  && ok "(d) unparsable input: $(row drive_delay | cut -c1-140)" || { BAD "(d) unparsable input"; cat "$R/figures.txt"; }
+allmet; sed -i 's/^load 0.005 pF/load 0.05 pF/' "$c1k"
+run
+unmet drive_delay && row drive_delay | grep -q 'not the light load' \
+  && ok "(d) wrong first load: $(row drive_delay | cut -c1-140)" || { BAD "(d) first load not the light one"; cat "$R/figures.txt"; }
+allmet; rm "$R/stage-sim.time"
+run
+unmet ci_time && row ci_time | grep -q 'missing: no build/results/stage-sim.time' \
+  && ok "(d) missing stage time: $(row ci_time | cut -c1-140)" || { BAD "(d) missing stage time"; cat "$R/figures.txt"; }
+allmet; cp "$md" "$s/extra.md"
+printf '| no_such_figure | a figure nobody measures | <= 1 x | self-test | nothing |\n' >>"$s/extra.md"
+md=$s/extra.md run; rc=$?
+[ $rc = 0 ] && grep -q '^| a figure nobody measures | <= 1 x | missing: no measurement proc' "$s/out.txt" \
+  && grep -qx 'unmet figures: 1' "$s/out.txt" && res figures_measured | grep -q '^FAIL .*no_such_figure' \
+  && ok "(d) id with no proc: unmet, missing" || { BAD "(d) id with no proc"; cat "$s/out.txt"; }
+
+# (e) edges of the goals
+edge() { # what id expect(met|unmet)
+  run; if $3 "$2"; then ok "(e) $1: $3 ($(row "$2" | awk -F'|' '{print $5}' | cut -c1-60))"; else BAD "(e) $1: not $3"; row "$2"; fi
+}
+allmet; seqtxt "$f1o" 0.4401 0.4000 20.00   # 1.1002x
+edge "clock-to-Q 1.1002x vs <= 1.10" flop_clkq unmet
+seqtxt "$f1o" 0.4000 0.4399 20.00           # 1.0998x
+edge "clock-to-Q 1.0998x vs <= 1.10" flop_clkq met
+seqtxt "$f1o" 0.4000 0.4000 20.01           # 1.0005x
+edge "standby 1.0005x vs <= 1.00" flop_standby unmet
+seqtxt "$f1o" 0.4000 0.4000 19.99
+edge "standby 0.9995x vs <= 1.00" flop_standby met
+combtxt "$c1o" 0.1001 0.1000                # 1.0005x
+edge "drive delay 1.0005x vs <= 1.00" drive_delay unmet
+combtxt "$c1o" 0.1001 0.0999                # 1.0000x
+edge "drive delay exactly 1x vs <= 1.00" drive_delay met
+sed -i 's/FIXED_BBOX 0 0 1000 1088/FIXED_BBOX 0 0 1251 1088/' "$b/mag/oxb__sdfxtp_1.mag"   # 1.251x
+edge "area 1.251x vs <= 1.25" area_sdfxtp_1 unmet
+sed -i 's/FIXED_BBOX 0 0 1251 1088/FIXED_BBOX 0 0 1249 1088/' "$b/mag/oxb__sdfxtp_1.mag"
+edge "area 1.249x vs <= 1.25" area_sdfxtp_1 met
+# CI time: CPU / 2 elsewhere (7201 CPU s = 60.008 min; 7199 met), wall sum on 2 cores
+echo "wall 10 user 7000 sys 201" >"$R/stage-layout.time"; echo "wall 10 user 0 sys 0" >"$R/stage-sim.time"
+edge "CI time CPU/2 60.008 min vs <= 60" ci_time unmet
+row ci_time | grep -q 'CPU time / 2 (8 cores here)' || BAD "(e) CI time on 8 cores does not say CPU time / 2"
+echo "wall 10 user 6999 sys 200" >"$R/stage-layout.time"
+edge "CI time CPU/2 59.992 min vs <= 60" ci_time met
+export OXB_FIGURES_TEST_NPROC=2
+echo "wall 3590 user 9000 sys 0" >"$R/stage-layout.time"; echo "wall 11 user 9000 sys 0" >"$R/stage-sim.time"
+edge "CI time wall sum 3601 s on 2 cores vs <= 60 min" ci_time unmet
+row ci_time | grep -q 'wall time on 2 cores, sum of 2 stages' || BAD "(e) CI time on 2 cores does not say wall time"
+echo "wall 9 user 9000 sys 0" >"$R/stage-sim.time"
+edge "CI time wall sum 3599 s on 2 cores vs <= 60 min" ci_time met
+export OXB_CI_START=$(( $(date +%s) - 3700 ))
+edge "CI time 2 cores, OXB_CI_START 3700 s ago" ci_time unmet
+row ci_time | grep -q 'since .ci/run started' || BAD "(e) CI time with OXB_CI_START does not say so"
+export OXB_CI_START=$(( $(date +%s) - 3000 ))
+edge "CI time 2 cores, OXB_CI_START 3000 s ago" ci_time met
+unset OXB_CI_START; export OXB_FIGURES_TEST_NPROC=8
+
+# (f) FIGURES.md that cannot be parsed
+head -n "$(grep -n '^|---' "$md" | cut -d: -f1)" "$md" >"$s/norow.md"
+md=$s/norow.md run; rc=$?
+[ $rc = 2 ] && res release | grep -q '^FAIL release: .* cannot be parsed' && [ ! -e "$R/figures.txt" ] \
+  && ok "(f) table with no row: exit 2, $(res release | cut -c1-100)" || { BAD "(f) table with no row (exit $rc)"; cat "$s/out.txt"; }
+printf '# nothing\n' >"$s/none.md"
+md=$s/none.md run; rc=$?
+[ $rc = 2 ] && ok "(f) no table: exit 2" || BAD "(f) no table (exit $rc)"
+
+[ $bad = 0 ] && echo "figures self-test: all cases ok" || echo "figures self-test: failed"
+exit $bad
