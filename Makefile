@@ -54,7 +54,7 @@ include mk/checks.mk
 include mk/pnr.mk
 include mk/macro.mk
 include mk/env.mk
--include mk/figures.mk
+include mk/figures.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
@@ -85,13 +85,18 @@ pick = $(call res,$(filter $(foreach k,$(1),$(RUN_CELLS:%=%.$(k))),$(RUN_CHECKS)
 # stages run one sub-make each (mk/run.sh: times, signals), then
 # tcl/summarize.tcl prints failures, unmet figures and the counts.
 define run_stages
-@mkdir -p $(R) && rm -f $(call res,$(3)) $(R)/unmet.txt $(R)/counts.txt $(R)/stages.failed $(R)/stage-*.log $(R)/stage-*.time
+@mkdir -p $(R) && rm -f $(call res,$(3)) $(R)/figures.txt $(R)/figures_unmet.txt $(R)/counts.txt $(R)/stages.failed $(R)/stage-*.log $(R)/stage-*.time
 @printf '%s\n' $(3) >$(R)/expected.txt
 @exec mk/run.sh $(R) "$(1)" $(MAKE) --no-print-directory -k $(2)
 endef
 define run
 $(call run_stages,$(1),$(2),$(3))
 @tclsh tcl/summarize.tcl $(R) $(R)/expected.txt
+endef
+# the unmet figures (FIGURES.md), measured after the last stage so that every
+# stage's time is known; $(1): the stages whose CPU time is the CI time, or -
+define measure_figures
+@$(MAKE) --no-print-directory figures FIG_STAGES="$(1)" >$(R)/figures.log 2>&1 || { cat $(R)/figures.log; echo figures >>$(R)/stages.failed; }
 endef
 
 # `make test` and `make` run in stages so that CI prints each stage's time
@@ -107,7 +112,7 @@ stage-pnr:     $(call res,$(filter $(PNR_CHECKS),$(RUN_CHECKS)))
 stage-macro:   $(call res,$(filter $(MACRO_CHECKS),$(RUN_CHECKS)))
 stage-checks:  $(call res,$(filter-out $(FIGURE_CHECKS),$(RUN_CHECKS)))
 stage-compare: compare
-stage-figures: $(if $(CELL),,figures)
+stage-figures: $(if $(CELL),,figure-inputs) $(call res,$(filter figures_selftest,$(RUN_CHECKS)))
 .PHONY: $(addprefix stage-,$(STAGES) compare)
 
 # ---------------------------------------------------------------- top targets
@@ -115,6 +120,7 @@ stage-figures: $(if $(CELL),,figures)
 all:
 	$(if $(CELL),$(error `make` builds the whole library; one cell: make cell CELL=$(CELL)))
 	$(call run_stages,$(filter-out figures,$(STAGES)) compare figures,RUN=all,$(call run_checks,all,,))
+	$(call measure_figures,-)
 	@tclsh tcl/report.tcl $(ROOT) $(B) "$(CELLS)" "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)" || echo "FAILED: tcl/report.tcl" >>$(R)/stages.failed
 	@if tclsh tcl/summarize.tcl $(R) $(R)/expected.txt >$(R)/summary.txt; then \
 	  for c in $(CELLS); do cp $(B)/lef/$$c.lef cells/$$c/$$c.lef; done; \
@@ -125,7 +131,9 @@ all:
 	else cat $(R)/summary.txt; echo "committed LEF and Liberty NOT updated: a check failed (reports/ written)"; exit 1; fi
 
 test:
-	$(call run,$(STAGES),RUN=test,$(call run_checks,test,,$(CELL)))
+	$(call run_stages,$(STAGES),RUN=test,$(call run_checks,test,,$(CELL)))
+	$(if $(CELL),,$(call measure_figures,$(STAGES)))
+	@tclsh tcl/summarize.tcl $(R) $(R)/expected.txt
 
 cell:
 	$(if $(CELL),,$(error make cell needs CELL=<cell>; cells are: $(CELLS)))

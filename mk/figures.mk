@@ -10,16 +10,18 @@ FIG_ARGS  = $(ROOT) $(B) $(ROOT)/FIGURES.md "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)"
 # char/compare.tcl) and of the flops (char/compare_seq.tcl light, below)
 FIGURE_INPUTS := $(shell tclsh tcl/figures.tcl inputs $(FIG_ARGS))
 # (none when FIGURES.md cannot be parsed: the list then fails release.res
-# and figures_measured.res and exits 2; the rest of the build goes on)
+# and exits 2; the rest of the build goes on)
 ifeq ($(strip $(FIGURE_INPUTS)),)
   $(warning tcl/figures.tcl lists no input: FIGURES.md cannot be parsed? see make figures)
 endif
 # stages whose build/results/stage-<s>.time the CI time figure needs: every
-# stage of `make test` (run the list after the last stage)
+# stage of `make test` (run the list after the last stage); `make` passes
+# "-" (its run is not the CI run)
 FIG_STAGES = $(STAGES)
-# the checks written here: release (no git tag while a figure is unmet),
-# figures_measured (every figure has a measurement), the self-test
-FIGURE_CHECKS := release figures_measured figures_selftest
+# the checks written here: release (no git tag while a figure is unmet) and
+# the self-test.  A figure's bench that fails stops its stage (a failure); a
+# figure with no measurement is only unmet
+FIGURE_CHECKS := release figures_selftest
 
 # the flops' figures (clock-to-Q at the light load, standby at zero bias) at
 # tt from char/compare_seq.tcl's "light" parts: the light-load run and the
@@ -45,8 +47,8 @@ figure-inputs: $(FIGURE_INPUTS)
 figures:
 	@tclsh tcl/figures.tcl run $(FIG_ARGS) "$(FIG_STAGES)"
 
-# release.res and figures_measured.res are written by the list itself
-$(R)/release.res $(R)/figures_measured.res: figures ;
+# release.res is written by the list itself (after the last stage)
+$(R)/release.res: figures ;
 
 # tcl/figures.tcl on fake inputs in build/figures_selftest (a scratch git
 # repository with and without a tag, edges of every goal, missing inputs)

@@ -5,7 +5,7 @@
 # is failed; a stage listed in stages.failed (mk/run.sh) is failed; an empty
 # list is failed (a run that checked nothing).  N/A: the check cannot fail on
 # that cell (e.g. no timing arc); listed, counted neither passed nor failed.
-# The unmet figures (build/results/unmet.txt, tcl/figures.tcl) are printed
+# The unmet figures (build/results/figures_unmet.txt, tcl/figures.tcl) are printed
 # before the counts.  Exit 1 when anything failed.
 # usage: tclsh summarize.tcl <results dir> <expected list file>
 lassign $argv dir expfile
@@ -36,7 +36,7 @@ if {[file exists $dir/stages.failed]} {
 foreach l $na { puts $l }
 if {[llength $na]} { puts "not applicable (cannot fail there, not counted as passed): [llength $na]" }
 foreach l $failed { puts $l }
-if {[file exists $dir/unmet.txt]} { puts -nonewline [slurp $dir/unmet.txt] }
+if {[file exists $dir/figures_unmet.txt]} { puts -nonewline [slurp $dir/figures_unmet.txt] }
 set counts "$pass passed, [llength $failed] failed"
 set f [open $dir/counts.txt w]; puts $f $counts; close $f
 puts $counts

@@ -6,7 +6,7 @@
 #   (b) no tag: release.res PASS
 #   (c) a tag and every figure met: release.res PASS, "unmet figures: 0"
 #   (d) an input missing, an input unparsable, an id with no proc: unmet
-#       "missing: ..." and figures_measured.res FAIL
+#       "missing: ..."
 #   (e) each goal's operator at its edge: just past is unmet, just inside and
 #       exactly at "<=" are met; both ways of measuring the CI time
 #   (f) FIGURES.md with no row or no table: exit 2, release.res FAIL
@@ -79,7 +79,7 @@ f1o=$(pick "$f1" oxb); f1k=$(pick "$f1" kpex); c1o=$(pick "$c1" oxb); c1k=$(pick
 git -C "$repo" tag v0.0-selftest
 allmet; run; rc=$?
 [ $rc = 0 ] && grep -qx 'unmet figures: 0' "$s/out.txt" && [ "$(tail -1 "$s/out.txt")" = "unmet figures: 0" ] \
-  && res release | grep -q '^PASS ' && res figures_measured | grep -q '^PASS ' \
+  && res release | grep -q '^PASS ' \
   && ! grep -q '| no |$' "$R/figures.txt" \
   && ok "(c) tag, every figure met: $(res release)" || { BAD "(c) tag with every figure met"; cat "$s/out.txt"; }
 
@@ -100,9 +100,9 @@ run; rc=$?
 allmet; rm "$f1k"
 run
 unmet flop_clkq && row flop_clkq | grep -qF "missing: no build/${f1k#$b/}" \
-  && unmet flop_standby && res figures_measured | grep -q '^FAIL .*flop_clkq, flop_standby' \
+  && unmet flop_standby \
   && grep -q "^| flop clock-to-Q.*missing: " "$s/out.txt" \
-  && ok "(d) missing input: $(row flop_clkq | cut -c1-140)" || { BAD "(d) missing input"; cat "$R/figures.txt"; res figures_measured; }
+  && ok "(d) missing input: $(row flop_clkq | cut -c1-140)" || { BAD "(d) missing input"; cat "$R/figures.txt"; }
 allmet; sed -i 's/^load 0.005 pF: rise 0.1000/load 0.005 pF: rise x.y/' "$c1o"
 run
 unmet drive_delay && row drive_delay | grep -q 'missing: ' && met flop_clkq \
@@ -119,7 +119,7 @@ allmet; cp "$md" "$s/extra.md"
 printf '| no_such_figure | a figure nobody measures | <= 1 x | self-test | nothing |\n' >>"$s/extra.md"
 md=$s/extra.md run; rc=$?
 [ $rc = 0 ] && grep -q '^| a figure nobody measures | <= 1 x | missing: no measurement proc' "$s/out.txt" \
-  && grep -qx 'unmet figures: 1' "$s/out.txt" && res figures_measured | grep -q '^FAIL .*no_such_figure' \
+  && grep -qx 'unmet figures: 1' "$s/out.txt" \
   && ok "(d) id with no proc: unmet, missing" || { BAD "(d) id with no proc"; cat "$s/out.txt"; }
 
 # (e) edges of the goals

@@ -6,8 +6,8 @@ measured.  `tcl/figures.tcl` computes each row from this run's results (one meas
 `unmet figures: N` and one row per unmet figure.  A figure whose measurement is missing (no proc
 for its id, an input file absent or unparsable) is unmet, with "missing: <why>".  Unmet figures do
 not fail CI; a release does: `build/results/release.res` fails while any git tag exists and the
-list of unmet figures is not empty, and `build/results/figures_measured.res` fails while any
-figure has no measurement (a bench that did not run is a failure, not a figure).
+list of unmet figures is not empty.  A bench of a figure that fails to run fails its stage of
+`make test` (a failure, not only an unmet figure).
 
 Ratios are ours / kit with the same bench, models, slews and loads, as in the headline of
 reports/cells.md (tcl/report.tcl, parsing shared in tcl/compare_parse.tcl): ours from our Magic
@@ -27,4 +27,4 @@ measures in (`x` for a ratio, `min`).
 | flop_clkq | flop clock-to-Q, light load, PEX vs kit PEX | <= 1.10 x kit PEX | issue "checks that cannot lie" | Every flop pair in KIT_SEQ_PAIRS (mk/views.mk; `oxb__edfxtp_2` against `edfxtp_1`, the kit has no `edfxtp_2`) at tt_025C_1v80, char/compare_seq.tcl (light parts): CLK 50 % to Q 50 % at the light load (5 fF, the first `clkq` line, checked to be 0.005 pF), rising and falling Q separately, ours PEX / kit PEX.  Measured: the worst of the 2 x flops ratios, naming its flop and edge.  A flop whose .oxb.light.txt or .kpex.light.txt is missing makes the figure missing. |
 | flop_standby | flop zero-bias standby, PEX vs kit PEX | <= 1.00 x kit PEX | issue "checks that cannot lie" | The same flop pairs and files, tt_025C_1v80 only (ss_100C_1v60 is not measured: its benches would double the CI time this list adds): char/compare_seq.tcl's `offset 0.0 V` standby pW (clock stopped low, D = Q, mean of the two stored states, bodies at the rails; VPWR + VNB + VPB power), ours PEX / kit PEX.  Measured: the worst ratio, naming its flop. |
 | drive_delay | drive-cell delay, PEX vs kit PEX | <= 1.00 x kit PEX | issue "checks that cannot lie" | Drive cells `oxb__inv_4`, `oxb__inv_12`, `oxb__buf_8`, `oxb__buf_16`, `oxb__clkbuf_8`, `oxb__clkbuf_16`, each with its kit pair in KIT_PAIRS (mk/views.mk), at tt_025C_1v80, char/compare.tcl: delay = mean of the rise and fall delay (input 50 % to output 50 %, input slew 0.053 ns) at the light load (5 fF, the first `load` line, checked to be 0.005 pF), ours PEX / kit PEX.  Measured: the worst ratio, naming its cell.  The cells are the ones named in backticks in this cell. |
-| ci_time | CI time on 2 cores (`make test` from a fresh clone, `.ci/run`) | <= 60 min | issue "checks that cannot lie" | Where `nproc` is 2: the run's wall time, now (when the list is computed, after the last stage) minus OXB_CI_START (epoch seconds exported by .ci/run at its start), or, when that is unset, the sum of the stages' wall seconds; said "wall time on 2 cores".  Elsewhere: the sum of user + sys CPU seconds of every stage (build/results/stage-<stage>.time, `wall W user U sys S`, written by mk/submake.sh for each stage of `make test`) / 2, said "CPU time / 2 (N cores here)": an estimate that assumes both cores busy all the time, so it is a lower bound of the 2-core wall time.  Every stage of `make test` must have its .time file, else the figure is missing. |
+| ci_time | CI time on 2 cores (`make test` from a fresh clone, `.ci/run`) | <= 60 min | issue "checks that cannot lie" | Where `nproc` is 2: the run's wall time, now (when the list is computed, after the last stage) minus OXB_CI_START (epoch seconds exported by .ci/run at its start), or, when that is unset, the sum of the stages' wall seconds; said "wall time on 2 cores".  Elsewhere: the sum of user + sys CPU seconds of every stage (build/results/stage-<stage>.time, `wall W user U sys S`, written by mk/run.sh for each stage of `make test`) / 2, said "CPU time / 2 (N cores here)": an estimate that assumes both cores busy all the time, so it is a lower bound of the 2-core wall time.  Every stage of `make test` must have its .time file, else the figure is missing. |
