@@ -17,11 +17,13 @@ LIB_CHECKS  := $(CORNERS:%=lib_equal_%) sta_read xor_selftest
 EQUAL_CHECKS := %.lef_equal $(CORNERS:%=%.lib_equal_%) $(CORNERS:%=lib_equal_%) macro.lef_equal
 
 # $(call verdict,condition-command,what,why): the condition's exit status
-# decides (it runs in a subshell): 0 PASS, 77 N/A, anything else FAIL.
+# decides (it runs in a subshell): 0 PASS, 77 N/A, anything else FAIL.  The
+# why text is an echo argument (in an assignment, a failing $(...) in it
+# would end the recipe under -e).
 define verdict
 @mkdir -p $(R); st=0; ( $(1) ) >/dev/null 2>&1 || st=$$?; \
-  case $$st in 0) l="PASS $(2)";; 77) l="N/A $(2): $(3)";; *) l="FAIL $(2): $(3)";; esac; \
-  echo "$$l" >$@.tmp && mv $@.tmp $@; cat $@
+  case $$st in 0) echo "PASS $(2)";; 77) echo "N/A $(2): $(3)";; *) echo "FAIL $(2): $(3)";; esac >$@.tmp; \
+  mv $@.tmp $@; cat $@
 endef
 
 # a Magic batch step as a condition: exit status 0 and no ERROR line
