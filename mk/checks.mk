@@ -121,7 +121,8 @@ xor-table: $(CELLS:%=$(R)/%.xor_kit.res)
 # A copy is made of every source file, so each result depends on them all.
 DAMAGE_CASES := $(shell echo 'source tests/cases/damage.tcl; puts [dict keys $$cases]' | tclsh)
 LIB_CHECKS += $(DAMAGE_CASES:%=damage_%)
-SOURCES := $(shell git ls-files -co --exclude-standard 2>/dev/null)
+# (reports/ are outputs: as prerequisites, make would run their rules)
+SOURCES := $(filter-out reports/%,$(shell git ls-files -co --exclude-standard 2>/dev/null))
 $(R)/damage_%.res: tests/damage.tcl tests/cases/damage.tcl $(SOURCES)
 	$(call verdict,tclsh tests/damage.tcl $(ROOT) $* $(B)/damage/$* >$(B)/damage_$*.log 2>&1,damaged copy '$*' is caught,$$(tail -1 $(B)/damage_$*.log) (build/damage_$*.log))
 

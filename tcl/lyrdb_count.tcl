@@ -19,7 +19,10 @@ set x [slurp $rdb]
 if {![string match *<report-database>* $x] || ![regexp {</report-database>\s*$} $x]} {
     puts "$rdb is not a whole report database (no closing tag)"; exit 1
 }
-set ncat [regexp -all {<category>} $x]
+# rule categories: those of the <categories> section (an item names its
+# category with a <category> tag too)
+if {![regexp {<categories>(.*?)</categories>\s*<cells>} $x -> cats]} { puts "$rdb has no categories section"; exit 1 }
+set ncat [regexp -all {<category>} $cats]
 set want [dict get $rules $deck]
 if {$ncat != $want} { puts "$rdb has $ncat rule categories, the $deck deck has $want: the deck did not run whole"; exit 1 }
 set n [regexp -all {<item>} $x]
