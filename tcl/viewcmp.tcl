@@ -5,6 +5,8 @@
 # difference, and any real change of a value, a pin or a table is.  Internal
 # power tables (rise_power/fall_power) are a supply energy less C*VDD^2, a
 # difference of near numbers that moves ~0.6% between rebuilds: 2% there.
+# Leakage values (nW) are 1e-4..1e-2 on most cells: the 1e-5 floor would pass
+# a 5 % change of them, so only the relative 0.5 % applies (floor 1e-9).
 # Setup/hold tables and minimum pulse widths come from a bisection whose
 # result is the smallest passing value simulated: two runs land within one
 # bisection step of the same threshold, so they may differ by up to that
@@ -47,7 +49,8 @@ foreach x $ta y $tb {
     if {[string is double -strict $x] && [string is double -strict $y]} {
         set d [expr {abs($x-$y)}]
         set rel [expr {$group in {rise_power fall_power} ? 0.02 : 0.005}]
-        set abs [expr {$group in {rise_constraint fall_constraint min_pulse_width_high min_pulse_width_low} ? 0.005 : 1e-5}]
+        set abs [expr {$group in {rise_constraint fall_constraint min_pulse_width_high min_pulse_width_low} ? 0.005 :
+                       $group in {value cell_leakage_power} ? 1e-9 : 1e-5}]
         if {$d <= max($rel*max(abs($x),abs($y)), $abs)} continue
     }
     puts "$b: token $n is '$y', regenerated '$x'"; exit 1

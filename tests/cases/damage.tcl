@@ -67,6 +67,13 @@ set cases {
         libhalve {oxb__inv_1 cell_rise}
         expect {oxb__inv_1.lib_equal_tt_025C_1v80}
     }
+    lib_leakage_moved {
+        what "committed tt Liberty: a leakage value of oxb__inv_1 2.3 % up (0.00020534 -> 0.00021), under the old 1e-5 absolute floor"
+        file lib/oxbiasscan__tt_025C_1v80.lib
+        old  "leakage_power () \{ when : \"!A\"; value : 0.00020534; \}"
+        new  "leakage_power () \{ when : \"!A\"; value : 0.00021; \}"
+        expect {oxb__inv_1.lib_equal_tt_025C_1v80}
+    }
     vec_model_undefined {
         what "Verilog model of oxb__inv_1 gives Y = 1'bx (the function bench must not pass on zero comparisons)"
         file cells/oxb__inv_1/oxb__inv_1.v
