@@ -188,8 +188,10 @@ costs nine times the bisections, which the 60-minute CI cannot afford with eight
 `cells/<cell>/` layout script, schematic, Verilog model, LEF; `lib/` Liberty per corner;
 `macro/` the scan bank (layout scripts, netlists, LEF);
 `tech/` SITE LEF; `tcl/` Magic and check scripts; `char/` ngspice benches and characterizer;
-`klayout/` XOR script; `pnr/` the P&R block; `tests/` damage and self tests; `reports/` generated
-reports. Never committed: GDS, .ext, extracted netlists, waveforms, DEF/ODB (all under `build/`).
+`klayout/` XOR script; `pnr/` the P&R block; `tests/` damage and self tests (`tests/cases/`:
+inputs the project writes); `reports/` generated reports (`versions.md` by `tcl/versions.tcl`);
+`FIGURES.md` the figures issues set; `mk/` one make file per concern, `mk/run.sh` the stage
+runner; `.ci/` CI's script and install step. Never committed: GDS, .ext, extracted netlists, waveforms, DEF/ODB (all under `build/`).
 
 ## Status
 
@@ -197,10 +199,13 @@ All 27 cells pass every per-cell check of `make test` from a rebuild from source
 `sky130A_mr.drc` and `sky130A.lydrc` (FEOL) in the 4-row contexts; netgen LVS against the
 hand-written schematics; bodies on their straps; function vectors on the PEX netlist at tt and ss,
 at zero and 0.3 V reverse bias, against the Verilog model in Icarus; LEF pins against the layout;
-regenerated LEF and Liberty equal to the committed ones; one re-simulated arc per cell; no kit
-look-alike.  Eleven damaged copies are each caught (`reports/damage.md`).  The P&R block
-(`pnr/`) uses every logic cell, with a CTS tree, and its merged layout passes DRC (three decks),
-LVS and the body check; the macro `oxb_cfg8x8` passes its own 14 checks (`macro/`).
+regenerated LEF and Liberty (per cell group and whole) equal to the committed ones; one
+re-simulated arc per cell with a timing arc (11 cells have none: N/A); no kit look-alike.
+Fourteen damaged copies are each caught (`reports/damage.md`); the verdict scripts, the sealed
+tools, the environment checks and the figures list have self-tests.  The P&R block (`pnr/`) uses
+every logic cell, with a CTS tree, and its merged layout passes DRC (three decks), LVS and the
+body check; the macro `oxb_cfg8x8` passes its own 14 checks (`macro/`).  Four figures of
+`FIGURES.md` are unmet (the list is printed by every run).
 
 Open, and known:
 - Our flops are slower than the kit's on like-for-like PEX (clock-to-Q 1.2-1.4x at the light load)
