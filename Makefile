@@ -46,7 +46,9 @@ endif
 
 MAGS := $(CELLS:%=$(B)/mag/%.mag)
 # in a run's sub-makes (mk/run.sh), RUN, VIEW and CELL say which run it is
+# (given on their command line; not exported to the tools' environment)
 RUN ?= test
+unexport RUN VIEW
 
 # ---------------------------------------------------------------- views, checks
 include mk/views.mk

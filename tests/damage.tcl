@@ -13,7 +13,10 @@ set files [exec git -C $root ls-files -co --exclude-standard]
 exec tar -C $root -cf $dir/src.tar {*}$files
 exec tar -C $dir -xf $dir/src.tar
 file delete $dir/src.tar
-set make [list make -C $dir --no-print-directory -j2]
+# the copy's make sees none of the calling run's variables (make exports
+# command-line ones such as CELL, CORNER, RUN to the environment)
+set make [list env -u MAKEFLAGS -u MAKEOVERRIDES -u MFLAGS -u MAKELEVEL -u CELL -u CORNER -u RUN -u VIEW \
+              make -C $dir --no-print-directory -j2]
 
 proc run {args} {
     if {[catch {exec {*}$args >>& $::dir/damage.log} err]} { return 1 }

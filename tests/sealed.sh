@@ -46,7 +46,8 @@ OUTS="char/$cell/$corner.lib sim/$cell/func_$corner.txt ext/$cell/lvs.spice ext/
       char/$cell/char_$corner.spice sim/$cell/func_$corner.spice"
 
 # the child make gets the parent's job slots (make 4.4 fifo jobserver) but
-# none of its variables (CORNER=... on the parent's command line would drop tt)
+# none of its variables (CORNER=... on the parent's command line would drop tt;
+# make exports command-line variables such as RUN=all to the environment too)
 mflags=""
 for w in ${MAKEFLAGS-}; do
   case $w in --) break ;; -j*|--jobserver-auth=*) mflags="$mflags $w" ;; esac
@@ -56,7 +57,7 @@ echo "     builds: make$mflags in $src"
 
 build() {  # build <mode>: the targets in $src with HOME=$dir/home.<mode>
   local t0=$(date +%s) rc=0
-  env -u CELL -u CORNER -u MAKELEVEL -u MFLAGS MAKEFLAGS="$mflags" HOME="$dir/home.$1" \
+  env -u CELL -u CORNER -u RUN -u VIEW -u MAKEOVERRIDES -u MAKELEVEL -u MFLAGS MAKEFLAGS="$mflags" HOME="$dir/home.$1" \
     make -C "$src" --no-print-directory -k $TARGETS >"$dir/$1.make.log" 2>&1 || rc=$?
   echo "     $1 build: $(( $(date +%s) - t0 )) s (make exit $rc, log $dir/$1.make.log)"
 }
