@@ -123,7 +123,7 @@ all:
 	$(if $(CELL),$(error `make` builds the whole library; one cell: make cell CELL=$(CELL)))
 	$(call run_stages,$(filter-out figures,$(STAGES)) compare figures,RUN=all,$(call run_checks,all,,))
 	$(call measure_figures,-)
-	@tclsh tcl/report.tcl $(ROOT) $(B) "$(CELLS)" "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)" || echo "FAILED: tcl/report.tcl" >>$(R)/stages.failed
+	@tclsh tcl/report.tcl $(ROOT) $(B) "$(CELLS)" "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)" || echo report >>$(R)/stages.failed
 	@if tclsh tcl/summarize.tcl $(R) $(R)/expected.txt >$(R)/summary.txt; then \
 	  for c in $(CELLS); do cp $(B)/lef/$$c.lef cells/$$c/$$c.lef; done; \
 	  for k in $(CORNERS); do cp $(B)/lib/oxbiasscan__$$k.lib lib/; done; \
@@ -152,8 +152,6 @@ $(1)-%:
 	$$(call run,checks,RUN=view VIEW=$(1) CELL=$$*,$$(call run_checks,view,$(1),$$*))
 endef
 $(foreach v,drc lvs lef sim char xor,$(eval $(call view_target,$(v))))
-
-lib: $(CORNERS:%=$(B)/lib/oxbiasscan__%.lib)
 
 clean:
 	rm -rf $(B)
