@@ -1,9 +1,10 @@
 # oxbiasscan -- body-biased SKY130 standard cells.  The whole flow starts here;
 # `make help` lists every target.
 #
-#   make            build every view of every cell, run every check, write
-#                   reports/; only when every check passed, copy the LEF and
-#                   Liberty over the committed ones (else say so, exit 1)
+#   make            build every view of every cell, run every check; only when
+#                   every check passed, copy the LEF and Liberty over the
+#                   committed ones and compare them (else say so, exit 1);
+#                   write reports/
 #   make test       rebuild from source and run every check, the committed
 #                   views compared too; prints "N passed, N failed"
 #   make cell CELL=oxb__inv_1     every check of one cell
@@ -121,18 +122,23 @@ stage-figures: $(if $(CELL),,figure-inputs) $(call res,$(filter figures_selftest
 .PHONY: all test cell help clean lib compare
 all:
 	$(if $(CELL),$(error `make` builds the whole library; one cell: make cell CELL=$(CELL)))
+	@rm -f $(R)/*.res
 	$(call run_stages,$(filter-out figures,$(STAGES)) compare figures,RUN=all,$(call run_checks,all,,))
 	$(call measure_figures,-)
-	@tclsh tcl/report.tcl $(ROOT) $(B) "$(CELLS)" "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)" || echo report >>$(R)/stages.failed
 	@if tclsh tcl/summarize.tcl $(R) $(R)/expected.txt >$(R)/summary.txt; then \
 	  for c in $(CELLS); do cp $(B)/lef/$$c.lef cells/$$c/$$c.lef; done; \
 	  for k in $(CORNERS); do cp $(B)/lib/oxbiasscan__$$k.lib lib/; done; \
 	  cp $(MB)/oxb_cfg8x8.lef macro/oxb_cfg8x8.lef; \
-	  echo "every check passed: committed LEF (cells/, macro/) and Liberty (lib/) updated; reports in reports/"; \
-	  cat $(R)/summary.txt; \
-	else cat $(R)/summary.txt; echo "committed LEF and Liberty NOT updated: a check failed (reports/ written)"; exit 1; fi
+	  echo "every check passed: committed LEF (cells/, macro/) and Liberty (lib/) updated, then compared"; \
+	  printf '%s\n' $(call run_checks,test,,) >$(R)/expected.txt; \
+	  $(MAKE) --no-print-directory -k $(call res,$(filter $(EQUAL_CHECKS),$(call run_checks,test,,))) >$(R)/equal.log 2>&1 \
+	    || echo equal >>$(R)/stages.failed; \
+	else echo "committed LEF and Liberty NOT updated: a check failed"; fi
+	@tclsh tcl/report.tcl $(ROOT) $(B) "$(CELLS)" "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)" || echo report >>$(R)/stages.failed
+	@tclsh tcl/summarize.tcl $(R) $(R)/expected.txt
 
 test:
+	$(if $(CELL),,@rm -f $(R)/*.res)
 	$(call run_stages,$(STAGES),RUN=test,$(call run_checks,test,,$(CELL)))
 	$(if $(CELL),,$(call measure_figures,$(STAGES)))
 	@tclsh tcl/summarize.tcl $(R) $(R)/expected.txt
