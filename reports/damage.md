@@ -13,6 +13,9 @@ scratch copies under build/damage/ (sources untouched).
 | bodies_tap_removed | the p-tap of oxb__tapvb_1 removed: nfet bodies no longer reach the VNB strap | oxb__inv_1.bodies | yes |
 | lef_pin_moved | LEF pin A of oxb__inv_1 moved 0.5 um off its li1 shape | oxb__inv_1.lef_pins | yes |
 | lef_committed_pin_moved | committed LEF of oxb__inv_1 with pin A moved 0.5 um | oxb__inv_1.lef_equal | yes |
-| lib_delay_halved | committed tt Liberty: oxb__inv_1 cell_rise table halved | oxb__inv_1.arc | yes |
+| lib_delay_halved | committed tt Liberty: oxb__inv_1 cell_rise table halved | oxb__inv_1.lib_equal_tt_025C_1v80 | yes |
+| lib_leakage_moved | committed tt Liberty: a leakage value of oxb__inv_1 2.3 % up (0.00020534 -> 0.00021), under the old 1e-5 absolute floor | oxb__inv_1.lib_equal_tt_025C_1v80 | yes |
+| vec_model_undefined | Verilog model of oxb__inv_1 gives Y = 1'bx (the function bench must not pass on zero comparisons) | oxb__inv_1.sim_tt_025C_1v80 | yes |
+| char_delay_halved | the characterizer writes every cell_rise table halved (oxb__inv_1's regenerated tt group) | oxb__inv_1.arc | yes |
 | vec_mux_inputs_swapped | oxb__mux2_1 with A0 and A1 swapped in layout and schematic alike (LVS still matches) | oxb__mux2_1.sim_tt_025C_1v80 | yes |
 | vec_sdf_scd_d_swapped | oxb__sdfxtp_1 with SCD and D swapped in layout (pin labels, by the muxpins argument of oxb::sdf_scanflop) and schematic alike (LVS still matches) | oxb__sdfxtp_1.sim_tt_025C_1v80 | yes |
