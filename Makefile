@@ -99,7 +99,7 @@ endef
 # the unmet figures (FIGURES.md), measured after the last stage so that every
 # stage's time is known; $(1): the stages whose CPU time is the CI time, or -
 define measure_figures
-@$(MAKE) --no-print-directory figures FIG_STAGES="$(1)" >$(R)/figures.log 2>&1 || { cat $(R)/figures.log; echo figures >>$(R)/stages.failed; }
+@$(MAKE) --no-print-directory figures FIG_STAGES="$(1)" >$(R)/figures-list.log 2>&1 || { cat $(R)/figures-list.log; echo figures-list >>$(R)/stages.failed; }
 endef
 
 # `make test` and `make` run in stages so that CI prints each stage's time
@@ -134,7 +134,7 @@ all:
 	  $(MAKE) --no-print-directory -k $(call res,$(filter $(EQUAL_CHECKS),$(call run_checks,test,,))) >$(R)/equal.log 2>&1 \
 	    || echo equal >>$(R)/stages.failed; \
 	else echo "committed LEF and Liberty NOT updated: a check failed"; fi
-	@tclsh tcl/report.tcl $(ROOT) $(B) "$(CELLS)" "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)" || echo report >>$(R)/stages.failed
+	@tclsh tcl/report.tcl $(ROOT) $(B) "$(CELLS)" "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)" >$(R)/report.log 2>&1 || echo report >>$(R)/stages.failed
 	@tclsh tcl/summarize.tcl $(R) $(R)/expected.txt
 
 test:

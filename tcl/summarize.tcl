@@ -24,13 +24,15 @@ foreach e $expected {
     } else { lappend failed [expr {$line eq "" ? "FAIL $e: empty result" : $line}] }
 }
 if {![llength $expected]} { lappend failed "FAIL: no check was run ($expfile lists none)" }
+# stages of mk/run.sh log to stage-<s>.log; the steps after them (figures-list,
+# equal, report) to <s>.log
 if {[file exists $dir/stages.failed]} {
     foreach s [split [string trim [slurp $dir/stages.failed]] \n] {
-        set why ""
-        if {[file exists $dir/stage-$s.log]} {
-            regexp -line {^.*\*\*\*.*$} [slurp $dir/stage-$s.log] why
-        }
-        lappend failed "FAIL stage $s: a make step failed ([string trim $why]; build/results/stage-$s.log)"
+        set log $dir/stage-$s.log
+        if {![file exists $log]} { set log $dir/$s.log }
+        set why "no log"
+        if {[file exists $log]} { set why "see [file tail $log]"; regexp -line {^.*\*\*\*.*$} [slurp $log] why }
+        lappend failed "FAIL stage $s: a make step failed ([string trim $why]; build/results/[file tail $log])"
     }
 }
 foreach l $na { puts $l }
