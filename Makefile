@@ -58,15 +58,17 @@ include mk/pnr.mk
 include mk/macro.mk
 include mk/env.mk
 include mk/figures.mk
+include mk/damage.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
 #   $(call run_checks,run,view,cell): test (all), all (all but the comparisons
 #   with the committed views, which `make` then updates), cell, view, pnr, macro
 ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
-              $(ENV_CHECKS) $(FIGURE_CHECKS)
+              $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS)
 CHECKS_pnr   := $(PNR_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)
+CHECKS_damage := $(DAMAGE_CHECKS)
 VIEW_CHECKS_drc  := drc_magic drc_mr drc_feol
 VIEW_CHECKS_lvs  := lvs bodies
 VIEW_CHECKS_lef  := lef_pins lef_equal
@@ -75,7 +77,7 @@ VIEW_CHECKS_char := arc $(CORNERS:%=lib_equal_%)
 VIEW_CHECKS_xor  := xor_kit
 run_checks = $(strip \
   $(if $(filter view,$(1)),$(addprefix $(3).,$(VIEW_CHECKS_$(2))),\
-  $(if $(filter pnr macro,$(1)),$(CHECKS_$(1)),\
+  $(if $(filter pnr macro damage,$(1)),$(CHECKS_$(1)),\
   $(if $(3),$(addprefix $(3).,$(CELL_CHECKS)),\
   $(if $(filter all,$(1)),$(filter-out $(EQUAL_CHECKS),$(ALL_CHECKS)),$(ALL_CHECKS))))))
 RUN_CHECKS = $(call run_checks,$(RUN),$(VIEW),$(CELL))
@@ -103,7 +105,7 @@ define measure_figures
 endef
 
 # `make test` and `make` run in stages so that CI prints each stage's time
-STAGES := env layout drc lvs sim views pnr macro checks figures
+STAGES := env layout drc lvs sim views pnr macro checks damage figures
 stage-env:     $(call res,$(filter $(ENV_CHECKS),$(RUN_CHECKS)))
 stage-layout:  $(RUN_CELLS:%=$(B)/mag/%.mag) $(RUN_CELLS:%=$(B)/magnl/%.mag) $(RUN_CELLS:%=$(B)/gds/%.gds)
 stage-drc:     $(call pick,drc_magic drc_mr drc_feol bodies xor_kit)
@@ -113,7 +115,8 @@ stage-views:   $(RUN_CELLS:%=$(B)/lef/%.lef) $(foreach k,$(CORNERS),$(RUN_CELLS:
                $(if $(CELL),,lib $(MB)/oxb_cfg8x8.lef)
 stage-pnr:     $(call res,$(filter $(PNR_CHECKS),$(RUN_CHECKS)))
 stage-macro:   $(call res,$(filter $(MACRO_CHECKS),$(RUN_CHECKS)))
-stage-checks:  $(call res,$(filter-out $(FIGURE_CHECKS),$(RUN_CHECKS)))
+stage-checks:  $(call res,$(filter-out $(FIGURE_CHECKS) $(DAMAGE_CHECKS),$(RUN_CHECKS)))
+stage-damage:  $(call res,$(filter $(DAMAGE_CHECKS),$(RUN_CHECKS)))
 stage-compare: compare
 stage-figures: $(if $(CELL),,figure-inputs) $(call res,$(filter figures_selftest,$(RUN_CHECKS)))
 .PHONY: $(addprefix stage-,$(STAGES) compare)
@@ -180,6 +183,7 @@ help:
 	@echo '  make figures          the unmet-figures list (FIGURES.md)'
 	@echo '  make pnr / pnr-test   the P&R block (pnr/) and its checks'
 	@echo '  make macro / macro-test / macro-leak  the scan bank (macro/) and its checks'
+	@echo '  make damage-test      every gate: a case just past its limit must fail, its twin just inside pass'
 	@echo '  make parasitics       reports/parasitics.md (one-off study)'
 	@echo '  make xor-table        closest kit cell per cell'
 	@echo '  make clean            remove build/'

@@ -1,7 +1,8 @@
 # arccheck.tcl -- re-simulate one timing arc of a cell at a point between the
 # table indices (slew between index 2 and 3, load between index 2 and 3, at
 # their geometric means) on the PEX netlist, and compare cell_rise/cell_fall
-# with what the Liberty table gives there.  Pass within 10%.
+# with what the Liberty table gives there.  Pass when the table is within
+# 10% of the simulated value (the reference), too fast or too slow alike.
 # Flops (Verilog model with `always @`): the CLK->Q arc (cell_rise, cell_fall,
 # rise/fall_transition) at CLK slew and Q load between the same indices, with
 # the bench of char/liberty_seq.tcl.  <lib> is the cell's regenerated Liberty
@@ -15,6 +16,12 @@ source $root/char/spice.tcl
 source $root/char/arcs.tcl
 source $root/char/libread.tcl
 
+# the last line: the verdict and, on a failure, which tables are off
+set worst {}
+proc verdict {bad worst} {
+    if {$bad} { puts "FAIL: [join $worst {; }] (limit 10%)"; exit 1 }
+    puts "PASS: every table within 10% of the simulation"; exit 0
+}
 set vdd [dict get [oxb::corner $corner] vdd]
 set info [oxb::verilog_info $root/cells/$cell/$cell.v]
 set ins [dict get $info inputs]; set outs [dict get $info outputs]
@@ -43,12 +50,12 @@ if {[dict get $info seq]} {
         set tbl [oxb::lib_table_get $libtext $cell $o $clk $kind]
         set want [oxb::interp2 $tbl $s $l]
         set got [dict get $r $key]
-        set err [expr {abs($got-$want)/max(abs($want),1e-6)}]
+        set err [expr {abs($want-$got)/max(abs($got),1e-6)}]
         puts [format "%s %s->%s (rising_edge) slew %.4g ns load %.4g pF: simulated %.5g ns, table %.5g ns, error %.1f%%" \
             $kind $clk $o $s $l $got $want [expr {100*$err}]]
-        if {$err > 0.10} { incr bad }
+        if {$err > 0.10} { incr bad; lappend worst "$kind table [format %+.1f%% [expr {100*($want-$got)/$got}]] off the simulation" }
     }
-    exit [expr {$bad ? 1 : 0}]
+    verdict $bad $worst
 }
 set arcs [oxb::comb_arcs $info]
 # exit 77: not applicable (the make rule writes N/A, not PASS)
@@ -74,9 +81,9 @@ foreach {kind key} {cell_rise rise cell_fall fall} {
     set tbl [oxb::lib_table_get $libtext $cell [dict get $arc out] [dict get $arc in] $kind]
     set want [oxb::interp2 $tbl $s $l]
     set got [dict get $r $key]
-    set err [expr {abs($got-$want)/max(abs($want),1e-6)}]
+    set err [expr {abs($want-$got)/max(abs($got),1e-6)}]
     puts [format "%s %s->%s slew %.4g ns load %.4g pF: simulated %.5g ns, table %.5g ns, error %.1f%%" \
         $kind [dict get $arc in] [dict get $arc out] $s $l $got $want [expr {100*$err}]]
-    if {$err > 0.10} { incr bad }
+    if {$err > 0.10} { incr bad; lappend worst "$kind table [format %+.1f%% [expr {100*($want-$got)/$got}]] off the simulation" }
 }
-exit [expr {$bad ? 1 : 0}]
+verdict $bad $worst

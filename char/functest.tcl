@@ -32,6 +32,9 @@ set rpt  $outdir/func_$corner.txt
 set T    4e-9      ;# step length
 set edge 100e-12   ;# input edge
 set cl   10e-15    ;# load on every output
+set iload 1e-6     ;# tie cells: load current with the output at its rail
+set tielim 0.1     ;# tie cells: output level within this of its rail (V)
+set cmin  0.5      ;# decaps: measured C at least this part of the oxide estimate
 
 proc bits {n w} { set r {}; for {set i [expr {$w-1}]} {$i >= 0} {incr i -1} { lappend r [expr {($n >> $i) & 1}] }; return $r }
 
@@ -111,10 +114,10 @@ switch $kind {
         append d ".endc\n.end\n"
     }
     tie {
-        # a load to the opposite rail that draws 1 uA with the output at its
+        # a load to the opposite rail that draws iload with the output at its
         # rail (a resistor, not a current source: during power-up a current
         # source would drive the unpowered output far outside the rails)
-        set rload [expr {$vdd/1e-6}]
+        set rload [expr {$vdd/$iload}]
         foreach o $outs {
             if {$o eq "HI"} { append d "R_$o $o 0 $rload\n" } else { append d "R_$o $o VPWR $rload\n" }
         }
@@ -162,7 +165,9 @@ proc ngval {out name} {
     return ""
 }
 
-set fails 0
+# every fault, in words: the last line names the first ones (the check's reason)
+set faults {}
+proc fault {msg} { lappend ::faults $msg; puts $::r $msg }
 set r [open $rpt w]
 puts $r "$cell at $corner ($kind bench)"
 switch $kind {
@@ -212,30 +217,27 @@ switch $kind {
                     append line " $o spice=[format %.3f [expr {$v eq {} ? -1 : $v}]]($got) model=$exp"
                     if {$exp in {0 1}} {
                         incr compared; dict set defined $o 1
-                        if {$got ne $exp} { incr fails; append line " MISMATCH" }
+                        if {$got ne $exp} { fault "output mismatch: $o spice $got model $exp (bias $bias step $k)"; append line " MISMATCH" }
                     } elseif {!$seq || [dict exists $defined $o]} {
-                        incr fails; append line " MODEL-UNDEFINED"
+                        fault "model undefined: $o = $exp (bias $bias step $k)"; append line " MODEL-UNDEFINED"
                     }
                 }
                 puts $r $line
             }
         }
-        puts $r "[llength $steps] steps x [llength $outs] outputs x 2 bias points: $compared compared, $fails faults"
-        if {$compared == 0} { incr fails; puts $r "no output was compared (the model gave no 0/1 value)" }
+        puts $r "[llength $steps] steps x [llength $outs] outputs x 2 bias points: $compared compared, [llength $faults] faults"
+        if {$compared == 0} { fault "no output was compared (the model gave no 0/1 value)" }
     }
     tie {
+        set ua [format %g [expr {$iload*1e6}]]
         foreach o $outs {
-            set v [ngval $out "v\\([string tolower $o]\\)"]
-            if {$v eq ""} { incr fails; puts $r "$o: no value"; continue }
-            set ok [expr {$o eq "HI" ? $v >= $vdd - 0.1 : $v <= 0.1}]
-            if {!$ok} { incr fails }
-            puts $r "$o = [format %.4f $v] V with a 1 uA load (limit 0.1 V from its rail): [expr {$ok ? "ok" : "FAIL"}]"
-            foreach {tag what} {pu_fast "after a 1 ns power-up ramp" pu_slow "after a 10 us power-up ramp"} {
-                set v [ngval $out "${tag}_[string tolower $o]"]
-                if {$v eq ""} { incr fails; puts $r "$o $what: no value"; continue }
-                set ok [expr {$o eq "HI" ? $v >= $vdd - 0.1 : $v <= 0.1}]
-                if {!$ok} { incr fails }
-                puts $r "$o = [format %.4f $v] V $what, same load: [expr {$ok ? "ok" : "FAIL"}]"
+            foreach {tag what} [list "" "with a $ua uA load" pu_fast "after a 1 ns power-up ramp, same load" pu_slow "after a 10 us power-up ramp, same load"] {
+                set v [ngval $out [expr {$tag eq "" ? "v\\([string tolower $o]\\)" : "${tag}_[string tolower $o]"}]]
+                if {$v eq ""} { fault "$o $what: no value"; continue }
+                set off [expr {$o eq "HI" ? $vdd - $v : $v}]
+                set ok [expr {$off <= $tielim}]
+                puts $r "$o = [format %.4f $v] V $what: [format %.4f $off] V from its rail (limit $tielim V): [expr {$ok ? "ok" : "FAIL"}]"
+                if {!$ok} { fault "$o [format %.3f $off] V from its rail $what (limit $tielim V)" }
             }
         }
     }
@@ -245,18 +247,26 @@ switch $kind {
         set area 0.0
         foreach {m w l} [regexp -all -inline {w=([\d.]+) l=([\d.]+)} [oxb::slurp $pex]] { set area [expr {$area + $w*$l}] }
         set est [expr {$area * 8.4e-15}]
-        if {$cval eq "" || $cval < 0.5*$est} { incr fails }
-        puts $r "C(VPWR-VGND) = [format %.2f [expr {$cval*1e15}]] fF; gate area [format %.2f $area] um2, oxide estimate [format %.2f [expr {$est*1e15}]] fF; pass at >= 50%"
-        puts $r "decap_fF [format %.3f [expr {$cval*1e15}]]"
+        if {$cval eq "" || $est <= 0} {
+            fault "no capacitance measured or no gate area extracted"
+        } else {
+            set ratio [expr {$cval/$est}]
+            puts $r "C(VPWR-VGND) = [format %.2f [expr {$cval*1e15}]] fF; gate area [format %.2f $area] um2, oxide estimate [format %.2f [expr {$est*1e15}]] fF; [format %.1f [expr {100*$ratio}]]% of it (pass at >= [expr {100*$cmin}]%)"
+            puts $r "decap_fF [format %.3f [expr {$cval*1e15}]]"
+            if {$ratio < $cmin} { fault "decap C [format %.1f [expr {100*$ratio}]]% of the oxide estimate (limit [expr {100*$cmin}]%)" }
+        }
     }
     nodevice {
         foreach s {vpwr vgnd vnb vpb} {
             set v [ngval $out "i\\($s\\)"]
-            if {$v eq "" || abs($v) > 1e-9} { incr fails }
+            if {$v eq "" || abs($v) > 1e-9} { fault "I($s) = $v A (limit 1 nA)" }
             puts $r "I($s) = $v A (limit 1 nA)"
         }
     }
 }
 close $r
-if {$fails} { puts "FAIL: $fails faults (see $rpt)"; exit 1 }
+if {[llength $faults]} {
+    set more [expr {[llength $faults] > 2 ? " ..." : ""}]
+    puts "FAIL: [llength $faults] faults: [join [lrange $faults 0 1] {; }]$more"; exit 1
+}
 puts "PASS"

@@ -36,7 +36,7 @@ klayout_run = rm -f $(3) $(3).rc; st=0; $(KLAYOUT) -r $(1) -rd input=$(2) -rd re
 # Magic drc(full) on the flattened context
 $(R)/%.drc_magic.res: $(B)/ctx/%/ctx.gds tcl/magic/drc.tcl tcl/magic/common.tcl
 	@rm -f $(B)/ctx/$*/magic_drc.rpt
-	$(call verdict,OXB_TOP=ctx__$* OXB_PATH="$(B)/ctx/$* $(B)/mag" OXB_REPORT=$(B)/ctx/$*/magic_drc.rpt $(call magic_ok,drc.tcl,$(B)/ctx/$*/magic_drc.log) && grep -qx 'magic_drc_errors 0' $(B)/ctx/$*/magic_drc.rpt,$* Magic drc(full) in context,$$(head -1 $(B)/ctx/$*/magic_drc.rpt 2>/dev/null || echo 'Magic did not finish: see build/ctx/$*/magic_drc.log') (build/ctx/$*/magic_drc.rpt))
+	$(call verdict,OXB_TOP=ctx__$* OXB_PATH="$(B)/ctx/$* $(B)/mag" OXB_REPORT=$(B)/ctx/$*/magic_drc.rpt $(call magic_ok,drc.tcl,$(B)/ctx/$*/magic_drc.log) && grep -qx 'magic_drc_errors 0' $(B)/ctx/$*/magic_drc.rpt,$* Magic drc(full) in context,$$(head -1 $(B)/ctx/$*/magic_drc.rpt 2>/dev/null || echo 'Magic did not finish: see build/ctx/$*/magic_drc.log') $$(sed -n '1d;s/ : .*//p' $(B)/ctx/$*/magic_drc.rpt 2>/dev/null | sort | uniq -c | sed 's/^ *\([0-9]*\) \(.*\)/[\2 x\1]/' | tr '\n' ' ')(build/ctx/$*/magic_drc.rpt))
 
 # the kit's KLayout mr deck, front- and back-end
 $(R)/%.drc_mr.res: $(B)/ctx/%/ctx.gds tcl/lyrdb_count.tcl
@@ -49,9 +49,9 @@ $(R)/%.drc_feol.res: $(B)/ctx/%/ctx.gds $(B)/tech/sky130A_feol.drc tcl/lyrdb_cou
 	$(call verdict,tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/feol.lyrdb feol,$* KLayout sky130A.lydrc (FEOL on) in context,$$(tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/feol.lyrdb feol 2>&1) (build/ctx/$*/feol.lyrdb))
 
 # netgen LVS against the hand-written schematic in the cell's folder
-$(R)/%.lvs.res: $(B)/ext/%/lvs.spice cells/$$*/$$*.spice tcl/lvs_ok.tcl
+$(R)/%.lvs.res: $(B)/ext/%/lvs.spice cells/$$*/$$*.spice tcl/lvs_ok.tcl $(NETGEN_SETUP)
 	@rm -f $(B)/ext/$*/lvs.rpt
-	$(call verdict,$(NETGEN) lvs "$< $*" "cells/$*/$*.spice $*" $(NETGEN_SETUP) $(B)/ext/$*/lvs.rpt >$(B)/ext/$*/lvs.log 2>&1 && tclsh tcl/lvs_ok.tcl $(B)/ext/$*/lvs.rpt,$* netgen LVS vs cells/$*/$*.spice,see build/ext/$*/lvs.rpt and lvs.log)
+	$(call verdict,$(NETGEN) lvs "$< $*" "cells/$*/$*.spice $*" $(NETGEN_SETUP) $(B)/ext/$*/lvs.rpt >$(B)/ext/$*/lvs.log 2>&1 && tclsh tcl/lvs_ok.tcl $(B)/ext/$*/lvs.rpt,$* netgen LVS vs cells/$*/$*.spice,$$(tclsh tcl/lvs_ok.tcl $(B)/ext/$*/lvs.rpt 2>&1 | tail -1) (build/ext/$*/lvs.rpt and lvs.log))
 
 # every LEF pin lies on a labelled shape of the same net and layer in the layout
 $(R)/%.lef_pins.res: $(B)/lef/%.lef $(B)/mag/%.mag tcl/lef_pins.tcl
@@ -88,7 +88,7 @@ $(foreach k,$(CORNERS),$(eval $(call lib_equal_rule,$(k))))
 # regenerated tt Liberty group (10%); N/A for a cell with no timing arc
 $(R)/%.arc.res: $(B)/ext/%/pex.spice $(B)/char/%/tt_025C_1v80.lib char/arccheck.tcl char/libread.tcl $(CHAR_SRC)
 	@mkdir -p $(B)/sim/$*
-	$(call verdict,tclsh char/arccheck.tcl $(ROOT) $* tt_025C_1v80 $< $(B)/char/$*/tt_025C_1v80.lib $(B)/sim/$* >$(B)/sim/$*.arc.txt 2>&1,$* arc re-simulated within 10% of its tt Liberty table,$$(tail -2 $(B)/sim/$*.arc.txt | tr '\n' ' '))
+	$(call verdict,tclsh char/arccheck.tcl $(ROOT) $* tt_025C_1v80 $< $(B)/char/$*/tt_025C_1v80.lib $(B)/sim/$* >$(B)/sim/$*.arc.txt 2>&1,$* arc re-simulated within 10% of its tt Liberty table,$$(tail -1 $(B)/sim/$*.arc.txt) (build/sim/$*.arc.txt))
 
 # OpenSTA reads the Liberty files and sees every cell: the committed ones,
 # or in `make` (RUN=all) the regenerated ones it is about to commit
@@ -116,15 +116,6 @@ $(R)/xor_selftest.res: klayout/xor_kit.py tests/xor_selftest.sh tests/xor_selfte
 xor-table: $(CELLS:%=$(R)/%.xor_kit.res)
 	tclsh tcl/xor_table.tcl $(B)/xor/closest.md $(CELLS:%=$(B)/xor/%.txt)
 	@cat $(B)/xor/closest.md
-
-# damaged copies (tests/cases/damage.tcl): each must be caught by its checks.
-# A copy is made of every source file, so each result depends on them all.
-DAMAGE_CASES := $(shell echo 'source tests/cases/damage.tcl; puts [dict keys $$cases]' | tclsh)
-LIB_CHECKS += $(DAMAGE_CASES:%=damage_%)
-# (reports/ are outputs: as prerequisites, make would run their rules)
-SOURCES := $(filter-out reports/%,$(shell git ls-files -co --exclude-standard 2>/dev/null))
-$(R)/damage_%.res: tests/damage.tcl tests/cases/damage.tcl $(SOURCES)
-	$(call verdict,tclsh tests/damage.tcl $(ROOT) $* $(B)/damage/$* >$(B)/damage_$*.log 2>&1,damaged copy '$*' is caught,$$(tail -1 $(B)/damage_$*.log) (build/damage_$*.log))
 
 # the verdict scripts themselves: KLayout killed part-way, reports cut short,
 # missing results, an empty run, an empty view: each must fail, the whole

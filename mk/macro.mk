@@ -93,7 +93,7 @@ $(MB)/lvs/$(1)/$(2).lvs.spice: $(3) macro/extract.tcl
 	@rm -rf $$(@D) && mkdir -p $$(@D)
 	@OXB_TOP=$(2) OXB_PATH="$$(dir $(3)) $(B)/mag" OXB_OUT=$$(@D) $$(call mstep,extract.tcl,$$(@D)/extract.log)
 	@test -f $$@ || { echo "FAILED: extraction of $(2), see $$(@D)/extract.log"; exit 1; }
-$(MR)/$(1).lvs.res: $(MB)/lvs/$(1)/$(2).lvs.spice $(4) $(MACRO_SPICE) macro/lvs.tcl tcl/lvs_ok.tcl
+$(MR)/$(1).lvs.res: $(MB)/lvs/$(1)/$(2).lvs.spice $(4) $(MACRO_SPICE) macro/lvs.tcl tcl/lvs_ok.tcl $(NETGEN_SETUP)
 	@rm -f $(MB)/lvs/$(1)/lvs.rpt
 	$$(call verdict,cd $(MB)/lvs/$(1) && OXB_ROOT=$(ROOT) OXB_LAYOUT=$$< OXB_SCHEM="$(addprefix $(ROOT)/,$(4))" OXB_TOP=$(2) OXB_SETUP=$(NETGEN_SETUP) OXB_REPORT=lvs.rpt OXB_CELLS="$(MACRO_CELLS)" $(NETGEN) source $(ROOT)/macro/lvs.tcl >lvs.log 2>&1 && cd $(ROOT) && tclsh tcl/lvs_ok.tcl $(MB)/lvs/$(1)/lvs.rpt && ! grep -h '^merge' $(MB)/lvs/$(1)/*.ext | grep -q '"VSUBS"',$(2) netgen LVS vs $(lastword $(4)) (no net merged into the substrate),see $(MB)/lvs/$(1)/lvs.rpt)
 endef

@@ -87,7 +87,7 @@ $(PNR)/ext/$(PNR_TOP).spice: $(PNR)/mag/$(PNR_TOP).mag pnr/scripts/magic_extract
 	@OXB_TOP=$(PNR_TOP) OXB_PATH="$(PNR)/mag $(B)/mag" OXB_OUT=$(@D) \
 	  $(call pnr_magic,magic_extract.tcl,$(@D)/extract.log)
 	@test -f $@ || { echo "FAILED: extraction, see $(@D)/extract.log"; exit 1; }
-$(PNR)/ext/lvs.rpt: $(PNR)/ext/$(PNR_TOP).spice $(PNR)/$(PNR_TOP).v pnr/scripts/netgen_lvs.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
+$(PNR)/ext/lvs.rpt: $(PNR)/ext/$(PNR_TOP).spice $(PNR)/$(PNR_TOP).v pnr/scripts/netgen_lvs.tcl $(NETGEN_SETUP) $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 	@rm -f $@.tmp && cd $(@D) && OXB_ROOT=$(ROOT) OXB_LAYOUT=$< OXB_VERILOG=$(PNR)/$(PNR_TOP).v OXB_TOP=$(PNR_TOP) \
 	  OXB_SETUP=$(NETGEN_SETUP) OXB_REPORT=$@.tmp OXB_CELLS="$(CELLS)" \
 	  $(NETGEN) source $(ROOT)/pnr/scripts/netgen_lvs.tcl >$(@D)/lvs.log 2>&1 \

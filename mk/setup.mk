@@ -45,7 +45,10 @@ STA       := sta -no_init -no_splash -exit
 #   ~/.spiceinit unless -n: its one call site is oxb::ngspice in char/spice.tcl
 #   (`ngspice -n -b`).  tclsh reads ~/.tclshrc only when interactive; Icarus
 #   (iverilog, vvp) reads no rc file.
-NETGEN_SETUP := $(TECH)/libs.tech/netgen/sky130A_setup.tcl
+# the kit setup with exact W/L (tech/netgen_setup.tcl)
+NETGEN_SETUP := $(ROOT)/tech/netgen_setup.tcl
+# kit cells extracted for the like-for-like comparison: the kit's own setup
+KIT_NETGEN_SETUP := $(TECH)/libs.tech/netgen/sky130A_setup.tcl
 MR_DECK   := $(TECH)/libs.tech/klayout/drc/sky130A_mr.drc
 LY_DECK   := $(TECH)/libs.tech/klayout/drc/sky130A.lydrc
 SPICE_LIB := $(TECH)/libs.tech/combined/sky130.lib.spice

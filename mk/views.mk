@@ -42,7 +42,7 @@ $(B)/kitext/%/pex.spice: $(KIT_SC)/mag/%.mag tcl/magic/extract.tcl tcl/spice_sor
 	@OXB_CELL=$* OXB_MAG=$(KIT_SC)/mag OXB_OUT=$(@D) $(call magic_step,extract.tcl,$(@D)/extract.log)
 	@mv $(@D)/$*.lvs.spice $(@D)/lvs.spice && tclsh tcl/spice_sort.tcl $(@D)/$*.c.spice $(@D)/c.spice
 	@tclsh tcl/spice_sort.tcl $(@D)/$*.pex.spice $(@D)/pex.sorted.spice
-	@$(NETGEN) lvs "$(@D)/lvs.spice $*" "$(KIT_SC)/spice/sky130_fd_sc_hd.spice $*" $(NETGEN_SETUP) $(@D)/lvs.rpt >$(@D)/lvs.log 2>&1 \
+	@$(NETGEN) lvs "$(@D)/lvs.spice $*" "$(KIT_SC)/spice/sky130_fd_sc_hd.spice $*" $(KIT_NETGEN_SETUP) $(@D)/lvs.rpt >$(@D)/lvs.log 2>&1 \
 	  || { echo "FAILED: netgen on the kit's $*, see $(@D)/lvs.log"; exit 1; }
 	@tclsh tcl/kitext_ok.tcl $(@D)/lvs.spice $(@D)/pex.sorted.spice $(KIT_SC)/spice/sky130_fd_sc_hd.spice $* $(@D)/lvs.rpt >$(@D)/kitext.txt || { cat $(@D)/kitext.txt; echo "FAILED: kit layout extraction of $*, see $(@D)"; exit 1; }
 	@mv $(@D)/pex.sorted.spice $@

@@ -12,13 +12,15 @@ foreach line [split $t \n] {
         dict set sd $d 1; dict set sd $s 1
     }
 }
-set bad 0
+set bad 0; set first {}
 foreach dv $devs {
     lassign $dv b model
     set want [expr {[string match *nfet* $model] ? "VNB" : "VPB"}]
-    if {![regexp "(^|\\.)$want\$" $b]} { puts "$model body on '$b', not a $want strap"; incr bad }
-    if {[dict exists $sd $b]} { puts "$model body '$b' is also a source/drain node"; incr bad }
+    set msg {}
+    if {![regexp "(^|\\.)$want\$" $b]} { lappend msg "$model body on '$b', not a $want strap" }
+    if {[dict exists $sd $b]} { lappend msg "$model body '$b' is also a source/drain node" }
+    foreach m $msg { puts $m; incr bad; if {[llength $first] < 2} { lappend first $m } }
 }
-puts "[llength $devs] devices, $bad bodies not on their straps"
+puts "[llength $devs] devices, $bad bodies not on their straps[expr {$bad ? ": [join $first {; }]" : ""}]"
 if {[llength $devs] == 0} { puts "no devices in the context"; exit 1 }
 exit [expr {$bad ? 1 : 0}]

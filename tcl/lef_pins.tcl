@@ -124,6 +124,8 @@ proc on_net {r layer pin} {
 # --- read the LEF pins
 set f [open $leffile]; set lef [read $f]; close $f
 set bad 0; set npins 0; set pin ""; set layer ""
+set faults {}
+proc fault {msg} { puts $msg; lappend ::faults $msg; incr ::bad }
 foreach line [split $lef \n] {
     if {[regexp {^\s*PIN (\S+)} $line -> pin]} { incr npins; continue }
     if {[regexp {^\s*END (\S+)} $line -> e] && $e eq $pin} { set pin ""; continue }
@@ -131,12 +133,12 @@ foreach line [split $lef \n] {
     if {[regexp {^\s*LAYER (\S+)} $line -> layer]} continue
     if {[regexp {^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> x0 y0 x1 y1]} {
         set r [list [nm $x0] [nm $y0] [nm $x1] [nm $y1]]
-        if {![dict exists $types $layer]} { puts "pin $pin: unknown layer $layer"; incr bad; continue }
+        if {![dict exists $types $layer]} { fault "pin $pin: unknown layer $layer"; continue }
         set rects {}
         foreach t [dict get $types $layer] { if {[info exists paint($t)]} { lappend rects {*}$paint($t) } }
-        if {![covered $r $rects]} { puts "pin $pin: $layer RECT $r is not on layout paint"; incr bad }
+        if {![covered $r $rects]} { fault "pin $pin: $layer RECT $r is not on layout paint" }
         if {$layer in {li1 met1 met2}} {
-            if {![on_net $r $layer $pin]} { puts "pin $pin: $layer RECT $r is not on the net labelled $pin"; incr bad }
+            if {![on_net $r $layer $pin]} { fault "pin $pin: $layer RECT $r is not on the net labelled $pin" }
             continue
         }
         set lab 0
@@ -144,7 +146,7 @@ foreach line [split $lef \n] {
             lassign $l name lt a b c d
             if {$name eq $pin && $lt eq [dict get $labeltype $layer] && [overlaps $r [list $a $b $c $d]]} { set lab 1 }
         }
-        if {!$lab} { puts "pin $pin: $layer RECT $r holds no label $pin"; incr bad }
+        if {!$lab} { fault "pin $pin: $layer RECT $r holds no label $pin" }
     }
 }
 if {$npins == 0} { puts "no pins in $leffile"; exit 1 }
@@ -167,10 +169,10 @@ foreach layer {li1 met1} {
         if {![info exists paint($t)]} continue
         foreach r $paint($t) {
             incr nshape
-            if {![covered $r $rs]} { puts "$layer shape $r ($t) is under no pin or OBS"; incr bad }
+            if {![covered $r $rs]} { fault "$layer shape $r ($t) is under no pin or OBS" }
         }
     }
 }
 puts "$nshape li1/met1 shapes checked against pins and OBS"
-puts "$npins pins, $bad faults"
+puts "$npins pins, $bad faults[expr {$bad ? ": [join [lrange $faults 0 1] {; }]" : ""}]"
 exit [expr {$bad ? 1 : 0}]

@@ -26,5 +26,10 @@ set ncat [regexp -all {<category>} $cats]
 set want [dict get $rules $deck]
 if {$ncat != $want} { puts "$rdb has $ncat rule categories, the $deck deck has $want: the deck did not run whole"; exit 1 }
 set n [regexp -all {<item>} $x]
-puts "klayout_drc_errors $n ($ncat rules)"
+# the rules violated, with their counts (an item names its category)
+set items [string range $x [string first </categories> $x] end]
+set per [dict create]
+foreach {- c} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>|<tags/>)?\s*<category>'?([^<']*)'?</category>} $items] { dict incr per $c }
+set rules [join [lmap {c k} $per {string cat "\[$c x$k\]"}] " "]
+puts "klayout_drc_errors $n ($ncat rules)[expr {$n ? " $rules" : ""}]"
 exit [expr {$n == 0 ? 0 : 1}]

@@ -1,5 +1,6 @@
 # viewcmp.tcl -- compare a regenerated view with the committed one.
-# Equality: the same text token for token, where two numbers count as equal
+# Equality: the same text token for token.  LEF numbers are equal when they
+# round to the same 0.0005 um (below).  Liberty numbers count as equal
 # when they differ by at most 0.5% of the larger or 1e-5 absolute -- so noise
 # in the last printed digit (4-5 significant digits from ngspice) is not a
 # difference, and any real change of a value, a pin or a table is.  Internal
@@ -39,21 +40,35 @@ if {[llength $ta] == 0} { puts "$a: nothing to compare"; exit 1 }
 if {[llength $ta] != [llength $tb]} {
     puts "$b: [llength $tb] tokens, regenerated [llength $ta]"; exit 1
 }
+# a LEF is exact: its numbers are database units (DATABASE MICRONS, 1000 or
+# 2000 to the micron); two coordinates are equal when they round to the same
+# 1/2000 um (half the finest grid of any LEF here), so one 5 nm grid step is
+# a difference and a reformatted number is not
+set lef [regexp {^\s*(VERSION|#|NAMESCASESENSITIVE|BUSBITCHARS|MACRO|UNITS)} [lindex $ta 0]]
+if {[string match *.lef $a]} { set lef 1 }
 set n 0
 set group ""
 foreach x $ta y $tb {
     incr n
     if {$x in {cell_rise cell_fall rise_transition fall_transition rise_power fall_power capacitance value cell_leakage_power area
-               rise_constraint fall_constraint min_pulse_width_high min_pulse_width_low}} { set group $x }
+               rise_constraint fall_constraint min_pulse_width_high min_pulse_width_low RECT SIZE ORIGIN POLYGON}} { set group $x }
     if {$x eq $y} continue
+    set why ""
     if {[string is double -strict $x] && [string is double -strict $y]} {
         set d [expr {abs($x-$y)}]
-        set rel [expr {$group in {rise_power fall_power} ? 0.02 : 0.005}]
-        set abs [expr {$group in {rise_constraint fall_constraint min_pulse_width_high min_pulse_width_low} ? 0.005 :
-                       $group in {value cell_leakage_power} ? 1e-9 : 1e-5}]
-        if {$d <= max($rel*max(abs($x),abs($y)), $abs)} continue
+        if {$lef} {
+            if {round($x*2000) == round($y*2000)} continue
+            set why " ($group; LEF numbers must be equal to 0.0005 um)"
+        } else {
+            set rel [expr {$group in {rise_power fall_power} ? 0.02 : 0.005}]
+            set abs [expr {$group in {rise_constraint fall_constraint min_pulse_width_high min_pulse_width_low} ? 0.005 :
+                           $group in {value cell_leakage_power} ? 1e-9 : 1e-5}]
+            if {$d <= max($rel*max(abs($x),abs($y)), $abs)} continue
+            set m [expr {max(abs($x),abs($y))}]
+            set why [format " (%s; %.3g apart, %.3g%% of the larger; limit %g%% or %g)" $group $d [expr {$m > 0 ? 100.0*$d/$m : 0}] [expr {100*$rel}] $abs]
+        }
     }
-    puts "$b: token $n is '$y', regenerated '$x'"; exit 1
+    puts "$b: token $n is '$y', regenerated '$x'$why"; exit 1
 }
 puts "equal: [llength $ta] tokens compared"
 exit 0
