@@ -20,13 +20,20 @@
 #            H == h (double-height kit cells, or a kit-height copy).
 #   each also mirrored left-right ("-MY"): the kit's SYMMETRY allows it, and a
 #            flipped copy is still a copy.
-# A cell is EQUAL to a kit cell when, at some placement, the XOR is empty on
-# all three layers (exactly, at 1 nm); the check then fails.  The report also
-# gives, for information, the XOR inside the kit cell's own window
-# (0..W x off-0.24 .. off+h+0.24, i.e. including its rails): zero there means
-# the kit cell's three layers are found unchanged inside our taller cell.  That
-# number does not decide PASS/FAIL.
-#
+# A cell is a LOOKALIKE of a kit cell (the check fails) when, at some
+# placement, the XOR of diff+poly+met1 inside the kit cell's window
+# (0..W x off-0.24 .. off+h+0.24, i.e. the kit cell and its rails) is less
+# than THRESHOLD (0.40) times the area of our diff+poly+met1 inside that
+# window:  rel_window = window XOR / our window area < 0.40.  An exact copy
+# gives 0; the window makes a kit cell copied into one half of our
+# double-height cell count as a copy whatever the other half holds (the
+# whole-cell ratio there is other/(kit+other): 0.34 for the kit inv_1 over
+# our own oxb__inv_1's lower half, past 0.40 once the other half holds 2/3
+# of the kit cell's area).  Our 27 cells' closest values
+# lie at 0.73 and above (build/xor/closest.md); a copy of
+# sky130_fd_sc_hd__inv_1 moved sideways by dx crosses 0.40 between dx 0.140
+# and 0.145 um (tests/cases/damage/xor.tcl pins both sides).  The whole-cell
+# ratio (XOR / our area) is reported beside it, for information.
 # The report is written to <report>.tmp and moved in place at the end, so a
 # crashed run leaves no report (the make rule then fails the check).
 import os
@@ -49,6 +56,7 @@ BOUNDARY = (235, 4)
 KIT_AREAID = (81, 4)  # areaid.sc: the kit cells' own boundary marker
 DBU = 0.001          # common grid for all comparisons (um)
 RAIL = 0.24          # half-width of the met1 rails, for the window metric
+THRESHOLD = 0.40     # rel_window below this: a look-alike (see the header)
 
 def read(path, boundary):
     """Read only the compared layers and the given boundary layer."""
@@ -136,13 +144,20 @@ for c in kit_ly.top_cells():
         cands.append((c, s))
 cands.sort(key=lambda cs: cs[0].name)
 
-rows = []   # (total, rel, name, placement, per-layer, window_total)
+def ratio(x, a):
+    return 0.0 if x == 0 else (x / a if a else float("inf"))
+
+# one row per kit cell and placement:
+# (rel_window, name, placement, window_xor, our_window_area, total, rel, per-layer)
+rows = []
 for c, (kw, kh, ox, oy) in cands:
     kit = {n: region(kit_ly, c, l, d) for n, l, d in LAYERS}
     offs = [("origin", 0)]
     if um(kh) != H:
         offs.append(("top", H - um(kh)))
     for pname, dy in offs:
+        win = pya.Region(pya.Box(0, dy - um(RAIL), W, dy + um(kh) + um(RAIL)))
+        mine_win = sum(area_um2(mine[n] & win) for n in mine)
         for mir in (False, True):
             # LEF ORIGIN (ox, oy): the GDS origin sits at (ox, oy) from the
             # boundary's lower-left (0 0 for every hd cell); move the boundary
@@ -152,26 +167,27 @@ for c, (kw, kh, ox, oy) in cands:
             if mir:
                 place = pya.ICplxTrans(1.0, 180, True, W, 0) * place
             per = {}
-            win = pya.Region(pya.Box(0, dy - um(RAIL), W, dy + um(kh) + um(RAIL)))
             wtot = 0.0
             for n in kit:
-                k = kit[n].transformed(place)
-                x = mine[n] ^ k
+                x = mine[n] ^ kit[n].transformed(place)
                 per[n] = area_um2(x)
                 wtot += area_um2(x & win)
             tot = sum(per.values())
-            rows.append((tot, tot / mine_area if mine_area else float("inf"),
-                         c.name, pname + ("-MY" if mir else ""), per, wtot))
-rows.sort(key=lambda r: (r[0], r[2], r[3]))
+            rows.append((ratio(wtot, mine_win), c.name, pname + ("-MY" if mir else ""),
+                         wtot, mine_win, tot, ratio(tot, mine_area), per))
+rows.sort(key=lambda r: (r[0], r[1], r[2]))
 
 # ---------------------------------------------------------------- report
-equal = [r for r in rows if all(v == 0 for v in r[4].values())]
 if not cands:
     result = "NO_SAME_WIDTH no kit cell is %.3f um wide" % (W * DBU)
-elif equal:
-    result = "EQUAL " + " ".join("%s@%s" % (r[2], r[3]) for r in equal)
+elif rows[0][0] < THRESHOLD:
+    b = rows[0]
+    result = ("LOOKALIKE %s@%s: diff+poly+met1 XOR in its window %.4f um2 = %.4f of ours there (%.4f um2), "
+              "below the threshold %.2f" % (b[1], b[2], b[3], b[0], b[4], THRESHOLD))
 else:
-    result = "DISTINCT %d kit cells of width %.3f um differ at every placement" % (len(cands), W * DBU)
+    b = rows[0]
+    result = ("DISTINCT %d kit cells of width %.3f um: closest %s@%s rel_window %.4f >= threshold %.2f"
+              % (len(cands), W * DBU, b[1], b[2], b[0], THRESHOLD))
 
 lines = []
 lines.append("cell %s" % CELL)
@@ -183,22 +199,23 @@ lines.append("kit_candidates %d" % len(cands))
 lines.append("kit_sized_from_areaid %d %s" % (len(no_lef), " ".join(sorted(no_lef))))
 lines.append("kit_lef_areaid_mismatch %d %s" % (len(mismatch), " ".join(sorted(mismatch))))
 lines.append("kit_not_compared_unsized %d %s" % (len(unsized), " ".join(sorted(unsized))))
+lines.append("threshold %.2f" % THRESHOLD)
 lines.append("result " + result)
 if rows:
     b = rows[0]
-    lines.append("closest %s %s xor_um2 %.4f rel %.4f" % (b[2], b[3], b[0], b[1]))
-    bw = min(rows, key=lambda r: (r[5], r[2], r[3]))
-    lines.append("closest_window %s %s window_xor_um2 %.4f" % (bw[2], bw[3], bw[5]))
+    lines.append("closest %s %s window_xor_um2 %.4f our_window_um2 %.4f rel_window %.4f" % (b[1], b[2], b[3], b[4], b[0]))
+    bw = min(rows, key=lambda r: (r[6], r[1], r[2]))
+    lines.append("closest_whole %s %s xor_um2 %.4f rel %.4f" % (bw[1], bw[2], bw[5], bw[6]))
 else:
-    lines.append("closest none - - -")
+    lines.append("closest none - - - - - - -")
 lines.append("")
-lines.append("# kit_cell placement xor_total_um2 rel diff poly met1 window_xor_um2")
+lines.append("# kit_cell placement rel_window window_xor_um2 our_window_um2 xor_total_um2 rel diff poly met1")
 for r in rows:
-    lines.append("%s %s %.4f %.4f %.4f %.4f %.4f %.4f" % (
-        r[2], r[3], r[0], r[1], r[4]["diff"], r[4]["poly"], r[4]["met1"], r[5]))
+    lines.append("%s %s %.4f %.4f %.4f %.4f %.4f %.4f %.4f %.4f" % (
+        r[1], r[2], r[0], r[3], r[4], r[5], r[6], r[7]["diff"], r[7]["poly"], r[7]["met1"]))
 d = os.path.dirname(REPORT)
 if d: os.makedirs(d, exist_ok=True)
 with open(REPORT + ".tmp", "w") as f:
     f.write("\n".join(lines) + "\n")
 os.replace(REPORT + ".tmp", REPORT)
-print("\n".join(lines[:8]))
+print("\n".join(lines[:12]))

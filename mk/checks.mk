@@ -11,7 +11,7 @@ R := $(B)/results
 # cell's own regenerated Liberty group, so one cell is checked alone
 CELL_CHECKS := drc_magic drc_mr drc_feol lvs lef_pins bodies xor_kit $(CORNERS:%=sim_%) lef_equal arc \
                $(CORNERS:%=lib_equal_%)
-LIB_CHECKS  := $(CORNERS:%=lib_equal_%) sta_read xor_selftest
+LIB_CHECKS  := $(CORNERS:%=lib_equal_%) sta_read
 # the checks that compare a regenerated view with the committed one: `make`
 # runs every other check and then updates the committed views
 EQUAL_CHECKS := %.lef_equal $(CORNERS:%=%.lib_equal_%) $(CORNERS:%=lib_equal_%) macro.lef_equal
@@ -98,18 +98,14 @@ $(R)/sta_read.res: $(STA_LIBS) tcl/sta_read.tcl tcl/sta_ok.tcl
 	$(call verdict,OXB_LIBS="$(STA_LIBS)" $(STA) tcl/sta_read.tcl >$(B)/sta/read.log 2>&1 && tclsh tcl/sta_ok.tcl $(B)/sta/read.log $(CELLS),OpenSTA reads $(notdir $(STA_LIBS)) with every cell,see build/sta/read.log)
 
 # no kit look-alike: diff/poly/met1 of the Magic GDS XORed against every kit
-# sky130_fd_sc_hd cell of the same width (kit GDS read in place); fails when
-# some kit cell matches exactly on all three layers; N/A when the kit has no
-# cell of this width (nothing to compare).  Report: build/xor/<cell>.txt
+# sky130_fd_sc_hd cell of the same width (kit GDS read in place) at each
+# placement; fails (LOOKALIKE) when in some kit cell's window the XOR is below
+# 0.40 of our area there (klayout/xor_kit.py says why 0.40; the damage cases
+# in tests/cases/damage/xor.tcl pin it); N/A when the kit has no cell of this
+# width (nothing to compare).  Report: build/xor/<cell>.txt
 $(R)/%.xor_kit.res: $(B)/gds/%.gds klayout/xor_kit.py
 	@mkdir -p $(B)/xor && rm -f $(B)/xor/$*.txt
-	$(call verdict,$(KLAYOUT) -r klayout/xor_kit.py -rd gds=$< -rd cell=$* -rd kit=$(KIT_SC) -rd report=$(B)/xor/$*.txt >$(B)/xor/$*.log 2>&1 && { grep -Eq '^result DISTINCT [1-9][0-9]* ' $(B)/xor/$*.txt || { grep -q '^result NO_SAME_WIDTH' $(B)/xor/$*.txt && exit 77; }; },$* no kit look-alike (diff/poly/met1 XOR vs same-width sky130_fd_sc_hd),$$(grep '^result ' $(B)/xor/$*.txt || echo 'no report; see build/xor/$*.log') (build/xor/$*.txt))
-
-# the look-alike check fails on renamed copies of a kit cell (made at test
-# time under build/xor_selftest from the kit GDS)
-$(R)/xor_selftest.res: klayout/xor_kit.py tests/xor_selftest.sh tests/xor_selftest_copy.py
-	@mkdir -p $(B)/xor_selftest
-	$(call verdict,KLAYOUT="$(KLAYOUT)" bash tests/xor_selftest.sh $(ROOT) $(B)/xor_selftest $(KIT_SC) >$(B)/xor_selftest.log 2>&1,xor_kit self-test: kit copies are caught,$$(grep -m1 '^BAD\|failed' $(B)/xor_selftest.log) (build/xor_selftest.log))
+	$(call verdict,$(KLAYOUT) -r klayout/xor_kit.py -rd gds=$< -rd cell=$* -rd kit=$(KIT_SC) -rd report=$(B)/xor/$*.txt >$(B)/xor/$*.log 2>&1 && { grep -q '^result DISTINCT ' $(B)/xor/$*.txt || { grep -q '^result NO_SAME_WIDTH' $(B)/xor/$*.txt && exit 77; }; },$* no kit look-alike (diff/poly/met1 XOR in each same-width sky130_fd_sc_hd cell's window >= 0.40 of ours),$$(sed -n 's/^result //p' $(B)/xor/$*.txt | grep . || echo 'no report; see build/xor/$*.log') (build/xor/$*.txt))
 
 # closest kit cell per cell, one table: build/xor/closest.md
 .PHONY: xor-table
