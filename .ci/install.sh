@@ -9,7 +9,7 @@
 # not from apt, and the kit is $PDK_ROOT/$PDK; tcl/versions.tcl checks both.
 #
 # Python: no pip package.  The project's Python files (klayout/xor_kit.py,
-# tests/xor_selftest_copy.py) run inside KLayout's own Python and import only
+# tests/xor_kit_copy.py) run inside KLayout's own Python and import only
 # the standard library and KLayout's `pya`; the check below fails when a
 # Python file imports anything else, so that a new dependency gets a line here.
 set -euo pipefail

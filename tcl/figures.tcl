@@ -223,6 +223,22 @@ proc fig::m_ci_time {row} {
     return [list [expr {$c/2.0/60.0}] min [format "CPU time / 2 (%d cores here): %.0f CPU s of %d stages; stage times of %s%s" $n $c [llength $t] $when $how]]
 }
 
+# the damage stage on 2 cores: its wall time where nproc is 2, else its CPU
+# time / 2 (a lower bound, as for ci_time)
+proc fig::i_damage_time {row} { return {} }
+proc fig::m_damage_time {row} {
+    if {$::stages eq "-"} { fig::miss "not measured by this run: `make test` (.ci/run) measures it" }
+    if {"damage" ni $::stages} { fig::miss "stage damage is not one of this run's stages ($::stages)" }
+    if {[info exists ::env(OXB_FIGURES_TEST_NPROC)]} { set n $::env(OXB_FIGURES_TEST_NPROC) } elseif {[catch {exec nproc} n]} { fig::miss "nproc failed: $n" }
+    if {![string is integer -strict $n] || $n < 1} { fig::miss "nproc gave '$n'" }
+    set f $::R/stage-damage.time
+    set l [string trim [fig::need $f]]
+    if {![regexp {^wall (\S+) user (\S+) sys (\S+)$} $l -> w u s]} { fig::miss "unparsable [fig::rel $f]: '$l'" }
+    foreach x [list $w $u $s] { fig::num $x "seconds" $f }
+    if {$n == 2} { return [list [expr {$w/60.0}] min "stage damage, wall time on 2 cores"] }
+    return [list [expr {($u+$s)/2.0/60.0}] min [format "stage damage, CPU time / 2 (%d cores here): %.0f CPU s" $n [expr {$u+$s}]]]
+}
+
 # ---------------------------------------------------------------- run
 # the value to 3 decimals, or more where 3 would put it on the other side of
 # its goal (1.1002 against <= 1.10 is printed 1.1002, not 1.100)

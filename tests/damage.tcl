@@ -39,8 +39,9 @@ set cases [damage::group_cases $group]
 set ::damage::dir $dir
 set ::damage::log $dir.log
 
-proc damage::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc damage::spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+# bytes in, bytes out: an edited file (a GDS too) gets back exactly what it held
+proc damage::slurp {f} { set h [open $f rb]; set t [read $h]; close $h; return $t }
+proc damage::spit {f t} { set h [open $f wb]; puts -nonewline $h $t; close $h }
 proc damage::say {msg} { set h [open $::damage::log a]; puts $h $msg; close $h }
 
 # ---------------------------------------------------------------- the copy

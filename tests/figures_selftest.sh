@@ -34,7 +34,7 @@ export OXB_FIGURES_TEST_NPROC=8
 
 md=$root/FIGURES.md
 run() { tclsh "$fig" run "$repo" "$b" "$md" "$pairs" "$seqpairs" "$stages" >"$s/out.txt" 2>&1; }
-stages="layout sim"
+stages="layout sim damage"
 
 # the files the procs read, as make's FIGURE_INPUTS gets them
 inputs=$(tclsh "$fig" inputs "$repo" "$b" "$md" "$pairs" "$seqpairs")
@@ -142,7 +142,23 @@ sed -i 's/FIXED_BBOX 0 0 1000 1088/FIXED_BBOX 0 0 1251 1088/' "$b/mag/oxb__sdfxt
 edge "area 1.251x vs <= 1.25" area_sdfxtp_1 unmet
 sed -i 's/FIXED_BBOX 0 0 1251 1088/FIXED_BBOX 0 0 1249 1088/' "$b/mag/oxb__sdfxtp_1.mag"
 edge "area 1.249x vs <= 1.25" area_sdfxtp_1 met
+# damage stage: CPU / 2 elsewhere (721 CPU s = 6.008 min; 719 met), its wall on 2 cores
+echo "wall 10 user 700 sys 21" >"$R/stage-damage.time"
+edge "damage stage CPU/2 6.008 min vs <= 6" damage_time unmet
+row damage_time | grep -q 'CPU time / 2 (8 cores here)' || BAD "(e) damage time on 8 cores does not say CPU time / 2"
+echo "wall 10 user 700 sys 19" >"$R/stage-damage.time"
+edge "damage stage CPU/2 5.992 min vs <= 6" damage_time met
+export OXB_FIGURES_TEST_NPROC=2
+echo "wall 361 user 0 sys 0" >"$R/stage-damage.time"
+edge "damage stage wall 361 s on 2 cores vs <= 6 min" damage_time unmet
+row damage_time | grep -q 'wall time on 2 cores' || BAD "(e) damage time on 2 cores does not say wall time"
+echo "wall 359 user 9000 sys 0" >"$R/stage-damage.time"
+edge "damage stage wall 359 s on 2 cores vs <= 6 min" damage_time met
+export OXB_FIGURES_TEST_NPROC=8
+stages="layout sim" edge "a run with no damage stage" damage_time unmet
+row damage_time | grep -q 'missing: stage damage is not one' || BAD "(d) a run with no damage stage is not missing"
 # CI time: CPU / 2 elsewhere (7201 CPU s = 60.008 min; 7199 met), wall sum on 2 cores
+echo "wall 0 user 0 sys 0" >"$R/stage-damage.time"
 echo "wall 10 user 7000 sys 201" >"$R/stage-layout.time"; echo "wall 10 user 0 sys 0" >"$R/stage-sim.time"
 edge "CI time CPU/2 60.008 min vs <= 60" ci_time unmet
 row ci_time | grep -q 'CPU time / 2 (8 cores here)' || BAD "(e) CI time on 8 cores does not say CPU time / 2"
@@ -151,7 +167,7 @@ edge "CI time CPU/2 59.992 min vs <= 60" ci_time met
 export OXB_FIGURES_TEST_NPROC=2
 echo "wall 3590 user 9000 sys 0" >"$R/stage-layout.time"; echo "wall 11 user 9000 sys 0" >"$R/stage-sim.time"
 edge "CI time wall sum 3601 s on 2 cores vs <= 60 min" ci_time unmet
-row ci_time | grep -q 'wall time on 2 cores, sum of 2 stages' || BAD "(e) CI time on 2 cores does not say wall time"
+row ci_time | grep -q 'wall time on 2 cores, sum of 3 stages' || BAD "(e) CI time on 2 cores does not say wall time"
 echo "wall 9 user 9000 sys 0" >"$R/stage-sim.time"
 edge "CI time wall sum 3599 s on 2 cores vs <= 60 min" ci_time met
 export OXB_CI_START=$(( $(date +%s) - 3700 ))

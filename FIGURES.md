@@ -28,3 +28,4 @@ measures in (`x` for a ratio, `min`).
 | flop_standby | flop zero-bias standby, PEX vs kit PEX | <= 1.00 x kit PEX | issue "checks that cannot lie" | The same flop pairs and files, tt_025C_1v80 only (ss_100C_1v60 is not measured: its benches would double the CI time this list adds): char/compare_seq.tcl's `offset 0.0 V` standby pW (clock stopped low, D = Q, mean of the two stored states, bodies at the rails; VPWR + VNB + VPB power), ours PEX / kit PEX.  Measured: the worst ratio, naming its flop. |
 | drive_delay | drive-cell delay, PEX vs kit PEX | <= 1.00 x kit PEX | issue "checks that cannot lie" | Drive cells `oxb__inv_4`, `oxb__inv_12`, `oxb__buf_8`, `oxb__buf_16`, `oxb__clkbuf_8`, `oxb__clkbuf_16`, each with its kit pair in KIT_PAIRS (mk/views.mk), at tt_025C_1v80, char/compare.tcl: delay = mean of the rise and fall delay (input 50 % to output 50 %, input slew 0.053 ns) at the light load (5 fF, the first `load` line, checked to be 0.005 pF), ours PEX / kit PEX.  Measured: the worst ratio, naming its cell.  The cells are the ones named in backticks in this cell. |
 | ci_time | CI time on 2 cores (`make test` from a fresh clone, `.ci/run`) | <= 60 min | issue "checks that cannot lie" | Where `nproc` is 2: the run's wall time, now (when the list is computed, after the last stage) minus OXB_CI_START (epoch seconds exported by .ci/run at its start), or, when that is unset, the sum of the stages' wall seconds; said "wall time on 2 cores".  Elsewhere: the sum of user + sys CPU seconds of every stage (build/results/stage-<stage>.time, `wall W user U sys S`, written by mk/run.sh for each stage of `make test`) / 2, said "CPU time / 2 (N cores here)": an estimate that assumes both cores busy all the time, so it is a lower bound of the 2-core wall time.  Every stage of `make test` must have its .time file, else the figure is missing. |
+| damage_time | the damage cases (stage `damage` of `make test`) on 2 cores | <= 6 min | issue "a just-past-limit case for every gate" | `build/results/stage-damage.time` (mk/run.sh): where `nproc` is 2 its wall seconds, said "wall time on 2 cores"; elsewhere its user + sys CPU seconds / 2, said "CPU time / 2 (N cores here)" (a lower bound of the 2-core wall time, as for ci_time).  Missing when the run has no damage stage. |

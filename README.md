@@ -121,16 +121,16 @@ MHz); above that, split the load.
 | layout `.mag`, GDS | Magic batch Tcl | `tcl/magic/layout.tcl`, `gds.tcl` |
 | DRC context (4 rows, odd ones flipped, taps, end caps: the cell beside every other cell; every other cell in sequence above it; the cell repeated; the others again below) | Magic | `tcl/oxb_context.tcl` |
 | DRC | Magic `drc(full)` flat; KLayout `sky130A_mr.drc` (FEOL+BEOL); `sky130A.lydrc` with FEOL on (run-time copy under build/) | `tcl/magic/drc.tcl`, `tcl/lydrc_feol.tcl` |
-| LVS | netgen vs the hand-written `cells/<cell>/<cell>.spice` | `tcl/lvs_ok.tcl` |
+| LVS | netgen vs the hand-written `cells/<cell>/<cell>.spice`; the kit's setup with W and L compared exactly (the kit allows 1 %) | `tcl/lvs_ok.tcl`, `tech/netgen_setup.tcl` |
 | bodies | context built without well labels, extracted flat: every body on a strap | `tcl/bodies_ok.tcl` |
 | PEX | Magic extresist, R and C | `tcl/magic/extract.tcl` |
 | function | ngspice on PEX at tt and ss, zero and 0.3 V reverse bias, vs Icarus on the Verilog model | `char/functest.tcl` |
 | LEF | Magic `lef write`: wells from `-hide`; on li1/met1/met2 pins = all the net's shapes and OBS = every other net exactly, or, for a pin with a labelled met1 way in, only its labelled met1 (committed in `cells/<cell>/`); LEF pins checked against layout shapes and nets, every li1/met1 shape under a pin or OBS | `tcl/magic/lef.tcl`, `tcl/lef_pins.tcl` |
 | Liberty | Tcl characterizer driving ngspice, one session per cell and corner (committed in `lib/`); flops: `ff` group, CLK->Q 7x7, setup/hold, recovery/removal, pulse widths | `char/liberty.tcl`, `char/liberty_seq.tcl` |
-| regenerated = committed | token compare: numbers within 0.5 % or 1e-5; internal power 2 %; setup/hold/recovery/removal/pulse widths within one bisection step (5 ps); LEF per cell, Liberty per cell group (`-cell`) and whole | `tcl/viewcmp.tcl` |
-| arc re-simulation | one arc between table points within 10 % of the cell's regenerated tt group (which the committed library equals) | `char/arccheck.tcl` |
-| no kit look-alike | KLayout XOR of diff/poly/met1 vs same-width kit cells | `klayout/xor_kit.py` |
-| damaged copies | each must be caught (`reports/damage.md`) | `tests/damage.tcl`, `tests/cases/damage.tcl` |
+| regenerated = committed | token compare: Liberty numbers within 0.5 % or 1e-5; internal power 2 %; leakage 0.5 %; setup/hold/recovery/removal/pulse widths within one bisection step (5 ps); LEF numbers equal to 0.0005 um; LEF per cell, Liberty per cell group (`-cell`) and whole | `tcl/viewcmp.tcl` |
+| arc re-simulation | one arc between table points: every table of it within 10 % of the simulated value (too fast or too slow alike), the cell's regenerated tt group (which the committed library equals) | `char/arccheck.tcl` |
+| no kit look-alike | KLayout XOR of diff/poly/met1 vs same-width kit cells, at origin and top, mirrored: fails when in some kit cell's window the XOR is below 0.40 of our area there | `klayout/xor_kit.py` |
+| damage cases (stage `damage`; `make damage-test`) | every gate: a case just past its limit must fail the check named for it, for the reason named; its twin just inside must pass it; one scratch copy of the sources per group (`reports/damage.md`) | `tests/damage.tcl`, `tests/damage_cases.tcl`, `tests/cases/damage/*.tcl` |
 | block P&R (stage pnr of `make test`; `make pnr-test`) | OpenROAD (with CTS), merged GDS DRC, LVS, bodies | `pnr/`, `mk/pnr.mk` |
 | macro (stage `macro` of `make test`) | slice and 8x8 bank: DRC (3 decks), LVS, bodies, PEX ngspice of the slice, Icarus of the bank, LEF | `macro/`, `mk/macro.mk` |
 | beside the kit | same bench on the kit's layout extracted by our Magic flow (kit PEX: the like-for-like row; netgen-checked against the kit's SPICE) and on the kit's SPICE (flops: also on our schematic) | `char/compare.tcl`, `char/compare_seq.tcl`, `tcl/kitext_ok.tcl` -> `reports/cells.md` |
