@@ -31,3 +31,9 @@ $(foreach l,$(DAMAGE_LIST),$(eval $(call damage_group,$(word 1,$(subst |, ,$(l))
 .PHONY: damage-test
 damage-test:
 	$(call run,damage,RUN=damage,$(DAMAGE_CHECKS))
+
+# the harness itself on a fake project: every way a case can end gets the
+# verdict the rules give it (tests/damage_selftest.sh)
+DAMAGE_CHECKS += damage_selftest
+$(R)/damage_selftest.res: tests/damage_selftest.sh tests/damage.tcl tests/damage_cases.tcl
+	$(call verdict,bash tests/damage_selftest.sh $(ROOT) $(B)/damage_selftest >$(B)/damage_selftest.log 2>&1,damage harness self-test: caught / other reason / not built / edit not applied / seed missing / off its value / twins,$$(grep -m2 '^BAD' $(B)/damage_selftest.log | tr '\n' ' ') (build/damage_selftest.log))
