@@ -16,7 +16,8 @@ $(B)/gds/%.gds: $(B)/mag/%.mag tcl/magic/gds.tcl
 
 # DRC context: the cell between taps, beside itself and every other cell,
 # three rows with the middle one flipped
-$(B)/ctx/%/ctx.gds: $(MAGS) tcl/oxb_context.tcl tcl/magic/context.tcl
+# (context.tcl draws the block-edge wells with oxb::edge_wells of the template)
+$(B)/ctx/%/ctx.gds: $(MAGS) tcl/oxb_context.tcl tcl/magic/context.tcl tcl/oxb_template.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
 	@OXB_CELL=$* OXB_CELLS="$(CELLS)" OXB_MAG=$(B)/mag OXB_OUT=$(@D) \
 	  $(call magic_step,context.tcl,$(@D)/context.log)
