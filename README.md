@@ -204,8 +204,12 @@ hand-written schematics; bodies on their straps; function vectors on the PEX net
 at zero and 0.3 V reverse bias, against the Verilog model in Icarus; LEF pins against the layout;
 regenerated LEF and Liberty (per cell group and whole) equal to the committed ones; one
 re-simulated arc per cell with a timing arc (11 cells have none: N/A); no kit look-alike.
-Fourteen damaged copies are each caught (`reports/damage.md`); the verdict scripts, the sealed
-tools, the environment checks and the figures list have self-tests.  The P&R block (`pnr/`) uses
+Every gate has damage cases (`reports/damage.md`): for each kind of limit and each side of it, a
+case one step past it that the check named for the gate fails for the reason named, and a twin just
+inside that passes it (DRC in each deck that has the rule, LVS, function vectors, Liberty and LEF
+equality, arc re-simulation, tie level, decap capacitance, bodies, LEF pins, kit look-alike, the
+P&R block's DRC); the harness itself, the verdict scripts, the sealed tools, the environment checks
+and the figures list have self-tests.  The P&R block (`pnr/`) uses
 every logic cell, with a CTS tree, and its merged layout passes DRC (three decks), LVS and the
 body check; the macro `oxb_cfg8x8` passes its own 14 checks (`macro/`).  Four figures of
 `FIGURES.md` are unmet (the list is printed by every run).
