@@ -12,7 +12,9 @@
 #       what     "what the copy is for"
 #       prebuild {targets built in the copy before its first case}
 #       seed     {files of this run's build/ copied into the copy's and never
-#                 rebuilt there (make -o): views too costly to rebuild per copy}
+#                 rebuilt there (make -o): views too costly to rebuild per copy.
+#                 Being "old", an edited seed remakes nothing by itself: a
+#                 case that edits one removes what is made from it (pnr.tcl)}
 #   }
 #   damage::pair NAME {common} {inside twin} {past case}
 #       the twins are cases NAME_inside and NAME_past: common keys, each
