@@ -71,8 +71,11 @@ proc damage::group_cases {g} {
     dict for {n c} $cases { if {[dict get $c group] eq $g} { lappend l $n } }
     return $l
 }
+# each file is sourced in a frame of its own in the global namespace: its
+# variables stay local (a reader's globals, report.tcl's `cells` say, are not
+# touched); its procs and the cases are named with their namespaces
 proc damage::load {root} {
     set files [lsort [glob -nocomplain $root/tests/cases/damage/*.tcl]]
     if {![llength $files]} { error "no damage cases in $root/tests/cases/damage" }
-    foreach f $files { uplevel #0 [list source $f] }
+    foreach f $files { apply {{f} { source $f } ::} $f }
 }
