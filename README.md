@@ -28,10 +28,10 @@ missing, after one `apt-get update`; no pip package is needed: the project's Pyt
 KLayout and imports only the standard library and `pya`), `tcl/versions.tcl` (every tool by name and
 exact version, and the kit's own record, against one table; writes `reports/versions.md`; a missing
 tool, another version or `PDK=nokit` stops with its name), then `make test`.  It passes with an
-empty `HOME`.  From a fresh clone on 2 cores (`taskset -c 0,1`, this machine) it took 27.8
-minutes, 381 passed (env 0.3, layout 0.2, drc 5.7, lvs 0.3, sim 2.6, views 13, pnr 0.6, macro
-1.2, checks 1.6, figures 2.5 min); the env and figures stages, 2.8 minutes, came with the checks
-of this page.  Each stage prints its wall time and writes its CPU time (`build/results/stage-*.time`);
+empty `HOME`.  From a fresh clone on 2 cores (`taskset -c 0,1`, this machine) it took 42.6
+minutes, 438 passed (env 0.5, layout 0.4, drc 7.4, lvs 0.2, sim 2.6, views 21.7, pnr 1.0, macro
+1.7, checks 0.9, damage 3.9, figures 2.4 min).  The views stage varies most between runs on the
+same machine (13 to 24 minutes on 2 cores so far).  Each stage prints its wall time and writes its CPU time (`build/results/stage-*.time`);
 the CI-time figure is the run's wall time on 2 cores, else its CPU time / 2.
 
 One cell or one view: `make cell CELL=oxb__inv_1` (or `make test CELL=oxb__inv_1`: the same checks
