@@ -8,7 +8,6 @@ set match [regexp {Final result: Circuits match uniquely} $x]
 set empty [regexp {Final result: Verify:  cell .* has no elements and/or nodes} $x]
 set why {}
 if {[regexp {Property errors were found} $x]} {
-    set p ""
     regexp -line {^\s*(\S+)\s+circuit1:\s*(\S+)\s+circuit2:\s*(\S+)} $x -> prop v1 v2
     lappend why "property errors[expr {[info exists prop] ? " ($prop $v1 vs $v2)" : ""}]"
 }

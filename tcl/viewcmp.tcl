@@ -44,8 +44,7 @@ if {[llength $ta] != [llength $tb]} {
 # 2000 to the micron); two coordinates are equal when they round to the same
 # 1/2000 um (half the finest grid of any LEF here), so one 5 nm grid step is
 # a difference and a reformatted number is not
-set lef [regexp {^\s*(VERSION|#|NAMESCASESENSITIVE|BUSBITCHARS|MACRO|UNITS)} [lindex $ta 0]]
-if {[string match *.lef $a]} { set lef 1 }
+set lef [expr {[lindex $ta 0] in {VERSION # NAMESCASESENSITIVE BUSBITCHARS MACRO UNITS}}]
 set n 0
 set group ""
 foreach x $ta y $tb {

@@ -36,72 +36,53 @@ proc drccase::pass {cell} {
     return [list $cell.drc_magic {} $cell.drc_mr {} $cell.drc_feol {}]
 }
 
-# ---------------------------------------------------------------- li.3
-damage::group drc_li_space [list \
-    what "oxb__inv_1: pin A's li1 widened towards Y's li1; DRC of its context in the copy" \
-    prebuild {build/ctx/oxb__inv_1/ctx.gds} seed [drccase::mags_but oxb__inv_1]]
-damage::pair drc_li_space [list \
-    group drc_li_space gate "DRC li1" kind "li1 spacing (li.3)" limit "0.17 um"] [list \
-    value "A's li1 right edge 0.775 -> 0.81: 0.17 from Y's li1 (x 0.98)" \
-    edit {damage::replace cells/oxb__inv_1/oxb__inv_1.tcl "oxb::rect locali 0.605 2.30 0.775 3.30" "oxb::rect locali 0.605 2.30 0.81 3.30"} \
-    expect [drccase::pass oxb__inv_1]] [list \
-    value "A's li1 right edge 0.775 -> 0.815: 0.165 from Y's li1" \
-    edit {damage::replace cells/oxb__inv_1/oxb__inv_1.tcl "oxb::rect locali 0.605 2.30 0.775 3.30" "oxb::rect locali 0.605 2.30 0.815 3.30"} \
-    expect [list oxb__inv_1.drc_magic [drccase::mg "Local interconnect spacing < 0.17um (li.3)"] \
-                 oxb__inv_1.drc_mr [drccase::kl li.3] oxb__inv_1.drc_feol [drccase::kl li.3]]]
+# ---------------------------------------------------------------- inv_1 pairs
+# one pair on oxb__inv_1: the text OLD of its layout script becomes IN (the
+# twin at the rule) or PAST (one grid step past it); PAST must be failed by
+# each deck in FAILS {check-suffix reason-regexp ...} for that rule alone
+proc drccase::pair {name what gate kind limit old in inval past pastval fails} {
+    set cell oxb__inv_1
+    set script cells/$cell/$cell.tcl
+    damage::group $name [list what "$cell: $what; DRC of its context in the copy" \
+        prebuild [list build/ctx/$cell/ctx.gds] seed [drccase::mags_but $cell]]
+    damage::pair $name [list group $name gate $gate kind $kind limit $limit] \
+        [list value $inval edit [list damage::replace $script $old $in] expect [drccase::pass $cell]] \
+        [list value $pastval edit [list damage::replace $script $old $past] \
+             expect [concat {*}[lmap {deck re} $fails {list $cell.$deck $re}]]]
+}
+set ypin "oxb::pin Y locali 0.98 1.45 1.15 4.78 2 output signal"
 
-# ---------------------------------------------------------------- met1.2
-# two met1 pads (0.25 x 0.40 and 0.26 x 0.40: above met1.6's 0.083 um2),
-# between the VGND rail and the poly contact
-damage::group drc_m1_space [list \
-    what "oxb__inv_1: two met1 pads added, one grid step apart from the rule; DRC of its context in the copy" \
-    prebuild {build/ctx/oxb__inv_1/ctx.gds} seed [drccase::mags_but oxb__inv_1]]
-damage::pair drc_m1_space [list \
-    group drc_m1_space gate "DRC met1" kind "met1 spacing (met1.2 / m1.2)" limit "0.14 um"] [list \
-    value "met1 pads x 0.30..0.55 and 0.69..0.95 (y 1.00..1.40): 0.14 apart" \
-    edit {damage::replace cells/oxb__inv_1/oxb__inv_1.tcl "oxb::pin Y locali 0.98 1.45 1.15 4.78 2 output signal" \
-              "oxb::pin Y locali 0.98 1.45 1.15 4.78 2 output signal\noxb::rect metal1 0.30 1.00 0.55 1.40\noxb::rect metal1 0.69 1.00 0.95 1.40"} \
-    expect [drccase::pass oxb__inv_1]] [list \
-    value "met1 pads x 0.30..0.55 and 0.685..0.95: 0.135 apart" \
-    edit {damage::replace cells/oxb__inv_1/oxb__inv_1.tcl "oxb::pin Y locali 0.98 1.45 1.15 4.78 2 output signal" \
-              "oxb::pin Y locali 0.98 1.45 1.15 4.78 2 output signal\noxb::rect metal1 0.30 1.00 0.55 1.40\noxb::rect metal1 0.685 1.00 0.95 1.40"} \
-    expect [list oxb__inv_1.drc_magic [drccase::mg "Metal1 spacing < 0.14um (met1.2)"] \
-                 oxb__inv_1.drc_mr [drccase::kl m1.2] oxb__inv_1.drc_feol [drccase::kl m1.2]]]
+# li.3: pin A's li1 widened towards Y's li1 (x 0.98)
+drccase::pair drc_li_space "pin A's li1 widened towards Y's li1" "DRC li1" "li1 spacing (li.3)" "0.17 um" \
+    "oxb::rect locali 0.605 2.30 0.775 3.30" \
+    "oxb::rect locali 0.605 2.30 0.81 3.30" "A's li1 right edge 0.775 -> 0.81: 0.17 from Y's li1 (x 0.98)" \
+    "oxb::rect locali 0.605 2.30 0.815 3.30" "A's li1 right edge 0.775 -> 0.815: 0.165 from Y's li1" \
+    [list drc_magic [drccase::mg "Local interconnect spacing < 0.17um (li.3)"] drc_mr [drccase::kl li.3] drc_feol [drccase::kl li.3]]
 
-# ---------------------------------------------------------------- met1.1
-# a met1 line 1.00 long (0.135 x 1.00 = 0.135 um2: above met1.6 either way)
-damage::group drc_m1_width [list \
-    what "oxb__inv_1: a met1 line added at and under the minimum width; DRC of its context in the copy" \
-    prebuild {build/ctx/oxb__inv_1/ctx.gds} seed [drccase::mags_but oxb__inv_1]]
-damage::pair drc_m1_width [list \
-    group drc_m1_width gate "DRC met1" kind "met1 width (met1.1 / m1.1)" limit "0.14 um"] [list \
-    value "met1 line x 0.60..0.74, y 3.60..4.60: 0.14 wide" \
-    edit {damage::replace cells/oxb__inv_1/oxb__inv_1.tcl "oxb::pin Y locali 0.98 1.45 1.15 4.78 2 output signal" \
-              "oxb::pin Y locali 0.98 1.45 1.15 4.78 2 output signal\noxb::rect metal1 0.60 3.60 0.74 4.60"} \
-    expect [drccase::pass oxb__inv_1]] [list \
-    value "met1 line x 0.60..0.735: 0.135 wide" \
-    edit {damage::replace cells/oxb__inv_1/oxb__inv_1.tcl "oxb::pin Y locali 0.98 1.45 1.15 4.78 2 output signal" \
-              "oxb::pin Y locali 0.98 1.45 1.15 4.78 2 output signal\noxb::rect metal1 0.60 3.60 0.735 4.60"} \
-    expect [list oxb__inv_1.drc_magic [drccase::mg "Metal1 width < 0.14um (met1.1)"] \
-                 oxb__inv_1.drc_mr [drccase::kl m1.1] oxb__inv_1.drc_feol [drccase::kl m1.1]]]
+# met1.2: two met1 pads (0.25 x 0.40 and 0.26 x 0.40: above met1.6's
+# 0.083 um2), between the VGND rail and the poly contact
+drccase::pair drc_m1_space "two met1 pads added, one grid step apart from the rule" "DRC met1" "met1 spacing (met1.2 / m1.2)" "0.14 um" \
+    $ypin \
+    "$ypin\noxb::rect metal1 0.30 1.00 0.55 1.40\noxb::rect metal1 0.69 1.00 0.95 1.40" "met1 pads x 0.30..0.55 and 0.69..0.95 (y 1.00..1.40): 0.14 apart" \
+    "$ypin\noxb::rect metal1 0.30 1.00 0.55 1.40\noxb::rect metal1 0.685 1.00 0.95 1.40" "met1 pads x 0.30..0.55 and 0.685..0.95: 0.135 apart" \
+    [list drc_magic [drccase::mg "Metal1 spacing < 0.14um (met1.2)"] drc_mr [drccase::kl m1.2] drc_feol [drccase::kl m1.2]]
 
-# ---------------------------------------------------------------- diff/tap.8
-# The template's p-diff window starts at pdiff_ymin 3.58, 0.18 above the top
-# nwell's edge (3.40): inv_1's pfet diffusion (from 3.86) is moved down to it
-# and one step past it.  sky130A_mr.drc has no diff/tap.8: the past case names
-# Magic and the FEOL deck.
-damage::group drc_pdiff_nwell [list \
-    what "oxb__inv_1: the pfet's p-diff moved down to the top nwell's edge; DRC of its context in the copy" \
-    prebuild {build/ctx/oxb__inv_1/ctx.gds} seed [drccase::mags_but oxb__inv_1]]
-damage::pair drc_pdiff_nwell [list \
-    group drc_pdiff_nwell gate "DRC wells" kind "nwell enclosure of p-diff (diff/tap.8)" limit "0.18 um"] [list \
-    value "p-diff from y 3.58 (the template's pdiff_ymin): 0.18 inside the nwell (from 3.40)" \
-    edit {damage::replace cells/oxb__inv_1/oxb__inv_1.tcl "oxb::fet pfethvt 0.18 3.86 1.20 4.86" "oxb::fet pfethvt 0.18 3.58 1.20 4.86"} \
-    expect [drccase::pass oxb__inv_1]] [list \
-    value "p-diff from y 3.575: 0.175 inside the nwell" \
-    edit {damage::replace cells/oxb__inv_1/oxb__inv_1.tcl "oxb::fet pfethvt 0.18 3.86 1.20 4.86" "oxb::fet pfethvt 0.18 3.575 1.20 4.86"} \
-    expect [list oxb__inv_1.drc_magic [drccase::mg "N-well overlap of P-Diffusion < 0.18um (diff/tap.8)"] \
-                 oxb__inv_1.drc_feol [drccase::kl difftap.8]]]
+# met1.1: a met1 line 1.00 long (0.135 x 1.00 = 0.135 um2: above met1.6 either way)
+drccase::pair drc_m1_width "a met1 line added at and under the minimum width" "DRC met1" "met1 width (met1.1 / m1.1)" "0.14 um" \
+    $ypin \
+    "$ypin\noxb::rect metal1 0.60 3.60 0.74 4.60" "met1 line x 0.60..0.74, y 3.60..4.60: 0.14 wide" \
+    "$ypin\noxb::rect metal1 0.60 3.60 0.735 4.60" "met1 line x 0.60..0.735: 0.135 wide" \
+    [list drc_magic [drccase::mg "Metal1 width < 0.14um (met1.1)"] drc_mr [drccase::kl m1.1] drc_feol [drccase::kl m1.1]]
+
+# diff/tap.8: the template's p-diff window starts at pdiff_ymin 3.58, 0.18
+# above the top nwell's edge (3.40): inv_1's pfet diffusion (from 3.86) is
+# moved down to it and one step past it.  sky130A_mr.drc has no diff/tap.8:
+# the past case names Magic and the FEOL deck.
+drccase::pair drc_pdiff_nwell "the pfet's p-diff moved down to the top nwell's edge" "DRC wells" "nwell enclosure of p-diff (diff/tap.8)" "0.18 um" \
+    "oxb::fet pfethvt 0.18 3.86 1.20 4.86" \
+    "oxb::fet pfethvt 0.18 3.58 1.20 4.86" "p-diff from y 3.58 (the template's pdiff_ymin): 0.18 inside the nwell (from 3.40)" \
+    "oxb::fet pfethvt 0.18 3.575 1.20 4.86" "p-diff from y 3.575: 0.175 inside the nwell" \
+    [list drc_magic [drccase::mg "N-well overlap of P-Diffusion < 0.18um (diff/tap.8)"] drc_feol [drccase::kl difftap.8]]
 
 # ---------------------------------------------------------------- nwell ring
 # The nwell ring closing the dnwell (tcl/oxb_template.tcl header) overlaps
@@ -114,10 +95,9 @@ damage::pair drc_pdiff_nwell [list \
 # nwell.5; the FEOL deck has nwell.5, and its nwell.6
 # (dnwell.enclosing(nwell)) only measures nwell lying wholly inside the
 # dnwell, never a ring's inner edge: the inner case names Magic and mr.
-# The edge_wells edit reaches the context through the end cap's layout (it
-# sources the template, the other layouts are seeds): the context's own rule
-# (mk/views.mk) does not list tcl/oxb_template.tcl, though context.tcl calls
-# oxb::edge_wells from it.
+# The edge_wells edit reaches the context through its rule (mk/views.mk
+# lists tcl/oxb_template.tcl: context.tcl calls oxb::edge_wells) and through
+# the end cap's layout, which sources the template (the others are seeds).
 damage::group drc_nwell_ring [list \
     what "the left end cap's nwell ring and the block-edge nwell strips (oxb::edge_wells) cut one step short; DRC of the end cap's context in the copy" \
     prebuild {build/ctx/oxb__endcapl_4/ctx.gds} seed [drccase::mags_but oxb__endcapl_4]]
