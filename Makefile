@@ -107,7 +107,7 @@ endef
 # `make test` and `make` run in stages so that CI prints each stage's time
 STAGES := env layout drc lvs sim views pnr macro checks damage figures
 stage-env:     $(call res,$(filter $(ENV_CHECKS),$(RUN_CHECKS)))
-stage-layout:  $(RUN_CELLS:%=$(B)/mag/%.mag) $(RUN_CELLS:%=$(B)/magnl/%.mag) $(RUN_CELLS:%=$(B)/gds/%.gds)
+stage-layout:  $(RUN_CELLS:%=$(B)/mag/%.mag) $(RUN_CELLS:%=$(B)/gds/%.gds)
 stage-drc:     $(call pick,drc_magic drc_mr drc_feol bodies xor_kit)
 stage-lvs:     $(call pick,lvs lef_pins)
 stage-sim:     $(call pick,$(CORNERS:%=sim_%))
@@ -144,6 +144,7 @@ test:
 	$(if $(CELL),,@rm -f $(R)/*.res)
 	$(call run_stages,$(STAGES),RUN=test,$(call run_checks,test,,$(CELL)))
 	$(if $(CELL),,$(call measure_figures,$(STAGES)))
+	$(if $(CELL),,@$(SHIFT_TABLES))
 	@tclsh tcl/summarize.tcl $(R) $(R)/expected.txt
 
 cell:

@@ -22,7 +22,7 @@ set arcs [oxb::comb_arcs $info]
 set n [oxb::drive $model]
 set slew 0.053
 set loads [list 0.005 [expr {0.05*$n}]]
-set offsets {0 0.1 0.2 0.3}
+set offsets $oxb::bias_offsets
 
 set d [oxb::deck_header $corner $netlist]
 append d "XDUT [oxb::subckt_pins $netlist $subckt] $subckt\n"

@@ -89,7 +89,7 @@ set r [expr {$slew/0.6*1e-9}]
 set loads [list 0.005 [expr {0.05*$n}]]
 # the loads of the clock-to-Q runs (light: the light load only)
 set tloads [expr {$parts eq "all" ? $loads : [lrange $loads 0 0]}]
-set offsets {0 0.1 0.2 0.3}
+set offsets $oxb::bias_offsets
 set P 10e-9
 set dseq {0 1 0 1 0 0 0 1 1 1}
 set t0 1e-9

@@ -3,7 +3,8 @@
 # Logic cells: the same input vectors drive ngspice (on the Magic-extracted
 # netlist with parasitic R and C) and the cell's Verilog model (Icarus); every
 # output is compared at the end of every step, at zero body bias and again at
-# 0.3 V reverse bias (VNB = -0.3, VPB = VDD + 0.3).  Vectors: every input
+# the deepest reverse bias the library reports (oxb::deepest_bias, 0.3 V:
+# VNB = -0.3, VPB = VDD + 0.3).  Vectors: every input
 # combination (twice, so each input toggles both ways) or tests/cases/<cell>.vec.
 # Tie cells: output level under a 1 uA load to the opposite rail must be within
 # 0.1 V of its rail.  Decaps: VPWR-VGND capacitance from an AC run at 1 MHz,
@@ -98,7 +99,7 @@ switch $kind {
             append d "V_$i $i 0 PWL($pwl)\n"
         }
         append d [oxb::control]
-        foreach bias {0 0.3} {
+        foreach bias [list 0 [oxb::deepest_bias]] {
             append d "alter VNB dc = [expr {-$bias}]\nalter VPB dc = [expr {$vdd + $bias}]\n"
             # logic levels only: ngspice's own step control (no 10 ps cap)
             append d "tran 50p [format %.4g $tend] 0 [format %.4g [expr {$T/20}]]\n"
@@ -205,7 +206,7 @@ switch $kind {
         # nothing fails.
         set seq [dict get $info seq]
         set compared 0
-        foreach bias {0 0.3} {
+        foreach bias [list 0 [oxb::deepest_bias]] {
             set defined {}
             for {set k 0} {$k < [llength $steps]} {incr k} {
                 set line "bias $bias step $k [lindex $steps $k] :"

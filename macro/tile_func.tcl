@@ -2,12 +2,13 @@
 # parasitic R and C): the vectors of tests/cases/oxb_cfg_tile.vec drive
 # ngspice and the slice's structural Verilog (cells' models, Icarus); every Q
 # is compared at the end of every step (where the model knows it), at zero
-# body bias and at 0.3 V reverse bias.
+# body bias and at the deepest reverse bias the library reports (0.3 V).
 # usage: tclsh tile_func.tcl <root> <corner> <pex.spice> <outdir>
 lassign $argv root corner pex outdir
 source $root/char/corners.tcl
 source $root/char/cellinfo.tcl
 source $root/char/spice.tcl
+source $root/macro/bench.tcl
 set cell oxb_cfg_tile_flat
 set c [oxb::corner $corner]
 set vdd [dict get $c vdd]
@@ -38,23 +39,14 @@ set d [oxb::deck_header $corner $pex]
 append d "XDUT $pins $cell\nVRET RET 0 0\n"
 foreach o $outs { append d "C_$o $o 0 $cl\n" }
 set tend [expr {[llength $steps] * $T}]
-foreach i $ins {
-    set prev [dict get [lindex $steps 0] $i]
-    set pwl "0 [expr {$prev * $vdd}]"
-    for {set k 1} {$k < [llength $steps]} {incr k} {
-        set v [dict get [lindex $steps $k] $i]
-        if {$v != $prev} {
-            set t0 [expr {$k * $T}]
-            append pwl " [format %.4g $t0] [expr {$prev*$vdd}] [format %.4g [expr {$t0+$edge}]] [expr {$v*$vdd}]"
-            set prev $v
-        }
-    }
-    append d "V_$i $i 0 PWL($pwl)\n"
-}
+append d [oxm::pwl_sources $steps $ins $T $edge $vdd]
 append d [oxb::control]
-foreach bias {0 0.3} {
-    append d "alter VNB dc = [expr {-$bias}]\nalter VPB dc = [expr {$vdd + $bias}]\n"
-    append d [oxb::tran 10e-12 $tend 50e-12]
+# logic levels only (as macro/tile_shift.tcl): ngspice's default tolerances
+# and its own step control below T/20
+append d "option reltol=1e-3 chgtol=1e-14\n"
+foreach bias [oxm::biases] {
+    append d [oxm::alter_bias $bias $vdd]
+    append d [oxb::tran 50e-12 $tend [expr {$T/20}]]
     for {set k 0} {$k < [llength $steps]} {incr k} {
         set ts [format %.4g [expr {($k+1)*$T - 0.2e-9}]]
         foreach o $outs { append d "meas tran s_[string map {. p} $bias]_${k}_$o find v($o) at=$ts\n" }
@@ -98,20 +90,16 @@ if {[catch {exec iverilog -o $outdir/tile_tb_$corner.vvp $tb $root/macro/oxb_cfg
 set vout [lsearch -all -inline -regexp [split [string trim [exec vvp -n $outdir/tile_tb_$corner.vvp]] \n] {=}]
 if {[llength $vout] != [llength $steps]} { puts "FAIL: Verilog printed [llength $vout] steps of [llength $steps]"; exit 1 }
 
-proc ngval {out name} {
-    if {[regexp -nocase -line "^$name\\s*=\\s*(\\S+)" $out -> v]} { return $v }
-    return ""
-}
 set fails 0; set known 0
 set r [open $rpt w]
 puts $r "oxb_cfg_tile (PEX) at $corner"
-foreach bias {0 0.3} {
+foreach bias [oxm::biases] {
     for {set k 0} {$k < [llength $steps]} {incr k} {
         set line "bias $bias step $k [lindex $steps $k] :"
         foreach o $outs {
-            set v [ngval $out "s_[string map {. p} $bias]_${k}_[string tolower $o]"]
+            set v [oxm::ngval $out "s_[string map {. p} $bias]_${k}_[string tolower $o]"]
             regexp "$o=(\\S)" [lindex $vout $k] -> exp
-            if {$v eq ""} { set got "?" } elseif {$v > 0.8*$vdd} { set got 1 } elseif {$v < 0.2*$vdd} { set got 0 } else { set got X }
+            set got [oxm::level $v $vdd]
             append line " $o spice=[expr {$v eq {} ? {?} : [format %.3f $v]}]($got) model=$exp"
             if {$exp in {0 1}} {
                 incr known

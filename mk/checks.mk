@@ -57,10 +57,10 @@ $(R)/%.lvs.res: $(B)/ext/%/lvs.spice cells/$$*/$$*.spice tcl/lvs_ok.tcl $(NETGEN
 $(R)/%.lef_pins.res: $(B)/lef/%.lef $(B)/mag/%.mag tcl/lef_pins.tcl
 	$(call verdict,tclsh tcl/lef_pins.tcl $(B)/lef/$*.lef $(B)/mag/$*.mag >$(B)/lef/$*.pins.log 2>&1,$* LEF pins on layout shapes,$$(tail -1 $(B)/lef/$*.pins.log) (build/lef/$*.pins.log))
 
-# every device body reaches its VNB/VPB strap through a real tap (context
-# built without well labels)
-$(R)/%.bodies.res: $(B)/ctxnl/%/bodies.spice tcl/bodies_ok.tcl
-	$(call verdict,tclsh tcl/bodies_ok.tcl $< >$(B)/ctxnl/$*/bodies.txt 2>&1,$* bodies reach VNB/VPB straps through taps,$$(tail -1 $(B)/ctxnl/$*/bodies.txt) (build/ctxnl/$*/bodies.txt))
+# every device body reaches the context's VNB/VPB through a drawn tap, strap
+# and vias (names from the context's top level only)
+$(R)/%.bodies.res: $(B)/ctxb/%/bodies.spice tcl/bodies_ok.tcl
+	$(call verdict,tclsh tcl/bodies_ok.tcl $< >$(B)/ctxb/$*/bodies.txt 2>&1,$* bodies reach VNB/VPB straps through taps,$$(tail -1 $(B)/ctxb/$*/bodies.txt) (build/ctxb/$*/bodies.txt))
 
 # function bench on the PEX netlist, per corner
 define sim_rule

@@ -16,6 +16,7 @@ MACRO_SPICE := $(foreach c,$(MACRO_CELLS),cells/$(c)/$(c).spice)
 MACRO_V     := $(foreach c,oxb__sedfxtp_1 oxb__tapvb_1 oxb__clkbuf_16 oxb__buf_8,cells/$(c)/$(c).v)
 MR          := $(R)
 MACRO_CHECKS := tile.drc_magic tile.drc_mr tile.drc_feol tile.lvs tile.bodies tile.sim_tt_025C_1v80 \
+                $(CORNERS:%=tile.shift_%) \
                 macro.drc_magic macro.drc_mr macro.drc_feol macro.lvs macro.bodies macro.func macro.lef_pins \
                 macro.lef_equal
 
@@ -37,8 +38,7 @@ OXB_ROOT=$(ROOT) $(MAGIC) $(ROOT)/macro/$(1) </dev/null >$(2) 2>&1 || { echo "FA
 ! grep -q '^ERROR' $(2) || { grep '^ERROR' $(2); echo "FAILED: magic $(1), see $(2)"; exit 1; }
 endef
 
-# ---- layouts: with the cells' .mag (build/mag) and, for the body check,
-# with the cells drawn without well labels (build/magnl)
+# ---- layouts over the cells' .mag (build/mag)
 $(MB)/mag/oxb_cfg_tile.mag: macro/oxb_cfg_tile.tcl $(MACRO_SRC) $(MACRO_CELLS:%=$(B)/mag/%.mag)
 	$(call mbuild,oxb_cfg_tile,$(B)/mag,$(MB)/mag)
 $(MB)/mag/oxb_cfg_tile_ctx.gds: $(MB)/mag/oxb_cfg_tile.mag macro/oxb_cfg_tile_ctx.tcl
@@ -48,12 +48,6 @@ $(MB)/mag/oxb_cfg8x8.mag: $(MB)/mag/oxb_cfg_tile.mag macro/oxb_cfg8x8.tcl
 $(MB)/mag/oxb_cfg8x8.gds: $(MB)/mag/oxb_cfg8x8.mag macro/gds.tcl
 	@OXB_TOP=oxb_cfg8x8 OXB_PATH="$(MB)/mag $(B)/mag" OXB_OUT=$@.tmp $(call mstep,gds.tcl,$(MB)/mag/gds.log)
 	@mv $@.tmp $@
-$(MB)/magnl/oxb_cfg_tile.mag: macro/oxb_cfg_tile.tcl $(MACRO_SRC) $(MACRO_CELLS:%=$(B)/magnl/%.mag)
-	$(call mbuild,oxb_cfg_tile,$(B)/magnl,$(MB)/magnl)
-$(MB)/magnl/oxb_cfg_tile_ctx.gds: $(MB)/magnl/oxb_cfg_tile.mag macro/oxb_cfg_tile_ctx.tcl
-	$(call mbuild,oxb_cfg_tile_ctx,$(B)/magnl,$(MB)/magnl)
-$(MB)/magnl/oxb_cfg8x8.mag: $(MB)/magnl/oxb_cfg_tile.mag macro/oxb_cfg8x8.tcl
-	$(call mbuild,oxb_cfg8x8,$(B)/magnl,$(MB)/magnl)
 
 # ---- LEF (Magic) and its pins against the layout
 $(MB)/oxb_cfg8x8.lef: $(MB)/mag/oxb_cfg8x8.mag macro/lef.tcl
@@ -85,33 +79,25 @@ endef
 $(eval $(call mdrc,tile,oxb_cfg_tile_ctx,$(MB)/mag/oxb_cfg_tile_ctx.gds,$(MB)/drc))
 $(eval $(call mdrc,macro,oxb_cfg8x8,$(MB)/mag/oxb_cfg8x8.gds,$(MB)/drc))
 
-# ---- LVS: hierarchical extraction vs the hand-written netlists; the
-# extraction must not merge any net (an isolated pwell) into the substrate
-# $(call mlvs,name,top,mag,schematics)
-define mlvs
-$(MB)/lvs/$(1)/$(2).lvs.spice: $(3) macro/extract.tcl
-	@rm -rf $$(@D) && mkdir -p $$(@D)
-	@OXB_TOP=$(2) OXB_PATH="$$(dir $(3)) $(B)/mag" OXB_OUT=$$(@D) $$(call mstep,extract.tcl,$$(@D)/extract.log)
-	@test -f $$@ || { echo "FAILED: extraction of $(2), see $$(@D)/extract.log"; exit 1; }
-$(MR)/$(1).lvs.res: $(MB)/lvs/$(1)/$(2).lvs.spice $(4) $(MACRO_SPICE) macro/lvs.tcl tcl/lvs_ok.tcl $(NETGEN_SETUP)
-	@rm -f $(MB)/lvs/$(1)/lvs.rpt
-	$$(call verdict,cd $(MB)/lvs/$(1) && OXB_ROOT=$(ROOT) OXB_LAYOUT=$$< OXB_SCHEM="$(addprefix $(ROOT)/,$(4))" OXB_TOP=$(2) OXB_SETUP=$(NETGEN_SETUP) OXB_REPORT=lvs.rpt OXB_CELLS="$(MACRO_CELLS)" $(NETGEN) source $(ROOT)/macro/lvs.tcl >lvs.log 2>&1 && cd $(ROOT) && tclsh tcl/lvs_ok.tcl $(MB)/lvs/$(1)/lvs.rpt && ! grep -h '^merge' $(MB)/lvs/$(1)/*.ext | grep -q '"VSUBS"',$(2) netgen LVS vs $(lastword $(4)) (no net merged into the substrate),see $(MB)/lvs/$(1)/lvs.rpt)
+# ---- LVS and bodies on one netlist, extracted flat with the top level's own
+# labels only (tcl/magic/extract_flat.tcl): a body joins VNB/VPB only through
+# drawn taps, straps and vias, so a missing tap via, a cut strap, a stray
+# label on a floating island or a pwell on the substrate is a netgen
+# mismatch.  The cells' hand-written schematics are flattened by netgen.
+# $(call mflat,name,top,mag,schematics)
+define mflat
+$(MB)/flat/$(1).spice: $(3) tcl/magic/extract_flat.tcl
+	@mkdir -p $$(@D) && rm -f $$@
+	@OXB_TOP=$(2) OXB_PATH="$$(dir $(3)) $(B)/mag" OXB_OUT=$$@.tmp $$(call magic_step,extract_flat.tcl,$$(@D)/$(1).log)
+	@mv $$@.tmp $$@
+$(MR)/$(1).lvs.res: $(MB)/flat/$(1).spice $(4) $(MACRO_SPICE) macro/lvs.tcl tcl/lvs_ok.tcl $(NETGEN_SETUP)
+	@rm -f $(MB)/flat/$(1).lvs.rpt
+	$$(call verdict,cd $(MB)/flat && OXB_ROOT=$(ROOT) OXB_LAYOUT=$$< OXB_SCHEM="$(addprefix $(ROOT)/,$(4))" OXB_TOP=$(2) OXB_SETUP=$(NETGEN_SETUP) OXB_REPORT=$(1).lvs.rpt OXB_CELLS="$(MACRO_CELLS)" $(NETGEN) source $(ROOT)/macro/lvs.tcl >$(1).lvs.log 2>&1 && cd $(ROOT) && tclsh tcl/lvs_ok.tcl $(MB)/flat/$(1).lvs.rpt,$(2) netgen LVS (flat$(,) top-level labels only) vs $(lastword $(4)),$$$$(tclsh tcl/lvs_ok.tcl $(MB)/flat/$(1).lvs.rpt 2>&1 | tail -1) ($(MB)/flat/$(1).lvs.rpt))
+$(MR)/$(1).bodies.res: $(MB)/flat/$(1).spice tcl/bodies_ok.tcl
+	$$(call verdict,tclsh tcl/bodies_ok.tcl $$< >$(MB)/flat/$(1).bodies.txt 2>&1,$(2) bodies reach its VNB/VPB through drawn taps and straps (flat$(,) top-level labels only),$$$$(tail -1 $(MB)/flat/$(1).bodies.txt) ($(MB)/flat/$(1).bodies.txt))
 endef
-$(eval $(call mlvs,tile,oxb_cfg_tile,$(MB)/mag/oxb_cfg_tile.mag,macro/oxb_cfg_tile.spice))
-$(eval $(call mlvs,macro,oxb_cfg8x8,$(MB)/mag/oxb_cfg8x8.mag,macro/oxb_cfg_tile.spice macro/oxb_cfg8x8.spice))
-
-# ---- bodies: layouts from the cells without well labels, extracted flat:
-# every nfet body on a VNB strap, every pfet body on a VPB strap, through taps
-$(MB)/bodies/tile.spice: $(MB)/magnl/oxb_cfg_tile_ctx.gds tcl/magic/bodies.tcl
-	@mkdir -p $(@D)
-	@OXB_TOP=oxb_cfg_tile_ctx OXB_PATH="$(MB)/magnl $(B)/magnl" OXB_OUT=$@.tmp $(call magic_step,bodies.tcl,$(@D)/tile.log)
-	@mv $@.tmp $@
-$(MB)/bodies/macro.spice: $(MB)/magnl/oxb_cfg8x8.mag tcl/magic/bodies.tcl
-	@mkdir -p $(@D)
-	@OXB_TOP=oxb_cfg8x8 OXB_PATH="$(MB)/magnl $(B)/magnl" OXB_OUT=$@.tmp $(call magic_step,bodies.tcl,$(@D)/macro.log)
-	@mv $@.tmp $@
-$(MR)/%.bodies.res: $(MB)/bodies/%.spice tcl/bodies_ok.tcl
-	$(call verdict,tclsh tcl/bodies_ok.tcl $< >$(MB)/bodies/$*.txt 2>&1,$* bodies reach VNB/VPB straps through taps (flat$(,) no well labels),$$(tail -1 $(MB)/bodies/$*.txt) ($(MB)/bodies/$*.txt))
+$(eval $(call mflat,tile,oxb_cfg_tile,$(MB)/mag/oxb_cfg_tile.mag,macro/oxb_cfg_tile.spice))
+$(eval $(call mflat,macro,oxb_cfg8x8,$(MB)/mag/oxb_cfg8x8.mag,macro/oxb_cfg_tile.spice macro/oxb_cfg8x8.spice))
 
 # ---- function: Icarus on the macro's structural Verilog
 $(MR)/macro.func.res: macro/oxb_cfg8x8.v tests/cases/oxb_cfg8x8_tb.v $(MACRO_V)
@@ -120,12 +106,21 @@ $(MR)/macro.func.res: macro/oxb_cfg8x8.v tests/cases/oxb_cfg8x8_tb.v $(MACRO_V)
 
 # ---- the slice's extracted netlist with R and C, simulated (ngspice) against
 # its structural Verilog, and its standby leakage
-$(MB)/pex/oxb_cfg_tile.pex.spice: $(MB)/mag/oxb_cfg_tile.mag macro/extract.tcl
+$(MB)/pex/oxb_cfg_tile.pex.spice: $(MB)/mag/oxb_cfg_tile.mag macro/pex.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
-	@OXB_PEX=1 OXB_TOP=oxb_cfg_tile OXB_PATH="$(MB)/mag $(B)/mag" OXB_OUT=$(@D) $(call mstep,extract.tcl,$(@D)/extract.log)
+	@OXB_TOP=oxb_cfg_tile OXB_PATH="$(MB)/mag $(B)/mag" OXB_OUT=$(@D) $(call mstep,pex.tcl,$(@D)/extract.log)
 	@test -f $@ || { echo "FAILED: PEX of oxb_cfg_tile, see $(@D)/extract.log"; exit 1; }
-$(MR)/tile.sim_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_func.tcl macro/oxb_cfg8x8.v tests/cases/oxb_cfg_tile.vec char/spice.tcl $(MACRO_V)
+$(MR)/tile.sim_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_func.tcl macro/bench.tcl macro/oxb_cfg8x8.v tests/cases/oxb_cfg_tile.vec char/spice.tcl char/corners.tcl $(MACRO_V)
 	$(call verdict,tclsh macro/tile_func.tcl $(ROOT) $* $< $(MB)/sim >$(MB)/sim_$*.log 2>&1,oxb_cfg_tile shift/write/hold at $* on PEX netlist vs Verilog (0 and 0.3 V reverse bias),$$(tail -1 $(MB)/sim_$*.log) ($(MB)/sim/tile_$*.txt))
+# the user's shift bench: 101101 through SI, every stage at every clock
+# against values written by hand (no Verilog), zero and deepest reverse bias;
+# its table (expected/measured per stage, clock and bias) is printed by
+# `make test` before the counts (SHIFT_TABLES)
+$(MR)/tile.shift_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_shift.tcl macro/bench.tcl tests/cases/oxb_cfg_tile_101101.vec char/spice.tcl char/corners.tcl char/cellinfo.tcl
+	@mkdir -p $(MB)/sim && rm -f $(MB)/sim/shift_$*.txt
+	$(call verdict,tclsh macro/tile_shift.tcl $(ROOT) $* $< $(MB)/sim >$(MB)/shift_$*.log 2>&1,oxb_cfg_tile shifts 101101: Q0..Q3 at every clock as written in tests/cases/oxb_cfg_tile_101101.vec at $* (PEX; zero and deepest reverse bias),$$(tail -1 $(MB)/shift_$*.log) ($(MB)/sim/shift_$*.txt))
+SHIFT_TABLES = for c in $(CORNERS); do t=$(MB)/sim/shift_$$c.txt; [ -f $$t ] && cat $$t || echo "oxb_cfg_tile 101101 shift at $$c: no table ($$t)"; done
+
 $(MB)/sim/leak_%.txt: $(MB)/pex/oxb_cfg_tile.pex.spice macro/leakage.tcl char/spice.tcl
 	@mkdir -p $(@D)
 	tclsh macro/leakage.tcl $(ROOT) $* $< $(@D) >$(@D)/leak_$*.out 2>&1 || { cat $(@D)/leak_$*.out; exit 1; }

@@ -81,37 +81,22 @@ $(PNR)/feol.lyrdb: $(PNR)/mag/$(PNR_TOP).gds $(B)/tech/sky130A_feol.drc
 $(R)/pnr_drc.res: $(PNR)/magic_drc.rpt $(PNR)/mr.lyrdb $(PNR)/feol.lyrdb tcl/lyrdb_count.tcl
 	$(call verdict,grep -qx 'magic_drc_errors 0' $(PNR)/magic_drc.rpt && tclsh tcl/lyrdb_count.tcl $(PNR)/mr.lyrdb mr && tclsh tcl/lyrdb_count.tcl $(PNR)/feol.lyrdb feol,$(PNR_TOP) merged layout: Magic drc(full)$(,) KLayout sky130A_mr.drc (feol+beol)$(,) sky130A.lydrc (FEOL on),$$(head -1 $(PNR)/magic_drc.rpt) [$$(grep '^# [0-9]' $(PNR)/magic_drc.rpt | cut -c3- | tr '\n' ';')]; mr $$(tclsh tcl/lyrdb_count.tcl $(PNR)/mr.lyrdb mr); lydrc $$(tclsh tcl/lyrdb_count.tcl $(PNR)/feol.lyrdb feol) (build/pnr))
 
-# LVS: hierarchical Magic extraction vs OpenROAD's Verilog + cells' schematics
-$(PNR)/ext/$(PNR_TOP).spice: $(PNR)/mag/$(PNR_TOP).mag pnr/scripts/magic_extract.tcl
+# LVS and bodies on one netlist, extracted flat with the block's own labels
+# (its DEF pins) only (tcl/magic/extract_flat.tcl): every cell's labels are
+# dropped, so a body joins VNB/VPB only through drawn taps, straps and vias
+# and a pwell on the substrate stays apart from VNB: netgen sees both.
+$(PNR)/ext/$(PNR_TOP).spice: $(PNR)/mag/$(PNR_TOP).mag tcl/magic/extract_flat.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
-	@OXB_TOP=$(PNR_TOP) OXB_PATH="$(PNR)/mag $(B)/mag" OXB_OUT=$(@D) \
-	  $(call pnr_magic,magic_extract.tcl,$(@D)/extract.log)
-	@test -f $@ || { echo "FAILED: extraction, see $(@D)/extract.log"; exit 1; }
+	@OXB_TOP=$(PNR_TOP) OXB_PATH="$(PNR)/mag $(B)/mag" OXB_OUT=$@.tmp \
+	  $(call magic_step,extract_flat.tcl,$(@D)/extract.log)
+	@mv $@.tmp $@
 $(PNR)/ext/lvs.rpt: $(PNR)/ext/$(PNR_TOP).spice $(PNR)/$(PNR_TOP).v pnr/scripts/netgen_lvs.tcl $(NETGEN_SETUP) $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 	@rm -f $@.tmp && cd $(@D) && OXB_ROOT=$(ROOT) OXB_LAYOUT=$< OXB_VERILOG=$(PNR)/$(PNR_TOP).v OXB_TOP=$(PNR_TOP) \
 	  OXB_SETUP=$(NETGEN_SETUP) OXB_REPORT=$@.tmp OXB_CELLS="$(CELLS)" \
 	  $(NETGEN) source $(ROOT)/pnr/scripts/netgen_lvs.tcl >$(@D)/lvs.log 2>&1 \
 	  || { echo "FAILED: netgen LVS of $(PNR_TOP), see $(@D)/lvs.log"; exit 1; }
 	@mv $@.tmp $@
-# netgen alone cannot see an isolated pwell (VNB) merged into the substrate:
-# no device sits on the substrate, so the LVS netlists are identical either
-# way.  The extraction must therefore also show no merge into VSUBS.
-PNR_SUBSTRATE_OK = ! grep -h '^merge' $(PNR)/ext/*.ext | grep -q '"VSUBS"'
 $(R)/pnr_lvs.res: $(PNR)/ext/lvs.rpt tcl/lvs_ok.tcl
-	$(call verdict,tclsh tcl/lvs_ok.tcl $< && $(PNR_SUBSTRATE_OK),$(PNR_TOP) netgen LVS: Magic extraction vs OpenROAD Verilog + cells/*/*.spice; no net merged into the substrate,$$( { tclsh tcl/lvs_ok.tcl $< && echo 'netlists match;' || echo 'netlists differ (build/pnr/ext/lvs.rpt);'; $(PNR_SUBSTRATE_OK) || echo 'extraction merged into VSUBS:' $$(grep -h '^merge' $(PNR)/ext/*.ext | grep '"VSUBS"' | head -2 | cut -d' ' -f1-3); } | tr '\n' ' '))
-
-# Bodies: LVS cannot see a missing tap (each cell's VNB/VPB port names its
-# well by label).  The block merged again from the cells drawn without well
-# labels (build/magnl), extracted flat: every nfet body must reach a VNB strap
-# and every pfet body a VPB strap through real taps (the cells' own check).
-$(PNR)/magnl/$(PNR_TOP).mag: $(PNR)/$(PNR_TOP).def $(CELLS:%=$(B)/magnl/%.mag) pnr/scripts/magic_merge.tcl tcl/oxb_template.tcl
-	@rm -rf $(@D) && mkdir -p $(@D)
-	@OXB_MAG=$(B)/magnl OXB_DEF=$< OXB_TLEF=$(PNR_TLEF) OXB_OUT=$(@D) \
-	  $(call pnr_magic,magic_merge.tcl,$(@D)/merge.log)
-	@test -f $(@D)/merge.done || { echo "FAILED: merge, see $(@D)/merge.log"; exit 1; }
-$(PNR)/magnl/bodies.spice: $(PNR)/magnl/$(PNR_TOP).mag tcl/magic/bodies.tcl
-	@OXB_TOP=$(PNR_TOP) OXB_PATH="$(@D) $(B)/magnl" OXB_OUT=$@.tmp \
-	  $(call magic_step,bodies.tcl,$(@D)/bodies.log)
-	@mv $@.tmp $@
-$(R)/pnr_bodies.res: $(PNR)/magnl/bodies.spice tcl/bodies_ok.tcl
-	$(call verdict,tclsh tcl/bodies_ok.tcl $< >$(PNR)/magnl/bodies.txt 2>&1,$(PNR_TOP) bodies reach VNB/VPB straps through taps (flat$(,) no well labels),$$(tail -1 $(PNR)/magnl/bodies.txt) (build/pnr/magnl/bodies.txt))
+	$(call verdict,tclsh tcl/lvs_ok.tcl $<,$(PNR_TOP) netgen LVS: flat Magic extraction (top-level labels only) vs OpenROAD Verilog + cells/*/*.spice,$$(tclsh tcl/lvs_ok.tcl $< 2>&1 | tail -1) (build/pnr/ext/lvs.rpt))
+$(R)/pnr_bodies.res: $(PNR)/ext/$(PNR_TOP).spice tcl/bodies_ok.tcl
+	$(call verdict,tclsh tcl/bodies_ok.tcl $< >$(PNR)/ext/bodies.txt 2>&1,$(PNR_TOP) bodies reach its VNB/VPB through drawn taps and straps (flat$(,) top-level labels only),$$(tail -1 $(PNR)/ext/bodies.txt) (build/pnr/ext/bodies.txt))

@@ -62,17 +62,14 @@ $(B)/tech/sky130A_feol.drc: $(LY_DECK) tcl/lydrc_feol.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/lydrc_feol.tcl $< $@.tmp && mv $@.tmp $@
 
-# the same layouts with no well labels, for the body-connection check
-$(B)/magnl/%.mag: cells/$$*/$$*.tcl tcl/oxb_template.tcl tcl/magic/layout.tcl
-	@mkdir -p $(B)/magnl/tmp.$*
-	@OXB_NO_WELL_LABELS=1 OXB_CELL=$* OXB_OUT=$(B)/magnl/tmp.$* $(call magic_step,layout.tcl,$(B)/magnl/$*.layout.log)
-	@mv $(B)/magnl/tmp.$*/$*.mag $@ && rmdir $(B)/magnl/tmp.$*
-
-$(B)/ctxnl/%/bodies.spice: $(CELLS:%=$(B)/magnl/%.mag) tcl/oxb_context.tcl tcl/magic/context.tcl tcl/magic/bodies.tcl
+# the body check's context: the DRC context from the same layouts, each row's
+# VNB/VPB straps joined by drawn metal to two labelled columns
+# (oxb::bias_columns), extracted flat with its own labels only
+$(B)/ctxb/%/bodies.spice: $(MAGS) tcl/oxb_context.tcl tcl/magic/context.tcl tcl/oxb_template.tcl tcl/magic/extract_flat.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
-	@OXB_CELL=$* OXB_CELLS="$(CELLS)" OXB_MAG=$(B)/magnl OXB_OUT=$(@D) \
+	@OXB_BIAS_PINS=1 OXB_CELL=$* OXB_CELLS="$(CELLS)" OXB_MAG=$(B)/mag OXB_OUT=$(@D) \
 	  $(call magic_step,context.tcl,$(@D)/context.log)
-	@OXB_TOP=ctx__$* OXB_PATH="$(@D) $(B)/magnl" OXB_OUT=$@.tmp $(call magic_step,bodies.tcl,$(@D)/bodies.log)
+	@OXB_TOP=ctx__$* OXB_PATH="$(@D) $(B)/mag" OXB_OUT=$@.tmp $(call magic_step,extract_flat.tcl,$(@D)/bodies.log)
 	@mv $@.tmp $@
 
 # Liberty group of one cell at one corner, from its PEX netlist

@@ -126,3 +126,25 @@ proc oxb::context_rows {cell others widths {first ""}} {
     }
     return $out
 }
+
+# The body check's context (tcl/magic/extract_flat.tcl keeps the top cell's
+# labels only): every row's VNB and VPB straps joined by drawn metal, as a
+# block's PDN joins them, to two met3 columns over the left end caps (via2 on
+# each row's strap; rows alternate R0/MX), labelled VNB and VPB.  Run in
+# Magic with the context loaded; nrows rows, height in um.
+proc oxb::bias_columns {nrows} {
+    variable row_h
+    set ytop [expr {$nrows * $row_h}]
+    # x of each column inside oxb__endcapl_4 (1.84 wide; its n-tap's via1 at 0.77)
+    foreach {net x ylo yhi} [list VNB 0.35 $oxb::vnb_y0 $oxb::vnb_y1 VPB 1.35 $oxb::vpb_y0 $oxb::vpb_y1] {
+        oxb::rect metal3 [expr {$x-0.15}] 0 [expr {$x+0.15}] $ytop
+        for {set r 0} {$r < $nrows} {incr r} {
+            set y0 [expr {$r * $row_h}]
+            set yc [expr {$r % 2 ? $y0 + $row_h - ($ylo+$yhi)/2.0 : $y0 + ($ylo+$yhi)/2.0}]
+            oxb::rect via2 [expr {$x-0.14}] [expr {$yc-0.14}] [expr {$x+0.14}] [expr {$yc+0.14}]
+            oxb::rect metal2 [expr {$x-0.185}] [expr {$yc-0.14}] [expr {$x+0.185}] [expr {$yc+0.14}]
+        }
+        oxb::pin $net metal3 [expr {$x-0.15}] 0 [expr {$x+0.15}] $ytop [expr {$net eq "VNB" ? 1 : 2}] inout \
+            [expr {$net eq "VNB" ? "ground" : "power"}]
+    }
+}

@@ -47,9 +47,6 @@ proc oxb::erase_rect {layer x0 y0 x1 y1} {
 # Label a rectangle as a port.  idx orders the LEF/SPICE pin list;
 # use/class become LEF USE / DIRECTION.
 proc oxb::pin {name layer x0 y0 x1 y1 idx class use} {
-    # The tap bench builds layouts without well labels, so that a body reaches
-    # VNB/VPB only through real taps and straps.
-    if {[info exists ::env(OXB_NO_WELL_LABELS)] && $layer in {pwell nwell}} return
     box ${x0}um ${y0}um ${x1}um ${y1}um
     label $name FreeSans 0.1um 0 0 0 c $layer
     port make $idx

@@ -1,7 +1,8 @@
 # context.tcl -- write the DRC context of one cell (3 rows, middle one flipped,
 # between taps and end caps, beside itself and every other cell, and different
 # cells above and below it, see oxb::context_rows) and its GDS.
-# env: OXB_ROOT, OXB_CELL, OXB_CELLS (all cells), OXB_MAG (dir of .mag), OXB_OUT
+# env: OXB_ROOT, OXB_CELL, OXB_CELLS (all cells), OXB_MAG (dir of .mag), OXB_OUT;
+# OXB_BIAS_PINS=1: the body check's context (oxb::bias_columns)
 namespace eval oxb {}
 source $::env(OXB_ROOT)/tcl/magic/common.tcl
 set root  [oxb::env OXB_ROOT]
@@ -32,5 +33,10 @@ addpath $mag
 # load by path: by name alone Magic would silently create an empty cell
 load $out/$top -silent
 if {[llength [cellname list children]] == 0} { oxb::fail "context $top has no subcells" }
+if {[info exists ::env(OXB_BIAS_PINS)]} {
+    # the body check's context: straps joined to two labelled columns
+    oxb::bias_columns [llength $rows]
+    save $out/$top.mag
+}
 gds write $out/$top.gds
 quit -noprompt

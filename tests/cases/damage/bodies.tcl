@@ -1,14 +1,15 @@
 # bodies.tcl -- damage cases of the body check (tcl/bodies_ok.tcl on the
-# cell's context extracted flat from layouts without well labels, so a body
-# is named only by what it reaches); the check named is <cell>.bodies.  The
-# limit: every nfet body on a VNB strap, every pfet body on a VPB strap,
-# through taps, and no body on a source/drain node (a rail).
+# cell's context extracted flat with the context's own labels only, its
+# straps joined to two labelled columns, so a body is named only by what it
+# reaches); the check named is <cell>.bodies.  The limit: every nfet body on
+# VNB, every pfet body on VPB, through taps and straps, and no body on a
+# source/drain node (a rail).
 # A case adds a tap to oxb__inv_1 (every inv_1 of the context gets it): the
 # just-inside twin ties it to the body's own met2 strap, the past case joins
 # it on li1 to the source that goes to the rail.
 damage::group bodies_inv {
-    what "oxb__inv_1: a body tap added to its layout; its context extracted without well labels in the copy"
-    prebuild {build/ctxnl/oxb__inv_1/bodies.spice}
+    what "oxb__inv_1: a body tap added to its layout; its body-check context extracted flat in the copy"
+    prebuild {build/ctxb/oxb__inv_1/bodies.spice}
 }
 set endcell "oxb::end_cell oxb__inv_1 \$outdir"
 # the p-tap in the isolated pwell, left of the gate above the nfet (its
@@ -24,7 +25,7 @@ damage::pair bodies_nfet_on_vgnd {
     value "the same p-tap joined on li1 to the nfet source (VGND)" \
     edit [list damage::replace cells/oxb__inv_1/oxb__inv_1.tcl $endcell \
               "${ptap}oxb::rect locali 0.23 1.60 0.40 2.765\n$endcell"] \
-    expect {oxb__inv_1.bodies {nfet_01v8 body on '[^']*\.VGND', not a VNB strap}}]
+    expect {oxb__inv_1.bodies {nfet_01v8 body 'VNB' is also a source/drain node}}]
 damage::pair bodies_pfet_on_vpwr {
     group bodies_inv gate "bodies" kind "pfet body (nwell) tied to a rail" limit "pfet bodies on VPB only"
 } [list \
@@ -35,4 +36,4 @@ damage::pair bodies_pfet_on_vpwr {
     value "an n-tap in the pfet nwell above the pfet, under the li1 of the pfet source (VPWR)" \
     edit [list damage::replace cells/oxb__inv_1/oxb__inv_1.tcl $endcell \
               "oxb::rect nsubdiff 0.18 5.00 0.43 5.40\noxb::diffcon nsubdiffcont 0.315 5.00 5.40 0.12\n$endcell"] \
-    expect {oxb__inv_1.bodies {pfet_01v8_hvt body on '[^']*\.VPWR', not a VPB strap}}]
+    expect {oxb__inv_1.bodies {pfet_01v8_hvt body 'VPB' is also a source/drain node}}]
