@@ -22,22 +22,26 @@ set vec $root/tests/cases/oxb_cfg_tile_101101.vec
 set T 2e-9; set edge 100e-12; set cl 10e-15
 
 # ---- the vectors: inputs (sticky) and the expected stages of each clock
-set clocks {}; set cur {}; set n 0
-foreach i $ins { dict set cur $i 0 }
-foreach line [split [oxb::slurp $vec] \n] {
-    incr n
-    set line [string trim [regsub {#.*} $line ""]]
-    if {$line eq ""} continue
-    if {![regexp {^([^|]*)\|\s*([01])\s+([01])\s+([01])\s+([01])\s*$} $line -> set q0 q1 q2 q3]} {
-        error "$vec:$n: not 'inputs | Q0 Q1 Q2 Q3' with 0/1 values: $line"
+proc read_vectors {vec ins} {
+    set clocks {}; set cur {}; set n 0
+    foreach i $ins { dict set cur $i 0 }
+    foreach line [split [oxb::slurp $vec] \n] {
+        incr n
+        set line [string trim [regsub {#.*} $line ""]]
+        if {$line eq ""} continue
+        if {![regexp {^([^|]*)\|\s*([01])\s+([01])\s+([01])\s+([01])\s*$} $line -> set q0 q1 q2 q3]} {
+            error "$vec:$n: not 'inputs | Q0 Q1 Q2 Q3' with 0/1 values: $line"
+        }
+        foreach kv $set {
+            if {![regexp {^(\w+)=([01])$} $kv -> k v] || $k ni $ins} { error "$vec:$n: '$kv' is not an input set to 0/1 ($ins)" }
+            dict set cur $k $v
+        }
+        lappend clocks [list $cur [list $q0 $q1 $q2 $q3]]
     }
-    foreach kv $set {
-        if {![regexp {^(\w+)=([01])$} $kv -> k v] || $k ni $ins} { error "$vec:$n: '$kv' is not an input set to 0/1 ($ins)" }
-        dict set cur $k $v
-    }
-    lappend clocks [list $cur [list $q0 $q1 $q2 $q3]]
+    if {[llength $clocks] == 0} { error "no clock in $vec" }
+    return $clocks
 }
-if {[llength $clocks] == 0} { puts "FAIL: no clock in $vec"; exit 1 }
+if {[catch {read_vectors $vec $ins} clocks]} { puts "FAIL: $clocks"; exit 1 }
 
 # ---- the deck: two steps a clock (CLK low with the inputs, CLK high)
 set steps {}

@@ -122,7 +122,7 @@ MHz); above that, split the load.
 | DRC context (4 rows, odd ones flipped, taps, end caps: the cell beside every other cell; every other cell in sequence above it; the cell repeated; the others again below) | Magic | `tcl/oxb_context.tcl` |
 | DRC | Magic `drc(full)` flat; KLayout `sky130A_mr.drc` (FEOL+BEOL); `sky130A.lydrc` with FEOL on (run-time copy under build/) | `tcl/magic/drc.tcl`, `tcl/lydrc_feol.tcl` |
 | LVS | netgen vs the hand-written `cells/<cell>/<cell>.spice`; the kit's setup with W and L compared exactly (the kit allows 1 %) | `tcl/lvs_ok.tcl`, `tech/netgen_setup.tcl` |
-| bodies | context built without well labels, extracted flat: every body on a strap | `tcl/bodies_ok.tcl` |
+| bodies | the context with each row's VNB/VPB straps joined to two labelled met3 columns, extracted flat keeping only its own labels (no cell's label names a node): every nfet body is VNB, every pfet body VPB, none a source/drain | `tcl/magic/extract_flat.tcl`, `tcl/bodies_ok.tcl` |
 | PEX | Magic extresist, R and C | `tcl/magic/extract.tcl` |
 | function | ngspice on PEX at tt and ss, zero and 0.3 V reverse bias, vs Icarus on the Verilog model | `char/functest.tcl` |
 | LEF | Magic `lef write`: wells from `-hide`; on li1/met1/met2 pins = all the net's shapes and OBS = every other net exactly, or, for a pin with a labelled met1 way in, only its labelled met1 (committed in `cells/<cell>/`); LEF pins checked against layout shapes and nets, every li1/met1 shape under a pin or OBS | `tcl/magic/lef.tcl`, `tcl/lef_pins.tcl` |
@@ -131,8 +131,8 @@ MHz); above that, split the load.
 | arc re-simulation | one arc between table points: every table of it within 10 % of the simulated value (too fast or too slow alike), the cell's regenerated tt group (which the committed library equals) | `char/arccheck.tcl` |
 | no kit look-alike | KLayout XOR of diff/poly/met1 vs same-width kit cells, at origin and top, mirrored: fails when in some kit cell's window the XOR is below 0.40 of our area there | `klayout/xor_kit.py` |
 | damage cases (stage `damage`; `make damage-test`) | every gate: a case just past its limit must fail the check named for it, for the reason named; its twin just inside must pass it; one scratch copy of the sources per group (`reports/damage.md`) | `tests/damage.tcl`, `tests/damage_cases.tcl`, `tests/cases/damage/*.tcl` |
-| block P&R (stage pnr of `make test`; `make pnr-test`) | OpenROAD (with CTS), merged GDS DRC, LVS, bodies | `pnr/`, `mk/pnr.mk` |
-| macro (stage `macro` of `make test`) | slice and 8x8 bank: DRC (3 decks), LVS, bodies, PEX ngspice of the slice, Icarus of the bank, LEF | `macro/`, `mk/macro.mk` |
+| block P&R (stage pnr of `make test`; `make pnr-test`) | OpenROAD (with CTS), merged GDS DRC; LVS and bodies on one netlist extracted flat with the block's own labels only | `pnr/`, `mk/pnr.mk` |
+| macro (stage `macro` of `make test`) | slice and 8x8 bank: DRC (3 decks); LVS and bodies on one netlist extracted flat with the top cell's own labels only (a body joins VNB/VPB only through drawn taps, straps and vias); PEX ngspice of the slice vs its Verilog; the user's 101101 shift bench on the slice's PEX at tt and ss, zero and 0.3 V reverse bias, against values written by hand (`make test` prints its tables); Icarus of the bank; LEF | `macro/`, `mk/macro.mk`, `tcl/magic/extract_flat.tcl` |
 | beside the kit | same bench on the kit's layout extracted by our Magic flow (kit PEX: the like-for-like row; netgen-checked against the kit's SPICE) and on the kit's SPICE (flops: also on our schematic) | `char/compare.tcl`, `char/compare_seq.tcl`, `tcl/kitext_ok.tcl` -> `reports/cells.md` |
 | where the flop's parasitics come from (`make parasitics`, one-off) | bench on schematic, extracted devices, C only, R and C, ours and the kit's; per-net C, R, geometry, knock-outs | `char/parasitics.tcl` -> `reports/parasitics.md` |
 
@@ -208,11 +208,14 @@ Every gate has damage cases (`reports/damage.md`): for each kind of limit and ea
 case one step past it that the check named for the gate fails for the reason named, and a twin just
 inside that passes it (DRC in each deck that has the rule, LVS, function vectors, Liberty and LEF
 equality, arc re-simulation, tie level, decap capacitance, bodies, LEF pins, kit look-alike, the
-P&R block's DRC); the harness itself, the verdict scripts, the sealed tools, the environment checks
-and the figures list have self-tests.  The P&R block (`pnr/`) uses
-every logic cell, with a CTS tree, and its merged layout passes DRC (three decks), LVS and the
-body check; the macro `oxb_cfg8x8` passes its own 14 checks (`macro/`).  Four figures of
-`FIGURES.md` are unmet (the list is printed by every run).
+P&R block's DRC; the mission's body faults C1a/C1b/C1c/C2 on the slice and the bank, each a netgen
+mismatch and a body-check failure; C3, a flop's scan and data inputs swapped with LVS clean, on the
+slice (the 101101 shift bench at tt and ss) and in the cell (its function bench)); the harness
+itself, the verdict scripts, the sealed tools, the environment checks and the figures list have
+self-tests.  The P&R block (`pnr/`) uses every logic cell, with a CTS tree, and its merged layout
+passes DRC (three decks), LVS and the body check, both on a netlist in which bodies are joined only
+by drawn metal; the macro `oxb_cfg8x8` passes its own 16 checks (`macro/`), the user's 101101 shift
+bench on the slice's PEX among them.  The unmet figures of `FIGURES.md` are printed by every run.
 
 Open, and known:
 - Our flops are slower than the kit's on like-for-like PEX (clock-to-Q 1.2-1.4x at the light load)

@@ -5,11 +5,10 @@ configuration that sleeps holding its bits under reverse body bias), tiled
 from a 4-bit slice, built only from the library's cells.
 
     make macro        layouts, GDS, Magic LEF            -> build/macro/
-    make macro-test   13 checks, one PASS/FAIL line each -> build/macro/results/
+    make macro-test   16 checks, one PASS/FAIL line each -> build/results/
     make macro-leak   standby leakage at 0/0.1/0.2/0.3 V -> build/macro/sim/leak_*.txt
 
-`make macro-test` is not part of `make test` yet (68 s with `-j2`, on top of
-the cells' `.mag` files it builds first).
+The checks are the stage `macro` of `make test`.
 
 ## Function
 
@@ -52,19 +51,35 @@ are 64 x 7.82 x 5.44 = 2723 um^2).
 
 ## Checks (`make macro-test`, all PASS on this branch)
 
-| check | slice (in a 3-row context with end caps) | macro |
+| check | slice | macro |
 |---|---|---|
-| Magic drc(full), flat | 0 errors | 0 errors |
+| Magic drc(full), flat (slice in a 3-row context with end caps) | 0 errors | 0 errors |
 | KLayout sky130A_mr.drc feol+beol | 0 | 0 |
 | KLayout sky130A.lydrc, FEOL on (build/tech/sky130A_feol.drc) | 0 | 0 |
-| netgen LVS vs hand-written netlist (`oxb_cfg_tile.spice`, `oxb_cfg8x8.spice`, cells' `.spice`), hierarchical extraction, no net merged into VSUBS | match | match |
-| bodies (cells without well labels, flat): every body on its strap through taps | 456 devices, 0 off | 2636 devices, 0 off |
+| netgen LVS vs hand-written netlist (`oxb_cfg_tile.spice`, `oxb_cfg8x8.spice`, cells' `.spice`, flattened by netgen) on the layout extracted flat with the top cell's own labels only (`tcl/magic/extract_flat.tcl`) | match | match |
+| bodies (`tcl/bodies_ok.tcl`, the same netlist): every nfet body is the top level's VNB, every pfet body its VPB | 152 devices, 0 off | 2636 devices, 0 off |
 | function | ngspice on the slice's PEX netlist (R+C) at tt, 27 steps (shift 8 bits through the 4 flops, write, hold, shift), all 4 Q vs Icarus on the structural Verilog, at 0 and 0.3 V reverse bias: 184 values, 0 mismatches | Icarus on `oxb_cfg8x8.v` with the cells' models (`tests/cases/oxb_cfg8x8_tb.v`): 64-bit pattern shifted in and out, every word written and read, hold, scan over WE: 89 checks |
-| LEF pins (Magic `lef write -hide`) on layout shapes | | 87 pins, 0 faults |
+| the user's shift bench (`tile_shift.tcl`, `tile.shift_<corner>`) | 101101 shifted in through SI on the PEX netlist at tt_025C_1v80 and ss_100C_1v60, at 0 and 0.3 V reverse bias (the deepest the library reports): Q0..Q3 after each of 10 clocks against values written by hand in `tests/cases/oxb_cfg_tile_101101.vec` (no Verilog): 80 values per corner; `make test` prints the tables | |
+| LEF pins (Magic `lef write -hide`) on layout shapes; equal to the committed LEF | | 87 pins, 0 faults |
 
-Run times (this machine, `make -j2 macro-test` from a clean `build/macro`):
-68 s in all; the longest steps are the macro's lydrc FEOL run (~48 s) and the
-slice's ngspice bench (~43 s), which run in parallel.
+**Bodies joined by drawn metal only.**  Every cell labels its own pwell, nwell
+and straps VNB/VPB, so an extraction that keeps those labels joins bodies by
+name: a tap's via removed, a strap cut beside every tap, a floating pwell
+island carrying a VNB label all matched in LVS, and a flop without deep nwell
+under it matched too (its VNB merged into the substrate, which carries no
+device).  The LVS netlist is therefore flattened keeping the top cell's labels
+only (`flatten -dotoplabels`), and `extract unique` renames a top-level label
+that sits on two nets (a stray VNB on an island becomes `VNB_uq0`).  The
+damage cases (`tests/cases/damage/macro.tcl`, `reports/damage.md`) show each
+of these faults failing LVS (netgen: pin matching or net counts) and the body
+check, on the slice and on the bank; a pwell without dnwell extracts as the
+substrate (`VSUBS`).  C3, a flop's scan and data inputs swapped in layout,
+netlist and Verilog alike (LVS clean), fails the shift bench at tt and ss.
+
+Run times (8 cores, `make -j8 macro-test` with the cells built): 48 s in
+all; the longest steps are the slice's benches (tile_func ~45 s, each shift
+bench ~35 s; ngspice's default tolerances: they read logic levels) and the
+macro's lydrc FEOL run (~25 s).
 
 ## Standby leakage (`make macro-leak`)
 
@@ -117,17 +132,17 @@ connect their clocks yet; they were not changed here.
 
 `oxb_macro.tcl` shared procs and the floorplan numbers; `oxb_cfg_tile.tcl`,
 `oxb_cfg_tile_ctx.tcl`, `oxb_cfg8x8.tcl` layouts; `magic_build.tcl`,
-`gds.tcl`, `extract.tcl`, `lef.tcl` Magic steps; `lvs.tcl` netgen;
+`gds.tcl`, `pex.tcl`, `lef.tcl` Magic steps (the LVS netlist:
+`tcl/magic/extract_flat.tcl`); `lvs.tcl` netgen;
 `oxb_cfg_tile.spice`, `oxb_cfg8x8.spice` hand-written netlists;
-`oxb_cfg8x8.v` structural Verilog; `tile_func.tcl` the PEX bench
-(vectors `tests/cases/oxb_cfg_tile.vec`); `leakage.tcl`.  Icarus bench:
-`tests/cases/oxb_cfg8x8_tb.v`.
+`oxb_cfg8x8.v` structural Verilog; `tile_func.tcl` the PEX bench against the
+Verilog (vectors `tests/cases/oxb_cfg_tile.vec`), `tile_shift.tcl` the 101101
+shift bench (`tests/cases/oxb_cfg_tile_101101.vec`), `bench.tcl` what both
+share; `leakage.tcl`.  Icarus bench: `tests/cases/oxb_cfg8x8_tb.v`.
 
 ## Left to do
 
 * Clock skew/timing of the macro is not characterized (no Liberty view; the
   CLK spine is one met4 column from one `oxb__clkbuf_16`).
 * Leakage of the service row and the well diodes is not in the figure above.
-* The macro's LEF is not committed (no `lef_equal` check) and the macro is not
-  in `make test`.
 * The flops other than `oxb__sedfxtp_1` still have the CLK pin-access problem.

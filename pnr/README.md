@@ -30,8 +30,8 @@ threads; the detailed router is capped at 20 iterations.
 | 5 | `5_finish.tcl` | every logic cell present, DEF and Verilog (with supply/bias pins) |
 | merge | `magic_merge.tcl` | Magic: kit tech LEF (vias) + DEF over the cells' `.mag`; every cell's dnwell repeated in the block; edge wells above the top and below the bottom row |
 | DRC | `magic_drc.tcl` + KLayout | Magic drc(full) flat (errors named by instance), `sky130A_mr.drc` feol+beol, `sky130A.lydrc` with FEOL on |
-| LVS | `magic_extract.tcl`, `netgen_lvs.tcl` | hierarchical extraction vs OpenROAD's Verilog + `cells/*/*.spice`; plus: no net merged into the substrate |
-| bodies | (tcl/magic/bodies.tcl) | the block merged from the label-free cells (`build/magnl`), flat: every body reaches its strap through a tap |
+| LVS | (`tcl/magic/extract_flat.tcl`), `netgen_lvs.tcl` | the block flattened with its own labels (the DEF pins) only and `extract unique`: a body joins VNB/VPB only through drawn taps, straps and vias; netgen vs OpenROAD's Verilog + `cells/*/*.spice` (flattened) |
+| bodies | (`tcl/bodies_ok.tcl`) | on the same netlist: every nfet body is the block's VNB, every pfet body its VPB, no body on a source/drain node |
 
 ## Clock tree (OpenROAD `clock_tree_synthesis`)
 
