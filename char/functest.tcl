@@ -85,22 +85,10 @@ switch $kind {
     logic {
         foreach o $outs { append d "C_$o $o 0 $cl\n" }
         set tend [expr {[llength $steps] * $T}]
-        foreach i $ins {
-            set pwl "0 [expr {[dict get [lindex $steps 0] $i] * $vdd}]"
-            set prev [dict get [lindex $steps 0] $i]
-            for {set k 1} {$k < [llength $steps]} {incr k} {
-                set v [dict get [lindex $steps $k] $i]
-                if {$v != $prev} {
-                    set t0 [expr {$k * $T}]
-                    append pwl " [format %.4g $t0] [expr {$prev*$vdd}] [format %.4g [expr {$t0+$edge}]] [expr {$v*$vdd}]"
-                    set prev $v
-                }
-            }
-            append d "V_$i $i 0 PWL($pwl)\n"
-        }
+        append d [oxb::pwl_sources $steps $ins $T $edge $vdd]
         append d [oxb::control]
         foreach bias [list 0 [oxb::deepest_bias]] {
-            append d "alter VNB dc = [expr {-$bias}]\nalter VPB dc = [expr {$vdd + $bias}]\n"
+            append d [oxb::bias_alter $bias $vdd]
             # logic levels only: ngspice's own step control (no 10 ps cap)
             append d "tran 50p [format %.4g $tend] 0 [format %.4g [expr {$T/20}]]\n"
             for {set k 0} {$k < [llength $steps]} {incr k} {

@@ -46,6 +46,32 @@ proc oxb::tran {tstep tstop tmax {indent ""}} {
     return $c
 }
 
+# Piecewise-linear sources for input steps (function benches): steps is a
+# list of dicts input -> 0/1, one per step of T seconds; an input moves at the
+# start of a step, in edge seconds.
+proc oxb::pwl_sources {steps ins T edge vdd} {
+    set d ""
+    foreach i $ins {
+        set prev [dict get [lindex $steps 0] $i]
+        set pwl "0 [expr {$prev * $vdd}]"
+        for {set k 1} {$k < [llength $steps]} {incr k} {
+            set v [dict get [lindex $steps $k] $i]
+            if {$v != $prev} {
+                set t0 [expr {$k * $T}]
+                append pwl " [format %.4g $t0] [expr {$prev*$vdd}] [format %.4g [expr {$t0+$edge}]] [expr {$v*$vdd}]"
+                set prev $v
+            }
+        }
+        append d "V_$i $i 0 PWL($pwl)\n"
+    }
+    return $d
+}
+
+# control lines setting a reverse body offset: VNB = -off, VPB = VDD + off
+proc oxb::bias_alter {off vdd} {
+    return "alter VNB dc = [expr {-$off}]\nalter VPB dc = [expr {$vdd + $off}]\n"
+}
+
 # Run one ngspice deck in batch: stdout (the printed values) to log, stderr
 # (model warnings, measure errors) to log.err.  In one file the two streams
 # interleave mid-line (stderr is unbuffered) and split a `name = value` line.

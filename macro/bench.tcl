@@ -1,45 +1,44 @@
-# bench.tcl -- shared by the slice's ngspice benches (tile_func.tcl,
-# tile_shift.tcl), sourced after char/spice.tcl.
+# bench.tcl -- what the slice's ngspice benches (tile_func.tcl,
+# tile_shift.tcl) share; sourced after char/corners.tcl, char/cellinfo.tcl
+# and char/spice.tcl.
 namespace eval oxm {}
 
-# Piecewise-linear sources for input steps: steps is a list of dicts
-# input -> 0/1, one per step of T seconds; an input moves at the start of a
-# step, in edge seconds.
-proc oxm::pwl_sources {steps ins T edge vdd} {
-    set d ""
-    foreach i $ins {
-        set prev [dict get [lindex $steps 0] $i]
-        set pwl "0 [expr {$prev * $vdd}]"
-        for {set k 1} {$k < [llength $steps]} {incr k} {
-            set v [dict get [lindex $steps $k] $i]
-            if {$v != $prev} {
-                set t0 [expr {$k * $T}]
-                append pwl " [format %.4g $t0] [expr {$prev*$vdd}] [format %.4g [expr {$t0+$edge}]] [expr {$v*$vdd}]"
-                set prev $v
-            }
-        }
-        append d "V_$i $i 0 PWL($pwl)\n"
-    }
-    return $d
-}
-
-# The bias points of the benches: zero and the deepest reverse offset the
-# library reports (char/corners.tcl); alter lines for one of them.
+# The bias points: zero and the deepest reverse offset the library reports
+# (char/corners.tcl)
 proc oxm::biases {} { return [list 0 [oxb::deepest_bias]] }
-proc oxm::alter_bias {bias vdd} {
-    return "alter VNB dc = [expr {-$bias}]\nalter VPB dc = [expr {$vdd + $bias}]\n"
-}
 
-# A logic level from a voltage: 1 above 0.8 VDD, 0 below 0.2 VDD, else X;
-# ? when nothing was measured
-proc oxm::level {v vdd} {
-    if {$v eq ""} { return ? }
-    if {$v > 0.8*$vdd} { return 1 }
-    if {$v < 0.2*$vdd} { return 0 }
-    return X
+# Run deck d (header, DUT, sources) at each bias point: a transient to tend
+# (largest step tmax), every output of outs read at every time of times.
+# Writes deck and log; returns ngspice's output; a failed run is an error.
+proc oxm::simulate {d vdd tend tmax times outs deck log} {
+    append d [oxb::control]
+    # logic levels only: ngspice's default tolerances (char/spice.tcl's tighter
+    # ones are the characterizer's, for tables: 4x the time for the same
+    # levels here) and its own step control
+    append d "option reltol=1e-3 chgtol=1e-14\n"
+    foreach bias [oxm::biases] {
+        append d [oxb::bias_alter $bias $vdd]
+        append d [oxb::tran 50e-12 $tend $tmax]
+        set k 0
+        foreach t $times {
+            foreach o $outs { append d "meas tran [oxm::mname $bias $k $o] find v($o) at=[format %.4g $t]\n" }
+            incr k
+        }
+    }
+    append d ".endc\n.end\n"
+    set f [open $deck w]; puts -nonewline $f $d; close $f
+    catch {oxb::ngspice $deck $log}
+    set out [oxb::slurp $log]
+    if {[regexp -nocase {\m(error|aborted)\M[^\n]*} $out m] && ![regexp {No. of Data Rows} $out]} {
+        error "ngspice failed: $m (see $log)"
+    }
+    return $out
 }
-# a value ngspice printed as "name = value" (meas), or ""
-proc oxm::ngval {out name} {
-    if {[regexp -nocase -line "^$name\\s*=\\s*(\\S+)" $out -> v]} { return $v }
-    return ""
+proc oxm::mname {bias k o} { return "m_[string map {. p} $bias]_${k}_[string tolower $o]" }
+
+# Output o at read k and bias in ngspice's output: {volts level}, the level
+# 1 above 0.8 VDD, 0 below 0.2 VDD, else X; {"" ?} when nothing was measured
+proc oxm::measured {out bias k o vdd} {
+    if {![regexp -nocase -line "^[oxm::mname $bias $k $o]\\s*=\\s*(\\S+)" $out -> v]} { return {"" ?} }
+    return [list $v [expr {$v > 0.8*$vdd ? 1 : ($v < 0.2*$vdd ? 0 : "X")}]]
 }

@@ -39,26 +39,10 @@ set d [oxb::deck_header $corner $pex]
 append d "XDUT $pins $cell\nVRET RET 0 0\n"
 foreach o $outs { append d "C_$o $o 0 $cl\n" }
 set tend [expr {[llength $steps] * $T}]
-append d [oxm::pwl_sources $steps $ins $T $edge $vdd]
-append d [oxb::control]
-# logic levels only (as macro/tile_shift.tcl): ngspice's default tolerances
-# and its own step control below T/20
-append d "option reltol=1e-3 chgtol=1e-14\n"
-foreach bias [oxm::biases] {
-    append d [oxm::alter_bias $bias $vdd]
-    append d [oxb::tran 50e-12 $tend [expr {$T/20}]]
-    for {set k 0} {$k < [llength $steps]} {incr k} {
-        set ts [format %.4g [expr {($k+1)*$T - 0.2e-9}]]
-        foreach o $outs { append d "meas tran s_[string map {. p} $bias]_${k}_$o find v($o) at=$ts\n" }
-    }
-}
-append d ".endc\n.end\n"
-set f [open $deck w]; puts -nonewline $f $d; close $f
-catch {oxb::ngspice $deck $log}
-set out [oxb::slurp $log]
-if {[regexp -nocase {\m(error|aborted)\M[^\n]*} $out m] && ![regexp {No. of Data Rows} $out]} {
-    puts "FAIL: ngspice failed: $m (see $log)"; exit 1
-}
+append d [oxb::pwl_sources $steps $ins $T $edge $vdd]
+set times {}
+for {set k 0} {$k < [llength $steps]} {incr k} { lappend times [expr {($k+1)*$T - 0.2e-9}] }
+if {[catch {oxm::simulate $d $vdd $tend [expr {$T/20}] $times $outs $deck $log} out]} { puts "FAIL: $out"; exit 1 }
 
 # Verilog side
 set tb $outdir/tile_tb_$corner.v
@@ -97,9 +81,8 @@ foreach bias [oxm::biases] {
     for {set k 0} {$k < [llength $steps]} {incr k} {
         set line "bias $bias step $k [lindex $steps $k] :"
         foreach o $outs {
-            set v [oxm::ngval $out "s_[string map {. p} $bias]_${k}_[string tolower $o]"]
+            lassign [oxm::measured $out $bias $k $o $vdd] v got
             regexp "$o=(\\S)" [lindex $vout $k] -> exp
-            set got [oxm::level $v $vdd]
             append line " $o spice=[expr {$v eq {} ? {?} : [format %.3f $v]}]($got) model=$exp"
             if {$exp in {0 1}} {
                 incr known

@@ -55,28 +55,11 @@ set rpt  $outdir/shift_$corner.txt
 set d [oxb::deck_header $corner $pex]
 append d "XDUT [oxb::subckt_pins $pex $cell] $cell\nVRET RET 0 0\n"
 foreach o $outs { append d "C_$o $o 0 $cl\n" }
-append d [oxm::pwl_sources $steps [concat CLK $ins] $T $edge $vdd]
+append d [oxb::pwl_sources $steps [concat CLK $ins] $T $edge $vdd]
 set tend [expr {[llength $steps] * $T}]
-append d [oxb::control]
-# logic levels only: ngspice's default tolerances (char/spice.tcl's tighter
-# ones are the characterizer's, for tables; here they cost 4x the time for
-# the same levels) and its own step control below T/20
-append d "option reltol=1e-3 chgtol=1e-14\n"
-foreach bias [oxm::biases] {
-    append d [oxm::alter_bias $bias $vdd]
-    append d [oxb::tran 50e-12 $tend [expr {$T/20}]]
-    for {set k 0} {$k < [llength $clocks]} {incr k} {
-        set ts [format %.4g [expr {(2*$k+2)*$T - 0.2e-9}]]
-        foreach o $outs { append d "meas tran c_[string map {. p} $bias]_${k}_$o find v($o) at=$ts\n" }
-    }
-}
-append d ".endc\n.end\n"
-set f [open $deck w]; puts -nonewline $f $d; close $f
-catch {oxb::ngspice $deck $log}
-set out [oxb::slurp $log]
-if {[regexp -nocase {\m(error|aborted)\M[^\n]*} $out m] && ![regexp {No. of Data Rows} $out]} {
-    puts "FAIL: ngspice failed: $m (see $log)"; exit 1
-}
+set times {}
+for {set k 0} {$k < [llength $clocks]} {incr k} { lappend times [expr {(2*$k+2)*$T - 0.2e-9}] }
+if {[catch {oxm::simulate $d $vdd $tend [expr {$T/20}] $times $outs $deck $log} out]} { puts "FAIL: $out"; exit 1 }
 
 # ---- expected against measured, every stage at every clock and bias
 set compared 0; set fails 0; set first ""
@@ -87,8 +70,7 @@ foreach bias [oxm::biases] {
         lassign [lindex $clocks $k] in exp
         set line [format "  clock %2d SCE=%s WE=%s SI=%s D=%s%s%s%s:" [expr {$k+1}] {*}[lmap i $ins {dict get $in $i}]]
         foreach o $outs e $exp {
-            set v [oxm::ngval $out "c_[string map {. p} $bias]_${k}_[string tolower $o]"]
-            set got [oxm::level $v $vdd]
+            lassign [oxm::measured $out $bias $k $o $vdd] v got
             append line [format " %s %s/%s (%s)" $o $e $got [expr {$v eq "" ? "-" : [format %.3f $v]}]]
             incr compared
             if {$got ne $e} {
