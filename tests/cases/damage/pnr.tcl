@@ -1,4 +1,5 @@
-# pnr.tcl -- damage cases of the P&R block's DRC (pnr_drc: Magic drc(full),
+# pnr.tcl -- damage cases of the P&R block: its LVS and body check (at the end
+# of this file) and its DRC (pnr_drc: Magic drc(full),
 # KLayout sky130A_mr.drc and sky130A.lydrc on the merged oxb_block).  The
 # routed DEF gets one wire of a new net beside a routed met3 wire
 # (tests/def_add_wire.tcl picks the spot by rule): one grid step under the
@@ -15,6 +16,9 @@ set cells [lsort [glob -tails -directory [file join [file dirname [file normaliz
 damage::group pnr_drc [list \
     what "oxb_block: the routed DEF edited, merged again over the cells' .mag (seeds), Magic and KLayout DRC" \
     seed [concat build/pnr/oxb_block.def [lmap c $cells {string cat build/mag/ $c .mag}]]]
+damage::group pnr_bodies [list \
+    what "oxb_block: a cell's .mag (a seed) edited, merged again over the routed DEF (seed), extracted flat, netgen and the body check" \
+    seed [concat build/pnr/oxb_block.def build/pnr/oxb_block.v [lmap c $cells {string cat build/mag/ $c .mag}]]]
 unset cells
 # the edit: a met3 wire at the rule + delta (um) beside a routed met3 wire
 proc damage::pnr_wire {delta} {
@@ -40,4 +44,35 @@ damage::pair pnr_met3_spacing {
     edit {damage::pnr_wire -0.005}
     near {0.295 0.0001}
     expect {pnr_drc {magic_drc_errors \d+ \[(\d+ x Metal3 spacing < 0\.3\S* \(met3\.2\) in [^;]*;)+\]; mr klayout_drc_errors \d+ \(\d+ rules\) \[m3\.2 x\d+\]; lydrc klayout_drc_errors \d+ \(\d+ rules\) \[m3\.2 x\d+\] }}
+}
+
+# The block's LVS and body check (pnr_lvs, pnr_bodies: one netlist extracted
+# flat with the block's own labels only).  A seeded cell layout loses shapes:
+# the rects of one layer in a band of y (Magic units of 0.005 um, the .mag's
+# own); the merged layout and what is made from it are removed, so that the
+# merge, the extraction and netgen run again (as damage::pnr_wire does).
+proc damage::pnr_mag_drop {cell layer y0 y1} {
+    set f build/mag/$cell.mag
+    damage::keep $f
+    set out {}; set in 0; set n 0
+    foreach l [split [damage::slurp [damage::path $f]] \n] {
+        if {[regexp {^<< (\S+) >>} $l -> sec]} { set in [expr {$sec eq $layer}] }
+        if {$in && [regexp {^rect \S+ (-?\d+) \S+ (-?\d+)} $l -> a b] && $a >= $y0 && $b <= $y1} { incr n; continue }
+        lappend out $l
+    }
+    if {!$n} { error "no $layer rect of $cell between y $y0 and $y1" }
+    damage::spit [damage::path $f] [join $out \n]
+    foreach d {mag ext} { file delete -force [damage::path build/pnr/$d] }
+}
+damage::case pnr_c1a_tap_via {
+    group pnr_bodies side past gate "P&R block LVS and bodies" kind "C1a: tap's VNB via" limit "every pwell reaches VNB through a drawn tap"
+    value "the tap's via1 onto the VNB strap removed (every tap of the block; the tap's .mag, y 1.36..1.64 um)"
+    edit {damage::pnr_mag_drop oxb__tapvb_1 via1 272 328}
+    expect {pnr_lvs {pin matching failed \(.*\(no pin, node is [aw]_\S+#\)/VNB, VNB/\(no matching pin\)\)|net counts differ} pnr_bodies {bodies not on their straps \(on [aw]_\S+# x\d+}}
+}
+damage::case pnr_c2_no_dnwell {
+    group pnr_bodies side past gate "P&R block LVS and bodies" kind "C2: deep nwell under a cell" limit "every pwell isolated by dnwell"
+    value "the scan mux (one instance, u_mux) drawn without dnwell, so the block repeats none under it"
+    edit {damage::pnr_mag_drop oxb__mux2_1 dnwell -1000000 1000000}
+    expect {pnr_lvs {net counts differ \(\d+ vs \d+\);.* netlists do not match} pnr_bodies {\(on VSUBS x\d+\)}}
 }
