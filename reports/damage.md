@@ -62,8 +62,26 @@ that check passes.  A copy that did not build, or a tool that failed, is a faile
 | lvs_pin_swap_inside | LVS | pin names, asymmetric cell | inside | equal pins | A0 and A1 swapped in layout and schematic alike | oxb__mux2_1.lvs | passes |
 | lvs_pin_swap_past | LVS | pin names, asymmetric cell | past | equal pins | A0 and A1 swapped in the layout only | oxb__mux2_1.lvs | caught |
 | lvs_inner_node_cut | LVS | connectivity | past | equal nets | inner node n1 of oxb__tiehi_1 cut: the li1 from the nfet drain to the pfet gate contact removed (oxb::tie) | oxb__tiehi_1.lvs | caught |
+| tile_c1a_tap_via_inside | slice LVS and bodies | C1a: tap's VNB via | inside | every pwell reaches VNB through a drawn tap | the VNB stack removed from the tap cell, drawn again in the slice over the second tap only (the pwell still reaches VNB through it) | tile.lvs, tile.bodies | passes |
+| tile_c1a_tap_via_past | slice LVS and bodies | C1a: tap's VNB via | past | every pwell reaches VNB through a drawn tap | the VNB stack removed from the tap cell (no tap of the slice reaches the strap) | tile.lvs, tile.bodies | caught |
+| tile_c1b_strap_cut_inside | slice LVS and bodies | C1b: VNB strap cut | inside | every pwell reaches VNB through a drawn tap | the VNB strap cut 0.10 um left of each tap, in the tap and in the slice (the strap still joins the taps on their right) | tile.lvs, tile.bodies | passes |
+| tile_c1b_strap_cut_past | slice LVS and bodies | C1b: VNB strap cut | past | every pwell reaches VNB through a drawn tap | the VNB strap cut 0.10 um on both sides of each tap, in the tap and in the slice | tile.lvs, tile.bodies | caught |
+| tile_c1c_island_inside | slice LVS and bodies | C1c: floating pwell island with a stray VNB label | inside | names from the top level only | a stray VNB label in the slice on F2's pwell, which is tapped (the label names the node VNB already is) | tile.lvs, tile.bodies | passes |
+| tile_c1c_island_past | slice LVS and bodies | C1c: floating pwell island with a stray VNB label | past | names from the top level only | every flop's pwell an island (nwell across both ends) labelled VNB by the flop, and a stray VNB label in the slice on F2's island | tile.lvs, tile.bodies | caught |
+| tile_c2_no_dnwell_inside | slice LVS and bodies | C2: deep nwell under a flop | inside | every pwell isolated by dnwell | F1 drawn without its dnwell, the slice's dnwell still over it | tile.lvs, tile.bodies | passes |
+| tile_c2_no_dnwell_past | slice LVS and bodies | C2: deep nwell under a flop | past | every pwell isolated by dnwell | F1 drawn without its dnwell and the slice's dnwell cut out under it: no dnwell under one flop | tile.lvs, tile.bodies | caught |
+| bank_c1a_tap_via | bank LVS and bodies | C1a: tap's VNB via | past | every pwell reaches VNB through a drawn tap | the VNB stack removed from the tap cell (every tap of the bank) | macro.lvs, macro.bodies | caught |
+| bank_c1b_strap_cut | bank LVS and bodies | C1b: VNB strap cut | past | every pwell reaches VNB through a drawn tap | the VNB strap cut 0.10 um on both sides of each tap, in the tap and in every slice | macro.lvs, macro.bodies | caught |
+| bank_c1c_island | bank LVS and bodies | C1c: floating pwell island with a stray VNB label | past | names from the top level only | every flop's pwell an island labelled VNB by the flop (the slice's labels are not the bank's), and a stray VNB label in the bank on word 0's bit-2 island | macro.lvs, macro.bodies | caught |
+| bank_c2_no_dnwell | bank LVS and bodies | C2: deep nwell under a flop | past | every pwell isolated by dnwell | no dnwell under word 0's bit 1: F1 drawn without dnwell, cut out of the slice's and of the bank's dnwell there | macro.lvs, macro.bodies | caught |
+| c3_slice_inside | 101101 shift bench | C3: scan and data inputs of one flop swapped, LVS clean | inside | every stage at every clock as written by hand | F0's SI and D0 swapped in the slice's layout, netlist and Verilog alike | tile.lvs | passes |
+| c3_slice_past | 101101 shift bench | C3: scan and data inputs of one flop swapped, LVS clean | past | every stage at every clock as written by hand | F0's SI and D0 swapped in the slice's layout, netlist and Verilog alike | tile.shift_tt_025C_1v80, tile.shift_ss_100C_1v60 | caught |
+| c3_cell_inside | flop function vectors | C3: scan and data inputs swapped inside the flop, LVS clean | inside | PEX = the Verilog model at every step, tt and ss | D and SCD swapped in oxb__sedfxtp_1's layout labels and schematic alike (its model unchanged) | oxb__sedfxtp_1.lvs | passes |
+| c3_cell_past | flop function vectors | C3: scan and data inputs swapped inside the flop, LVS clean | past | PEX = the Verilog model at every step, tt and ss | D and SCD swapped in oxb__sedfxtp_1's layout labels and schematic alike (its model unchanged) | oxb__sedfxtp_1.sim_tt_025C_1v80, oxb__sedfxtp_1.sim_ss_100C_1v60 | caught |
 | pnr_met3_spacing_inside | P&R block DRC | routed met3 spacing | inside | met3.2: 0.3 um | a met3 wire of a new net 0.300 um beside a routed met3 wire | pnr_drc | passes (measured 0.300) |
 | pnr_met3_spacing_past | P&R block DRC | routed met3 spacing | past | met3.2: 0.3 um | a met3 wire of a new net 0.295 um beside a routed met3 wire (one 5 nm grid step under) | pnr_drc | caught (measured 0.295) |
+| pnr_c1a_tap_via | P&R block LVS and bodies | C1a: tap's VNB via | past | every pwell reaches VNB through a drawn tap | the tap's via1 onto the VNB strap removed (every tap of the block; the tap's .mag, y 1.36..1.64 um) | pnr_lvs, pnr_bodies | caught |
+| pnr_c2_no_dnwell | P&R block LVS and bodies | C2: deep nwell under a cell | past | every pwell isolated by dnwell | the scan mux (one instance, u_mux) drawn without dnwell, so the block repeats none under it | pnr_lvs, pnr_bodies | caught |
 | tie_hi_level_inside | tie level | HI output level under load | inside | within 0.1 V of its rail | 0.090 V from its rail: iload raised from 1e-6 to 18.6e-6 A on the whole bench | oxb__tiehi_1.sim_tt_025C_1v80 | passes (measured 0.0898) |
 | tie_hi_level_past | tie level | HI output level under load | past | within 0.1 V of its rail | 0.110 V from its rail: iload raised from 1e-6 to 22.8e-6 A on the whole bench | oxb__tiehi_1.sim_tt_025C_1v80 | caught (measured 0.1100) |
 | tie_lo_level_inside | tie level | LO output level under load | inside | within 0.1 V of its rail | 0.090 V from its rail: iload raised from 1e-6 to 49.4e-6 A on the operating point (the power-up runs keep 1 uA) | oxb__tielo_1.sim_tt_025C_1v80 | passes (measured 0.0899) |
