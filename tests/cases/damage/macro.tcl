@@ -7,10 +7,12 @@
 # stray VNB label on one island in the top cell; C2 no deep nwell under one
 # flop.  Each must make netgen report a mismatch (<top>.lvs, the netlist
 # extracted flat with the top level's labels only) and fail the body check
-# (<top>.bodies, on the same netlist).  C3: SI and D swapped on one flop of
-# the slice, and D and SCD swapped inside the flop, each in layout, netlist
-# and Verilog alike: LVS matches, the 101101 shift bench
-# (tile.shift_<corner>, expected values written by hand) fails at tt and ss.
+# (<top>.bodies, on the same netlist).  C3 on the slice: F0's SI and D
+# swapped in layout, netlist and Verilog alike: LVS matches, the 101101 shift
+# bench (tile.shift_<corner>, expected values written by hand) fails at tt and
+# ss.  C3 in the cell: oxb__sedfxtp_1's D and SCD swapped in its layout and
+# schematic alike: its LVS matches, its function bench against its model (the
+# cell's specification) fails at tt and ss.
 namespace eval damage::mc {
     variable tile macro/oxb_cfg_tile.tcl
     variable bank macro/oxb_cfg8x8.tcl
