@@ -182,6 +182,15 @@ costs nine times the bisections, which the 60-minute CI cannot afford with eight
   capacitors between named nets: those count twice, and coupling between internal nets becomes
   capacitance to ground (magic issue #550).  `extract.tcl` also writes a C-only netlist
   (`build/ext/<cell>/c.spice`) that keeps every capacitor once; see `reports/parasitics.md`.
+- Magic joins nodes by label name: every cell labels its own pwell, nwell and met2 straps VNB/VPB,
+  so a hierarchical extraction (or `flatten` with the cells' labels) joined a cut strap, an untapped
+  well or an island carrying a VNB label to VNB, and LVS matched.  `flatten -dotoplabels` keeps the
+  top cell's labels only; `extract unique` then renames a top-level label that sits on two nets
+  (`VNB_uq0`).  Under no dnwell a pwell extracts as the substrate (`VSUBS`), a node apart from the
+  VNB of its tapped neighbours, so netgen sees it.
+- In Magic's flattened layout a parent's nwell painted over a subcell's pwell does not cut that pwell
+  (the subcell's paint wins); `flatten -doinplace` of an instance keeps its labels as hierarchical
+  names (`F1/VNB`) in the parent.  Damage edits that cut wells are drawn in the cell.
 - Magic writes the two nodes of a coupling capacitor in either order from run to run;
   `tcl/spice_sort.tcl` orders them, so an extracted netlist is the same text on every rebuild up
   to extresist's last-digit jitter.
