@@ -87,6 +87,10 @@ switch $kind {
         set tend [expr {[llength $steps] * $T}]
         append d [oxb::pwl_sources $steps $ins $T $edge $vdd]
         append d [oxb::control]
+        # logic levels only: ngspice's default tolerances (char/spice.tcl's
+        # tighter ones are the characterizer's, for tables: they cost 3-4x the
+        # time for the same levels, as on the slice, macro/bench.tcl)
+        append d "option reltol=1e-3 chgtol=1e-14\n"
         foreach bias [list 0 [oxb::deepest_bias]] {
             append d [oxb::bias_alter $bias $vdd]
             # logic levels only: ngspice's own step control (no 10 ps cap)
@@ -99,6 +103,8 @@ switch $kind {
             }
         }
         append d "alter VNB dc = 0\nalter VPB dc = $vdd\n"
+        # an arc re-simulation measures timing: the characterizer's tolerances
+        if {$arc ne ""} { append d "option reltol=1e-4 chgtol=1e-16\n" }
         append d $arc
         append d ".endc\n.end\n"
     }
