@@ -28,11 +28,22 @@ missing, after one `apt-get update`; no pip package is needed: the project's Pyt
 KLayout and imports only the standard library and `pya`), `tcl/versions.tcl` (every tool by name and
 exact version, and the kit's own record, against one table; writes `reports/versions.md`; a missing
 tool, another version or `PDK=nokit` stops with its name), then `make test`.  It passes with an
-empty `HOME`.  From a fresh clone on 2 cores (`taskset -c 0,1`, this machine) it took 42.6
-minutes, 438 passed (env 0.5, layout 0.4, drc 7.4, lvs 0.2, sim 2.6, views 21.7, pnr 1.0, macro
-1.7, checks 0.9, damage 3.9, figures 2.4 min).  The views stage varies most between runs on the
-same machine (13 to 24 minutes on 2 cores so far).  Each stage prints its wall time and writes its CPU time (`build/results/stage-*.time`);
-the CI-time figure is the run's wall time on 2 cores, else its CPU time / 2.
+empty `HOME`.  From a fresh clone on 2 cores (`taskset -c 0,1`, this machine, 2026-12-17) it took
+64.7 minutes, 458 passed (env 0.5, layout 0.25, drc 9.4, lvs 0.3, sim 3.6, views 33.4, pnr 1.2,
+macro 1.5, checks 1.2, damage 8.2, figures 5.2 min): over the 60-minute goal, so the figures
+`ci_time` and `damage_time` are listed unmet.  The same work took 42.6 minutes in the 2026-12-16
+run of this machine (views 21.7, figures 2.4, damage 3.9 min): stages untouched since ran 1.3x
+(drc) to 2.2x (figures) longer, and the views stage alone has ranged from 13 to 33 minutes.
+What the issue "bodies joined by metal only" changed, each part re-run alone on the same 2 cores
+(`make -j2`, CPU seconds): added, the 101101 shift bench at tt and ss (68 s) and the damage groups
+of the slice, the bank, the block and C3 (181 s); changed, the slice's function bench (152 -> 39 s,
+ngspice's default tolerances), the body-check contexts (76 -> 74 s), the slice/bank/block LVS and
+body extractions (11 -> 6 s), the label-free layouts no longer built (19 s), the inv_1 body damage
+group (33 -> 37 s): in all +113 CPU s, about 1 minute of the 2-core run (+2 minutes of the damage
+stage, -2 of macro and layout).  The cells' function benches then took ngspice's default tolerances
+too (sim stage 262 -> 205 s wall on 2 cores), so the change costs about nothing in all.
+Each stage prints its wall time and writes its CPU time (`build/results/stage-*.time`); the
+CI-time figure is the run's wall time on 2 cores, else its CPU time / 2.
 
 One cell or one view: `make cell CELL=oxb__inv_1` (or `make test CELL=oxb__inv_1`: the same checks
 in the stages of `make test`), `make drc-oxb__inv_1`, `lvs-`, `lef-`, `sim-`, `char-`, `xor-`
