@@ -29,11 +29,12 @@ KLayout and imports only the standard library and `pya`), `tcl/versions.tcl` (ev
 exact version, and the kit's own record, against one table; writes `reports/versions.md`; a missing
 tool, another version or `PDK=nokit` stops with its name), then `make test`.  It passes with an
 empty `HOME`.  From a fresh clone on 2 cores (`taskset -c 0,1`, this machine, 2026-12-17) it took
-64.7 minutes, 458 passed (env 0.5, layout 0.25, drc 9.4, lvs 0.3, sim 3.6, views 33.4, pnr 1.2,
-macro 1.5, checks 1.2, damage 8.2, figures 5.2 min): over the 60-minute goal, so the figures
-`ci_time` and `damage_time` are listed unmet.  The same work took 42.6 minutes in the 2026-12-16
-run of this machine (views 21.7, figures 2.4, damage 3.9 min): stages untouched since ran 1.3x
-(drc) to 2.2x (figures) longer, and the views stage alone has ranged from 13 to 33 minutes.
+65.6 minutes, 458 passed (env 0.7, layout 0.3, drc 10.2, lvs 0.4, sim 3.5, views 32.1, pnr 1.2,
+macro 1.4, checks 1.6, damage 8.4, figures 5.7 min; a run an hour earlier, before the cells'
+benches took default tolerances: 64.7): over the 60-minute goal, so the figures `ci_time` and
+`damage_time` are listed unmet.  The same work took 42.6 minutes in the 2026-12-16 run of this
+machine (views 21.7, figures 2.4, damage 3.9 min): stages untouched since ran 1.4x (drc) to 2.4x
+(figures) longer, and the views stage alone has ranged from 13 to 33 minutes.
 What the issue "bodies joined by metal only" changed, each part re-run alone on the same 2 cores
 (`make -j2`, CPU seconds): added, the 101101 shift bench at tt and ss (68 s) and the damage groups
 of the slice, the bank, the block and C3 (181 s); changed, the slice's function bench (152 -> 39 s,
