@@ -10,8 +10,7 @@
 # 0.1 V of its rail.  Decaps: VPWR-VGND capacitance from an AC run at 1 MHz,
 # must reach half the drawn gate-oxide estimate.  Cells with no devices: the
 # four supplies at distinct voltages must draw < 1 nA (no shorts).
-# One ngspice session per cell and corner.  Optionally the same session also
-# re-simulates one timing arc (char/arccheck.tcl reads the result).
+# One ngspice session per cell and corner.
 #
 # usage: tclsh functest.tcl <root> <cell> <corner> <pex.spice> <outdir>
 lassign $argv root cell corner pex outdir
@@ -76,10 +75,6 @@ if {[llength $ins] == 0 && [llength $outs] == 0} {
 
 set d [oxb::deck_header $corner $pex]
 append d "XDUT $pins $cell\n"
-# the arc re-simulation, when asked for (see char/arccheck.tcl)
-set arcfile $outdir/arc_$corner.tcl
-set arc {}
-if {[file exists $arcfile]} { set arc [oxb::slurp $arcfile] }
 
 switch $kind {
     logic {
@@ -102,10 +97,6 @@ switch $kind {
                 }
             }
         }
-        append d "alter VNB dc = 0\nalter VPB dc = $vdd\n"
-        # an arc re-simulation measures timing: the characterizer's tolerances
-        if {$arc ne ""} { append d "option reltol=1e-4 chgtol=1e-16\n" }
-        append d $arc
         append d ".endc\n.end\n"
     }
     tie {

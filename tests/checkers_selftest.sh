@@ -3,7 +3,8 @@
 # usage: bash tests/checkers_selftest.sh <root> <scratch dir> <a context GDS> <its top cell>
 #   (KLAYOUT, MR_DECK and FEOL_DECK in the environment: the make rule's)
 # Cases (each prints ok/BAD; exit 1 when any misbehaves):
-#   KLayout killed part-way through the FEOL deck on a real context: FAIL;
+#   KLayout killed part-way through the FEOL deck on a real context (its input a
+#   FIFO left half written): FAIL;
 #   sky130A_mr.drc run to its end: PASS; a report cut short, one missing a rule
 #   category, a non-zero exit status, no exit status: FAIL (tcl/lyrdb_count.tcl);
 #   an expected check with no result, an empty expected list, a failed stage:
@@ -31,23 +32,19 @@ run_mr() {  # run_mr <report>; the rule's own command (mk/checks.mk klayout_run)
 }
 run_mr "$dir/whole.lyrdb"
 expect 0 "KLayout mr deck run to its end" count "$dir/whole.lyrdb" mr
-# the FEOL deck (~5 s of CPU) killed once it has used 1 s of CPU (its log is
-# buffered to the end), polled a bounded number of times
-run_feol() {
-    local r=$1; rm -f "$r" "$r.rc"; st=0
-    $KLAYOUT -r "$FEOL_DECK" -rd input="$gds" -rd report="$r" >"$r.log" 2>&1 || st=$?; echo $st >"$r.rc"
-}
-( run_feol "$dir/killed.lyrdb" ) & p=$!
-kp=; ticks=0
-for i in $(seq 3000); do
-    kp=${kp:-$(pgrep -f "report=$dir/killed.lyrdb" | head -1)}
-    [ -n "$kp" ] && ticks=$(awk '{print $14}' /proc/$kp/stat 2>/dev/null || echo 0)
-    [ "${ticks:-0}" -ge 100 ] && break; sleep 0.01
-done
-# SIGKILL: KLayout's Ruby may take a TERM as an exception and run on
-[ -n "$kp" ] && kill -KILL "$kp" 2>/dev/null; wait $p 2>/dev/null
-if grep -q 'Total elapsed' "$dir/killed.lyrdb.log"; then no "KLayout finished before it could be killed: case not run"
-else expect 1 "KLayout killed after 1 s of CPU (exit $(cat "$dir/killed.lyrdb.rc"))" count "$dir/killed.lyrdb" feol; fi
+# the FEOL deck killed part-way, at a point fixed by data, not by time: its
+# input is a FIFO holding the first half of the context, kept open, so
+# KLayout is still reading the layout (it cannot finish) when SIGKILL comes
+# (KLayout's Ruby may take a TERM as an exception and run on)
+r=$dir/killed.lyrdb; rm -f "$r" "$r.rc" "$dir/half.gds"
+mkfifo "$dir/half.gds"
+$KLAYOUT -r "$FEOL_DECK" -rd input="$dir/half.gds" -rd report="$r" >"$r.log" 2>&1 & kp=$!
+exec 3>"$dir/half.gds"      # returns once KLayout has opened its input
+head -c $(( $(wc -c <"$gds") / 2 )) "$gds" >&3 2>/dev/null
+kill -KILL $kp 2>/dev/null; st=0; wait $kp || st=$?; exec 3>&-
+echo $st >"$r.rc"
+if grep -q 'Total elapsed' "$r.log"; then no "KLayout finished a half layout: case not run"
+else expect 1 "KLayout killed while reading half its input (exit $st)" count "$r" feol; fi
 # ---- reports damaged by hand from the whole one
 w=$dir/whole.lyrdb
 head -c $(( $(wc -c <"$w") / 2 )) "$w" >"$dir/cut.lyrdb"; echo 0 >"$dir/cut.lyrdb.rc"
