@@ -2,7 +2,7 @@
 # measures each from this run's results and prints "unmet figures: N" and a
 # row per unmet figure.  Include after mk/views.mk and mk/checks.mk (it uses
 # KIT_PAIRS, KIT_SEQ_PAIRS, R, verdict); STAGES is read when a recipe runs.
-FIG_SRC  := FIGURES.md tcl/figures.tcl tcl/compare_parse.tcl
+FIG_SRC  := FIGURES.md tcl/figures.tcl tcl/compare_parse.tcl tcl/spec.tcl spec/limits.txt spec/items.txt
 FIG_ARGS  = $(ROOT) $(B) $(ROOT)/FIGURES.md "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)"
 # the build files the figures read, from the measurement procs themselves
 # (tcl/figures.tcl inputs): the layout of oxb__sdfxtp_1 and the tt compare

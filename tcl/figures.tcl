@@ -1,30 +1,35 @@
-# figures.tcl -- the list of unmet figures.  FIGURES.md holds every figure an
-# issue has set (id | figure | goal | set by | how measured); each id is
-# measured here by the proc fig::m_<id> from this run's results.  A figure
-# with no proc, or whose inputs are missing or unparsable, is unmet with
-# measured "missing: <why>".
+# figures.tcl -- the unmet list (SPEC.md 10.2).  FIGURES.md holds every
+# figure of the specification (id | figure | goal | spec | how measured); the
+# goal is the limit figure.<id> of spec/limits.txt (tcl/spec.tcl), and each
+# id is measured here by the proc fig::m_<id> from this run's results.  A
+# figure with no proc, or whose inputs are missing or unparsable, is unmet
+# with measured "missing: <why>"; one whose bench is not built yet, "not
+# built: <why>".  A figure measured from an estimate says so and is listed.
+# Every item of spec/items.txt (SPEC.md 11) whose checks did not all pass in
+# this run is a "not built" row.
 #
 #   tclsh figures.tcl run <root> <build> <figures.md> <kit pairs> <flop kit pairs> <stages>
-#       writes <build>/results/figures.txt (every row: figure, goal, measured,
-#       met) and the check release.res (FAIL while a git tag exists and a
-#       figure is unmet), and prints at the end "unmet figures: N" and one row per
-#       unmet figure (kept in figures_unmet.txt too).  Exit 0 whether or not
-#       figures are met; 2 when FIGURES.md cannot be parsed or has no row.
+#       writes <build>/results/figures.txt (every figure: goal, measured,
+#       met; every item: built or not) and the check release.res (FAIL while a
+#       git tag exists and the list is not empty), and prints at the end
+#       "unmet: N (...)" and one row per unmet figure and item not built (kept
+#       in figures_unmet.txt too).  Exit 0 whether or not all is met; 2 when
+#       FIGURES.md or spec/ cannot be parsed or FIGURES.md has no row.
 #   tclsh figures.tcl inputs <root> <build> <figures.md> <kit pairs> <flop kit pairs>
 #       prints the build files the procs read (for make's FIGURE_INPUTS).
 #
 # Pairs are cell:kit as in mk/views.mk (KIT_PAIRS, KIT_SEQ_PAIRS); stages are
 # the stages of `make test` (each must have build/results/stage-<s>.time for
 # the CI time figure, unless .ci/run's OXB_CI_START gives it on 2 cores), or
-# "-" for a run that is not the CI run (`make`).
-# OXB_FIGURES_TEST_NPROC replaces `nproc` (tests/figures_selftest.sh only;
-# the measured text then says so).
+# "-" for a run that is not the CI run (`make`).  The number of cores is
+# `nproc`'s (it follows the process's CPU affinity: `taskset -c 0,1` is 2).
 lassign $argv mode root b figmd pairs seqpairs stages
 if {$mode ni {run inputs} || [llength $argv] < 6} {
     puts stderr "usage: tclsh figures.tcl run|inputs <root> <build> <figures.md> <kit pairs> <flop kit pairs> ?<stages>?"
     exit 2
 }
 source [file join [file dirname [info script]] compare_parse.tcl]
+source [file join [file dirname [info script]] spec.tcl]
 set R $b/results
 set CORNER tt_025C_1v80
 set LIGHT 0.005
@@ -40,7 +45,7 @@ proc cells_of {line} {
 proc parse_figures {file} {
     if {![file exists $file]} { error "$file does not exist" }
     set lines [split [slurp $file] \n]
-    set head {id figure goal {set by} {how measured}}
+    set head {id figure goal spec {how measured}}
     set i [lsearch -exact [lmap l $lines {string tolower [join [cells_of $l] |]}] [join $head |]]
     if {$i < 0} { error "no table with the columns [join $head { | }]" }
     if {![regexp {^\s*\|(\s*:?-+:?\s*\|){5}\s*$} [lindex $lines [expr {$i+1}]]]} { error "the table's header is not followed by its |---| line" }
@@ -49,15 +54,17 @@ proc parse_figures {file} {
         if {![string match |* [string trim $l]]} break
         set c [cells_of $l]
         if {[llength $c] != 5} { error "row with [llength $c] cells, not 5: [string trim $l]" }
-        lassign $c id fig goal setby how
+        lassign $c id fig goal sec how
         if {![regexp {^[a-z][a-z0-9_]*$} $id]} { error "bad id '$id' (lower case, digits, _)" }
         if {$id in $ids} { error "duplicate id '$id'" }
-        if {![regexp {^(<=|<|>=|>)\s*([0-9]*\.?[0-9]+)\s*(\S.*)$} $goal -> op limit unit]} {
-            error "$id: goal '$goal' is not <op> <number> <unit> (op <=, <, >=, >)"
-        }
-        foreach {k v} [list id $id figure $fig goal $goal setby $setby how $how] { if {$v eq ""} { error "$id: empty $k" } }
+        foreach {k v} [list id $id figure $fig goal $goal spec $sec how $how] { if {$v eq ""} { error "$id: empty $k" } }
+        # the goal is the specification's (spec/limits.txt figure.<id>)
+        if {[catch {spec::limit figure.$id} L]} { error "$id: $L" }
+        set op [dict get $L op]; set limit [dict get $L value]; set unit [dict get $L unit]
+        if {$op ni {<= < >= >} || ![string is double -strict $limit]} { error "$id: limit figure.$id is '$op $limit', not <op> <number>" }
+        set goal "$op $limit $unit"
         lappend ids $id
-        lappend rows [dict create id $id figure $fig goal $goal setby $setby how $how op $op limit $limit unit $unit]
+        lappend rows [dict create id $id figure $fig goal $goal spec $sec how $how op $op limit $limit unit $unit]
     }
     if {![llength $rows]} { error "the table has no row" }
     return $rows
@@ -197,47 +204,58 @@ proc fig::stage_times {} {
     }
     return [list $t $newest]
 }
+proc fig::nproc {} {
+    if {[catch {exec nproc} n]} { fig::miss "nproc failed: $n" }
+    if {![string is integer -strict $n] || $n < 1} { fig::miss "nproc gave '$n'" }
+    return $n
+}
+# a measurement on 2 cores returns {value unit text}; anywhere else the CPU
+# time / 2 is an estimate (a lower bound of the 2-core wall time): {value
+# unit text estimate}, listed whatever its value
 proc fig::i_ci_time {row} { return {} }
 proc fig::m_ci_time {row} {
-    if {[info exists ::env(OXB_FIGURES_TEST_NPROC)]} {
-        set n $::env(OXB_FIGURES_TEST_NPROC); set how " (nproc overridden by OXB_FIGURES_TEST_NPROC)"
-    } else {
-        if {[catch {exec nproc} n]} { fig::miss "nproc failed: $n" }
-        set how ""
-    }
-    if {![string is integer -strict $n] || $n < 1} { fig::miss "nproc gave '$n'" }
+    set n [fig::nproc]
     if {$::stages eq "-"} { fig::miss "not measured by this run: `make test` (.ci/run) measures it" }
     set now [clock seconds]
     if {$n == 2 && [info exists ::env(OXB_CI_START)] && $::env(OXB_CI_START) ne ""} {
         set s $::env(OXB_CI_START)
         if {![string is integer -strict $s] || $s > $now} { fig::miss "OXB_CI_START '$s' is not a past epoch second" }
-        return [list [expr {($now - $s)/60.0}] min "wall time on 2 cores since .ci/run started (OXB_CI_START)$how"]
+        return [list [expr {($now - $s)/60.0}] min "wall time on 2 cores since .ci/run started (OXB_CI_START)"]
     }
     lassign [fig::stage_times] t newest
     set when [clock format $newest -format {%Y-%m-%d %H:%M}]
     if {$n == 2} {
         set w 0.0; foreach x $t { set w [expr {$w + [lindex $x 0]}] }
-        return [list [expr {$w/60.0}] min "wall time on 2 cores, sum of [llength $t] stages' wall (OXB_CI_START unset; stage times of $when)$how"]
+        return [list [expr {$w/60.0}] min "wall time on 2 cores, sum of [llength $t] stages' wall (OXB_CI_START unset; stage times of $when)"]
     }
     set c 0.0; foreach x $t { set c [expr {$c + [lindex $x 1] + [lindex $x 2]}] }
-    return [list [expr {$c/2.0/60.0}] min [format "CPU time / 2 (%d cores here): %.0f CPU s of %d stages; stage times of %s%s" $n $c [llength $t] $when $how]]
+    return [list [expr {$c/2.0/60.0}] min [format "estimate: CPU time / 2 (%d cores here), a lower bound of the 2-core wall time: %.0f CPU s of %d stages; stage times of %s" $n $c [llength $t] $when] estimate]
 }
 
-# the damage stage on 2 cores: its wall time where nproc is 2, else its CPU
-# time / 2 (a lower bound, as for ci_time)
+# the damage stage on 2 cores: its wall time where nproc is 2, else an
+# estimate, its CPU time / 2 (as for ci_time)
 proc fig::i_damage_time {row} { return {} }
 proc fig::m_damage_time {row} {
     if {$::stages eq "-"} { fig::miss "not measured by this run: `make test` (.ci/run) measures it" }
     if {"damage" ni $::stages} { fig::miss "stage damage is not one of this run's stages ($::stages)" }
-    if {[info exists ::env(OXB_FIGURES_TEST_NPROC)]} { set n $::env(OXB_FIGURES_TEST_NPROC) } elseif {[catch {exec nproc} n]} { fig::miss "nproc failed: $n" }
-    if {![string is integer -strict $n] || $n < 1} { fig::miss "nproc gave '$n'" }
+    set n [fig::nproc]
     set f $::R/stage-damage.time
     set l [string trim [fig::need $f]]
     if {![regexp {^wall (\S+) user (\S+) sys (\S+)$} $l -> w u s]} { fig::miss "unparsable [fig::rel $f]: '$l'" }
     foreach x [list $w $u $s] { fig::num $x "seconds" $f }
     if {$n == 2} { return [list [expr {$w/60.0}] min "stage damage, wall time on 2 cores"] }
-    return [list [expr {($u+$s)/2.0/60.0}] min [format "stage damage, CPU time / 2 (%d cores here): %.0f CPU s" $n [expr {$u+$s}]]]
+    return [list [expr {($u+$s)/2.0/60.0}] min [format "stage damage, estimate: CPU time / 2 (%d cores here), a lower bound of the 2-core wall time: %.0f CPU s" $n [expr {$u+$s}]] estimate]
 }
+
+# figures whose bench is not built yet (SPEC.md 8.5, 8.8): "not built" until
+# a proc measures them from the bench's results
+proc fig::notbuilt {why} { return -code error -errorcode FIGNOTBUILT $why }
+proc fig::i_standby_monotonic {row} { return {} }
+proc fig::m_standby_monotonic {row} { fig::notbuilt "the offset sweep of SPEC.md 8.5 (item bench.bias_sweep) does not exist" }
+proc fig::i_sleep_vs_nominal {row} { return {} }
+proc fig::m_sleep_vs_nominal {row} { fig::notbuilt "the bank sleep bench of SPEC.md 8.8 (item bench.bank_sleep) does not exist" }
+proc fig::i_sleep_vs_kit_sleep {row} { return {} }
+proc fig::m_sleep_vs_kit_sleep {row} { fig::notbuilt "the bank sleep bench of SPEC.md 8.8 (item bench.bank_sleep) does not exist" }
 
 # ---------------------------------------------------------------- run
 # the value to 3 decimals, or more where 3 would put it on the other side of
@@ -251,16 +269,19 @@ proc fmt {v op limit} {
     return $v
 }
 proc wfile {f text} { set h [open $f.tmp w]; puts -nonewline $h $text; close $h; file rename -force $f.tmp $f }
-if {[catch {parse_figures $figmd} rows]} {
-    puts stderr "figures: cannot parse $figmd: $rows"
+proc fail_parse {what why} {
+    global mode R
+    puts stderr "figures: cannot parse $what: $why"
     if {$mode eq "run"} {
         file mkdir $R
-        wfile $R/release.res "FAIL release: $figmd cannot be parsed ($rows)\n"
+        wfile $R/release.res "FAIL release: $what cannot be parsed ($why)\n"
         file delete $R/figures.txt
-        wfile $R/figures_unmet.txt "unmet figures: unknown, $figmd cannot be parsed ($rows)\n"
+        wfile $R/figures_unmet.txt "unmet: unknown, $what cannot be parsed ($why)\n"
     }
     exit 2
 }
+if {[catch {spec::load $root/spec} e]} { fail_parse spec/ $e }
+if {[catch {parse_figures $figmd} rows]} { fail_parse $figmd $rows }
 if {$mode eq "inputs"} {
     set fs {}
     foreach row $rows {
@@ -271,47 +292,86 @@ if {$mode eq "inputs"} {
     exit 0
 }
 
+# ---- figures
 set out "| id | figure | goal | measured | met |\n|---|---|---|---|---|\n"
 set unmet {}
+set measured {}
+set nfig 0; set nest 0; set nitem 0
 foreach row $rows {
     dict with row {}
+    set est 0
     if {[info procs fig::m_$id] eq ""} {
         set m "missing: no measurement proc fig::m_$id in tcl/figures.tcl"; set met 0
     } elseif {[catch {fig::m_$id $row} res opts]} {
-        if {[dict get $opts -errorcode] eq "FIGMISS"} { set m "missing: $res" } else { set m "missing: error in fig::m_$id: $res" }
+        switch -- [dict get $opts -errorcode] {
+            FIGMISS     { set m "missing: $res" }
+            FIGNOTBUILT { set m "not built: $res" }
+            default     { set m "missing: error in fig::m_$id: $res" }
+        }
         set met 0
     } else {
-        lassign $res v u text
+        lassign $res v u text est
+        set est [expr {$est eq "estimate"}]
         if {$u ne [lindex $unit 0]} {
-            set m "missing: fig::m_$id measures in '$u', the goal is in '[lindex $unit 0]'"; set met 0
+            set m "missing: fig::m_$id measures in '$u', the goal is in '[lindex $unit 0]'"; set met 0; set est 0
         } else {
             set m "[fmt $v $op $limit] $u ($text)"
             set met [expr "$v $op $limit"]
+            lappend measured $id
         }
     }
-    append out "| $id | $figure | $goal | $m | [expr {$met ? "yes" : "no"}] |\n"
-    if {!$met} { lappend unmet [list $figure $goal $m] }
+    set verdict [expr {$est ? "estimate ([expr {$met ? "within" : "over"}] the goal; not a measurement)" : ($met ? "yes" : "no")}]
+    append out "| $id | $figure | $goal | $m | $verdict |\n"
+    if {$est} { incr nest; lappend unmet [list "$figure ($spec)" $goal "$m; estimate"]
+    } elseif {!$met} { incr nfig; lappend unmet [list "$figure ($spec)" $goal $m] }
+}
+
+# ---- items of SPEC.md 11: built when every check passed (or is N/A) here
+append out "\n| item | kind | spec | built | why |\n|---|---|---|---|---|\n"
+dict for {id it} [spec::items] {
+    set why {}
+    foreach c [dict get $it checks] {
+        if {[string match fig:* $c]} {
+            if {[string range $c 4 end] ni $measured} { lappend why "figure [string range $c 4 end] not measured" }
+            continue
+        }
+        set f $R/$c.res
+        if {![file exists $f]} { lappend why "$c: no result"; continue }
+        set l [string trim [slurp $f]]
+        if {![string match "PASS *" $l] && ![string match "N/A *" $l]} { lappend why "$c: [string range $l 0 80]" }
+    }
+    if {![llength [dict get $it checks]]} { lappend why "no check builds it" }
+    set sec "SPEC.md [dict get $it section]"
+    if {[llength $why]} {
+        set w [lindex $why 0]
+        if {[llength $why] > 1} { append w " (+[expr {[llength $why]-1}] more)" }
+        append out "| $id | [dict get $it kind] | $sec | no | [join $why {; }] |\n"
+        incr nitem
+        lappend unmet [list "[dict get $it kind] $id ($sec): [dict get $it what]" "built" "not built: $w"]
+    } else {
+        append out "| $id | [dict get $it kind] | $sec | yes | |\n"
+    }
 }
 file mkdir $R
 wfile $R/figures.txt $out
 
-# release: no git tag while a figure is unmet
+# release: no git tag while the list holds a row
 if {[catch {exec git -C $root tag} tags]} {
     set rel "FAIL release: cannot list the git tags of $root ([lindex [split $tags \n] 0])"
 } else {
     set tags [lsearch -all -inline -not [split [string trim $tags] \n] ""]
     set nt [llength $tags]; set nu [llength $unmet]
     if {$nt && $nu} {
-        set rel "FAIL release: git tag(s) [join $tags {, }] exist while $nu figure(s) of FIGURES.md are unmet (build/results/figures.txt)"
+        set rel "FAIL release: git tag(s) [join $tags {, }] exist while the unmet list holds $nu row(s) (build/results/figures.txt)"
     } else {
-        set rel "PASS release: $nt git tag(s), $nu unmet figure(s) of FIGURES.md (a tag needs 0 unmet)"
+        set rel "PASS release: $nt git tag(s), $nu row(s) in the unmet list (a tag needs 0)"
     }
 }
 wfile $R/release.res "$rel\n"
 
 # the list, printed and kept in figures_unmet.txt (for printing again last)
-set l "figures: [llength $rows] in FIGURES.md, all rows in build/results/figures.txt; [string trim $rel]\n"
-append l "unmet figures: [llength $unmet]\n"
+set l "figures: [llength $rows] in FIGURES.md, items: [dict size [spec::items]] in spec/items.txt; all rows in build/results/figures.txt; [string trim $rel]\n"
+append l "unmet: [llength $unmet] ($nfig figures not met, $nest estimated, $nitem items not built)\n"
 foreach u $unmet { lassign $u f g m; append l "| $f | $g | $m |\n" }
 wfile $R/figures_unmet.txt $l
 puts -nonewline $l

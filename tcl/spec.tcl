@@ -11,8 +11,9 @@
 # spec/items.txt, one item a line:     id kind section checks what...
 #   kind    cell view bench gate fault corner block
 #   checks  result names (build/results/<name>.res), joined by ","; the item
-#           is built when each has passed (or is N/A) in this run; "-" where
-#           no check builds it yet
+#           is built when each has passed (or is N/A) in this run; "@m" is
+#           the list of a line "@m a,b,..." above it, each on the item's id
+#           (@cell: the cell gates); "fig:<id>": figure <id> was measured
 #
 # As a library:  source tcl/spec.tcl; spec::value arc.rel_tol
 # From make:     tclsh tcl/spec.tcl value arc.rel_tol
@@ -50,14 +51,22 @@ proc spec::load {{dir ""}} {
         if {$op ne "=" && ![string is double -strict $v]} { error "spec/limits.txt:$n: $id: '$op' needs a number, not '$v'" }
         dict set limits $id [dict create op $op value $v unit $u section $sec what $what]
     }
+    set macros {}
     foreach nl [spec::lines $dir/items.txt] {
         lassign $nl n l
+        if {[regexp {^@(\S+)\s+(\S+)$} $l -> m cl]} { dict set macros @$m [split $cl ,]; continue }
         if {![regexp {^(\S+)\s+(cell|view|bench|gate|fault|corner|block)\s+([0-9]+(?:\.[0-9]+)*)\s+(\S+)\s+(\S.*)$} $l -> id kind sec checks what]} {
             error "spec/items.txt:$n: not 'id kind section checks what': $l"
         }
         if {[dict exists $items $id]} { error "spec/items.txt:$n: $id defined twice" }
-        set cl [expr {$checks eq "-" ? {} : [split $checks ,]}]
-        dict set items $id [dict create kind $kind section $sec checks $cl what $what]
+        set cl {}
+        foreach c [split $checks ,] {
+            if {[string index $c 0] eq "@"} {
+                if {![dict exists $macros $c]} { error "spec/items.txt:$n: $c is not defined above" }
+                foreach k [dict get $macros $c] { lappend cl $id.$k }
+            } else { lappend cl $c }
+        }
+        dict set items $id [dict create kind $kind section $sec checks $cl spec $checks what $what]
     }
     if {![dict size $limits]} { error "spec/limits.txt holds no limit" }
     set loaded 1

@@ -4,12 +4,21 @@
 # with and without a tag, fake compare texts, .mag, kit LEF and stage times.
 #   (a) a tag and an unmet figure: release.res FAIL, naming the tag
 #   (b) no tag: release.res PASS
-#   (c) a tag and every figure met: release.res PASS, "unmet figures: 0"
+#   (c) a tag, every figure met and every item built: release.res PASS, "unmet: 0"
 #   (d) an input missing, an input unparsable, an id with no proc: unmet
 #       "missing: ..."
 #   (e) each goal's operator at its edge: just past is unmet, just inside and
 #       exactly at "<=" are met; both ways of measuring the CI time
-#   (f) FIGURES.md with no row or no table: exit 2, release.res FAIL
+#   (f) FIGURES.md with no row or no table, spec/ that cannot be parsed:
+#       exit 2, release.res FAIL
+#   (g) the committed FIGURES.md: figures whose bench is not built are
+#       "not built" rows; the CI time on one core is an estimate, listed
+#       whether or not it is within its goal
+#   (h) items of spec/items.txt: a check with no result, a FAIL: a "not
+#       built" row naming the check; N/A counts as built
+# The scratch repository holds a copy of spec/ (its own input); the number of
+# cores is set by running the script under taskset (nproc follows it), never
+# by a variable the product reads.
 # usage: bash figures_selftest.sh <root> <scratch dir> "<KIT_PAIRS>" "<KIT_SEQ_PAIRS>"
 # Prints "ok ..." per case, "BAD ..." per failure; exit 1 on any BAD.
 set -uo pipefail
@@ -21,8 +30,11 @@ bad=0
 ok()  { echo "ok $*"; }
 BAD() { echo "BAD $*"; bad=1; }
 
-# scratch repository (its tags are what release.res reads)
+# scratch repository (its tags are what release.res reads) with a copy of spec/
 git init -q "$repo" && git -C "$repo" -c user.name=t -c user.email=t@t commit -q --allow-empty -m scratch || { echo "BAD cannot make a scratch git repository"; exit 1; }
+cp -r "$root/spec" "$repo/spec"
+command -v taskset >/dev/null || { echo "BAD taskset (util-linux) is not installed"; exit 1; }
+[ "$(taskset -c 0,1 nproc)" = 2 ] && [ "$(taskset -c 0 nproc)" = 1 ] || { echo "BAD nproc does not follow taskset"; exit 1; }
 
 # fake kit: one LEF whose sdfxtp_1 is 5.00 x 5.44 um (27.2 um2)
 export PDK_ROOT=$s/pdk PDK=sky130A
@@ -30,11 +42,18 @@ mkdir -p "$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lef"
 printf 'MACRO sky130_fd_sc_hd__sdfxtp_1\n  CLASS CORE ;\n  SIZE 5.00 BY 5.44 ;\nEND sky130_fd_sc_hd__sdfxtp_1\n' \
   >"$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 unset OXB_CI_START
-export OXB_FIGURES_TEST_NPROC=8
 
-md=$root/FIGURES.md
-run() { tclsh "$fig" run "$repo" "$b" "$md" "$pairs" "$seqpairs" "$stages" >"$s/out.txt" 2>&1; }
+# FIGURES.md without the figures whose bench is not built (every other row
+# can be met here); the committed one in (g)
+md=$s/met.md
+grep -v -e '^| standby_monotonic ' -e '^| sleep_vs_' "$root/FIGURES.md" >"$md"
+# cores: 2 measures the CI time, 1 estimates it
+cpus=0,1
+run() { taskset -c $cpus tclsh "$fig" run "$repo" "$b" "$md" "$pairs" "$seqpairs" "$stages" >"$s/out.txt" 2>&1; }
 stages="layout sim damage"
+# every check of every item of the scratch spec/items.txt
+itemchecks=$(printf 'source %s/tcl/spec.tcl\nspec::load %s/spec\ndict for {id it} [spec::items] { foreach c [dict get $it checks] { if {![string match fig:* $c]} { puts $c } } }\n' "$root" "$repo" | tclsh)
+[ -n "$itemchecks" ] && ok "items: $(echo "$itemchecks" | wc -l) checks" || BAD "no item check read from spec/items.txt"
 
 # the files the procs read, as make's FIGURE_INPUTS gets them
 inputs=$(tclsh "$fig" inputs "$repo" "$b" "$md" "$pairs" "$seqpairs")
@@ -62,6 +81,7 @@ allmet() {
     esac
   done
   for st in $stages; do echo "wall 100 user 200 sys 100" >"$R/stage-$st.time"; done
+  for c in $itemchecks; do echo "PASS $c" >"$R/$c.res"; done
 }
 res() { cat "$R/$1.res" 2>/dev/null; }
 row() { grep "^| $1 |" "$R/figures.txt"; }   # figures.txt row of an id
@@ -78,22 +98,22 @@ f1o=$(pick "$f1" oxb); f1k=$(pick "$f1" kpex); c1o=$(pick "$c1" oxb); c1k=$(pick
 # (c) a tag and every figure met
 git -C "$repo" tag v0.0-selftest
 allmet; run; rc=$?
-[ $rc = 0 ] && grep -qx 'unmet figures: 0' "$s/out.txt" && [ "$(tail -1 "$s/out.txt")" = "unmet figures: 0" ] \
+[ $rc = 0 ] && grep -q '^unmet: 0 ' "$s/out.txt" && tail -1 "$s/out.txt" | grep -q '^unmet: 0 ' \
   && res release | grep -q '^PASS ' \
-  && ! grep -q '| no |$' "$R/figures.txt" \
+  && ! grep -q '| no |' "$R/figures.txt" \
   && ok "(c) tag, every figure met: $(res release)" || { BAD "(c) tag with every figure met"; cat "$s/out.txt"; }
 
 # (a) a tag and one unmet figure (oxb__sdfxtp_1 area 35.03 / 27.2 = 1.29 x)
 sed -i 's/FIXED_BBOX 0 0 1000 1088/FIXED_BBOX 0 0 1288 1088/' "$b/mag/oxb__sdfxtp_1.mag"
 run; rc=$?
-[ $rc = 0 ] && grep -qx 'unmet figures: 1' "$s/out.txt" && tail -1 "$s/out.txt" | grep -q '^| `oxb__sdfxtp_1` area | <= 1.25 x kit | 1.288 x ' \
-  && res release | grep -q '^FAIL release: git tag(s) v0.0-selftest exist while 1 figure' \
+[ $rc = 0 ] && grep -q '^unmet: 1 (1 figures not met, 0 estimated, 0 items not built)' "$s/out.txt" && tail -1 "$s/out.txt" | grep -q '^| `oxb__sdfxtp_1` area (SPEC.md 9) | <= 1.25 x | 1.288 x ' \
+  && res release | grep -q '^FAIL release: git tag(s) v0.0-selftest exist while the unmet list holds 1 row' \
   && ok "(a) tag and an unmet figure: $(res release)" || { BAD "(a) tag with an unmet figure"; cat "$s/out.txt"; res release; }
 
 # (b) no tag, same unmet figure
 git -C "$repo" tag -d v0.0-selftest >/dev/null
 run; rc=$?
-[ $rc = 0 ] && res release | grep -q '^PASS release: 0 git tag(s), 1 unmet' \
+[ $rc = 0 ] && res release | grep -q '^PASS release: 0 git tag(s), 1 row(s) in the unmet list' \
   && ok "(b) no tag: $(res release)" || { BAD "(b) no tag"; res release; }
 
 # (d) missing and unparsable inputs, an id with no proc
@@ -101,7 +121,7 @@ allmet; rm "$f1k"
 run
 unmet flop_clkq && row flop_clkq | grep -qF "missing: no build/${f1k#$b/}" \
   && unmet flop_standby \
-  && grep -q "^| flop clock-to-Q.*missing: " "$s/out.txt" \
+  && grep -q "^| flop clock-to-Q.*(SPEC.md 9) | .*missing: " "$s/out.txt" \
   && ok "(d) missing input: $(row flop_clkq | cut -c1-140)" || { BAD "(d) missing input"; cat "$R/figures.txt"; }
 allmet; sed -i 's/^load 0.005 pF: rise 0.1000/load 0.005 pF: rise x.y/' "$c1o"
 run
@@ -116,11 +136,13 @@ run
 unmet ci_time && row ci_time | grep -q 'missing: no build/results/stage-sim.time' \
   && ok "(d) missing stage time: $(row ci_time | cut -c1-140)" || { BAD "(d) missing stage time"; cat "$R/figures.txt"; }
 allmet; cp "$md" "$s/extra.md"
-printf '| no_such_figure | a figure nobody measures | <= 1 x | self-test | nothing |\n' >>"$s/extra.md"
+printf '| no_such_figure | a figure nobody measures | <= 1 x | SPEC.md 9 | nothing |\n' >>"$s/extra.md"
+printf 'figure.no_such_figure <= 1 x 9 a figure nobody measures\n' >>"$repo/spec/limits.txt"
 md=$s/extra.md run; rc=$?
-[ $rc = 0 ] && grep -q '^| a figure nobody measures | <= 1 x | missing: no measurement proc' "$s/out.txt" \
-  && grep -qx 'unmet figures: 1' "$s/out.txt" \
+[ $rc = 0 ] && grep -q '^| a figure nobody measures (SPEC.md 9) | <= 1 x | missing: no measurement proc' "$s/out.txt" \
+  && grep -q '^unmet: 1 ' "$s/out.txt" \
   && ok "(d) id with no proc: unmet, missing" || { BAD "(d) id with no proc"; cat "$s/out.txt"; }
+cp "$root/spec/limits.txt" "$repo/spec/limits.txt"
 
 # (e) edges of the goals
 edge() { # what id expect(met|unmet)
@@ -142,29 +164,35 @@ sed -i 's/FIXED_BBOX 0 0 1000 1088/FIXED_BBOX 0 0 1251 1088/' "$b/mag/oxb__sdfxt
 edge "area 1.251x vs <= 1.25" area_sdfxtp_1 unmet
 sed -i 's/FIXED_BBOX 0 0 1251 1088/FIXED_BBOX 0 0 1249 1088/' "$b/mag/oxb__sdfxtp_1.mag"
 edge "area 1.249x vs <= 1.25" area_sdfxtp_1 met
-# damage stage: CPU / 2 elsewhere (721 CPU s = 6.008 min; 719 met), its wall on 2 cores
+# damage stage: an estimate on one core (CPU / 2: 721 CPU s = 6.008 min, 719
+# = 5.992 min), listed either way; its wall time on 2 cores
+est() { # what id: the row says estimate, its verdict says estimate, the list holds it
+  run; if row "$2" | grep -q 'estimate: CPU time / 2 (1 cores here)' && row "$2" | grep -q '| estimate (' \
+       && grep -q "^| .*estimate |\$" "$s/out.txt"; then ok "(g) $1: estimate, listed"; else BAD "(g) $1: not an estimate in the list"; row "$2"; cat "$s/out.txt"; fi
+}
+cpus=0
 echo "wall 10 user 700 sys 21" >"$R/stage-damage.time"
-edge "damage stage CPU/2 6.008 min vs <= 6" damage_time unmet
-row damage_time | grep -q 'CPU time / 2 (8 cores here)' || BAD "(e) damage time on 8 cores does not say CPU time / 2"
+est "damage stage CPU/2 6.008 min on one core" damage_time
+row damage_time | grep -q 'estimate (over the goal' || BAD "(g) damage 6.008 min estimate not said over"
 echo "wall 10 user 700 sys 19" >"$R/stage-damage.time"
-edge "damage stage CPU/2 5.992 min vs <= 6" damage_time met
-export OXB_FIGURES_TEST_NPROC=2
+est "damage stage CPU/2 5.992 min on one core" damage_time
+row damage_time | grep -q 'estimate (within the goal' || BAD "(g) damage 5.992 min estimate not said within"
+cpus=0,1
 echo "wall 361 user 0 sys 0" >"$R/stage-damage.time"
 edge "damage stage wall 361 s on 2 cores vs <= 6 min" damage_time unmet
 row damage_time | grep -q 'wall time on 2 cores' || BAD "(e) damage time on 2 cores does not say wall time"
 echo "wall 359 user 9000 sys 0" >"$R/stage-damage.time"
 edge "damage stage wall 359 s on 2 cores vs <= 6 min" damage_time met
-export OXB_FIGURES_TEST_NPROC=8
 stages="layout sim" edge "a run with no damage stage" damage_time unmet
 row damage_time | grep -q 'missing: stage damage is not one' || BAD "(d) a run with no damage stage is not missing"
-# CI time: CPU / 2 elsewhere (7201 CPU s = 60.008 min; 7199 met), wall sum on 2 cores
+# CI time: an estimate on one core (7201 CPU s = 60.008 min; 7199), the wall sum on 2 cores
+cpus=0
 echo "wall 0 user 0 sys 0" >"$R/stage-damage.time"
 echo "wall 10 user 7000 sys 201" >"$R/stage-layout.time"; echo "wall 10 user 0 sys 0" >"$R/stage-sim.time"
-edge "CI time CPU/2 60.008 min vs <= 60" ci_time unmet
-row ci_time | grep -q 'CPU time / 2 (8 cores here)' || BAD "(e) CI time on 8 cores does not say CPU time / 2"
+est "CI time CPU/2 60.008 min on one core" ci_time
 echo "wall 10 user 6999 sys 200" >"$R/stage-layout.time"
-edge "CI time CPU/2 59.992 min vs <= 60" ci_time met
-export OXB_FIGURES_TEST_NPROC=2
+est "CI time CPU/2 59.992 min on one core" ci_time
+cpus=0,1
 echo "wall 3590 user 9000 sys 0" >"$R/stage-layout.time"; echo "wall 11 user 9000 sys 0" >"$R/stage-sim.time"
 edge "CI time wall sum 3601 s on 2 cores vs <= 60 min" ci_time unmet
 row ci_time | grep -q 'wall time on 2 cores, sum of 3 stages' || BAD "(e) CI time on 2 cores does not say wall time"
@@ -175,7 +203,25 @@ edge "CI time 2 cores, OXB_CI_START 3700 s ago" ci_time unmet
 row ci_time | grep -q 'since .ci/run started' || BAD "(e) CI time with OXB_CI_START does not say so"
 export OXB_CI_START=$(( $(date +%s) - 3000 ))
 edge "CI time 2 cores, OXB_CI_START 3000 s ago" ci_time met
-unset OXB_CI_START; export OXB_FIGURES_TEST_NPROC=8
+unset OXB_CI_START
+
+# (g) the committed FIGURES.md: the figures whose bench is not built
+allmet; md=$root/FIGURES.md run
+for id in standby_monotonic sleep_vs_nominal sleep_vs_kit_sleep; do
+  unmet $id && row $id | grep -q '| not built: ' && ok "(g) $id: not built" || { BAD "(g) $id is not a not-built row"; row $id; }
+done
+grep -q '^unmet: 3 (3 figures not met' "$s/out.txt" || { BAD "(g) the committed FIGURES.md does not list 3 rows"; cat "$s/out.txt"; }
+
+# (h) items: no result, a FAIL, an N/A
+i1=$(echo "$itemchecks" | head -1); i2=$(echo "$itemchecks" | sed -n 200p)
+allmet; rm "$R/$i1.res"; echo "FAIL $i2: planted" >"$R/$i2.res"
+run
+n=$(grep -c '| built | not built: ' "$s/out.txt")
+grep -q "| built | not built: $i1: no result" "$s/out.txt" && grep -q "| built | not built: $i2: FAIL $i2: planted" "$s/out.txt" \
+  && grep -q '^unmet: 2 (0 figures not met, 0 estimated, 2 items not built)' "$s/out.txt" \
+  && ok "(h) an item with a check with no result, one with a FAIL: $n not built rows" || { BAD "(h) items"; cat "$s/out.txt"; }
+allmet; echo "N/A $i1: cannot fail" >"$R/$i1.res"; run
+grep -q '^unmet: 0 ' "$s/out.txt" && ok "(h) an N/A check counts as built" || { BAD "(h) N/A"; cat "$s/out.txt"; }
 
 # (f) FIGURES.md that cannot be parsed
 head -n "$(grep -n '^|---' "$md" | cut -d: -f1)" "$md" >"$s/norow.md"
@@ -185,6 +231,11 @@ md=$s/norow.md run; rc=$?
 printf '# nothing\n' >"$s/none.md"
 md=$s/none.md run; rc=$?
 [ $rc = 2 ] && ok "(f) no table: exit 2" || BAD "(f) no table (exit $rc)"
+echo "broken line" >>"$repo/spec/items.txt"
+md=$root/FIGURES.md run; rc=$?
+[ $rc = 2 ] && res release | grep -q '^FAIL release: spec/ cannot be parsed' \
+  && ok "(f) spec/items.txt unparsable: exit 2, $(res release | cut -c1-100)" || { BAD "(f) spec/ unparsable (exit $rc)"; cat "$s/out.txt"; }
+cp "$root/spec/items.txt" "$repo/spec/items.txt"
 
 [ $bad = 0 ] && echo "figures self-test: all cases ok" || echo "figures self-test: failed"
 exit $bad

@@ -1,0 +1,435 @@
+# oxbiasscan: the specification
+
+This is the library's specification: every limit a check judges, every figure the library is
+measured by and every cell, view, bench, fault and corner it is to have.  Code, tests, `FIGURES.md`,
+README and reports cite it by section (`SPEC.md 5.6`).  The limits that code reads are also in
+`spec/limits.txt`, and the items to build in `spec/items.txt` (read through `tcl/spec.tcl`); the
+check `spec_tables` (`tests/spec_tables.tcl`) fails when either differs from the tables here, row
+for row.  A limit row is `| id | limit | value |`, its value `op number unit` (`=` for a setting).
+
+Numbers in `../shared/reference/` come from other processes: context, never limits.
+
+## 1. Scope and words
+
+1.1 The library: SKY130 (sky130A) standard cells whose transistor bodies are reachable: every
+`sky130_fd_pr__nfet_01v8` in a deep-nwell-isolated pwell (body VNB), every
+`sky130_fd_pr__pfet_01v8_hvt` in nwell (body VPB), VNB and VPB on met2 straps of their own.  A
+sleeping scan/configuration register built from them keeps its bits at lower power by reverse body
+bias (VTMOS: |VAN| = |VAP| offset from the rails; the VTMOS shift-register paper, section II) and by
+a reduced sleep supply.  Its worth is the saving proven beside the kit's flops
+(`sky130_fd_sc_hd__sdfxtp_1`, `__edfxtp_1`) in the same bench.
+
+1.2 Words.  *Built*: an item of section 11 whose checks all passed in the run (`make test`).
+*Met*: a figure of section 9 measured in the run and within its goal.  *Gate*: a check with a
+limit; every gate has damage cases (section 10.3).  *Reverse offset* `off`: VNB = -off, VPB =
+VDD + off.  *Forward offset*: VNB = +off, VPB = VDD - off.
+
+## 2. Template
+
+2.1 Grid.  Cells are drawn in Magic Tcl (`cells/<cell>/<cell>.tcl`, primitives in
+`tcl/oxb_template.tcl`), pins on li1, supplies on met1 rails at the cell's bottom (VGND) and top
+(VPWR) edges, rows flipped alternately and sharing rails.
+
+| id | limit | value |
+|---|---|---|
+| `tpl.row_height` | row height, 16 tracks of 0.34 um | = 5.44 um |
+| `tpl.site_width` | SITE `oxb_site` width | = 0.46 um |
+| `tpl.rail_width` | VPWR/VGND met1 rail width | = 0.48 um |
+
+2.2 Wells and straps (y from the cell's VGND edge): dnwell over the full cell; bottom nwell strip
+-0.40 .. 1.03 closing the dnwell ring; isolated pwell (VNB) 1.03 .. 3.40; top nwell (VPB) 3.40 ..
+5.84.  VNB and VPB run on met2 straps of their own, never on VPWR/VGND:
+
+| id | limit | value |
+|---|---|---|
+| `tpl.vpb_strap_y0` | VPB met2 strap, lower edge | = 0.46 um |
+| `tpl.vpb_strap_y1` | VPB met2 strap, upper edge | = 0.74 um |
+| `tpl.vnb_strap_y0` | VNB met2 strap, lower edge | = 1.36 um |
+| `tpl.vnb_strap_y1` | VNB met2 strap, upper edge | = 1.64 um |
+
+2.3 Devices: `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` only.  No kit cell is
+copied or renamed (5.8).  Rows are closed by `oxb__endcapl_4`/`oxb__endcapr_4`; `oxb__tapvb_1` ties
+the pwell to VNB and the nwells to VPB through drawn metal.
+
+## 3. Cells
+
+Prefix `oxb__`, the kit's function and pin names, drive suffixes `_1/_2/_4`...  Each cell passes
+every gate of section 5 and is reported beside its kit counterpart (8.3).  The list, built and to
+build, with the section-11 item of each:
+
+3.1 Built (27): scan flops `sdfxtp_1/_2/_4`; scan flops with asynchronous active-low reset
+`sdfrtp_1/_2`; enable flops `edfxtp_1/_2`; scan enable flop `sedfxtp_1`; `mux2_1`; inverters
+`inv_1/_4/_12`; buffers `buf_8/_16`; clock buffers `clkbuf_8/_16`; `tiehi_1`, `tielo_1`; the biased
+tap `tapvb_1`; end caps `endcapl_4`, `endcapr_4`; fill `fill_1/_2/_4/_8`; decap `decap_4/_8`.
+
+3.2 Logic cells to build, so that real designs synthesize on the library alone: `nand2_1`,
+`nor2_1`, `xor2_1`, `xnor2_1`, `a21oi_1`, `o21ai_1`, `inv_2`, `buf_1`, `buf_2`, `buf_4`.
+
+3.3 Flops to build: plain D flop `dfxtp_1`; D flop with asynchronous reset `dfrtp_1`; the
+falling-edge scan flop `sdfxtn_1` (pin `CLK_N`, `falling_edge` arcs, `setup_falling` /
+`hold_falling`); the integrated clock gate `dlclkp_1` (CLK, GATE -> GCLK, latch transparent while
+CLK is low, `clock_gating_integrated_cell`).
+
+## 4. Corners and bias points
+
+4.1 Corners (models from `libs.tech/combined/sky130.lib.spice`); value: model section,
+temperature (C), VDD (V):
+
+| id | limit | value |
+|---|---|---|
+| `corner.tt_025C_1v80` | typical, 25 C, 1.80 V | = tt,25,1.80 - |
+| `corner.ss_100C_1v60` | slow, 100 C, 1.60 V | = ss,100,1.60 - |
+
+Corners to build (section 11): tt at 100 C, 1.80 V (the hot point of the offset sweep, 8.5); an ff
+corner (-40 C or 25 C, stated) for retention (8.7); the sleep point of each corner (8.8); a
+forward-bias slow corner (8.10).
+
+4.2 Bias points.  The leakage tables report the reverse offsets below; function benches run at
+zero and at the deepest of them.
+
+| id | limit | value |
+|---|---|---|
+| `bias.offsets` | reverse offsets reported | = 0,0.1,0.2,0.3 V |
+
+The offset sweep (8.5) runs |VAN| = |VAP| = 0 .. 0.2 V in 0.05 V steps and on to 0.4 V.
+
+## 5. Cell sign-off gates
+
+A cell is done when all of these pass in `make test`, from source.
+
+5.1 DRC.  Magic `drc(full)` (flat), the kit's `sky130A_mr.drc` (FEOL and BEOL) and the kit's
+`sky130A.lydrc` with FEOL on, each on the cell's context: four rows, odd ones flipped, taps and end
+caps; the cell beside every other cell, every other cell in sequence above it, the cell repeated,
+the others again below.
+
+| id | limit | value |
+|---|---|---|
+| `drc.errors` | errors of each deck in every context | <= 0 count |
+
+5.2 LVS.  netgen, the kit's sky130A setup with W and L compared to a relative tolerance, the layout
+extracted by Magic against the hand-written `cells/<cell>/<cell>.spice`; bodies tied only by drawn
+metal.  Port order: the layout's port order equals the schematic's `.subckt` line (to build: 11,
+`gate.lvs_port_order`).
+
+| id | limit | value |
+|---|---|---|
+| `lvs.w_rel_tol` | W tolerance, relative | = 1e-6 ratio |
+| `lvs.l_rel_tol` | L tolerance, relative | = 1e-6 ratio |
+
+5.3 Bodies and taps.  Every nfet body is the context's VNB and every pfet body its VPB, reached
+through drawn taps, straps and vias (names from the top level only); no body is a source or drain.
+Every diffusion lies within the latch-up distance of a tap tied by drawn metal (Magic's LU.2.1 /
+LU.3; a well is never a tie).
+
+| id | limit | value |
+|---|---|---|
+| `latchup.tap_distance` | any diffusion to a tap tied by metal | <= 15 um |
+
+5.4 Function.  ngspice on the PEX netlist (R and C) at every corner of 4.1, at zero and at the
+deepest reverse offset of 4.2, against the Verilog model in Icarus at every step; a model `x` where
+a level is compared is a fault; a bench that compared nothing fails.  Tie, decap and no-device
+cells have stated tests instead.
+
+| id | limit | value |
+|---|---|---|
+| `func.high_level` | a logic 1 read from a PEX output | >= 0.8 xVDD |
+| `func.low_level` | a logic 0 read from a PEX output | <= 0.2 xVDD |
+| `func.compared` | output values compared by a function bench | >= 1 count |
+| `tie.level` | tie output from its rail, 1 uA load and after power-up | <= 0.1 V |
+| `decap.ratio` | decap C (AC, 1 MHz) against the drawn gate-oxide estimate | >= 0.5 ratio |
+| `nodevice.current` | each supply of a cell with no device, supplies at distinct voltages | <= 1e-9 A |
+
+5.5 LEF.  Magic `lef write`: every li1/met1/met2 shape under a pin or an OBS, every pin rect on its
+own net; the regenerated LEF equals the committed one, coordinates to:
+
+| id | limit | value |
+|---|---|---|
+| `lef.coord_tol` | two coordinates equal when they round alike to | = 0.0005 um |
+
+5.6 Liberty.  Characterized by `char/` (ngspice, one session per cell and corner); the regenerated
+library equals the committed one (per cell group and whole), number by number:
+
+| id | limit | value |
+|---|---|---|
+| `lib.rel_tol` | any number, relative to the larger | = 0.005 ratio |
+| `lib.abs_floor` | any number, absolute floor | = 1e-5 - |
+| `lib.power_rel_tol` | internal power tables, relative | = 0.02 ratio |
+| `lib.leakage_rel_tol` | leakage, relative (no floor) | = 0.005 ratio |
+| `lib.bisect_tol` | setup, hold, recovery, removal, pulse widths | = 0.005 ns |
+
+Liberty content to build (section 11): 3x3 setup/hold tables (data slew x clock slew) at least on
+`sdfxtp_1` and `sdfrtp_1`; the scan `test_cell` group on the scan flops; `rise_capacitance` /
+`fall_capacitance`; output `max_transition` and `max_capacitance`; leakage states with RESET_B = 0;
+internal power on flop input pins; `mux2_1` S->X non-unate; constraints and arcs taken at the worst
+state of the other inputs (SCE with D/SCD both ways; mux A0/A1 with the other input both ways;
+SCD capacitance with SCE = 1); a RESET_B minimum pulse width that resets Q.
+
+5.7 Arc re-simulation.  One arc of every cell with an arc, simulated between table points on the
+PEX netlist at tt, against the cell's regenerated tt Liberty group:
+
+| id | limit | value |
+|---|---|---|
+| `arc.rel_tol` | every table of the arc against the simulation | <= 0.10 ratio |
+
+5.8 No kit look-alike.  KLayout XOR of diff, poly and met1 against every same-width kit cell at
+origin and top, mirrored:
+
+| id | limit | value |
+|---|---|---|
+| `xor.rel_window` | XOR area in each kit cell's window against ours there | >= 0.40 ratio |
+
+## 6. The bank (`oxb_cfg8x8`)
+
+6.1 An 8-word x 8-bit scan configuration bank, one scan chain, tiled from a 4-bit slice
+(`oxb_cfg_tile`) and a service row (`macro/`).
+
+6.2 Gates, on the slice and the bank: DRC with the three decks of 5.1 (errors <= 0); LVS and the
+body check of 5.2/5.3 on one netlist extracted flat with the top cell's labels only; PEX function
+of the slice against its Verilog (5.4 levels); Icarus of the bank; LEF pins (5.5).
+
+6.3 The 101101 shift bench (the VTMOS shift-register paper, section 3.2, as the reference
+pattern): on the slice's PEX at every corner of 4.1, at zero and the deepest reverse offset: clear
+by a write, 101101 through SI, three flush clocks; Q0..Q3 after each of ten clocks equal the
+values written by hand in `tests/cases/oxb_cfg_tile_101101.vec`.
+
+## 7. The P&R block (`pnr/`, `oxb_block`)
+
+7.1 Physical sign-off.  An OpenROAD-placed and routed block that uses every logic cell (with a
+clock tree); its merged layout passes the three decks of 5.1 (errors <= 0), LVS against the
+router's netlist expanded to the cells' schematics, and the body check of 5.3, on one netlist
+extracted flat with the block's own labels only.
+
+7.2 Timing constraints (`pnr/oxb_block.sdc`), applied to the routed block:
+
+| id | limit | value |
+|---|---|---|
+| `sta.clock_port` | clock port | = ck - |
+| `sta.clock_period` | clock period (100 MHz) | = 10.0 ns |
+| `sta.input_delay` | input delay of every signal input | = 1.0 ns |
+| `sta.output_delay` | output delay of every output | = 1.0 ns |
+| `sta.output_load` | load on every output | = 0.01 pF |
+| `sta.derate_early` | timing derate, early (cells and nets) | = 0.95 - |
+| `sta.derate_late` | timing derate, late (cells and nets) | = 1.05 - |
+| `sta.max_transition` | design max_transition | = 0.75 ns |
+| `sta.max_capacitance` | design max_capacitance | = 0.2 pF |
+| `sta.max_fanout` | design max_fanout | = 10 - |
+
+7.3 Timing corners: OpenSTA on the routed block with OpenRCX parasitics extracted with the kit's
+rules `libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre`, each Liberty corner with its RC:
+
+| id | limit | value |
+|---|---|---|
+| `sta.rc.tt_025C_1v80` | RC rules of tt_025C_1v80 | = nom - |
+| `sta.rc.ss_100C_1v60` | RC rules of ss_100C_1v60 | = max - |
+
+7.4 Timing verdict: at each corner of 7.3, zero violations of each kind (setup, hold, transition,
+capacitance, fanout); WNS and TNS reported.  The SDC, derates, limits and corner-RC pairs that STA
+really used (read back from its own output) equal 7.2 and 7.3 (check `pnr_sta_spec`).
+
+| id | limit | value |
+|---|---|---|
+| `sta.violations` | violations of each kind at each corner | <= 0 count |
+
+7.5 To build (section 11): an OpenROAD-flow-scripts platform `platform/oxbiasscan/` (VNB/VPB on
+nets of their own, taps at the latch-up distance of 5.3) and `gcd` from `$FLOW_HOME/designs/src`
+routed on it, with the sign-off of 7.1 and the timing of 7.2-7.4, beside the kit's `sky130hd`
+platform; `gcd` synthesized by yosys on the library's Liberty alone and proven equal to its RTL.
+
+## 8. Benches
+
+Every bench runs one ngspice thread per run, one run folder per worker, fixed seeds, limits by
+count.  Kit cells are simulated in the same bench from their own layout extracted by the same
+Magic flow (kit PEX) and from their SPICE; the kit flops' VNB is the p-substrate.
+
+8.1 Function (5.4) and arc (5.7) benches: built.
+
+8.2 The 101101 shift bench (6.3): built.
+
+8.3 Beside the kit (`make compare`, `reports/cells.md`): area, delay at a light and a heavy load,
+input capacitance, energy per cycle, leakage at the offsets of 4.2, ours (PEX) beside kit PEX and
+kit SPICE: built.
+
+8.4 Device bench (to build): the VTMOS shift-register paper's Ids-Vgs family redrawn for
+`nfet_01v8` in the template's isolated pwell, Magic-extracted: Vgs 0 .. 0.2 V, body offset VAN
+0 .. 0.2 V (body = gate - VAN), Vds stated; the fixed-body family VNB = 0, -0.1, -0.2 V at Vds =
+1.8 V; tt and ss; drain, source and body currents; table and log-axis plot.
+
+8.5 Offset sweep (to build): one ngspice session per corner (tt_025C_1v80, ss_100C_1v60 and tt at
+100 C), the offsets of 4.2's sweep, every flop of ours (PEX with well diodes from the drawn areas)
+and kit `sdfxtp_1`, `edfxtp_1` in the same session; per offset and stored state: VPWR, VPB, VNB
+currents, total standby power, clock-to-Q rise and fall, energy per cycle, power-delay product;
+the (VNB, VPB) pair with the lowest total standby per corner, bit held.
+
+8.6 Bias gates (to build): VPWR (channel) leakage falls monotonically with reverse offset 0 .. 0.2
+V at tt and ss for every flop and the slice, each state; a held bit survives the bias transition
+(clock stopped, Q = 0 and 1, bodies ramped to the deepest recommended offset and back in 1 us and
+at the fastest stated edge), Q never crosses mid-rail and the flop then captures and shifts.
+
+8.7 Retention (to build): the data-retention voltage of every flop (PEX, well diodes) at tt 25 C,
+tt 100 C, ss 100 C and ff, at zero and the chosen bias, over local mismatch (the kit's `tt_mm`,
+`ss_mm`, `ff_mm` sections), a fixed seed and at least 200 samples per corner and state; the sleep
+supply is the worst sample plus at least 50 mV.
+
+8.8 Sleep (to build): the sleep point per corner (VPWR_sleep, VNB, VPB) at the lowest power per
+held bit with that margin; the entry/exit sequence verified on the extracted slice with well diodes
+at every corner of 8.7, then a clean shift; the bank's sleep power beside 64 kit `sdfxtp_1`
+sleeping at their own best reduced supply; entry/exit energy and break-even time; a Liberty at the
+tt sleep point.
+
+8.9 Independent Liberty bench (to build): a bench sharing no code with `char/` re-measures every
+Liberty entry type of every cell at both corners; delays, transitions, CLK->Q within 3 %,
+capacitance 5 %, internal power 10 %, leakage 10 %, constraints and pulse widths 10 ps + 5 %;
+senses, edges and related pins by simulation; every constraint the worst over the other inputs'
+states.
+
+8.10 Forward bias and frequency (to build): clock-to-Q or delay, energy and standby of every flop
+and drive cell at forward offsets 0 .. 0.4 V with the body-diode current; a Liberty corner at the
+recommended slow-corner offset; the slice's register power from 100 kHz to 8 MHz (`make
+freq-sweep`, reported, not a pass mark).
+
+8.11 Clock gate glitch bench (to build): GATE toggling while CLK is high never makes a GCLK
+pulse, at tt and ss, on PEX.
+
+## 9. Figures
+
+Each figure is measured by `make test` as `FIGURES.md` states; one not measured is unmet.
+
+| id | limit | value |
+|---|---|---|
+| `figure.area_sdfxtp_1` | `oxb__sdfxtp_1` area / kit `sdfxtp_1` | <= 1.25 x |
+| `figure.flop_clkq` | flop clock-to-Q at the light load, PEX / kit PEX, worst | <= 1.10 x |
+| `figure.flop_standby` | flop standby at zero bias, PEX / kit PEX, worst | <= 1.00 x |
+| `figure.drive_delay` | drive-cell delay at the light load, PEX / kit PEX, worst | <= 1.00 x |
+| `figure.standby_monotonic` | rises of total standby power with reverse offset 0 .. 0.2 V (8.5), every flop and the slice, tt and ss | <= 0 count |
+| `figure.sleep_vs_nominal` | bank sleep power per bit (8.8) / kit `sdfxtp_1` at nominal, tt 25 C | <= 0.001 x |
+| `figure.sleep_vs_kit_sleep` | bank sleep power per bit / kit flop at its own best sleep point, every corner of 8.7 | <= 0.5 x |
+
+## 10. CI and checks
+
+10.1 `.ci/run` installs what it uses, passes with an empty `HOME`, runs `make test` and prints
+`N passed, N failed` and the unmet list (10.2).  Its time on 2 cores is a figure; measured on more
+cores it is an estimate (CPU time / 2, a lower bound) and says so.
+
+| id | limit | value |
+|---|---|---|
+| `figure.ci_time` | `.ci/run` from a fresh clone on 2 cores | <= 60 min |
+| `figure.damage_time` | the damage stage on 2 cores | <= 6 min |
+
+10.2 The unmet list, printed by every `make test`: every figure of section 9 and 10.1 not met
+(an estimate is not a measurement) and every item of section 11 not built, one row each.  It is
+empty only when all is built and met; no release (git tag) is cut while it holds a row (check
+`release`).
+
+10.3 Damage cases: every gate has a case just past its limit, each side and kind, that must fail by
+its named check for the reason named, and a twin just inside that passes it; cases are patches a
+test applies to a copy (`tests/cases/damage/`), never a switch in the product.  Reported in
+`reports/damage.md`.
+
+10.4 No false pass: a failed, killed or empty run fails; a check that compared nothing fails; every
+entry point exits non-zero on a failure; no committed view is overwritten by one whose checks
+failed.  Determinism: one run folder per worker, one ngspice thread per run, fixed seeds, limits by
+count, never by seconds; no run reads the user's rc files.
+
+## 11. Items: built and to build
+
+`spec/items.txt` holds these rows; an item is built when every check in its "built when" column
+passed (or is N/A) in the run, and is a "not built" row of the unmet list (10.2) until then.  A
+cell item's checks are the cell gates of section 5 (`@cell`: `drc_magic`, `drc_mr`, `drc_feol`,
+`lvs`, `lef_pins`, `bodies`, `xor_kit`, `sim_<corner>`, `lef_equal`, `arc`, `lib_equal_<corner>`
+for each corner of 4.1).  Checks named for items not built yet are the names their builders give
+them.
+
+<!-- the table: `tclsh tests/spec_tables.tcl . items` prints it from spec/items.txt -->
+
+| item | kind | section | built when | what |
+|---|---|---|---|---|
+| `oxb__sdfxtp_1` | cell | 3.1 | `@cell` | scan flop, drive 1 |
+| `oxb__sdfxtp_2` | cell | 3.1 | `@cell` | scan flop, drive 2 |
+| `oxb__sdfxtp_4` | cell | 3.1 | `@cell` | scan flop, drive 4 |
+| `oxb__sdfrtp_1` | cell | 3.1 | `@cell` | scan flop with asynchronous reset, drive 1 |
+| `oxb__sdfrtp_2` | cell | 3.1 | `@cell` | scan flop with asynchronous reset, drive 2 |
+| `oxb__edfxtp_1` | cell | 3.1 | `@cell` | enable flop, drive 1 |
+| `oxb__edfxtp_2` | cell | 3.1 | `@cell` | enable flop, drive 2 |
+| `oxb__sedfxtp_1` | cell | 3.1 | `@cell` | scan enable flop, drive 1 |
+| `oxb__mux2_1` | cell | 3.1 | `@cell` | 2-input mux |
+| `oxb__inv_1` | cell | 3.1 | `@cell` | inverter, drive 1 |
+| `oxb__inv_4` | cell | 3.1 | `@cell` | inverter, drive 4 |
+| `oxb__inv_12` | cell | 3.1 | `@cell` | inverter, drive 12 |
+| `oxb__buf_8` | cell | 3.1 | `@cell` | buffer, drive 8 |
+| `oxb__buf_16` | cell | 3.1 | `@cell` | buffer, drive 16 |
+| `oxb__clkbuf_8` | cell | 3.1 | `@cell` | clock buffer, drive 8 |
+| `oxb__clkbuf_16` | cell | 3.1 | `@cell` | clock buffer, drive 16 |
+| `oxb__tiehi_1` | cell | 3.1 | `@cell` | tie high |
+| `oxb__tielo_1` | cell | 3.1 | `@cell` | tie low |
+| `oxb__tapvb_1` | cell | 3.1 | `@cell` | biased tap (pwell to VNB, nwells to VPB) |
+| `oxb__endcapl_4` | cell | 3.1 | `@cell` | left end cap |
+| `oxb__endcapr_4` | cell | 3.1 | `@cell` | right end cap |
+| `oxb__fill_1` | cell | 3.1 | `@cell` | fill, 1 site |
+| `oxb__fill_2` | cell | 3.1 | `@cell` | fill, 2 sites |
+| `oxb__fill_4` | cell | 3.1 | `@cell` | fill, 4 sites |
+| `oxb__fill_8` | cell | 3.1 | `@cell` | fill, 8 sites |
+| `oxb__decap_4` | cell | 3.1 | `@cell` | decap, 4 sites |
+| `oxb__decap_8` | cell | 3.1 | `@cell` | decap, 8 sites |
+| `oxb__nand2_1` | cell | 3.2 | `@cell` | 2-input NAND |
+| `oxb__nor2_1` | cell | 3.2 | `@cell` | 2-input NOR |
+| `oxb__xor2_1` | cell | 3.2 | `@cell` | 2-input XOR |
+| `oxb__xnor2_1` | cell | 3.2 | `@cell` | 2-input XNOR |
+| `oxb__a21oi_1` | cell | 3.2 | `@cell` | 2-input AND into 2-input NOR |
+| `oxb__o21ai_1` | cell | 3.2 | `@cell` | 2-input OR into 2-input NAND |
+| `oxb__inv_2` | cell | 3.2 | `@cell` | inverter, drive 2 |
+| `oxb__buf_1` | cell | 3.2 | `@cell` | buffer, drive 1 |
+| `oxb__buf_2` | cell | 3.2 | `@cell` | buffer, drive 2 |
+| `oxb__buf_4` | cell | 3.2 | `@cell` | buffer, drive 4 |
+| `oxb__dfxtp_1` | cell | 3.3 | `@cell` | plain D flop |
+| `oxb__dfrtp_1` | cell | 3.3 | `@cell` | D flop with asynchronous active-low reset |
+| `oxb__sdfxtn_1` | cell | 3.3 | `@cell` | falling-edge scan flop (CLK_N) |
+| `oxb__dlclkp_1` | cell | 3.3 | `@cell` | integrated clock gate (clock_gating_integrated_cell) |
+| `corner.tt_025C_1v80` | corner | 4.1 | `lib_equal_tt_025C_1v80`, `tile.shift_tt_025C_1v80` | tt, 25 C, 1.80 V: Liberty, function and shift benches |
+| `corner.ss_100C_1v60` | corner | 4.1 | `lib_equal_ss_100C_1v60`, `tile.shift_ss_100C_1v60` | ss, 100 C, 1.60 V: Liberty, function and shift benches |
+| `corner.tt_100C_1v80` | corner | 4.1 | `bias_sweep_tt_100C_1v80` | tt, 100 C, 1.80 V: the hot point of the offset sweep |
+| `corner.ff` | corner | 4.1 | `retention_ff` | ff corner for retention (temperature stated) |
+| `corner.sleep` | corner | 4.1 | `sleep_point_tt_025C_1v80`, `sleep_point_ss_100C_1v60` | the sleep point of each corner (VPWR_sleep, VNB, VPB) |
+| `corner.ss_fb` | corner | 4.1 | `lib_equal_ss_fb`, `sta_read_fb` | slow corner at the recommended forward offset (Liberty named for its bias) |
+| `view.lib_3x3` | view | 5.6 | `libbench_constraints_3x3` | 3x3 setup/hold tables (data slew x clock slew) on sdfxtp_1 and sdfrtp_1 |
+| `view.lib_test_cell` | view | 5.6 | `lib_test_cell` | scan test_cell group on every scan flop |
+| `view.lib_rf_cap` | view | 5.6 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | rise_capacitance and fall_capacitance on every input |
+| `view.lib_out_limits` | view | 5.6 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | output max_transition and max_capacitance from the characterized ranges |
+| `view.lib_reset_leak` | view | 5.6 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | leakage states with RESET_B = 0 |
+| `view.lib_input_power` | view | 5.6 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | internal power on flop CLK and data pins |
+| `view.lib_mux_nonunate` | view | 5.6 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | mux2_1 S->X non-unate |
+| `view.lib_worst_state` | view | 5.6 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | SCE constraints, mux A0/A1 arcs and SCD capacitance at the worst state of the other inputs |
+| `view.lib_reset_pulse` | view | 5.6 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | RESET_B minimum pulse width that resets Q |
+| `view.lib_sleep` | view | 8.8 | `sta_read_sleep` | Liberty at the tt sleep point (voltage_map with VPWR_sleep and the bias) |
+| `gate.lvs_port_order` | gate | 5.2 | `lvs_port_order` | layout port order = schematic .subckt order = Verilog and LEF pin order, every cell |
+| `gate.ties_metal_only` | gate | 5.3 | `macro.ties`, `pnr_ties` | every tap's p-tap and n-tap reaches its strap through metal, every device within the latch-up distance of such a tap (bank and block) |
+| `gate.block_timing` | gate | 7.4 | `pnr_sta_tt_025C_1v80`, `pnr_sta_ss_100C_1v60`, `pnr_sta_spec` | the block timed at tt/nom and ss/max RC, zero violations, constraints as specified |
+| `gate.leak_monotonic` | gate | 8.6 | `leak_monotonic_tt_025C_1v80`, `leak_monotonic_ss_100C_1v60` | VPWR leakage falls with reverse offset 0..0.2 V, every flop and the slice, each state |
+| `gate.bias_hold` | gate | 8.6 | `bias_hold_tt_025C_1v80`, `bias_hold_ss_100C_1v60` | a held bit survives the bias transition (1 us and the fastest edge), then captures and shifts |
+| `gate.sleep_sequence` | gate | 8.8 | `sleep_seq_tt_025C_1v80`, `sleep_seq_ss_100C_1v60` | sleep entry and exit on the extracted slice with well diodes, Q = 0 and 1 in every bit |
+| `gate.retention_mc` | gate | 8.7 | `retention_tt_025C`, `retention_tt_100C`, `retention_ss_100C`, `retention_ff` | worst Monte Carlo retention sample held at the chosen sleep point, every corner |
+| `gate.fb_function` | gate | 8.10 | `fbb_func_ss_100C_1v60` | every flop's function vectors pass on PEX at ss at the recommended forward offset |
+| `gate.clock_gate_glitch` | gate | 8.11 | `dlclkp_glitch_tt_025C_1v80`, `dlclkp_glitch_ss_100C_1v60` | no GCLK pulse from GATE toggling while CLK is high |
+| `bench.function` | bench | 8.1 | `oxb__sdfxtp_1.sim_tt_025C_1v80`, `oxb__sdfxtp_1.sim_ss_100C_1v60`, `oxb__inv_1.arc` | function and arc benches (the cell gates of SPEC.md 5.4, 5.7) |
+| `bench.shift_101101` | bench | 8.2 | `tile.shift_tt_025C_1v80`, `tile.shift_ss_100C_1v60` | the 101101 shift bench on the slice's PEX |
+| `bench.compare` | bench | 8.3 | `fig:flop_clkq`, `fig:flop_standby`, `fig:drive_delay` | beside the kit: ours PEX, kit PEX, kit SPICE in the same bench |
+| `bench.device` | bench | 8.4 | `device_bench` | Ids-Vgs family of nfet_01v8 in the isolated pwell, drain/source/body currents, tt and ss |
+| `bench.bias_sweep` | bench | 8.5 | `bias_sweep_tt_025C_1v80`, `bias_sweep_ss_100C_1v60`, `bias_sweep_tt_100C_1v80` | offset sweep 0..0.4 V, every flop beside kit sdfxtp_1/edfxtp_1: leakage, clock-to-Q, energy, PDP, well diodes |
+| `bench.bias_plane` | bench | 8.5 | `bias_plane` | lowest total standby (VNB, VPB) pair per corner, bit held |
+| `bench.retention` | bench | 8.7 | `retention_tt_025C`, `retention_tt_100C`, `retention_ss_100C`, `retention_ff` | data-retention voltage over local mismatch, 200 samples per corner and state, fixed seed |
+| `bench.sleep_point` | bench | 8.8 | `sleep_point_tt_025C_1v80`, `sleep_point_ss_100C_1v60` | sleep point per corner at the lowest power per held bit with the retention margin |
+| `bench.bank_sleep` | bench | 8.8 | `bank_sleep` | the bank's sleep power beside 64 kit sdfxtp_1 at their best reduced supply; entry/exit energy, break-even time |
+| `bench.lib_independent` | bench | 8.9 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | independent Liberty bench: every entry type of every cell, both corners |
+| `bench.forward_bias` | bench | 8.10 | `fbb_bench` | forward offsets 0..0.4 V: clock-to-Q/delay, energy, standby, body-diode current |
+| `bench.freq_sweep` | bench | 8.10 | `freq_sweep_report` | the slice's register power 100 kHz..8 MHz beside four kit sdfxtp_1 (make freq-sweep) |
+| `bench.slice_falling` | bench | 8.2 | `tile_n.shift_tt_025C_1v80`, `tile_n.shift_ss_100C_1v60` | the 101101 bench on a slice of falling-edge scan flops |
+| `fault.lvs_wl_schematic` | fault | 5.2 | `damage_lvs_w_schematic_past`, `damage_lvs_l_schematic_past` | W, then L, of one device just past the LVS tolerance in the schematic only: LVS alone fails |
+| `fault.lvs_port_swap` | fault | 5.2 | `damage_lvs_port_swap_mux2_past`, `damage_lvs_port_swap_sdfxtp_past` | two ports swapped in a .subckt line: LVS fails naming them |
+| `fault.tap_vpb_cut` | fault | 5.3 | `damage_bank_vpb_strap_cut_past`, `damage_pnr_vpb_strap_cut_past` | a tap's VPB tie cut in the bank and the block: caught though the wells join |
+| `fault.bias_hold_weak` | fault | 8.6 | `damage_bias_hold_weak_past` | a copy whose feedback is weakened so the held bit flips: the bias-transition gate fails |
+| `fault.sleep_keeper` | fault | 8.8 | `damage_sleep_keeper_weak_past`, `damage_sleep_supply_low_past` | weakened keeper; sleep supply 25 mV below the worst retention sample: the sleep gate fails |
+| `block.bank` | block | 6.2 | `macro.drc_magic`, `macro.drc_mr`, `macro.drc_feol`, `macro.lvs`, `macro.bodies`, `macro.func`, `macro.lef_pins`, `macro.lef_equal` | the 8x8 scan bank oxb_cfg8x8 |
+| `block.slice` | block | 6.2 | `tile.drc_magic`, `tile.drc_mr`, `tile.drc_feol`, `tile.lvs`, `tile.bodies`, `tile.sim_tt_025C_1v80` | the 4-bit slice oxb_cfg_tile |
+| `block.pnr` | block | 7.1 | `pnr_drc`, `pnr_lvs`, `pnr_bodies` | oxb_block placed, routed and merged: DRC, LVS, bodies |
+| `block.orfs_platform` | block | 7.5 | `orfs_platform` | OpenROAD-flow-scripts platform platform/oxbiasscan |
+| `block.gcd` | block | 7.5 | `gcd_drc`, `gcd_lvs`, `gcd_bodies`, `gcd_sta_tt_025C_1v80`, `gcd_sta_ss_100C_1v60` | gcd routed on the platform: sign-off and timing |
+| `block.gcd_synth` | block | 7.5 | `synth_gcd_equiv` | gcd synthesized on the library's Liberty alone, proven equal to its RTL |
