@@ -18,6 +18,9 @@ source $root/char/libread.tcl
 
 # the last line: the verdict and, on a failure, which tables are off
 set worst {}
+# the arc tolerance: SPEC.md 5.7 (spec/limits.txt arc.rel_tol)
+source [file join [file dirname [info script]] .. tcl spec.tcl]
+set ::arctol [spec::value arc.rel_tol]
 proc verdict {bad worst} {
     if {$bad} { puts "FAIL: [join $worst {; }] (limit 10%)"; exit 1 }
     puts "PASS: every table within 10% of the simulation"; exit 0
@@ -53,7 +56,7 @@ if {[dict get $info seq]} {
         set err [expr {abs($want-$got)/max(abs($got),1e-6)}]
         puts [format "%s %s->%s (rising_edge) slew %.4g ns load %.4g pF: simulated %.5g ns, table %.5g ns, error %.1f%%" \
             $kind $clk $o $s $l $got $want [expr {100*$err}]]
-        if {$err > 0.10} { incr bad; lappend worst "$kind table [format %+.1f%% [expr {100*($want-$got)/$got}]] off the simulation" }
+        if {$err > $::arctol} { incr bad; lappend worst "$kind table [format %+.1f%% [expr {100*($want-$got)/$got}]] off the simulation" }
     }
     verdict $bad $worst
 }

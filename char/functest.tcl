@@ -33,8 +33,14 @@ set T    4e-9      ;# step length
 set edge 100e-12   ;# input edge
 set cl   10e-15    ;# load on every output
 set iload 1e-6     ;# tie cells: load current with the output at its rail
-set tielim 0.1     ;# tie cells: output level within this of its rail (V)
-set cmin  0.5      ;# decaps: measured C at least this part of the oxide estimate
+# limits of SPEC.md 5.4 (spec/limits.txt)
+source $root/tcl/spec.tcl
+set tielim [spec::value tie.level]        ;# tie cells: output level within this of its rail (V)
+set cmin   [spec::value decap.ratio]      ;# decaps: measured C at least this part of the oxide estimate
+set inomax [spec::value nodevice.current] ;# cells with no device: each supply current under this (A)
+set vhi    [spec::value func.high_level]  ;# a logic 1 above this part of VDD
+set vlo    [spec::value func.low_level]   ;# a logic 0 below this part of VDD
+set ncmin  [spec::value func.compared]    ;# a bench compares at least this many values
 
 proc bits {n w} { set r {}; for {set i [expr {$w-1}]} {$i >= 0} {incr i -1} { lappend r [expr {($n >> $i) & 1}] }; return $r }
 
@@ -199,7 +205,7 @@ switch $kind {
                     set v [ngval $out "s_${bias}_${k}_[string tolower $o]"]
                     set exp ?
                     regexp "$o=(\\S)" [lindex $vout $k] -> exp
-                    if {$v eq ""} { set got "?" } elseif {$v > 0.8*$vdd} { set got 1 } elseif {$v < 0.2*$vdd} { set got 0 } else { set got X }
+                    if {$v eq ""} { set got "?" } elseif {$v > $vhi*$vdd} { set got 1 } elseif {$v < $vlo*$vdd} { set got 0 } else { set got X }
                     append line " $o spice=[format %.3f [expr {$v eq {} ? -1 : $v}]]($got) model=$exp"
                     if {$exp in {0 1}} {
                         incr compared; dict set defined $o 1
@@ -212,7 +218,7 @@ switch $kind {
             }
         }
         puts $r "[llength $steps] steps x [llength $outs] outputs x 2 bias points: $compared compared, [llength $faults] faults"
-        if {$compared == 0} { fault "no output was compared (the model gave no 0/1 value)" }
+        if {$compared < $ncmin} { fault "no output was compared (the model gave no 0/1 value)" }
     }
     tie {
         set ua [format %g [expr {$iload*1e6}]]
@@ -245,8 +251,8 @@ switch $kind {
     nodevice {
         foreach s {vpwr vgnd vnb vpb} {
             set v [ngval $out "i\\($s\\)"]
-            if {$v eq "" || abs($v) > 1e-9} { fault "I($s) = $v A (limit 1 nA)" }
-            puts $r "I($s) = $v A (limit 1 nA)"
+            if {$v eq "" || abs($v) > $inomax} { fault "I($s) = $v A (limit [format %g $inomax] A)" }
+            puts $r "I($s) = $v A (limit [format %g $inomax] A)"
         }
     }
 }

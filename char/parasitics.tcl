@@ -390,7 +390,7 @@ append o "\nMagic's extresist (8.3.629 here) gives each resistor-network node it
 append o "capacitance, coupling included, as a capacitor to the substrate node; the coupling capacitors\n"
 append o "between nets whose names survive (pins, rails) are written as well, so they count twice, and\n"
 append o "coupling between two internal nets becomes capacitance to ground (no Miller effect).  This is\n"
-append o "RTimothyEdwards/magic issue #550.  It holds for ours and the kit's PEX netlists alike, so the\n"
+append o "RTimothyEdwards/magic #550 on its tracker.  It holds for ours and the kit's PEX netlists alike, so the\n"
 append o "PEX-vs-kit-PEX comparison stays like for like, but absolute PEX numbers carry it; row (c), the\n"
 append o "C-only netlist, keeps every capacitor once and in place.\n"
 

@@ -56,7 +56,18 @@ BOUNDARY = (235, 4)
 KIT_AREAID = (81, 4)  # areaid.sc: the kit cells' own boundary marker
 DBU = 0.001          # common grid for all comparisons (um)
 RAIL = 0.24          # half-width of the met1 rails, for the window metric
-THRESHOLD = 0.40     # rel_window below this: a look-alike (see the header)
+
+def spec_value(key):
+    """A limit of SPEC.md from spec/limits.txt (id op value unit section what)."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec", "limits.txt")
+    with open(path) as f:
+        for line in f:
+            t = line.split(None, 5)
+            if t and not t[0].startswith("#") and t[0] == key:
+                return float(t[2])
+    raise SystemExit("spec/limits.txt has no %s" % key)
+
+THRESHOLD = spec_value("xor.rel_window")  # SPEC.md 5.8: below it, a look-alike (see the header)
 
 def read(path, boundary):
     """Read only the compared layers and the given boundary layer."""

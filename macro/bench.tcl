@@ -40,5 +40,5 @@ proc oxm::mname {bias k o} { return "m_[string map {. p} $bias]_${k}_[string tol
 # 1 above 0.8 VDD, 0 below 0.2 VDD, else X; {"" ?} when nothing was measured
 proc oxm::measured {out bias k o vdd} {
     if {![regexp -nocase -line "^[oxm::mname $bias $k $o]\\s*=\\s*(\\S+)" $out -> v]} { return {"" ?} }
-    return [list $v [expr {$v > 0.8*$vdd ? 1 : ($v < 0.2*$vdd ? 0 : "X")}]]
+    return [list $v [expr {$v > [spec::value func.high_level]*$vdd ? 1 : ($v < [spec::value func.low_level]*$vdd ? 0 : "X")}]]
 }

@@ -1,4 +1,4 @@
-# tile_shift.tcl -- the user's shift bench on the slice's netlist extracted
+# tile_shift.tcl -- the 101101 shift bench (SPEC.md 6.3) on the slice's netlist extracted
 # with parasitic R and C: tests/cases/oxb_cfg_tile_101101.vec shifts 101101 in
 # through SI and states, by hand, what Q0..Q3 must be after every clock;
 # ngspice at one corner, at zero body bias and at the deepest reverse bias the

@@ -1,6 +1,6 @@
-# figures.mk -- FIGURES.md holds every figure an issue has set; tcl/figures.tcl
-# measures each from this run's results and prints "unmet figures: N" and a
-# row per unmet figure.  Include after mk/views.mk and mk/checks.mk (it uses
+# figures.mk -- FIGURES.md holds every figure of SPEC.md 9 and 10.1; tcl/figures.tcl
+# measures each from this run's results and prints the unmet list (SPEC.md
+# 10.2): a row per unmet figure and per item of spec/items.txt not built.  Include after mk/views.mk and mk/checks.mk (it uses
 # KIT_PAIRS, KIT_SEQ_PAIRS, R, verdict); STAGES is read when a recipe runs.
 FIG_SRC  := FIGURES.md tcl/figures.tcl tcl/compare_parse.tcl tcl/spec.tcl spec/limits.txt spec/items.txt
 FIG_ARGS  = $(ROOT) $(B) $(ROOT)/FIGURES.md "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)"

@@ -112,7 +112,7 @@ $(MB)/pex/oxb_cfg_tile.pex.spice: $(MB)/mag/oxb_cfg_tile.mag macro/pex.tcl
 	@test -f $@ || { echo "FAILED: PEX of oxb_cfg_tile, see $(@D)/extract.log"; exit 1; }
 $(MR)/tile.sim_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_func.tcl macro/bench.tcl macro/oxb_cfg8x8.v tests/cases/oxb_cfg_tile.vec char/spice.tcl char/corners.tcl char/cellinfo.tcl $(MACRO_V)
 	$(call verdict,tclsh macro/tile_func.tcl $(ROOT) $* $< $(MB)/sim >$(MB)/sim_$*.log 2>&1,oxb_cfg_tile shift/write/hold at $* on PEX netlist vs Verilog (0 and 0.3 V reverse bias),$$(tail -1 $(MB)/sim_$*.log) ($(MB)/sim/tile_$*.txt))
-# the user's shift bench: 101101 through SI, every stage at every clock
+# the 101101 shift bench (SPEC.md 6.3): 101101 through SI, every stage at every clock
 # against values written by hand (no Verilog), zero and deepest reverse bias;
 # its table (expected/measured per stage, clock and bias) is printed by
 # `make test` before the counts (SHIFT_TABLES)

@@ -30,7 +30,8 @@ MAGICRC   := $(TECH)/libs.tech/magic/sky130A.magicrc
 MAGIC     := env -u MAGTYPE magic -dnull -noconsole -rcfile $(MAGICRC)
 # netgen 1.5.321 -batch reads no rc file (~/.netgenrc, ~/.tclshrc, ./.netgenrc
 #   tried); every LVS here names its setup file (else it reads ./setup.tcl).
-NETGEN    := netgen -batch
+# OXB_ROOT: tech/netgen_setup.tcl reads its tolerances from spec/limits.txt
+NETGEN    := env OXB_ROOT=$(ROOT) netgen -batch
 # KLayout 0.30.8: -b (= -zz -nc -rx) reads no klayoutrc and runs no autorun
 #   macro, but its Python still puts ~/.klayout/python and the user site
 #   ~/.local/lib/python3.*/site-packages on sys.path and runs that site's .pth

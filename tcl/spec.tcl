@@ -17,17 +17,17 @@
 #
 # As a library:  source tcl/spec.tcl; spec::value arc.rel_tol
 # From make:     tclsh tcl/spec.tcl value arc.rel_tol
-namespace eval spec {
+namespace eval ::spec {
     variable dir [file normalize [file join [file dirname [info script]] .. spec]]
     variable limits {}
     variable items {}
     variable loaded 0
 }
-proc spec::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc ::spec::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 # the lines of a spec file that are not comments or blank
-proc spec::lines {f} {
+proc ::spec::lines {f} {
     set out {}; set n 0
-    foreach l [split [spec::slurp $f] \n] {
+    foreach l [split [::spec::slurp $f] \n] {
         incr n
         set l [string trim $l]
         if {$l eq "" || [string index $l 0] eq "#"} continue
@@ -35,14 +35,14 @@ proc spec::lines {f} {
     }
     return $out
 }
-proc spec::load {{dir ""}} {
+proc ::spec::load {{dir ""}} {
     variable limits; variable items; variable loaded
-    if {$dir eq ""} { set dir $spec::dir }
+    if {$dir eq ""} { set dir $::spec::dir }
     set limits {}; set items {}
     foreach {f} [list $dir/limits.txt $dir/items.txt] {
         if {![file exists $f]} { error "spec: $f is missing" }
     }
-    foreach nl [spec::lines $dir/limits.txt] {
+    foreach nl [::spec::lines $dir/limits.txt] {
         lassign $nl n l
         if {![regexp {^(\S+)\s+(=|<=|<|>=|>)\s+(\S+)\s+(\S+)\s+([0-9]+(?:\.[0-9]+)*)\s+(\S.*)$} $l -> id op v u sec what]} {
             error "spec/limits.txt:$n: not 'id op value unit section what': $l"
@@ -52,7 +52,7 @@ proc spec::load {{dir ""}} {
         dict set limits $id [dict create op $op value $v unit $u section $sec what $what]
     }
     set macros {}
-    foreach nl [spec::lines $dir/items.txt] {
+    foreach nl [::spec::lines $dir/items.txt] {
         lassign $nl n l
         if {[regexp {^@(\S+)\s+(\S+)$} $l -> m cl]} { dict set macros @$m [split $cl ,]; continue }
         if {![regexp {^(\S+)\s+(cell|view|bench|gate|fault|corner|block)\s+([0-9]+(?:\.[0-9]+)*)\s+(\S+)\s+(\S.*)$} $l -> id kind sec checks what]} {
@@ -71,21 +71,21 @@ proc spec::load {{dir ""}} {
     if {![dict size $limits]} { error "spec/limits.txt holds no limit" }
     set loaded 1
 }
-proc spec::ensure {} { variable loaded; if {!$loaded} { spec::load } }
-proc spec::limit {id} {
-    variable limits; spec::ensure
+proc ::spec::ensure {} { variable loaded; if {!$loaded} { ::spec::load } }
+proc ::spec::limit {id} {
+    variable limits; ::spec::ensure
     if {![dict exists $limits $id]} { error "spec: no limit '$id' in spec/limits.txt" }
     return [dict get $limits $id]
 }
-proc spec::value {id} { return [dict get [spec::limit $id] value] }
-proc spec::op {id} { return [dict get [spec::limit $id] op] }
-proc spec::unit {id} { return [dict get [spec::limit $id] unit] }
-proc spec::section {id} { return "SPEC.md [dict get [spec::limit $id] section]" }
-proc spec::ids {{pattern *}} { variable limits; spec::ensure; return [lsearch -all -inline [dict keys $limits] $pattern] }
-proc spec::items {} { variable items; spec::ensure; return $items }
+proc ::spec::value {id} { return [dict get [::spec::limit $id] value] }
+proc ::spec::op {id} { return [dict get [::spec::limit $id] op] }
+proc ::spec::unit {id} { return [dict get [::spec::limit $id] unit] }
+proc ::spec::section {id} { return "SPEC.md [dict get [::spec::limit $id] section]" }
+proc ::spec::ids {{pattern *}} { variable limits; ::spec::ensure; return [lsearch -all -inline [dict keys $limits] $pattern] }
+proc ::spec::items {} { variable items; ::spec::ensure; return $items }
 # does value x meet limit id (its op and value)?
-proc spec::meets {id x} {
-    set l [spec::limit $id]
+proc ::spec::meets {id x} {
+    set l [::spec::limit $id]
     set op [dict get $l op]; set v [dict get $l value]
     if {$op eq "="} { return [expr {[string is double -strict $v] ? $x == $v : $x eq $v}] }
     return [expr "\$x $op \$v"]
@@ -97,5 +97,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$what ni {value op unit section} || $id eq ""} {
         puts stderr "usage: tclsh tcl/spec.tcl value|op|unit|section <id>"; exit 2
     }
-    if {[catch {puts [spec::$what $id]} e]} { puts stderr $e; exit 1 }
+    if {[catch {puts [::spec::$what $id]} e]} { puts stderr $e; exit 1 }
 }

@@ -11,7 +11,7 @@
 # A version mismatch fails.  The checks compare regenerated LEF and Liberty
 # with the committed ones (0.5 % on numbers) and function benches with fixed
 # vectors; those numbers come from the tools and the kit: Magic's extraction
-# (extresist's capacitance has changed between revisions: magic issues #537,
+# (extresist's capacitance has changed between revisions: Magic's tracker #537,
 # #550), ngspice's device code and step control (README: a 3 % step change moved
 # transitions ~1 %), netgen's and KLayout's rule decks, OpenROAD's placement
 # and CTS.  Under another version a failing check could be the tool and not

@@ -16,7 +16,14 @@
 # of each Liberty file is compared (the committed library against the cell's
 # regenerated group, build/char/<cell>/<corner>.lib).  Nothing compared (an
 # empty file, a missing cell group) is a failure.
+# The tolerances are SPEC.md 5.5 and 5.6 (spec/limits.txt: lef.coord_tol,
+# lib.rel_tol, lib.abs_floor, lib.power_rel_tol, lib.leakage_rel_tol,
+# lib.bisect_tol).
 # usage: tclsh viewcmp.tcl ?-cell name? new committed
+source [file join [file dirname [info script]] spec.tcl]
+foreach k {lef.coord_tol lib.rel_tol lib.abs_floor lib.power_rel_tol lib.leakage_rel_tol lib.bisect_tol} {
+    set tol($k) [spec::value $k]
+}
 set cell ""
 if {[lindex $argv 0] eq "-cell"} { set argv [lassign $argv - cell] }
 lassign $argv a b
@@ -56,12 +63,14 @@ foreach x $ta y $tb {
     if {[string is double -strict $x] && [string is double -strict $y]} {
         set d [expr {abs($x-$y)}]
         if {$lef} {
-            if {round($x*2000) == round($y*2000)} continue
-            set why " ($group; LEF numbers must be equal to 0.0005 um)"
+            if {round($x/$tol(lef.coord_tol)) == round($y/$tol(lef.coord_tol))} continue
+            set why " ($group; LEF numbers must be equal to $tol(lef.coord_tol) um, [spec::section lef.coord_tol])"
         } else {
-            set rel [expr {$group in {rise_power fall_power} ? 0.02 : 0.005}]
-            set abs [expr {$group in {rise_constraint fall_constraint min_pulse_width_high min_pulse_width_low} ? 0.005 :
-                           $group in {value cell_leakage_power} ? 1e-9 : 1e-5}]
+            set rel [expr {$group in {rise_power fall_power} ? $tol(lib.power_rel_tol) :
+                           $group in {value cell_leakage_power} ? $tol(lib.leakage_rel_tol) : $tol(lib.rel_tol)}]
+            # leakage: no absolute floor (1e-9, far under any value)
+            set abs [expr {$group in {rise_constraint fall_constraint min_pulse_width_high min_pulse_width_low} ? $tol(lib.bisect_tol) :
+                           $group in {value cell_leakage_power} ? 1e-9 : $tol(lib.abs_floor)}]
             if {$d <= max($rel*max(abs($x),abs($y)), $abs)} continue
             set m [expr {max(abs($x),abs($y))}]
             set why [format " (%s; %.3g apart, %.3g%% of the larger; limit %g%% or %g)" $group $d [expr {$m > 0 ? 100.0*$d/$m : 0}] [expr {100*$rel}] $abs]

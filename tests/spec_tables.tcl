@@ -124,7 +124,7 @@ if {![file exists $figmd]} { bad "no FIGURES.md" } else {
         if {"figure.$id" ni [spec::ids]} { bad "figure $id of FIGURES.md has no limit figure.$id in spec/limits.txt"; continue }
         set L [spec::limit figure.$id]
         set want "[dict get $L op] [dict get $L value] [dict get $L unit]"
-        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)} $goal -> o v u] || $o ne [dict get $L op] || ![same $v [dict get $L value]] || $u ne [dict get $L unit]} {
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)$} $goal -> o v u] || $o ne [dict get $L op] || ![same $v [dict get $L value]] || $u ne [dict get $L unit]} {
             bad "figure $id: FIGURES.md goal '$goal', spec/limits.txt '$want'"
         }
         if {$sec ne "SPEC.md [dict get $L section]"} { bad "figure $id: FIGURES.md cites '$sec', the limit is in SPEC.md [dict get $L section]" }

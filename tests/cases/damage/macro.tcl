@@ -1,5 +1,5 @@
 # macro.tcl -- damage cases of the slice (oxb_cfg_tile) and the bank
-# (oxb_cfg8x8): bodies joined by drawn metal only, and the user's shift bench.
+# (oxb_cfg8x8): bodies joined by drawn metal only, and the 101101 shift bench (SPEC.md 6.3).
 #
 # C1a the tap's VNB stack (p-tap up to the met2 strap) removed; C1b the VNB
 # strap cut on both sides of each tap; C1c every flop's pwell an island (nwell

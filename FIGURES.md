@@ -27,10 +27,10 @@ the unit its proc measures in (`x` for a ratio, `min`, `count`).
 
 | id | figure | goal | spec | how measured |
 |---|---|---|---|---|
-| area_sdfxtp_1 | `oxb__sdfxtp_1` area | <= 1.25 x kit | SPEC.md 9 | Area of `oxb__sdfxtp_1` from the FIXED_BBOX of build/mag/oxb__sdfxtp_1.mag (Magic units of 0.005 um) / area of its kit pair in KIT_SEQ_PAIRS (`sky130_fd_sc_hd__sdfxtp_1`) from SIZE in the kit LEF `libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`, read in place.  The "area" column of reports/cells.md's headline. |
-| flop_clkq | flop clock-to-Q, light load, PEX vs kit PEX | <= 1.10 x kit PEX | SPEC.md 9 | Every flop pair in KIT_SEQ_PAIRS (mk/views.mk; `oxb__edfxtp_2` against `edfxtp_1`, the kit has no `edfxtp_2`) at tt_025C_1v80, char/compare_seq.tcl (light parts): CLK 50 % to Q 50 % at the light load (5 fF, the first `clkq` line, checked to be 0.005 pF), rising and falling Q separately, ours PEX / kit PEX.  Measured: the worst of the 2 x flops ratios, naming its flop and edge.  A flop whose .oxb.light.txt or .kpex.light.txt is missing makes the figure missing. |
-| flop_standby | flop zero-bias standby, PEX vs kit PEX | <= 1.00 x kit PEX | SPEC.md 9 | The same flop pairs and files, tt_025C_1v80 only (ss_100C_1v60 is not measured: its benches would double the CI time this list adds): char/compare_seq.tcl's `offset 0.0 V` standby pW (clock stopped low, D = Q, mean of the two stored states, bodies at the rails; VPWR + VNB + VPB power), ours PEX / kit PEX.  Measured: the worst ratio, naming its flop. |
-| drive_delay | drive-cell delay, PEX vs kit PEX | <= 1.00 x kit PEX | SPEC.md 9 | Drive cells `oxb__inv_4`, `oxb__inv_12`, `oxb__buf_8`, `oxb__buf_16`, `oxb__clkbuf_8`, `oxb__clkbuf_16`, each with its kit pair in KIT_PAIRS (mk/views.mk), at tt_025C_1v80, char/compare.tcl: delay = mean of the rise and fall delay (input 50 % to output 50 %, input slew 0.053 ns) at the light load (5 fF, the first `load` line, checked to be 0.005 pF), ours PEX / kit PEX.  Measured: the worst ratio, naming its cell.  The cells are the ones named in backticks in this cell. |
+| area_sdfxtp_1 | `oxb__sdfxtp_1` area | <= 1.25 x | SPEC.md 9 | Area of `oxb__sdfxtp_1` from the FIXED_BBOX of build/mag/oxb__sdfxtp_1.mag (Magic units of 0.005 um) / area of its kit pair in KIT_SEQ_PAIRS (`sky130_fd_sc_hd__sdfxtp_1`) from SIZE in the kit LEF `libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`, read in place.  The "area" column of reports/cells.md's headline. |
+| flop_clkq | flop clock-to-Q, light load, PEX vs kit PEX | <= 1.10 x | SPEC.md 9 | Every flop pair in KIT_SEQ_PAIRS (mk/views.mk; `oxb__edfxtp_2` against `edfxtp_1`, the kit has no `edfxtp_2`) at tt_025C_1v80, char/compare_seq.tcl (light parts): CLK 50 % to Q 50 % at the light load (5 fF, the first `clkq` line, checked to be 0.005 pF), rising and falling Q separately, ours PEX / kit PEX.  Measured: the worst of the 2 x flops ratios, naming its flop and edge.  A flop whose .oxb.light.txt or .kpex.light.txt is missing makes the figure missing. |
+| flop_standby | flop zero-bias standby, PEX vs kit PEX | <= 1.00 x | SPEC.md 9 | The same flop pairs and files, tt_025C_1v80 only (ss_100C_1v60 is not measured: its benches would double the CI time this list adds): char/compare_seq.tcl's `offset 0.0 V` standby pW (clock stopped low, D = Q, mean of the two stored states, bodies at the rails; VPWR + VNB + VPB power), ours PEX / kit PEX.  Measured: the worst ratio, naming its flop. |
+| drive_delay | drive-cell delay, PEX vs kit PEX | <= 1.00 x | SPEC.md 9 | Drive cells `oxb__inv_4`, `oxb__inv_12`, `oxb__buf_8`, `oxb__buf_16`, `oxb__clkbuf_8`, `oxb__clkbuf_16`, each with its kit pair in KIT_PAIRS (mk/views.mk), at tt_025C_1v80, char/compare.tcl: delay = mean of the rise and fall delay (input 50 % to output 50 %, input slew 0.053 ns) at the light load (5 fF, the first `load` line, checked to be 0.005 pF), ours PEX / kit PEX.  Measured: the worst ratio, naming its cell.  The cells are the ones named in backticks in this cell. |
 | ci_time | CI time on 2 cores (`make test` from a fresh clone, `.ci/run`) | <= 60 min | SPEC.md 10.1 | Where `nproc` is 2: the run's wall time, now (when the list is computed, after the last stage) minus OXB_CI_START (epoch seconds exported by .ci/run at its start), or, when that is unset, the sum of the stages' wall seconds; said "wall time on 2 cores".  Elsewhere an **estimate**: the sum of user + sys CPU seconds of every stage (build/results/stage-<stage>.time, `wall W user U sys S`, written by mk/run.sh for each stage of `make test`) / 2, said "estimate: CPU time / 2 (N cores here)", a lower bound of the 2-core wall time; its verdict is "estimate" and the row stays in the unmet list.  Every stage of `make test` must have its .time file, else the figure is missing. |
 | damage_time | the damage cases (stage `damage` of `make test`) on 2 cores | <= 6 min | SPEC.md 10.1 | `build/results/stage-damage.time` (mk/run.sh): where `nproc` is 2 its wall seconds, said "wall time on 2 cores"; elsewhere an **estimate**, its user + sys CPU seconds / 2, said "estimate: CPU time / 2 (N cores here)" (a lower bound of the 2-core wall time; verdict "estimate", listed as for ci_time).  Missing when the run has no damage stage. |
 | standby_monotonic | total standby power falls monotonically with reverse offset | <= 0 count | SPEC.md 9 | The offset sweep (SPEC.md 8.5) at tt_025C_1v80 and ss_100C_1v60, offsets 0 .. 0.2 V in 0.05 V steps, every flop of ours (PEX with well diodes) and the slice, each stored state: total standby power (VPWR + VNB + VPB) at each offset; measured: the number of steps where it rises, naming each series.  Not built until the sweep exists: "not built". |

@@ -59,7 +59,7 @@ are 64 x 7.82 x 5.44 = 2723 um^2).
 | netgen LVS vs hand-written netlist (`oxb_cfg_tile.spice`, `oxb_cfg8x8.spice`, cells' `.spice`, flattened by netgen) on the layout extracted flat with the top cell's own labels only (`tcl/magic/extract_flat.tcl`) | match | match |
 | bodies (`tcl/bodies_ok.tcl`, the same netlist): every nfet body is the top level's VNB, every pfet body its VPB | 152 devices, 0 off | 2636 devices, 0 off |
 | function | ngspice on the slice's PEX netlist (R+C) at tt, 27 steps (shift 8 bits through the 4 flops, write, hold, shift), all 4 Q vs Icarus on the structural Verilog, at 0 and 0.3 V reverse bias: 184 values, 0 mismatches | Icarus on `oxb_cfg8x8.v` with the cells' models (`tests/cases/oxb_cfg8x8_tb.v`): 64-bit pattern shifted in and out, every word written and read, hold, scan over WE: 89 checks |
-| the user's shift bench (`tile_shift.tcl`, `tile.shift_<corner>`) | 101101 shifted in through SI on the PEX netlist at tt_025C_1v80 and ss_100C_1v60, at 0 and 0.3 V reverse bias (the deepest the library reports): Q0..Q3 after each of 10 clocks against values written by hand in `tests/cases/oxb_cfg_tile_101101.vec` (no Verilog): 80 values per corner; `make test` prints the tables | |
+| the 101101 shift bench (SPEC.md 6.3) (`tile_shift.tcl`, `tile.shift_<corner>`) | 101101 shifted in through SI on the PEX netlist at tt_025C_1v80 and ss_100C_1v60, at 0 and 0.3 V reverse bias (the deepest the library reports): Q0..Q3 after each of 10 clocks against values written by hand in `tests/cases/oxb_cfg_tile_101101.vec` (no Verilog): 80 values per corner; `make test` prints the tables | |
 | LEF pins (Magic `lef write -hide`) on layout shapes; equal to the committed LEF | | 87 pins, 0 faults |
 
 **Bodies joined by drawn metal only.**  Every cell labels its own pwell, nwell
