@@ -1,6 +1,7 @@
 # bench.tcl -- what the slice's ngspice benches (tile_func.tcl,
 # tile_shift.tcl) share; sourced after char/corners.tcl, char/cellinfo.tcl
 # and char/spice.tcl.
+source [file join [file dirname [file normalize [info script]]] .. tcl spec.tcl]
 namespace eval oxm {}
 
 # The bias points: zero and the deepest reverse offset the library reports
