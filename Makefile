@@ -70,6 +70,7 @@ ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACR
 CHECKS_pnr   := $(PNR_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)
 CHECKS_damage := $(DAMAGE_CHECKS)
+CHECKS_spec  := $(SPEC_CHECKS)
 VIEW_CHECKS_drc  := drc_magic drc_mr drc_feol
 VIEW_CHECKS_lvs  := lvs bodies
 VIEW_CHECKS_lef  := lef_pins lef_equal
@@ -78,7 +79,7 @@ VIEW_CHECKS_char := arc $(CORNERS:%=lib_equal_%)
 VIEW_CHECKS_xor  := xor_kit
 run_checks = $(strip \
   $(if $(filter view,$(1)),$(addprefix $(3).,$(VIEW_CHECKS_$(2))),\
-  $(if $(filter pnr macro damage,$(1)),$(CHECKS_$(1)),\
+  $(if $(filter pnr macro damage spec,$(1)),$(CHECKS_$(1)),\
   $(if $(3),$(addprefix $(3).,$(CELL_CHECKS)),\
   $(if $(filter all,$(1)),$(filter-out $(EQUAL_CHECKS),$(ALL_CHECKS)),$(ALL_CHECKS))))))
 RUN_CHECKS = $(call run_checks,$(RUN),$(VIEW),$(CELL))
@@ -123,7 +124,7 @@ stage-figures: $(if $(CELL),,figure-inputs) $(call res,$(filter figures_selftest
 .PHONY: $(addprefix stage-,$(STAGES) compare)
 
 # ---------------------------------------------------------------- top targets
-.PHONY: all test cell help clean lib compare
+.PHONY: all test cell help clean lib compare spec
 all:
 	$(if $(CELL),$(error `make` builds the whole library; one cell: make cell CELL=$(CELL)))
 	@rm -f $(R)/*.res
@@ -167,6 +168,9 @@ $(foreach v,drc lvs lef sim char xor,$(eval $(call view_target,$(v))))
 clean:
 	rm -rf $(B)
 
+spec:
+	$(call run,checks,RUN=spec,$(SPEC_CHECKS))
+
 help:
 	@echo 'oxbiasscan -- make targets (views under build/, never committed)'
 	@echo '  make                  every view and check; reports/; committed LEF/Liberty updated only if all pass'
@@ -182,7 +186,8 @@ help:
 	@echo '  make xor-<c>          no kit look-alike (XOR vs same-width kit cells)'
 	@echo '  make lib              the Liberty files (build/lib)'
 	@echo '  make compare          every cell beside its kit cell (build/compare)'
-	@echo '  make figures          the unmet-figures list (FIGURES.md)'
+	@echo '  make figures          the unmet list: figures of FIGURES.md not met, items of SPEC.md 11 not built'
+	@echo '  make spec             SPEC.md tables = spec/limits.txt, spec/items.txt; FIGURES.md goals = limits'
 	@echo '  make pnr / pnr-test   the P&R block (pnr/) and its checks'
 	@echo '  make macro / macro-test / macro-leak  the scan bank (macro/) and its checks'
 	@echo '  make damage-test      every gate: a case just past its limit must fail, its twin just inside pass'

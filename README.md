@@ -35,7 +35,7 @@ benches took default tolerances: 64.7): over the 60-minute goal, so the figures 
 `damage_time` are listed unmet.  The same work took 42.6 minutes in the 2026-12-16 run of this
 machine (views 21.7, figures 2.4, damage 3.9 min): stages untouched since ran 1.4x (drc) to 2.4x
 (figures) longer, and the views stage alone has ranged from 13 to 33 minutes.
-What the issue "bodies joined by metal only" changed, each part re-run alone on the same 2 cores
+What joining bodies by drawn metal only changed, each part re-run alone on the same 2 cores
 (`make -j2`, CPU seconds): added, the 101101 shift bench at tt and ss (68 s) and the damage groups
 of the slice, the bank, the block and C3 (181 s); changed, the slice's function bench (152 -> 39 s,
 ngspice's default tolerances), the body-check contexts (76 -> 74 s), the slice/bank/block LVS and
@@ -59,7 +59,7 @@ kit or tool stops with its name.
   XOR of a cell no kit cell is as wide as); N/A is listed and counted neither passed nor failed.
 - Every entry point (`make`, `make test`, `make cell`, `make <view>-<cell>`, `make macro-test`,
   `make pnr-test`) removes the earlier results of its checks, runs them in stages (`mk/run.sh`,
-  one sub-make each), and `tcl/summarize.tcl` prints each failure, the unmet figures and
+  one sub-make each), and `tcl/summarize.tcl` prints each failure, the unmet list and
   `N passed, N failed`, and exits non-zero when any check failed, did not run (its inputs failed
   to build) or a stage failed.  A run that checked nothing fails.
 - A tool runs inside its check: a crash, a kill or a missing report is a FAIL of that check.
@@ -79,13 +79,24 @@ kit or tool stops with its name.
   `tests/env_selftest.sh`: `PDK=nokit`, no `PDK_ROOT`, a missing tool and a tool of another
   version each stop with a message naming them (check `env_selftest`).
 
-### Unmet figures
+### The specification and the unmet list
 
-`FIGURES.md` holds every figure an issue has set (figure, goal, how measured).  The last stage of
-`make test` and `make` (`make figures`, `tcl/figures.tcl`) measures each from the run's results
-and prints `unmet figures: N` and a row per unmet figure before the counts; a figure that could
-not be measured is unmet.  Unmet figures do not fail a run; the check `release` fails when a git
-tag exists while any figure is unmet.
+`SPEC.md` is the library's specification: the template, the cells built and to build, corners and
+bias points, every gate's limit, the P&R block's timing constraints and corners, the benches, the
+figures and the CI budget; everything here cites it by section (`SPEC.md 5.6`).  The limits that
+code reads are in `spec/limits.txt` (read through `tcl/spec.tcl`: `spec::value arc.rel_tol`; from
+make or a shell, `tclsh tcl/spec.tcl value arc.rel_tol`; KLayout's Python parses the same lines),
+the items to build in `spec/items.txt`; the check `spec_tables` (`make spec`) fails when either
+differs from SPEC.md's tables or a goal of `FIGURES.md` from its limit.
+
+`FIGURES.md` says how each figure of SPEC.md 9 and 10.1 is measured.  The last stage of `make
+test` and `make` (`make figures`, `tcl/figures.tcl`) prints the unmet list (SPEC.md 10.2) before
+the counts: `unmet: N (F figures not met, E estimated, I items not built)` and one row per figure
+not met (or not measurable: "missing", or its bench "not built"), per figure measured only by an
+estimate (the CI time on more than 2 cores: CPU time / 2, a lower bound; "estimate" in its row
+and verdict) and per item of `spec/items.txt` not built in this run (an item is built when every
+check it names passed or is N/A; until then the row names the first check missing).  The list does
+not fail a run; the check `release` fails when a git tag exists while the list holds a row.
 
 ## The template (tcl/oxb_template.tcl)
 
@@ -144,7 +155,7 @@ MHz); above that, split the load.
 | no kit look-alike | KLayout XOR of diff/poly/met1 vs same-width kit cells, at origin and top, mirrored: fails when in some kit cell's window the XOR is below 0.40 of our area there | `klayout/xor_kit.py` |
 | damage cases (stage `damage`; `make damage-test`) | every gate: a case just past its limit must fail the check named for it, for the reason named; its twin just inside must pass it; one scratch copy of the sources per group (`reports/damage.md`) | `tests/damage.tcl`, `tests/damage_cases.tcl`, `tests/cases/damage/*.tcl` |
 | block P&R (stage pnr of `make test`; `make pnr-test`) | OpenROAD (with CTS), merged GDS DRC; LVS and bodies on one netlist extracted flat with the block's own labels only | `pnr/`, `mk/pnr.mk` |
-| macro (stage `macro` of `make test`) | slice and 8x8 bank: DRC (3 decks); LVS and bodies on one netlist extracted flat with the top cell's own labels only (a body joins VNB/VPB only through drawn taps, straps and vias); PEX ngspice of the slice vs its Verilog; the user's 101101 shift bench on the slice's PEX at tt and ss, zero and 0.3 V reverse bias, against values written by hand (`make test` prints its tables); Icarus of the bank; LEF | `macro/`, `mk/macro.mk`, `tcl/magic/extract_flat.tcl` |
+| macro (stage `macro` of `make test`) | slice and 8x8 bank: DRC (3 decks); LVS and bodies on one netlist extracted flat with the top cell's own labels only (a body joins VNB/VPB only through drawn taps, straps and vias); PEX ngspice of the slice vs its Verilog; the 101101 shift bench (SPEC.md 6.3) on the slice's PEX at tt and ss, zero and 0.3 V reverse bias, against values written by hand (`make test` prints its tables); Icarus of the bank; LEF | `macro/`, `mk/macro.mk`, `tcl/magic/extract_flat.tcl` |
 | beside the kit | same bench on the kit's layout extracted by our Magic flow (kit PEX: the like-for-like row; netgen-checked against the kit's SPICE) and on the kit's SPICE (flops: also on our schematic) | `char/compare.tcl`, `char/compare_seq.tcl`, `tcl/kitext_ok.tcl` -> `reports/cells.md` |
 | where the flop's parasitics come from (`make parasitics`, one-off) | bench on schematic, extracted devices, C only, R and C, ours and the kit's; per-net C, R, geometry, knock-outs | `char/parasitics.tcl` -> `reports/parasitics.md` |
 
@@ -192,7 +203,7 @@ costs nine times the bisections, which the 60-minute CI cannot afford with eight
 - Magic's extresist (8.3.629) gives each resistor-network node its share of the net's total
   capacitance, coupling included, as a capacitor to the substrate, and still writes the coupling
   capacitors between named nets: those count twice, and coupling between internal nets becomes
-  capacitance to ground (magic issue #550).  `extract.tcl` also writes a C-only netlist
+  capacitance to ground (Magic's tracker, #550).  `extract.tcl` also writes a C-only netlist
   (`build/ext/<cell>/c.spice`) that keeps every capacitor once; see `reports/parasitics.md`.
 - Magic joins nodes by label name: every cell labels its own pwell, nwell and met2 straps VNB/VPB,
   so a hierarchical extraction (or `flatten` with the cells' labels) joined a cut strap, an untapped
@@ -214,7 +225,7 @@ costs nine times the bisections, which the 60-minute CI cannot afford with eight
 `tech/` SITE LEF; `tcl/` Magic and check scripts; `char/` ngspice benches and characterizer;
 `klayout/` XOR script; `pnr/` the P&R block; `tests/` damage and self tests (`tests/cases/`:
 inputs the project writes); `reports/` generated reports (`versions.md` by `tcl/versions.tcl`);
-`FIGURES.md` the figures issues set; `mk/` one make file per concern, `mk/run.sh` the stage
+`SPEC.md` the specification, `spec/` its limits and items (machine-readable); `FIGURES.md` how each figure is measured; `mk/` one make file per concern, `mk/run.sh` the stage
 runner; `.ci/` CI's script and install step. Never committed: GDS, .ext, extracted netlists, waveforms, DEF/ODB (all under `build/`).
 
 ## Status
@@ -229,14 +240,14 @@ Every gate has damage cases (`reports/damage.md`): for each kind of limit and ea
 case one step past it that the check named for the gate fails for the reason named, and a twin just
 inside that passes it (DRC in each deck that has the rule, LVS, function vectors, Liberty and LEF
 equality, arc re-simulation, tie level, decap capacitance, bodies, LEF pins, kit look-alike, the
-P&R block's DRC; the mission's body faults C1a/C1b/C1c/C2 on the slice and the bank, each a netgen
+P&R block's DRC; the body faults C1a/C1b/C1c/C2 (SPEC.md 5.3) on the slice and the bank, each a netgen
 mismatch and a body-check failure; C3, a flop's scan and data inputs swapped with LVS clean, on the
 slice (the 101101 shift bench at tt and ss) and in the cell (its function bench)); the harness
 itself, the verdict scripts, the sealed tools, the environment checks and the figures list have
 self-tests.  The P&R block (`pnr/`) uses every logic cell, with a CTS tree, and its merged layout
 passes DRC (three decks), LVS and the body check, both on a netlist in which bodies are joined only
-by drawn metal; the macro `oxb_cfg8x8` passes its own 16 checks (`macro/`), the user's 101101 shift
-bench on the slice's PEX among them.  The unmet figures of `FIGURES.md` are printed by every run.
+by drawn metal; the macro `oxb_cfg8x8` passes its own 16 checks (`macro/`), the 101101 shift
+bench on the slice's PEX among them.  The unmet list (SPEC.md 10.2) is printed by every run.
 
 Open, and known:
 - Our flops are slower than the kit's on like-for-like PEX (clock-to-Q 1.2-1.4x at the light load)
