@@ -29,7 +29,11 @@ include mk/setup.mk
 
 # ---------------------------------------------------------------- cells, corners
 CELLS   := $(sort $(notdir $(wildcard cells/oxb__*)))
-CORNERS := tt_025C_1v80 ss_100C_1v60
+# the corners of SPEC.md 4.1 (spec/limits.txt corner.<name>)
+CORNERS := $(patsubst corner.%,%,$(shell tclsh tcl/spec.tcl ids 'corner.*'))
+ifeq ($(strip $(CORNERS)),)
+  $(error no corner read from spec/limits.txt (tclsh tcl/spec.tcl ids 'corner.*'))
+endif
 # cells with no logic get a stated DC/transient test instead of vectors
 ENDCAPS := oxb__endcapl_4 oxb__endcapr_4
 

@@ -1,14 +1,18 @@
-# corners.tcl -- the library's process/voltage/temperature corners.
-# name -> model section of libs.tech/combined/sky130.lib.spice, temperature, VDD
+# corners.tcl -- the library's process/voltage/temperature corners and bias
+# points: SPEC.md 4.1 and 4.2, read from spec/limits.txt (corner.<name>:
+# model section of libs.tech/combined/sky130.lib.spice, temperature, VDD;
+# bias.offsets: the reverse offsets reported, VNB = -off, VPB = VDD + off:
+# the leakage tables of char/compare*.tcl; the function benches run at zero
+# and at the deepest of them).
+source [file join [file dirname [file normalize [info script]]] .. tcl spec.tcl]
 namespace eval oxb {
-    variable corners {
-        tt_025C_1v80 {lib tt temp 25  vdd 1.80}
-        ss_100C_1v60 {lib ss temp 100 vdd 1.60}
+    variable corners {}
+    foreach id [::spec::ids corner.*] {
+        lassign [split [::spec::value $id] ,] lib temp vdd
+        dict set corners [string range $id 7 end] [list lib $lib temp $temp vdd $vdd]
     }
-    # the reverse body offsets the library reports (VNB = -off, VPB = VDD +
-    # off): its leakage tables (char/compare*.tcl); the function benches run
-    # at zero and at the deepest of them
-    variable bias_offsets {0 0.1 0.2 0.3}
+    unset -nocomplain id lib temp vdd
+    variable bias_offsets [split [::spec::value bias.offsets] ,]
 }
 proc oxb::deepest_bias {} { variable bias_offsets; return [lindex $bias_offsets end] }
 proc oxb::corner {name} {

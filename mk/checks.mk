@@ -49,7 +49,7 @@ $(R)/%.drc_feol.res: $(B)/ctx/%/ctx.gds $(B)/tech/sky130A_feol.drc tcl/lyrdb_cou
 	$(call verdict,tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/feol.lyrdb feol,$* KLayout sky130A.lydrc (FEOL on) in context,$$(tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/feol.lyrdb feol 2>&1) (build/ctx/$*/feol.lyrdb))
 
 # netgen LVS against the hand-written schematic in the cell's folder
-$(R)/%.lvs.res: $(B)/ext/%/lvs.spice cells/$$*/$$*.spice tcl/lvs_ok.tcl $(NETGEN_SETUP)
+$(R)/%.lvs.res: $(B)/ext/%/lvs.spice cells/$$*/$$*.spice tcl/lvs_ok.tcl $(NETGEN_SETUP) $(SPEC_SRC)
 	@rm -f $(B)/ext/$*/lvs.rpt
 	$(call verdict,$(NETGEN) lvs "$< $*" "cells/$*/$*.spice $*" $(NETGEN_SETUP) $(B)/ext/$*/lvs.rpt >$(B)/ext/$*/lvs.log 2>&1 && tclsh tcl/lvs_ok.tcl $(B)/ext/$*/lvs.rpt,$* netgen LVS vs cells/$*/$*.spice,$$(tclsh tcl/lvs_ok.tcl $(B)/ext/$*/lvs.rpt 2>&1 | tail -1) (build/ext/$*/lvs.rpt and lvs.log))
 
@@ -64,29 +64,29 @@ $(R)/%.bodies.res: $(B)/ctxb/%/bodies.spice tcl/bodies_ok.tcl
 
 # function bench on the PEX netlist, per corner
 define sim_rule
-$(R)/%.sim_$(1).res: $(B)/ext/%/pex.spice cells/$$$$*/$$$$*.v char/functest.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $$$$(wildcard tests/cases/$$$$*.vec)
+$(R)/%.sim_$(1).res: $(B)/ext/%/pex.spice cells/$$$$*/$$$$*.v char/functest.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $$$$(wildcard tests/cases/$$$$*.vec) $(SPEC_SRC)
 	@rm -f $(B)/sim/$$*/func_$(1).txt
 	$$(call verdict,tclsh char/functest.tcl $(ROOT) $$* $(1) $$< $(B)/sim/$$* >$(B)/ext/$$*/sim_$(1).log 2>&1,$$* function at $(1) on PEX netlist,$$$$(tail -1 $(B)/ext/$$*/sim_$(1).log) (build/sim/$$*/func_$(1).txt))
 endef
 $(foreach k,$(CORNERS),$(eval $(call sim_rule,$(k))))
 
 # regenerated LEF equals the committed one (tcl/viewcmp.tcl defines equality)
-$(R)/%.lef_equal.res: $(B)/lef/%.lef cells/$$*/$$*.lef tcl/viewcmp.tcl
+$(R)/%.lef_equal.res: $(B)/lef/%.lef cells/$$*/$$*.lef tcl/viewcmp.tcl $(SPEC_SRC)
 	$(call verdict,tclsh tcl/viewcmp.tcl $< cells/$*/$*.lef >$(B)/lef/$*.cmp.log 2>&1,$* regenerated LEF equals cells/$*/$*.lef,$$(cat $(B)/lef/$*.cmp.log))
 
 # the cell's regenerated Liberty group equals its group in the committed
 # library, per corner; and the whole library (header, templates, every cell)
 define lib_equal_rule
-$(R)/%.lib_equal_$(1).res: $(B)/char/%/$(1).lib lib/oxbiasscan__$(1).lib tcl/viewcmp.tcl
+$(R)/%.lib_equal_$(1).res: $(B)/char/%/$(1).lib lib/oxbiasscan__$(1).lib tcl/viewcmp.tcl $(SPEC_SRC)
 	$$(call verdict,tclsh tcl/viewcmp.tcl -cell $$* $$< lib/oxbiasscan__$(1).lib >$(B)/char/$$*/$(1).cmp.log 2>&1,$$* regenerated Liberty group equals its group in lib/oxbiasscan__$(1).lib,$$$$(cat $(B)/char/$$*/$(1).cmp.log))
-$(R)/lib_equal_$(1).res: $(B)/lib/oxbiasscan__$(1).lib lib/oxbiasscan__$(1).lib tcl/viewcmp.tcl
+$(R)/lib_equal_$(1).res: $(B)/lib/oxbiasscan__$(1).lib lib/oxbiasscan__$(1).lib tcl/viewcmp.tcl $(SPEC_SRC)
 	$$(call verdict,tclsh tcl/viewcmp.tcl $$< lib/oxbiasscan__$(1).lib >$(B)/lib/$(1).cmp.log 2>&1,regenerated Liberty equals lib/oxbiasscan__$(1).lib,$$$$(cat $(B)/lib/$(1).cmp.log))
 endef
 $(foreach k,$(CORNERS),$(eval $(call lib_equal_rule,$(k))))
 
 # one arc per cell re-simulated between table points against the cell's
 # regenerated tt Liberty group (10%); N/A for a cell with no timing arc
-$(R)/%.arc.res: $(B)/ext/%/pex.spice $(B)/char/%/tt_025C_1v80.lib char/arccheck.tcl char/libread.tcl $(CHAR_SRC)
+$(R)/%.arc.res: $(B)/ext/%/pex.spice $(B)/char/%/tt_025C_1v80.lib char/arccheck.tcl char/libread.tcl $(CHAR_SRC) $(SPEC_SRC)
 	@mkdir -p $(B)/sim/$*
 	$(call verdict,tclsh char/arccheck.tcl $(ROOT) $* tt_025C_1v80 $< $(B)/char/$*/tt_025C_1v80.lib $(B)/sim/$* >$(B)/sim/$*.arc.txt 2>&1,$* arc re-simulated within 10% of its tt Liberty table,$$(tail -1 $(B)/sim/$*.arc.txt) (build/sim/$*.arc.txt))
 
@@ -103,7 +103,7 @@ $(R)/sta_read.res: $(STA_LIBS) tcl/sta_read.tcl tcl/sta_ok.tcl
 # 0.40 of our area there (klayout/xor_kit.py says why 0.40; the damage cases
 # in tests/cases/damage/xor.tcl pin it); N/A when the kit has no cell of this
 # width (nothing to compare).  Report: build/xor/<cell>.txt
-$(R)/%.xor_kit.res: $(B)/gds/%.gds klayout/xor_kit.py
+$(R)/%.xor_kit.res: $(B)/gds/%.gds klayout/xor_kit.py $(SPEC_SRC)
 	@mkdir -p $(B)/xor && rm -f $(B)/xor/$*.txt
 	$(call verdict,$(KLAYOUT) -r klayout/xor_kit.py -rd gds=$< -rd cell=$* -rd kit=$(KIT_SC) -rd report=$(B)/xor/$*.txt >$(B)/xor/$*.log 2>&1 && { grep -q '^result DISTINCT ' $(B)/xor/$*.txt || { grep -q '^result NO_SAME_WIDTH' $(B)/xor/$*.txt && exit 77; }; },$* no kit look-alike (diff/poly/met1 XOR in each same-width sky130_fd_sc_hd cell's window >= 0.40 of ours),$$(sed -n 's/^result //p' $(B)/xor/$*.txt | grep . || echo 'no report; see build/xor/$*.log') (build/xor/$*.txt))
 
@@ -117,5 +117,5 @@ xor-table: $(CELLS:%=$(R)/%.xor_kit.res)
 # missing results, an empty run, an empty view: each must fail, the whole
 # run must pass (tests/checkers_selftest.sh, on oxb__inv_1's context)
 LIB_CHECKS += checkers_selftest
-$(R)/checkers_selftest.res: tests/checkers_selftest.sh $(B)/ctx/oxb__inv_1/ctx.gds $(B)/tech/sky130A_feol.drc tcl/lyrdb_count.tcl tcl/summarize.tcl tcl/viewcmp.tcl
+$(R)/checkers_selftest.res: tests/checkers_selftest.sh $(B)/ctx/oxb__inv_1/ctx.gds $(B)/tech/sky130A_feol.drc tcl/lyrdb_count.tcl tcl/summarize.tcl tcl/viewcmp.tcl $(SPEC_SRC)
 	$(call verdict,KLAYOUT="$(KLAYOUT)" MR_DECK=$(MR_DECK) FEOL_DECK=$(B)/tech/sky130A_feol.drc bash tests/checkers_selftest.sh $(ROOT) $(B)/checkers_selftest $(B)/ctx/oxb__inv_1/ctx.gds ctx__oxb__inv_1 >$(B)/checkers_selftest.log 2>&1,verdict scripts: a killed or cut-short KLayout run$(,) a missing result$(,) an empty run or view fail; a whole run passes,$$(grep -m2 '^BAD' $(B)/checkers_selftest.log | tr '\n' ' ') (build/checkers_selftest.log))

@@ -90,7 +90,7 @@ $(PNR)/ext/$(PNR_TOP).spice: $(PNR)/mag/$(PNR_TOP).mag tcl/magic/extract_flat.tc
 	@OXB_TOP=$(PNR_TOP) OXB_PATH="$(PNR)/mag $(B)/mag" OXB_OUT=$@.tmp \
 	  $(call magic_step,extract_flat.tcl,$(@D)/extract.log)
 	@mv $@.tmp $@
-$(PNR)/ext/lvs.rpt: $(PNR)/ext/$(PNR_TOP).spice $(PNR)/$(PNR_TOP).v pnr/scripts/netgen_lvs.tcl $(NETGEN_SETUP) $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
+$(PNR)/ext/lvs.rpt: $(PNR)/ext/$(PNR_TOP).spice $(PNR)/$(PNR_TOP).v pnr/scripts/netgen_lvs.tcl $(NETGEN_SETUP) $(foreach c,$(CELLS),cells/$(c)/$(c).spice) $(SPEC_SRC)
 	@rm -f $@.tmp && cd $(@D) && OXB_ROOT=$(ROOT) OXB_LAYOUT=$< OXB_VERILOG=$(PNR)/$(PNR_TOP).v OXB_TOP=$(PNR_TOP) \
 	  OXB_SETUP=$(NETGEN_SETUP) OXB_REPORT=$@.tmp OXB_CELLS="$(CELLS)" \
 	  $(NETGEN) source $(ROOT)/pnr/scripts/netgen_lvs.tcl >$(@D)/lvs.log 2>&1 \

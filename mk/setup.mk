@@ -48,6 +48,9 @@ STA       := sta -no_init -no_splash -exit
 #   (iverilog, vvp) reads no rc file.
 # the kit setup with exact W/L (tech/netgen_setup.tcl)
 NETGEN_SETUP := $(ROOT)/tech/netgen_setup.tcl
+# the machine-readable specification: every rule whose scripts read a limit
+# (tcl/spec.tcl) lists these
+SPEC_SRC := tcl/spec.tcl spec/limits.txt
 # kit cells extracted for the like-for-like comparison: the kit's own setup
 KIT_NETGEN_SETUP := $(TECH)/libs.tech/netgen/sky130A_setup.tcl
 MR_DECK   := $(TECH)/libs.tech/klayout/drc/sky130A_mr.drc

@@ -16,7 +16,7 @@
 #           (@cell: the cell gates); "fig:<id>": figure <id> was measured
 #
 # As a library:  source tcl/spec.tcl; spec::value arc.rel_tol
-# From make:     tclsh tcl/spec.tcl value arc.rel_tol
+# From make:     tclsh tcl/spec.tcl value arc.rel_tol; tclsh tcl/spec.tcl ids 'corner.*' 
 namespace eval ::spec {
     variable dir [file normalize [file join [file dirname [info script]] .. spec]]
     variable limits {}
@@ -94,8 +94,8 @@ proc ::spec::meets {id x} {
 # command line: tclsh tcl/spec.tcl value|op|unit|section ID
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv what id
-    if {$what ni {value op unit section} || $id eq ""} {
-        puts stderr "usage: tclsh tcl/spec.tcl value|op|unit|section <id>"; exit 2
+    if {$what ni {value op unit section ids} || $id eq ""} {
+        puts stderr "usage: tclsh tcl/spec.tcl value|op|unit|section <id> | ids <glob>"; exit 2
     }
     if {[catch {puts [::spec::$what $id]} e]} { puts stderr $e; exit 1 }
 }
