@@ -22,8 +22,9 @@ set worst {}
 source [file join [file dirname [info script]] .. tcl spec.tcl]
 set ::arctol [spec::value arc.rel_tol]
 proc verdict {bad worst} {
-    if {$bad} { puts "FAIL: [join $worst {; }] (limit 10%)"; exit 1 }
-    puts "PASS: every table within 10% of the simulation"; exit 0
+    set pct [format %g [expr {100*$::arctol}]]
+    if {$bad} { puts "FAIL: [join $worst {; }] (limit $pct%, [spec::section arc.rel_tol])"; exit 1 }
+    puts "PASS: every table within $pct% of the simulation"; exit 0
 }
 set vdd [dict get [oxb::corner $corner] vdd]
 set info [oxb::verilog_info $root/cells/$cell/$cell.v]

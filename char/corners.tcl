@@ -5,13 +5,17 @@
 # the leakage tables of char/compare*.tcl; the function benches run at zero
 # and at the deepest of them).
 source [file join [file dirname [file normalize [info script]]] .. tcl spec.tcl]
+# (built in a proc: a loose variable in `namespace eval` would write a
+# caller's global of the same name)
 namespace eval oxb {
-    variable corners {}
-    foreach id [::spec::ids corner.*] {
-        lassign [split [::spec::value $id] ,] lib temp vdd
-        dict set corners [string range $id 7 end] [list lib $lib temp $temp vdd $vdd]
-    }
-    unset -nocomplain id lib temp vdd
+    variable corners [apply {{} {
+        set c {}
+        foreach id [::spec::ids corner.*] {
+            lassign [split [::spec::value $id] ,] lib temp vdd
+            dict set c [string range $id 7 end] [list lib $lib temp $temp vdd $vdd]
+        }
+        return $c
+    }}]
     variable bias_offsets [split [::spec::value bias.offsets] ,]
 }
 proc oxb::deepest_bias {} { variable bias_offsets; return [lindex $bias_offsets end] }
