@@ -147,6 +147,7 @@ test:
 	$(call run_stages,$(STAGES),RUN=test,$(call run_checks,test,,$(CELL)))
 	$(if $(CELL),,$(call measure_figures,$(STAGES)))
 	$(if $(CELL),,@$(SHIFT_TABLES))
+	$(if $(CELL),,@$(STA_TABLES))
 	@tclsh tcl/summarize.tcl $(R) $(R)/expected.txt
 
 cell:
@@ -188,7 +189,7 @@ help:
 	@echo '  make compare          every cell beside its kit cell (build/compare)'
 	@echo '  make figures          the unmet list: figures of FIGURES.md not met, items of SPEC.md 11 not built'
 	@echo '  make spec             SPEC.md tables = spec/limits.txt, spec/items.txt; FIGURES.md goals = limits'
-	@echo '  make pnr / pnr-test   the P&R block (pnr/) and its checks'
+	@echo '  make pnr / pnr-test   the P&R block (pnr/) and its checks (DRC, LVS, bodies, STA per corner, STA vs SPEC.md)'
 	@echo '  make macro / macro-test / macro-leak  the scan bank (macro/) and its checks'
 	@echo '  make damage-test      every gate: a case just past its limit must fail, its twin just inside pass'
 	@echo '  make parasitics       reports/parasitics.md (one-off study)'

@@ -2,10 +2,12 @@
 # library's own views, merged into one layout by Magic, then checked.
 #
 #   make pnr        floorplan, PDN, placement, routing, DEF/Verilog, merged GDS
-#   make pnr-checks build/results/pnr_drc.res, pnr_lvs.res, pnr_bodies.res
-#   make pnr-test   the three checks, run again, with their verdicts
+#   make pnr-checks build/results/pnr_drc.res, pnr_lvs.res, pnr_bodies.res,
+#                   pnr_sta_<corner>.res (OpenRCX + OpenSTA), pnr_sta_spec.res,
+#                   pnr_sta_selftest.res
+#   make pnr-test   the checks, run again, with their verdicts and the STA table
 #
-# Inputs: the cells' LEF (build/lef), Liberty (tt corner), Magic layouts
+# Inputs: the cells' LEF (build/lef), Liberty (tt corner; STA: each corner), Magic layouts
 # (build/mag), tech/oxbiasscan.lef (SITE oxb_site) and the kit's tech LEF read
 # in place.  Everything is written under build/pnr (never committed).
 
@@ -21,14 +23,19 @@ OPENROAD := openroad -no_init -no_splash -exit
 # Part of `make test` (stage pnr, after the views: it needs the tt Liberty);
 # `make pnr-test` runs the checks alone.
 
-PNR_CHECKS := pnr_drc pnr_lvs pnr_bodies
+# STA at each corner of SPEC.md 7.3 (pnr_sta_<corner>), and what STA used
+# against the specification (pnr_sta_spec)
+PNR_STA_CORNERS := $(CORNERS)
+PNR_CHECKS := pnr_drc pnr_lvs pnr_bodies $(PNR_STA_CORNERS:%=pnr_sta_%) pnr_sta_spec pnr_sta_selftest
 .PHONY: pnr pnr-checks stage-pnr
 pnr: $(PNR)/mag/$(PNR_TOP).gds
 pnr-checks: $(PNR_CHECKS:%=$(R)/%.res)
 stage-pnr: pnr-checks
 .PHONY: pnr-test
 pnr-test:
-	$(call run,checks,RUN=pnr,$(PNR_CHECKS))
+	$(call run_stages,checks,RUN=pnr,$(PNR_CHECKS))
+	@$(STA_TABLES)
+	@tclsh tcl/summarize.tcl $(R) $(R)/expected.txt
 
 # one OpenROAD step: $(call pnr_step,name); the step reads the previous .odb
 define pnr_step
@@ -43,13 +50,14 @@ $(PNR)/1_floorplan.odb: pnr/scripts/1_floorplan.tcl $(PNR_COMMON) $(PNR_VIEWS)
 	$(call pnr_step,1_floorplan)
 $(PNR)/2_pdn.odb: $(PNR)/1_floorplan.odb pnr/scripts/2_pdn.tcl pnr/scripts/bias.tcl
 	$(call pnr_step,2_pdn)
-$(PNR)/3_place.odb: $(PNR)/2_pdn.odb pnr/scripts/3_place.tcl
+$(PNR)/3_place.odb: $(PNR)/2_pdn.odb pnr/scripts/3_place.tcl pnr/oxb_block.sdc
 	$(call pnr_step,3_place)
 $(PNR)/4_route.odb: $(PNR)/3_place.odb pnr/scripts/4_route.tcl
 	$(call pnr_step,4_route)
 $(PNR)/$(PNR_TOP).def: $(PNR)/4_route.odb pnr/scripts/5_finish.tcl
 	$(call pnr_step,5_finish)
 $(PNR)/$(PNR_TOP).v: $(PNR)/$(PNR_TOP).def ;
+$(PNR)/5_finish.odb $(PNR)/$(PNR_TOP).sta.v: $(PNR)/$(PNR_TOP).def ;
 
 # a Magic batch step run from pnr/scripts: $(call pnr_magic,script,log)
 define pnr_magic
@@ -100,3 +108,48 @@ $(R)/pnr_lvs.res: $(PNR)/ext/lvs.rpt tcl/lvs_ok.tcl
 	$(call verdict,tclsh tcl/lvs_ok.tcl $<,$(PNR_TOP) netgen LVS: flat Magic extraction (top-level labels only) vs OpenROAD Verilog + cells/*/*.spice,$$(tclsh tcl/lvs_ok.tcl $< 2>&1 | tail -1) (build/pnr/ext/lvs.rpt))
 $(R)/pnr_bodies.res: $(PNR)/ext/$(PNR_TOP).spice tcl/bodies_ok.tcl
 	$(call verdict,tclsh tcl/bodies_ok.tcl $< >$(PNR)/ext/bodies.txt 2>&1,$(PNR_TOP) bodies reach its VNB/VPB through drawn taps and straps (flat$(,) top-level labels only),$$(tail -1 $(PNR)/ext/bodies.txt) (build/pnr/ext/bodies.txt))
+
+# ---- static timing, per corner (SPEC.md 7.2-7.4)
+# OpenRCX extraction of the routed block with the kit's rules that
+# pnr/config.tcl pairs with the corner; the log names the rules per SPEF.
+PNR_RCX_RULES := $(wildcard $(TECH)/libs.tech/openlane/rules.openrcx.$(PDK).*.calibre)
+$(PNR_STA_CORNERS:%=$(PNR)/rcx/%.spef): $(PNR)/rcx/%.spef: $(PNR)/5_finish.odb pnr/scripts/6_rcx.tcl $(PNR_COMMON) $(PNR_RCX_RULES)
+	@command -v openroad >/dev/null || { echo "required tool 'openroad' is not on PATH"; exit 1; }
+	@mkdir -p $(@D) && rm -f $@ $(@D)/$*.log
+	@OXB_ROOT=$(ROOT) OXB_BUILD=$(B) OXB_CORNER=$* $(OPENROAD) pnr/scripts/6_rcx.tcl >$(@D)/$*.log 2>&1 \
+	  || { grep -E '^\[?ERROR' $(@D)/$*.log; echo "FAILED: openroad 6_rcx at $*, see $(@D)/$*.log"; rm -f $@; exit 1; }
+	@grep '^rcx corner' $(@D)/$*.log
+$(PNR_STA_CORNERS:%=$(PNR)/rcx/%.log): $(PNR)/rcx/%.log: $(PNR)/rcx/%.spef ;
+
+# OpenSTA inside the check: the corner's Liberty, the routed netlist, the SDC,
+# the corner's SPEF.  A crash, an incomplete log, no endpoint timed, or any
+# setup/hold/transition/capacitance/fanout violation is a FAIL naming each
+# kind and count (tcl/sta_block_ok.tcl).  Outputs of an earlier run are
+# removed first: pnr_sta_spec reads the log and the SDC written here.
+$(PNR_STA_CORNERS:%=$(R)/pnr_sta_%.res): $(R)/pnr_sta_%.res: $(PNR)/rcx/%.spef $(PNR)/rcx/%.log $(B)/lib/oxbiasscan__%.lib \
+    $(PNR)/$(PNR_TOP).sta.v pnr/oxb_block.sdc pnr/config.tcl pnr/scripts/sta.tcl tcl/sta_block_ok.tcl
+	@mkdir -p $(PNR)/sta && rm -f $(PNR)/sta/$*.log $(PNR)/sta/$*.rc $(PNR)/sta/$*.sdc $(PNR)/sta/$*.txt
+	$(call verdict,{ st=0; OXB_ROOT=$(ROOT) OXB_BUILD=$(B) OXB_CORNER=$* $(STA) pnr/scripts/sta.tcl >$(PNR)/sta/$*.log 2>&1 || st=$$?; echo $$st >$(PNR)/sta/$*.rc; }; \
+	  tclsh tcl/sta_block_ok.tcl $* $(PNR)/sta/$*.log $(PNR)/sta/$*.rc $(PNR)/rcx/$*.log $(PNR)/sta/$*.txt,$(PNR_TOP) OpenSTA at $* (Liberty oxbiasscan__$*$(,) OpenRCX SPEF$(,) propagated clock): no setup/hold/transition/capacitance/fanout violation; $$(sed -n 1p $(PNR)/sta/$*.txt 2>/dev/null),$$(sed -n 2p $(PNR)/sta/$*.txt 2>/dev/null | grep . || echo 'no verdict: see build/pnr/sta/$*.log') (build/pnr/sta/$*.log))
+
+# what STA used, read back from its logs and written SDC (never from spec/),
+# against SPEC.md 7.2/7.3 through tcl/spec.tcl.  The log and SDC are made by
+# the pnr_sta_<corner> checks, named here by their results: with .SECONDARY a
+# rule for the log alone would let a missing result stay unmade and the log
+# of an earlier run be read.
+$(R)/pnr_sta_spec.res: $(PNR_STA_CORNERS:%=$(R)/pnr_sta_%.res) $(PNR_STA_CORNERS:%=$(PNR)/rcx/%.log) \
+    tcl/sta_spec.tcl tcl/spec.tcl spec/limits.txt spec/items.txt
+	@rm -f $(PNR)/sta/spec.txt
+	$(call verdict,tclsh tcl/sta_spec.tcl $(PNR)/sta/spec.txt $(PNR_STA_CORNERS:%=$(PNR)/sta/%.log) -- $(PNR_STA_CORNERS:%=$(PNR)/rcx/%.log),$(PNR_TOP) STA used what SPEC.md 7.2/7.3 give: $$(sed -n 1p $(PNR)/sta/spec.txt 2>/dev/null),$$(sed -n 2p $(PNR)/sta/spec.txt 2>/dev/null | grep . || echo 'no verdict: see build/pnr/sta') (build/pnr/sta/spec.txt))
+
+# the STA verdicts themselves: a killed OpenSTA, a cut or damaged log, a spec
+# test that cannot read back, each a FAIL; this run's logs a PASS
+# (tests/sta_selftest.sh, on the first corner's run)
+$(R)/pnr_sta_selftest.res: $(PNR_STA_CORNERS:%=$(R)/pnr_sta_%.res) $(PNR_STA_CORNERS:%=$(PNR)/rcx/%.log) tests/sta_selftest.sh \
+    tcl/sta_block_ok.tcl tcl/sta_spec.tcl tcl/spec.tcl spec/limits.txt spec/items.txt pnr/scripts/sta.tcl pnr/config.tcl
+	$(call verdict,STA="$(STA)" bash tests/sta_selftest.sh $(ROOT) $(B) $(B)/sta_selftest $(firstword $(PNR_STA_CORNERS)) >$(B)/sta_selftest.log 2>&1,STA verdicts: a killed OpenSTA$(,) a cut log$(,) no exit status$(,) no endpoint timed$(,) an unannotated driver$(,) counts against slacks$(,) a spec test not read back fail; this run passes,$$(grep -m2 '^BAD' $(B)/sta_selftest.log | tr '\n' ' ') (build/sta_selftest.log))
+
+# the STA table printed at the end of `make test` and `make pnr-test`
+STA_TABLES = echo "oxb_block OpenSTA (ns; violations setup/hold/transition/capacitance/fanout; build/pnr/sta/)"; \
+  printf '%-14s %-4s %9s %8s %8s %11s %10s   %s\n' corner RC endpoints WNS TNS setup-slack hold-slack violations; \
+  for c in $(PNR_STA_CORNERS); do t=$(PNR)/sta/$$c.txt; [ -f $$t ] && sed -n 3p $$t || echo "$$c: no STA result ($$t)"; done

@@ -42,6 +42,13 @@ set ::oxb(pin_ver_layer) met4
 set ::oxb(decaps)  {oxb__decap_8 oxb__decap_4}
 set ::oxb(fillers) {oxb__fill_8 oxb__fill_4 oxb__fill_2 oxb__fill_1}
 
+# ---- static timing (pnr/scripts/6_rcx.tcl, sta.tcl): each corner's Liberty
+# with the routed block's parasitics extracted by OpenRCX with the kit's rules
+# for that corner, SPEC.md 7.3.  The kit's .calibre rules: its .spef_extractor
+# rules give about half the capacitance.
+set ::oxb(sta_corners) {tt_025C_1v80 nom ss_100C_1v60 max}
+set ::oxb(rcx_rules_dir) $::oxb(tech)/libs.tech/openlane
+
 # ---- clock tree (OpenROAD clock_tree_synthesis), in 3_place.tcl
 set ::oxb(clock_port)  ck
 set ::oxb(cts_buffers) {oxb__clkbuf_8 oxb__clkbuf_16}

@@ -24,6 +24,7 @@ module oxb_block (ck, rstn, se, si, din, din1, din2, rot, upd, so, q0, q1, q2,
 
     wire s0, s1, s2, s3, s4, s5, s6, s7, u0, u1;
     wire m0, d1a, d1b, s0n, q0a;
+    wire rstb;
 
     // clock input buffer
     wire ckb;
@@ -35,13 +36,18 @@ module oxb_block (ck, rstn, se, si, din, din1, din2, rot, upd, so, q0, q1, q2,
     oxb__inv_1    u_in1  (.A(d1a),  .Y(d1b));
     oxb__inv_1    u_s0n  (.A(s0),   .Y(s0n));
 
+    // the reset through a buffer: straight from the port, RESET_B released
+    // 1.0 ns after the clock (SPEC.md 7.2) missed the flops' removal time at
+    // ss by 0.018 ns (clock latency 0.66 ns + removal 0.36 ns)
+    oxb__buf_8    u_rst  (.A(rstn), .X(rstb));
+
     // the scan chain
     oxb__sdfxtp_1 u_s0 (.CLK(ckb), .D(m0),  .SCD(si), .SCE(se), .Q(s0));
     oxb__sdfxtp_1 u_s1 (.CLK(ckb), .D(d1b), .SCD(s0), .SCE(se), .Q(s1));
     oxb__sdfxtp_2 u_s2 (.CLK(ckb), .D(s0n), .SCD(s1), .SCE(se), .Q(s2));
     oxb__sdfxtp_1 u_s3 (.CLK(ckb), .D(s2),  .SCD(s2), .SCE(se), .Q(s3));
-    oxb__sdfrtp_1 u_s4 (.CLK(ckb), .D(s3),  .SCD(s3), .SCE(se), .RESET_B(rstn), .Q(s4));
-    oxb__sdfrtp_2 u_s5 (.CLK(ckb), .D(s4),  .SCD(s4), .SCE(se), .RESET_B(rstn), .Q(s5));
+    oxb__sdfrtp_1 u_s4 (.CLK(ckb), .D(s3),  .SCD(s3), .SCE(se), .RESET_B(rstb), .Q(s4));
+    oxb__sdfrtp_2 u_s5 (.CLK(ckb), .D(s4),  .SCD(s4), .SCE(se), .RESET_B(rstb), .Q(s5));
     oxb__sedfxtp_1 u_s6 (.CLK(ckb), .D(din2), .DE(upd), .SCD(s5), .SCE(se), .Q(s6));
     oxb__sdfxtp_4 u_s7 (.CLK(ckb), .D(s6),  .SCD(s6), .SCE(se), .Q(s7));
 

@@ -1,5 +1,6 @@
 # 5_finish.tcl -- final reports and the block's views: DEF (for the GDS merge)
-# and the Verilog netlist with supply and bias pins (for LVS).
+# and the Verilog netlist with supply and bias pins (for LVS), and without
+# them (for OpenSTA).
 source $::env(OXB_ROOT)/pnr/scripts/common.tcl
 oxb_load 4_route
 check_placement
@@ -14,4 +15,7 @@ foreach m [oxb_logic_masters] {
 }
 write_def $::oxb(out)/$::oxb(design).def
 write_verilog -include_pwr_gnd $::oxb(out)/$::oxb(design).v
+# for OpenSTA: the same netlist without supply and bias pins (with them the
+# supply ports are drivers of nets that no SPEF annotates)
+write_verilog $::oxb(out)/$::oxb(design).sta.v
 oxb_save 5_finish
