@@ -154,7 +154,7 @@ MHz); above that, split the load.
 | arc re-simulation | one arc between table points: every table of it within 10 % of the simulated value (too fast or too slow alike), the cell's regenerated tt group (which the committed library equals) | `char/arccheck.tcl` |
 | no kit look-alike | KLayout XOR of diff/poly/met1 vs same-width kit cells, at origin and top, mirrored: fails when in some kit cell's window the XOR is below 0.40 of our area there | `klayout/xor_kit.py` |
 | damage cases (stage `damage`; `make damage-test`) | every gate: a case just past its limit must fail the check named for it, for the reason named; its twin just inside must pass it; one scratch copy of the sources per group (`reports/damage.md`) | `tests/damage.tcl`, `tests/damage_cases.tcl`, `tests/cases/damage/*.tcl` |
-| block P&R (stage pnr of `make test`; `make pnr-test`) | OpenROAD (with CTS), merged GDS DRC; LVS and bodies on one netlist extracted flat with the block's own labels only | `pnr/`, `mk/pnr.mk` |
+| block P&R (stage pnr of `make test`; `make pnr-test`) | OpenROAD (with CTS), merged GDS DRC; LVS and bodies on one netlist extracted flat with the block's own labels only; OpenRCX + OpenSTA at tt (nom RC) and ss (max RC): zero violations, and what STA used read back against SPEC.md 7.2/7.3 (`make test` prints its table) | `pnr/`, `mk/pnr.mk` |
 | macro (stage `macro` of `make test`) | slice and 8x8 bank: DRC (3 decks); LVS and bodies on one netlist extracted flat with the top cell's own labels only (a body joins VNB/VPB only through drawn taps, straps and vias); PEX ngspice of the slice vs its Verilog; the 101101 shift bench (SPEC.md 6.3) on the slice's PEX at tt and ss, zero and 0.3 V reverse bias, against values written by hand (`make test` prints its tables); Icarus of the bank; LEF | `macro/`, `mk/macro.mk`, `tcl/magic/extract_flat.tcl` |
 | beside the kit | same bench on the kit's layout extracted by our Magic flow (kit PEX: the like-for-like row; netgen-checked against the kit's SPICE) and on the kit's SPICE (flops: also on our schematic) | `char/compare.tcl`, `char/compare_seq.tcl`, `tcl/kitext_ok.tcl` -> `reports/cells.md` |
 | where the flop's parasitics come from (`make parasitics`, one-off) | bench on schematic, extracted devices, C only, R and C, ours and the kit's; per-net C, R, geometry, knock-outs | `char/parasitics.tcl` -> `reports/parasitics.md` |
@@ -240,13 +240,13 @@ Every gate has damage cases (`reports/damage.md`): for each kind of limit and ea
 case one step past it that the check named for the gate fails for the reason named, and a twin just
 inside that passes it (DRC in each deck that has the rule, LVS, function vectors, Liberty and LEF
 equality, arc re-simulation, tie level, decap capacitance, bodies, LEF pins, kit look-alike, the
-P&R block's DRC; the body faults C1a/C1b/C1c/C2 (SPEC.md 5.3) on the slice and the bank, each a netgen
+P&R block's DRC and timing (constraints STA used, zero violations); the body faults C1a/C1b/C1c/C2 (SPEC.md 5.3) on the slice and the bank, each a netgen
 mismatch and a body-check failure; C3, a flop's scan and data inputs swapped with LVS clean, on the
 slice (the 101101 shift bench at tt and ss) and in the cell (its function bench)); the harness
 itself, the verdict scripts, the sealed tools, the environment checks and the figures list have
 self-tests.  The P&R block (`pnr/`) uses every logic cell, with a CTS tree, and its merged layout
 passes DRC (three decks), LVS and the body check, both on a netlist in which bodies are joined only
-by drawn metal; the macro `oxb_cfg8x8` passes its own 16 checks (`macro/`), the 101101 shift
+by drawn metal, and OpenSTA at both corners of SPEC.md 7.3 with no violation (`pnr/README.md`); the macro `oxb_cfg8x8` passes its own 16 checks (`macro/`), the 101101 shift
 bench on the slice's PEX among them.  The unmet list (SPEC.md 10.2) is printed by every run.
 
 Open, and known:
