@@ -23,9 +23,13 @@ OPENROAD := openroad -no_init -no_splash -exit
 # Part of `make test` (stage pnr, after the views: it needs the tt Liberty);
 # `make pnr-test` runs the checks alone.
 
-# STA at each corner of SPEC.md 7.3 (pnr_sta_<corner>), and what STA used
-# against the specification (pnr_sta_spec)
-PNR_STA_CORNERS := $(CORNERS)
+# STA at each corner that pnr/config.tcl pairs with RC rules (sta_corners;
+# pnr_sta_<corner>), and what STA used against SPEC.md 7.2/7.3 (pnr_sta_spec:
+# a corner of the specification that was not timed fails there)
+PNR_STA_CORNERS := $(shell awk '/^set ::oxb\(sta_corners\)/ { gsub(/[{}]/, ""); for (i = 3; i <= NF; i += 2) print $$i }' pnr/config.tcl)
+ifeq ($(strip $(PNR_STA_CORNERS)),)
+  $(error no STA corner read from pnr/config.tcl (set ::oxb(sta_corners) {corner rc ...}))
+endif
 PNR_CHECKS := pnr_drc pnr_lvs pnr_bodies $(PNR_STA_CORNERS:%=pnr_sta_%) pnr_sta_spec pnr_sta_selftest
 .PHONY: pnr pnr-checks stage-pnr
 pnr: $(PNR)/mag/$(PNR_TOP).gds
@@ -138,7 +142,7 @@ $(PNR_STA_CORNERS:%=$(R)/pnr_sta_%.res): $(R)/pnr_sta_%.res: $(PNR)/rcx/%.spef $
 # rule for the log alone would let a missing result stay unmade and the log
 # of an earlier run be read.
 $(R)/pnr_sta_spec.res: $(PNR_STA_CORNERS:%=$(R)/pnr_sta_%.res) $(PNR_STA_CORNERS:%=$(PNR)/rcx/%.log) \
-    tcl/sta_spec.tcl tcl/spec.tcl spec/limits.txt spec/items.txt
+    tcl/sta_spec.tcl $(SPEC_SRC) spec/items.txt
 	@rm -f $(PNR)/sta/spec.txt
 	$(call verdict,tclsh tcl/sta_spec.tcl $(PNR)/sta/spec.txt $(PNR_STA_CORNERS:%=$(PNR)/sta/%.log) -- $(PNR_STA_CORNERS:%=$(PNR)/rcx/%.log),$(PNR_TOP) STA used what SPEC.md 7.2/7.3 give: $$(sed -n 1p $(PNR)/sta/spec.txt 2>/dev/null),$$(sed -n 2p $(PNR)/sta/spec.txt 2>/dev/null | grep . || echo 'no verdict: see build/pnr/sta') (build/pnr/sta/spec.txt))
 
@@ -146,7 +150,7 @@ $(R)/pnr_sta_spec.res: $(PNR_STA_CORNERS:%=$(R)/pnr_sta_%.res) $(PNR_STA_CORNERS
 # test that cannot read back, each a FAIL; this run's logs a PASS
 # (tests/sta_selftest.sh, on the first corner's run)
 $(R)/pnr_sta_selftest.res: $(PNR_STA_CORNERS:%=$(R)/pnr_sta_%.res) $(PNR_STA_CORNERS:%=$(PNR)/rcx/%.log) tests/sta_selftest.sh \
-    tcl/sta_block_ok.tcl tcl/sta_spec.tcl tcl/spec.tcl spec/limits.txt spec/items.txt pnr/scripts/sta.tcl pnr/config.tcl
+    tcl/sta_block_ok.tcl tcl/sta_spec.tcl $(SPEC_SRC) spec/items.txt pnr/scripts/sta.tcl pnr/config.tcl
 	$(call verdict,STA="$(STA)" bash tests/sta_selftest.sh $(ROOT) $(B) $(B)/sta_selftest $(firstword $(PNR_STA_CORNERS)) >$(B)/sta_selftest.log 2>&1,STA verdicts: a killed OpenSTA$(,) a cut log$(,) no exit status$(,) no endpoint timed$(,) an unannotated driver$(,) counts against slacks$(,) a spec test not read back fail; this run passes,$$(grep -m2 '^BAD' $(B)/sta_selftest.log | tr '\n' ' ') (build/sta_selftest.log))
 
 # the STA table printed at the end of `make test` and `make pnr-test`
