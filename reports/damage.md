@@ -82,6 +82,24 @@ that check passes.  A copy that did not build, or a tool that failed, is a faile
 | pnr_met3_spacing_past | P&R block DRC | routed met3 spacing | past | met3.2: 0.3 um | a met3 wire of a new net 0.295 um beside a routed met3 wire (one 5 nm grid step under) | pnr_drc | caught (measured 0.295) |
 | pnr_c1a_tap_via | P&R block LVS and bodies | C1a: tap's VNB via | past | every pwell reaches VNB through a drawn tap | the tap's via1 onto the VNB strap removed (every tap of the block; the tap's .mag, y 1.36..1.64 um) | pnr_lvs, pnr_bodies | caught |
 | pnr_c2_no_dnwell | P&R block LVS and bodies | C2: deep nwell under a cell | past | every pwell isolated by dnwell | the scan mux (one instance, u_mux) drawn without dnwell, so the block repeats none under it | pnr_lvs, pnr_bodies | caught |
+| spec_limit_value_inside | SPEC.md = spec/ | a limit's value in SPEC.md | inside | equal numbers | arc.rel_tol written 0.100 in SPEC.md (the same number) | spec_tables | passes |
+| spec_limit_value_past | SPEC.md = spec/ | a limit's value in SPEC.md | past | equal numbers | arc.rel_tol 0.11 in SPEC.md, 0.10 in spec/limits.txt | spec_tables | caught |
+| spec_limit_file_inside | SPEC.md = spec/ | a limit's value in spec/limits.txt | inside | equal numbers | sta.derate_late written 1.050 in spec/limits.txt (the same number) | spec_tables | passes |
+| spec_limit_file_past | SPEC.md = spec/ | a limit's value in spec/limits.txt | past | equal numbers | sta.derate_late 1.04 in spec/limits.txt, 1.05 in SPEC.md | spec_tables | caught |
+| spec_limit_row_gone | SPEC.md = spec/ | a limit with no row in SPEC.md | past | every limit in both | the row of sta.max_fanout removed from SPEC.md 7.2 | spec_tables | caught |
+| spec_figure_goal_inside | FIGURES.md = spec/ | a figure's goal in FIGURES.md | inside | equal goals | area_sdfxtp_1's goal written <= 1.250 x | spec_tables | passes |
+| spec_figure_goal_past | FIGURES.md = spec/ | a figure's goal in FIGURES.md | past | equal goals | area_sdfxtp_1's goal <= 1.26 x in FIGURES.md, 1.25 in spec/limits.txt | spec_tables | caught |
+| spec_item_checks | SPEC.md = spec/ | an item's checks in SPEC.md 11 | past | equal rows | gate.block_timing without pnr_sta_spec in SPEC.md 11 | spec_tables | caught |
+| sta_setup_ss_inside | zero violations at each corner (pnr_sta_<corner>) | setup slack of output q1 at ss | inside | SPEC.md 7.4: zero setup violations | q1's output delay raised to leave +0.001 ns setup slack at ss | pnr_sta_ss_100C_1v60 | passes (measured 0.001000) |
+| sta_setup_ss_past | zero violations at each corner (pnr_sta_<corner>) | setup slack of output q1 at ss | past | SPEC.md 7.4: zero setup violations | q1's output delay raised to leave -0.001 ns setup slack at ss (1 ps past) | pnr_sta_ss_100C_1v60 | caught (measured -0.001000) |
+| sta_derate_late_inside | STA used the specification's values (pnr_sta_spec) | derate late (cells and nets) | inside | SPEC.md 7.2: 1.05 | derate late (cells and nets) 1.05 (the specification's value, written again) | pnr_sta_spec | passes |
+| sta_derate_late_past | STA used the specification's values (pnr_sta_spec) | derate late (cells and nets) | past | SPEC.md 7.2: 1.05 | derate late (cells and nets) 1.04 (one step of 0.01 past it) | pnr_sta_spec | caught |
+| sta_max_transition_inside | STA used the specification's values (pnr_sta_spec) | max_transition on the design | inside | SPEC.md 7.2: 0.75 | max_transition on the design 0.75 (the specification's value, written again) | pnr_sta_spec | passes |
+| sta_max_transition_past | STA used the specification's values (pnr_sta_spec) | max_transition on the design | past | SPEC.md 7.2: 0.75 | max_transition on the design 0.76 (one step of 0.01 past it) | pnr_sta_spec | caught |
+| sta_clock_period_inside | STA used the specification's values (pnr_sta_spec) | clock ck period | inside | SPEC.md 7.2: 10.0 | clock ck period 10.0 (the specification's value, written again) | pnr_sta_spec | passes |
+| sta_clock_period_past | STA used the specification's values (pnr_sta_spec) | clock ck period | past | SPEC.md 7.2: 10.0 | clock ck period 10.01 (one step of 0.01 past it) | pnr_sta_spec | caught |
+| sta_rc_ss_inside | STA used the specification's values (pnr_sta_spec) | RC rules of the ss corner | inside | SPEC.md 7.3: ss_100C_1v60 with max | ss_100C_1v60 paired with the max rules in pnr/config.tcl (written again) | pnr_sta_spec | passes |
+| sta_rc_ss_past | STA used the specification's values (pnr_sta_spec) | RC rules of the ss corner | past | SPEC.md 7.3: ss_100C_1v60 with max | ss_100C_1v60 paired with the nom rules in pnr/config.tcl | pnr_sta_spec | caught |
 | tie_hi_level_inside | tie level | HI output level under load | inside | within 0.1 V of its rail | 0.090 V from its rail: iload raised from 1e-6 to 18.6e-6 A on the whole bench | oxb__tiehi_1.sim_tt_025C_1v80 | passes (measured 0.0898) |
 | tie_hi_level_past | tie level | HI output level under load | past | within 0.1 V of its rail | 0.110 V from its rail: iload raised from 1e-6 to 22.8e-6 A on the whole bench | oxb__tiehi_1.sim_tt_025C_1v80 | caught (measured 0.1100) |
 | tie_lo_level_inside | tie level | LO output level under load | inside | within 0.1 V of its rail | 0.090 V from its rail: iload raised from 1e-6 to 49.4e-6 A on the operating point (the power-up runs keep 1 uA) | oxb__tielo_1.sim_tt_025C_1v80 | passes (measured 0.0899) |
