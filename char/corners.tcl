@@ -5,24 +5,28 @@
 # the leakage tables of char/compare*.tcl; the function benches run at zero
 # and at the deepest of them).
 source [file join [file dirname [file normalize [info script]]] .. tcl spec.tcl]
-# (built in a proc: a loose variable in `namespace eval` would write a
-# caller's global of the same name)
+# corners: the library's (SPEC.md 4.1, Liberty and every cell bench);
+# bench_corners: corners some benches run as well (SPEC.md 4.3, bcorner.*)
+namespace eval oxb {}
+# name -> {lib temp vdd} of every limit <prefix>.<name> (a proc: a loose
+# variable in `namespace eval` would write a caller's global of that name)
+proc oxb::read_corners {prefix} {
+    set c {}
+    foreach id [::spec::ids $prefix.*] {
+        lassign [split [::spec::value $id] ,] lib temp vdd
+        dict set c [string range $id [string length $prefix.] end] [list lib $lib temp $temp vdd $vdd]
+    }
+    return $c
+}
 namespace eval oxb {
-    variable corners [apply {{} {
-        set c {}
-        foreach id [::spec::ids corner.*] {
-            lassign [split [::spec::value $id] ,] lib temp vdd
-            dict set c [string range $id 7 end] [list lib $lib temp $temp vdd $vdd]
-        }
-        return $c
-    }}]
+    variable corners [oxb::read_corners corner]
+    variable bench_corners [oxb::read_corners bcorner]
     variable bias_offsets [split [::spec::value bias.offsets] ,]
 }
 proc oxb::deepest_bias {} { variable bias_offsets; return [lindex $bias_offsets end] }
 proc oxb::corner {name} {
-    variable corners
-    if {![dict exists $corners $name]} {
-        error "unknown corner '$name'; corners are: [dict keys $corners]"
-    }
-    return [dict get $corners $name]
+    variable corners; variable bench_corners
+    if {[dict exists $corners $name]} { return [dict get $corners $name] }
+    if {[dict exists $bench_corners $name]} { return [dict get $bench_corners $name] }
+    error "unknown corner '$name'; corners are: [dict keys $corners] (bench corners: [dict keys $bench_corners])"
 }

@@ -51,6 +51,15 @@ NETGEN_SETUP := $(ROOT)/tech/netgen_setup.tcl
 # the machine-readable specification: every rule whose scripts read a limit
 # (tcl/spec.tcl) lists these
 SPEC_SRC := tcl/spec.tcl spec/limits.txt
+# the characterizer and the kit comparisons read only the corners and bias
+# points (char/corners.tcl): they list this stamp, whose text is those lines
+# of spec/limits.txt and which is rewritten only when they change, so a new
+# limit elsewhere does not characterize the library again
+SPEC_CORNERS := $(B)/spec/corners.txt
+$(SPEC_CORNERS): spec/limits.txt tcl/spec.tcl
+	@mkdir -p $(@D)
+	@grep -E '^(corner|bcorner|bias)\.' spec/limits.txt >$@.tmp || true
+	@if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; fi
 # kit cells extracted for the like-for-like comparison: the kit's own setup
 KIT_NETGEN_SETUP := $(TECH)/libs.tech/netgen/sky130A_setup.tcl
 MR_DECK   := $(TECH)/libs.tech/klayout/drc/sky130A_mr.drc

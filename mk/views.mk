@@ -74,7 +74,7 @@ $(B)/ctxb/%/bodies.spice: $(MAGS) tcl/oxb_context.tcl tcl/magic/context.tcl tcl/
 
 # Liberty group of one cell at one corner, from its PEX netlist
 CHAR_SRC := char/liberty.tcl char/liberty_seq.tcl char/arcs.tcl char/libfmt.tcl char/spice.tcl \
-            char/cellinfo.tcl char/corners.tcl $(SPEC_SRC)
+            char/cellinfo.tcl char/corners.tcl tcl/spec.tcl $(SPEC_CORNERS)
 define char_rule
 $(B)/char/%/$(1).lib: $(B)/ext/%/pex.spice $(B)/mag/%.mag cells/$$$$*/$$$$*.v $(CHAR_SRC)
 	@mkdir -p $$(@D)
@@ -94,13 +94,13 @@ KIT_SPICE := $(KIT_SC)/spice/sky130_fd_sc_hd.spice
 kit_of = sky130_fd_sc_hd__$(lastword $(subst :, ,$(filter $(1):%,$(KIT_PAIRS))))
 COMPARE_CELLS := $(foreach p,$(KIT_PAIRS),$(firstword $(subst :, ,$(p))))
 define compare_rule
-$(B)/compare/%/$(1).oxb.txt: $(B)/ext/%/pex.spice char/compare.tcl char/arcs.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_SRC)
+$(B)/compare/%/$(1).oxb.txt: $(B)/ext/%/pex.spice char/compare.tcl char/arcs.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_CORNERS)
 	@mkdir -p $$(@D)
 	tclsh char/compare.tcl $(ROOT) $$* $$* $$< $(1) $$@ >$$@.log 2>&1 || { cat $$@.log; exit 1; }
-$(B)/compare/%/$(1).kit.txt: char/compare.tcl char/arcs.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_SRC)
+$(B)/compare/%/$(1).kit.txt: char/compare.tcl char/arcs.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_CORNERS)
 	@mkdir -p $$(@D)
 	tclsh char/compare.tcl $(ROOT) $$* $$(call kit_of,$$*) $(KIT_SPICE) $(1) $$@ >$$@.log 2>&1 || { cat $$@.log; exit 1; }
-$(B)/compare/%/$(1).kpex.txt: $$$$(B)/kitext/$$$$(call kit_of,$$$$*)/pex.spice char/compare.tcl char/arcs.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_SRC)
+$(B)/compare/%/$(1).kpex.txt: $$$$(B)/kitext/$$$$(call kit_of,$$$$*)/pex.spice char/compare.tcl char/arcs.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_CORNERS)
 	@mkdir -p $$(@D)
 	tclsh char/compare.tcl $(ROOT) $$* $$(call kit_of,$$*) $$< $(1) $$@ >$$@.log 2>&1 || { cat $$@.log; exit 1; }
 endef
@@ -121,7 +121,7 @@ KIT_SEQ_PAIRS_ALL := oxb__sdfxtp_1:sdfxtp_1 oxb__sdfxtp_2:sdfxtp_2 oxb__sdfxtp_4
 KIT_SEQ_PAIRS := $(foreach p,$(KIT_SEQ_PAIRS_ALL),$(if $(filter $(firstword $(subst :, ,$(p))),$(CELLS)),$(p)))
 kit_seq_of = sky130_fd_sc_hd__$(lastword $(subst :, ,$(filter $(1):%,$(KIT_SEQ_PAIRS))))
 COMPARE_SEQ_CELLS := $(foreach p,$(KIT_SEQ_PAIRS),$(firstword $(subst :, ,$(p))))
-SEQ_DEPS := char/compare_seq.tcl char/spice.tcl char/arcs.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_SRC)
+SEQ_DEPS := char/compare_seq.tcl char/spice.tcl char/arcs.tcl char/cellinfo.tcl char/corners.tcl tcl/spec.tcl $(SPEC_CORNERS)
 define compare_seq_rule
 $(B)/compare/$(1)/$(2).oxb.txt: $(B)/ext/$(1)/pex.spice $(SEQ_DEPS)
 	@mkdir -p $$(@D)

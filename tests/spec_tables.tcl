@@ -45,7 +45,7 @@ set n 0
 foreach l [split [slurp $spec] \n] {
     incr n
     if {[regexp {^## ([0-9]+)\.} $l -> s]} { set sec $s; set table ""; continue }
-    if {[regexp {^([0-9]+\.[0-9]+) } $l -> s]} { set sec $s; set table ""; continue }
+    if {[regexp {^([0-9]+\.[0-9]+) [A-Z`(]} $l -> s]} { set sec $s; set table ""; continue }
     if {![string match |* [string trim $l]]} { set table ""; continue }
     set c [cells_of $l]
     if {$table eq ""} {

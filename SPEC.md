@@ -91,7 +91,19 @@ zero and at the deepest of them.
 |---|---|---|
 | `bias.offsets` | reverse offsets reported | = 0,0.1,0.2,0.3 V |
 
-The offset sweep (8.5) runs |VAN| = |VAP| = 0 .. 0.2 V in 0.05 V steps and on to 0.4 V.
+The offset sweep (8.5) and the bias benches (8.6) run |VAN| = |VAP| in these steps; the gates
+of 8.6 judge the first five (0 .. 0.2 V):
+
+| id | limit | value |
+|---|---|---|
+| `bias.sweep_offsets` | reverse offsets of the sweep | = 0,0.05,0.1,0.15,0.2,0.3,0.4 V |
+| `bias.gate_offsets` | reverse offsets the leakage gates judge | = 0,0.05,0.1,0.15,0.2 V |
+
+4.3 Bench corners: corners that benches run but the Liberty does not (value as in 4.1):
+
+| id | limit | value |
+|---|---|---|
+| `bcorner.tt_100C_1v80` | typical, 100 C, 1.80 V: the hot point of the offset sweep | = tt,100,1.80 - |
 
 ## 5. Cell sign-off gates
 
@@ -249,21 +261,63 @@ Magic flow (kit PEX) and from their SPICE; the kit flops' VNB is the p-substrate
 input capacitance, energy per cycle, leakage at the offsets of 4.2, ours (PEX) beside kit PEX and
 kit SPICE: built.
 
-8.4 Device bench (to build): the VTMOS shift-register paper's Ids-Vgs family redrawn for
-`nfet_01v8` in the template's isolated pwell, Magic-extracted: Vgs 0 .. 0.2 V, body offset VAN
-0 .. 0.2 V (body = gate - VAN), Vds stated; the fixed-body family VNB = 0, -0.1, -0.2 V at Vds =
-1.8 V; tt and ss; drain, source and body currents; table and log-axis plot.
+8.4 Device bench (`make device-bench`, check `device_bench`): the VTMOS shift-register paper's
+Ids-Vgs family (its section 2.1) redrawn for `nfet_01v8` in the template's isolated pwell: a test
+device drawn in the well stack of 2.2, Magic-extracted; body offset VAN (body = gate - VAN, the
+paper's definition) at Vds of `device.vds_family`; the fixed-body family (VNB = 0, -0.1, -0.2 V)
+at `device.vds_fixed`; tt_025C_1v80 and ss_100C_1v60; drain, source and body currents; a table and
+a plot with a log current axis in `reports/`.  The paper's 65 nm currents are context only.
 
-8.5 Offset sweep (to build): one ngspice session per corner (tt_025C_1v80, ss_100C_1v60 and tt at
-100 C), the offsets of 4.2's sweep, every flop of ours (PEX with well diodes from the drawn areas)
-and kit `sdfxtp_1`, `edfxtp_1` in the same session; per offset and stored state: VPWR, VPB, VNB
-currents, total standby power, clock-to-Q rise and fall, energy per cycle, power-delay product;
-the (VNB, VPB) pair with the lowest total standby per corner, bit held.
+| id | limit | value |
+|---|---|---|
+| `device.w` | test device width | = 1.0 um |
+| `device.l` | test device length | = 0.15 um |
+| `device.vgs` | gate-source voltages | = 0,0.05,0.1,0.15,0.2 V |
+| `device.van` | body offsets VAN (body = gate - VAN) | = 0,0.05,0.1,0.15,0.2 V |
+| `device.vds_family` | Vds of the VAN family | = 0.2 V |
+| `device.vds_fixed` | Vds of the fixed-body family | = 1.8 V |
+| `device.vnb_fixed` | body voltages of the fixed-body family | = 0,-0.1,-0.2 V |
 
-8.6 Bias gates (to build): VPWR (channel) leakage falls monotonically with reverse offset 0 .. 0.2
-V at tt and ss for every flop and the slice, each state; a held bit survives the bias transition
-(clock stopped, Q = 0 and 1, bodies ramped to the deepest recommended offset and back in 1 us and
-at the fastest stated edge), Q never crosses mid-rail and the flop then captures and shifts.
+8.5 Offset sweep (`make bias-sweep`, `reports/bias.md`; check `bias_report`: the committed report
+is the one the current sources give): one ngspice session per corner (4.1 and 4.3), the offsets
+`bias.sweep_offsets`, every flop of ours (PEX) and kit `sdfxtp_1`, `edfxtp_1` in the same session
+(their own layouts extracted by the same flow, and their SPICE; their VNB is the p-substrate).
+Per offset and stored state (Q = 0, Q = 1; clock stopped low, D = Q): current from VPWR, into VPB,
+out of VNB, total standby power VDD I(VPWR) + |VNB| I(VNB) + VPB I(VPB); clock-to-Q rise and fall
+at `sweep.load` and `sweep.slew`; energy per cycle at `sweep.clock` with D toggling at
+`sweep.activity`; power-delay product = (energy per cycle x clock + standby) x mean clock-to-Q.
+Our cells get the well diodes the extraction lacks, from the kit's parasitic diode models
+(`sky130_fd_pr__model__parasitic__diode_ps2dn`, dnwell to p-substrate; `..._pw2dn`, isolated pwell
+to dnwell) sized by the drawn dnwell and pwell of the cell as it sits in an array (area, and the
+perimeter that does not abut a neighbour), `bias/wells.tcl`.  Also the (VNB, VPB) pair with the
+lowest total standby power per corner, bit held, on the grid `plane.step` over VNB 0 .. -0.4 V and
+VPB - VDD 0 .. 0.4 V at nominal supply (check `bias_plane`).
+
+| id | limit | value |
+|---|---|---|
+| `sweep.load` | clock-to-Q load | = 0.005 pF |
+| `sweep.slew` | CLK and D slew, 20-80 % | = 0.053 ns |
+| `sweep.clock` | clock of the energy run | = 10 MHz |
+| `sweep.activity` | D toggles per clock in the energy run | = 0.5 - |
+| `plane.step` | grid step of the (VNB, VPB) search | = 0.1 V |
+
+8.6 Bias gates, in `make test`.  Leakage (checks `bias_leak_<corner>` measure, at each corner
+of 4.1 and 4.3, every flop of ours, the slice and the kit flops by operating point with the stored
+state confirmed; `leak_monotonic_<corner>` judge tt and ss): VPWR (channel) leakage falls with every
+step of `bias.gate_offsets`, for every flop and the slice, each state; the total standby power is
+figure `standby_monotonic` (section 9).  Held bit (checks `bias_hold_<corner>`, tt and ss): clock
+stopped low, inputs at their sleep levels, Q = 0 and Q = 1, bodies ramped from zero to
+`hold.offset` and back once in `hold.ramp_slow` and once in `hold.ramp_fast` (the fastest edge a
+bias generator is taken to give), on every flop's PEX netlist and on the slice: Q never crosses
+`hold.mid_rail`, and the flop then captures and shifts correctly.
+
+| id | limit | value |
+|---|---|---|
+| `leak.rises` | rises of VPWR leakage over `bias.gate_offsets`, each flop, the slice, each state, tt and ss | <= 0 count |
+| `hold.offset` | deepest offset of the held-bit bench | = 0.4 V |
+| `hold.ramp_slow` | slow body ramp | = 1e-6 s |
+| `hold.ramp_fast` | fast body ramp | = 1e-8 s |
+| `hold.mid_rail` | Q stays on its side of this part of VDD | = 0.5 xVDD |
 
 8.7 Retention (to build): the data-retention voltage of every flop (PEX, well diodes) at tt 25 C,
 tt 100 C, ss 100 C and ff, at zero and the chosen bias, over local mismatch (the kit's `tt_mm`,
@@ -386,7 +440,7 @@ them.
 | `oxb__dlclkp_1` | cell | 3.3 | `@cell` | integrated clock gate (clock_gating_integrated_cell) |
 | `corner.tt_025C_1v80` | corner | 4.1 | `lib_equal_tt_025C_1v80`, `tile.shift_tt_025C_1v80` | tt, 25 C, 1.80 V: Liberty, function and shift benches |
 | `corner.ss_100C_1v60` | corner | 4.1 | `lib_equal_ss_100C_1v60`, `tile.shift_ss_100C_1v60` | ss, 100 C, 1.60 V: Liberty, function and shift benches |
-| `corner.tt_100C_1v80` | corner | 4.1 | `bias_sweep_tt_100C_1v80` | tt, 100 C, 1.80 V: the hot point of the offset sweep |
+| `corner.tt_100C_1v80` | corner | 4.3 | `bias_leak_tt_100C_1v80` | tt, 100 C, 1.80 V: the hot point of the offset sweep |
 | `corner.ff` | corner | 4.1 | `retention_ff` | ff corner for retention (temperature stated) |
 | `corner.sleep` | corner | 4.1 | `sleep_point_tt_025C_1v80`, `sleep_point_ss_100C_1v60` | the sleep point of each corner (VPWR_sleep, VNB, VPB) |
 | `corner.ss_fb` | corner | 4.1 | `lib_equal_ss_fb`, `sta_read_fb` | slow corner at the recommended forward offset (Liberty named for its bias) |
@@ -403,7 +457,7 @@ them.
 | `gate.lvs_port_order` | gate | 5.2 | `lvs_port_order` | layout port order = schematic .subckt order = Verilog and LEF pin order, every cell |
 | `gate.ties_metal_only` | gate | 5.3 | `macro.ties`, `pnr_ties` | every tap's p-tap and n-tap reaches its strap through metal, every device within the latch-up distance of such a tap (bank and block) |
 | `gate.block_timing` | gate | 7.4 | `pnr_sta_tt_025C_1v80`, `pnr_sta_ss_100C_1v60`, `pnr_sta_spec` | the block timed at tt/nom and ss/max RC, zero violations, constraints as specified |
-| `gate.leak_monotonic` | gate | 8.6 | `leak_monotonic_tt_025C_1v80`, `leak_monotonic_ss_100C_1v60` | VPWR leakage falls with reverse offset 0..0.2 V, every flop and the slice, each state |
+| `gate.leak_monotonic` | gate | 8.6 | `bias_leak_tt_025C_1v80`, `bias_leak_ss_100C_1v60`, `leak_monotonic_tt_025C_1v80`, `leak_monotonic_ss_100C_1v60` | VPWR leakage falls with reverse offset 0..0.2 V, every flop and the slice, each state |
 | `gate.bias_hold` | gate | 8.6 | `bias_hold_tt_025C_1v80`, `bias_hold_ss_100C_1v60` | a held bit survives the bias transition (1 us and the fastest edge), then captures and shifts |
 | `gate.sleep_sequence` | gate | 8.8 | `sleep_seq_tt_025C_1v80`, `sleep_seq_ss_100C_1v60` | sleep entry and exit on the extracted slice with well diodes, Q = 0 and 1 in every bit |
 | `gate.retention_mc` | gate | 8.7 | `retention_tt_025C`, `retention_tt_100C`, `retention_ss_100C`, `retention_ff` | worst Monte Carlo retention sample held at the chosen sleep point, every corner |
@@ -413,7 +467,7 @@ them.
 | `bench.shift_101101` | bench | 8.2 | `tile.shift_tt_025C_1v80`, `tile.shift_ss_100C_1v60` | the 101101 shift bench on the slice's PEX |
 | `bench.compare` | bench | 8.3 | `fig:flop_clkq`, `fig:flop_standby`, `fig:drive_delay` | beside the kit: ours PEX, kit PEX, kit SPICE in the same bench |
 | `bench.device` | bench | 8.4 | `device_bench` | Ids-Vgs family of nfet_01v8 in the isolated pwell, drain/source/body currents, tt and ss |
-| `bench.bias_sweep` | bench | 8.5 | `bias_sweep_tt_025C_1v80`, `bias_sweep_ss_100C_1v60`, `bias_sweep_tt_100C_1v80` | offset sweep 0..0.4 V, every flop beside kit sdfxtp_1/edfxtp_1: leakage, clock-to-Q, energy, PDP, well diodes |
+| `bench.bias_sweep` | bench | 8.5 | `bias_report` | offset sweep 0..0.4 V, every flop beside kit sdfxtp_1/edfxtp_1: leakage, clock-to-Q, energy, PDP, well diodes |
 | `bench.bias_plane` | bench | 8.5 | `bias_plane` | lowest total standby (VNB, VPB) pair per corner, bit held |
 | `bench.retention` | bench | 8.7 | `retention_tt_025C`, `retention_tt_100C`, `retention_ss_100C`, `retention_ff` | data-retention voltage over local mismatch, 200 samples per corner and state, fixed seed |
 | `bench.sleep_point` | bench | 8.8 | `sleep_point_tt_025C_1v80`, `sleep_point_ss_100C_1v60` | sleep point per corner at the lowest power per held bit with the retention margin |
