@@ -64,13 +64,15 @@ include mk/env.mk
 include mk/figures.mk
 include mk/damage.mk
 include mk/spec.mk
+include mk/bias.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
 #   $(call run_checks,run,view,cell): test (all), all (all but the comparisons
 #   with the committed views, which `make` then updates), cell, view, pnr, macro
 ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
-              $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS) $(SPEC_CHECKS)
+              $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS) $(SPEC_CHECKS) \
+              $(BIAS_CHECKS)
 CHECKS_pnr   := $(PNR_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)
 CHECKS_damage := $(DAMAGE_CHECKS)
