@@ -65,6 +65,7 @@ include mk/figures.mk
 include mk/damage.mk
 include mk/spec.mk
 include mk/bias.mk
+include mk/bias_leak.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
@@ -72,7 +73,7 @@ include mk/bias.mk
 #   with the committed views, which `make` then updates), cell, view, pnr, macro
 ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
               $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS) $(SPEC_CHECKS) \
-              $(BIAS_CHECKS)
+              $(BIAS_CHECKS) $(BIAS_LEAK_CHECKS)
 CHECKS_pnr   := $(PNR_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)
 CHECKS_damage := $(DAMAGE_CHECKS)
@@ -198,6 +199,8 @@ help:
 	@echo '  make pnr / pnr-test   the P&R block (pnr/) and its checks (DRC, LVS, bodies, STA per corner, STA vs SPEC.md)'
 	@echo '  make macro / macro-test / macro-leak  the scan bank (macro/) and its checks'
 	@echo '  make damage-test      every gate: a case just past its limit must fail, its twin just inside pass'
+	@echo '  make bias-leak        standby by operating point at every corner (build/bias/leak_*.txt, .md); VPWR leakage gates'
+	@echo '  make bias-plane       lowest-standby (VNB, VPB) pair per flop and corner (build/bias/plane_*.txt)'
 	@echo '  make parasitics       reports/parasitics.md (one-off study)'
 	@echo '  make xor-table        closest kit cell per cell'
 	@echo '  make clean            remove build/'

@@ -250,8 +250,61 @@ proc fig::m_damage_time {row} {
 # figures whose bench is not built yet (SPEC.md 8.5, 8.8): "not built" until
 # a proc measures them from the bench's results
 proc fig::notbuilt {why} { return -code error -errorcode FIGNOTBUILT $why }
-proc fig::i_standby_monotonic {row} { return {} }
-proc fig::m_standby_monotonic {row} { fig::notbuilt "the offset sweep of SPEC.md 8.5 (item bench.bias_sweep) does not exist" }
+proc fig::i_standby_monotonic {row} {
+    set fs {}
+    foreach id [spec::ids corner.*] {
+        set c [string range $id 7 end]
+        lappend fs $::R/bias_leak_$c.res $::b/bias/leak_$c.txt
+    }
+    return $fs
+}
+# Steps of bias.gate_offsets where the total standby (well diodes included)
+# does not fall, every flop of ours and the slice, each state, at the corners
+# of SPEC.md 4.1, from bias/leak.tcl's files (check bias_leak_<corner>, which
+# must have passed and written its file: else "not built"); the series with a
+# rise are named.
+proc fig::m_standby_monotonic {row} {
+    set corners [lmap id [spec::ids corner.*] {string range $id 7 end}]
+    foreach c $corners {
+        set f $::R/bias_leak_$c.res
+        if {![file exists $f]} { fig::notbuilt "bias_leak_$c has no result in this run" }
+        set l [string trim [slurp $f]]
+        if {![string match "PASS *" $l]} { fig::notbuilt "bias_leak_$c did not pass: [string range $l 0 120]" }
+        if {![file exists $::b/bias/leak_$c.txt]} { fig::notbuilt "no build/bias/leak_$c.txt (bias/leak.tcl)" }
+    }
+    uplevel #0 [list source [file join [file dirname [file normalize [info script]]] .. bias leak.tcl]]
+    set offs [split [spec::value bias.gate_offsets] ,]
+    set want {}
+    foreach d [concat [oxb::leak::our_flops $::root] oxb_cfg_tile_flat] {
+        foreach q [expr {$d eq "oxb_cfg_tile_flat" ? {all0 all1} : {0 1}}] { lappend want [list $d $q] }
+    }
+    set n 0; set steps 0; set per {}; set named {}
+    foreach c $corners {
+        set f $::b/bias/leak_$c.txt
+        set t [fig::need $f]
+        if {[catch {oxb::leak::parse $t} recs]} { fig::miss "unparsable [fig::rel $f] ($recs)" }
+        set ser [oxb::leak::series $recs standby_pW {expr {[dict get $r model] eq "oxb_pex"}}]
+        set nc 0; set byd {}
+        foreach w $want {
+            lassign $w d q
+            set k "$d oxb_pex $c $q"
+            if {![dict exists $ser $k]} { fig::miss "no series of $d state $q in [fig::rel $f]" }
+            if {[catch {oxb::leak::at [dict get $ser $k] $offs} v]} { fig::miss "$d state $q in [fig::rel $f]: $v" }
+            foreach x $v { fig::num $x "standby of $d state $q" $f }
+            set r [llength [oxb::leak::rises $v]]
+            incr steps [expr {[llength $v]-1}]
+            if {$r} { incr nc $r; dict lappend byd $d "$q x$r" }
+        }
+        incr n $nc
+        lappend per "$c $nc"
+        if {[dict size $byd]} {
+            lappend named "$c: [join [lmap {d qs} $byd {string cat $d " (" [join $qs {, }] ")"}] {; }]"
+        }
+    }
+    set text "$n of $steps steps of [join $offs /] V rise ([join $per {, }]; [llength $want] series: every flop of ours and the slice, each state)"
+    if {[llength $named]} { append text "; rising: [join $named { | }]" }
+    return [list $n count $text]
+}
 proc fig::i_sleep_vs_nominal {row} { return {} }
 proc fig::m_sleep_vs_nominal {row} { fig::notbuilt "the bank sleep bench of SPEC.md 8.8 (item bench.bank_sleep) does not exist" }
 proc fig::i_sleep_vs_kit_sleep {row} { return {} }
