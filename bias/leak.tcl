@@ -824,10 +824,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         exit 1
     }
     set txt [oxb::leak::header $corner $duts $offsets [oxb::leak::hold_levels $root]]
-    foreach cp $copies {
-        if {[dict get $cp wells] eq "" } continue
-    }
-    append txt "# DUT copies: [llength $copies]; .nodeset nets per copy: [lsort -unique [lmap cp $copies {dict get $cp nnodeset}]]; read back per op: Q and [lsort -integer -unique [lmap cp $copies {expr {[llength [dict get $cp checks]]}}]] latch nets\n"
+    append txt "# DUT copies: [llength $copies] in [expr {[llength [lsort -unique [lmap cp $copies {dict get $cp op0}]]]}] circuits; .nodeset nets per copy: [join [lsort -integer -unique [lmap cp $copies {dict get $cp nnodeset}]] /];\n"
+    append txt "#   read back after every op, the stored bits included: [join [lsort -integer -unique [lmap cp $copies {llength [dict get $cp checks]}]] /] nets per copy\n"
     append txt [join $lines \n]\n
     append txt [format "ngspice %.1f s\n" $secs]
     set recs [oxb::leak::parse $txt]

@@ -39,8 +39,12 @@ LEAK_DEPS := $(LEAK_SRC) $(LEAK_PEX) $(LEAK_MAGS) $(MB)/pex/oxb_cfg_tile.pex.spi
              $(MB)/mag/oxb_cfg_tile.mag $(MACRO_CELLS:%=$(B)/mag/%.mag) $(KIT_SPICE)
 PLANE_DEPS := bias/plane.tcl $(LEAK_SRC) $(LEAK_PEX) $(LEAK_MAGS)
 
-BIAS_LEAK_CHECKS := $(LEAK_CORNERS:%=bias_leak_%) $(CORNERS:%=leak_monotonic_%) leak_unit
+# in make test (stage checks): the leak runs and gates, the unit test and the
+# plane (CPU time on this machine: the leak runs ~60 s a corner, the plane
+# ~75 s a corner)
+LEAK_RUN_CHECKS  := $(LEAK_CORNERS:%=bias_leak_%) $(CORNERS:%=leak_monotonic_%) leak_unit
 PLANE_CHECKS     := $(LEAK_CORNERS:%=bias_plane_%) bias_plane
+BIAS_LEAK_CHECKS := $(LEAK_RUN_CHECKS) $(PLANE_CHECKS)
 
 # one ngspice session per corner; the leak file is written only when every
 # point was solved with its state held (the earlier one removed first)
@@ -78,7 +82,7 @@ endef
 .PHONY: bias-leak bias-plane bias-sweep
 bias-leak:
 	@mkdir -p $(B)/bias
-	$(call leak_run,$(BIAS_LEAK_CHECKS))
+	$(call leak_run,$(LEAK_RUN_CHECKS))
 bias-plane:
 	@mkdir -p $(B)/bias
 	$(call leak_run,$(PLANE_CHECKS))
