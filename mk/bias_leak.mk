@@ -6,15 +6,15 @@
 #   make bias-leak    bias_leak_<corner> at the corners of SPEC.md 4.1 and 4.3,
 #                     leak_monotonic_<corner> at those of 4.1, the unit test
 #                     -> build/bias/leak_<corner>.txt and .md
-#   make bias-plane   bias_plane -> build/bias/plane_<corner>.txt (also a
-#                     prerequisite of make bias-sweep)
+#   make bias-plane   bias_plane_<corner>, bias_plane -> build/bias/plane_<corner>.txt
 #
 # Checks:
 #   bias_leak_<corner>       every DUT/state/offset solved, its state held
 #   leak_monotonic_<corner>  I(VPWR) falls at every step of bias.gate_offsets,
 #                            every flop of ours and the slice, each state
 #                            (limit leak.rises)
-#   bias_plane               the plane at every corner, every state held
+#   bias_plane_<corner>      the plane at the corner, every state held at
+#                            every point; bias_plane: all corners passed
 #   leak_unit                tests/leak_unit.tcl
 # Include after mk/macro.mk and mk/views.mk (MB, MACRO_CELLS, KIT_SPICE).
 
@@ -79,11 +79,10 @@ define leak_run
   else echo "FAIL $$c: not run (see build/bias/run.log)"; f=$$((f+1)); fi; n=$$((n+1)); done; \
   echo "$$((n-f)) passed, $$f failed"; [ $$f = 0 ]
 endef
-.PHONY: bias-leak bias-plane bias-sweep
+.PHONY: bias-leak bias-plane
 bias-leak:
 	@mkdir -p $(B)/bias
 	$(call leak_run,$(LEAK_RUN_CHECKS))
 bias-plane:
 	@mkdir -p $(B)/bias
 	$(call leak_run,$(PLANE_CHECKS))
-bias-sweep: bias-plane
