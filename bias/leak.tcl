@@ -7,23 +7,35 @@
 #   tclsh bias/leak.tcl <root> <corner> <outfile>
 #       one ngspice session at <corner> (SPEC.md 4.1 or 4.3) holding every
 #       DUT twice (stored state 0 and 1), each copy with its own VPWR, VGND,
-#       VNB and VPB sources; one `op` per offset of bias.sweep_offsets.
-#       Writes <outfile> (one `dut ...` line per DUT/state/offset) and
-#       <outfile minus .txt>.md (a summary) only when every DUT/state/offset
-#       was solved with its state held; else prints FAIL ... and exits 1.
+#       VNB and VPB sources: a circuit of every DUT's state-0 copy, then one
+#       of the state-1 copies, loaded in turn (oxb::leak::circuits says why);
+#       one `op` per offset of bias.sweep_offsets.  Writes <outfile> (one
+#       `dut ...` line per DUT/state/offset) and <outfile minus .txt>.md (a
+#       summary) only when every DUT/state/offset was solved with its state
+#       held; else prints FAIL ... and exits 1.  Work files beside it, in
+#       <outfile minus .txt>/.
+#   tclsh bias/leak.tcl -monotonic <root> <corner> <leak file>
+#       the gate leak_monotonic_<corner> (oxb::leak::monotonic)
+#   tclsh bias/leak.tcl -flops <root>
+#       every flop of ours (mk/bias_leak.mk)
 #   source bias/leak.tcl
-#       the procs only (bias/plane.tcl, tests/leak_unit.tcl, tcl/figures.tcl)
+#       the procs only (bias/plane.tcl, tests/leak_unit.tcl, tcl/figures.tcl,
+#       tests/cases/damage/bias_leak.tcl)
 #
 # Why operating points.  char/compare_seq.tcl holds a stored bit in a long
 # Gear transient because a DC operating point started from nothing falls into
 # either state.  Here the state is chosen instead: a switch-level evaluation of
 # the DUT's own netlist (the supplies and held inputs fixed, then one storage
 # net forced and released) gives the value of every net in the wanted state;
-# those values are `.nodeset`s of the copy, so every `op` starts, afresh, in
-# that state; after every op Q and the latch nets are read back, and a net on
-# the wrong side is a failure naming DUT, state and offset.  The first offset
-# is solved again after the last: the two must agree (an op does not follow
-# the previous one).
+# those values (of the nets that drive a gate, and of Q) are `.nodeset`s of
+# the copy, so every `op` starts, afresh, in that state; after every op Q and
+# the latch nets are read back, and a net on the wrong side is a failure
+# naming DUT, state and offset.  An op must converge by Newton from there:
+# ngspice's fallbacks (gmin and source stepping, transient op) start from
+# nothing, are switched off, and an op that took one fails
+# (oxb::leak::op_options).  The first offset is solved again after the last:
+# the two must agree (an op does not follow the previous one).  Node 0 of
+# the decks is the VPWR rail (oxb::leak::circuits says why).
 #
 # Conditions (SPEC.md 8.5): clock stopped low, D = Q, every other input at the
 # level under which Q holds (oxb::cmpseq_hold of char/compare_seq.tcl: SCE 0,
