@@ -144,15 +144,40 @@ proc oxb::wells::geometry {cell dirs mode} {
 }
 
 # SPICE lines of the two diodes for a DUT whose pins are named: vsub (the
-# p-substrate node), vnb (its isolated pwell), vpb (its nwell and dnwell)
+# p-substrate node), vnb (its isolated pwell), vpb (its nwell and dnwell).
+# Each diode's cathode hangs on VPB through a 0 V source of its own,
+# Vw<tag>_dn and Vw<tag>_pw: read a diode's current there, at its cathode.
+# At its anode ngspice loses it: the kit's diodes carry a series resistance of
+# ~1e-9 ohm (rs / area), whose voltage drop (~1e-23 V) is below a double's
+# resolution unless the anode sits at 0 V, so a source on a biased VNB reads
+# none of the pwell junction's current (seen at 100 C: 0 A at the anode,
+# 8.8 pA at the cathode).  A bench's standby power therefore counts the
+# diodes apart: VPB x I(Vw<tag>_dn) + (VPB - VNB) x I(Vw<tag>_pw) (reverse
+# voltage times current, all supplied by the bias sources), and the cell's
+# own currents without them (`oxb::wells::power`).
 proc oxb::wells::spice {tag geom vsub vnb vpb} {
     set s ""
     dict with geom {}
     if {$dnw_area > 0} {
-        append s [format "X%s_ps2dn %s %s sky130_fd_pr__model__parasitic__diode_ps2dn area=%.6g perim=%.6g\n" $tag $vsub $vpb $dnw_area $dnw_perim]
+        append s "Vw${tag}_dn $vpb w${tag}_dn 0\n"
+        append s [format "X%s_ps2dn %s w%s_dn sky130_fd_pr__model__parasitic__diode_ps2dn area=%.6g perim=%.6g\n" $tag $vsub $tag $dnw_area $dnw_perim]
     }
     if {$pw_area > 0} {
-        append s [format "X%s_pw2dn %s %s sky130_fd_pr__model__parasitic__diode_pw2dn area=%.6g perim=%.6g\n" $tag $vnb $vpb $pw_area $pw_perim]
+        append s "Vw${tag}_pw $vpb w${tag}_pw 0\n"
+        append s [format "X%s_pw2dn %s w%s_pw sky130_fd_pr__model__parasitic__diode_pw2dn area=%.6g perim=%.6g\n" $tag $vnb $tag $pw_area $pw_perim]
     }
     return $s
+}
+# the sense sources of a DUT's diodes (their currents: I(<name>), positive
+# from VPB into the diode's cathode)
+proc oxb::wells::sources {tag geom} {
+    set l {}
+    if {[dict get $geom dnw_area] > 0} { lappend l dn Vw${tag}_dn }
+    if {[dict get $geom pw_area] > 0} { lappend l pw Vw${tag}_pw }
+    return $l
+}
+# the diodes' power (W) from their cathode currents idn, ipw (A, reverse
+# current positive) at body voltages vnb, vpb (V); the substrate is at 0 V
+proc oxb::wells::power {idn ipw vnb vpb} {
+    return [expr {$vpb*$idn + ($vpb - $vnb)*$ipw}]
 }
