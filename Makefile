@@ -65,6 +65,7 @@ include mk/figures.mk
 include mk/damage.mk
 include mk/spec.mk
 include mk/bias.mk
+include mk/device.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
@@ -72,7 +73,8 @@ include mk/bias.mk
 #   with the committed views, which `make` then updates), cell, view, pnr, macro
 ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
               $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS) $(SPEC_CHECKS) \
-              $(BIAS_CHECKS)
+              $(BIAS_CHECKS) \
+              $(DEVICE_CHECKS)
 CHECKS_pnr   := $(PNR_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)
 CHECKS_damage := $(DAMAGE_CHECKS)
@@ -199,6 +201,7 @@ help:
 	@echo '  make macro / macro-test / macro-leak  the scan bank (macro/) and its checks'
 	@echo '  make damage-test      every gate: a case just past its limit must fail, its twin just inside pass'
 	@echo '  make parasitics       reports/parasitics.md (one-off study)'
+	@echo '  make device-bench     nfet_01v8 Ids-Vgs families in the isolated pwell (SPEC.md 8.4): reports/device.md, device_ids_vgs.svg'
 	@echo '  make xor-table        closest kit cell per cell'
 	@echo '  make clean            remove build/'
 	@echo 'Variables: CELL=<cell>, CORNER=<corner> ($(CORNERS)), PDK_ROOT, PDK=sky130A.'
