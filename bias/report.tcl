@@ -118,7 +118,7 @@ proc rpt::svg {file title series} {
     set ys {}; set xs {}
     foreach s $series { foreach {x y} [lindex $s 1] { lappend xs $x; if {$y > 0} { lappend ys $y } } }
     set x0 [tcl::mathfunc::min {*}$xs]; set x1 [tcl::mathfunc::max {*}$xs]
-    set d0 [expr {floor(log10([tcl::mathfunc::min {*}$ys]))}]; set d1 [expr {ceil(log10([tcl::mathfunc::max {*}$ys]))}]
+    set d0 [expr {int(floor(log10([tcl::mathfunc::min {*}$ys])))}]; set d1 [expr {int(ceil(log10([tcl::mathfunc::max {*}$ys])))}]
     if {$d1 <= $d0} { set d1 [expr {$d0+1}] }
     proc ::rpt::px {x} [list expr "$L + (\$x - $x0)/($x1 - $x0 + 1e-30)*($W - $L - $R)"]
     proc ::rpt::py {y} [list expr "$T + ($d1 - log10(\$y))/($d1 - $d0)*($H - $T - $Bm)"]
@@ -180,7 +180,7 @@ foreach k $corners {
         }
     }
     rpt::svg [file rootname $out]_standby_$k.svg "Total standby power, $k" $series
-    append o "\n![standby against offset, $k](bias_standby_$k.svg)\n\n"
+    append o "\n!\[standby against offset, $k\](bias_standby_$k.svg)\n\n"
     # ratios of each flop of ours to each kit flop (PEX) at every offset
     append o "Ours (PEX) over kit (PEX): standby / clock-to-Q (mean of rise and fall) / PDP:\n\n"
     append o "| flop | kit | [join [lmap x $offsets {string cat $x " V"}] { | }] |\n|---|---|[string repeat ---| [llength $offsets]]\n"
