@@ -66,6 +66,7 @@ include mk/damage.mk
 include mk/spec.mk
 include mk/bias.mk
 include mk/device.mk
+include mk/bias_hold.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
@@ -74,7 +75,7 @@ include mk/device.mk
 ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
               $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS) $(SPEC_CHECKS) \
               $(BIAS_CHECKS) \
-              $(DEVICE_CHECKS)
+              $(DEVICE_CHECKS) $(HOLD_CHECKS)
 CHECKS_pnr   := $(PNR_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)
 CHECKS_damage := $(DAMAGE_CHECKS)
@@ -200,6 +201,7 @@ help:
 	@echo '  make pnr / pnr-test   the P&R block (pnr/) and its checks (DRC, LVS, bodies, STA per corner, STA vs SPEC.md)'
 	@echo '  make macro / macro-test / macro-leak  the scan bank (macro/) and its checks'
 	@echo '  make damage-test      every gate: a case just past its limit must fail, its twin just inside pass'
+	@echo '  make bias-hold        held bit through the body-bias ramps (SPEC.md 8.6), every flop and the slice, per corner'
 	@echo '  make parasitics       reports/parasitics.md (one-off study)'
 	@echo '  make device-bench     nfet_01v8 Ids-Vgs families in the isolated pwell (SPEC.md 8.4): reports/device.md, device_ids_vgs.svg'
 	@echo '  make xor-table        closest kit cell per cell'

@@ -156,6 +156,7 @@ MHz); above that, split the load.
 | damage cases (stage `damage`; `make damage-test`) | every gate: a case just past its limit must fail the check named for it, for the reason named; its twin just inside must pass it; one scratch copy of the sources per group (`reports/damage.md`) | `tests/damage.tcl`, `tests/damage_cases.tcl`, `tests/cases/damage/*.tcl` |
 | block P&R (stage pnr of `make test`; `make pnr-test`) | OpenROAD (with CTS), merged GDS DRC; LVS and bodies on one netlist extracted flat with the block's own labels only; OpenRCX + OpenSTA at tt (nom RC) and ss (max RC): zero violations, and what STA used read back against SPEC.md 7.2/7.3 (`make test` prints its table) | `pnr/`, `mk/pnr.mk` |
 | macro (stage `macro` of `make test`) | slice and 8x8 bank: DRC (3 decks); LVS and bodies on one netlist extracted flat with the top cell's own labels only (a body joins VNB/VPB only through drawn taps, straps and vias); PEX ngspice of the slice vs its Verilog; the 101101 shift bench (SPEC.md 6.3) on the slice's PEX at tt and ss, zero and 0.3 V reverse bias, against values written by hand (`make test` prints its tables); Icarus of the bank; LEF | `macro/`, `mk/macro.mk`, `tcl/magic/extract_flat.tcl` |
+| held bit through the bias transition (checks `bias_hold_<corner>` in `make test`; `make bias-hold`; SPEC.md 8.6) | ngspice on every flop's PEX and the slice's, one session per netlist and corner: clock low, Q = 0 and 1 (slice 0101, 1010), inputs at sleep levels (SCE = DE = WE = 0, RESET_B = 1; D, SCD, SI at the bit and at its complement), bodies 0 -> 0.4 V and back in 10 ns and in 1 us: Q never crosses 0.5 VDD at any time point (sleep entry and ramps), then the flop captures through D and shifts through SCD (the slice: a write and four shifts through SI); a dead, cut or empty run fails; judge self-test `bias_hold_unit` | `bias/hold.tcl`, `mk/bias_hold.mk` |
 | beside the kit | same bench on the kit's layout extracted by our Magic flow (kit PEX: the like-for-like row; netgen-checked against the kit's SPICE) and on the kit's SPICE (flops: also on our schematic) | `char/compare.tcl`, `char/compare_seq.tcl`, `tcl/kitext_ok.tcl` -> `reports/cells.md` |
 | device bench (`make device-bench`; check `device_bench` in stage checks) | test structure (one nfet_01v8, W/L of SPEC.md 8.4, isolated pwell in dnwell with its nwell ring, p-tap B, n-tap NW) drawn with the template, Magic drc(full) + both KLayout decks standalone, netgen LVS vs its schematic, Magic extraction; ngspice per corner (one session): Ids-Vgs at body = gate - VAN and at fixed body, drain/source/body/NW currents, the well junctions from the kit's diode models (read at their cathode); the check reruns it and compares every table number with the committed report (0.5 % or 1e-16 A) | `bias/oxb_nfet_test.tcl`, `bias/device.tcl`, `mk/device.mk` -> `reports/device.md`, `reports/device_ids_vgs.svg` |
 | where the flop's parasitics come from (`make parasitics`, one-off) | bench on schematic, extracted devices, C only, R and C, ours and the kit's; per-net C, R, geometry, knock-outs | `char/parasitics.tcl` -> `reports/parasitics.md` |
