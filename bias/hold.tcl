@@ -40,10 +40,12 @@
 # measured value or a run that measured nothing is a FAIL naming the run.
 #
 # usage:
-#   tclsh hold.tcl run   <root> <dut> <corner> <netlist> <outdir>
-#         writes <outdir>/<corner>.txt (measured values, no verdict)
+#   tclsh hold.tcl run   <root> <dut> <corner> <netlist> <run dir>
+#         the run's own folder (<hold dir>/<corner>/<dut>; ngspice runs in
+#         it): hold.spice, hold.log, hold.txt (measured values, no verdict)
 #   tclsh hold.tcl judge <root> <corner> <hold dir> <dut>...
-#         reads <hold dir>/<dut>/<corner>.txt; writes <hold dir>/<corner>.txt
+#         reads <hold dir>/<corner>/<dut>/hold.txt (and run.log beside it);
+#         writes <hold dir>/<corner>.txt
 #         (table); its last line printed is the verdict (PASS .../FAIL ...)
 #   tclsh hold.tcl unit
 #         self-test of the judge on made-up results (files under $TMPDIR)
@@ -382,21 +384,26 @@ proc hold::run {root dut corner netlist outdir} {
     append d $meas
     append d ".endc\n.end\n"
 
+    set outdir [file normalize $outdir]
     file mkdir $outdir
-    set deck $outdir/$corner.spice
-    set log $outdir/$corner.log
-    set res $outdir/$corner.txt
+    set deck $outdir/hold.spice
+    set log $outdir/hold.log
+    set res $outdir/hold.txt
     file delete -force $res $log $log.err
     set fh [open $deck w]; puts -nonewline $fh $d; close $fh
 
     set out "run dut $dut corner $corner vdd $vdd offset $off netlist [list $netlist] deck [list $deck]\n"
     append out "expect windows [llength $wlines] reads [llength $rlines]\n"
     set t0 [clock milliseconds]
+    # in the run's own folder: ngspice writes files of its own (bsim4v5.out)
+    # into the working directory
+    set here [pwd]; cd $outdir
     set st [catch {oxb::ngspice $deck $log} err]
+    cd $here
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set txt [expr {[file exists $log] ? [hold::slurp $log] : ""}]
     set etxt [expr {[file exists $log.err] ? [hold::slurp $log.err] : ""}]
-    set src "[file tail $log] of $dut at $corner"
+    set src "build/bias/hold/$corner/$dut/[file tail $log]"
     if {$st} {
         set first [lindex [regexp -inline -line -nocase {^.*\m(error|aborted)\M.*$} "$etxt\n$txt"] 0]
         append out "error [list "ngspice failed on $dut at $corner: [string trim [expr {$first ne "" ? $first : $err}]] ($log)"]\n"
@@ -542,7 +549,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             if {[catch {hold::run $root $dut $corner $netlist $outdir} err]} {
                 # the judge finds no result file and names this
                 puts "bias/hold.tcl run $dut $corner: $err"
-                file delete -force $outdir/$corner.txt
+                file delete -force $outdir/hold.txt
                 exit 1
             }
         }
@@ -552,7 +559,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             source $root/tcl/spec.tcl
             set lim [dict create mid [spec::value hold.mid_rail] high [spec::value func.high_level] \
                          low [spec::value func.low_level] offset [spec::value hold.offset]]
-            set files [lmap d $duts {list $d $hdir/$d/$corner.txt $hdir/$d/$corner.run.log}]
+            set files [lmap d $duts {list $d $hdir/$corner/$d/hold.txt $hdir/$corner/$d/run.log}]
             lassign [hold::judge $corner $files $lim] line table
             set fh [open $hdir/$corner.txt w]; puts -nonewline $fh $table; close $fh
             puts -nonewline $table

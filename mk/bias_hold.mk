@@ -6,7 +6,8 @@
 #
 #   make bias-hold     these checks alone (results in build/results)
 #
-# One ngspice session per netlist and corner (build/bias/hold/<dut>/<corner>.*);
+# One ngspice session per netlist and corner, in a folder of its own
+# (build/bias/hold/<corner>/<dut>/: hold.spice, hold.log, hold.txt, run.log);
 # a session that dies leaves its error in its result file (or no file, and
 # its run log names why), and the corner's judge fails naming it.
 
@@ -19,16 +20,16 @@ HOLD_SRC := bias/hold.tcl char/spice.tcl char/corners.tcl char/cellinfo.tcl $(SP
 
 # $(call hold_run,dut,netlist,corner): the session's recipe (it always ends
 # well: the judge reads what it left)
-hold_run = @mkdir -p $(HB)/$(1) && rm -f $(HB)/$(1)/$(3).txt; \
-  tclsh bias/hold.tcl run $(ROOT) $(1) $(3) $(2) $(HB)/$(1) >$(HB)/$(1)/$(3).run.log 2>&1 || true
+hold_run = @mkdir -p $(HB)/$(3)/$(1) && rm -f $(HB)/$(3)/$(1)/hold.txt; \
+  tclsh bias/hold.tcl run $(ROOT) $(1) $(3) $(2) $(HB)/$(3)/$(1) >$(HB)/$(3)/$(1)/run.log 2>&1 || true
 
 define hold_rules
-$(HB)/%/$(1).txt: $(B)/ext/%/pex.spice cells/$$$$*/$$$$*.v $(HOLD_SRC)
+$(HB)/$(1)/%/hold.txt: $(B)/ext/%/pex.spice cells/$$$$*/$$$$*.v $(HOLD_SRC)
 	$$(call hold_run,$$*,$$<,$(1))
-$(HB)/oxb_cfg_tile/$(1).txt: $(B)/macro/pex/oxb_cfg_tile.pex.spice $(HOLD_SRC)
+$(HB)/$(1)/oxb_cfg_tile/hold.txt: $(B)/macro/pex/oxb_cfg_tile.pex.spice $(HOLD_SRC)
 	$$(call hold_run,oxb_cfg_tile,$$<,$(1))
 # the judge: its last line is the verdict; a judge that did not finish fails
-$(R)/bias_hold_$(1).res: $(HOLD_DUTS:%=$(HB)/%/$(1).txt) $(HOLD_SRC)
+$(R)/bias_hold_$(1).res: $(HOLD_DUTS:%=$(HB)/$(1)/%/hold.txt) $(HOLD_SRC)
 	@mkdir -p $(R) && rm -f $$@
 	@tclsh bias/hold.tcl judge $(ROOT) $(1) $(HB) $(HOLD_DUTS) >$(HB)/$(1).judge.log 2>&1 || true; \
 	  l=$$$$(tail -1 $(HB)/$(1).judge.log); \
@@ -41,7 +42,7 @@ $(foreach k,$(CORNERS),$(eval $(call hold_rules,$(k))))
 # held 0, min for a held 1), the worst item, every way a run can end
 $(R)/bias_hold_unit.res: bias/hold.tcl
 	@mkdir -p $(HB)
-	$(call verdict,TMPDIR=$(HB) tclsh bias/hold.tcl unit >$(HB)/unit.log 2>&1,held-bit judge (bias/hold.tcl) on made-up results: extremes toward the wrong rail, worst item, dead/cut/empty runs,$$(grep -m2 '^BAD' $(HB)/unit.log | tr '\n' ' ') (build/bias/hold/unit.log))
+	$(call verdict,TMPDIR=$(HB) tclsh bias/hold.tcl unit >$(HB)/unit.log 2>&1,held-bit judge (bias/hold.tcl) on made-up results: extremes toward the wrong rail; worst item; dead/cut/empty runs,$$(grep -m2 '^BAD' $(HB)/unit.log | tr '\n' ' ') (build/bias/hold/unit.log))
 
 .PHONY: bias-hold
 bias-hold:

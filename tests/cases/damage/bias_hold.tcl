@@ -40,7 +40,7 @@ foreach v [glob $root/cells/oxb__*/oxb__*.v] {
 set seeds [lmap c $damage::bh::touched {string cat build/ext/ $c /pex.spice}]
 foreach d [lsort $duts] {
     if {$d in $damage::bh::touched} continue
-    foreach k $corners { lappend seeds build/bias/hold/$d/$k.txt }
+    foreach k $corners { lappend seeds build/bias/hold/$k/$d/hold.txt }
 }
 damage::group bias_hold [list \
     what "a flop's PEX netlist (seed) with its slave keeper weakened and loaded; the other netlists' hold results seeded; bias/hold.tcl run on the edited flop, the corner's judge on all" \
@@ -56,7 +56,7 @@ proc damage::bh::keeper {cell rs rleak} {
     set f build/ext/$cell/pex.spice
     damage::keep $f
     foreach c $::damage::bh::touched {
-        foreach r [glob -nocomplain [damage::path build/bias/hold/$c/*.txt]] { file delete $r }
+        foreach r [glob -nocomplain [damage::path build/bias/hold/*/$c/hold.txt]] { file delete $r }
     }
     set lines [split [damage::slurp [damage::path $f]] \n]
     set devs {}
@@ -100,10 +100,10 @@ proc damage::bh::keeper {cell rs rleak} {
 # Where the case sits: the reverse offset at which the edited flop loses a
 # held 1 (D = SCD = 1, SCE = DE = 0, RESET_B = 1, CLK low), the bodies ramped
 # from zero to 0.8 V in 8 us; one ngspice session in the copy, written to
-# build/bias/hold/flip_<cell>_<corner>.txt ("lost at X V" or "kept to 0.8 V").
+# build/bias/hold/flip/<cell>_<corner>/flip.txt ("lost at X V" or "kept to 0.8 V").
 proc damage::bh::flip_offset {cell corner} {
-    set tag flip_${cell}_$corner
-    set script [damage::path build/bias/hold/$tag.tcl]
+    set tag ${cell}_$corner
+    set script [damage::path build/bias/hold/flip/$tag/flip.tcl]
     file mkdir [file dirname $script]
     set h [open $script w]
     puts $h [string map [list @CELL@ $cell @CORNER@ $corner @TAG@ $tag] {
@@ -125,19 +125,22 @@ append d [oxb::control]
 append d "option reltol=1e-3 chgtol=1e-14\n"
 append d [oxb::tran 50e-12 [expr {$t0+$T}] 10e-9]
 append d "meas tran q0 find v(Q) at=[expr {$t0-1e-9}]\nmeas tran tx when v(Q)=[expr {$vdd/2}] fall=1\n.endc\n.end\n"
-set deck $root/build/bias/hold/@TAG@.spice
+set dir $root/build/bias/hold/flip/@TAG@
+set deck $dir/flip.spice
 set h [open $deck w]; puts -nonewline $h $d; close $h
-oxb::ngspice $deck $root/build/bias/hold/@TAG@.log
-set h [open $root/build/bias/hold/@TAG@.log]; set log [read $h]; close $h
+cd $dir
+oxb::ngspice $deck $dir/flip.log
+cd $root
+set h [open $dir/flip.log]; set log [read $h]; close $h
 if {![regexp -line {^q0\s*=\s*(\S+)} $log -> q0] || $q0 < 0.8*$vdd} { error "$cell at $corner: no held 1 before the ramp ([expr {[info exists q0] ? $q0 : "none"}])" }
 if {[regexp -line {^tx\s*=\s*(\S+)} $log -> tx]} {
     set r "$cell $corner: held 1 lost at [format %.3f [expr {($tx - $t0)/$T*$top}]] V"
 } else { set r "$cell $corner: held 1 kept to $top V" }
-set h [open $root/build/bias/hold/@TAG@.txt w]; puts $h $r; close $h
+set h [open $dir/flip.txt w]; puts $h $r; close $h
 }]
     close $h
-    file delete [damage::path build/bias/hold/$tag.txt]
-    damage::run tclsh build/bias/hold/$tag.tcl
+    file delete [damage::path build/bias/hold/flip/$tag/flip.txt]
+    damage::run tclsh build/bias/hold/flip/$tag/flip.tcl
 }
 
 # ---- the pair of SPEC.md 11 fault.bias_hold_weak: oxb__sdfxtp_1 at tt, a
@@ -149,7 +152,7 @@ set h [open $root/build/bias/hold/@TAG@.txt w]; puts $h $r; close $h
 damage::pair bias_hold_weak {
     group bias_hold gate "held bit through the bias transition (SPEC.md 8.6)" kind "slave keeper weakened: held 1 lost at a reverse offset"
     limit "hold.offset 0.4 V: Q never crosses hold.mid_rail x VDD"
-    measure {build/bias/hold/flip_oxb__sdfxtp_1_tt_025C_1v80.txt {lost at (\S+) V}}
+    measure {build/bias/hold/flip/oxb__sdfxtp_1_tt_025C_1v80/flip.txt {lost at (\S+) V}}
 } {
     value "oxb__sdfxtp_1, keeper pull-up supply through 0.52 MOhm, 1 MOhm keeper-node leak to VNB: held 1 lost only at 0.45 V"
     edit {damage::bh::keeper oxb__sdfxtp_1 0.52e6 1e6; damage::bh::flip_offset oxb__sdfxtp_1 tt_025C_1v80}
@@ -173,13 +176,13 @@ damage::pair bias_hold_one_corner {
 } {
     value "oxb__sdfrtp_1, 40 kOhm keeper-node leak to VNB, at tt: held 1 lost only at 0.62 V"
     edit {damage::bh::keeper oxb__sdfrtp_1 0 40e3; damage::bh::flip_offset oxb__sdfrtp_1 tt_025C_1v80}
-    measure {build/bias/hold/flip_oxb__sdfrtp_1_tt_025C_1v80.txt {lost at (\S+) V}}
+    measure {build/bias/hold/flip/oxb__sdfrtp_1_tt_025C_1v80/flip.txt {lost at (\S+) V}}
     near {0.62 0.03}
     expect {bias_hold_tt_025C_1v80 {}}
 } {
     value "oxb__sdfrtp_1, 40 kOhm keeper-node leak to VNB, at ss: held 1 lost at 0.125 V"
     edit {damage::bh::keeper oxb__sdfrtp_1 0 40e3; damage::bh::flip_offset oxb__sdfrtp_1 ss_100C_1v60}
-    measure {build/bias/hold/flip_oxb__sdfrtp_1_ss_100C_1v60.txt {lost at (\S+) V}}
+    measure {build/bias/hold/flip/oxb__sdfrtp_1_ss_100C_1v60/flip.txt {lost at (\S+) V}}
     near {0.125 0.03}
     expect {bias_hold_ss_100C_1v60 {failing oxb__sdfrtp_1 \(1 of \d+ netlists\): \d+ of \d+ windows crossed 0\.5 x VDD: oxb__sdfrtp_1 Q=1 }}
 }
