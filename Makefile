@@ -64,6 +64,8 @@ include mk/env.mk
 include mk/figures.mk
 include mk/damage.mk
 include mk/spec.mk
+# the offset sweep's dynamic half (SPEC.md 8.5): only for its own goals, never in `make test`
+include $(if $(filter bias-sweep% reports/bias.md build/bias/% $(B)/bias/%,$(MAKECMDGOALS)),mk/bias_sweep.mk)
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
