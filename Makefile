@@ -67,6 +67,9 @@ include mk/spec.mk
 include mk/bias.mk
 include mk/device.mk
 include mk/bias_hold.mk
+# the offset sweep's dynamic half (SPEC.md 8.5): its rules run for `make
+# bias-sweep` only; its unit test is check bias_sweep_selftest (mk/bias.mk)
+include mk/bias_sweep.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
