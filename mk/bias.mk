@@ -17,3 +17,27 @@ BIAS_CHECKS += bias_sweep_selftest
 $(R)/bias_sweep_selftest.res: tests/bias_sweep_selftest.tcl bias/sweep.tcl char/corners.tcl char/cellinfo.tcl char/spice.tcl char/liberty_seq.tcl char/compare_seq.tcl $(SPEC_SRC)
 	@mkdir -p $(B)/bias
 	$(call verdict,tclsh tests/bias_sweep_selftest.tcl $(ROOT) $(B)/bias/sweep_selftest >$(B)/bias/sweep_selftest.log 2>&1,offset sweep tables and failing runs (tests/bias_sweep_selftest.tcl),$$(grep -m2 '^FAIL' $(B)/bias/sweep_selftest.log | tr '\n' ' ') (build/bias/sweep_selftest.log))
+
+# ---- the offset sweep's report (SPEC.md 8.5): reports/bias.md joins the
+# static half (bias/leak.tcl, build/bias/leak_<corner>.txt, and the (VNB, VPB)
+# search, plane_<corner>.txt; mk/bias_leak.mk) and the dynamic half
+# (bias/sweep.tcl, sweep_<corner>.txt; mk/bias_sweep.mk).  The dynamic half
+# takes ~6 CPU minutes a corner, so the report is made by `make bias-sweep`,
+# outside `make test`; check bias_report (in `make test`) fails when the
+# committed report was made from other sources than the current ones: every
+# file the sweep's netlists, benches and report come from.
+BIAS_REPORT_SRC := bias/report.tcl bias/leak.tcl bias/plane.tcl bias/sweep.tcl bias/wells.tcl \
+                   char/corners.tcl char/cellinfo.tcl char/spice.tcl char/liberty_seq.tcl char/compare_seq.tcl \
+                   tcl/spec.tcl spec/limits.txt tcl/oxb_template.tcl tcl/magic/common.tcl tcl/magic/layout.tcl \
+                   tcl/magic/extract.tcl tcl/spice_sort.tcl macro/oxb_cfg_tile.tcl macro/oxb_macro.tcl macro/pex.tcl \
+                   $(sort $(wildcard cells/*/*.tcl))
+BIAS_CORNERS := $(patsubst corner.%,%,$(shell tclsh tcl/spec.tcl ids 'corner.*')) \
+                $(patsubst bcorner.%,%,$(shell tclsh tcl/spec.tcl ids 'bcorner.*'))
+.PHONY: bias-sweep
+bias-sweep: $(BIAS_CORNERS:%=$(B)/bias/leak_%.txt) $(BIAS_CORNERS:%=$(B)/bias/plane_%.txt) $(BIAS_CORNERS:%=$(B)/bias/sweep_%.txt) $(BIAS_REPORT_SRC)
+	tclsh bias/report.tcl write $(ROOT) $(B) reports/bias.md $(BIAS_REPORT_SRC)
+
+BIAS_CHECKS += bias_report
+$(R)/bias_report.res: reports/bias.md $(BIAS_REPORT_SRC)
+	@mkdir -p $(B)/bias
+	$(call verdict,tclsh bias/report.tcl check $(ROOT) reports/bias.md $(BIAS_REPORT_SRC) >$(B)/bias/report_check.log 2>&1,reports/bias.md is the report the current sources give (make bias-sweep),$$(tail -1 $(B)/bias/report_check.log))
