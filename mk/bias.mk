@@ -41,3 +41,5 @@ BIAS_CHECKS += bias_report
 $(R)/bias_report.res: reports/bias.md $(BIAS_REPORT_SRC)
 	@mkdir -p $(B)/bias
 	$(call verdict,tclsh bias/report.tcl check $(ROOT) reports/bias.md $(BIAS_REPORT_SRC) >$(B)/bias/report_check.log 2>&1,reports/bias.md is the report the current sources give (make bias-sweep),$$(tail -1 $(B)/bias/report_check.log))
+# the plane file is written by its check (mk/bias_leak.mk)
+$(B)/bias/plane_%.txt: $(R)/bias_plane_%.res ;
