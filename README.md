@@ -159,6 +159,9 @@ MHz); above that, split the load.
 | held bit through the bias transition (checks `bias_hold_<corner>` in `make test`; `make bias-hold`; SPEC.md 8.6) | ngspice on every flop's PEX and the slice's, one session per netlist and corner: clock low, Q = 0 and 1 (slice 0101, 1010), inputs at sleep levels (SCE = DE = WE = 0, RESET_B = 1; D, SCD, SI at the bit and at its complement), bodies 0 -> 0.4 V and back in 10 ns and in 1 us: Q never crosses 0.5 VDD at any time point (sleep entry and ramps), then the flop captures through D and shifts through SCD (the slice: a write and four shifts through SI); a dead, cut or empty run fails; judge self-test `bias_hold_unit` | `bias/hold.tcl`, `mk/bias_hold.mk` |
 | beside the kit | same bench on the kit's layout extracted by our Magic flow (kit PEX: the like-for-like row; netgen-checked against the kit's SPICE) and on the kit's SPICE (flops: also on our schematic) | `char/compare.tcl`, `char/compare_seq.tcl`, `tcl/kitext_ok.tcl` -> `reports/cells.md` |
 | device bench (`make device-bench`; check `device_bench` in stage checks) | test structure (one nfet_01v8, W/L of SPEC.md 8.4, isolated pwell in dnwell with its nwell ring, p-tap B, n-tap NW) drawn with the template, Magic drc(full) + both KLayout decks standalone, netgen LVS vs its schematic, Magic extraction; ngspice per corner (one session): Ids-Vgs at body = gate - VAN and at fixed body, drain/source/body/NW currents, the well junctions from the kit's diode models (read at their cathode); the check reruns it and compares every table number with the committed report (0.5 % or 1e-16 A) | `bias/oxb_nfet_test.tcl`, `bias/device.tcl`, `mk/device.mk` -> `reports/device.md`, `reports/device_ids_vgs.svg` |
+| well diodes | the junctions Magic's extraction lacks, dnwell to substrate (`..._diode_ps2dn`) and isolated pwell to dnwell (`..._pw2dn`), sized from the drawn wells of a layout and its subcells, as a cell in an array or a block alone; read at their cathode (at a biased anode ngspice loses the pw2dn current); check `wells_unit` on hand-made layouts | `bias/wells.tcl` |
+| standby by operating point (checks `bias_leak_<corner>` at tt, ss and tt 100 C; `make bias-leak`) | one ngspice session per corner: every flop of ours (PEX + well diodes), the slice, kit `sdfxtp_1`/`edfxtp_1` (kit PEX, kit SPICE; their VNB is the substrate), each stored state set by `.nodeset` from a switch-level evaluation of the netlist and read back after every op, the offsets of SPEC.md 4.2; gates `leak_monotonic_<corner>` (VPWR leakage falls at every step 0..0.2 V, tt and ss, every flop and the slice, each state), figure `standby_monotonic`; unit test `leak_unit` | `bias/leak.tcl`, `mk/bias_leak.mk` |
+| the offset sweep (`make bias-sweep`, outside `make test`: ~6 CPU min a corner) | the static half above, the (VNB, VPB) plane (`make bias-plane`, ~5 CPU min), the dynamic half (`make bias-sweep-tran`: clock-to-Q and energy per cycle of every flop and the kit's in one session per corner), joined in `reports/bias.md` with plots; check `bias_report` (in `make test`): the committed report was made from the current sources (a hash of every file the sweep comes from); `bias_sweep_selftest`: the tables' worst/least values and failing runs | `bias/plane.tcl`, `bias/sweep.tcl`, `bias/report.tcl`, `mk/bias.mk`, `mk/bias_sweep.mk` -> `reports/bias.md` |
 | where the flop's parasitics come from (`make parasitics`, one-off) | bench on schematic, extracted devices, C only, R and C, ours and the kit's; per-net C, R, geometry, knock-outs | `char/parasitics.tcl` -> `reports/parasitics.md` |
 
 Corners: `tt_025C_1v80` (tt, 25 C, 1.80 V) and `ss_100C_1v60` (ss, 100 C, 1.60 V), models from
@@ -254,9 +257,16 @@ bench on the slice's PEX among them.  The unmet list (SPEC.md 10.2) is printed b
 Open, and known:
 - Our flops are slower than the kit's on like-for-like PEX (clock-to-Q 1.2-1.4x at the light load)
   and larger (`oxb__sdfxtp_1` 14 sites = 1.33x the kit's 26.28 um2; the target was 1.25x).
-- Reverse body bias cuts the VPWR leakage of every cell, but on PEX netlists the total standby
-  power (VPWR + VNB + VPB) does not fall at tt or ss: the well and dnwell junction leakage that the
-  bias adds is larger (`reports/cells.md`).  On schematics it pays at ss.
+- Reverse body bias at nominal supply does not pay (`reports/bias.md`, SPEC.md 8.5): the VPWR
+  (channel) leakage of every flop and of the slice falls at every step (gates `leak_monotonic_*`
+  pass), but it is 1-2 % of the standby; the current into VPB (pfet gate-induced drain leakage and
+  junctions) dominates and grows with VPB, so the total standby rises by ~48-50 % at tt and 14-29 % at
+  ss from 0 to 0.2 V (figure `standby_monotonic` unmet).  The kit's flops, biased on VPB only, rise
+  alike.  On the (VNB, VPB) plane the lowest standby keeps VPB at VDD: at tt VNB = -0.4 V gains
+  ~1 %, at ss zero bias is best for most flops (VNB = -0.1 V gains at most 3.5 %, `sdfxtp_4`): the
+  lever is the reduced sleep supply (SPEC.md 8.8, to build).  Ours stand at 1.5-2.0x
+  the kit's PEX standby at tt and ss (larger junction areas, well diodes), and 1.3-1.5x its
+  clock-to-Q; reverse bias slows ours 4 % (tt) to 7 % (ss) at 0.2 V.
 - Setup/hold tables are 1x1; min pulse width and recovery/removal are single values.
 - CTS does not choose `oxb__clkbuf_8` (OpenROAD 26Q2 gives the branches the root's type); it is
   used as the clock input buffer.
