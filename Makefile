@@ -65,6 +65,11 @@ include mk/figures.mk
 include mk/damage.mk
 include mk/spec.mk
 include mk/bias.mk
+include mk/device.mk
+include mk/bias_hold.mk
+# the offset sweep's dynamic half (SPEC.md 8.5): its rules run for `make
+# bias-sweep` only; its unit test is check bias_sweep_selftest (mk/bias.mk)
+include mk/bias_sweep.mk
 include mk/bias_leak.mk
 
 # ---------------------------------------------------------------- runs
@@ -73,7 +78,8 @@ include mk/bias_leak.mk
 #   with the committed views, which `make` then updates), cell, view, pnr, macro
 ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
               $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS) $(SPEC_CHECKS) \
-              $(BIAS_CHECKS) $(BIAS_LEAK_CHECKS)
+              $(BIAS_CHECKS) $(BIAS_LEAK_CHECKS) \
+              $(DEVICE_CHECKS) $(HOLD_CHECKS)
 CHECKS_pnr   := $(PNR_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)
 CHECKS_damage := $(DAMAGE_CHECKS)
@@ -199,9 +205,11 @@ help:
 	@echo '  make pnr / pnr-test   the P&R block (pnr/) and its checks (DRC, LVS, bodies, STA per corner, STA vs SPEC.md)'
 	@echo '  make macro / macro-test / macro-leak  the scan bank (macro/) and its checks'
 	@echo '  make damage-test      every gate: a case just past its limit must fail, its twin just inside pass'
+	@echo '  make bias-hold        held bit through the body-bias ramps (SPEC.md 8.6), every flop and the slice, per corner'
 	@echo '  make bias-leak        standby by operating point at every corner (build/bias/leak_*.txt, .md); VPWR leakage gates'
 	@echo '  make bias-plane       lowest-standby (VNB, VPB) pair per flop and corner (build/bias/plane_*.txt)'
 	@echo '  make parasitics       reports/parasitics.md (one-off study)'
+	@echo '  make device-bench     nfet_01v8 Ids-Vgs families in the isolated pwell (SPEC.md 8.4): reports/device.md, device_ids_vgs.svg'
 	@echo '  make xor-table        closest kit cell per cell'
 	@echo '  make clean            remove build/'
 	@echo 'Variables: CELL=<cell>, CORNER=<corner> ($(CORNERS)), PDK_ROOT, PDK=sky130A.'

@@ -291,7 +291,7 @@ Our cells get the well diodes the extraction lacks, from the kit's parasitic dio
 to dnwell) sized by the drawn dnwell and pwell of the cell as it sits in an array (area, and the
 perimeter that does not abut a neighbour), `bias/wells.tcl`.  Also the (VNB, VPB) pair with the
 lowest total standby power per corner, bit held, on the grid `plane.step` over VNB 0 .. -0.4 V and
-VPB - VDD 0 .. 0.4 V at nominal supply (check `bias_plane`).
+VPB - VDD 0 .. 0.4 V at nominal supply (`make bias-plane`, in the report).
 
 | id | limit | value |
 |---|---|---|
@@ -468,7 +468,7 @@ them.
 | `bench.compare` | bench | 8.3 | `fig:flop_clkq`, `fig:flop_standby`, `fig:drive_delay` | beside the kit: ours PEX, kit PEX, kit SPICE in the same bench |
 | `bench.device` | bench | 8.4 | `device_bench` | Ids-Vgs family of nfet_01v8 in the isolated pwell, drain/source/body currents, tt and ss |
 | `bench.bias_sweep` | bench | 8.5 | `bias_report` | offset sweep 0..0.4 V, every flop beside kit sdfxtp_1/edfxtp_1: leakage, clock-to-Q, energy, PDP, well diodes |
-| `bench.bias_plane` | bench | 8.5 | `bias_plane` | lowest total standby (VNB, VPB) pair per corner, bit held |
+| `bench.bias_plane` | bench | 8.5 | `bias_report` | lowest total standby (VNB, VPB) pair per corner, bit held |
 | `bench.retention` | bench | 8.7 | `retention_tt_025C`, `retention_tt_100C`, `retention_ss_100C`, `retention_ff` | data-retention voltage over local mismatch, 200 samples per corner and state, fixed seed |
 | `bench.sleep_point` | bench | 8.8 | `sleep_point_tt_025C_1v80`, `sleep_point_ss_100C_1v60` | sleep point per corner at the lowest power per held bit with the retention margin |
 | `bench.bank_sleep` | bench | 8.8 | `bank_sleep` | the bank's sleep power beside 64 kit sdfxtp_1 at their best reduced supply; entry/exit energy, break-even time |
