@@ -430,12 +430,15 @@ proc oxb::leak::copy {dut q tag vdd holds} {
     # a rounding-sized voltage: 1e-7 A of noise proportional to VNB)
     append d "V${tag}_inb ${tag}_nb ${tag}_nbc 0\n"
     append d "X$tag [lmap p $pins {dict get $map $p}] [dict get $dut sub]\n"
+    # the well diodes, each on VPB through a sense source of its own
+    # (bias/wells.tcl: read at the cathode); the anode of the pwell diode on
+    # the VNB source's side of the DUT's own 0 V source
+    set sense {}
     if {[dict get $dut wells] ne ""} {
-        # each diode behind a 0 V source of its own (its current), from VPB
         set g [dict get $dut wells]
-        append d "V${tag}_wps ${tag}_pb ${tag}_ps 0\nV${tag}_wpw ${tag}_pb ${tag}_pw 0\n"
-        append d [oxb::wells::spice ${tag} [dict merge $g {pw_area 0}] VSUBS ${tag}_nb ${tag}_ps]
-        append d [oxb::wells::spice ${tag} [dict merge $g {dnw_area 0}] VSUBS ${tag}_nb ${tag}_pw]
+        append d [oxb::wells::spice $tag $g VSUBS ${tag}_nb ${tag}_pb]
+        set sense [oxb::wells::sources $tag $g]
+        foreach k {dn pw} { if {![dict exists $sense $k]} { error "[dict get $dut dut]: no $k well diode (bias/wells.tcl)" } }
     }
     # every net the state decides that drives a gate (inputs and supplies
     # aside), and the outputs, is a .nodeset; those of them that only the
@@ -455,7 +458,7 @@ proc oxb::leak::copy {dut q tag vdd holds} {
     }
     foreach o [dict keys $want] { if {$o ni [lmap c $checks {lindex $c 0}]} { error "internal: $o is not read back" } }
     append d ".nodeset [join $ns { }]\n"
-    return [dict create tag $tag deck $d checks $checks state $state nnodeset [llength $ns]]
+    return [dict create tag $tag deck $d checks $checks state $state nnodeset [llength $ns] sense $sense]
 }
 
 # The deck's control lines for one operating point: our copies' bodies at
@@ -473,7 +476,7 @@ proc oxb::leak::op_lines {k vdd copies vnb vpb} {
     foreach cp $copies {
         set t [string tolower [dict get $cp tag]]
         set vs [list i(v${t}_pwr) i(v${t}_inb) i(v${t}_pb)]
-        if {[dict get $cp wells] ne ""} { lappend vs i(v${t}_wps) i(v${t}_wpw) }
+        foreach {k src} [dict get $cp sense] { lappend vs i([string tolower $src]) }
         foreach ch [dict get $cp checks] { lappend vs v([lindex $ch 1]) }
         foreach v $vs { append c "print $v\n" }
     }
@@ -535,9 +538,10 @@ proc oxb::leak::point {vals k cp vdd} {
     }}
     set r [dict create ip [expr {-[apply $get $vals $k i(v${t}_pwr)]}] in [expr {-[apply $get $vals $k i(v${t}_inb)]}] \
                        ib [expr {-[apply $get $vals $k i(v${t}_pb)]}] ips 0.0 ipw 0.0 bad {}]
-    if {[dict get $cp wells] ne ""} {
+    if {[llength [dict get $cp sense]]} {
         # out of VNB: the DUT's own and the pwell diode's reverse current
-        dict set r ips [apply $get $vals $k i(v${t}_wps)]; dict set r ipw [apply $get $vals $k i(v${t}_wpw)]
+        dict set r ips [apply $get $vals $k i([string tolower [dict get $cp sense dn]])]
+        dict set r ipw [apply $get $vals $k i([string tolower [dict get $cp sense pw]])]
         dict set r in [expr {[dict get $r in] + [dict get $r ipw]}]
     }
     foreach ch [dict get $cp checks] {
@@ -552,8 +556,9 @@ proc oxb::leak::point {vals k cp vdd} {
 # standby power (W) at VNB = vnb, VPB = vpb: with the well diodes and without
 proc oxb::leak::power {p vdd vnb vpb} {
     dict with p {}
-    set with [expr {$vdd*$ip + abs($vnb)*$in + $vpb*$ib}]
+    # the DUT's own currents, then its diodes' power (bias/wells.tcl)
     set without [expr {$vdd*$ip + abs($vnb)*($in - $ipw) + $vpb*($ib - $ips - $ipw)}]
+    set with [expr {$without + [oxb::wells::power $ips $ipw $vnb $vpb]}]
     return [list $with $without]
 }
 
@@ -630,7 +635,7 @@ proc oxb::leak::header {corner duts offsets holds} {
     append h "# each DUT twice (state 0 and 1) with its own VPWR/VGND/VNB/VPB sources in one ngspice session; one op per offset, each\n"
     append h "#   started from .nodeset values of the state (switch-level, bias/leak.tcl), the first offset solved again after the last (equal);\n"
     append h "#   after every op Q and the latch nets read back: a 1 >= [spec::value func.high_level] VDD, a 0 <= [spec::value func.low_level] VDD (SPEC.md 5.4)\n"
-    append h "# well diodes (bias/wells.tcl, sky130_fd_pr__model__parasitic__diode_ps2dn VSUBS->VPB, _pw2dn VNB->VPB):\n"
+    append h "# well diodes (bias/wells.tcl, sky130_fd_pr__model__parasitic__diode_ps2dn VSUBS->VPB, _pw2dn VNB->VPB, each read at its\n#   cathode through a sense source of its own):\n"
     foreach d $duts {
         if {[dict get $d wells] eq ""} continue
         dict with d {}

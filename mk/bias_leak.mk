@@ -1,7 +1,8 @@
 # bias_leak.mk -- the static half of the offset sweep (SPEC.md 8.5) and the
 # leakage gates (SPEC.md 8.6): standby by DC operating point, the stored state
 # confirmed at every point (bias/leak.tcl), and the (VNB, VPB) pair of lowest
-# standby per flop (bias/plane.tcl).  Stage checks of `make test`.
+# standby per flop (bias/plane.tcl).  The leak checks are in stage checks of
+# `make test`; the plane's are not.
 #
 #   make bias-leak    bias_leak_<corner> at the corners of SPEC.md 4.1 and 4.3,
 #                     leak_monotonic_<corner> at those of 4.1, the unit test
@@ -39,12 +40,13 @@ LEAK_DEPS := $(LEAK_SRC) $(LEAK_PEX) $(LEAK_MAGS) $(MB)/pex/oxb_cfg_tile.pex.spi
              $(MB)/mag/oxb_cfg_tile.mag $(MACRO_CELLS:%=$(B)/mag/%.mag) $(KIT_SPICE)
 PLANE_DEPS := bias/plane.tcl $(LEAK_SRC) $(LEAK_PEX) $(LEAK_MAGS)
 
-# in make test (stage checks): the leak runs and gates, the unit test and the
-# plane (CPU time on this machine: the leak runs ~60 s a corner, the plane
-# ~75 s a corner)
+# in make test (stage checks): the leak runs and gates and the unit test
+# (CPU time on this machine, 2 cores: the leak runs ~60 s a corner).  The plane
+# (~75 CPU s a corner) is not: `make bias-plane`, and `make bias-sweep` through
+# its files (mk/bias.mk; SPEC.md 8.5)
 LEAK_RUN_CHECKS  := $(LEAK_CORNERS:%=bias_leak_%) $(CORNERS:%=leak_monotonic_%) leak_unit
 PLANE_CHECKS     := $(LEAK_CORNERS:%=bias_plane_%) bias_plane
-BIAS_LEAK_CHECKS := $(LEAK_RUN_CHECKS) $(PLANE_CHECKS)
+BIAS_LEAK_CHECKS := $(LEAK_RUN_CHECKS)
 
 # one ngspice session per corner; the leak file is written only when every
 # point was solved with its state held (the earlier one removed first)
