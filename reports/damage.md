@@ -7,10 +7,26 @@ that check passes.  A copy that did not build, or a tool that failed, is a faile
 
 | case | gate | kind | side | limit | value | check | verdict |
 |---|---|---|---|---|---|---|---|
+| bias_hold_weak_inside | held bit through the bias transition (SPEC.md 8.6) | slave keeper weakened: held 1 lost at a reverse offset | inside | hold.offset 0.4 V: Q never crosses hold.mid_rail x VDD | oxb__sdfxtp_1, keeper pull-up supply through 0.52 MOhm, 1 MOhm keeper-node leak to VNB: held 1 lost only at 0.45 V | bias_hold_tt_025C_1v80 | passes (measured 0.451) |
+| bias_hold_weak_past | held bit through the bias transition (SPEC.md 8.6) | slave keeper weakened: held 1 lost at a reverse offset | past | hold.offset 0.4 V: Q never crosses hold.mid_rail x VDD | oxb__sdfxtp_1, keeper pull-up supply through 0.575 MOhm, 1 MOhm keeper-node leak to VNB: held 1 lost at 0.35 V | bias_hold_tt_025C_1v80 | caught (measured 0.350) |
+| bias_hold_one_corner_inside | held bit through the bias transition (SPEC.md 8.6) | one flop fails at one corner, every other netlist passes | inside | hold.offset 0.4 V: Q never crosses hold.mid_rail x VDD | oxb__sdfrtp_1, 40 kOhm keeper-node leak to VNB, at tt: held 1 lost only at 0.62 V | bias_hold_tt_025C_1v80 | passes (measured 0.623) |
+| bias_hold_one_corner_past | held bit through the bias transition (SPEC.md 8.6) | one flop fails at one corner, every other netlist passes | past | hold.offset 0.4 V: Q never crosses hold.mid_rail x VDD | oxb__sdfrtp_1, 40 kOhm keeper-node leak to VNB, at ss: held 1 lost at 0.125 V | bias_hold_ss_100C_1v60 | caught (measured 0.125) |
+| leak_rise_tt_025C_1v80_inside | VPWR leakage falls with reverse offset | a flop's VPWR current at one step of bias.gate_offsets | inside | leak.rises <= 0 (SPEC.md 8.6) | a resistor VPWR-VNB inside oxb__sdfxtp_1's PEX netlist adding 0.97 x the smallest fall of its I(VPWR) (state 0, 0.15 -> 0.2 V, unedited run) per step: it still falls | leak_monotonic_tt_025C_1v80 | passes |
+| leak_rise_tt_025C_1v80_past | VPWR leakage falls with reverse offset | a flop's VPWR current at one step of bias.gate_offsets | past | leak.rises <= 0 (SPEC.md 8.6) | the resistor adding 1.03 x that fall per step: that step alone rises | leak_monotonic_tt_025C_1v80 | caught |
+| leak_rise_ss_100C_1v60_inside | VPWR leakage falls with reverse offset | a flop's VPWR current at one step of bias.gate_offsets | inside | leak.rises <= 0 (SPEC.md 8.6) | a resistor VPWR-VNB inside oxb__sdfxtp_1's PEX netlist adding 0.97 x the smallest fall of its I(VPWR) (state 0, 0.15 -> 0.2 V, unedited run) per step: it still falls | leak_monotonic_ss_100C_1v60 | passes |
+| leak_rise_ss_100C_1v60_past | VPWR leakage falls with reverse offset | a flop's VPWR current at one step of bias.gate_offsets | past | leak.rises <= 0 (SPEC.md 8.6) | the resistor adding 1.03 x that fall per step: that step alone rises | leak_monotonic_ss_100C_1v60 | caught |
+| bias_report_source_inside | reports/bias.md is current | a source of the sweep changed | inside | sources equal to those the report was made from | the sources as committed | bias_report | passes |
+| bias_report_source_past | reports/bias.md is current | a source of the sweep changed | past | sources equal to those the report was made from | one comment line added to bias/wells.tcl | bias_report | caught |
+| bias_report_no_hash | reports/bias.md is current | a report with no sources hash | past | the report names its sources | the hash line removed from reports/bias.md | bias_report | caught |
 | bodies_nfet_on_vgnd_inside | bodies | nfet body (isolated pwell) tied to a rail | inside | nfet bodies on VNB only | a p-tap in the pwell reaching the VNB strap: mcon, met1 down over the nfet source, via1 onto the strap | oxb__inv_1.bodies | passes |
 | bodies_nfet_on_vgnd_past | bodies | nfet body (isolated pwell) tied to a rail | past | nfet bodies on VNB only | the same p-tap joined on li1 to the nfet source (VGND) | oxb__inv_1.bodies | caught |
 | bodies_pfet_on_vpwr_inside | bodies | pfet body (nwell) tied to a rail | inside | pfet bodies on VPB only | an n-tap in the bottom nwell strip (joined to the pfet nwell through dnwell) reaching the VPB strap through mcon and via1 | oxb__inv_1.bodies | passes |
 | bodies_pfet_on_vpwr_past | bodies | pfet body (nwell) tied to a rail | past | pfet bodies on VPB only | an n-tap in the pfet nwell above the pfet, under the li1 of the pfet source (VPWR) | oxb__inv_1.bodies | caught |
+| device_value_inside | device bench = committed report | one current of reports/device.md | inside | within 0.5 % of the larger value (or 1e-16 A) | tt_025C_1v80 VAN family, Vgs 0.2 V, VAN 0 V: Id x 1.004 in reports/device.md (0.40 % of the larger) | device_bench | passes (measured 0.40) |
+| device_value_past | device bench = committed report | one current of reports/device.md | past | within 0.5 % of the larger value (or 1e-16 A) | tt_025C_1v80 VAN family, Vgs 0.2 V, VAN 0 V: Id x 1.006 in reports/device.md (0.60 % of the larger) | device_bench | caught (measured 0.60) |
+| device_corner_past | device bench = committed report | one corner's tables of reports/device.md | past | within 0.5 % of the larger value (or 1e-16 A) | every current of both ss_100C_1v60 tables x 1.006 in reports/device.md, tt_025C_1v80 untouched | device_bench | caught (measured 0.60) |
+| device_ngspice_dead_past | device bench runs whole | ngspice killed during the ss_100C_1v60 session | past | every corner's session ends and writes every sweep | the ss_100C_1v60 deck runs a script that sends SIGKILL to its ngspice before quit | device_bench | caught |
+| device_compared_nothing_past | device bench compares something | tables compared | past | at least one number | the corner tables' headings written #### in reports/device.md and by bias/device.tcl: no table read on either side | device_bench | caught |
 | drc_li_space_inside | DRC li1 | li1 spacing (li.3) | inside | 0.17 um | A's li1 right edge 0.775 -> 0.81: 0.17 from Y's li1 (x 0.98) | oxb__inv_1.drc_magic, oxb__inv_1.drc_mr, oxb__inv_1.drc_feol | passes |
 | drc_li_space_past | DRC li1 | li1 spacing (li.3) | past | 0.17 um | A's li1 right edge 0.775 -> 0.815: 0.165 from Y's li1 | oxb__inv_1.drc_magic, oxb__inv_1.drc_mr, oxb__inv_1.drc_feol | caught |
 | drc_m1_space_inside | DRC met1 | met1 spacing (met1.2 / m1.2) | inside | 0.14 um | met1 pads x 0.30..0.55 and 0.69..0.95 (y 1.00..1.40): 0.14 apart | oxb__inv_1.drc_magic, oxb__inv_1.drc_mr, oxb__inv_1.drc_feol | passes |
