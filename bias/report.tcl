@@ -205,6 +205,39 @@ foreach k $corners {
         }
     }
     append o "\n"
+    # every number of the sweep, per stored state: the currents (pA) and the
+    # standby (pW), then clock-to-Q, energy per cycle and PDP
+    append o "Per stored state: I(VPWR) / I(VNB) / I(VPB) in pA (I(VNB) out of the cell, the others into it;\n"
+    append o "ours with the well diodes) and total standby in pW:\n\n"
+    append o "| DUT | model | Q | [join [lmap x $offsets {string cat $x " V"}] { | }] |\n|---|---|---|[string repeat ---| [llength $offsets]]\n"
+    foreach model {oxb_pex kit_pex kit_spice} {
+        foreach dut [rpt::duts $L $model] {
+            foreach st [lsort -unique [lmap r $L {expr {[dict get $r dut] eq $dut && [dict get $r model] eq $model ? [dict get $r state] : [continue]}}]] {
+                set row {}
+                foreach off $offsets {
+                    set sel [list dut $dut model $model state $st offset $off]
+                    lappend row "[rpt::f [rpt::get $L $sel i_vpwr_pA]] / [rpt::f [rpt::get $L $sel i_vnb_pA]] / [rpt::f [rpt::get $L $sel i_vpb_pA]]; [rpt::f [rpt::get $L $sel standby_pW]]"
+                }
+                append o "| $dut | $model | $st | [join $row { | }] |\n"
+            }
+        }
+    }
+    append o "\nClock-to-Q rise / fall (ns), energy per cycle (fJ), PDP (aJ: (energy x clock + standby) x mean clock-to-Q):\n\n"
+    append o "| DUT | model | [join [lmap x $offsets {string cat $x " V"}] { | }] |\n|---|---|[string repeat ---| [llength $offsets]]\n"
+    foreach model {oxb_pex kit_pex kit_spice} {
+        foreach dut [rpt::duts $D $model] {
+            set row {}
+            foreach off $offsets {
+                set sel [list dut $dut model $model offset $off]
+                set cr [rpt::get $D $sel clkq_rise_ns]; set cf [rpt::get $D $sel clkq_fall_ns]; set e [rpt::get $D $sel energy_fJ]
+                set st [rpt::standby $L $dut $model $off]
+                set pdp [expr {($e*1e-15*$clock_hz + $st*1e-12) * ($cr+$cf)/2.0*1e-9 * 1e18}]
+                lappend row "[format %.4f $cr] / [format %.4f $cf]; [format %.2f $e]; [format %.3f $pdp]"
+            }
+            append o "| $dut | $model | [join $row { | }] |\n"
+        }
+    }
+    append o "\n"
     set pl [string trim [dict get $plane $k]]
     if {$pl ne ""} { append o "Lowest total standby on the (VNB, VPB) grid (SPEC.md 8.5, bit held):\n\n```\n$pl\n```\n\n" }
 }
