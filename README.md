@@ -28,21 +28,16 @@ missing, after one `apt-get update`; no pip package is needed: the project's Pyt
 KLayout and imports only the standard library and `pya`), `tcl/versions.tcl` (every tool by name and
 exact version, and the kit's own record, against one table; writes `reports/versions.md`; a missing
 tool, another version or `PDK=nokit` stops with its name), then `make test`.  It passes with an
-empty `HOME`.  From a fresh clone on 2 cores (`taskset -c 0,1`, this machine, 2026-12-17) it took
-65.6 minutes, 458 passed (env 0.7, layout 0.3, drc 10.2, lvs 0.4, sim 3.5, views 32.1, pnr 1.2,
-macro 1.4, checks 1.6, damage 8.4, figures 5.7 min; a run an hour earlier, before the cells'
-benches took default tolerances: 64.7): over the 60-minute goal, so the figures `ci_time` and
-`damage_time` are listed unmet.  The same work took 42.6 minutes in the 2026-12-16 run of this
-machine (views 21.7, figures 2.4, damage 3.9 min): stages untouched since ran 1.4x (drc) to 2.4x
-(figures) longer, and the views stage alone has ranged from 13 to 33 minutes.
-What joining bodies by drawn metal only changed, each part re-run alone on the same 2 cores
-(`make -j2`, CPU seconds): added, the 101101 shift bench at tt and ss (68 s) and the damage groups
-of the slice, the bank, the block and C3 (181 s); changed, the slice's function bench (152 -> 39 s,
-ngspice's default tolerances), the body-check contexts (76 -> 74 s), the slice/bank/block LVS and
-body extractions (11 -> 6 s), the label-free layouts no longer built (19 s), the inv_1 body damage
-group (33 -> 37 s): in all +113 CPU s, about 1 minute of the 2-core run (+2 minutes of the damage
-stage, -2 of macro and layout).  The cells' function benches then took ngspice's default tolerances
-too (sim stage 262 -> 205 s wall on 2 cores), so the change costs about nothing in all.
+empty `HOME`.  CI time (SPEC.md 10.1: 60 minutes on 2 cores) is over budget.  A fresh clone on
+6 cores of this machine (`taskset -c 2-7`, 2026-12-17, with a 2-core run beside it) took 26.3
+minutes, 510 passed, 8,003 CPU s: CPU / 2 = 66.7 minutes, a lower bound of the 2-core wall time
+(listed as an estimate).  CPU s per stage: env 58, layout 32, drc 1,078, lvs 42, sim 459, views
+3,269, pnr 86, macro 144, checks 748, damage 1,530, figures 557.  The specification and block
+timing added ~25 CPU s; the body-bias gates (leakage 210, held bit 170, device bench 40,
+self-tests 15) ~460 CPU s in stage checks and their damage groups ~420 CPU s (leakage 276, held
+bit ~90, device ~60); the rest is this machine's load (before these changes the same run took
+4,364 CPU s with nothing else running, 458 checks).  Before them a fresh clone took 47.1 minutes
+on 2 pinned cores of an idle machine and 65.6 on a loaded one.
 Each stage prints its wall time and writes its CPU time (`build/results/stage-*.time`); the
 CI-time figure is the run's wall time on 2 cores, else its CPU time / 2.
 
@@ -252,7 +247,11 @@ itself, the verdict scripts, the sealed tools, the environment checks and the fi
 self-tests.  The P&R block (`pnr/`) uses every logic cell, with a CTS tree, and its merged layout
 passes DRC (three decks), LVS and the body check, both on a netlist in which bodies are joined only
 by drawn metal, and OpenSTA at both corners of SPEC.md 7.3 with no violation (`pnr/README.md`); the macro `oxb_cfg8x8` passes its own 16 checks (`macro/`), the 101101 shift
-bench on the slice's PEX among them.  The unmet list (SPEC.md 10.2) is printed by every run.
+bench on the slice's PEX among them.  The body-bias benches of SPEC.md 8.4-8.6 run: the device
+bench, standby by operating point at three corners with the VPWR-leakage gates, the held bit
+through the bias transition on every flop and the slice, and the offset sweep's report
+(`reports/bias.md`, `make bias-sweep`).  The unmet list (SPEC.md 10.2) is printed by every run:
+today 7 figures not met, 2 estimated, 47 items not built.
 
 Open, and known:
 - Our flops are slower than the kit's on like-for-like PEX (clock-to-Q 1.2-1.4x at the light load)
