@@ -31,7 +31,9 @@ tool, another version or `PDK=nokit` stops with its name), then `make test`.  It
 empty `HOME`.  CI time (SPEC.md 10.1: 60 minutes on 2 cores) is over budget.  A fresh clone on
 6 cores of this machine (`taskset -c 2-7`, 2026-12-17, with a 2-core run beside it) took 26.3
 minutes, 510 passed, 8,003 CPU s: CPU / 2 = 66.7 minutes, a lower bound of the 2-core wall time
-(listed as an estimate).  CPU s per stage: env 58, layout 32, drc 1,078, lvs 42, sim 459, views
+(listed as an estimate); a clone pinned to 2 cores beside it had spent 44.4 minutes on its first
+eight stages (views 27.7, drc 9.2) with checks, damage and figures (~25 minutes of CPU / 2) to
+go: about 70 minutes.  CPU s per stage of the 6-core run: env 58, layout 32, drc 1,078, lvs 42, sim 459, views
 3,269, pnr 86, macro 144, checks 748, damage 1,530, figures 557.  The specification and block
 timing added ~25 CPU s; the body-bias gates (leakage 210, held bit 170, device bench 40,
 self-tests 15) ~460 CPU s in stage checks and their damage groups ~420 CPU s (leakage 276, held
