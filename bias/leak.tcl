@@ -570,6 +570,36 @@ proc oxb::leak::power {p vdd vnb vpb} {
 # Newton iteration grow with the square of the transistor count, so a few
 # smaller circuits cost less than one whole even with the model library read
 # for each.  Returns a list of {file copies}.
+# One ngspice session: the circuits of duts in turn (oxb::leak::circuits,
+# parts per state), an op at every {vnb vpb} of points, then at the first
+# again (an op does not follow the previous one: the two must agree).  Deck
+# <work>/<name>.spice, log <name>.log.  Returns {values copies seconds}: the
+# printed values, every copy with op0 (the index of its first op), ngspice's
+# wall seconds.  what/script: the deck's title.
+proc oxb::leak::session {corner duts work vdd points what script name {parts 1}} {
+    set d "* oxbiasscan $what, $corner: the circuits of $script in turn\n"
+    append d [oxb::control]
+    # digits enough for the steps between offsets (ngspice prints 6)
+    append d "set numdgt=10\n"
+    set copies {}
+    set k 0
+    foreach c [oxb::leak::circuits $corner $duts $work $parts] {
+        lassign $c f cps
+        append d "source $f\n[oxb::leak::op_options]"
+        foreach p [concat $points [lrange $points 0 0]] {
+            append d [oxb::leak::op_lines $k $vdd $cps {*}$p]
+            incr k
+        }
+        append d "remcirc\n"
+        lappend copies {*}[lmap cp $cps {dict set cp op0 [expr {$k - [llength $points] - 1}]}]
+    }
+    append d ".endc\n.end\n"
+    set h [open $work/$name.spice w]; puts -nonewline $h $d; close $h
+    set ts [clock milliseconds]
+    set vals [oxb::leak::run $work/$name.spice $work/$name.log]
+    return [list $vals $copies [expr {([clock milliseconds] - $ts)/1000.0}]]
+}
+
 proc oxb::leak::circuits {corner duts work {parts 1}} {
     set vdd [dict get [oxb::corner $corner] vdd]
     set holds [oxb::leak::hold_levels $::oxb::leak::root]
@@ -774,28 +804,9 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set work [file normalize [file rootname $out]]
         file mkdir $work
         set duts [oxb::leak::duts $root $work]
-        set d "* oxbiasscan standby by operating point, $corner: the circuits of bias/leak.tcl in turn\n"
-        append d [oxb::control]
-        # digits enough for the steps between offsets (ngspice prints 6)
-        append d "set numdgt=10\n"
-        set copies {}
-        set k 0
-        foreach c [oxb::leak::circuits $corner $duts $work] {
-            lassign $c f cps
-            append d "source $f\n[oxb::leak::op_options]"
-            # every offset, then the first again
-            foreach off [concat $offsets [lindex $offsets 0]] {
-                append d [oxb::leak::op_lines $k $vdd $cps [expr {-$off}] [expr {$vdd + $off}]]
-                incr k
-            }
-            append d "remcirc\n"
-            lappend copies {*}[lmap cp $cps {dict set cp op0 [expr {$k - [llength $offsets] - 1}]}]
-        }
-        append d ".endc\n.end\n"
-        set h [open $work/leak.spice w]; puts -nonewline $h $d; close $h
-        set ts [clock milliseconds]
-        set vals [oxb::leak::run $work/leak.spice $work/leak.log]
-        set secs [expr {([clock milliseconds] - $ts)/1000.0}]
+        set points [lmap off $offsets {list [expr {-$off}] [expr {$vdd + $off}]}]
+        lassign [oxb::leak::session $corner $duts $work $vdd $points \
+            "standby by operating point" bias/leak.tcl leak] vals copies secs
     } err]} {
         puts "FAIL $corner: $err"; exit 1
     }

@@ -58,25 +58,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set work [file normalize [file rootname $out]]
         file mkdir $work
         set duts [oxb::leak::duts $root $work flops]
-        set d "* oxbiasscan (VNB, VPB) plane, $corner: the circuits of bias/plane.tcl in turn\n"
-        append d [oxb::control] "set numdgt=10\n"
-        set copies {}
-        set k 0
-        foreach c [oxb::leak::circuits $corner $duts $work $oxb::plane::parts] {
-            lassign $c f cps
-            append d "source $f\n[oxb::leak::op_options]"
-            foreach p [concat $grid [lrange $grid 0 0]] {
-                append d [oxb::leak::op_lines $k $vdd $cps {*}$p]
-                incr k
-            }
-            append d "remcirc\n"
-            lappend copies {*}[lmap cp $cps {dict set cp op0 [expr {$k - [llength $grid] - 1}]}]
-        }
-        append d ".endc\n.end\n"
-        set h [open $work/plane.spice w]; puts -nonewline $h $d; close $h
-        set ts [clock milliseconds]
-        set vals [oxb::leak::run $work/plane.spice $work/plane.log]
-        set secs [expr {([clock milliseconds] - $ts)/1000.0}]
+        lassign [oxb::leak::session $corner $duts $work $vdd $grid \
+            "(VNB, VPB) plane" bias/plane.tcl plane $oxb::plane::parts] vals copies secs
     } err]} {
         puts "FAIL $corner: $err"; exit 1
     }
