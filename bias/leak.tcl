@@ -387,11 +387,33 @@ proc oxb::leak::duts {root work {which all}} {
 #   pins (pin -> node), checks {{label node level} ...} read back after
 #   each op, outs (pin list of the stored bits), state name
 # level 0/1: the net's value in the state; node: the ngspice vector name.
-proc oxb::leak::copy {dut q tag vdd holds} {
+#
+# opts (the sleep benches, bias/sleep.tcl and bias/retention.tcl):
+#   inputs {regexp level ...}: every input pin's level from the first
+#          pattern it matches (0, 1, q: the held bit, nq: its complement),
+#          instead of the hold levels above
+#   rails  {gnd G nb N pb P}: the copy's VGND, VNB, VPB sources are 0 V
+#          from the shared nodes G, N, P (one `alter` moves every copy)
+proc oxb::leak::copy {dut q tag vdd holds {opts {}}} {
     set ckt [oxb::leak::netlist [dict get $dut file] [dict get $dut sub]]
     set pins [dict get $ckt pins]
     set fixed [dict create VPWR 1 VGND 0]
-    if {[dict get $dut kind] eq "slice"} {
+    if {[dict exists $opts inputs]} {
+        set want {}
+        foreach p $pins {
+            if {$p in {VPWR VGND VNB VPB}} continue
+            if {[regexp {^Q[0-9]*$} $p]} { dict set want $p $q; continue }
+            set lv ""
+            foreach {re l} [dict get $opts inputs] { if {[regexp $re $p]} { set lv $l; break } }
+            switch -- $lv {
+                0 - 1 { dict set fixed $p $lv }
+                q     { dict set fixed $p $q }
+                nq    { dict set fixed $p [expr {1 - $q}] }
+                default { error "[dict get $dut dut]: no sleep level for pin $p" }
+            }
+        }
+        set state [expr {[dict get $dut kind] eq "slice" ? ($q ? "all1" : "all0") : $q}]
+    } elseif {[dict get $dut kind] eq "slice"} {
         set want {}
         foreach p $pins {
             if {[regexp {^Q[0-9]+$} $p]} { dict set want $p $q }
@@ -423,7 +445,12 @@ proc oxb::leak::copy {dut q tag vdd holds} {
     }
     set d "* [dict get $dut dut] [dict get $dut model], state $state\n"
     # node 0 is the VPWR rail (oxb::leak::circuits): sources relative to it
-    append d "V${tag}_pwr ${tag}_pwr 0 0\nV${tag}_gnd ${tag}_gnd 0 [expr {-$vdd}]\nV${tag}_nb ${tag}_nb 0 [expr {-$vdd}]\nV${tag}_pb ${tag}_pb 0 0\n"
+    if {[dict exists $opts rails]} {
+        set r [dict get $opts rails]
+        append d "V${tag}_pwr ${tag}_pwr 0 0\nV${tag}_gnd ${tag}_gnd [dict get $r gnd] 0\nV${tag}_nb ${tag}_nb [dict get $r nb] 0\nV${tag}_pb ${tag}_pb [dict get $r pb] 0\n"
+    } else {
+        append d "V${tag}_pwr ${tag}_pwr 0 0\nV${tag}_gnd ${tag}_gnd 0 [expr {-$vdd}]\nV${tag}_nb ${tag}_nb 0 [expr {-$vdd}]\nV${tag}_pb ${tag}_pb 0 0\n"
+    }
     # the DUT's VNB current through a 0 V source of its own: the VNB source's
     # own current is useless once a pw2dn diode hangs on it (the kit's model
     # puts a series resistance of ~1e-9 ohm on the anode; current = huge G x
@@ -576,14 +603,15 @@ proc oxb::leak::power {p vdd vnb vpb} {
 # <work>/<name>.spice, log <name>.log.  Returns {values copies seconds}: the
 # printed values, every copy with op0 (the index of its first op), ngspice's
 # wall seconds.  what/script: the deck's title.
-proc oxb::leak::session {corner duts work vdd points what script name {parts 1}} {
+# opts: passed to oxb::leak::circuits (the sleep benches: a reduced supply)
+proc oxb::leak::session {corner duts work vdd points what script name {parts 1} {opts {}}} {
     set d "* oxbiasscan $what, $corner: the circuits of $script in turn\n"
     append d [oxb::control]
     # digits enough for the steps between offsets (ngspice prints 6)
     append d "set numdgt=10\n"
     set copies {}
     set k 0
-    foreach c [oxb::leak::circuits $corner $duts $work $parts] {
+    foreach c [oxb::leak::circuits $corner $duts $work $parts $opts] {
         lassign $c f cps
         append d "source $f\n[oxb::leak::op_options]"
         foreach p [concat $points [lrange $points 0 0]] {
@@ -600,8 +628,11 @@ proc oxb::leak::session {corner duts work vdd points what script name {parts 1}}
     return [list $vals $copies [expr {([clock milliseconds] - $ts)/1000.0}]]
 }
 
-proc oxb::leak::circuits {corner duts work {parts 1}} {
-    set vdd [dict get [oxb::corner $corner] vdd]
+# opts: vdd (the supply of the decks, not the corner's: a sleep supply) and
+# copy (oxb::leak::copy's opts)
+proc oxb::leak::circuits {corner duts work {parts 1} {opts {}}} {
+    set vdd [expr {[dict exists $opts vdd] ? [dict get $opts vdd] : [dict get [oxb::corner $corner] vdd]}]
+    set copts [expr {[dict exists $opts copy] ? [dict get $opts copy] : {}}]
     set holds [oxb::leak::hold_levels $::oxb::leak::root]
     # DUT indices into parts groups, largest first onto the lightest group
     set sized {}
@@ -637,7 +668,7 @@ proc oxb::leak::circuits {corner duts work {parts 1}} {
             set copies {}
             foreach i [lsort -integer $grp] {
                 set dut [lindex $duts $i]
-                set cp [oxb::leak::copy $dut $q d${i}s$q $vdd $holds]
+                set cp [oxb::leak::copy $dut $q d${i}s$q $vdd $holds $copts]
                 append d [dict get $cp deck]
                 lappend copies [dict merge $dut $cp]
             }

@@ -21,12 +21,15 @@ proc oxb::read_corners {prefix} {
 namespace eval oxb {
     variable corners [oxb::read_corners corner]
     variable bench_corners [oxb::read_corners bcorner]
+    # corners only the sleep benches run (SPEC.md 4.3, scorner.*)
+    variable sleep_corners [oxb::read_corners scorner]
     variable bias_offsets [split [::spec::value bias.offsets] ,]
 }
 proc oxb::deepest_bias {} { variable bias_offsets; return [lindex $bias_offsets end] }
 proc oxb::corner {name} {
-    variable corners; variable bench_corners
+    variable corners; variable bench_corners; variable sleep_corners
     if {[dict exists $corners $name]} { return [dict get $corners $name] }
     if {[dict exists $bench_corners $name]} { return [dict get $bench_corners $name] }
-    error "unknown corner '$name'; corners are: [dict keys $corners] (bench corners: [dict keys $bench_corners])"
+    if {[dict exists $sleep_corners $name]} { return [dict get $sleep_corners $name] }
+    error "unknown corner '$name'; corners are: [dict keys $corners] (bench corners: [dict keys $bench_corners]; sleep corners: [dict keys $sleep_corners])"
 }

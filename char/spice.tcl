@@ -24,6 +24,32 @@ proc oxb::deck_header {corner netlist {extra ""}} {
     return $d
 }
 
+# The model lines of section <sec> of the kit's combined library, read from
+# the kit's file at run time: its .param lines and its continuous/ parameter
+# and model files of transistors and diodes; not its legacy discrete models
+# (corners/, rescap/: RF devices, vpp caps, SONOS, SRAM), nor its bipolar,
+# resistor and capacitor models, which no cell or bench of ours uses and
+# whose loading is most of a session's 5-8 s.  A device missing here stops
+# ngspice (unknown subcircuit): the benches fail, they do not run short.
+# tests/models_unit.tcl compares a flop's operating point with the full
+# section's.
+proc oxb::model_lines {sec} {
+    set dir $::env(PDK_ROOT)/$::env(PDK)/libs.tech/combined
+    set lib $dir/sky130.lib.spice
+    if {![file exists $lib]} { error "model library $lib is missing" }
+    set h [open $lib]; set t [read $h]; close $h
+    if {![regexp "\n\.lib $sec\n(.*?)\n\.endl $sec\n" $t -> body]} { error "no section $sec in $lib" }
+    set out ""; set inc 0
+    foreach l [split $body \n] {
+        if {[regexp {^\.param } $l]} { append out $l\n; continue }
+        if {[regexp {^\.include\s+(continuous/(parameters_\S+|models_(global|fet|diodes))\.spice)$} $l -> f]} {
+            append out ".include $dir/$f\n"; incr inc
+        }
+    }
+    if {$inc != 6} { error "section $sec of $lib: $inc of the 6 continuous files expected (parameters fet/res/cap, models global/fet/diodes)" }
+    return $out
+}
+
 # Opening of every .control block.  ngspice runs its device models on two
 # OpenMP threads unless told otherwise (OMP_NUM_THREADS does not change it);
 # measured on a 1-arc cell: same wall time on one thread, half the CPU, so a

@@ -105,6 +105,13 @@ of 8.6 judge the first five (0 .. 0.2 V):
 |---|---|---|
 | `bcorner.tt_100C_1v80` | typical, 100 C, 1.80 V: the hot point of the offset sweep | = tt,100,1.80 - |
 
+4.4 Sleep corners: corners that only the sleep benches (8.7, 8.8) run, beside tt 25 C, tt 100 C
+and ss 100 C (value as in 4.1; the mismatch section is the model section's `_mm` twin):
+
+| id | limit | value |
+|---|---|---|
+| `scorner.ff_n40C_1v95` | fast, -40 C, 1.95 V: the fast corner of retention | = ff,-40,1.95 - |
+
 ## 5. Cell sign-off gates
 
 A cell is done when all of these pass in `make test`, from source.
@@ -319,16 +326,55 @@ bias generator is taken to give), on every flop's PEX netlist and on the slice: 
 | `hold.ramp_fast` | fast body ramp | = 1e-8 s |
 | `hold.mid_rail` | Q stays on its side of this part of VDD | = 0.5 xVDD |
 
-8.7 Retention (to build): the data-retention voltage of every flop (PEX, well diodes) at tt 25 C,
-tt 100 C, ss 100 C and ff, at zero and the chosen bias, over local mismatch (the kit's `tt_mm`,
-`ss_mm`, `ff_mm` sections), a fixed seed and at least 200 samples per corner and state; the sleep
-supply is the worst sample plus at least 50 mV.
+8.7 Retention (`bias/retention.tcl`): a flop keeps its bit at a reduced supply, clock stopped
+low, inputs at their isolation levels (SCE 0, DE 0, RESET_B 1) with D and SCD at the complement
+of the bit (the worse sense), PEX with well diodes, over local mismatch: every transistor's
+threshold shift drawn from the kit's mismatch model of the corner's `_mm` section (`tt_mm`,
+`ss_mm`, `ff_mm`: its nominal and its one-deviation value read from the kit, the draws ours, fixed
+seed).  A sample holds at a point when the operating point started from the state keeps Q and
+the latch nets on their sides (5.4 levels).  Its retention voltage is the lowest supply on the
+`retention.step` grid at which it holds (`make retention`, every flop of ours and the kit's
+`sdfxtp_1`, zero and sleep bias, reports/sleep.md).  Gate (checks `retention_<corner>`, every
+sleep corner): every sample of every flop of ours, each state, holds at VPWR_sleep less
+`retention.margin`, at zero bias and at the sleep bias; the kit's `sdfxtp_1` likewise at its own
+sleep point.
 
-8.8 Sleep (to build): the sleep point per corner (VPWR_sleep, VNB, VPB) at the lowest power per
-held bit with that margin; the entry/exit sequence verified on the extracted slice with well diodes
-at every corner of 8.7, then a clean shift; the bank's sleep power beside 64 kit `sdfxtp_1`
-sleeping at their own best reduced supply; entry/exit energy and break-even time; a Liberty at the
-tt sleep point.
+| id | limit | value |
+|---|---|---|
+| `retention.samples` | Monte Carlo samples per flop, corner and stored state | = 200 count |
+| `retention.seed` | seed of the draws | = 20261217 - |
+| `retention.margin` | sleep supply above the worst sample's retention voltage | = 0.05 V |
+| `retention.step` | supply grid of the retention voltage | = 0.01 V |
+
+8.8 Sleep (`bias/sleep.tcl`).  The sleep point of each sleep corner is VPWR_sleep, VNB, VPB:
+VPWR_sleep the worst retention voltage of 8.7 (all our flops, zero and sleep bias) plus
+`retention.margin`, and the (VNB, VPB) of the `plane.step` grid (VNB 0 .. -0.4 V, VPB - VPWR
+0 .. 0.4 V) with the lowest standby of the slice there, inputs at their isolation levels (all
+data 0).  The kit's `sdfxtp_1` sleeps at its own best: its worst retention voltage plus the
+margin, VNB = 0 (its pwell is the substrate), the best VPB of the same grid.  Checks
+`sleep_point_<corner>`: the point is the one the rules give (supply from the retention report,
+bias the plane's minimum).  The bank's sleep power (check `bank_sleep`): 16 slices, the service
+row's cells and the macro's well diodes from its drawn areas, at nominal, at the best bias at
+nominal supply and at the sleep point, beside 64 kit `sdfxtp_1` with their nwell diodes, at
+nominal and at their sleep point; the energy to enter and leave sleep and the break-even time.
+The entry/exit sequence (checks `sleep_seq_<corner>`, tt and ss in `make test`): on the
+extracted slice with well diodes, Q = 0 and 1 in every bit, clock stopped low, inputs to their
+isolation levels, VPWR ramped to VPWR_sleep, then the bodies to the sleep bias, held, the bodies
+back, VPWR back, then a clean shift.  A Liberty at the tt sleep point (`lib/oxbiasscan_sleep_tt.lib`,
+leakage per state; check `sta_read_sleep`).
+
+| id | limit | value |
+|---|---|---|
+| `sleep.tt_025C_1v80` | sleep point: VPWR_sleep, VNB, VPB | = 0.35,-0.4,0.45 V |
+| `sleep.tt_100C_1v80` | sleep point: VPWR_sleep, VNB, VPB | = 0.35,0,0.35 V |
+| `sleep.ss_100C_1v60` | sleep point: VPWR_sleep, VNB, VPB | = 0.40,0,0.40 V |
+| `sleep.ff_n40C_1v95` | sleep point: VPWR_sleep, VNB, VPB | = 0.35,-0.4,0.45 V |
+| `ksleep.tt_025C_1v80` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.35,0,0.35 V |
+| `ksleep.tt_100C_1v80` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.35,0,0.35 V |
+| `ksleep.ss_100C_1v60` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.40,0,0.40 V |
+| `ksleep.ff_n40C_1v95` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.35,0,0.35 V |
+| `seq.supply_ramp` | VPWR ramp between nominal and VPWR_sleep (a regulator's fastest) | = 1e-6 s |
+| `seq.bias_ramp` | body ramp between zero and the sleep bias (a bias pump's fastest) | = 1e-6 s |
 
 8.9 Independent Liberty bench (to build): a bench sharing no code with `char/` re-measures every
 Liberty entry type of every cell at both corners; delays, transitions, CLK->Q within 3 %,
