@@ -71,6 +71,8 @@ include mk/bias_hold.mk
 # bias-sweep` only; its unit test is check bias_sweep_selftest (mk/bias.mk)
 include mk/bias_sweep.mk
 include mk/bias_leak.mk
+# sleep mode (SPEC.md 8.7, 8.8): retention, sleep point, bank sleep power
+include mk/sleep.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
@@ -79,8 +81,9 @@ include mk/bias_leak.mk
 ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
               $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS) $(SPEC_CHECKS) \
               $(BIAS_CHECKS) $(BIAS_LEAK_CHECKS) \
-              $(DEVICE_CHECKS) $(HOLD_CHECKS)
+              $(DEVICE_CHECKS) $(HOLD_CHECKS) $(SLEEP_CHECKS)
 CHECKS_pnr   := $(PNR_CHECKS)
+CHECKS_sleep := $(SLEEP_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)
 CHECKS_damage := $(DAMAGE_CHECKS)
 CHECKS_spec  := $(SPEC_CHECKS)
@@ -92,7 +95,7 @@ VIEW_CHECKS_char := arc $(CORNERS:%=lib_equal_%)
 VIEW_CHECKS_xor  := xor_kit
 run_checks = $(strip \
   $(if $(filter view,$(1)),$(addprefix $(3).,$(VIEW_CHECKS_$(2))),\
-  $(if $(filter pnr macro damage spec,$(1)),$(CHECKS_$(1)),\
+  $(if $(filter pnr macro damage spec sleep,$(1)),$(CHECKS_$(1)),\
   $(if $(3),$(addprefix $(3).,$(CELL_CHECKS)),\
   $(if $(filter all,$(1)),$(filter-out $(EQUAL_CHECKS),$(ALL_CHECKS)),$(ALL_CHECKS))))))
 RUN_CHECKS = $(call run_checks,$(RUN),$(VIEW),$(CELL))

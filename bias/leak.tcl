@@ -390,8 +390,9 @@ proc oxb::leak::duts {root work {which all}} {
 #
 # opts (the sleep benches, bias/sleep.tcl and bias/retention.tcl):
 #   inputs {regexp level ...}: every input pin's level from the first
-#          pattern it matches (0, 1, q: the held bit, nq: its complement),
-#          instead of the hold levels above
+#          pattern it matches (0, 1, q: the held bit, nq: its complement;
+#          out: an output of a cell that stores nothing), instead of the
+#          hold levels above
 #   rails  {gnd G nb N pb P}: the copy's VGND, VNB, VPB sources are 0 V
 #          from the shared nodes G, N, P (one `alter` moves every copy)
 proc oxb::leak::copy {dut q tag vdd holds {opts {}}} {
@@ -406,6 +407,7 @@ proc oxb::leak::copy {dut q tag vdd holds {opts {}}} {
             set lv ""
             foreach {re l} [dict get $opts inputs] { if {[regexp $re $p]} { set lv $l; break } }
             switch -- $lv {
+                out   { }
                 0 - 1 { dict set fixed $p $lv }
                 q     { dict set fixed $p $q }
                 nq    { dict set fixed $p [expr {1 - $q}] }
@@ -430,6 +432,7 @@ proc oxb::leak::copy {dut q tag vdd holds {opts {}}} {
     }
     foreach p $pins {
         if {$p in {VPWR VGND VNB VPB} || [dict exists $fixed $p] || [dict exists $want $p]} continue
+        if {[dict exists $opts inputs]} continue
         error "[dict get $dut dut] ([dict get $dut model]): no level for pin $p"
     }
     if {[catch {oxb::leak::state $ckt $fixed $want} st]} { error "[dict get $dut dut] ([dict get $dut model]) state $state: $st" }
@@ -628,8 +631,8 @@ proc oxb::leak::session {corner duts work vdd points what script name {parts 1} 
     return [list $vals $copies [expr {([clock milliseconds] - $ts)/1000.0}]]
 }
 
-# opts: vdd (the supply of the decks, not the corner's: a sleep supply) and
-# copy (oxb::leak::copy's opts)
+# opts: vdd (the supply of the decks, not the corner's: a sleep supply),
+# copy (oxb::leak::copy's opts) and lean (1: oxb::lean_header's models)
 proc oxb::leak::circuits {corner duts work {parts 1} {opts {}}} {
     set vdd [expr {[dict exists $opts vdd] ? [dict get $opts vdd] : [dict get [oxb::corner $corner] vdd]}]
     set copts [expr {[dict exists $opts copy] ? [dict get $opts copy] : {}}]
@@ -653,7 +656,7 @@ proc oxb::leak::circuits {corner duts work {parts 1} {opts {}}} {
         foreach grp $groups {
             if {![llength $grp]} continue
             set files [lsort -unique [lmap i $grp {dict get [lindex $duts $i] file}]]
-            set d [oxb::deck_header $corner [lindex $files 0] [lrange $files 1 end]]
+            set d [expr {[dict exists $opts lean] && [dict get $opts lean] ? [oxb::lean_header $corner [lindex $files 0] [lrange $files 1 end]] : [oxb::deck_header $corner [lindex $files 0] [lrange $files 1 end]]}]
             # The header's shared supplies are not used: every copy has its
             # own.  Node 0 is the VPWR rail, every other source given
             # relative to it (VGND and the substrate at -VDD): the extracted

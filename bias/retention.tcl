@@ -26,16 +26,20 @@
 # SPEC.md 5.4); an op that does not converge from there holds nothing.
 # Well diodes (bias/wells.tcl) hang on the bias sources.
 #
-#   tclsh bias/retention.tcl gate <root> <corner> <out>
-#       every flop of ours, retention.samples samples per state, at the
-#       corner's sleep point (sleep.<corner>: VPWR_sleep, VNB, VPB) less
-#       retention.margin, at zero bias and at the sleep bias: every sample
-#       must hold (check retention_<corner>).  Writes <out> (one line per
-#       DUT, state and bias) and prints PASS/FAIL.
-#   tclsh bias/retention.tcl drv <root> <corner> <out> [dut ...]
+#   tclsh bias/retention.tcl gate <root> <corner> <dut> <out>
+#       one DUT (a flop of ours or the kit's sdfxtp_1), retention.samples
+#       samples per state, at its sleep point (sleep.<corner>, the kit's
+#       ksleep.<corner>: VPWR_sleep, VNB, VPB) less retention.margin, at zero
+#       bias and at the sleep bias; <out>: a line per state and bias
+#   tclsh bias/retention.tcl judge <root> <corner> <dir>
+#       check retention_<corner>: every DUT's <dir>/<dut>.txt, every sample
+#       held; the last line printed is the verdict
+#   tclsh bias/retention.tcl drv <root> <corner> <dut> <out>
 #       the retention voltage of every sample (the lowest supply of the grid
-#       retention.step at which it holds), every flop of ours and the kit's
-#       sdfxtp_1, zero and sleep bias (`make retention`, reports/sleep.md)
+#       retention.step at and above which it holds), zero and sleep bias
+#       (`make retention`)
+#   tclsh bias/retention.tcl report <root> - <out> <drv files> -- <sources>
+#       reports/retention.txt (`make retention`; check retention_report)
 namespace eval oxb::ret {
     # the isolation levels of SPEC.md 8.7: pattern -> level (q: the held bit,
     # nq: its complement)
@@ -59,7 +63,9 @@ proc oxb::ret::devices {file sub} {
         set tk [regexp -all -inline {\S+} $l]
         if {[string toupper [string index $l 0]] ne "X"} continue
         set m [lindex $tk 5]
-        if {![regexp {^sky130_fd_pr__(nfet_01v8|pfet_01v8_hvt|pfet_01v8|nfet_01v8_lvt)$} $m]} { error "$sub: [lindex $tk 0] is a $m: no mismatch model known here" }
+        # special_nfet_01v8 (the kit's cells): its mismatch sits on its
+        # model card's vth0, not on delvto: read as sigma 0, not varied
+        if {![regexp {^sky130_fd_pr__(nfet_01v8|pfet_01v8_hvt|special_nfet_01v8)$} $m]} { error "$sub: [lindex $tk 0] is a $m: no mismatch model known here" }
         lappend out [list [string tolower [lindex $tk 0]] $m]
     }
     if {![llength $out]} { error "no transistor in $sub ($file)" }
@@ -76,11 +82,10 @@ proc oxb::ret::param {inst dev} {
 # Two sessions: AGAUSS(a,b,c) := a, then a + b/c (one deviation).
 proc oxb::ret::sigmas {corner duts work} {
     set c [oxb::corner $corner]
-    set lib $::env(PDK_ROOT)/$::env(PDK)/libs.tech/combined/sky130.lib.spice
     set vals {}
     foreach {k f} {0 {a} 1 {a+b/c}} {
         set d "* oxbiasscan: the kit's mismatch sigma of every device, [dict get $c lib]_mm (bias/retention.tcl)\n"
-        append d ".func agauss(a,b,c) {$f}\n.lib $lib [dict get $c lib]_mm\n"
+        append d ".func agauss(a,b,c) {$f}\n[oxb::model_lines [dict get $c lib]_mm]"
         foreach f [lsort -unique [lmap dut $duts {dict get $dut file}]] { append d ".include $f\n" }
         set pr ""
         set i 0
@@ -141,71 +146,366 @@ proc oxb::ret::sample {sig draws i} {
     return [lmap s $sig x $g {expr {[lindex $s 0] + [lindex $s 1]*$x}}]
 }
 
-# One session for one DUT at corner: copies holding 0 and 1 (own draws),
-# for every sample its supply points {vpwr vnb vpb}: pts, a dict sample ->
-# points (sample 0: the nominal device).  Returns dict "sample state" ->
-# list of {vpwr vnb vpb held why}.
-proc oxb::ret::run {corner dut sig nsamp seed work pts {vns ""}} {
-    set c [oxb::corner $corner]
+# One ngspice session for one DUT at corner.  reqs: a list of requests
+# {sample state vpwr vnb vpb} (sample 0: the nominal devices).  One circuit
+# per supply and state: the DUT's copy holding the state, its .nodeset
+# values at that supply (a 0 net at VGND, not below it), loaded in turn;
+# within it, for each sample, the draws set by `alter`, then an op per point.
+# Returns a dict "sample state vpwr vnb vpb" -> {held why}.
+proc oxb::ret::run {corner dut sig nsamp seed work reqs} {
     set devs [oxb::ret::devices [dict get $dut file] [dict get $dut sub]]
     if {[llength $devs] != [llength $sig]} { error "[dict get $dut dut]: [llength $devs] devices, [llength $sig] sigmas" }
     variable inputs
     set holds [oxb::leak::hold_levels $::oxb::leak::root]
-    # nodesets at the scale of the lowest supply asked (a 0 net below VGND
-    # by less than that supply: still inside the state's basin)
-    if {$vns eq ""} { set vns 0.3 }
-    set d [oxb::deck_header $corner [dict get $dut file]]
-    set n [regsub "VPWR VPWR 0 \[^\n\]*\nVGND VGND 0 0\nVNB VNB 0 0\nVPB VPB 0 \[^\n\]*\nVSUBS VSUBS 0 0\n" $d \
-        "* node 0 is VPWR; every other rail relative to it\nVGR gndr 0 -1\nVNBR nbr 0 -1\nVPBR pbr 0 0\nVSUBS VSUBS gndr 0\nVLV0 lv0 gndr 0\nVLV1 lv1 0 0\n" d]
-    if {$n != 1} { error "oxb::deck_header no longer ends with the sources this bench replaces" }
-    set copies {}
-    foreach q {0 1} {
-        set cp [oxb::leak::copy $dut $q m$q $vns $holds [dict create inputs $inputs rails {gnd gndr nb nbr pb pbr}]]
-        append d [dict get $cp deck]
-        lappend copies $cp
-    }
     set draws {}
     foreach q {0 1} { dict set draws $q [oxb::ret::normals [oxb::ret::seed $seed [dict get $dut dut] $q] [expr {$nsamp*[llength $sig]}]] }
-    append d [oxb::control] [oxb::leak::op_options]
-    set k 0; set index {}
-    for {set i 0} {$i <= $nsamp} {incr i} {
-        foreach q {0 1} {
-            foreach dv $devs v [oxb::ret::sample $sig [dict get $draws $q] $i] {
-                append d "alter [oxb::ret::param xm$q $dv] = [format %.6g $v]\n"
+    # requests by circuit (supply, state), then by sample
+    set groups {}
+    foreach r $reqs {
+        lassign $r i q v vnb vpb
+        if {$i < 0 || $i > $nsamp} { error "sample $i is not one of 0..$nsamp" }
+        dict lappend groups [list [format %.6g $v] $q] $r
+    }
+    file mkdir $work
+    set name [dict get $dut dut]
+    set sd "* oxbiasscan retention of $name at $corner (bias/retention.tcl): one circuit per supply and state\n"
+    append sd [oxb::control] "set numdgt=8\n"
+    set k 0; set index {}; set copies {}; set g 0
+    foreach key [lsort -index 0 -real [dict keys $groups]] {
+        lassign $key v q
+        set d [oxb::lean_header $corner [dict get $dut file]]
+        set n [regsub "VPWR VPWR 0 \[^\n\]*\nVGND VGND 0 0\nVNB VNB 0 0\nVPB VPB 0 \[^\n\]*\nVSUBS VSUBS 0 0\n" $d \
+            "* node 0 is VPWR; every other rail relative to it\nVGR gndr 0 [expr {-$v}]\nVNBR nbr 0 [expr {-$v}]\nVPBR pbr 0 0\nVSUBS VSUBS gndr 0\nVLV0 lv0 gndr 0\nVLV1 lv1 0 0\n" d]
+        if {$n != 1} { error "oxb::deck_header no longer ends with the sources this bench replaces" }
+        set cp [oxb::leak::copy $dut $q m$q $v $holds [dict create inputs $inputs rails {gnd gndr nb nbr pb pbr}]]
+        append d [dict get $cp deck] ".end\n"
+        set f $work/${name}_c$g.spice
+        set h [open $f w]; puts -nonewline $h $d; close $h
+        append sd "source $f\n[oxb::leak::op_options]option klu\n"
+        set bys {}
+        foreach r [dict get $groups $key] { dict lappend bys [lindex $r 0] $r }
+        foreach i [lsort -integer [dict keys $bys]] {
+            foreach dv $devs x [oxb::ret::sample $sig [dict get $draws $q] $i] {
+                append sd "alter [oxb::ret::param xm$q $dv] = [format %.6g $x]\n"
+            }
+            foreach r [dict get $bys $i] {
+                lassign $r - - - vnb vpb
+                append sd "echo @op $k\n" [format "alter VGR dc = %.6g\nalter VNBR dc = %.6g\nalter VPBR dc = %.6g\nop\n" [expr {-$v}] [expr {$vnb - $v}] [expr {$vpb - $v}]]
+                foreach ch [dict get $cp checks] { append sd "print v([lindex $ch 1])\n" }
+                append sd "destroy all\n"
+                lappend index [list $k $r $cp]
+                incr k
             }
         }
-        if {![dict exists $pts $i]} continue
-        foreach p [dict get $pts $i] {
-            lassign $p v vnb vpb
-            append d "echo @op $k\n" [format "alter VGR dc = %.6g\nalter VNBR dc = %.6g\nalter VPBR dc = %.6g\nop\n" [expr {-$v}] [expr {$vnb - $v}] [expr {$vpb - $v}]]
-            foreach cp $copies { foreach ch [dict get $cp checks] { append d "print v([lindex $ch 1])\n" } }
-            append d "destroy all\n"
-            lappend index [list $k $i $p]
-            incr k
-        }
+        append sd "remcirc\n"
+        incr g
     }
-    append d ".endc\n.end\n"
-    set f $work/[dict get $dut dut].spice
-    set h [open $f w]; puts -nonewline $h $d; close $h
-    set vals [oxb::leak::run $f $work/[dict get $dut dut].log]
+    append sd ".endc\n.end\n"
+    set f $work/$name.spice
+    set h [open $f w]; puts -nonewline $h $sd; close $h
+    set vals [oxb::leak::run $f $work/$name.log]
     set hi [spec::value func.high_level]; set lo [spec::value func.low_level]
     set out {}
     foreach x $index {
-        lassign $x k i p
-        set v [lindex $p 0]
-        foreach q {0 1} cp $copies {
-            set held 1; set why ""
-            if {![dict exists $vals $k]} { set held 0; set why "no op" } elseif {[dict exists $vals $k fallback]} { set held 0; set why "no convergence" } else {
-                foreach ch [dict get $cp checks] {
-                    lassign $ch net node lv
-                    set nn "v([string tolower $node])"
-                    if {![dict exists $vals $k $nn]} { set held 0; set why "no value of $net"; break }
-                    set x [expr {[dict get $vals $k $nn] + $v}]
-                    if {($lv && $x < $hi*$v) || (!$lv && $x > $lo*$v)} { set held 0; set why [format "%s %.3g V" $net $x]; break }
+        lassign $x k r cp
+        set v [lindex $r 2]
+        set held 1; set why ""
+        if {![dict exists $vals $k]} { set held 0; set why "no op" } elseif {[dict exists $vals $k fallback]} { set held 0; set why "no convergence from the state" } else {
+            foreach ch [dict get $cp checks] {
+                lassign $ch net node lv
+                set nn "v([string tolower $node])"
+                if {![dict exists $vals $k $nn]} { set held 0; set why "no value of $net"; break }
+                set y [expr {[dict get $vals $k $nn] + $v}]
+                if {($lv && $y < $hi*$v) || (!$lv && $y > $lo*$v)} { set held 0; set why [format "%s at %.3g V" $net $y]; break }
+            }
+        }
+        dict set out $r [list $held $why]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- the points
+# a sleep point (spec value sleep.<corner> or ksleep.<corner>):
+# dict v vnb vpb (V above VGND)
+proc oxb::ret::point {id} {
+    set l [split [spec::value $id] ,]
+    if {[llength $l] != 3 || [llength [lmap x $l {expr {[string is double -strict $x] ? 1 : [continue]}}]] != 3} {
+        error "$id is '[spec::value $id]': not VPWR_sleep,VNB,VPB"
+    }
+    lassign $l v vnb vpb
+    if {$v <= 0 || $vnb > 0 || $vpb < $v} { error "$id: VPWR_sleep $v V, VNB $vnb V, VPB $vpb V is no reverse-bias sleep point" }
+    return [dict create v $v vnb $vnb vpb $vpb]
+}
+# the two biases of a DUT at supply v: zero, and the sleep point's (VNB
+# as it is, VPB the same distance above the supply)
+proc oxb::ret::biases {pt v} {
+    return [list zero [list 0.0 $v] sleep [list [dict get $pt vnb] [expr {$v + [dict get $pt vpb] - [dict get $pt v]}]]]
+}
+# the DUTs: every flop of ours (oxb_pex) and the kit's sdfxtp_1 (kit_pex),
+# each with the id of its sleep point
+proc oxb::ret::duts {root work corner {only ""}} {
+    set out {}
+    foreach d [oxb::leak::duts $root $work flops] {
+        if {[dict get $d model] eq "kit_pex" && [dict get $d dut] ne "sky130_fd_sc_hd__sdfxtp_1"} continue
+        if {$only ne "" && [dict get $d dut] ni $only} continue
+        dict set d point [expr {[dict get $d model] eq "kit_pex" ? "ksleep.$corner" : "sleep.$corner"}]
+        lappend out $d
+    }
+    if {$only ne "" && [llength $out] != [llength $only]} { error "unknown DUT among '$only' (flops of ours and sky130_fd_sc_hd__sdfxtp_1)" }
+    return $out
+}
+
+# The retention voltage of every sample, state and bias of dut: the lowest
+# point of the retention.step grid at and above which it holds, a full pass on
+# the coarse grid (vmin .. vmax), then retention.step points above its
+# highest coarse failure.  Returns a dict "state bias" -> list (sample 0..n)
+# of {drv flag}: flag "" , "<" (held at vmin: drv is at most vmin) or ">"
+# (not held at vmax).
+proc oxb::ret::drv {corner dut sig nsamp seed work pt} {
+    variable coarse; variable vmin; variable vmax
+    set step [spec::value retention.step]
+    set nf [expr {int(round($coarse/$step))}]
+    if {abs($nf*$step - $coarse) > 1e-9} { error "retention.step $step V does not divide the coarse step $coarse V" }
+    set grid {}
+    for {set v $vmin} {$v <= $vmax + 1e-9} {set v [expr {$v + $coarse}]} { lappend grid [expr {round($v*1000)/1000.0}] }
+    set reqs {}
+    for {set i 0} {$i <= $nsamp} {incr i} {
+        foreach q {0 1} { foreach v $grid { foreach {b bv} [oxb::ret::biases $pt $v] { lappend reqs [list $i $q $v {*}$bv] } } }
+    }
+    set r1 [oxb::ret::run $corner $dut $sig $nsamp $seed $work/coarse $reqs]
+    # the highest coarse failure of each sample/state/bias
+    set hf {}
+    set reqs {}
+    for {set i 0} {$i <= $nsamp} {incr i} {
+        foreach q {0 1} {
+            foreach b {zero sleep} {
+                set f ""
+                foreach v $grid {
+                    set bv [dict get [oxb::ret::biases $pt $v] $b]
+                    if {![lindex [dict get $r1 [list $i $q $v {*}$bv]] 0]} { set f $v }
+                }
+                dict set hf "$i $q $b" $f
+                if {$f eq "" || $f >= [lindex $grid end] - 1e-9} continue
+                for {set k 1} {$k < $nf} {incr k} {
+                    set v [expr {round(($f + $k*$step)*1000)/1000.0}]
+                    lappend reqs [list $i $q $v {*}[dict get [oxb::ret::biases $pt $v] $b]]
                 }
             }
-            dict lappend out "$i $q" [list {*}$p $held $why]
+        }
+    }
+    set r2 [expr {[llength $reqs] ? [oxb::ret::run $corner $dut $sig $nsamp $seed $work/fine $reqs] : {}}]
+    set out {}
+    for {set i 0} {$i <= $nsamp} {incr i} {
+        foreach q {0 1} {
+            foreach b {zero sleep} {
+                set f [dict get $hf "$i $q $b"]
+                if {$f eq ""} { dict lappend out "$q $b" [list [lindex $grid 0] <]; continue }
+                if {$f >= [lindex $grid end] - 1e-9} { dict lappend out "$q $b" [list [lindex $grid end] >]; continue }
+                set d [expr {$f + $coarse}]
+                for {set k 1} {$k < $nf} {incr k} {
+                    set v [expr {round(($f + $k*$step)*1000)/1000.0}]
+                    if {![lindex [dict get $r2 [list $i $q $v {*}[dict get [oxb::ret::biases $pt $v] $b]]] 0]} { set d [expr {$v + $step}] }
+                }
+                dict lappend out "$q $b" [list [expr {round($d*1000)/1000.0}] ""]
+            }
         }
     }
     return $out
+}
+# the worst (highest) retention voltage of a list of {drv flag}: {drv flag
+# index}; a ">" (not held at the top of the grid) is worse than any number
+proc oxb::ret::worst {l} {
+    set best ""; set i 0
+    foreach x $l {
+        lassign $x d f
+        set key [expr {$f eq ">" ? 1e9 : $d}]
+        if {$best eq "" || $key > [lindex $best 3]} { set best [list $d $f $i $key] }
+        incr i
+    }
+    return [lrange $best 0 2]
+}
+
+# ---------------------------------------------------------------- files
+# a drv file: dict "state bias" -> list of {drv flag}, and dut, model, corner
+proc oxb::ret::read_drv {file} {
+    set h [open $file]; set t [read $h]; close $h
+    set out [dict create]
+    foreach l [split $t \n] {
+        if {![string match "drv *" $l]} continue
+        if {[catch {dict create {*}[lrange $l 1 end]} r] || ![dict exists $r dut state bias samples]} { error "$file: not a drv line: [string range $l 0 80]" }
+        foreach k {dut model corner} { dict set out $k [dict get $r $k] }
+        dict set out data "[dict get $r state] [dict get $r bias]" [dict get $r samples]
+    }
+    if {![dict exists $out data]} { error "$file holds no drv line" }
+    return $out
+}
+
+# the gate of one DUT at corner: every sample, state and bias at its sleep
+# supply less retention.margin; returns the lines of its result file
+proc oxb::ret::gate {root corner dut work} {
+    set n [spec::value retention.samples]
+    set seed [spec::value retention.seed]
+    set margin [spec::value retention.margin]
+    set sig [dict get [oxb::ret::sigmas $corner [list $dut] $work] [dict get $dut dut]]
+    set pt [oxb::ret::point [dict get $dut point]]
+    set v [expr {round(([dict get $pt v] - $margin)*1e6)/1e6}]
+    set reqs {}
+    for {set i 1} {$i <= $n} {incr i} { foreach q {0 1} { foreach {b bv} [oxb::ret::biases $pt $v] { lappend reqs [list $i $q $v {*}$bv] } } }
+    set r [oxb::ret::run $corner $dut $sig $n $seed $work $reqs]
+    set lines {}
+    foreach q {0 1} {
+        foreach {b bv} [oxb::ret::biases $pt $v] {
+            set lost {}
+            for {set i 1} {$i <= $n} {incr i} {
+                lassign [dict get $r [list $i $q $v {*}$bv]] held why
+                if {!$held} { lappend lost "$i ($why)" }
+            }
+            lappend lines [list gate dut [dict get $dut dut] model [dict get $dut model] corner $corner point [dict get $dut point] \
+                state $q bias $b vpwr $v vnb [lindex $bv 0] vpb [lindex $bv 1] samples $n lost [llength $lost] first [lrange $lost 0 4]]
+        }
+    }
+    return $lines
+}
+# The judge of a corner: the result files of every DUT (files: dut -> file);
+# every DUT, state and bias judged on retention.samples samples at the
+# supply its point gives now.  Returns {PASS|FAIL lines}, the last line the
+# verdict's reason.
+proc oxb::ret::judge {corner files} {
+    set n [spec::value retention.samples]
+    set margin [spec::value retention.margin]
+    set out {}; set fails {}; set judged 0
+    dict for {d f} $files {
+        if {![file exists $f]} { lappend fails "$d: no result ([file tail $f]: its run failed, see its .log)"; continue }
+        set h [open $f]; set t [read $h]; close $h
+        set got 0
+        foreach l [split $t \n] {
+            if {[lindex $l 0] ne "gate"} continue
+            if {[catch {dict create {*}[lrange $l 1 end]} r] || ![dict exists $r dut state bias vpwr samples lost point]} { lappend fails "$d: unreadable line in [file tail $f]"; continue }
+            set want [expr {round(([dict get [oxb::ret::point [dict get $r point]] v] - $margin)*1e6)/1e6}]
+            if {abs([dict get $r vpwr] - $want) > 1e-9} { lappend fails "$d: judged at VPWR [dict get $r vpwr] V, but [dict get $r point] less retention.margin is $want V (a stale result)"; continue }
+            if {[dict get $r samples] != $n} { lappend fails "$d: [dict get $r samples] samples, retention.samples is $n"; continue }
+            incr got; incr judged
+            set w "$d state [dict get $r state], [dict get $r bias] bias at VPWR [dict get $r vpwr] V ([dict get $r point] less retention.margin $margin V)"
+            lappend out "$w: [dict get $r lost] of $n samples lost"
+            if {[dict get $r lost] > 0} { lappend fails "$w: [dict get $r lost] of $n samples lost, first [lindex [dict get $r first] 0]" }
+        }
+        if {$got != 4} { lappend fails "$d: [expr {$got}] state/bias sets in [file tail $f], 4 expected" }
+    }
+    if {![dict size $files] || !$judged} { return [list FAIL [concat $out [list "retention at $corner: nothing judged"]]] }
+    if {[llength $fails]} {
+        return [list FAIL [concat $out $fails [list "retention at $corner (SPEC.md 8.7): [llength $fails] of [dict size $files] DUTs' sets fail; first: [lindex $fails 0]"]]]
+    }
+    return [list PASS [concat $out [list "retention at $corner (SPEC.md 8.7): [dict size $files] flops ([join [dict keys $files] {, }]) x 2 states x 2 biases x $n samples, every sample held at its sleep supply less retention.margin ($margin V)"]]]
+}
+
+# ---------------------------------------------------------------- report
+# quantile q (0..1) of a sorted list of numbers (nearest rank)
+proc oxb::ret::quantile {sorted q} {
+    set n [llength $sorted]
+    set k [expr {max(0, min($n - 1, int(ceil($q*$n)) - 1))}]
+    return [lindex $sorted $k]
+}
+# reports/retention.txt from the drv files (files: list), with the sources'
+# hash in its first line
+proc oxb::ret::report {root files srcs} {
+    uplevel #0 [list source $root/tcl/srchash.tcl]
+    set o "[srchash::line $root $srcs]\n"
+    append o "# Retention voltage over local mismatch (SPEC.md 8.7)\n\n"
+    append o "Made by `make retention` (bias/retention.tcl drv, then report); check `retention_report` fails when its sources change.\n"
+    append o "[spec::value retention.samples] samples per flop, corner and stored state (seed [spec::value retention.seed]); the retention voltage of a sample: the lowest point\n"
+    append o "of the [spec::value retention.step] V grid at and above which it holds (clock stopped low, SCE 0, DE 0, RESET_B 1, D and SCD at the\n"
+    append o "complement of the bit).  Zero bias: VNB 0, VPB = VPWR; sleep bias: VNB and VPB - VPWR of the corner's sleep point\n"
+    append o "(sleep.<corner>; the kit: ksleep.<corner>).  Kit `sdfxtp_1`: its layout extracted by the same flow; its four\n"
+    append o "special_nfet_01v8 carry their mismatch on the model card, not varied here (its spread is understated: in its favour).\n"
+    append o "A < marks a value at the grid's lowest point (held there), > a sample not held at its highest.\n\n"
+    append o "| DUT | corner | state | bias | worst | worst sample | nominal | median | 90 % | 99 % | samples at or below 0.1 / 0.2 / 0.3 / 0.4 / 0.5 V |\n"
+    append o "|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach f $files {
+        set d [oxb::ret::read_drv $f]
+        foreach k [lsort [dict keys [dict get $d data]]] {
+            lassign $k q b
+            set l [dict get $d data $k]
+            set draws [lrange $l 1 end]
+            lassign [oxb::ret::worst $draws] w wf wi
+            set s [lsort -real [lmap x $draws {expr {[lindex $x 1] eq ">" ? 1e9 : [lindex $x 0]}}]]
+            set fmt {{v} {expr {$v >= 1e9 ? ">" : [format %.2f $v]}}}
+            set hist [lmap t {0.1 0.2 0.3 0.4 0.5} {llength [lmap x $s {expr {$x <= $t + 1e-9 ? 1 : [continue]}}]}]
+            append o "| `[dict get $d dut]` | [dict get $d corner] | $q | $b | [format %.2f $w]$wf | [expr {$wi + 1}] | [format %.2f [lindex $l 0 0]][lindex $l 0 1] | [apply $fmt [oxb::ret::quantile $s 0.5]] | [apply $fmt [oxb::ret::quantile $s 0.9]] | [apply $fmt [oxb::ret::quantile $s 0.99]] | [join $hist { / }] |\n"
+        }
+    }
+    return $o
+}
+
+# ---------------------------------------------------------------- main
+proc oxb::ret::main {argv} {
+    lassign $argv mode root corner
+    set root [file normalize $root]
+    set ::oxb::leak::root $root
+    foreach f {char/corners.tcl char/spice.tcl bias/wells.tcl} { uplevel #0 [list source $root/$f] }
+    switch -- $mode {
+        gate {
+            # tclsh bias/retention.tcl gate <root> <corner> <dut> <out>
+            lassign [lrange $argv 3 end] dutname out
+            set work [file normalize [file rootname $out]]
+            file mkdir $work
+            set dut [lindex [oxb::ret::duts $root $work $corner $dutname] 0]
+            set lines [oxb::ret::gate $root $corner $dut $work]
+            set h [open $out.tmp w]; puts $h [join $lines \n]; close $h
+            file rename -force $out.tmp $out
+            puts "done: $dutname at $corner, [llength $lines] state/bias sets"
+            return 0
+        }
+        judge {
+            # tclsh bias/retention.tcl judge <root> <corner> <dir>
+            set dir [lindex $argv 3]
+            set work [file normalize $dir/judge]
+            set files {}
+            foreach d [oxb::ret::duts $root $work $corner] { dict set files [dict get $d dut] $dir/[dict get $d dut].txt }
+            lassign [oxb::ret::judge $corner $files] v lines
+            foreach l [lrange $lines 0 end-1] { puts $l }
+            puts "$v [lindex $lines end]"
+            return [expr {$v eq "PASS" ? 0 : 1}]
+        }
+        drv {
+            # tclsh bias/retention.tcl drv <root> <corner> <dut> <out>
+            lassign [lrange $argv 3 end] dutname out
+            set n [spec::value retention.samples]
+            set seed [spec::value retention.seed]
+            set work [file normalize [file rootname $out]]
+            file mkdir $work
+            set duts [oxb::ret::duts $root $work $corner $dutname]
+            set dut [lindex $duts 0]
+            set sig [dict get [oxb::ret::sigmas $corner $duts $work] $dutname]
+            set pt [oxb::ret::point [dict get $dut point]]
+            set r [oxb::ret::drv $corner $dut $sig $n $seed $work $pt]
+            set t "# retention voltage (bias/retention.tcl drv; SPEC.md 8.7) of $dutname at $corner: sample 0 the nominal devices, 1..$n mismatch draws (seed $seed);\n"
+            append t "# per state and bias (zero; sleep: VNB [dict get $pt vnb] V, VPB - VPWR [expr {[dict get $pt vpb] - [dict get $pt v]}] V of [dict get $dut point]): {drv flag}, flag < held at the grid's lowest point, > not held at its highest\n"
+            foreach k [lsort [dict keys $r]] {
+                lassign $k q b
+                set w [oxb::ret::worst [lrange [dict get $r $k] 1 end]]
+                append t "drv dut $dutname model [dict get $dut model] corner $corner state $q bias $b worst [lindex $w 0][lindex $w 1] samples [list [dict get $r $k]]\n"
+            }
+            set h [open $out.tmp w]; puts -nonewline $h $t; close $h
+            file rename -force $out.tmp $out
+            puts "PASS retention voltage of $dutname at $corner: [expr {$n+1}] samples x 2 states x 2 biases"
+            return 0
+        }
+        report {
+            # tclsh bias/retention.tcl report <root> - <out> <drv files...> -- <sources...>
+            set out [lindex $argv 3]
+            set rest [lrange $argv 4 end]
+            set k [lsearch -exact $rest --]
+            if {$k < 0} { error "report: no -- before the sources" }
+            set o [oxb::ret::report $root [lrange $rest 0 $k-1] [lrange $rest $k+1 end]]
+            set h [open $out.tmp w]; puts -nonewline $h $o; close $h
+            file rename -force $out.tmp $out
+            puts "PASS $out written from [expr {$k}] retention files"
+            return 0
+        }
+        default { puts "usage: tclsh bias/retention.tcl gate|judge|drv|report <root> <corner> ..."; return 2 }
+    }
+}
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {oxb::ret::main $argv} st]} { puts "FAIL [lindex $argv 0] [lindex $argv 2]: $st"; exit 1 }
+    exit $st
 }

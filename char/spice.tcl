@@ -27,7 +27,8 @@ proc oxb::deck_header {corner netlist {extra ""}} {
 # The model lines of section <sec> of the kit's combined library, read from
 # the kit's file at run time: its .param lines and its continuous/ parameter
 # and model files of transistors and diodes; not its legacy discrete models
-# (corners/, rescap/: RF devices, vpp caps, SONOS, SRAM), nor its bipolar,
+# (corners/, rescap/: RF devices, vpp caps, SONOS, SRAM; but the
+# special_nfet_01v8 and special_pfet_01v8_hvt the kit's cells use), nor its bipolar,
 # resistor and capacitor models, which no cell or bench of ours uses and
 # whose loading is most of a session's 5-8 s.  A device missing here stops
 # ngspice (unknown subcircuit): the benches fail, they do not run short.
@@ -39,15 +40,35 @@ proc oxb::model_lines {sec} {
     if {![file exists $lib]} { error "model library $lib is missing" }
     set h [open $lib]; set t [read $h]; close $h
     if {![regexp "\n\.lib $sec\n(.*?)\n\.endl $sec\n" $t -> body]} { error "no section $sec in $lib" }
-    set out ""; set inc 0
+    set out ""; set inc 0; set sp 0
     foreach l [split $body \n] {
         if {[regexp {^\.param } $l]} { append out $l\n; continue }
         if {[regexp {^\.include\s+(continuous/(parameters_\S+|models_(global|fet|diodes))\.spice)$} $l -> f]} {
             append out ".include $dir/$f\n"; incr inc
         }
+        # the kit's own cells use the legacy special_nfet_01v8 (and its
+        # pfet): its model and mismatch files, from the section's corner file
+        if {[regexp {^\.include\s+(corners/[a-z]+\.spice)$} $l -> cf]} {
+            set h [open $dir/$cf]; set ct [read $h]; close $h
+            foreach m [regexp -all -inline -line {^\.include "([^"]*sky130_fd_pr__special_(?:nfet_01v8|pfet_01v8_hvt)__[^"]*)"$} $ct] {
+                if {[string match .include* $m]} continue
+                append out ".include [file normalize [file join $dir corners $m]]\n"; incr sp
+            }
+        }
     }
     if {$inc != 6} { error "section $sec of $lib: $inc of the 6 continuous files expected (parameters fet/res/cap, models global/fet/diodes)" }
+    if {$sp != 4} { error "section $sec of $lib: $sp of the 4 special_nfet_01v8/special_pfet_01v8_hvt files expected" }
     return $out
+}
+
+# oxb::deck_header with the lean model lines of oxb::model_lines (section
+# sec, default the corner's own) in place of the whole library
+proc oxb::lean_header {corner netlist {extra ""} {sec ""}} {
+    if {$sec eq ""} { set sec [dict get [oxb::corner $corner] lib] }
+    set d [oxb::deck_header $corner $netlist $extra]
+    set n [regsub -line {^\.lib \S+ \S+$} $d [string trimright [oxb::model_lines $sec] \n] d]
+    if {$n != 1} { error "oxb::deck_header has no .lib line to replace" }
+    return $d
 }
 
 # Opening of every .control block.  ngspice runs its device models on two

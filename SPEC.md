@@ -110,7 +110,7 @@ and ss 100 C (value as in 4.1; the mismatch section is the model section's `_mm`
 
 | id | limit | value |
 |---|---|---|
-| `scorner.ff_n40C_1v95` | fast, -40 C, 1.95 V: the fast corner of retention | = ff,-40,1.95 - |
+| `scorner.ff_025C_1v95` | fast, 25 C, 1.95 V: the fast corner of retention (25 C: at -40 C the leakage currents sit below the solver's resolution) | = ff,25,1.95 - |
 
 ## 5. Cell sign-off gates
 
@@ -365,14 +365,14 @@ leakage per state; check `sta_read_sleep`).
 
 | id | limit | value |
 |---|---|---|
-| `sleep.tt_025C_1v80` | sleep point: VPWR_sleep, VNB, VPB | = 0.35,-0.4,0.45 V |
-| `sleep.tt_100C_1v80` | sleep point: VPWR_sleep, VNB, VPB | = 0.35,0,0.35 V |
-| `sleep.ss_100C_1v60` | sleep point: VPWR_sleep, VNB, VPB | = 0.40,0,0.40 V |
-| `sleep.ff_n40C_1v95` | sleep point: VPWR_sleep, VNB, VPB | = 0.35,-0.4,0.45 V |
-| `ksleep.tt_025C_1v80` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.35,0,0.35 V |
-| `ksleep.tt_100C_1v80` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.35,0,0.35 V |
-| `ksleep.ss_100C_1v60` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.40,0,0.40 V |
-| `ksleep.ff_n40C_1v95` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.35,0,0.35 V |
+| `sleep.tt_025C_1v80` | sleep point: VPWR_sleep, VNB, VPB | = 0.37,-0.2,0.37 V |
+| `sleep.tt_100C_1v80` | sleep point: VPWR_sleep, VNB, VPB | = 0.37,0,0.37 V |
+| `sleep.ss_100C_1v60` | sleep point: VPWR_sleep, VNB, VPB | = 0.47,0,0.47 V |
+| `sleep.ff_025C_1v95` | sleep point: VPWR_sleep, VNB, VPB | = 0.32,-0.2,0.32 V |
+| `ksleep.tt_025C_1v80` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.37,0,0.37 V |
+| `ksleep.tt_100C_1v80` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.37,0,0.37 V |
+| `ksleep.ss_100C_1v60` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.47,0,0.47 V |
+| `ksleep.ff_025C_1v95` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.32,0,0.32 V |
 | `seq.supply_ramp` | VPWR ramp between nominal and VPWR_sleep (a regulator's fastest) | = 1e-6 s |
 | `seq.bias_ramp` | body ramp between zero and the sleep bias (a bias pump's fastest) | = 1e-6 s |
 
