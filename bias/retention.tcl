@@ -239,7 +239,7 @@ proc oxb::ret::point {id} {
 # the two biases of a DUT at supply v: zero, and the sleep point's (VNB
 # as it is, VPB the same distance above the supply)
 proc oxb::ret::biases {pt v} {
-    return [list zero [list 0.0 $v] sleep [list [dict get $pt vnb] [expr {$v + [dict get $pt vpb] - [dict get $pt v]}]]]
+    return [list zero [list 0.0 $v] sleep [list [dict get $pt vnb] [expr {round(($v + [dict get $pt vpb] - [dict get $pt v])*1e6)/1e6}]]]
 }
 # the DUTs: every flop of ours (oxb_pex) and the kit's sdfxtp_1 (kit_pex),
 # each with the id of its sleep point
@@ -332,7 +332,7 @@ proc oxb::ret::read_drv {file} {
     set out [dict create]
     foreach l [split $t \n] {
         if {![string match "drv *" $l]} continue
-        if {[catch {dict create {*}[lrange $l 1 end]} r] || ![dict exists $r dut state bias samples]} { error "$file: not a drv line: [string range $l 0 80]" }
+        if {[catch {dict create {*}[lrange $l 1 end]} r] || [llength [lmap k {dut state bias samples} {expr {[dict exists $r $k] ? [continue] : $k}}]]} { error "$file: not a drv line: [string range $l 0 80]" }
         foreach k {dut model corner} { dict set out $k [dict get $r $k] }
         dict set out data "[dict get $r state] [dict get $r bias]" [dict get $r samples]
     }
@@ -380,7 +380,7 @@ proc oxb::ret::judge {corner files} {
         set got 0
         foreach l [split $t \n] {
             if {[lindex $l 0] ne "gate"} continue
-            if {[catch {dict create {*}[lrange $l 1 end]} r] || ![dict exists $r dut state bias vpwr samples lost point]} { lappend fails "$d: unreadable line in [file tail $f]"; continue }
+            if {[catch {dict create {*}[lrange $l 1 end]} r] || [llength [lmap k {dut state bias vpwr samples lost point} {expr {[dict exists $r $k] ? [continue] : $k}}]]} { lappend fails "$d: unreadable line in [file tail $f]"; continue }
             set want [expr {round(([dict get [oxb::ret::point [dict get $r point]] v] - $margin)*1e6)/1e6}]
             if {abs([dict get $r vpwr] - $want) > 1e-9} { lappend fails "$d: judged at VPWR [dict get $r vpwr] V, but [dict get $r point] less retention.margin is $want V (a stale result)"; continue }
             if {[dict get $r samples] != $n} { lappend fails "$d: [dict get $r samples] samples, retention.samples is $n"; continue }

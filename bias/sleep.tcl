@@ -16,13 +16,14 @@
 # dnwell/substrate model ps2dn stands in for it); their taps (no device) and
 # the taps' nwell are not counted.  The kit's VNB is the substrate: 0 V.
 #
-#   tclsh bias/sleep.tcl point <root> <corner> <out>
-#       check sleep_point_<corner>: at the corner's sleep point (sleep.<corner>)
+#   tclsh bias/sleep.tcl plane <root> <corner> <out>
 #       the bank's standby per bit over the plane.step grid of (VNB, VPB) at
-#       VPWR_sleep, at nominal supply, and the kit's at its own sleep supply
-#       (ksleep.<corner>); PASS when VPWR_sleep is the worst retention voltage
-#       of reports/retention.txt plus retention.margin and (VNB, VPB) the
-#       grid's minimum, for ours and for the kit.  Writes <out>.
+#       VPWR_sleep of sleep.<corner> and at nominal supply, the kit's at its
+#       own sleep supply (ksleep.<corner>): <out>, the plane file
+#   tclsh bias/sleep.tcl point <root> <corner> <plane file> <out>
+#       check sleep_point_<corner>: PASS when VPWR_sleep is the worst
+#       retention voltage of reports/retention.txt plus retention.margin and
+#       (VNB, VPB) the grid's minimum, for ours and for the kit.  Writes <out>
 #   tclsh bias/sleep.tcl energy <root> <corner> <out>
 #       the energy to enter and leave sleep (one transient of the sequence's
 #       rail ramps on the bank's parts); writes <out>
@@ -247,21 +248,41 @@ proc oxb::sleep::best {d} {
     return [oxb::sleep::lowest $items]
 }
 
-proc oxb::sleep::point_main {root corner out} {
+# the plane file: the measurement at the supplies of the sleep points
+proc oxb::sleep::plane_main {root corner out} {
     set work [file normalize [file rootname $out]]
     file mkdir $work
     set m [oxb::sleep::measure $root $corner $work]
+    set h [open $out.tmp w]
+    puts $h "# standby per bit of the bank's parts and the kit flop (bias/sleep.tcl plane), $corner"
+    puts $h [list plane corner $corner vpwr_sleep [dict get [oxb::ret::point sleep.$corner] v] kit_vpwr_sleep [dict get [oxb::ret::point ksleep.$corner] v] data $m]
+    close $h
+    file rename -force $out.tmp $out
+    puts "PASS plane at $corner: [dict size [dict get $m ours sleep]] points at the sleep supply, [dict size [dict get $m ours nominal]] at nominal, [dict size [dict get $m kit sleep]] of the kit's"
+    return 0
+}
+proc oxb::sleep::point_main {root corner plane out} {
     set pt [oxb::ret::point sleep.$corner]
     set kp [oxb::ret::point ksleep.$corner]
     set vdd [dict get [oxb::corner $corner] vdd]
     set wd [oxb::sleep::worst_drv $root/reports/retention.txt $corner]
     set lines {}; set fails {}
+    if {![file exists $plane]} { error "no $plane (its plane run failed: see its .log)" }
+    set h [open $plane]; set t [read $h]; close $h
+    set pl ""
+    foreach l [split $t \n] { if {[lindex $l 0] eq "plane"} { set pl [lrange $l 1 end] } }
+    if {$pl eq "" || [dict get $pl corner] ne $corner} { error "$plane holds no plane of $corner" }
+    set m [dict get $pl data]
     # ours: the supply, the bias
     set vr [oxb::sleep::rule_supply [dict get $wd ours]]
     if {abs($vr - [dict get $pt v]) > 1e-6} { lappend fails "VPWR_sleep of sleep.$corner is [dict get $pt v] V; the worst retention voltage of our flops at $corner ([dict get $wd ours] V, reports/retention.txt) plus retention.margin gives $vr V" }
     lassign [oxb::sleep::best [dict get $m ours sleep]] bw bn bp
     if {abs($bn - [dict get $pt vnb]) > 1e-6 || abs($bp - [dict get $pt vpb]) > 1e-6} {
         lappend fails [format "the bias of sleep.%s is VNB %s V, VPB %s V (%.4g W a bit); the grid's lowest at VPWR_sleep is VNB %s V, VPB %s V (%.4g W a bit)" $corner [dict get $pt vnb] [dict get $pt vpb] [dict get $m ours sleep [oxb::sleep::key [dict get $pt vnb] [dict get $pt vpb]]] $bn $bp $bw]
+    }
+    # the plane must have been measured at the supplies of the points
+    if {abs([dict get $pl vpwr_sleep] - [dict get $pt v]) > 1e-9 || abs([dict get $pl kit_vpwr_sleep] - [dict get $kp v]) > 1e-9} {
+        lappend fails "the plane ([file tail $plane]) was measured at VPWR [dict get $pl vpwr_sleep] V (kit [dict get $pl kit_vpwr_sleep] V), not at the sleep points' [dict get $pt v] V (kit [dict get $kp v] V): stale"
     }
     # the kit: its supply, its VPB
     set kr [oxb::sleep::rule_supply [dict get $wd kit]]
@@ -520,7 +541,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     set oxb::leak::lo_frac [spec::value func.low_level]
     if {[catch {
         switch -- $mode {
-            point  { lassign [lrange $argv 2 end] corner out; set st [oxb::sleep::point_main $root $corner $out] }
+            plane  { lassign [lrange $argv 2 end] corner out; set st [oxb::sleep::plane_main $root $corner $out] }
+            point  { lassign [lrange $argv 2 end] corner plane out; set st [oxb::sleep::point_main $root $corner $plane $out] }
             energy {
                 lassign [lrange $argv 2 end] corner out
                 set e [oxb::sleep::energy $root $corner [file normalize [file rootname $out]]]

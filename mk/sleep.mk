@@ -16,7 +16,8 @@
 #   retention_report     reports/retention.txt is the one the current sources
 #                        give (make retention)
 #   sleep_point_<corner> the sleep point is the one the rules give: supply from
-#                        reports/retention.txt, bias the grid's lowest (~60 CPU s)
+#                        reports/retention.txt, bias the grid's lowest (its
+#                        plane, build/sleep/plane_<corner>.txt: ~60 CPU s)
 #   sleep_energy_<corner> energy to enter and leave sleep (one transient, ~12 CPU s)
 #   bank_sleep           the bank's sleep power at every corner, the figures
 #   sleep_unit           tests/sleep_unit.tcl: worst/lowest/rounding procs on
@@ -90,9 +91,14 @@ SLEEP_SRC := bias/sleep.tcl $(RET_SRC)
 SLEEP_NETS := $(MB)/pex/oxb_cfg_tile.pex.spice $(MB)/mag/oxb_cfg_tile.mag $(MB)/mag/oxb_cfg8x8.mag \
               $(MACRO_CELLS:%=$(B)/mag/%.mag) $(foreach c,oxb__clkbuf_16 oxb__buf_8 oxb__decap_8 oxb__decap_4,$(B)/ext/$(c)/pex.spice) \
               $(B)/kitext/$(SLEEP_KIT)/pex.spice macro/oxb_cfg8x8.spice
-$(R)/sleep_point_%.res: $(SLEEP_SRC) $(SLEEP_NETS) reports/retention.txt
+# the plane (~60 CPU s a corner) apart from its judge, which reads it, the
+# spec and the retention report
+$(SB)/plane_%.txt: $(SLEEP_SRC) $(SLEEP_NETS)
+	@mkdir -p $(SB) && rm -f $@
+	@tclsh bias/sleep.tcl plane $(ROOT) $* $@ >$(SB)/plane_$*.log 2>&1 || true
+$(R)/sleep_point_%.res: $(SB)/plane_%.txt bias/sleep.tcl $(SLEEP_SPEC) reports/retention.txt
 	@mkdir -p $(SB)
-	$(call verdict,tclsh bias/sleep.tcl point $(ROOT) $* $(SB)/point_$*.txt >$(SB)/point_$*.log 2>&1,the sleep point at $* is the one the rules give (SPEC.md 8.8),$$(tail -1 $(SB)/point_$*.log | cut -c1-500) (build/sleep/point_$*.log))
+	$(call verdict,tclsh bias/sleep.tcl point $(ROOT) $* $(SB)/plane_$*.txt $(SB)/point_$*.txt >$(SB)/point_$*.log 2>&1,the sleep point at $* is the one the rules give (SPEC.md 8.8),$$(tail -1 $(SB)/point_$*.log | cut -c1-500) (build/sleep/point_$*.log))
 $(R)/sleep_energy_%.res: $(SLEEP_SRC) $(SLEEP_NETS)
 	@mkdir -p $(SB)
 	$(call verdict,tclsh bias/sleep.tcl energy $(ROOT) $* $(SB)/energy_$*.txt >$(SB)/energy_$*.log 2>&1,energy to enter and leave sleep at $* (SPEC.md 8.8),$$(tail -1 $(SB)/energy_$*.log | cut -c1-300) (build/sleep/energy_$*.log))

@@ -305,10 +305,31 @@ proc fig::m_standby_monotonic {row} {
     if {[llength $named]} { append text "; rising: [join $named { | }]" }
     return [list $n count $text]
 }
-proc fig::i_sleep_vs_nominal {row} { return {} }
-proc fig::m_sleep_vs_nominal {row} { fig::notbuilt "the bank sleep bench of SPEC.md 8.8 (item bench.bank_sleep) does not exist" }
-proc fig::i_sleep_vs_kit_sleep {row} { return {} }
-proc fig::m_sleep_vs_kit_sleep {row} { fig::notbuilt "the bank sleep bench of SPEC.md 8.8 (item bench.bank_sleep) does not exist" }
+# the bank's sleep figures (SPEC.md 8.8) from bias/sleep.tcl's bank file,
+# written by check bank_sleep only when it passed: else "not built"
+proc fig::i_sleep_vs_nominal {row} { return [list $::R/bank_sleep.res $::b/sleep/bank.txt] }
+proc fig::i_sleep_vs_kit_sleep {row} { return [list $::R/bank_sleep.res $::b/sleep/bank.txt] }
+proc fig::bank {key} {
+    set f $::R/bank_sleep.res
+    if {![file exists $f]} { fig::notbuilt "bank_sleep has no result in this run" }
+    set l [string trim [slurp $f]]
+    if {![string match "PASS *" $l]} { fig::notbuilt "bank_sleep did not pass: [string range $l 0 120]" }
+    set t [fig::need $::b/sleep/bank.txt]
+    foreach x [split $t \n] {
+        if {[lindex $x 0] eq "figure" && [lindex $x 1] eq $key} { return [lrange $x 2 end] }
+    }
+    fig::miss "no figure $key in build/sleep/bank.txt"
+}
+proc fig::m_sleep_vs_nominal {row} {
+    set v [lindex [fig::bank sleep_vs_nominal] 0]
+    fig::pos $v "sleep_vs_nominal" $::b/sleep/bank.txt
+    return [list $v x "the bank at its tt_025C_1v80 sleep point, per bit, over kit sdfxtp_1 (kit PEX) at 1.80 V, zero bias (build/sleep/bank.txt)"]
+}
+proc fig::m_sleep_vs_kit_sleep {row} {
+    lassign [fig::bank sleep_vs_kit_sleep] v - c
+    fig::pos $v "sleep_vs_kit_sleep" $::b/sleep/bank.txt
+    return [list $v x "greatest over the sleep corners of the bank per bit / kit sdfxtp_1 at its own sleep point: at $c (build/sleep/bank.txt)"]
+}
 
 # ---------------------------------------------------------------- run
 # the value to 3 decimals, or more where 3 would put it on the other side of

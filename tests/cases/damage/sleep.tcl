@@ -1,0 +1,117 @@
+# sleep.tcl -- damage cases of the sleep gates (SPEC.md 8.7, 8.8).
+#
+# sleep_point_<corner> judges the sleep points of spec/limits.txt against the
+# rules: VPWR_sleep = the worst retention voltage of reports/retention.txt
+# plus retention.margin (on the retention.step grid), (VNB, VPB) the lowest
+# of the plane, for ours (sleep.<corner>) and for the kit (ksleep.<corner>).
+# Its plane files are seeds (build/sleep/plane_<corner>.txt, measured at the
+# unedited points), so each case costs the judge alone.  A case moves one
+# corner's point by one step of the rule's grid (retention.step for the
+# supply, plane.step for the bias), the other corners untouched (they must
+# pass); the twin inside is the point the rules give, untouched.
+#
+# retention_<corner> judges every mismatch sample at the sleep supply less
+# retention.margin.  The case lowers tt's VPWR_sleep by one retention.step,
+# so that the gate judges at the worst sample's retention voltage less one
+# step, where (by the retention report's definition of that voltage) that
+# sample does not hold; every flop's run at tt is made again in the copy
+# (~15 CPU s each).  A sleep supply further below (the worst sample less
+# 25 mV, say) loses at least that sample too.
+set root [file normalize [file join [file dirname [file normalize [info script]]] .. .. ..]]
+source $root/tcl/spec.tcl
+namespace eval damage::sl {}
+set corners [lmap id [::spec::ids sleep.*] {string range $id 6 end}]
+set flops [exec tclsh $root/bias/leak.tcl -flops $root]
+damage::group sleep_point [list \
+    what "the sleep points' judge over this run's planes (seeds); one point of spec/limits.txt moved" \
+    seed [lmap c $corners {string cat build/sleep/plane_ $c .txt}]]
+damage::group sleep_retention [list \
+    what "the retention gate at tt_025C_1v80 over this run's netlists and results (seeds); tt's sleep supply moved, every flop's run there made again" \
+    seed [concat [lmap f $flops {string cat build/ext/ $f /pex.spice}] [lmap f $flops {string cat build/mag/ $f .mag}] \
+              [lmap f [concat $flops sky130_fd_sc_hd__sdfxtp_1] {string cat build/sleep/ret/tt_025C_1v80/ $f .txt}] \
+              build/kitext/sky130_fd_sc_hd__sdfxtp_1/pex.spice]]
+set flops_ours $flops
+set step [::spec::value retention.step]
+unset corners
+
+# the value of a point of spec/limits.txt in the copy, moved: which 0 (VPWR),
+# 1 (VNB) or 2 (VPB); by d volts (VPB follows VPWR when which is 0)
+proc damage::sl::move {id which d} {
+    set f spec/limits.txt
+    set t [damage::slurp [damage::path $f]]
+    if {![regexp -line "^([string map {. \\.} $id]\\s+=\\s+)(\\S+)(.*)$" $t line head val tail]} { error "no $id in $f" }
+    set v [split $val ,]
+    if {$which == 0} {
+        lset v 0 [format %.2f [expr {[lindex $v 0] + $d}]]
+        lset v 2 [format %.2f [expr {[lindex $v 2] + $d}]]
+    } else {
+        lset v $which [format %.2f [expr {[lindex $v $which] + $d}]]
+    }
+    damage::replace $f $line "$head[join $v ,]$tail"
+    damage::say "sleep: $id $val -> [join $v ,]"
+}
+# the sleep point's VNB one plane.step off the grid's lowest: toward zero
+# when it is below zero, else below it
+proc damage::sl::vnb_off {id} {
+    set t [damage::slurp [damage::path spec/limits.txt]]
+    regexp -line "^[string map {. \\.} $id]\\s+=\\s+(\\S+)" $t -> val
+    set step 0.1
+    regexp -line {^plane\.step\s+=\s+(\S+)} $t -> step
+    damage::sl::move $id 1 [expr {[lindex [split $val ,] 1] < 0 ? $step : -$step}]
+}
+# tt's sleep supply one retention.step lower, and every flop of ours' run
+# there removed (the kit's sleeps at ksleep: untouched)
+proc damage::sl::supply_low {flops} {
+    set t [damage::slurp [damage::path spec/limits.txt]]
+    regexp -line {^retention\.step\s+=\s+(\S+)} $t -> step
+    damage::sl::move sleep.tt_025C_1v80 0 -$step
+    foreach f $flops {
+        foreach x [list build/sleep/ret/tt_025C_1v80/$f.txt build/results/retention_tt_025C_1v80.res] { file delete -force [damage::path $x] }
+    }
+}
+
+set others [lmap c {tt_100C_1v80 ss_100C_1v60 ff_025C_1v95} {list sleep_point_$c {}}]
+damage::pair sleep_supply_tt_low [list \
+    group sleep_point gate "sleep supply = worst retention voltage + margin" kind "tt's VPWR_sleep, below" \
+    limit "VPWR_sleep = worst retention voltage + retention.margin (SPEC.md 8.7, 8.8)"] [list \
+    value "sleep.tt_025C_1v80 as the rules give it (unedited)" edit {} \
+    expect [concat [list sleep_point_tt_025C_1v80 {}] {*}$others]] [list \
+    value "sleep.tt_025C_1v80's VPWR_sleep (and its VPB) one retention.step lower" \
+    edit [list damage::sl::move sleep.tt_025C_1v80 0 -$step] \
+    expect [concat [list sleep_point_tt_025C_1v80 {VPWR_sleep of sleep\.tt_025C_1v80 is \S+ V; the worst retention voltage}] {*}$others]]
+set others [lmap c {tt_025C_1v80 tt_100C_1v80 ff_025C_1v95} {list sleep_point_$c {}}]
+damage::pair sleep_supply_ss_high [list \
+    group sleep_point gate "sleep supply = worst retention voltage + margin" kind "ss's VPWR_sleep, above" \
+    limit "VPWR_sleep = worst retention voltage + retention.margin (SPEC.md 8.7, 8.8)"] [list \
+    value "sleep.ss_100C_1v60 as the rules give it (unedited)" edit {} \
+    expect [concat [list sleep_point_ss_100C_1v60 {}] {*}$others]] [list \
+    value "sleep.ss_100C_1v60's VPWR_sleep (and its VPB) one retention.step higher: not the lowest the rule allows" \
+    edit [list damage::sl::move sleep.ss_100C_1v60 0 $step] \
+    expect [concat [list sleep_point_ss_100C_1v60 {VPWR_sleep of sleep\.ss_100C_1v60 is \S+ V; the worst retention voltage}] {*}$others]]
+set others [lmap c {tt_100C_1v80 ss_100C_1v60 ff_025C_1v95} {list sleep_point_$c {}}]
+damage::pair sleep_kit_supply_tt_low [list \
+    group sleep_point gate "the kit sleeps at its own best supply" kind "the kit's VPWR_sleep at tt, below" \
+    limit "kit VPWR_sleep = its worst retention voltage + retention.margin (SPEC.md 8.8)"] [list \
+    value "ksleep.tt_025C_1v80 as the rules give it (unedited)" edit {} \
+    expect [concat [list sleep_point_tt_025C_1v80 {}] {*}$others]] [list \
+    value "ksleep.tt_025C_1v80's VPWR_sleep (and its VPB) one retention.step lower" \
+    edit [list damage::sl::move ksleep.tt_025C_1v80 0 -$step] \
+    expect [concat [list sleep_point_tt_025C_1v80 {VPWR_sleep of ksleep\.tt_025C_1v80 is \S+ V; the kit flop's worst retention voltage}] {*}$others]]
+damage::pair sleep_bias_tt [list \
+    group sleep_point gate "sleep bias = the plane's lowest" kind "tt's VNB, one grid step off" \
+    limit "(VNB, VPB) the lowest of the plane.step grid at VPWR_sleep (SPEC.md 8.8)"] [list \
+    value "sleep.tt_025C_1v80's bias as the plane gives it (unedited)" edit {} \
+    expect [concat [list sleep_point_tt_025C_1v80 {}] {*}$others]] [list \
+    value "sleep.tt_025C_1v80's VNB one plane.step off the plane's lowest" \
+    edit {damage::sl::vnb_off sleep.tt_025C_1v80} \
+    expect [concat [list sleep_point_tt_025C_1v80 {the bias of sleep\.tt_025C_1v80 is VNB \S+ V, VPB \S+ V \(\S+ W a bit\); the grid's lowest}] {*}$others]]
+
+damage::pair sleep_supply_low [list \
+    group sleep_retention gate "every mismatch sample holds at the sleep supply less the margin" kind "tt's VPWR_sleep, below" \
+    limit "every sample held at VPWR_sleep - retention.margin (SPEC.md 8.7)"] [list \
+    value "sleep.tt_025C_1v80 as committed: judged at the worst sample's retention voltage" edit {} \
+    expect {retention_tt_025C_1v80 {}}] [list \
+    value "sleep.tt_025C_1v80 one retention.step lower: judged one step below the worst sample's retention voltage" \
+    edit [list damage::sl::supply_low $flops_ours] \
+    expect {retention_tt_025C_1v80 {[1-9][0-9]* of [0-9]+ samples lost}}]
+unset others flops flops_ours step

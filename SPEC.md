@@ -360,7 +360,9 @@ nominal and at their sleep point; the energy to enter and leave sleep and the br
 The entry/exit sequence (checks `sleep_seq_<corner>`, tt and ss in `make test`): on the
 extracted slice with well diodes, Q = 0 and 1 in every bit, clock stopped low, inputs to their
 isolation levels, VPWR ramped to VPWR_sleep, then the bodies to the sleep bias, held, the bodies
-back, VPWR back, then a clean shift.  A Liberty at the tt sleep point (`lib/oxbiasscan_sleep_tt.lib`,
+back, VPWR back, then a clean shift.  Where ours sleeps above the kit flop (hot corners: drawn
+source/drain junctions dominate), the junction areas of the devices that leak in sleep are to be
+cut (item `fix.sleep_junctions`, to build).  A Liberty at the tt sleep point (`lib/oxbiasscan_sleep_tt.lib`,
 leakage per state; check `sta_read_sleep`).
 
 | id | limit | value |
@@ -487,8 +489,8 @@ them.
 | `corner.tt_025C_1v80` | corner | 4.1 | `lib_equal_tt_025C_1v80`, `tile.shift_tt_025C_1v80` | tt, 25 C, 1.80 V: Liberty, function and shift benches |
 | `corner.ss_100C_1v60` | corner | 4.1 | `lib_equal_ss_100C_1v60`, `tile.shift_ss_100C_1v60` | ss, 100 C, 1.60 V: Liberty, function and shift benches |
 | `corner.tt_100C_1v80` | corner | 4.3 | `bias_leak_tt_100C_1v80` | tt, 100 C, 1.80 V: the hot point of the offset sweep |
-| `corner.ff` | corner | 4.1 | `retention_ff` | ff corner for retention (temperature stated) |
-| `corner.sleep` | corner | 4.1 | `sleep_point_tt_025C_1v80`, `sleep_point_ss_100C_1v60` | the sleep point of each corner (VPWR_sleep, VNB, VPB) |
+| `corner.ff` | corner | 4.4 | `retention_ff_025C_1v95`, `sleep_point_ff_025C_1v95` | ff, 25 C, 1.95 V: the fast corner of retention and sleep |
+| `corner.sleep` | corner | 8.8 | `sleep_point_tt_025C_1v80`, `sleep_point_tt_100C_1v80`, `sleep_point_ss_100C_1v60`, `sleep_point_ff_025C_1v95` | the sleep point of each sleep corner (VPWR_sleep, VNB, VPB) |
 | `corner.ss_fb` | corner | 4.1 | `lib_equal_ss_fb`, `sta_read_fb` | slow corner at the recommended forward offset (Liberty named for its bias) |
 | `view.lib_3x3` | view | 5.6 | `libbench_constraints_3x3` | 3x3 setup/hold tables (data slew x clock slew) on sdfxtp_1 and sdfrtp_1 |
 | `view.lib_test_cell` | view | 5.6 | `lib_test_cell` | scan test_cell group on every scan flop |
@@ -506,7 +508,7 @@ them.
 | `gate.leak_monotonic` | gate | 8.6 | `bias_leak_tt_025C_1v80`, `bias_leak_ss_100C_1v60`, `leak_monotonic_tt_025C_1v80`, `leak_monotonic_ss_100C_1v60` | VPWR leakage falls with reverse offset 0..0.2 V, every flop and the slice, each state |
 | `gate.bias_hold` | gate | 8.6 | `bias_hold_tt_025C_1v80`, `bias_hold_ss_100C_1v60` | a held bit survives the bias transition (1 us and the fastest edge), then captures and shifts |
 | `gate.sleep_sequence` | gate | 8.8 | `sleep_seq_tt_025C_1v80`, `sleep_seq_ss_100C_1v60` | sleep entry and exit on the extracted slice with well diodes, Q = 0 and 1 in every bit |
-| `gate.retention_mc` | gate | 8.7 | `retention_tt_025C`, `retention_tt_100C`, `retention_ss_100C`, `retention_ff` | worst Monte Carlo retention sample held at the chosen sleep point, every corner |
+| `gate.retention_mc` | gate | 8.7 | `retention_tt_025C_1v80`, `retention_tt_100C_1v80`, `retention_ss_100C_1v60`, `retention_ff_025C_1v95` | every Monte Carlo retention sample held at the sleep supply less the margin, every sleep corner |
 | `gate.fb_function` | gate | 8.10 | `fbb_func_ss_100C_1v60` | every flop's function vectors pass on PEX at ss at the recommended forward offset |
 | `gate.clock_gate_glitch` | gate | 8.11 | `dlclkp_glitch_tt_025C_1v80`, `dlclkp_glitch_ss_100C_1v60` | no GCLK pulse from GATE toggling while CLK is high |
 | `bench.function` | bench | 8.1 | `oxb__sdfxtp_1.sim_tt_025C_1v80`, `oxb__sdfxtp_1.sim_ss_100C_1v60`, `oxb__inv_1.arc` | function and arc benches (the cell gates of SPEC.md 5.4, 5.7) |
@@ -515,9 +517,9 @@ them.
 | `bench.device` | bench | 8.4 | `device_bench` | Ids-Vgs family of nfet_01v8 in the isolated pwell, drain/source/body currents, tt and ss |
 | `bench.bias_sweep` | bench | 8.5 | `bias_report` | offset sweep 0..0.4 V, every flop beside kit sdfxtp_1/edfxtp_1: leakage, clock-to-Q, energy, PDP, well diodes |
 | `bench.bias_plane` | bench | 8.5 | `bias_report` | lowest total standby (VNB, VPB) pair per corner, bit held |
-| `bench.retention` | bench | 8.7 | `retention_tt_025C`, `retention_tt_100C`, `retention_ss_100C`, `retention_ff` | data-retention voltage over local mismatch, 200 samples per corner and state, fixed seed |
-| `bench.sleep_point` | bench | 8.8 | `sleep_point_tt_025C_1v80`, `sleep_point_ss_100C_1v60` | sleep point per corner at the lowest power per held bit with the retention margin |
-| `bench.bank_sleep` | bench | 8.8 | `bank_sleep` | the bank's sleep power beside 64 kit sdfxtp_1 at their best reduced supply; entry/exit energy, break-even time |
+| `bench.retention` | bench | 8.7 | `retention_report`, `sleep_unit` | data-retention voltage over local mismatch, 200 samples per corner and state, fixed seed (make retention) |
+| `bench.sleep_point` | bench | 8.8 | `sleep_point_tt_025C_1v80`, `sleep_point_tt_100C_1v80`, `sleep_point_ss_100C_1v60`, `sleep_point_ff_025C_1v95` | sleep point per corner at the lowest power per held bit with the retention margin |
+| `bench.bank_sleep` | bench | 8.8 | `bank_sleep`, `sleep_energy_tt_025C_1v80`, `sleep_energy_tt_100C_1v80`, `sleep_energy_ss_100C_1v60`, `sleep_energy_ff_025C_1v95` | the bank's sleep power beside 64 kit sdfxtp_1 at their best reduced supply; entry/exit energy, break-even time |
 | `bench.lib_independent` | bench | 8.9 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | independent Liberty bench: every entry type of every cell, both corners |
 | `bench.forward_bias` | bench | 8.10 | `fbb_bench` | forward offsets 0..0.4 V: clock-to-Q/delay, energy, standby, body-diode current |
 | `bench.freq_sweep` | bench | 8.10 | `freq_sweep_report` | the slice's register power 100 kHz..8 MHz beside four kit sdfxtp_1 (make freq-sweep) |
@@ -526,7 +528,8 @@ them.
 | `fault.lvs_port_swap` | fault | 5.2 | `damage_lvs_port_swap_mux2_past`, `damage_lvs_port_swap_sdfxtp_past` | two ports swapped in a .subckt line: LVS fails naming them |
 | `fault.tap_vpb_cut` | fault | 5.3 | `damage_bank_vpb_strap_cut_past`, `damage_pnr_vpb_strap_cut_past` | a tap's VPB tie cut in the bank and the block: caught though the wells join |
 | `fault.bias_hold_weak` | fault | 8.6 | `damage_bias_hold_weak_past` | a copy whose feedback is weakened so the held bit flips: the bias-transition gate fails |
-| `fault.sleep_keeper` | fault | 8.8 | `damage_sleep_keeper_weak_past`, `damage_sleep_supply_low_past` | weakened keeper; sleep supply 25 mV below the worst retention sample: the sleep gate fails |
+| `fix.sleep_junctions` | cell | 8.8 | `sleep_junction_fix` | drawn junction areas of the devices that leak in sleep cut where the kit flop sleeps lower (hot corners), before/after reported |
+| `fault.sleep_keeper` | fault | 8.8 | `damage_sleep_keeper_weak_past`, `damage_sleep_supply_low_past` | weakened keeper: the sleep sequence fails; sleep supply below the worst retention sample plus the margin: the retention gate fails |
 | `block.bank` | block | 6.2 | `macro.drc_magic`, `macro.drc_mr`, `macro.drc_feol`, `macro.lvs`, `macro.bodies`, `macro.func`, `macro.lef_pins`, `macro.lef_equal` | the 8x8 scan bank oxb_cfg8x8 |
 | `block.slice` | block | 6.2 | `tile.drc_magic`, `tile.drc_mr`, `tile.drc_feol`, `tile.lvs`, `tile.bodies`, `tile.sim_tt_025C_1v80` | the 4-bit slice oxb_cfg_tile |
 | `block.pnr` | block | 7.1 | `pnr_drc`, `pnr_lvs`, `pnr_bodies` | oxb_block placed, routed and merged: DRC, LVS, bodies |
