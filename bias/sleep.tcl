@@ -486,6 +486,14 @@ proc oxb::sleep::bank_main {root b out corners} {
     append o "Sleep point: VPWR_sleep = the worst retention voltage of 8.7 (every flop, both states, zero and sleep bias, [spec::value retention.samples]\n"
     append o "mismatch samples) + [spec::value retention.margin] V, (VNB, VPB) the grid's lowest there.  The kit sleeps at its own: its worst\n"
     append o "retention voltage + the same margin, VNB = 0 (its pwell is the substrate), its best VPB.\n\n"
+    append o "Retention (reports/retention.txt): the worst retention voltage over every mismatch sample, state and bias, and the\n"
+    append o "sleep supply it gives (+ [spec::value retention.margin] V, rounded up to [spec::value retention.step] V):\n\n"
+    append o "| corner | ours: worst | ours: VPWR_sleep | kit sdfxtp_1: worst | kit: VPWR_sleep |\n|---|---|---|---|---|\n"
+    foreach c $corners {
+        set wd [oxb::sleep::worst_drv $root/reports/retention.txt $c]
+        append o "| $c | [dict get $wd ours] V | [oxb::sleep::rule_supply [dict get $wd ours]] V | [dict get $wd kit] V | [oxb::sleep::rule_supply [dict get $wd kit]] V |\n"
+    }
+    append o "\n"
     append o "| corner | ours nominal | ours, best bias at nominal (VNB, VPB) | ours at the sleep point (VPWR, VNB, VPB) | kit nominal | kit at its sleep point (VPWR, VPB) | ours sleep / kit nominal | ours sleep / kit sleep |\n"
     append o "|---|---|---|---|---|---|---|---|\n"
     set lines {}
@@ -517,6 +525,8 @@ proc oxb::sleep::bank_main {root b out corners} {
         append o [format "| %s | %.3g pJ | %.3g pJ | %.3g pJ | %.3g pJ | %.3g ms |\n" $c [expr {$et*1e12}] [expr {$ew*1e12}] [expr {$es*1e12}] [expr {($et-$ew-$es)*1e12}] [expr {$tbe*1e3}]]
         lappend lines [format "energy corner %s joules %.6g breakeven_s %.6g" $c $et $tbe]
     }
+    append o "\nThe entry/exit sequence (checks sleep_seq_<corner>, SPEC.md 8.8), as verified on the extracted slice at tt_025C_1v80:\n\n"
+    append o "![sleep entry and exit](sleep_sequence.svg)\n"
     append o "\nFigures (SPEC.md 9): sleep_vs_nominal = ours at the tt 25 C sleep point / kit nominal at tt 25 C = [format %.3g [dict get $fig sleep_vs_nominal]] (goal <= [spec::value figure.sleep_vs_nominal]);\n"
     append o "sleep_vs_kit_sleep = the greatest of ours / kit at their sleep points over every corner = [format %.3g [dict get $fig sleep_vs_kit_sleep]] at [dict get $fig sleep_vs_kit_sleep_corner] (goal <= [spec::value figure.sleep_vs_kit_sleep]).\n"
     lappend lines [format "figure sleep_vs_nominal %.6g" [dict get $fig sleep_vs_nominal]]
