@@ -67,6 +67,7 @@ include mk/spec.mk
 include mk/bias.mk
 include mk/device.mk
 include mk/bias_hold.mk
+include mk/sleep_seq.mk
 # the offset sweep's dynamic half (SPEC.md 8.5): its rules run for `make
 # bias-sweep` only; its unit test is check bias_sweep_selftest (mk/bias.mk)
 include mk/bias_sweep.mk
@@ -79,7 +80,7 @@ include mk/bias_leak.mk
 ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
               $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS) $(SPEC_CHECKS) \
               $(BIAS_CHECKS) $(BIAS_LEAK_CHECKS) \
-              $(DEVICE_CHECKS) $(HOLD_CHECKS)
+              $(DEVICE_CHECKS) $(HOLD_CHECKS) $(SEQ_CHECKS)
 CHECKS_pnr   := $(PNR_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)
 CHECKS_damage := $(DAMAGE_CHECKS)
@@ -206,6 +207,8 @@ help:
 	@echo '  make macro / macro-test / macro-leak  the scan bank (macro/) and its checks'
 	@echo '  make damage-test      every gate: a case just past its limit must fail, its twin just inside pass'
 	@echo '  make bias-hold        held bit through the body-bias ramps (SPEC.md 8.6), every flop and the slice, per corner'
+	@echo '  make sleep-seq        sleep entry/exit on the slice with well diodes (SPEC.md 8.8), every sleep corner'
+	@echo '  make sleep-seq-svg    reports/sleep_sequence.svg: the timing diagram of the tt sleep sequence'
 	@echo '  make bias-leak        standby by operating point at every corner (build/bias/leak_*.txt, .md); VPWR leakage gates'
 	@echo '  make bias-plane       lowest-standby (VNB, VPB) pair per flop and corner (build/bias/plane_*.txt)'
 	@echo '  make parasitics       reports/parasitics.md (one-off study)'
