@@ -38,7 +38,11 @@
 # (SPEC.md 8.7), not this bench's.
 #
 # Cost: the copy simulates the edited netlist at tt only (two runs) and one
-# probe run per case: 39 CPU s, 28 s on 2 cores for the pair.
+# probe run per case: 43 CPU s, 32 s on 2 cores for the pair.
+#
+# Not here yet (the gate's other kinds): a held 0 lost at the sleep point
+# (the keeper node pulled up, e.g. a leak to VPB), a flop that holds but no
+# longer shifts or captures after the wake, the ss corner.
 namespace eval damage::ss {
     variable pex build/macro/pex/oxb_cfg_tile.pex.spice
 }
