@@ -159,6 +159,9 @@ MHz); above that, split the load.
 | well diodes | the junctions Magic's extraction lacks, dnwell to substrate (`..._diode_ps2dn`) and isolated pwell to dnwell (`..._pw2dn`), sized from the drawn wells of a layout and its subcells, as a cell in an array or a block alone; read at their cathode (at a biased anode ngspice loses the pw2dn current); check `wells_unit` on hand-made layouts | `bias/wells.tcl` |
 | standby by operating point (checks `bias_leak_<corner>` at tt, ss and tt 100 C; `make bias-leak`) | one ngspice session per corner: every flop of ours (PEX + well diodes), the slice, kit `sdfxtp_1`/`edfxtp_1` (kit PEX, kit SPICE; their VNB is the substrate), each stored state set by `.nodeset` from a switch-level evaluation of the netlist and read back after every op, the offsets of SPEC.md 4.2; gates `leak_monotonic_<corner>` (VPWR leakage falls at every step 0..0.2 V, tt and ss, every flop and the slice, each state), figure `standby_monotonic`; unit test `leak_unit` | `bias/leak.tcl`, `mk/bias_leak.mk` |
 | the offset sweep (`make bias-sweep`, outside `make test`: ~6 CPU min a corner) | the static half above, the (VNB, VPB) plane (`make bias-plane`, ~5 CPU min), the dynamic half (`make bias-sweep-tran`: clock-to-Q and energy per cycle of every flop and the kit's in one session per corner), joined in `reports/bias.md` with plots; check `bias_report` (in `make test`): the committed report was made from the current sources (a hash of every file the sweep comes from); `bias_sweep_selftest`: the tables' worst/least values and failing runs | `bias/plane.tcl`, `bias/sweep.tcl`, `bias/report.tcl`, `mk/bias.mk`, `mk/bias_sweep.mk` -> `reports/bias.md` |
+| retention over mismatch (checks `retention_<corner>` at the four sleep corners; `make retention`, ~3 CPU h, outside `make test`; SPEC.md 8.7) | every flop of ours and kit `sdfxtp_1` (PEX, well diodes), clock stopped, isolation levels with D and SCD at the complement of the bit: every transistor's threshold shift from the kit's mismatch model of the corner's `_mm` section (its nominal and one-deviation `delvto` read back from the kit with AGAUSS redefined; linear in the draw, checked), our own seeded normal draws set by `alter` on the loaded flop (a parse per sample costs too much: ngspice's expansion grows with the square of the instances), one operating point per sample, state and supply from `.nodeset` values at that supply; the gate: all 200 samples of each state hold at VPWR_sleep less the margin, zero and sleep bias; `make retention`: each sample's retention voltage on the 0.01 V grid -> `reports/retention.txt` (check `retention_report`: made from the current sources) | `bias/retention.tcl`, `mk/sleep.mk` |
+| sleep point, energy, the bank (checks `sleep_point_<corner>`, `sleep_energy_<corner>`, `bank_sleep`; `make sleep-report`; SPEC.md 8.8) | standby by operating point (the leak bench's session, lean models) of the bank's parts (16 slices, service-row cells, the macro's well diodes from its drawn areas) and of kit `sdfxtp_1` (with its nwell junction) on the (VNB, VPB) grid at the sleep supply and at nominal; the sleep point judged against the rules (supply from the retention report, bias the grid's lowest); the energy to enter and leave sleep from one transient of the rail ramps; break-even time; figures `sleep_vs_nominal`, `sleep_vs_kit_sleep` | `bias/sleep.tcl` -> `reports/sleep.md` |
+| sleep entry and exit (checks `sleep_seq_<corner>`, tt and ss in `make test`; `make sleep-seq` all four) | the slice's PEX with well diodes: a pattern loaded, clock stopped, inputs to isolation levels, VPWR to VPWR_sleep, bodies to the sleep bias, dwell, back, then a clean shift and a parallel write; Q never crosses mid-rail of the supply at that instant; weakened-keeper damage pair | `bias/sleepseq.tcl`, `mk/sleep_seq.mk` -> `reports/sleep_sequence.svg` |
 | where the flop's parasitics come from (`make parasitics`, one-off) | bench on schematic, extracted devices, C only, R and C, ours and the kit's; per-net C, R, geometry, knock-outs | `char/parasitics.tcl` -> `reports/parasitics.md` |
 
 Corners: `tt_025C_1v80` (tt, 25 C, 1.80 V) and `ss_100C_1v60` (ss, 100 C, 1.60 V), models from
