@@ -1,9 +1,19 @@
 # sta_ok.tcl -- the OpenSTA log has no error and names every cell per corner.
+# usage: tclsh sta_ok.tcl ?-libs N? <log> <cell>...
+#   -libs N: the number of Liberty files read, each naming every cell
+#   (default 2: one per corner of SPEC.md 4.1)
+set n_libs 2
+if {[lindex $argv 0] eq "-libs"} {
+    set argv [lassign $argv - n_libs]
+    if {![string is integer -strict $n_libs] || $n_libs < 1} { puts "-libs wants a count of Liberty files, not '$n_libs'"; exit 1 }
+}
 set argv [lassign $argv log]
+if {![llength $argv]} { puts "no cell named: nothing to look for"; exit 1 }
 set f [open $log]; set t [read $f]; close $f
 if {[regexp -nocase -line {^.*error.*$} $t m]} { puts $m; exit 1 }
 foreach c $argv {
     set n [regexp -all "CELL $c " $t]
-    if {$n < 2} { puts "cell $c read $n times (want one per corner)"; exit 1 }
+    if {$n < $n_libs} { puts "cell $c read $n times (want $n_libs: one per Liberty file)"; exit 1 }
 }
+puts "every cell ([llength $argv]) read in each of $n_libs Liberty files"
 exit 0
