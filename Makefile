@@ -71,6 +71,8 @@ include mk/bias_hold.mk
 # bias-sweep` only; its unit test is check bias_sweep_selftest (mk/bias.mk)
 include mk/bias_sweep.mk
 include mk/bias_leak.mk
+# the Liberty at the tt sleep point (SPEC.md 8.8): make lib-sleep
+include mk/lib_sleep.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
@@ -79,7 +81,7 @@ include mk/bias_leak.mk
 ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
               $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS) $(SPEC_CHECKS) \
               $(BIAS_CHECKS) $(BIAS_LEAK_CHECKS) \
-              $(DEVICE_CHECKS) $(HOLD_CHECKS)
+              $(DEVICE_CHECKS) $(HOLD_CHECKS) $(LIB_SLEEP_CHECKS)
 CHECKS_pnr   := $(PNR_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)
 CHECKS_damage := $(DAMAGE_CHECKS)
@@ -146,6 +148,7 @@ all:
 	@if tclsh tcl/summarize.tcl $(R) $(R)/expected.txt >$(R)/summary.txt; then \
 	  for c in $(CELLS); do cp $(B)/lef/$$c.lef cells/$$c/$$c.lef; done; \
 	  for k in $(CORNERS); do cp $(B)/lib/oxbiasscan__$$k.lib lib/; done; \
+	  cp $(B)/lib/$(SLEEP_LIB).lib lib/; \
 	  cp $(MB)/oxb_cfg8x8.lef macro/oxb_cfg8x8.lef; \
 	  echo "every check passed: committed LEF (cells/, macro/) and Liberty (lib/) updated, then compared"; \
 	  printf '%s\n' $(call run_checks,test,,) >$(R)/expected.txt; \
@@ -199,6 +202,7 @@ help:
 	@echo '  make char-<c>         Liberty groups; one arc re-simulated; equal to lib/*.lib'
 	@echo '  make xor-<c>          no kit look-alike (XOR vs same-width kit cells)'
 	@echo '  make lib              the Liberty files (build/lib)'
+	@echo '  make lib-sleep        the Liberty at the tt sleep point (SPEC.md 8.8); committed only if its checks pass'
 	@echo '  make compare          every cell beside its kit cell (build/compare)'
 	@echo '  make figures          the unmet list: figures of FIGURES.md not met, items of SPEC.md 11 not built'
 	@echo '  make spec             SPEC.md tables = spec/limits.txt, spec/items.txt; FIGURES.md goals = limits'
