@@ -32,7 +32,10 @@
 #   combinational every input state, each one copy; the output read back
 #                against the cell's Verilog function.
 #   tie, decap   one state (the tie's output read back).
-#   no device    0 (fill, end caps, the tap: nothing is simulated).
+#   no device    0 (fill, end caps, the tap: nothing is simulated; their
+#                well diodes are not counted: at tt's sleep point 0.04 fW a
+#                fill site, 0.09 fW the tap, 1.0 fW an end cap, whose dnwell
+#                edge faces out of the array; a flop leaks 10-13 fW).
 # Power per state = VPWR I(VPWR) + |VNB| I(VNB) + VPB I(VPB), with the well
 # diodes of the cell as it sits in an array (bias/wells.tcl, read at their
 # cathodes, oxb::wells::power through oxb::leak::power); nW, the library's
@@ -266,7 +269,8 @@ proc oxb::sleep::header {corner} {
  * too (a neighbour's Q in the scan chain); each state started from .nodeset
  * values of that state and Q and the latch nets read back after the op.
  * Combinational cells: every input state, the output read back.  Cells with
- * no device (fill, end caps, tap): 0.  cell_leakage_power: mean of the states. */
+ * no device (fill, end caps, tap): 0, their well diodes not counted.
+ * cell_leakage_power: mean of the states. */
 library (\"$name\") \{
     delay_model : table_lookup;
     technology (cmos);

@@ -14,7 +14,8 @@
  * too (a neighbour's Q in the scan chain); each state started from .nodeset
  * values of that state and Q and the latch nets read back after the op.
  * Combinational cells: every input state, the output read back.  Cells with
- * no device (fill, end caps, tap): 0.  cell_leakage_power: mean of the states. */
+ * no device (fill, end caps, tap): 0, their well diodes not counted.
+ * cell_leakage_power: mean of the states. */
 library ("oxbiasscan__tt_025C_sleep") {
     delay_model : table_lookup;
     technology (cmos);

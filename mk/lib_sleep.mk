@@ -14,19 +14,23 @@
 #
 # Checks (CPU time on this machine, each alone, the views up to date):
 #   lib_sleep_equal    the regenerated library equals the committed one
-#                      (tcl/viewcmp.tcl: SPEC.md 5.6, leakage 0.5 %); 0.1 s, and
-#                      ~10 s to regenerate it (one ngspice session per cell,
-#                      20 cells with a device)
-#   sta_read_sleep     OpenSTA reads it and finds every cell; 0.1 s
+#                      (tcl/viewcmp.tcl: SPEC.md 5.6, leakage 0.5 %): 0.1 s,
+#                      after 12.3 s to regenerate the library (one ngspice
+#                      session per cell, 20 cells with a device, 0.1-1.1 s each)
+#   sta_read_sleep     OpenSTA reads it and finds every cell: 0.1 s
 #   lib_sleep_confirm  its leakage within 10 % of an independent bench
 #                      (SPEC.md 8.9; tests/lib_sleep_confirm.tcl: hand-written
 #                      decks, oxb__sedfxtp_1 Q = 0/1 and oxb__inv_1 A = 0/1),
 #                      the differences of each cell's states too; the
-#                      voltage_map is the sleep point; 11 s (the bench), 0.1 s
-#                      (the verdict)
+#                      voltage_map is the sleep point: 13.0 s for the bench
+#                      (two ngspice sessions, the kit's whole model section),
+#                      0.1 s for the verdict
 #   lib_sleep_unit     the confirm verdict on hand-made inputs: factor 2,
 #                      states swapped (both orders), just inside / past 10 %,
-#                      a wrong supply (tests/lib_sleep_unit.tcl); 0.1 s
+#                      a wrong supply (tests/lib_sleep_unit.tcl): 0.1 s
+# (each besides make's own 0.4 s reading the makefiles; `make -j2 lib-sleep`
+# from nothing built of this view: 18 s wall, 25 CPU s).  Their damage cases
+# (tests/cases/damage/lib_sleep.tcl, stage damage): 14 cases, 6.5 CPU s.
 # Include after mk/checks.mk and mk/views.mk ($(R), verdict, STA, EQUAL_CHECKS).
 
 SLEEP_CORNER := tt_025C_1v80

@@ -25,6 +25,11 @@
 #       by more than 5 %: sedfxtp_1's Q = 0 and Q = 1 differ by ~7 %)
 #   source tests/lib_sleep_confirm.tcl
 #       the procs (tests/lib_sleep_unit.tcl)
+# What 10 % catches: a factor 2; a Liberty measured at the nominal supply
+# (x 2500) or without the sleep bias (sedfxtp_1 Q = 1 x 2.1, inv_1 A = 0 x 3.9);
+# states swapped; a header not at the sleep point (exact).  Not values
+# measured at a VPWR 50 mV off (leakage +4..6 %: the body junctions, which a
+# supply step hardly moves, carry most of it at the sleep point).
 namespace eval lsc {
     # SPEC.md 8.9: an independent bench confirms leakage within 10 %
     # (spec/limits.txt has no id for it yet)
