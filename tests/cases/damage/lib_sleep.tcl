@@ -1,0 +1,134 @@
+# lib_sleep.tcl -- damage cases of the Liberty at the tt sleep point (SPEC.md
+# 8.8, mk/lib_sleep.mk): each edits the committed lib/oxbiasscan__tt_025C_sleep.lib
+# in the copy; the regenerated library and the independent bench's results
+# are this run's, seeded (no ngspice runs in the copy).
+#   lib_sleep_equal    regenerated = committed, leakage 0.5 % (tcl/viewcmp.tcl,
+#                      SPEC.md 5.6): the committed sedfxtp_1 Q = 0 leakage set
+#                      to the regenerated one x 1.004 / 1.006, and x 0.996 / 0.994
+#   lib_sleep_confirm  every state within 10 % of the bench (SPEC.md 8.9): the
+#                      committed sedfxtp_1 Q = 1 leakage set to the bench's x
+#                      1.09 / 1.11 and x 0.91 / 0.89; its Q = 0 and Q = 1
+#                      swapped (they differ by ~7 %: each value stays within
+#                      10 %, the difference of the states catches it); VPWR of
+#                      the voltage_map 0.01 V off the sleep point
+#   sta_read_sleep     every cell found: the tielo_1 group removed
+source [file join [file dirname [file normalize [info script]]] .. .. .. tcl spec.tcl]
+damage::group lib_sleep {
+    what "the committed sleep Liberty edited; the regenerated one and the confirm bench's results seeded from this run"
+    seed {build/lib/oxbiasscan__tt_025C_sleep.lib build/lib_sleep/confirm.txt}
+}
+namespace eval damage::ls {
+    variable lib lib/oxbiasscan__tt_025C_sleep.lib
+    variable flop oxb__sedfxtp_1
+    # the isolation states the bench measures (tests/lib_sleep_confirm.tcl)
+    variable w0 {!CLK&!D&!DE&!SCD&!SCE&!Q}
+    variable w1 {!CLK&!D&!DE&!SCD&!SCE&Q}
+}
+# the span and text of the leakage value of state WHEN of CELL in text t
+proc damage::ls::value_at {t cell when} {
+    lassign [damage::lib_cell $t $cell] i j
+    set k [string first "when : \"$when\"; value : " $t $i]
+    if {$k < 0 || $k > $j} { error "no leakage_power when \"$when\" in the group of $cell" }
+    set from [expr {$k + [string length "when : \"$when\"; value : "]}]
+    if {![regexp -start $from -indices $::damage::num $t idx]} { error "no value after when \"$when\"" }
+    lassign $idx a b
+    return [list $a $b [string range $t $a $b]]
+}
+# the committed leakage of state WHEN set to the bench's (seeded results,
+# state STATE, W) x FACTOR, in nW
+proc damage::ls::bench_set {state when factor} {
+    variable lib; variable flop
+    set b [damage::slurp [damage::path build/lib_sleep/confirm.txt]]
+    if {![regexp -line "^state $flop $state when \\S+ power_W (\\S+) " $b -> p]} { error "no state $state of $flop in build/lib_sleep/confirm.txt" }
+    damage::keep $lib
+    set t [damage::slurp [damage::path $lib]]
+    lassign [damage::ls::value_at $t $flop $when] a c old
+    set new [format %.6g [expr {$p * 1e9 * $factor}]]
+    damage::spit [damage::path $lib] [string replace $t $a $c $new]
+    damage::say "ls::bench_set $flop $state: bench $p W, committed $old -> $new nW (x $factor)"
+}
+# the committed values of the states w0 and w1 exchanged (swap 1) or written
+# again as they are (swap 0)
+proc damage::ls::swap {swap} {
+    variable lib; variable flop; variable w0; variable w1
+    damage::keep $lib
+    set t [damage::slurp [damage::path $lib]]
+    lassign [damage::ls::value_at $t $flop $w0] a0 c0 v0
+    lassign [damage::ls::value_at $t $flop $w1] a1 c1 v1
+    if {$swap} { lassign [list $v1 $v0] n0 n1 } else { lassign [list $v0 $v1] n0 n1 }
+    # the later span first, so the earlier one's indices hold
+    if {$a1 > $a0} { set t [string replace $t $a1 $c1 $n1]; set t [string replace $t $a0 $c0 $n0] } else {
+        set t [string replace $t $a0 $c0 $n0]; set t [string replace $t $a1 $c1 $n1] }
+    damage::spit [damage::path $lib] $t
+    damage::say "ls::swap $swap: Q=0 $v0 -> $n0, Q=1 $v1 -> $n1 nW"
+}
+# one cell's group removed from the committed Liberty
+proc damage::ls::drop {cell} {
+    variable lib
+    damage::keep $lib
+    set t [damage::slurp [damage::path $lib]]
+    lassign [damage::lib_cell $t $cell] i j
+    damage::spit [damage::path $lib] [string replace $t $i $j ""]
+}
+
+# ---- lib_sleep_equal: leakage 0.5 %, each way
+foreach {side in past} {up 1.004 1.006 down 0.996 0.994} {
+    damage::pair lib_sleep_equal_$side [list group lib_sleep gate "regenerated sleep Liberty = committed" \
+        kind "leakage (sedfxtp_1 Q=0), committed [expr {$side eq "up" ? "above" : "below"}]" limit "0.5 %"] [list \
+        value "committed = regenerated x $in" \
+        edit [list damage::lib_set $damage::ls::lib build/lib/oxbiasscan__tt_025C_sleep.lib $damage::ls::flop "value :" $in] \
+        expect {lib_sleep_equal {}}] [list \
+        value "committed = regenerated x $past" \
+        edit [list damage::lib_set $damage::ls::lib build/lib/oxbiasscan__tt_025C_sleep.lib $damage::ls::flop "value :" $past] \
+        expect {lib_sleep_equal {\(value; .*limit 0\.5% or 1e-09\)}}]
+}
+# ---- lib_sleep_confirm: 10 % of the bench, each way
+foreach {side in past sign} {up 1.09 1.11 + down 0.91 0.89 -} {
+    damage::pair lib_sleep_confirm_$side [list group lib_sleep gate "sleep Liberty = independent bench" \
+        kind "leakage of sedfxtp_1 Q=1 [expr {$side eq "up" ? "above" : "below"}] the bench" limit "10 % (SPEC.md 8.9)" \
+        measure {build/lib_sleep/confirm.log {^oxb__sedfxtp_1 q1 \S+ Liberty \S+ W, bench \S+ W, ([-+][\d.]+) %}}] [list \
+        value "Liberty = bench x $in" \
+        edit [list damage::ls::bench_set q1 $damage::ls::w1 $in] \
+        near [list [expr {($in - 1)*100}] 0.01] \
+        expect {lib_sleep_confirm {}}] [list \
+        value "Liberty = bench x $past" \
+        edit [list damage::ls::bench_set q1 $damage::ls::w1 $past] \
+        near [list [expr {($past - 1)*100}] 0.01] \
+        expect [list lib_sleep_confirm "oxb__sedfxtp_1 q1 \\S+ Liberty \\S+ W, bench \\S+ W, \\${sign}11\\.00 %: off by more than 10"]]
+}
+damage::pair lib_sleep_confirm_swap {group lib_sleep gate "sleep Liberty = independent bench"
+    kind "sedfxtp_1's stored states swapped" limit "their difference within 10 % of the larger (SPEC.md 8.9)"
+} {
+    value "Q=0 and Q=1 written again as they are"
+    edit {damage::ls::swap 0}
+    expect {lib_sleep_confirm {}}
+} {
+    value "Q=0's value under Q=1's when and back"
+    edit {damage::ls::swap 1}
+    expect {lib_sleep_confirm {oxb__sedfxtp_1 q1 - q0: .*states swapped}}
+}
+# the voltage_map at the sleep point (spec sleep.tt_025C_1v80), and 0.01 V off it
+set vs [lindex [split [spec::value sleep.tt_025C_1v80] ,] 0]
+set off [format %.4g [expr {$vs + 0.01}]]
+damage::pair lib_sleep_confirm_vpwr [list group lib_sleep gate "sleep Liberty = independent bench" \
+    kind "VPWR of the voltage_map" limit "the sleep point, sleep.tt_025C_1v80 ([spec::section sleep.tt_025C_1v80])"] [list \
+    value "voltage_map (\"VPWR\", $vs) written again" \
+    edit [list damage::replace $damage::ls::lib "voltage_map (\"VPWR\", $vs);" "voltage_map (\"VPWR\", $vs);"] \
+    expect {lib_sleep_confirm {}}] [list \
+    value "voltage_map (\"VPWR\", $off)" \
+    edit [list damage::replace $damage::ls::lib "voltage_map (\"VPWR\", $vs);" "voltage_map (\"VPWR\", $off);"] \
+    expect [list lib_sleep_confirm "voltage_map VPWR is [string map {. \\.} $off], not [string map {. \\.} $vs] V"]]
+unset vs off
+# ---- sta_read_sleep: every cell found
+damage::pair sta_read_sleep_cells {group lib_sleep gate "OpenSTA reads the sleep Liberty with every cell"
+    kind "a cell missing" limit "every cell of cells/ read"
+} {
+    value "every cell's group there"
+    edit {damage::ls::keep_all}
+    expect {sta_read_sleep {}}
+} {
+    value "the group of oxb__tielo_1 removed"
+    edit {damage::ls::drop oxb__tielo_1}
+    expect {sta_read_sleep {cell oxb__tielo_1 read 0 times}}
+}
+proc damage::ls::keep_all {} { variable lib; damage::keep $lib }
