@@ -265,8 +265,13 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     if {$mode eq "check" && [llength $argv] == 5} {
         if {[catch {
-            set recs [lsc::parse_recs [lsc::slurp $b]]
+            set bt [lsc::slurp $b]
+            set recs [lsc::parse_recs $bt]
             if {![llength $recs]} { error "[file tail $b] holds no state: the bench measured nothing" }
+            # the bench was run at this corner's sleep point as it is now
+            set pt [join [lsc::sleep_point $root $corner] ,]
+            if {![regexp -line {^# .* at the sleep point of (\S+): (\S+) V } $bt -> bc bp]} { error "[file tail $b] does not say where it was measured" }
+            if {$bc ne $corner || $bp ne $pt} { error "[file tail $b] was measured at the sleep point of $bc, $bp V; sleep.$corner is $pt V" }
             set lib [lsc::read_lib [lsc::slurp $a]]
             lassign [lsc::judge $recs $lib [lsc::sleep_point $root $corner]] v lines
         } err]} { puts "FAIL $err"; exit 1 }
