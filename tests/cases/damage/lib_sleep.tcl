@@ -1,7 +1,10 @@
 # lib_sleep.tcl -- damage cases of the Liberty at the tt sleep point (SPEC.md
 # 8.8, mk/lib_sleep.mk): each edits the committed lib/oxbiasscan__tt_025C_sleep.lib
 # in the copy; the regenerated library and the independent bench's results
-# are this run's, seeded (no ngspice runs in the copy).
+# are this run's, seeded (no ngspice runs in the copy).  Every case first
+# makes the copy's committed file the regenerated one (damage::ls::base), so
+# that a run whose sleep Liberty changed (`make`, the sleep point moved)
+# edits what it is about to commit, not an older file.
 #   lib_sleep_equal    regenerated = committed, leakage 0.5 % (tcl/viewcmp.tcl,
 #                      SPEC.md 5.6): the committed sedfxtp_1 Q = 0 leakage set
 #                      to the regenerated one x 1.004 / 1.006, and x 0.996 / 0.994
@@ -23,6 +26,12 @@ namespace eval damage::ls {
     # the isolation states the bench measures (tests/lib_sleep_confirm.tcl)
     variable w0 {!CLK&!D&!DE&!SCD&!SCE&!Q}
     variable w1 {!CLK&!D&!DE&!SCD&!SCE&Q}
+}
+# the copy's committed sleep Liberty = the regenerated one (seeded)
+proc damage::ls::base {} {
+    variable lib
+    damage::keep $lib
+    damage::spit [damage::path $lib] [damage::slurp [damage::path build/lib/oxbiasscan__tt_025C_sleep.lib]]
 }
 # the span and text of the leakage value of state WHEN of CELL in text t
 proc damage::ls::value_at {t cell when} {
@@ -76,10 +85,10 @@ foreach {side in past} {up 1.004 1.006 down 0.996 0.994} {
     damage::pair lib_sleep_equal_$side [list group lib_sleep gate "regenerated sleep Liberty = committed" \
         kind "leakage (sedfxtp_1 Q=0), committed [expr {$side eq "up" ? "above" : "below"}]" limit "0.5 %"] [list \
         value "committed = regenerated x $in" \
-        edit [list damage::lib_set $damage::ls::lib build/lib/oxbiasscan__tt_025C_sleep.lib $damage::ls::flop "value :" $in] \
+        edit "damage::ls::base\n[list damage::lib_set $damage::ls::lib build/lib/oxbiasscan__tt_025C_sleep.lib $damage::ls::flop "value :" $in]" \
         expect {lib_sleep_equal {}}] [list \
         value "committed = regenerated x $past" \
-        edit [list damage::lib_set $damage::ls::lib build/lib/oxbiasscan__tt_025C_sleep.lib $damage::ls::flop "value :" $past] \
+        edit "damage::ls::base\n[list damage::lib_set $damage::ls::lib build/lib/oxbiasscan__tt_025C_sleep.lib $damage::ls::flop "value :" $past]" \
         expect {lib_sleep_equal {\(value; .*limit 0\.5% or 1e-09\)}}]
 }
 # ---- lib_sleep_confirm: 10 % of the bench, each way
@@ -88,11 +97,11 @@ foreach {side in past sign} {up 1.09 1.11 + down 0.91 0.89 -} {
         kind "leakage of sedfxtp_1 Q=1 [expr {$side eq "up" ? "above" : "below"}] the bench" limit "10 % (SPEC.md 8.9)" \
         measure {build/lib_sleep/confirm.log {^oxb__sedfxtp_1 q1 \S+ Liberty \S+ W, bench \S+ W, ([-+][\d.]+) %}}] [list \
         value "Liberty = bench x $in" \
-        edit [list damage::ls::bench_set q1 $damage::ls::w1 $in] \
+        edit "damage::ls::base\n[list damage::ls::bench_set q1 $damage::ls::w1 $in]" \
         near [list [expr {($in - 1)*100}] 0.01] \
         expect {lib_sleep_confirm {}}] [list \
         value "Liberty = bench x $past" \
-        edit [list damage::ls::bench_set q1 $damage::ls::w1 $past] \
+        edit "damage::ls::base\n[list damage::ls::bench_set q1 $damage::ls::w1 $past]" \
         near [list [expr {($past - 1)*100}] 0.01] \
         expect [list lib_sleep_confirm "oxb__sedfxtp_1 q1 \\S+ Liberty \\S+ W, bench \\S+ W, \\${sign}11\\.00 %: off by more than 10"]]
 }
@@ -100,11 +109,11 @@ damage::pair lib_sleep_confirm_swap {group lib_sleep gate "sleep Liberty = indep
     kind "sedfxtp_1's stored states swapped" limit "their difference within 10 % of the larger (SPEC.md 8.9)"
 } {
     value "Q=0 and Q=1 written again as they are"
-    edit {damage::ls::swap 0}
+    edit {damage::ls::base; damage::ls::swap 0}
     expect {lib_sleep_confirm {}}
 } {
     value "Q=0's value under Q=1's when and back"
-    edit {damage::ls::swap 1}
+    edit {damage::ls::base; damage::ls::swap 1}
     expect {lib_sleep_confirm {oxb__sedfxtp_1 q1 - q0: .*states swapped}}
 }
 # the voltage_map at the sleep point (spec sleep.tt_025C_1v80), and 0.01 V off it
@@ -113,10 +122,10 @@ set off [format %.4g [expr {$vs + 0.01}]]
 damage::pair lib_sleep_confirm_vpwr [list group lib_sleep gate "sleep Liberty = independent bench" \
     kind "VPWR of the voltage_map" limit "the sleep point, sleep.tt_025C_1v80 ([spec::section sleep.tt_025C_1v80])"] [list \
     value "voltage_map (\"VPWR\", $vs) written again" \
-    edit [list damage::replace $damage::ls::lib "voltage_map (\"VPWR\", $vs);" "voltage_map (\"VPWR\", $vs);"] \
+    edit "damage::ls::base\n[list damage::replace $damage::ls::lib "voltage_map (\"VPWR\", $vs);" "voltage_map (\"VPWR\", $vs);"]" \
     expect {lib_sleep_confirm {}}] [list \
     value "voltage_map (\"VPWR\", $off)" \
-    edit [list damage::replace $damage::ls::lib "voltage_map (\"VPWR\", $vs);" "voltage_map (\"VPWR\", $off);"] \
+    edit "damage::ls::base\n[list damage::replace $damage::ls::lib "voltage_map (\"VPWR\", $vs);" "voltage_map (\"VPWR\", $off);"]" \
     expect [list lib_sleep_confirm "voltage_map VPWR is [string map {. \\.} $off], not [string map {. \\.} $vs] V"]]
 unset vs off
 # ---- sta_read_sleep: every cell found
@@ -124,11 +133,10 @@ damage::pair sta_read_sleep_cells {group lib_sleep gate "OpenSTA reads the sleep
     kind "a cell missing" limit "every cell of cells/ read"
 } {
     value "every cell's group there"
-    edit {damage::ls::keep_all}
+    edit {damage::ls::base}
     expect {sta_read_sleep {}}
 } {
     value "the group of oxb__tielo_1 removed"
-    edit {damage::ls::drop oxb__tielo_1}
+    edit {damage::ls::base; damage::ls::drop oxb__tielo_1}
     expect {sta_read_sleep {cell oxb__tielo_1 read 0 times}}
 }
-proc damage::ls::keep_all {} { variable lib; damage::keep $lib }
