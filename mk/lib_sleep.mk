@@ -30,7 +30,7 @@
 #                      a wrong supply (tests/lib_sleep_unit.tcl): 0.1 s
 # (each besides make's own 0.4 s reading the makefiles; `make -j2 lib-sleep`
 # from nothing built of this view: 18 s wall, 25 CPU s).  Their damage cases
-# (tests/cases/damage/lib_sleep.tcl, stage damage): 14 cases, 6.5 CPU s.
+# (tests/cases/damage/lib_sleep.tcl, stage damage): 14 cases, 7 CPU s.
 # Include after mk/checks.mk and mk/views.mk ($(R), verdict, STA, EQUAL_CHECKS).
 
 SLEEP_CORNER := tt_025C_1v80
