@@ -362,7 +362,7 @@ extracted slice with well diodes, Q = 0 and 1 in every bit, clock stopped low, i
 isolation levels, VPWR ramped to VPWR_sleep, then the bodies to the sleep bias, held, the bodies
 back, VPWR back, then a clean shift.  Where ours sleeps above the kit flop (hot corners: drawn
 source/drain junctions dominate), the junction areas of the devices that leak in sleep are to be
-cut (item `fix.sleep_junctions`, to build).  A Liberty at the tt sleep point (`lib/oxbiasscan_sleep_tt.lib`,
+cut (item `fix.sleep_junctions`, to build).  A Liberty at the tt sleep point (`lib/oxbiasscan__tt_025C_sleep.lib`,
 leakage per state; check `sta_read_sleep`).
 
 | id | limit | value |
