@@ -31,8 +31,8 @@
 # measured at a VPWR 50 mV off (leakage +4..6 %: the body junctions, which a
 # supply step hardly moves, carry most of it at the sleep point).
 namespace eval lsc {
-    # SPEC.md 8.9: an independent bench confirms leakage within 10 %
-    # (spec/limits.txt has no id for it yet)
+    # libsleep.leakage_rel_tol (SPEC.md 8.8, as 8.9's leakage 10 %): set
+    # from spec/limits.txt by the check (the unit test sets its own)
     variable tol 0.10
     # cell -> states: name, `when` in the Liberty, the vector the deck
     # prints for the state's level (against VGND), the logic level it must be
@@ -273,6 +273,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             if {![regexp -line {^# .* at the sleep point of (\S+): (\S+) V } $bt -> bc bp]} { error "[file tail $b] does not say where it was measured" }
             if {$bc ne $corner || $bp ne $pt} { error "[file tail $b] was measured at the sleep point of $bc, $bp V; sleep.$corner is $pt V" }
             set lib [lsc::read_lib [lsc::slurp $a]]
+            set lsc::tol [lsc::limit $root libsleep.leakage_rel_tol]
             lassign [lsc::judge $recs $lib [lsc::sleep_point $root $corner]] v lines
         } err]} { puts "FAIL $err"; exit 1 }
         foreach l [lrange $lines 0 end-1] { puts $l }

@@ -375,6 +375,7 @@ leakage per state; check `sta_read_sleep`).
 | `ksleep.tt_100C_1v80` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.37,0,0.37 V |
 | `ksleep.ss_100C_1v60` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.47,0,0.47 V |
 | `ksleep.ff_025C_1v95` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.32,0,0.32 V |
+| `libsleep.leakage_rel_tol` | an independent bench against the sleep Liberty's leakage, each state and each cell's difference of states (check `lib_sleep_confirm`) | = 0.10 ratio |
 | `seq.supply_ramp` | VPWR ramp between nominal and VPWR_sleep (a regulator's fastest) | = 1e-6 s |
 | `seq.bias_ramp` | body ramp between zero and the sleep bias (a bias pump's fastest) | = 1e-6 s |
 
@@ -501,7 +502,7 @@ them.
 | `view.lib_mux_nonunate` | view | 5.6 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | mux2_1 S->X non-unate |
 | `view.lib_worst_state` | view | 5.6 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | SCE constraints, mux A0/A1 arcs and SCD capacitance at the worst state of the other inputs |
 | `view.lib_reset_pulse` | view | 5.6 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | RESET_B minimum pulse width that resets Q |
-| `view.lib_sleep` | view | 8.8 | `sta_read_sleep` | Liberty at the tt sleep point (voltage_map with VPWR_sleep and the bias) |
+| `view.lib_sleep` | view | 8.8 | `sta_read_sleep`, `lib_sleep_equal`, `lib_sleep_confirm` | Liberty at the tt sleep point (voltage_map with VPWR_sleep and the bias), leakage per state confirmed by an independent bench |
 | `gate.lvs_port_order` | gate | 5.2 | `lvs_port_order` | layout port order = schematic .subckt order = Verilog and LEF pin order, every cell |
 | `gate.ties_metal_only` | gate | 5.3 | `macro.ties`, `pnr_ties` | every tap's p-tap and n-tap reaches its strap through metal, every device within the latch-up distance of such a tap (bank and block) |
 | `gate.block_timing` | gate | 7.4 | `pnr_sta_tt_025C_1v80`, `pnr_sta_ss_100C_1v60`, `pnr_sta_spec` | the block timed at tt/nom and ss/max RC, zero violations, constraints as specified |
