@@ -523,7 +523,15 @@ proc oxb::leak::op_lines {k vdd copies vnb vpb} {
 # wanders on rounding noise and gives up; measured on every DUT at tt, I(VPWR)
 # and I(VPB) then agree with a 1e-16 A solve (1000 iterations allowed) within
 # 4e-4, the DUT's own I(VNB) within 3 fA (a few fW of standby).
-proc oxb::leak::op_options {} { return "option abstol=1e-15 gminsteps=0 srcsteps=0\n" }
+#
+# `optran 1 0 0 0 0 0`: ngspice 45 falls back on a transient op (README.optran:
+# a transient from its starting values until the circuit settles) when Newton
+# fails, even with gmin and source stepping off, and says so only on stderr
+# ("Note: Transient op started"), where no op marker is; seen at reduced
+# supply (bias/retention.tcl), hundreds of ops a run.  optran's first three
+# entries keep the first iteration and no stepping, its zero times switch the
+# transient op off: such an op now fails (no value to read back).
+proc oxb::leak::op_options {} { return "option abstol=1e-15 gminsteps=0 srcsteps=0\noptran 1 0 0 0 0 0\n" }
 
 # ngspice's printed values: dict op index -> dict vector -> value; an op
 # that took a fallback has no value but "fallback" (its note)

@@ -146,6 +146,27 @@ proc oxb::ret::sample {sig draws i} {
     return [lmap s $sig x $g {expr {[lindex $s 0] + [lindex $s 1]*$x}}]
 }
 
+# Run a session whose ops may fail: an op that does not converge from the
+# state (optran off, oxb::leak::op_options) is an outcome here (the state is
+# not held), not a broken run.  ngspice's words for that on stderr are
+# allowed; any other error fails the run.  Returns oxb::leak::read_ops' dict.
+proc oxb::ret::ngrun {deck log} {
+    set st [catch {oxb::ngspice $deck $log} err]
+    set e ""
+    if {[file exists $log.err]} { set h [open $log.err]; set e [read $h]; close $h }
+    set opfail {^(op simulation\(s\) aborted|doAnalyses: (Too many iterations without convergence|Timestep too small.*|impossible error.*)|Error: The operating point could not be simulated successfully\.|\s*Any of the following steps may fail\.!|Warning from checkvalid: vector \S+ is not available or has zero length\.)$}
+    set bad {}
+    foreach l [split $e \n] {
+        if {[regexp $opfail $l]} continue
+        if {[regexp {(?i)error|abort|singular|convergence|not available|not found|unknown|transient op} $l]} { lappend bad $l }
+    }
+    if {$st || [llength $bad]} {
+        set why [expr {[llength $bad] ? [lindex $bad 0] : [lindex [split [string trim $err] \n] 0]}]
+        error "ngspice failed ([file tail $deck]): $why (see $log.err)"
+    }
+    return [oxb::leak::read_ops $log]
+}
+
 # One ngspice session for one DUT at corner.  reqs: a list of requests
 # {sample state vpwr vnb vpb} (sample 0: the nominal devices).  One circuit
 # per supply and state: the DUT's copy holding the state, its .nodeset
@@ -203,7 +224,7 @@ proc oxb::ret::run {corner dut sig nsamp seed work reqs} {
     append sd ".endc\n.end\n"
     set f $work/$name.spice
     set h [open $f w]; puts -nonewline $h $sd; close $h
-    set vals [oxb::leak::run $f $work/$name.log]
+    set vals [oxb::ret::ngrun $f $work/$name.log]
     set hi [spec::value func.high_level]; set lo [spec::value func.low_level]
     set out {}
     foreach x $index {

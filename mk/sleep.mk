@@ -39,15 +39,19 @@ $(SLEEP_SPEC): spec/limits.txt tcl/spec.tcl
 	@mkdir -p $(dir $@)
 	@grep -E '^(corner|bcorner|scorner|sleep|ksleep|retention|seq|plane|func)\.' spec/limits.txt >$@.tmp; \
 	  if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; fi
-# what the retention voltages depend on: the corners, the retention limits,
-# the read-back levels and each sleep point's bias (VNB, VPB - VPWR), not its
-# supply (the supply is chosen from them)
-RET_SPEC := $(B)/spec/retention.txt
-$(RET_SPEC): spec/limits.txt
-	@mkdir -p $(dir $@)
-	@awk '/^(sleep|ksleep)\./{split($$3,a,","); printf "%s bias %s %.4f\n",$$1,a[2],a[3]-a[1]; next} \
-	  /^(corner|bcorner|scorner|retention|func)\./{print}' spec/limits.txt >$@.tmp; \
-	  if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; fi
+# what the retention voltages of a corner depend on: its corner line, the
+# retention limits, the read-back levels and its sleep points' bias (VNB,
+# VPB - VPWR), not their supply (the supply is chosen from them): a stamp per
+# corner, rewritten only when it changes
+RET_SPEC = $(B)/spec/retention_$(1).txt
+define ret_spec_rule
+$(call RET_SPEC,$(1)): spec/limits.txt
+	@mkdir -p $$(dir $$@)
+	@awk '/^(sleep|ksleep)\.$(1) /{split($$$$3,a,","); printf "%s bias %s %.4f\n",$$$$1,a[2],a[3]-a[1]; next} \
+	  /^(corner|bcorner|scorner)\.$(1) /||/^(retention|func)\./{print}' spec/limits.txt >$$@.tmp; \
+	  if cmp -s $$@.tmp $$@; then rm $$@.tmp; else mv $$@.tmp $$@; fi
+endef
+$(foreach k,$(SLEEP_CORNERS),$(eval $(call ret_spec_rule,$(k))))
 RET_SRC := bias/retention.tcl bias/leak.tcl bias/wells.tcl char/spice.tcl char/corners.tcl char/compare_seq.tcl \
            tcl/spec.tcl $(SLEEP_SPEC)
 # a DUT's netlist and the layout its well diodes come from
@@ -69,7 +73,7 @@ $(foreach k,$(SLEEP_CORNERS),$(eval $(call ret_judge,$(k))))
 
 # ---- the retention voltages (make retention) and their report
 define drv_rules
-$(SB)/drv/$(1)/$(2).txt: $(call ret_net,$(2)) $(filter-out $(SLEEP_SPEC),$(RET_SRC)) $(RET_SPEC)
+$(SB)/drv/$(1)/$(2).txt: $(call ret_net,$(2)) $(filter-out $(SLEEP_SPEC),$(RET_SRC)) $(call RET_SPEC,$(1))
 	@mkdir -p $$(dir $$@)
 	tclsh bias/retention.tcl drv $(ROOT) $(1) $(2) $$@ >$(SB)/drv/$(1)/$(2).log 2>&1 || { tail -3 $(SB)/drv/$(1)/$(2).log; exit 1; }
 endef
@@ -78,10 +82,10 @@ DRV_FILES := $(foreach k,$(SLEEP_CORNERS),$(RET_DUTS:%=$(SB)/drv/$(k)/%.txt))
 # what the report is made from: its benches, the spec lines they read, the
 # layouts and netlists' sources (as reports/bias.md's)
 RET_REPORT_SRC := bias/retention.tcl bias/leak.tcl bias/wells.tcl char/spice.tcl char/corners.tcl char/compare_seq.tcl \
-                  tcl/spec.tcl tcl/srchash.tcl build/spec/retention.txt tcl/oxb_template.tcl tcl/magic/common.tcl \
+                  tcl/spec.tcl tcl/srchash.tcl $(SLEEP_CORNERS:%=build/spec/retention_%.txt) tcl/oxb_template.tcl tcl/magic/common.tcl \
                   tcl/magic/layout.tcl tcl/magic/extract.tcl tcl/spice_sort.tcl $(sort $(wildcard cells/*/*.tcl))
 .PHONY: retention
-retention: $(DRV_FILES) $(RET_SPEC)
+retention: $(DRV_FILES) $(foreach k,$(SLEEP_CORNERS),$(call RET_SPEC,$(k)))
 	tclsh bias/retention.tcl report $(ROOT) - reports/retention.txt $(DRV_FILES) -- $(RET_REPORT_SRC)
 $(R)/retention_report.res: reports/retention.txt $(RET_REPORT_SRC)
 	$(call verdict,tclsh tcl/srchash.tcl check $(ROOT) reports/retention.txt retention $(RET_REPORT_SRC) >$(SB)/retention_report.log 2>&1,reports/retention.txt is the one the current sources give (make retention),$$(tail -1 $(SB)/retention_report.log))
