@@ -524,14 +524,24 @@ proc oxb::leak::op_lines {k vdd copies vnb vpb} {
 # and I(VPB) then agree with a 1e-16 A solve (1000 iterations allowed) within
 # 4e-4, the DUT's own I(VNB) within 3 fA (a few fW of standby).
 #
-# `optran 1 0 0 0 0 0`: ngspice 45 falls back on a transient op (README.optran:
-# a transient from its starting values until the circuit settles) when Newton
-# fails, even with gmin and source stepping off, and says so only on stderr
-# ("Note: Transient op started"), where no op marker is; seen at reduced
-# supply (bias/retention.tcl), hundreds of ops a run.  optran's first three
-# entries keep the first iteration and no stepping, its zero times switch the
-# transient op off: such an op now fails (no value to read back).
-proc oxb::leak::op_options {} { return "option abstol=1e-15 gminsteps=0 srcsteps=0\noptran 1 0 0 0 0 0\n" }
+# strict 1 (the sleep benches, bias/retention.tcl and bias/sleep.tcl): also
+# `optran 1 0 0 0 0 0`.  ngspice 45 falls back on a transient op (its
+# README.optran: a transient from the starting values for a fixed time) when
+# Newton fails, even with gmin and source stepping off, and says so only on
+# stderr ("Note: Transient op started"), where no op marker is.  At a reduced
+# supply a node moves on femtoamperes: a transient of microseconds leaves it
+# where the .nodeset put it, and a lost state would read as held (seen in
+# hundreds of a retention run's ops).  optran's first three entries keep the
+# first iteration and no stepping, its zero times switch the transient op
+# off: such an op fails.  The leak bench at nominal supply keeps ngspice's
+# default (one op of its ss run, state 1 at 0.1 V, needs the transient op:
+# Newton from the .nodeset start does not converge at abstol 1e-15); its
+# states are read back after every op all the same.
+proc oxb::leak::op_options {{strict 0}} {
+    set o "option abstol=1e-15 gminsteps=0 srcsteps=0\n"
+    if {$strict} { append o "optran 1 0 0 0 0 0\n" }
+    return $o
+}
 
 # ngspice's printed values: dict op index -> dict vector -> value; an op
 # that took a fallback has no value but "fallback" (its note)
@@ -624,7 +634,7 @@ proc oxb::leak::session {corner duts work vdd points what script name {parts 1} 
     set k 0
     foreach c [oxb::leak::circuits $corner $duts $work $parts $opts] {
         lassign $c f cps
-        append d "source $f\n[oxb::leak::op_options]"
+        append d "source $f\n[oxb::leak::op_options [expr {[dict exists $opts strict] && [dict get $opts strict]}]]"
         foreach p [concat $points [lrange $points 0 0]] {
             append d [oxb::leak::op_lines $k $vdd $cps {*}$p]
             incr k
@@ -640,7 +650,8 @@ proc oxb::leak::session {corner duts work vdd points what script name {parts 1} 
 }
 
 # opts: vdd (the supply of the decks, not the corner's: a sleep supply),
-# copy (oxb::leak::copy's opts) and lean (1: oxb::lean_header's models)
+# copy (oxb::leak::copy's opts), lean (1: oxb::lean_header's models) and,
+# read by oxb::leak::session, strict (1: oxb::leak::op_options' strict ops)
 proc oxb::leak::circuits {corner duts work {parts 1} {opts {}}} {
     set vdd [expr {[dict exists $opts vdd] ? [dict get $opts vdd] : [dict get [oxb::corner $corner] vdd]}]
     set copts [expr {[dict exists $opts copy] ? [dict get $opts copy] : {}}]

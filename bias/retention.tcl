@@ -147,7 +147,7 @@ proc oxb::ret::sample {sig draws i} {
 }
 
 # Run a session whose ops may fail: an op that does not converge from the
-# state (optran off, oxb::leak::op_options) is an outcome here (the state is
+# state (optran off: oxb::leak::op_options strict) is an outcome here (the state is
 # not held), not a broken run.  ngspice's words for that on stderr are
 # allowed; any other error fails the run.  Returns oxb::leak::read_ops' dict.
 proc oxb::ret::ngrun {deck log} {
@@ -202,7 +202,7 @@ proc oxb::ret::run {corner dut sig nsamp seed work reqs} {
         append d [dict get $cp deck] ".end\n"
         set f $work/${name}_c$g.spice
         set h [open $f w]; puts -nonewline $h $d; close $h
-        append sd "source $f\n[oxb::leak::op_options]option klu\n"
+        append sd "source $f\n[oxb::leak::op_options 1]option klu\n"
         set bys {}
         foreach r [dict get $groups $key] { dict lappend bys [lindex $r 0] $r }
         foreach i [lsort -integer [dict keys $bys]] {

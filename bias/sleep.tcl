@@ -131,7 +131,7 @@ proc oxb::sleep::diodes {corner work name geoms pts} {
 proc oxb::sleep::standby {corner duts work name v pts} {
     variable iso
     lassign [oxb::leak::session $corner $duts $work $v $pts "standby at a reduced supply" bias/sleep.tcl $name 1 \
-        [dict create vdd $v lean 1 copy [dict create inputs $iso]]] vals copies secs
+        [dict create vdd $v lean 1 strict 1 copy [dict create inputs $iso]]] vals copies secs
     set out {}; set fails {}; set first {}
     foreach cp $copies {
         set k [dict get $cp op0]

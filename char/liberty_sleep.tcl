@@ -224,7 +224,7 @@ proc oxb::sleep::measure {root corner cell work} {
     file mkdir $work
     set d [oxb::sleep::deck_head $corner $pex $vdd]
     foreach cp $copies { append d [dict get $cp deck] }
-    append d [oxb::control] "set numdgt=10\n" [oxb::leak::op_options]
+    append d [oxb::control] "set numdgt=10\n" [oxb::leak::op_options 1]
     append d [oxb::leak::op_lines 0 $vdd $copies $vnb $vpb]
     append d ".endc\n.end\n"
     set f $work/sleep_$corner.spice
