@@ -49,14 +49,14 @@ source $here/libfmt.tcl
 source $here/../bias/wells.tcl
 source $here/../bias/leak.tcl
 
-namespace eval oxb::sleep {
+namespace eval oxb::slib {
     # isolation levels of a sleeping flop's inputs (SPEC.md 8.7, 8.8):
     # pattern -> level; SCD is set per state (scd below)
     variable inputs {{^CLK$} 0 {^SCE$} 0 {^DE$} 0 {^(RESET_B|SET_B)$} 1 {^D$} 0}
 }
 
 # the sleep point of a corner: dict vdd vnb vpb (spec sleep.<corner>)
-proc oxb::sleep::point {corner} {
+proc oxb::slib::point {corner} {
     set id sleep.$corner
     if {[catch {spec::value $id} v]} { error "no sleep point $id in spec/limits.txt (SPEC.md 8.8): $v" }
     set l [split $v ,]
@@ -69,13 +69,13 @@ proc oxb::sleep::point {corner} {
 
 # the library's name at the sleep point: oxbiasscan__tt_025C_sleep for
 # corner tt_025C_1v80 (the supply of the name replaced by "sleep")
-proc oxb::sleep::libname {corner} {
+proc oxb::slib::libname {corner} {
     if {![regsub {_[0-9]+v[0-9]+$} $corner _sleep n]} { error "corner '$corner' does not end in its supply (_1v80)" }
     return oxbiasscan__$n
 }
 
 # the group of cell in a Liberty text, from its cell line to its closing brace
-proc oxb::sleep::group {text cell} {
+proc oxb::slib::group {text cell} {
     set i [string first "    cell (\"$cell\") \{" $text]
     if {$i < 0} { error "no group of cell $cell" }
     set depth 0
@@ -91,7 +91,7 @@ proc oxb::sleep::group {text cell} {
 # pg_pins, is_clock_cell, the ff group, every pin with its direction,
 # function, clock flag and related power pins.  Returns the lines before the
 # first pg_pin (cell line, area) and the rest, without the closing brace.
-proc oxb::sleep::strip {group cell} {
+proc oxb::slib::strip {group cell} {
     set head {}; set body {}; set skip 0; set seen_pg 0
     foreach l [split $group \n] {
         if {$skip} {
@@ -120,7 +120,7 @@ proc oxb::sleep::strip {group cell} {
 
 # the deck head: the corner's models (lean), the netlist, node 0 at VPWR:
 # the substrate and the level-0 inputs at -vdd (bias/leak.tcl's convention)
-proc oxb::sleep::deck_head {corner netlist vdd} {
+proc oxb::slib::deck_head {corner netlist vdd} {
     set c [oxb::corner $corner]
     set d [oxb::deck_header $corner $netlist]
     set lib $::env(PDK_ROOT)/$::env(PDK)/libs.tech/combined/sky130.lib.spice
@@ -138,7 +138,7 @@ proc oxb::sleep::deck_head {corner netlist vdd} {
 # oxb::leak::copy names them (so that oxb::leak::op_lines, point and power
 # read it), its well diodes, and its outputs read back at the levels the
 # Verilog function gives.  Returns the copy dict.
-proc oxb::sleep::comb_copy {dut info values tag vdd} {
+proc oxb::slib::comb_copy {dut info values tag vdd} {
     set pins [oxb::subckt_pins [dict get $dut file] [dict get $dut sub]]
     set checks {}
     set map {}
@@ -169,14 +169,14 @@ proc oxb::sleep::comb_copy {dut info values tag vdd} {
 }
 
 # the when string of a state: pins in order, value 1 -> pin, 0 -> !pin
-proc oxb::sleep::when {pins values} {
+proc oxb::slib::when {pins values} {
     return [join [lmap p $pins {expr {[dict get $values $p] ? $p : "!$p"}}] &]
 }
 
 # The leakage states of a cell, measured: list of {when nW detail}, and the
 # log lines.  A cell with no device: {{"" 0 "no device"}}.
-proc oxb::sleep::measure {root corner cell work} {
-    set pt [oxb::sleep::point $corner]
+proc oxb::slib::measure {root corner cell work} {
+    set pt [oxb::slib::point $corner]
     dict with pt {}
     set pex $root/build/ext/$cell/pex.spice
     set info [oxb::verilog_info $root/cells/$cell/$cell.v]
@@ -207,7 +207,7 @@ proc oxb::sleep::measure {root corner cell work} {
                     foreach {re l} [dict get $opts inputs] { if {[regexp $re $p]} { dict set vals $p $l; break } }
                 }
                 dict set vals Q $q
-                lappend states [list [oxb::sleep::when [concat $ins Q] $vals] "Q=$q SCD=$scd"]
+                lappend states [list [oxb::slib::when [concat $ins Q] $vals] "Q=$q SCD=$scd"]
             }
         }
     } else {
@@ -216,13 +216,13 @@ proc oxb::sleep::measure {root corner cell work} {
             set vals {}
             set b 0
             foreach p $ins { dict set vals $p [expr {($k >> $b) & 1}]; incr b }
-            lappend copies [oxb::sleep::comb_copy $dut $info $vals c$k $vdd]
-            lappend states [list [expr {$n ? [oxb::sleep::when $ins $vals] : ""}] [expr {$n ? $vals : "one state"}]]
+            lappend copies [oxb::slib::comb_copy $dut $info $vals c$k $vdd]
+            lappend states [list [expr {$n ? [oxb::slib::when $ins $vals] : ""}] [expr {$n ? $vals : "one state"}]]
         }
     }
     # one session: every copy in one circuit, one op at the sleep bias
     file mkdir $work
-    set d [oxb::sleep::deck_head $corner $pex $vdd]
+    set d [oxb::slib::deck_head $corner $pex $vdd]
     foreach cp $copies { append d [dict get $cp deck] }
     append d [oxb::control] "set numdgt=10\n" [oxb::leak::op_options 1]
     append d [oxb::leak::op_lines 0 $vdd $copies $vnb $vpb]
@@ -244,16 +244,16 @@ proc oxb::sleep::measure {root corner cell work} {
     return $out
 }
 
-proc oxb::sleep::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc oxb::slib::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 
 # the header of the library at the sleep point
-proc oxb::sleep::header {corner} {
+proc oxb::slib::header {corner} {
     set c [oxb::corner $corner]
-    set pt [oxb::sleep::point $corner]
+    set pt [oxb::slib::point $corner]
     dict with pt {}
-    set name [oxb::sleep::libname $corner]
+    set name [oxb::slib::libname $corner]
     set oc [string range $name [string length oxbiasscan__] end]
-    return "/* oxbiasscan standard cells at the sleep point of corner $corner (SPEC.md 8.8):
+    set h "/* oxbiasscan standard cells at the sleep point of corner $corner (SPEC.md 8.8):
  * [dict get $c lib] models, [dict get $c temp] C, VPWR = VPWR_sleep = $vdd V, VNB = $vnb V, VPB = $vpb V
  * (spec sleep.$corner), VGND = 0 V.  Leakage only: char/liberty_sleep.tcl,
  * one ngspice session per cell on its Magic-extracted netlist (R and C),
@@ -271,46 +271,19 @@ proc oxb::sleep::header {corner} {
  * Combinational cells: every input state, the output read back.  Cells with
  * no device (fill, end caps, tap): 0, their well diodes not counted.
  * cell_leakage_power: mean of the states. */
-library (\"$name\") \{
-    delay_model : table_lookup;
-    technology (cmos);
-    time_unit : \"1ns\";
-    voltage_unit : \"1V\";
-    current_unit : \"1mA\";
-    leakage_power_unit : \"1nW\";
-    pulling_resistance_unit : \"1kohm\";
-    capacitive_load_unit (1, pf);
-    nom_process : 1;
-    nom_temperature : [dict get $c temp];
-    nom_voltage : $vdd;
-    default_operating_conditions : \"$oc\";
-    operating_conditions (\"$oc\") {
-        process : 1;
-        temperature : [dict get $c temp];
-        voltage : $vdd;
-    }
-    voltage_map (\"VPWR\", $vdd);
-    voltage_map (\"VGND\", 0);
-    voltage_map (\"VPB\", $vpb);
-    voltage_map (\"VNB\", $vnb);
-    input_threshold_pct_rise : 50;
-    input_threshold_pct_fall : 50;
-    output_threshold_pct_rise : 50;
-    output_threshold_pct_fall : 50;
-    slew_lower_threshold_pct_rise : 20;
-    slew_lower_threshold_pct_fall : 20;
-    slew_upper_threshold_pct_rise : 80;
-    slew_upper_threshold_pct_fall : 80;
-    default_cell_leakage_power : 0;
+"
+    append h [oxb::lib_units $name $oc [dict get $c temp] $vdd $vpb $vnb]
+    append h "    default_cell_leakage_power : 0;
     default_leakage_power_density : 0;
 "
+    return $h
 }
 
 # ---------------------------------------------------------------- main
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set mode [lindex $argv 0]
     if {$mode eq "name" && [llength $argv] == 2} {
-        if {[catch {oxb::sleep::libname [lindex $argv 1]} n]} { puts stderr $n; exit 1 }
+        if {[catch {oxb::slib::libname [lindex $argv 1]} n]} { puts stderr $n; exit 1 }
         puts $n
         exit 0
     }
@@ -324,9 +297,9 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             oxb::corner $corner
             if {![file isdirectory $root/cells/$cell]} { error "unknown cell '$cell' (no cells/$cell)" }
             if {![file exists $nominal]} { error "no nominal Liberty $nominal" }
-            lassign [oxb::sleep::strip [oxb::sleep::group [oxb::sleep::slurp $nominal] $cell] $cell] head body
+            lassign [oxb::slib::strip [oxb::slib::group [oxb::slib::slurp $nominal] $cell] $cell] head body
             set t0 [clock milliseconds]
-            set leak [oxb::sleep::measure $root $corner $cell $work]
+            set leak [oxb::slib::measure $root $corner $cell $work]
             set secs [expr {([clock milliseconds] - $t0)/1000.0}]
         } err]} {
             puts "FAIL $cell at the sleep point of $corner: $err"; exit 1
@@ -345,8 +318,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set frags [lrange $argv 4 end]
         if {[catch {
             oxb::corner $corner
-            set t [oxb::sleep::header $corner]
-            foreach f $frags { append t [oxb::sleep::slurp $f] }
+            set t [oxb::slib::header $corner]
+            foreach f $frags { append t [oxb::slib::slurp $f] }
             append t "\}\n"
         } err]} { puts "FAIL merge: $err"; exit 1 }
         set h [open $out.tmp w]; puts -nonewline $h $t; close $h

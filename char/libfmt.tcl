@@ -26,37 +26,9 @@ proc oxb::lib_header {corner} {
  * value given is the smallest one simulated that passed (resolution <= 5 ps).
  * Flop leakage per state (inputs and Q): VPWR + VPB power at the end of a
  * 1 ms hold in that state (Gear), the stored bit being set by a CLK edge. */
-library (\"oxbiasscan__$corner\") \{
-    delay_model : table_lookup;
-    technology (cmos);
-    time_unit : \"1ns\";
-    voltage_unit : \"1V\";
-    current_unit : \"1mA\";
-    leakage_power_unit : \"1nW\";
-    pulling_resistance_unit : \"1kohm\";
-    capacitive_load_unit (1, pf);
-    nom_process : 1;
-    nom_temperature : [dict get $c temp];
-    nom_voltage : $vdd;
-    default_operating_conditions : \"$corner\";
-    operating_conditions (\"$corner\") {
-        process : 1;
-        temperature : [dict get $c temp];
-        voltage : $vdd;
-    }
-    voltage_map (\"VPWR\", $vdd);
-    voltage_map (\"VGND\", 0);
-    voltage_map (\"VPB\", $vdd);
-    voltage_map (\"VNB\", 0);
-    input_threshold_pct_rise : 50;
-    input_threshold_pct_fall : 50;
-    output_threshold_pct_rise : 50;
-    output_threshold_pct_fall : 50;
-    slew_lower_threshold_pct_rise : 20;
-    slew_lower_threshold_pct_fall : 20;
-    slew_upper_threshold_pct_rise : 80;
-    slew_upper_threshold_pct_fall : 80;
-    slew_derate_from_library : 1;
+"
+    append h [oxb::lib_units oxbiasscan__$corner $corner [dict get $c temp] $vdd $vdd 0]
+    append h "    slew_derate_from_library : 1;
     default_max_transition : 1.5;
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
@@ -66,6 +38,43 @@ library (\"oxbiasscan__$corner\") \{
     default_leakage_power_density : 0;
 "
     return $h
+}
+
+# the library group's opening: units, operating conditions, the supplies'
+# voltage_map and the threshold percentages (the nominal libraries and the
+# sleep one, char/liberty_sleep.tcl)
+proc oxb::lib_units {name oc temp vdd vpb vnb} {
+    return "library (\"$name\") \{
+    delay_model : table_lookup;
+    technology (cmos);
+    time_unit : \"1ns\";
+    voltage_unit : \"1V\";
+    current_unit : \"1mA\";
+    leakage_power_unit : \"1nW\";
+    pulling_resistance_unit : \"1kohm\";
+    capacitive_load_unit (1, pf);
+    nom_process : 1;
+    nom_temperature : $temp;
+    nom_voltage : $vdd;
+    default_operating_conditions : \"$oc\";
+    operating_conditions (\"$oc\") {
+        process : 1;
+        temperature : $temp;
+        voltage : $vdd;
+    }
+    voltage_map (\"VPWR\", $vdd);
+    voltage_map (\"VGND\", 0);
+    voltage_map (\"VPB\", $vpb);
+    voltage_map (\"VNB\", $vnb);
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+"
 }
 
 proc oxb::lib_pg_pins {} {
