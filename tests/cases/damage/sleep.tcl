@@ -70,41 +70,31 @@ proc damage::sl::supply_low {flops} {
     }
 }
 
-set others [lmap c {tt_100C_1v80 ss_100C_1v60 ff_025C_1v95} {list sleep_point_$c {}}]
-damage::pair sleep_supply_tt_low [list \
-    group sleep_point gate "sleep supply = worst retention voltage + margin" kind "tt's VPWR_sleep, below" \
-    limit "VPWR_sleep = worst retention voltage + retention.margin (SPEC.md 8.7, 8.8)"] [list \
-    value "sleep.tt_025C_1v80 as the rules give it (unedited)" edit {} \
-    expect [concat [list sleep_point_tt_025C_1v80 {}] {*}$others]] [list \
-    value "sleep.tt_025C_1v80's VPWR_sleep (and its VPB) one retention.step lower" \
-    edit [list damage::sl::move sleep.tt_025C_1v80 0 -$step] \
-    expect [concat [list sleep_point_tt_025C_1v80 {VPWR_sleep of sleep\.tt_025C_1v80 is \S+ V; the worst retention voltage}] {*}$others]]
-set others [lmap c {tt_025C_1v80 tt_100C_1v80 ff_025C_1v95} {list sleep_point_$c {}}]
-damage::pair sleep_supply_ss_high [list \
-    group sleep_point gate "sleep supply = worst retention voltage + margin" kind "ss's VPWR_sleep, above" \
-    limit "VPWR_sleep = worst retention voltage + retention.margin (SPEC.md 8.7, 8.8)"] [list \
-    value "sleep.ss_100C_1v60 as the rules give it (unedited)" edit {} \
-    expect [concat [list sleep_point_ss_100C_1v60 {}] {*}$others]] [list \
-    value "sleep.ss_100C_1v60's VPWR_sleep (and its VPB) one retention.step higher: not the lowest the rule allows" \
-    edit [list damage::sl::move sleep.ss_100C_1v60 0 $step] \
-    expect [concat [list sleep_point_ss_100C_1v60 {VPWR_sleep of sleep\.ss_100C_1v60 is \S+ V; the worst retention voltage}] {*}$others]]
-set others [lmap c {tt_100C_1v80 ss_100C_1v60 ff_025C_1v95} {list sleep_point_$c {}}]
-damage::pair sleep_kit_supply_tt_low [list \
-    group sleep_point gate "the kit sleeps at its own best supply" kind "the kit's VPWR_sleep at tt, below" \
-    limit "kit VPWR_sleep = its worst retention voltage + retention.margin (SPEC.md 8.8)"] [list \
-    value "ksleep.tt_025C_1v80 as the rules give it (unedited)" edit {} \
-    expect [concat [list sleep_point_tt_025C_1v80 {}] {*}$others]] [list \
-    value "ksleep.tt_025C_1v80's VPWR_sleep (and its VPB) one retention.step lower" \
-    edit [list damage::sl::move ksleep.tt_025C_1v80 0 -$step] \
-    expect [concat [list sleep_point_tt_025C_1v80 {VPWR_sleep of ksleep\.tt_025C_1v80 is \S+ V; the kit flop's worst retention voltage}] {*}$others]]
-damage::pair sleep_bias_tt [list \
-    group sleep_point gate "sleep bias = the plane's lowest" kind "tt's VNB, one grid step off" \
-    limit "(VNB, VPB) the lowest of the plane.step grid at VPWR_sleep (SPEC.md 8.8)"] [list \
-    value "sleep.tt_025C_1v80's bias as the plane gives it (unedited)" edit {} \
-    expect [concat [list sleep_point_tt_025C_1v80 {}] {*}$others]] [list \
-    value "sleep.tt_025C_1v80's VNB one plane.step off the plane's lowest" \
-    edit {damage::sl::vnb_off sleep.tt_025C_1v80} \
-    expect [concat [list sleep_point_tt_025C_1v80 {the bias of sleep\.tt_025C_1v80 is VNB \S+ V, VPB \S+ V \(\S+ W a bit\); the grid's lowest}] {*}$others]]
+# a pair of the sleep points' judge: the point of spec id at corner moved by
+# edit (past) or left as the rules give it (inside); the other corners'
+# judges must pass
+proc damage::sl::point_pair {name corner gate kind limit value edit reason} {
+    set others [lmap c [lmap id [::spec::ids sleep.*] {string range $id 6 end}] {expr {$c eq $corner ? [continue] : [list sleep_point_$c {}]}}]
+    damage::pair $name [list group sleep_point gate $gate kind $kind limit $limit] \
+        [list value "the point as the rules give it (unedited)" edit {} expect [concat [list sleep_point_$corner {}] {*}$others]] \
+        [list value $value edit $edit expect [concat [list sleep_point_$corner $reason] {*}$others]]
+}
+set rule "VPWR_sleep = worst retention voltage + retention.margin (SPEC.md 8.7, 8.8)"
+damage::sl::point_pair sleep_supply_tt_low tt_025C_1v80 "sleep supply = worst retention voltage + margin" "tt's VPWR_sleep, below" $rule \
+    "sleep.tt_025C_1v80's VPWR_sleep (and its VPB) one retention.step lower" [list damage::sl::move sleep.tt_025C_1v80 0 -$step] \
+    {VPWR_sleep of sleep\.tt_025C_1v80 is \S+ V; the worst retention voltage}
+damage::sl::point_pair sleep_supply_ss_high ss_100C_1v60 "sleep supply = worst retention voltage + margin" "ss's VPWR_sleep, above" $rule \
+    "sleep.ss_100C_1v60's VPWR_sleep (and its VPB) one retention.step higher: not the lowest the rule allows" [list damage::sl::move sleep.ss_100C_1v60 0 $step] \
+    {VPWR_sleep of sleep\.ss_100C_1v60 is \S+ V; the worst retention voltage}
+damage::sl::point_pair sleep_kit_supply_tt_low tt_025C_1v80 "the kit sleeps at its own best supply" "the kit's VPWR_sleep at tt, below" \
+    "kit VPWR_sleep = its worst retention voltage + retention.margin (SPEC.md 8.8)" \
+    "ksleep.tt_025C_1v80's VPWR_sleep (and its VPB) one retention.step lower" [list damage::sl::move ksleep.tt_025C_1v80 0 -$step] \
+    {VPWR_sleep of ksleep\.tt_025C_1v80 is \S+ V; the kit flop's worst retention voltage}
+damage::sl::point_pair sleep_bias_tt tt_025C_1v80 "sleep bias = the plane's lowest" "tt's VNB, one grid step off" \
+    "(VNB, VPB) the lowest of the plane.step grid at VPWR_sleep (SPEC.md 8.8)" \
+    "sleep.tt_025C_1v80's VNB one plane.step off the plane's lowest" {damage::sl::vnb_off sleep.tt_025C_1v80} \
+    {the bias of sleep\.tt_025C_1v80 is VNB \S+ V, VPB \S+ V \(\S+ W a bit\); the grid's lowest}
+unset rule
 
 damage::pair sleep_supply_low [list \
     group sleep_retention gate "every mismatch sample holds at the sleep supply less the margin" kind "tt's VPWR_sleep, below" \
@@ -114,4 +104,4 @@ damage::pair sleep_supply_low [list \
     value "sleep.tt_025C_1v80 one retention.step lower: judged one step below the worst sample's retention voltage" \
     edit [list damage::sl::supply_low $flops_ours] \
     expect {retention_tt_025C_1v80 {[1-9][0-9]* of [0-9]+ samples lost}}]
-unset others flops flops_ours step
+unset flops flops_ours step
