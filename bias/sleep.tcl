@@ -212,7 +212,7 @@ proc oxb::sleep::measure {root corner work} {
     dict set kd wells ""
     set geoms [dict create macro [oxb::wells::geometry oxb_cfg8x8 [list $b/macro/mag $b/mag] alone] kit [oxb::sleep::kit_nwell $kit]]
     set out {}
-    foreach {sup v duts kgrid} [list sleep [dict get $pt v] $ours 0 nominal $vdd [concat $ours [list $kd]] 0 ksleep [dict get $kp v] [list $kd] 1] {
+    foreach {sup v duts kgrid} [list sleep [dict get $pt v] [concat $ours [list $kd]] 0 nominal $vdd [concat $ours [list $kd]] 0 ksleep [dict get $kp v] [list $kd] 1] {
         set g [oxb::sleep::grid $v $kgrid]
         set sb [oxb::sleep::standby $corner $duts $work $sup $v $g]
         set dio [oxb::sleep::diodes $corner $work diodes_$sup $geoms $g]
@@ -231,8 +231,10 @@ proc oxb::sleep::measure {root corner work} {
                 dict set out parts $sup $key $parts
                 dict set out ours $sup $key [expr {$tot/$bits}]
             }
-            if {$sup ne "sleep" && $vnb == 0} {
-                set ks [expr {$sup eq "ksleep" ? "sleep" : "nominal"}]
+            # the kit at its own sleep supply, at nominal, and at ours (the
+            # same supply: what the cells leak, apart from where they retain)
+            if {$vnb == 0} {
+                set ks [dict get {ksleep sleep nominal nominal sleep at_ours} $sup]
                 dict set out kit $ks $key [expr {[lindex [dict get $sb "$kit $vnb $vpb"] 1] + [dict get $dio "kit $vnb $vpb"]}]
             }
         }
@@ -307,9 +309,10 @@ proc oxb::sleep::point_main {root corner plane out} {
     }
     set zn [oxb::sleep::key 0 $vdd]
     lassign [oxb::sleep::best [dict get $m ours nominal]] nbw nbn nbp
-    lappend lines [format "bank corner %s ours_nominal %.6g ours_nominal_best %.6g ours_nominal_best_vnb %s ours_nominal_best_vpb %s ours_sleep %.6g kit_nominal %.6g kit_sleep %.6g vpwr_sleep %s vnb_sleep %s vpb_sleep %s kit_vpwr_sleep %s kit_vpb_sleep %s" \
+    lassign [oxb::sleep::best [dict get $m kit at_ours]] kow
+    lappend lines [format "bank corner %s ours_nominal %.6g ours_nominal_best %.6g ours_nominal_best_vnb %s ours_nominal_best_vpb %s ours_sleep %.6g kit_nominal %.6g kit_sleep %.6g kit_at_ours %.6g vpwr_sleep %s vnb_sleep %s vpb_sleep %s kit_vpwr_sleep %s kit_vpb_sleep %s" \
         $corner [dict get $m ours nominal $zn] $nbw $nbn $nbp [dict get $m ours sleep [oxb::sleep::key [dict get $pt vnb] [dict get $pt vpb]]] \
-        [dict get $m kit nominal $zn] [dict get $m kit sleep [oxb::sleep::key 0 [dict get $kp vpb]]] [dict get $pt v] [dict get $pt vnb] [dict get $pt vpb] [dict get $kp v] [dict get $kp vpb]]
+        [dict get $m kit nominal $zn] [dict get $m kit sleep [oxb::sleep::key 0 [dict get $kp vpb]]] $kow [dict get $pt v] [dict get $pt vnb] [dict get $pt vpb] [dict get $kp v] [dict get $kp vpb]]
     set h [open $out.tmp w]; puts $h [join $lines \n]; close $h
     file rename -force $out.tmp $out
     if {[llength $fails]} {
@@ -494,12 +497,12 @@ proc oxb::sleep::bank_main {root b out corners} {
         append o "| $c | [dict get $wd ours] V | [oxb::sleep::rule_supply [dict get $wd ours]] V | [dict get $wd kit] V | [oxb::sleep::rule_supply [dict get $wd kit]] V |\n"
     }
     append o "\n"
-    append o "| corner | ours nominal | ours, best bias at nominal (VNB, VPB) | ours at the sleep point (VPWR, VNB, VPB) | kit nominal | kit at its sleep point (VPWR, VPB) | ours sleep / kit nominal | ours sleep / kit sleep |\n"
-    append o "|---|---|---|---|---|---|---|---|\n"
+    append o "| corner | ours nominal | ours, best bias at nominal (VNB, VPB) | ours at the sleep point (VPWR, VNB, VPB) | kit nominal | kit at its sleep point (VPWR, VPB) | kit at our VPWR_sleep, its best VPB | ours sleep / kit nominal | ours sleep / kit sleep | ours / kit at our supply |\n"
+    append o "|---|---|---|---|---|---|---|---|---|---|\n"
     set lines {}
     dict for {c bk} $banks {
         dict with bk {}
-        append o "| $c | [apply $fmtw $ours_nominal] | [apply $fmtw $ours_nominal_best] ($ours_nominal_best_vnb, $ours_nominal_best_vpb V) | [apply $fmtw $ours_sleep] ($vpwr_sleep, $vnb_sleep, $vpb_sleep V) | [apply $fmtw $kit_nominal] | [apply $fmtw $kit_sleep] ($kit_vpwr_sleep, $kit_vpb_sleep V) | [format %.3g [expr {$ours_sleep/$kit_nominal}]] | [format %.3g [expr {$ours_sleep/$kit_sleep}]] |\n"
+        append o "| $c | [apply $fmtw $ours_nominal] | [apply $fmtw $ours_nominal_best] ($ours_nominal_best_vnb, $ours_nominal_best_vpb V) | [apply $fmtw $ours_sleep] ($vpwr_sleep, $vnb_sleep, $vpb_sleep V) | [apply $fmtw $kit_nominal] | [apply $fmtw $kit_sleep] ($kit_vpwr_sleep, $kit_vpb_sleep V) | [apply $fmtw $kit_at_ours] | [format %.3g [expr {$ours_sleep/$kit_nominal}]] | [format %.3g [expr {$ours_sleep/$kit_sleep}]] | [format %.3g [expr {$ours_sleep/$kit_at_ours}]] |\n"
         lappend lines "bank corner $c $bk"
     }
     append o "\nWhere the bank's sleep power goes (the bank's share of each part at the sleep point, per bit):\n\n"
