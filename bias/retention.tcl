@@ -173,7 +173,27 @@ proc oxb::ret::ngrun {deck log} {
 # values at that supply (a 0 net at VGND, not below it), loaded in turn;
 # within it, for each sample, the draws set by `alter`, then an op per point.
 # Returns a dict "sample state vpwr vnb vpb" -> {held why}.
+#
+# An op that does not converge from the state is solved once more from the
+# state's .nodeset values at 0.9 of the supply (its 0 nets a tenth of the
+# supply above VGND): Newton from the rails can cycle where the state exists
+# (seen: a sample held at 0.5 and 0.6 V, no convergence at 0.55 V, held from
+# the nudged start).  What does not converge from either start is not held.
 proc oxb::ret::run {corner dut sig nsamp seed work reqs} {
+    set r [oxb::ret::pass $corner $dut $sig $nsamp $seed $work $reqs 1.0]
+    set again {}
+    dict for {q x} $r { if {[lindex $x 1] in {{no op} {no convergence from the state}} || [string match "no value of *" [lindex $x 1]]} { lappend again $q } }
+    if {![llength $again]} { return $r }
+    set r2 [oxb::ret::pass $corner $dut $sig $nsamp $seed $work/again $again 0.9]
+    dict for {q x} $r2 {
+        if {![lindex $x 0]} { lset x 1 "[lindex $x 1] (from both starts)" }
+        dict set r $q $x
+    }
+    return $r
+}
+# one session: the requests' circuits with .nodeset values at scale x the
+# supply
+proc oxb::ret::pass {corner dut sig nsamp seed work reqs scale} {
     set devs [oxb::ret::devices [dict get $dut file] [dict get $dut sub]]
     if {[llength $devs] != [llength $sig]} { error "[dict get $dut dut]: [llength $devs] devices, [llength $sig] sigmas" }
     variable inputs
@@ -198,7 +218,7 @@ proc oxb::ret::run {corner dut sig nsamp seed work reqs} {
         set n [regsub "VPWR VPWR 0 \[^\n\]*\nVGND VGND 0 0\nVNB VNB 0 0\nVPB VPB 0 \[^\n\]*\nVSUBS VSUBS 0 0\n" $d \
             "* node 0 is VPWR; every other rail relative to it\nVGR gndr 0 [expr {-$v}]\nVNBR nbr 0 [expr {-$v}]\nVPBR pbr 0 0\nVSUBS VSUBS gndr 0\nVLV0 lv0 gndr 0\nVLV1 lv1 0 0\n" d]
         if {$n != 1} { error "oxb::deck_header no longer ends with the sources this bench replaces" }
-        set cp [oxb::leak::copy $dut $q m$q $v $holds [dict create inputs $inputs rails {gnd gndr nb nbr pb pbr}]]
+        set cp [oxb::leak::copy $dut $q m$q [expr {$scale*$v}] $holds [dict create inputs $inputs rails {gnd gndr nb nbr pb pbr}]]
         append d [dict get $cp deck] ".end\n"
         set f $work/${name}_c$g.spice
         set h [open $f w]; puts -nonewline $h $d; close $h
