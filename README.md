@@ -161,6 +161,7 @@ MHz); above that, split the load.
 | the offset sweep (`make bias-sweep`, outside `make test`: ~6 CPU min a corner) | the static half above, the (VNB, VPB) plane (`make bias-plane`, ~5 CPU min), the dynamic half (`make bias-sweep-tran`: clock-to-Q and energy per cycle of every flop and the kit's in one session per corner), joined in `reports/bias.md` with plots; check `bias_report` (in `make test`): the committed report was made from the current sources (a hash of every file the sweep comes from); `bias_sweep_selftest`: the tables' worst/least values and failing runs | `bias/plane.tcl`, `bias/sweep.tcl`, `bias/report.tcl`, `mk/bias.mk`, `mk/bias_sweep.mk` -> `reports/bias.md` |
 | retention over mismatch (checks `retention_<corner>` at the four sleep corners; `make retention`, ~3 CPU h, outside `make test`; SPEC.md 8.7) | every flop of ours and kit `sdfxtp_1` (PEX, well diodes), clock stopped, isolation levels with D and SCD at the complement of the bit: every transistor's threshold shift from the kit's mismatch model of the corner's `_mm` section (its nominal and one-deviation `delvto` read back from the kit with AGAUSS redefined; linear in the draw, checked), our own seeded normal draws set by `alter` on the loaded flop (a parse per sample costs too much: ngspice's expansion grows with the square of the instances), one operating point per sample, state and supply from `.nodeset` values at that supply; the gate: all 200 samples of each state hold at VPWR_sleep less the margin, zero and sleep bias; `make retention`: each sample's retention voltage on the 0.01 V grid -> `reports/retention.txt` (check `retention_report`: made from the current sources) | `bias/retention.tcl`, `mk/sleep.mk` |
 | sleep point, energy, the bank (checks `sleep_point_<corner>`, `sleep_energy_<corner>`, `bank_sleep`; `make sleep-report`; SPEC.md 8.8) | standby by operating point (the leak bench's session, lean models) of the bank's parts (16 slices, service-row cells, the macro's well diodes from its drawn areas) and of kit `sdfxtp_1` (with its nwell junction) on the (VNB, VPB) grid at the sleep supply and at nominal; the sleep point judged against the rules (supply from the retention report, bias the grid's lowest); the energy to enter and leave sleep from one transient of the rail ramps; break-even time; figures `sleep_vs_nominal`, `sleep_vs_kit_sleep` | `bias/sleep.tcl` -> `reports/sleep.md` |
+| Liberty at the tt sleep point (`make lib-sleep`; checks `lib_sleep_equal`, `sta_read_sleep`, `lib_sleep_confirm`, `lib_sleep_unit`; SPEC.md 8.8) | leakage per state of every cell at VPWR_sleep and the sleep bias by operating point (flops: Q = 0 and 1 at the isolation levels, SCD = 0 and 1; the state read back), well diodes as in an array, voltage_map at the sleep point, pins and functions from the tt library, no timing; OpenSTA reads it; hand-written decks sharing no code confirm two cells' states within `libsleep.leakage_rel_tol` | `char/liberty_sleep.tcl`, `mk/lib_sleep.mk`, `tests/lib_sleep_confirm.tcl` -> `lib/oxbiasscan__tt_025C_sleep.lib` |
 | sleep entry and exit (checks `sleep_seq_<corner>`, tt and ss in `make test`; `make sleep-seq` all four) | the slice's PEX with well diodes: a pattern loaded, clock stopped, inputs to isolation levels, VPWR to VPWR_sleep, bodies to the sleep bias, dwell, back, then a clean shift and a parallel write; Q never crosses mid-rail of the supply at that instant; weakened-keeper damage pair | `bias/sleepseq.tcl`, `mk/sleep_seq.mk` -> `reports/sleep_sequence.svg` |
 | where the flop's parasitics come from (`make parasitics`, one-off) | bench on schematic, extracted devices, C only, R and C, ours and the kit's; per-net C, R, geometry, knock-outs | `char/parasitics.tcl` -> `reports/parasitics.md` |
 

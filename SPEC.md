@@ -332,7 +332,10 @@ of the bit (the worse sense), PEX with well diodes, over local mismatch: every t
 threshold shift drawn from the kit's mismatch model of the corner's `_mm` section (`tt_mm`,
 `ss_mm`, `ff_mm`: its nominal and its one-deviation value read from the kit, the draws ours, fixed
 seed).  A sample holds at a point when the operating point started from the state keeps Q and
-the latch nets on their sides (5.4 levels).  Its retention voltage is the lowest supply on the
+the latch nets on their sides (5.4 levels); an op that does not converge from the state is solved
+again from the state at 0.9 of the supply, and one that converges from neither does not hold
+(ngspice's transient-op fallback is off: a transient of microseconds would leave a node that moves
+on femtoamperes where the start put it).  Its retention voltage is the lowest supply on the
 `retention.step` grid at which it holds (`make retention`, every flop of ours and the kit's
 `sdfxtp_1`, zero and sleep bias, reports/sleep.md).  Gate (checks `retention_<corner>`, every
 sleep corner): every sample of every flop of ours, each state, holds at VPWR_sleep less
