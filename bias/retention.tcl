@@ -241,7 +241,9 @@ proc oxb::ret::pass {corner dut sig nsamp seed work reqs scale} {
         append sd "remcirc\n"
         incr g
     }
-    append sd ".endc\n.end\n"
+    # (quit: with no circuit left, ngspice -b would end by saying the netlist
+    # is empty when the last op failed)
+    append sd "quit 0\n.endc\n.end\n"
     set f $work/$name.spice
     set h [open $f w]; puts -nonewline $h $sd; close $h
     set vals [oxb::ret::ngrun $f $work/$name.log]
