@@ -174,26 +174,34 @@ proc oxb::ret::ngrun {deck log} {
 # within it, for each sample, the draws set by `alter`, then an op per point.
 # Returns a dict "sample state vpwr vnb vpb" -> {held why}.
 #
-# An op that does not converge from the state is solved once more from the
+# An op that does not converge from the state is solved again: from the
 # state's .nodeset values at 0.9 of the supply (its 0 nets a tenth of the
-# supply above VGND): Newton from the rails can cycle where the state exists
-# (seen: a sample held at 0.5 and 0.6 V, no convergence at 0.55 V, held from
-# the nudged start).  What does not converge from either start is not held.
+# supply above VGND), then with gmin 1e-15 S instead of 1e-18 (0.5 fA at
+# 0.5 V beside off currents of 0.1 pA and up: a node that only femtoamperes
+# define can keep Newton cycling).  Seen: a sample held at 0.5 and 0.6 V
+# with no convergence at 0.55 V from the rails, held from the nudged start;
+# another held from 0.3 to 0.8 V but at 0.45 V, where only the larger gmin
+# converged.  What converges from no start is not held.
 proc oxb::ret::run {corner dut sig nsamp seed work reqs} {
-    set r [oxb::ret::pass $corner $dut $sig $nsamp $seed $work $reqs 1.0]
-    set again {}
-    dict for {q x} $r { if {[lindex $x 1] in {{no op} {no convergence from the state}} || [string match "no value of *" [lindex $x 1]]} { lappend again $q } }
-    if {![llength $again]} { return $r }
-    set r2 [oxb::ret::pass $corner $dut $sig $nsamp $seed $work/again $again 0.9]
-    dict for {q x} $r2 {
-        if {![lindex $x 0]} { lset x 1 "[lindex $x 1] (from both starts)" }
-        dict set r $q $x
+    set r {}
+    set todo $reqs
+    foreach {scale gmin sub} {1.0 1e-18 {} 0.9 1e-18 again 1.0 1e-15 gmin} {
+        if {![llength $todo]} break
+        set x [oxb::ret::pass $corner $dut $sig $nsamp $seed [file join $work {*}$sub] $todo $scale $gmin]
+        set todo {}
+        dict for {q v} $x {
+            if {[lindex $v 1] in {{no op} {no convergence from the state}} || [string match "no value of *" [lindex $v 1]]} {
+                lappend todo $q
+                lset v 1 "[lindex $v 1] (from every start)"
+            }
+            dict set r $q $v
+        }
     }
     return $r
 }
 # one session: the requests' circuits with .nodeset values at scale x the
 # supply
-proc oxb::ret::pass {corner dut sig nsamp seed work reqs scale} {
+proc oxb::ret::pass {corner dut sig nsamp seed work reqs scale gmin} {
     set devs [oxb::ret::devices [dict get $dut file] [dict get $dut sub]]
     if {[llength $devs] != [llength $sig]} { error "[dict get $dut dut]: [llength $devs] devices, [llength $sig] sigmas" }
     variable inputs
@@ -222,7 +230,7 @@ proc oxb::ret::pass {corner dut sig nsamp seed work reqs scale} {
         append d [dict get $cp deck] ".end\n"
         set f $work/${name}_c$g.spice
         set h [open $f w]; puts -nonewline $h $d; close $h
-        append sd "source $f\n[oxb::leak::op_options 1]option klu\n"
+        append sd "source $f\n[oxb::leak::op_options 1]option klu gmin=$gmin\n"
         set bys {}
         foreach r [dict get $groups $key] { dict lappend bys [lindex $r 0] $r }
         foreach i [lsort -integer [dict keys $bys]] {

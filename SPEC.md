@@ -333,7 +333,8 @@ threshold shift drawn from the kit's mismatch model of the corner's `_mm` sectio
 `ss_mm`, `ff_mm`: its nominal and its one-deviation value read from the kit, the draws ours, fixed
 seed).  A sample holds at a point when the operating point started from the state keeps Q and
 the latch nets on their sides (5.4 levels); an op that does not converge from the state is solved
-again from the state at 0.9 of the supply, and one that converges from neither does not hold
+again from the state at 0.9 of the supply, then with gmin 1e-15 S (1e-18 S first), and one that
+converges from none does not hold
 (ngspice's transient-op fallback is off: a transient of microseconds would leave a node that moves
 on femtoamperes where the start put it).  Its retention voltage is the lowest supply on the
 `retention.step` grid at which it holds (`make retention`, every flop of ours and the kit's
