@@ -474,6 +474,8 @@ proc oxb::sleep::bank_main {root b out corners} {
     }
     set fig [oxb::sleep::figures $banks]
     set fmtw {{w} {
+        # an operating point's rounding, not a current (decaps at zero bias)
+        if {abs($w) < 1e-21} { return "0" }
         if {$w >= 1e-9} { return [format "%.3g nW" [expr {$w*1e9}]] }
         if {$w >= 1e-12} { return [format "%.3g pW" [expr {$w*1e12}]] }
         return [format "%.3g fW" [expr {$w*1e15}]]
@@ -503,13 +505,13 @@ proc oxb::sleep::bank_main {root b out corners} {
     dict for {c bk} $banks {
         dict with bk {}
         append o "| $c | [apply $fmtw $ours_nominal] | [apply $fmtw $ours_nominal_best] ($ours_nominal_best_vnb, $ours_nominal_best_vpb V) | [apply $fmtw $ours_sleep] ($vpwr_sleep, $vnb_sleep, $vpb_sleep V) | [apply $fmtw $kit_nominal] | [apply $fmtw $kit_sleep] ($kit_vpwr_sleep, $kit_vpb_sleep V) | [apply $fmtw $kit_at_ours] | [format %.3g [expr {$ours_sleep/$kit_nominal}]] | [format %.3g [expr {$ours_sleep/$kit_sleep}]] | [format %.3g [expr {$ours_sleep/$kit_at_ours}]] |\n"
-        lappend lines "bank corner $c $bk"
+        lappend lines "bank $bk"
     }
     append o "\nWhere the bank's sleep power goes (the bank's share of each part at the sleep point, per bit):\n\n"
-    append o "| corner | [join [lmap p [dict keys [lrange [dict get $partsd [lindex $corners 0]] 6 end]] {string cat $p}] { | }] |\n"
-    append o "|---|[string repeat ---| [llength [dict keys [lrange [dict get $partsd [lindex $corners 0]] 6 end]]]]\n"
+    append o "| corner | [join [lmap p [dict keys [lrange [dict get $partsd [lindex $corners 0]] 8 end]] {string cat $p}] { | }] |\n"
+    append o "|---|[string repeat ---| [llength [dict keys [lrange [dict get $partsd [lindex $corners 0]] 8 end]]]]\n"
     dict for {c p} $partsd {
-        set pp [lrange $p 6 end]
+        set pp [lrange $p 8 end]
         append o "| $c | [join [lmap {k w} $pp {apply $fmtw [expr {$w/64.0}]}] { | }] |\n"
     }
     append o "\nEntering and leaving sleep (SPEC.md 8.8: VPWR ramped in [spec::value seq.supply_ramp] s, the bodies in [spec::value seq.bias_ramp] s; one transient of\n"
@@ -520,7 +522,7 @@ proc oxb::sleep::bank_main {root b out corners} {
         set bk [dict get $banks $c]
         set pidle [expr {64*[dict get $bk ours_nominal]}]
         set psleep [expr {64*[dict get $bk ours_sleep]}]
-        set et [dict get $e energy]
+        set et [dict get $e joules]
         set tbe [expr {$et/($pidle - $psleep)}]
         set pw [dict get $e parts]
         set ew [expr {[dict exists $pw wells] ? [dict get $pw wells] : 0}]
@@ -529,7 +531,7 @@ proc oxb::sleep::bank_main {root b out corners} {
         lappend lines [format "energy corner %s joules %.6g breakeven_s %.6g" $c $et $tbe]
     }
     append o "\nThe entry/exit sequence (checks sleep_seq_<corner>, SPEC.md 8.8), as verified on the extracted slice at tt_025C_1v80:\n\n"
-    append o "![sleep entry and exit](sleep_sequence.svg)\n"
+    append o "!\[sleep entry and exit\](sleep_sequence.svg)\n"
     append o "\nFigures (SPEC.md 9): sleep_vs_nominal = ours at the tt 25 C sleep point / kit nominal at tt 25 C = [format %.3g [dict get $fig sleep_vs_nominal]] (goal <= [spec::value figure.sleep_vs_nominal]);\n"
     append o "sleep_vs_kit_sleep = the greatest of ours / kit at their sleep points over every corner = [format %.3g [dict get $fig sleep_vs_kit_sleep]] at [dict get $fig sleep_vs_kit_sleep_corner] (goal <= [spec::value figure.sleep_vs_kit_sleep]).\n"
     lappend lines [format "figure sleep_vs_nominal %.6g" [dict get $fig sleep_vs_nominal]]

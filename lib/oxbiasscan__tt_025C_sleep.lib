@@ -1,5 +1,5 @@
 /* oxbiasscan standard cells at the sleep point of corner tt_025C_1v80 (SPEC.md 8.8):
- * tt models, 25 C, VPWR = VPWR_sleep = 0.35 V, VNB = -0.4 V, VPB = 0.45 V
+ * tt models, 25 C, VPWR = VPWR_sleep = 0.35 V, VNB = -0.2 V, VPB = 0.35 V
  * (spec sleep.tt_025C_1v80), VGND = 0 V.  Leakage only: char/liberty_sleep.tcl,
  * one ngspice session per cell on its Magic-extracted netlist (R and C),
  * models libs.tech/combined/sky130.lib.spice.  No timing, internal power or
@@ -36,8 +36,8 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     voltage_map ("VPWR", 0.35);
     voltage_map ("VGND", 0);
-    voltage_map ("VPB", 0.45);
-    voltage_map ("VNB", -0.4);
+    voltage_map ("VPB", 0.35);
+    voltage_map ("VNB", -0.2);
     input_threshold_pct_rise : 50;
     input_threshold_pct_fall : 50;
     output_threshold_pct_rise : 50;
@@ -50,9 +50,9 @@ library ("oxbiasscan__tt_025C_sleep") {
     default_leakage_power_density : 0;
     cell ("oxb__buf_16") {
         area : 55.053;
-        leakage_power () { when : "!A"; value : 9.6789e-06; }
-        leakage_power () { when : "A"; value : 1.135e-05; }
-        cell_leakage_power : 1.0515e-05;
+        leakage_power () { when : "!A"; value : 1.2609e-05; }
+        leakage_power () { when : "A"; value : 1.9919e-05; }
+        cell_leakage_power : 1.6264e-05;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -71,9 +71,9 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__buf_8") {
         area : 30.029;
-        leakage_power () { when : "!A"; value : 5.0902e-06; }
-        leakage_power () { when : "A"; value : 5.9316e-06; }
-        cell_leakage_power : 5.5109e-06;
+        leakage_power () { when : "!A"; value : 6.3846e-06; }
+        leakage_power () { when : "A"; value : 1.0021e-05; }
+        cell_leakage_power : 8.2029e-06;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -92,9 +92,9 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__clkbuf_16") {
         area : 55.053;
-        leakage_power () { when : "!A"; value : 8.9802e-06; }
-        leakage_power () { when : "A"; value : 9.1887e-06; }
-        cell_leakage_power : 9.0845e-06;
+        leakage_power () { when : "!A"; value : 1.0859e-05; }
+        leakage_power () { when : "A"; value : 1.3312e-05; }
+        cell_leakage_power : 1.2085e-05;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -114,9 +114,9 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__clkbuf_8") {
         area : 30.029;
-        leakage_power () { when : "!A"; value : 4.6964e-06; }
-        leakage_power () { when : "A"; value : 4.787e-06; }
-        cell_leakage_power : 4.7417e-06;
+        leakage_power () { when : "!A"; value : 5.4594e-06; }
+        leakage_power () { when : "A"; value : 6.6697e-06; }
+        cell_leakage_power : 6.0645e-06;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -136,7 +136,7 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__decap_4") {
         area : 10.01;
-        cell_leakage_power : 6.284e-06;
+        cell_leakage_power : 2.6439e-06;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -144,7 +144,7 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__decap_8") {
         area : 20.019;
-        cell_leakage_power : 1.1563e-05;
+        cell_leakage_power : 4.8449e-06;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -152,9 +152,9 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__edfxtp_1") {
         area : 35.034;
-        leakage_power () { when : "!CLK&!D&!DE&!Q"; value : 9.9006e-06; }
-        leakage_power () { when : "!CLK&!D&!DE&Q"; value : 1.0598e-05; }
-        cell_leakage_power : 1.0249e-05;
+        leakage_power () { when : "!CLK&!D&!DE&!Q"; value : 8.5017e-06; }
+        leakage_power () { when : "!CLK&!D&!DE&Q"; value : 1.0668e-05; }
+        cell_leakage_power : 9.5848e-06;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -188,9 +188,9 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__edfxtp_2") {
         area : 37.536;
-        leakage_power () { when : "!CLK&!D&!DE&!Q"; value : 1.037e-05; }
-        leakage_power () { when : "!CLK&!D&!DE&Q"; value : 1.129e-05; }
-        cell_leakage_power : 1.083e-05;
+        leakage_power () { when : "!CLK&!D&!DE&!Q"; value : 9.0534e-06; }
+        leakage_power () { when : "!CLK&!D&!DE&Q"; value : 1.2194e-05; }
+        cell_leakage_power : 1.0624e-05;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -272,9 +272,9 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__inv_1") {
         area : 7.5072;
-        leakage_power () { when : "!A"; value : 1.7497e-06; }
-        leakage_power () { when : "A"; value : 1.4489e-06; }
-        cell_leakage_power : 1.5993e-06;
+        leakage_power () { when : "!A"; value : 2.2287e-06; }
+        leakage_power () { when : "A"; value : 1.0613e-06; }
+        cell_leakage_power : 1.645e-06;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -293,9 +293,9 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__inv_12") {
         area : 35.034;
-        leakage_power () { when : "!A"; value : 7.3367e-06; }
-        leakage_power () { when : "A"; value : 5.6805e-06; }
-        cell_leakage_power : 6.5086e-06;
+        leakage_power () { when : "!A"; value : 1.343e-05; }
+        leakage_power () { when : "A"; value : 6.1178e-06; }
+        cell_leakage_power : 9.7739e-06;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -314,9 +314,9 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__inv_4") {
         area : 15.014;
-        leakage_power () { when : "!A"; value : 2.8709e-06; }
-        leakage_power () { when : "A"; value : 2.3224e-06; }
-        cell_leakage_power : 2.5966e-06;
+        leakage_power () { when : "!A"; value : 4.6212e-06; }
+        leakage_power () { when : "A"; value : 2.1929e-06; }
+        cell_leakage_power : 3.4071e-06;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -335,15 +335,15 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__mux2_1") {
         area : 20.019;
-        leakage_power () { when : "!A0&!A1&!S"; value : 4.1572e-06; }
-        leakage_power () { when : "A0&!A1&!S"; value : 4.0449e-06; }
-        leakage_power () { when : "!A0&A1&!S"; value : 4.4211e-06; }
-        leakage_power () { when : "A0&A1&!S"; value : 3.9315e-06; }
-        leakage_power () { when : "!A0&!A1&S"; value : 3.886e-06; }
-        leakage_power () { when : "A0&!A1&S"; value : 4.1531e-06; }
-        leakage_power () { when : "!A0&A1&S"; value : 3.7726e-06; }
-        leakage_power () { when : "A0&A1&S"; value : 3.6639e-06; }
-        cell_leakage_power : 4.0038e-06;
+        leakage_power () { when : "!A0&!A1&!S"; value : 5.5383e-06; }
+        leakage_power () { when : "A0&!A1&!S"; value : 5.2645e-06; }
+        leakage_power () { when : "!A0&A1&!S"; value : 6.3503e-06; }
+        leakage_power () { when : "A0&A1&!S"; value : 5.0354e-06; }
+        leakage_power () { when : "!A0&!A1&S"; value : 4.4009e-06; }
+        leakage_power () { when : "A0&!A1&S"; value : 5.2149e-06; }
+        leakage_power () { when : "!A0&A1&S"; value : 4.129e-06; }
+        leakage_power () { when : "A0&A1&S"; value : 3.8992e-06; }
+        cell_leakage_power : 4.9791e-06;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -372,11 +372,11 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__sdfrtp_1") {
         area : 37.536;
-        leakage_power () { when : "!CLK&!D&!SCD&!SCE&RESET_B&!Q"; value : 9.9706e-06; }
-        leakage_power () { when : "!CLK&!D&!SCD&!SCE&RESET_B&Q"; value : 1.0522e-05; }
-        leakage_power () { when : "!CLK&!D&SCD&!SCE&RESET_B&!Q"; value : 1.0181e-05; }
-        leakage_power () { when : "!CLK&!D&SCD&!SCE&RESET_B&Q"; value : 1.0725e-05; }
-        cell_leakage_power : 1.035e-05;
+        leakage_power () { when : "!CLK&!D&!SCD&!SCE&RESET_B&!Q"; value : 8.4675e-06; }
+        leakage_power () { when : "!CLK&!D&!SCD&!SCE&RESET_B&Q"; value : 1.0405e-05; }
+        leakage_power () { when : "!CLK&!D&SCD&!SCE&RESET_B&!Q"; value : 8.6106e-06; }
+        leakage_power () { when : "!CLK&!D&SCD&!SCE&RESET_B&Q"; value : 1.057e-05; }
+        cell_leakage_power : 9.5133e-06;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -421,11 +421,11 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__sdfrtp_2") {
         area : 40.038;
-        leakage_power () { when : "!CLK&!D&!SCD&!SCE&RESET_B&!Q"; value : 1.0719e-05; }
-        leakage_power () { when : "!CLK&!D&!SCD&!SCE&RESET_B&Q"; value : 1.1489e-05; }
-        leakage_power () { when : "!CLK&!D&SCD&!SCE&RESET_B&!Q"; value : 1.087e-05; }
-        leakage_power () { when : "!CLK&!D&SCD&!SCE&RESET_B&Q"; value : 1.1638e-05; }
-        cell_leakage_power : 1.1179e-05;
+        leakage_power () { when : "!CLK&!D&!SCD&!SCE&RESET_B&!Q"; value : 9.1831e-06; }
+        leakage_power () { when : "!CLK&!D&!SCD&!SCE&RESET_B&Q"; value : 1.2134e-05; }
+        leakage_power () { when : "!CLK&!D&SCD&!SCE&RESET_B&!Q"; value : 9.3199e-06; }
+        leakage_power () { when : "!CLK&!D&SCD&!SCE&RESET_B&Q"; value : 1.2252e-05; }
+        cell_leakage_power : 1.0722e-05;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -470,11 +470,11 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__sdfxtp_1") {
         area : 35.034;
-        leakage_power () { when : "!CLK&!D&!SCD&!SCE&!Q"; value : 9.9229e-06; }
-        leakage_power () { when : "!CLK&!D&!SCD&!SCE&Q"; value : 1.0705e-05; }
-        leakage_power () { when : "!CLK&!D&SCD&!SCE&!Q"; value : 9.9887e-06; }
-        leakage_power () { when : "!CLK&!D&SCD&!SCE&Q"; value : 1.0876e-05; }
-        cell_leakage_power : 1.0373e-05;
+        leakage_power () { when : "!CLK&!D&!SCD&!SCE&!Q"; value : 8.5016e-06; }
+        leakage_power () { when : "!CLK&!D&!SCD&!SCE&Q"; value : 1.1232e-05; }
+        leakage_power () { when : "!CLK&!D&SCD&!SCE&!Q"; value : 8.7041e-06; }
+        leakage_power () { when : "!CLK&!D&SCD&!SCE&Q"; value : 1.1451e-05; }
+        cell_leakage_power : 9.9722e-06;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -513,11 +513,11 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__sdfxtp_2") {
         area : 37.536;
-        leakage_power () { when : "!CLK&!D&!SCD&!SCE&!Q"; value : 1.0369e-05; }
-        leakage_power () { when : "!CLK&!D&!SCD&!SCE&Q"; value : 1.1454e-05; }
-        leakage_power () { when : "!CLK&!D&SCD&!SCE&!Q"; value : 1.0453e-05; }
-        leakage_power () { when : "!CLK&!D&SCD&!SCE&Q"; value : 1.1567e-05; }
-        cell_leakage_power : 1.0961e-05;
+        leakage_power () { when : "!CLK&!D&!SCD&!SCE&!Q"; value : 9.0534e-06; }
+        leakage_power () { when : "!CLK&!D&!SCD&!SCE&Q"; value : 1.2797e-05; }
+        leakage_power () { when : "!CLK&!D&SCD&!SCE&!Q"; value : 9.2087e-06; }
+        leakage_power () { when : "!CLK&!D&SCD&!SCE&Q"; value : 1.2954e-05; }
+        cell_leakage_power : 1.1003e-05;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -556,11 +556,11 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__sdfxtp_4") {
         area : 42.541;
-        leakage_power () { when : "!CLK&!D&!SCD&!SCE&!Q"; value : 1.1718e-05; }
-        leakage_power () { when : "!CLK&!D&!SCD&!SCE&Q"; value : 1.3291e-05; }
-        leakage_power () { when : "!CLK&!D&SCD&!SCE&!Q"; value : 1.1724e-05; }
-        leakage_power () { when : "!CLK&!D&SCD&!SCE&Q"; value : 1.3359e-05; }
-        cell_leakage_power : 1.2523e-05;
+        leakage_power () { when : "!CLK&!D&!SCD&!SCE&!Q"; value : 1.0703e-05; }
+        leakage_power () { when : "!CLK&!D&!SCD&!SCE&Q"; value : 1.6445e-05; }
+        leakage_power () { when : "!CLK&!D&SCD&!SCE&!Q"; value : 1.0771e-05; }
+        leakage_power () { when : "!CLK&!D&SCD&!SCE&Q"; value : 1.651e-05; }
+        cell_leakage_power : 1.3607e-05;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -599,11 +599,11 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__sedfxtp_1") {
         area : 42.541;
-        leakage_power () { when : "!CLK&!D&!DE&!SCD&!SCE&!Q"; value : 1.1663e-05; }
-        leakage_power () { when : "!CLK&!D&!DE&!SCD&!SCE&Q"; value : 1.257e-05; }
-        leakage_power () { when : "!CLK&!D&!DE&SCD&!SCE&!Q"; value : 1.1612e-05; }
-        leakage_power () { when : "!CLK&!D&!DE&SCD&!SCE&Q"; value : 1.2407e-05; }
-        cell_leakage_power : 1.2063e-05;
+        leakage_power () { when : "!CLK&!D&!DE&!SCD&!SCE&!Q"; value : 9.7957e-06; }
+        leakage_power () { when : "!CLK&!D&!DE&!SCD&!SCE&Q"; value : 1.2674e-05; }
+        leakage_power () { when : "!CLK&!D&!DE&SCD&!SCE&!Q"; value : 9.9548e-06; }
+        leakage_power () { when : "!CLK&!D&!DE&SCD&!SCE&Q"; value : 1.2377e-05; }
+        cell_leakage_power : 1.12e-05;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -655,7 +655,7 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__tiehi_1") {
         area : 7.5072;
-        cell_leakage_power : 1.0182e-06;
+        cell_leakage_power : 4.5931e-07;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }
@@ -669,7 +669,7 @@ library ("oxbiasscan__tt_025C_sleep") {
     }
     cell ("oxb__tielo_1") {
         area : 7.5072;
-        cell_leakage_power : 1.0182e-06;
+        cell_leakage_power : 4.5757e-07;
         pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; related_bias_pin : "VNB"; }
         pg_pin ("VPB") { pg_type : nwell; physical_connection : routing_pin; voltage_name : "VPB"; }

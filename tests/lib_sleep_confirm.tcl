@@ -71,14 +71,14 @@ proc lsc::sleep_point {root corner} {
 proc lsc::corner {root corner} {
     set l [split [lsc::limit $root corner.$corner] ,]
     if {[llength $l] != 3} { error "corner.$corner is not section,temperature,VDD" }
-    return [lrange $l 0 1]
+    return $l
 }
 
 # ---------------------------------------------------------------- the bench
 # run one cell's deck in dir; returns dict vector -> value of its prints
 proc lsc::run_deck {root corner cell dir} {
     lassign [lsc::sleep_point $root $corner] vs vnb vpb
-    lassign [lsc::corner $root $corner] sec temp
+    lassign [lsc::corner $root $corner] sec temp vdd
     set deck [lsc::slurp $root/tests/cases/lib_sleep/$cell.spice]
     set pex $root/build/ext/$cell/pex.spice
     set net [lsc::slurp $pex]
@@ -95,7 +95,7 @@ proc lsc::run_deck {root corner cell dir} {
     file mkdir $dir
     set h [open $dir/head.spice w]
     puts $h "* written by tests/lib_sleep_confirm.tcl: sleep.$corner and corner.$corner (spec/limits.txt), LEF size"
-    puts $h ".param vs=$vs vnb=$vnb vpb=$vpb cw=$cw ch=$ch"
+    puts $h ".param vdd=$vdd vs=$vs vnb=$vnb vpb=$vpb cw=$cw ch=$ch"
     puts $h ".lib $kit $sec\n.temp $temp\n.include $pex"
     close $h
     set h [open $dir/$cell.spice w]; puts -nonewline $h $deck; close $h

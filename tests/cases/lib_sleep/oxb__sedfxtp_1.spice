@@ -3,17 +3,22 @@
 * D 0, SCD 0).  The bench of check lib_sleep_confirm (SPEC.md 8.8, 8.9),
 * written by hand: it shares no code with char/liberty_sleep.tcl.
 *
-* The bit is written by the flop itself, not set by .nodeset: the supplies
-* sit at the sleep point throughout, and one DC sweep of the variable s moves
-* the inputs through the steps below; each point of a DC sweep starts from
-* the one before, so the latches keep what they took:
+* The bit is written by the flop itself, not set by .nodeset, at the
+* corner's VDD, then the rails go to the sleep point, as the bank enters
+* sleep: one DC sweep of the variable s moves the inputs and rails through
+* the steps below; each point of a DC sweep starts from the one before, so
+* the latches keep what they took (writing at the sleep supply itself left a
+* latch on its balance point at 0.35 V: a DC sweep follows a branch through
+* a clock edge as well as an unstable one):
 *   s 0..1  DE = 1, D = the bit, CLK = 0 (the master takes it)
 *   s 1..2  CLK rises (the slave takes it); 2..3 CLK falls (the slave holds)
 *   s 3..4  DE falls, then D falls: the isolation levels
+*   s 4..5  VPWR (and VPB with it) from VDD to VPWR_sleep
+*   s 5..6  VNB and VPB to the sleep bias
 * The last point is the leakage.
 *
-* head.spice (written by tests/lib_sleep_confirm.tcl): .param vs vnb vpb (the
-* sleep point), cw ch (the cell's LEF size); the corner's models and
+* head.spice (written by tests/lib_sleep_confirm.tcl): .param vdd (the
+* corner's), vs vnb vpb (the sleep point), cw ch (the cell's LEF size); the corner's models and
 * temperature; the cell's PEX netlist, whose port order the runner checks
 * against the line below (the instances follow it):
 * ports: CLK D DE SCD SCE Q VGND VPWR VNB VPB
@@ -24,16 +29,16 @@
 * Node 0 is the VPWR rail.  The extracted VPWR net is a network of ~1 ohm
 * resistors: at 0.35 V from node 0 their currents are rounded to ~1e-16 A
 * each, as much as the flop's whole VPWR leakage; at 0 V nothing is lost.
-* Every rail is a fixed source (VGND, the substrate at -VPWR_sleep); only the
-* inputs move in the sweep.
+* The rails are sources of the sweep variable (VGND and the substrate at -VPWR,
+* VNB, VPB), the inputs sources from VGND.
 Vsw s 0 0
-Vg   g 0 {-vs}
-Vnb  nb 0 {vnb-vs}
-Vb   b 0 {vpb-vs}
+Bg   g 0 V = pwl(v(s), 0,{-vdd}, 4,{-vdd}, 5,{-vs}, 6,{-vs})
+Bnb  nb 0 V = pwl(v(s), 0,{-vdd}, 4,{-vdd}, 5,{-vs}, 6,{vnb-vs})
+Bb   b 0 V = pwl(v(s), 0,0, 5,0, 6,{vpb-vs})
 Vsub VSUBS g 0
-Bclk clk g V = pwl(v(s), 0,0, 1,0, 1.5,vs, 2,vs, 2.5,0, 4,0)
-Bde  de g V = pwl(v(s), 0,vs, 3,vs, 3.4,0, 4,0)
-Bd1  d1 g V = pwl(v(s), 0,vs, 3.5,vs, 3.9,0, 4,0)
+Bclk clk g V = pwl(v(s), 0,0, 1,0, 1.5,vdd, 2,vdd, 2.5,0, 6,0)
+Bde  de g V = pwl(v(s), 0,vdd, 3,vdd, 3.4,0, 6,0)
+Bd1  d1 g V = pwl(v(s), 0,vdd, 3.5,vdd, 3.9,0, 6,0)
 Vsce sce g 0
 Vscd scd g 0
 
@@ -66,7 +71,7 @@ Xpw1 nb pw1 sky130_fd_pr__model__parasitic__diode_pw2dn area={cw*(3.40-1.03)} pe
 .control
 set num_threads=1
 set numdgt=10
-dc Vsw 0 4 0.01
+dc Vsw 0 6 0.01
 let n = length(v(s)) - 1
 * the rails at the last point, against VGND
 let vpwr = - v(g)[n]

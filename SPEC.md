@@ -371,14 +371,14 @@ leakage per state; check `sta_read_sleep`).
 
 | id | limit | value |
 |---|---|---|
-| `sleep.tt_025C_1v80` | sleep point: VPWR_sleep, VNB, VPB | = 0.37,-0.2,0.37 V |
-| `sleep.tt_100C_1v80` | sleep point: VPWR_sleep, VNB, VPB | = 0.37,0,0.37 V |
-| `sleep.ss_100C_1v60` | sleep point: VPWR_sleep, VNB, VPB | = 0.47,0,0.47 V |
-| `sleep.ff_025C_1v95` | sleep point: VPWR_sleep, VNB, VPB | = 0.32,-0.2,0.32 V |
-| `ksleep.tt_025C_1v80` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.37,0,0.37 V |
-| `ksleep.tt_100C_1v80` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.37,0,0.37 V |
-| `ksleep.ss_100C_1v60` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.47,0,0.47 V |
-| `ksleep.ff_025C_1v95` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.32,0,0.32 V |
+| `sleep.tt_025C_1v80` | sleep point: VPWR_sleep, VNB, VPB | = 0.35,-0.2,0.35 V |
+| `sleep.tt_100C_1v80` | sleep point: VPWR_sleep, VNB, VPB | = 0.35,0,0.35 V |
+| `sleep.ss_100C_1v60` | sleep point: VPWR_sleep, VNB, VPB | = 0.44,0,0.44 V |
+| `sleep.ff_025C_1v95` | sleep point: VPWR_sleep, VNB, VPB | = 0.35,-0.4,0.75 V |
+| `ksleep.tt_025C_1v80` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.30,0,0.30 V |
+| `ksleep.tt_100C_1v80` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.35,0,0.35 V |
+| `ksleep.ss_100C_1v60` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.37,0,0.37 V |
+| `ksleep.ff_025C_1v95` | kit `sdfxtp_1` sleep point: VPWR_sleep, VNB, VPB | = 0.35,0,0.75 V |
 | `libsleep.leakage_rel_tol` | an independent bench against the sleep Liberty's leakage, each state and each cell's difference of states (check `lib_sleep_confirm`) | = 0.10 ratio |
 | `seq.supply_ramp` | VPWR ramp between nominal and VPWR_sleep (a regulator's fastest) | = 1e-6 s |
 | `seq.bias_ramp` | body ramp between zero and the sleep bias (a bias pump's fastest) | = 1e-6 s |
