@@ -256,7 +256,11 @@ by drawn metal, and OpenSTA at both corners of SPEC.md 7.3 with no violation (`p
 bench on the slice's PEX among them.  The body-bias benches of SPEC.md 8.4-8.6 run: the device
 bench, standby by operating point at three corners with the VPWR-leakage gates, the held bit
 through the bias transition on every flop and the slice, and the offset sweep's report
-(`reports/bias.md`, `make bias-sweep`).  The unmet list (SPEC.md 10.2) is printed by every run:
+(`reports/bias.md`, `make bias-sweep`).  Sleep mode (SPEC.md 8.7, 8.8) is built: retention over
+local mismatch (200 samples per flop, corner and state; `reports/retention.txt`) and its gate at the
+four sleep corners, the sleep points and the bank's sleep power beside 64 kit `sdfxtp_1` at their own
+best reduced supply (`reports/sleep.md`), the entry/exit sequence on the extracted slice, and a
+Liberty at the tt sleep point.  The unmet list (SPEC.md 10.2) is printed by every run:
 today 7 figures not met, 2 estimated, 47 items not built.
 
 Open, and known:
@@ -269,9 +273,19 @@ Open, and known:
   ss from 0 to 0.2 V (figure `standby_monotonic` unmet).  The kit's flops, biased on VPB only, rise
   alike.  On the (VNB, VPB) plane the lowest standby keeps VPB at VDD: at tt VNB = -0.4 V gains
   ~1 %, at ss zero bias is best for most flops (VNB = -0.1 V gains at most 3.5 %, `sdfxtp_4`): the
-  lever is the reduced sleep supply (SPEC.md 8.8, to build).  Ours stand at 1.5-2.0x
+  lever is the reduced sleep supply (SPEC.md 8.8).  Ours stand at 1.5-2.0x
   the kit's PEX standby at tt and ss (larger junction areas, well diodes), and 1.3-1.5x its
   clock-to-Q; reverse bias slows ours 4 % (tt) to 7 % (ss) at 0.2 V.
+- Sleep (`reports/sleep.md`): the bank holds its bits at 0.35 V (tt), at 13.6 fW a bit, 0.00094x the
+  kit flop at nominal (figure `sleep_vs_nominal` met) and 0.90x the kit flop at its own sleep point
+  (0.30 V); 0.86x at tt 100 C, 0.20x at ff 25 C, but 1.01x at ss 100 C (figure `sleep_vs_kit_sleep`,
+  goal 0.5x, unmet).  Two causes, both measured: our flops' worst retention voltage over mismatch is
+  higher (ss 0.39 V against the kit's 0.32 V: our sleep supply is 0.44 V against its 0.37 V), and
+  when hot the template's well diodes (the macro's dnwell and isolated pwell junctions) are half of
+  the bank's sleep power; at the same supply ours leak 0.85x the kit's.  Cutting drawn junction areas
+  (item `fix.sleep_junctions`) is not done; the retention voltage (keeper and feedback sizing) is the
+  larger lever at ss.  Reverse bias pays in sleep at tt 25 C (VNB -0.2 V) and ff 25 C (VNB -0.4 V,
+  VPB +0.4 V), not when hot.  Entering and leaving sleep costs 7-19 pJ: break-even after 0.8-4.8 ms.
 - Setup/hold tables are 1x1; min pulse width and recovery/removal are single values.
 - CTS does not choose `oxb__clkbuf_8` (OpenROAD 26Q2 gives the branches the root's type); it is
   used as the clock input buffer.
