@@ -264,6 +264,8 @@ proc oxb::sleep::plane_main {root corner out} {
     return 0
 }
 proc oxb::sleep::point_main {root corner plane out} {
+    # written only when the point passes (bank_sleep reads it)
+    file delete -force $out
     set pt [oxb::ret::point sleep.$corner]
     set kp [oxb::ret::point ksleep.$corner]
     set vdd [dict get [oxb::corner $corner] vdd]
@@ -280,7 +282,9 @@ proc oxb::sleep::point_main {root corner plane out} {
     if {abs($vr - [dict get $pt v]) > 1e-6} { lappend fails "VPWR_sleep of sleep.$corner is [dict get $pt v] V; the worst retention voltage of our flops at $corner ([dict get $wd ours] V, reports/retention.txt) plus retention.margin gives $vr V" }
     lassign [oxb::sleep::best [dict get $m ours sleep]] bw bn bp
     if {abs($bn - [dict get $pt vnb]) > 1e-6 || abs($bp - [dict get $pt vpb]) > 1e-6} {
-        lappend fails [format "the bias of sleep.%s is VNB %s V, VPB %s V (%.4g W a bit); the grid's lowest at VPWR_sleep is VNB %s V, VPB %s V (%.4g W a bit)" $corner [dict get $pt vnb] [dict get $pt vpb] [dict get $m ours sleep [oxb::sleep::key [dict get $pt vnb] [dict get $pt vpb]]] $bn $bp $bw]
+        set k [oxb::sleep::key [dict get $pt vnb] [dict get $pt vpb]]
+        set at [expr {[dict exists $m ours sleep $k] ? [format "%.4g W a bit" [dict get $m ours sleep $k]] : "not on the plane's grid"}]
+        lappend fails [format "the bias of sleep.%s is VNB %s V, VPB %s V (%s); the grid's lowest at VPWR_sleep is VNB %s V, VPB %s V (%.4g W a bit)" $corner [dict get $pt vnb] [dict get $pt vpb] $at $bn $bp $bw]
     }
     # the plane must have been measured at the supplies of the points
     if {abs([dict get $pl vpwr_sleep] - [dict get $pt v]) > 1e-9 || abs([dict get $pl kit_vpwr_sleep] - [dict get $kp v]) > 1e-9} {
@@ -306,6 +310,11 @@ proc oxb::sleep::point_main {root corner plane out} {
     dict for {k parts} [dict get $m parts sleep] {
         if {$k ne [oxb::sleep::key [dict get $pt vnb] [dict get $pt vpb]]} continue
         lappend lines "parts corner $corner supply sleep vnb [lindex $k 0] vpb [lindex $k 1] [join [lmap {p w} $parts {format "%s %.6g" $p $w}] { }]"
+    }
+    if {[llength $fails]} {
+        foreach f $fails { puts "FAIL $f" }
+        puts "FAIL sleep point at $corner (SPEC.md 8.8): [llength $fails] rules not met; first: [lindex $fails 0]"
+        return 1
     }
     set zn [oxb::sleep::key 0 $vdd]
     lassign [oxb::sleep::best [dict get $m ours nominal]] nbw nbn nbp

@@ -314,6 +314,7 @@ proc fig::bank {key} {
     if {![file exists $f]} { fig::notbuilt "bank_sleep has no result in this run" }
     set l [string trim [slurp $f]]
     if {![string match "PASS *" $l]} { fig::notbuilt "bank_sleep did not pass: [string range $l 0 120]" }
+    if {![file exists $::b/sleep/bank.txt]} { fig::notbuilt "no build/sleep/bank.txt (bias/sleep.tcl bank)" }
     set t [fig::need $::b/sleep/bank.txt]
     foreach x [split $t \n] {
         if {[lindex $x 0] eq "figure" && [lindex $x 1] eq $key} { return [lrange $x 2 end] }

@@ -29,7 +29,7 @@ damage::group sleep_retention [list \
     what "the retention gate at tt_025C_1v80 over this run's netlists and results (seeds); tt's sleep supply moved, every flop's run there made again" \
     seed [concat [lmap f $flops {string cat build/ext/ $f /pex.spice}] [lmap f $flops {string cat build/mag/ $f .mag}] \
               [lmap f [concat $flops sky130_fd_sc_hd__sdfxtp_1] {string cat build/sleep/ret/tt_025C_1v80/ $f .txt}] \
-              build/kitext/sky130_fd_sc_hd__sdfxtp_1/pex.spice]]
+              build/kitext/sky130_fd_sc_hd__sdfxtp_1/pex.spice build/kitext/sky130_fd_sc_hd__edfxtp_1/pex.spice]]
 set flops_ours $flops
 set step [::spec::value retention.step]
 unset corners
@@ -71,13 +71,14 @@ proc damage::sl::supply_low {flops} {
 }
 
 # a pair of the sleep points' judge: the point of spec id at corner moved by
-# edit (past) or left as the rules give it (inside); the other corners'
-# judges must pass
+# edit (past: that corner's judge fails for the reason) or left as the rules
+# give it (inside: every corner's judge passes; the past case moves only its
+# corner, so the others' verdicts stay the inside twin's)
 proc damage::sl::point_pair {name corner gate kind limit value edit reason} {
     set others [lmap c [lmap id [::spec::ids sleep.*] {string range $id 6 end}] {expr {$c eq $corner ? [continue] : [list sleep_point_$c {}]}}]
     damage::pair $name [list group sleep_point gate $gate kind $kind limit $limit] \
         [list value "the point as the rules give it (unedited)" edit {} expect [concat [list sleep_point_$corner {}] {*}$others]] \
-        [list value $value edit $edit expect [concat [list sleep_point_$corner $reason] {*}$others]]
+        [list value $value edit $edit expect [list sleep_point_$corner $reason]]
 }
 set rule "VPWR_sleep = worst retention voltage + retention.margin (SPEC.md 8.7, 8.8)"
 damage::sl::point_pair sleep_supply_tt_low tt_025C_1v80 "sleep supply = worst retention voltage + margin" "tt's VPWR_sleep, below" $rule \

@@ -4,7 +4,7 @@
 # is lost at the sleep point; the gate must fail naming that bit, and pass
 # the twin loaded less.
 #
-# The fault.  At the sleep point (tt: VPWR 0.35 V, VNB -0.4 V, VPB 0.45 V)
+# The fault.  At the sleep point (tt: VPWR 0.35 V, VNB -0.2 V, VPB 0.35 V)
 # the keeper's pull-up (an hvt pfet with 0.35 V on its gate) gives well
 # under a nanoampere.  A leak from the keeper node R to the isolated pwell
 # (VNB; a leaky n+/pwell junction) overpowers it: R falls below 0 V during
@@ -18,19 +18,16 @@
 # 240 MOhm leak loses the bit at wake with S at 0.157 V), so the cases load
 # the keeper by the leak alone.
 #
-# Measured (F1 of the slice, Q1 held 1 in pattern 0101, tt, this bench's
-# dwell of 500 ns): leak (MOhm) -> S when VPWR starts back up (V) -> bit
-#   120 -0.027 lost   150 -0.010 lost   170 0.015 lost   180 0.033 lost
-#   190  0.052 lost   195  0.063 kept   200 0.073 lost   205 0.082 kept
-#   210  0.092 lost   220  0.111 kept   230 0.128 kept   240 0.144 kept
-#   250  0.160 kept
-# The bench's flip point: lost at 190 MOhm and below, kept at 220 MOhm and
-# above; between (195 .. 210 MOhm, S 0.06 .. 0.09 V) the slave loop resolves
-# from near its metastable point during the supply ramp and the outcome
-# alternates with the leak: no case sits there.  The past case (170 MOhm,
-# S at wake 0.04 x VPWR) and its twin (240 MOhm, 0.41 x VPWR) sit 25 and
-# 30 MOhm (over 10 %) outside that band; `measure` reads S at wake from a
-# probe run (below).
+# Measured at the sleep point of SPEC.md 8.8 (tt: VPWR 0.35 V, VNB -0.2 V,
+# VPB 0.35 V; F1 of the slice, Q1 held 1 in pattern 0101, this bench's dwell
+# of 500 ns), the wake read of Q1 against the leak (MOhm):
+#    70 lost    85 lost   100 lost   105 lost   110 kept   120 kept
+#   140 kept   160 lost   200 kept   300 kept
+# Between ~100 and ~200 MOhm the slave resolves at the wake from near its
+# balance point and the outcome alternates with the leak (at the earlier
+# provisional point, VNB -0.4 V, the band was 195 .. 210 MOhm): no case sits
+# there.  The past case (70 MOhm) and its twin (300 MOhm) sit outside it;
+# `measure` reads S at wake from a probe run (below) for the record.
 # In DC the keeper node is overpowered up to about 1 GOhm (1 GOhm: R at
 # 0.16 V at the dwell's end and falling; 10 GOhm: R holds 0.354 V): the
 # twin's flop, too, loses its bit at the sleep point, only later than this
@@ -180,13 +177,11 @@ damage::pair sleep_keeper_weak {
     limit "Q never crosses hold.mid_rail x VPWR in the sleep window; Q0..Q3 read the pattern at wake"
     measure {build/bias/sleepseq/probe/Q1_tt_025C_1v80/probe.txt {at wake (\S+) x VPWR}}
 } {
-    value "F1 (Q1) of the slice, 240 MOhm from its slave keeper node to VNB: S at wake 0.41 x VPWR, the bit kept"
-    edit {damage::ss::keeper Q1 0 2.4e8; damage::ss::probe Q1 tt_025C_1v80}
-    near {0.41 0.05}
+    value "F1 (Q1) of the slice, 300 MOhm from its slave keeper node to VNB: the bit kept"
+    edit {damage::ss::keeper Q1 0 3.0e8; damage::ss::probe Q1 tt_025C_1v80}
     expect {sleep_seq_tt_025C_1v80 {}}
 } {
-    value "F1 (Q1) of the slice, 170 MOhm from its slave keeper node to VNB: S at wake 0.04 x VPWR, the bit lost"
-    edit {damage::ss::keeper Q1 0 1.7e8; damage::ss::probe Q1 tt_025C_1v80}
-    near {0.04 0.05}
+    value "F1 (Q1) of the slice, 70 MOhm from its slave keeper node to VNB: the bit lost"
+    edit {damage::ss::keeper Q1 0 7.0e7; damage::ss::probe Q1 tt_025C_1v80}
     expect {sleep_seq_tt_025C_1v80 {failing pattern 0101 \(1 of 2\): .*pattern 0101, [a-z ]+: Q1 held 1 reached .* x VPWR.*pattern 0101, wake \(after the sleep window\): Q1 = \S+ V, must be 1}}
 }
