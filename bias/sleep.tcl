@@ -286,10 +286,6 @@ proc oxb::sleep::point_main {root corner plane out} {
         set at [expr {[dict exists $m ours sleep $k] ? [format "%.4g W a bit" [dict get $m ours sleep $k]] : "not on the plane's grid"}]
         lappend fails [format "the bias of sleep.%s is VNB %s V, VPB %s V (%s); the grid's lowest at VPWR_sleep is VNB %s V, VPB %s V (%.4g W a bit)" $corner [dict get $pt vnb] [dict get $pt vpb] $at $bn $bp $bw]
     }
-    # the plane must have been measured at the supplies of the points
-    if {abs([dict get $pl vpwr_sleep] - [dict get $pt v]) > 1e-9 || abs([dict get $pl kit_vpwr_sleep] - [dict get $kp v]) > 1e-9} {
-        lappend fails "the plane ([file tail $plane]) was measured at VPWR [dict get $pl vpwr_sleep] V (kit [dict get $pl kit_vpwr_sleep] V), not at the sleep points' [dict get $pt v] V (kit [dict get $kp v] V): stale"
-    }
     # the kit: its supply, its VPB
     set kr [oxb::sleep::rule_supply [dict get $wd kit]]
     if {abs($kr - [dict get $kp v]) > 1e-6} { lappend fails "VPWR_sleep of ksleep.$corner is [dict get $kp v] V; the kit flop's worst retention voltage at $corner ([dict get $wd kit] V) plus retention.margin gives $kr V" }
@@ -310,6 +306,11 @@ proc oxb::sleep::point_main {root corner plane out} {
     dict for {k parts} [dict get $m parts sleep] {
         if {$k ne [oxb::sleep::key [dict get $pt vnb] [dict get $pt vpb]]} continue
         lappend lines "parts corner $corner supply sleep vnb [lindex $k 0] vpb [lindex $k 1] [join [lmap {p w} $parts {format "%s %.6g" $p $w}] { }]"
+    }
+    # (last: a point moved off the plane is named by the rule it breaks
+    # first) the plane must have been measured at the supplies of the points
+    if {abs([dict get $pl vpwr_sleep] - [dict get $pt v]) > 1e-9 || abs([dict get $pl kit_vpwr_sleep] - [dict get $kp v]) > 1e-9} {
+        lappend fails "the plane ([file tail $plane]) was measured at VPWR [dict get $pl vpwr_sleep] V (kit [dict get $pl kit_vpwr_sleep] V), not at the sleep points' [dict get $pt v] V (kit [dict get $kp v] V): stale"
     }
     if {[llength $fails]} {
         foreach f $fails { puts "FAIL $f" }

@@ -11,12 +11,15 @@
 # pass); the twin inside is the point the rules give, untouched.
 #
 # retention_<corner> judges every mismatch sample at the sleep supply less
-# retention.margin.  The case lowers tt's VPWR_sleep by one retention.step,
-# so that the gate judges at the worst sample's retention voltage less one
-# step, where (by the retention report's definition of that voltage) that
-# sample does not hold; every flop's run at tt is made again in the copy
-# (~15 CPU s each).  A sleep supply further below (the worst sample less
-# 25 mV, say) loses at least that sample too.
+# retention.margin.  The case puts tt's VPWR_sleep 25 mV below the worst
+# sample's retention voltage (SPEC.md 8.7's margin and 25 mV below the
+# rule), so that the gate judges 75 mV below it; every flop's run at tt is
+# made again in the copy (~8 CPU s each).  Not one step below: a sample's
+# retention voltage from `make retention` is not reproducible to one
+# retention.step (oxb__sdfxtp_2 sample 77 at tt: not held at 0.29 V in the
+# report's session, held at 0.27 V solved alone; ngspice's op carries its
+# start over from the op before it in a session), so a case one step past
+# would not sit where it says.
 set root [file normalize [file join [file dirname [file normalize [info script]]] .. .. ..]]
 source $root/tcl/spec.tcl
 namespace eval damage::sl {}
@@ -60,13 +63,19 @@ proc damage::sl::vnb_off {id} {
     damage::sl::move $id 1 [expr {[lindex [split $val ,] 1] < 0 ? $step : -$step}]
 }
 # tt's sleep supply one retention.step lower, and every flop of ours' run
-# there removed (the kit's sleeps at ksleep: untouched)
+# there made again (their results are seeds, which make never remakes: the
+# edit runs bias/retention.tcl itself, as mk/sleep.mk would; the kit sleeps
+# at ksleep: untouched)
 proc damage::sl::supply_low {flops} {
     set t [damage::slurp [damage::path spec/limits.txt]]
-    regexp -line {^retention\.step\s+=\s+(\S+)} $t -> step
-    damage::sl::move sleep.tt_025C_1v80 0 -$step
+    regexp -line {^retention\.margin\s+=\s+(\S+)} $t -> margin
+    damage::sl::move sleep.tt_025C_1v80 0 [expr {-$margin - 0.025}]
+    file delete -force [damage::path build/results/retention_tt_025C_1v80.res]
     foreach f $flops {
-        foreach x [list build/sleep/ret/tt_025C_1v80/$f.txt build/results/retention_tt_025C_1v80.res] { file delete -force [damage::path $x] }
+        set r build/sleep/ret/tt_025C_1v80/$f.txt
+        damage::writes $r
+        file delete -force [damage::path $r]
+        damage::run tclsh bias/retention.tcl gate . tt_025C_1v80 $f $r
     }
 }
 
@@ -102,7 +111,7 @@ damage::pair sleep_supply_low [list \
     limit "every sample held at VPWR_sleep - retention.margin (SPEC.md 8.7)"] [list \
     value "sleep.tt_025C_1v80 as committed: judged at the worst sample's retention voltage" edit {} \
     expect {retention_tt_025C_1v80 {}}] [list \
-    value "sleep.tt_025C_1v80 one retention.step lower: judged one step below the worst sample's retention voltage" \
+    value "sleep.tt_025C_1v80 25 mV below the worst sample's retention voltage: judged 75 mV below it" \
     edit [list damage::sl::supply_low $flops_ours] \
     expect {retention_tt_025C_1v80 {[1-9][0-9]* of [0-9]+ samples lost}}]
 unset flops flops_ours step
