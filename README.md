@@ -286,6 +286,12 @@ Open, and known:
   (item `fix.sleep_junctions`) is not done; the retention voltage (keeper and feedback sizing) is the
   larger lever at ss.  Reverse bias pays in sleep at tt 25 C (VNB -0.2 V) and ff 25 C (VNB -0.4 V,
   VPB +0.4 V), not when hot.  Entering and leaving sleep costs 7-19 pJ: break-even after 0.8-4.8 ms.
+- Retention voltages (`reports/retention.txt`) are not reproducible to one 0.01 V step: ngspice's
+  `op` carries its start over from the op before it in a session, so a sample at its fold can read
+  lost in one session and held solved alone (`oxb__sdfxtp_2` sample 77 at tt: lost at 0.29 V in the
+  report, held at 0.27 V alone); the worst values may be high by a step or two (conservative for
+  retention, pessimistic for power).  The retention gate's damage case therefore sits 25 mV below the
+  worst sample, not one step.  `make retention` takes ~2.5 CPU h (about 30 min on 8 cores).
 - Setup/hold tables are 1x1; min pulse width and recovery/removal are single values.
 - CTS does not choose `oxb__clkbuf_8` (OpenROAD 26Q2 gives the branches the root's type); it is
   used as the clock input buffer.
