@@ -87,7 +87,9 @@ RET_REPORT_SRC := bias/retention.tcl bias/leak.tcl bias/wells.tcl char/spice.tcl
 .PHONY: retention
 retention: $(DRV_FILES) $(foreach k,$(SLEEP_CORNERS),$(call RET_SPEC,$(k)))
 	tclsh bias/retention.tcl report $(ROOT) - reports/retention.txt $(DRV_FILES) -- $(RET_REPORT_SRC)
-$(R)/retention_report.res: reports/retention.txt $(RET_REPORT_SRC)
+# (the stamps as make names them; the hash names them relative to the root)
+$(R)/retention_report.res: reports/retention.txt $(filter-out build/spec/%,$(RET_REPORT_SRC)) \
+                           $(foreach k,$(SLEEP_CORNERS),$(call RET_SPEC,$(k)))
 	$(call verdict,tclsh tcl/srchash.tcl check $(ROOT) reports/retention.txt retention $(RET_REPORT_SRC) >$(SB)/retention_report.log 2>&1,reports/retention.txt is the one the current sources give (make retention),$$(tail -1 $(SB)/retention_report.log))
 
 # ---- the sleep point, the energy, the bank
