@@ -40,6 +40,10 @@ self-tests 15) ~460 CPU s in stage checks and their damage groups ~420 CPU s (le
 bit ~90, device ~60); the rest is this machine's load (before these changes the same run took
 4,364 CPU s with nothing else running, 458 checks).  Before them a fresh clone took 47.1 minutes
 on 2 pinned cores of an idle machine and 65.6 on a loaded one.
+With sleep mode (SPEC.md 8.7, 8.8): a fresh clone on 8 cores, 2026-12-17 16:13, took 1,474 s for
+557 checks, 8,810 CPU s: CPU / 2 = 73.4 minutes (an estimate; damage 1,585 CPU s).  The sleep
+checks add ~700 CPU s (retention gates ~300, sleep planes ~260, sequence 30, energy 50, sleep
+Liberty 25) and their damage groups ~150 CPU s; `make retention` (~2.5 CPU h) is outside `make test`.
 Each stage prints its wall time and writes its CPU time (`build/results/stage-*.time`); the
 CI-time figure is the run's wall time on 2 cores, else its CPU time / 2.
 
@@ -261,7 +265,7 @@ local mismatch (200 samples per flop, corner and state; `reports/retention.txt`)
 four sleep corners, the sleep points and the bank's sleep power beside 64 kit `sdfxtp_1` at their own
 best reduced supply (`reports/sleep.md`), the entry/exit sequence on the extracted slice, and a
 Liberty at the tt sleep point.  The unmet list (SPEC.md 10.2) is printed by every run:
-today 7 figures not met, 2 estimated, 47 items not built.
+today 6 figures not met, 2 estimated, 40 items not built.
 
 Open, and known:
 - Our flops are slower than the kit's on like-for-like PEX (clock-to-Q 1.2-1.4x at the light load)
