@@ -177,11 +177,13 @@ damage::pair sleep_keeper_weak {
     limit "Q never crosses hold.mid_rail x VPWR in the sleep window; Q0..Q3 read the pattern at wake"
     measure {build/bias/sleepseq/probe/Q1_tt_025C_1v80/probe.txt {at wake (\S+) x VPWR}}
 } {
-    value "F1 (Q1) of the slice, 300 MOhm from its slave keeper node to VNB: the bit kept"
+    value "F1 (Q1) of the slice, 300 MOhm from its slave keeper node to VNB: S at wake 0.98 x VPWR, the bit kept"
     edit {damage::ss::keeper Q1 0 3.0e8; damage::ss::probe Q1 tt_025C_1v80}
+    near {0.98 0.05}
     expect {sleep_seq_tt_025C_1v80 {}}
 } {
-    value "F1 (Q1) of the slice, 70 MOhm from its slave keeper node to VNB: the bit lost"
+    value "F1 (Q1) of the slice, 70 MOhm from its slave keeper node to VNB: S at wake -0.03 x VPWR, the bit lost"
     edit {damage::ss::keeper Q1 0 7.0e7; damage::ss::probe Q1 tt_025C_1v80}
+    near {-0.03 0.05}
     expect {sleep_seq_tt_025C_1v80 {failing pattern 0101 \(1 of 2\): .*pattern 0101, [a-z ]+: Q1 held 1 reached .* x VPWR.*pattern 0101, wake \(after the sleep window\): Q1 = \S+ V, must be 1}}
 }
