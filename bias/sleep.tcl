@@ -12,9 +12,13 @@
 # (bias/wells.tcl, mode alone; the slices' own diodes are not added again).
 # The kit's bank: 64 sdfxtp_1 (their layout extracted by the same flow) with
 # their nwell-to-substrate junction, sized from the kit layout's nwell inside
-# its abutment box (the kit models no parasitic nwell/substrate diode; the
-# dnwell/substrate model ps2dn stands in for it); their taps (no device) and
-# the taps' nwell are not counted.  The kit's VNB is the substrate: 0 V.
+# its abutment box, by the kit's own model of that junction,
+# sky130_fd_pr__model__parasitic__diode_ps2nw (libs.tech/ngspice/parasitics;
+# the combined library the benches load has none: its dnwell model ps2dn
+# leaks 6x more an um2 and 68x more an um of edge at ss 100 C, and stood in
+# for it until 2026-12-17, overstating the kit's sleep power 4x at the hot
+# corners); their taps (no device) and the taps' nwell are not counted.  The
+# kit's VNB is the substrate: 0 V.
 #
 #   tclsh bias/sleep.tcl plane <root> <corner> <out>
 #       the bank's standby per bit over the plane.step grid of (VNB, VPB) at
@@ -68,6 +72,40 @@ proc oxb::sleep::kit_nwell {cell} {
     lassign [oxb::wells::measure $rs $box] a p
     return [dict create dnw_area $a dnw_perim $p pw_area 0 pw_perim 0]
 }
+# The kit's nwell/substrate diode: its model (the kit's ngspice library; its
+# capacitance multipliers from the corner's nonfet.spice there) and a diode
+# of geom's area and perimeter (um2, um, as the combined library's ps2dn
+# subcircuit takes them) from the substrate vsub to a sense source on vpb,
+# Vw<tag>_dn (oxb::wells::sources reads it).  The D card here, not an X: the
+# kit gives ps2nw as a .model only.
+proc oxb::sleep::ps2nw_lines {corner tag geom vsub vpb} {
+    set ng $::env(PDK_ROOT)/$::env(PDK)/libs.tech/ngspice
+    set lib [dict get [oxb::corner $corner] lib]
+    set mf $ng/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice
+    set cf $ng/corners/$lib/nonfet.spice
+    foreach f [list $mf $cf] { if {![file exists $f]} { error "the kit's nwell diode: no $f" } }
+    set h [open $cf]; set t [read $h]; close $h
+    set s ""
+    foreach k {ajunction_mult pjunction_mult} {
+        set n sky130_fd_pr__model__parasitic__diode_ps2nw__$k
+        if {![regexp -line "^\\+\\s*$n\\s*=\\s*(\\S+)" $t -> v]} { error "$cf gives no $n" }
+        append s ".param $n = $v\n"
+    }
+    append s ".include $mf\n"
+    dict with geom {}
+    append s "Vw${tag}_dn $vpb w${tag}_dn 0\n"
+    append s [format "D%s_ps2nw %s w%s_dn sky130_fd_pr__model__parasitic__diode_ps2nw area=%.6g pj=%.6g\n" $tag $vsub $tag $dnw_area $dnw_perim]
+    return $s
+}
+# the macro's wells apart, for the report: its dnwell's area alone and its
+# pwell alone (dicts as oxb::wells::geometry's); the dnwell's edge is the
+# whole less these two (a diode of the edge alone would need a zero area, on
+# which the kit's area-scaled series resistance is infinite)
+proc oxb::sleep::well_split {g} {
+    dict with g {}
+    return [dict create w_dn_area [dict create dnw_area $dnw_area dnw_perim 0 pw_area 0 pw_perim 0] \
+                        w_pwell   [dict create dnw_area 0 dnw_perim 0 pw_area $pw_area pw_perim $pw_perim]]
+}
 # the (VNB, VPB) grid at supply v: list of {vnb vpb}; kit: VNB 0 only
 proc oxb::sleep::grid {v {kit 0}} {
     variable span
@@ -91,7 +129,8 @@ proc oxb::sleep::diodes {corner work name geoms pts} {
     append d ".option gmin=1e-18 abstol=1e-16 reltol=1e-4\nVSUBS VSUBS 0 0\nVNBD nbd 0 0\nVPBD pbd 0 0\n"
     set sense {}
     dict for {t g} $geoms {
-        append d [oxb::wells::spice $t $g VSUBS nbd pbd]
+        # the kit's nwell by its own model, ours by bias/wells.tcl's
+        append d [expr {$t eq "kit" ? [oxb::sleep::ps2nw_lines $corner $t $g VSUBS pbd] : [oxb::wells::spice $t $g VSUBS nbd pbd]}]
         dict set sense $t [oxb::wells::sources $t $g]
     }
     append d [oxb::control] "set numdgt=10\n"
@@ -127,7 +166,10 @@ proc oxb::sleep::diodes {corner work name geoms pts} {
 }
 
 # One session of DUT copies at supply v over the points pts ({vnb vpb}):
-# dict "dut vnb vpb" -> {with without} (W, mean of the two stored states).
+# dict "dut vnb vpb" -> {with without body} (W, mean of the two stored
+# states); body: the power of the currents through the body terminals
+# (junctions and GIDL: VNB's from nodes at v, VPB's to nodes at 0), the rest
+# of `without` is the channels' (VPWR to VGND).
 proc oxb::sleep::standby {corner duts work name v pts} {
     variable iso
     lassign [oxb::leak::session $corner $duts $work $v $pts "standby at a reduced supply" bias/sleep.tcl $name 1 \
@@ -142,6 +184,7 @@ proc oxb::sleep::standby {corner duts work name v pts} {
             if {[llength [dict get $r bad]]} { lappend fails "$who: state not held: [join [dict get $r bad] {, }]" }
             set bn [expr {[dict get $cp model] eq "oxb_pex" ? $vnb : 0.0}]
             lassign [oxb::leak::power $r $v $bn $vpb] w wo
+            set wb [expr {($v - $bn)*([dict get $r in] - [dict get $r ipw]) + $vpb*([dict get $r ib] - [dict get $r ips] - [dict get $r ipw])}]
             set key "[dict get $cp dut] $vnb $vpb"
             if {$k == [dict get $cp op0] + [llength $pts]} {
                 # the first point solved again after the last: the same
@@ -151,8 +194,8 @@ proc oxb::sleep::standby {corner duts work name v pts} {
                 }
             } else {
                 if {$k == [dict get $cp op0]} { dict set first "$key [dict get $cp state]" $w }
-                set old [expr {[dict exists $out $key] ? [dict get $out $key] : {0 0}}]
-                dict set out $key [list [expr {[lindex $old 0] + $w/2.0}] [expr {[lindex $old 1] + $wo/2.0}]]
+                set old [expr {[dict exists $out $key] ? [dict get $out $key] : {0 0 0}}]
+                dict set out $key [list [expr {[lindex $old 0] + $w/2.0}] [expr {[lindex $old 1] + $wo/2.0}] [expr {[lindex $old 2] + $wb/2.0}]]
             }
             incr k
         }
@@ -210,7 +253,8 @@ proc oxb::sleep::measure {root corner work} {
     }
     set kd [lindex [oxb::ret::duts $root $work $corner $kit] 0]
     dict set kd wells ""
-    set geoms [dict create macro [oxb::wells::geometry oxb_cfg8x8 [list $b/macro/mag $b/mag] alone] kit [oxb::sleep::kit_nwell $kit]]
+    set mg [oxb::wells::geometry oxb_cfg8x8 [list $b/macro/mag $b/mag] alone]
+    set geoms [dict merge [dict create macro $mg kit [oxb::sleep::kit_nwell $kit]] [oxb::sleep::well_split $mg]]
     set out {}
     foreach {sup v duts kgrid} [list sleep [dict get $pt v] [concat $ours [list $kd]] 0 nominal $vdd [concat $ours [list $kd]] 0 ksleep [dict get $kp v] [list $kd] 1] {
         set g [oxb::sleep::grid $v $kgrid]
@@ -229,6 +273,11 @@ proc oxb::sleep::measure {root corner work} {
                 set tot 0.0
                 dict for {- w} $parts { set tot [expr {$tot + $w}] }
                 dict set out parts $sup $key $parts
+                # the wells apart and the slices' body-terminal share
+                set sp [dict create slice_body [expr {16*[lindex [dict get $sb "oxb_cfg_tile_flat $vnb $vpb"] 2]}]]
+                foreach t {w_dn_area w_pwell} { dict set sp $t [dict get $dio "$t $vnb $vpb"] }
+                dict set sp w_dn_edge [expr {[dict get $dio "macro $vnb $vpb"] - [dict get $sp w_dn_area] - [dict get $sp w_pwell]}]
+                dict set out split $sup $key $sp
                 dict set out ours $sup $key [expr {$tot/$bits}]
             }
             # the kit at its own sleep supply, at nominal, and at ours (the
@@ -236,6 +285,7 @@ proc oxb::sleep::measure {root corner work} {
             if {$vnb == 0} {
                 set ks [dict get {ksleep sleep nominal nominal sleep at_ours} $sup]
                 dict set out kit $ks $key [expr {[lindex [dict get $sb "$kit $vnb $vpb"] 1] + [dict get $dio "kit $vnb $vpb"]}]
+                dict set out kitwell $ks $key [dict get $dio "kit $vnb $vpb"]
             }
         }
     }
@@ -306,6 +356,7 @@ proc oxb::sleep::point_main {root corner plane out} {
     dict for {k parts} [dict get $m parts sleep] {
         if {$k ne [oxb::sleep::key [dict get $pt vnb] [dict get $pt vpb]]} continue
         lappend lines "parts corner $corner supply sleep vnb [lindex $k 0] vpb [lindex $k 1] [join [lmap {p w} $parts {format "%s %.6g" $p $w}] { }]"
+        lappend lines "split corner $corner supply sleep vnb [lindex $k 0] vpb [lindex $k 1] [join [lmap {p w} [dict get $m split sleep $k] {format "%s %.6g" $p $w}] { }]"
     }
     # (last: a point moved off the plane is named by the rule it breaks
     # first) the plane must have been measured at the supplies of the points
@@ -320,9 +371,9 @@ proc oxb::sleep::point_main {root corner plane out} {
     set zn [oxb::sleep::key 0 $vdd]
     lassign [oxb::sleep::best [dict get $m ours nominal]] nbw nbn nbp
     lassign [oxb::sleep::best [dict get $m kit at_ours]] kow
-    lappend lines [format "bank corner %s ours_nominal %.6g ours_nominal_best %.6g ours_nominal_best_vnb %s ours_nominal_best_vpb %s ours_sleep %.6g kit_nominal %.6g kit_sleep %.6g kit_at_ours %.6g vpwr_sleep %s vnb_sleep %s vpb_sleep %s kit_vpwr_sleep %s kit_vpb_sleep %s" \
+    lappend lines [format "bank corner %s ours_nominal %.6g ours_nominal_best %.6g ours_nominal_best_vnb %s ours_nominal_best_vpb %s ours_sleep %.6g kit_nominal %.6g kit_sleep %.6g kit_sleep_nwell %.6g kit_at_ours %.6g vpwr_sleep %s vnb_sleep %s vpb_sleep %s kit_vpwr_sleep %s kit_vpb_sleep %s" \
         $corner [dict get $m ours nominal $zn] $nbw $nbn $nbp [dict get $m ours sleep [oxb::sleep::key [dict get $pt vnb] [dict get $pt vpb]]] \
-        [dict get $m kit nominal $zn] [dict get $m kit sleep [oxb::sleep::key 0 [dict get $kp vpb]]] $kow [dict get $pt v] [dict get $pt vnb] [dict get $pt vpb] [dict get $kp v] [dict get $kp vpb]]
+        [dict get $m kit nominal $zn] [dict get $m kit sleep [oxb::sleep::key 0 [dict get $kp vpb]]] [dict get $m kitwell sleep [oxb::sleep::key 0 [dict get $kp vpb]]] $kow [dict get $pt v] [dict get $pt vnb] [dict get $pt vpb] [dict get $kp v] [dict get $kp vpb]]
     set h [open $out.tmp w]; puts $h [join $lines \n]; close $h
     file rename -force $out.tmp $out
     if {[llength $fails]} {
@@ -445,13 +496,15 @@ proc oxb::sleep::energy {root corner work} {
 proc oxb::sleep::read_point {file} {
     if {![file exists $file]} { error "no $file (its sleep_point check did not write it)" }
     set h [open $file]; set t [read $h]; close $h
-    set bank ""; set parts ""
+    set bank ""; set parts ""; set sp ""
     foreach l [split $t \n] {
         if {[lindex $l 0] eq "bank"} { set bank [lrange $l 1 end] }
         if {[lindex $l 0] eq "parts"} { set parts [lrange $l 1 end] }
+        if {[lindex $l 0] eq "split"} { set sp [lrange $l 9 end] }
     }
     if {$bank eq ""} { error "$file has no bank line" }
-    return [list $bank $parts]
+    if {$sp eq ""} { error "$file has no split line" }
+    return [list $bank $parts $sp]
 }
 proc oxb::sleep::read_energy {file} {
     if {![file exists $file]} { error "no $file (its sleep energy run did not write it)" }
@@ -475,11 +528,12 @@ proc oxb::sleep::figures {banks} {
     return [dict create sleep_vs_nominal $f1 sleep_vs_kit_sleep [lindex $worst 0] sleep_vs_kit_sleep_corner [lindex $worst 1]]
 }
 proc oxb::sleep::bank_main {root b out corners} {
-    set banks {}; set energies {}; set partsd {}
+    set banks {}; set energies {}; set partsd {}; set splits {}
     foreach c $corners {
-        lassign [oxb::sleep::read_point $b/sleep/point_$c.txt] bank parts
+        lassign [oxb::sleep::read_point $b/sleep/point_$c.txt] bank parts sp
         dict set banks $c $bank
         dict set partsd $c $parts
+        dict set splits $c $sp
         dict set energies $c [oxb::sleep::read_energy $b/sleep/energy_$c.txt]
     }
     set fig [oxb::sleep::figures $banks]
@@ -494,8 +548,8 @@ proc oxb::sleep::bank_main {root b out corners} {
     append o "Regenerated by `make sleep-report` from the checks of `make test` (bias/sleep.tcl; retention voltages: reports/retention.txt).\n"
     append o "Power per held bit: the bank oxb_cfg8x8 (16 slices, PEX; its service row's clkbuf_16, buf_8, decap_8 x 12 and decap_4 x 18;\n"
     append o "the macro's dnwell/substrate and pwell/dnwell diodes from its drawn areas, every edge counted) over 64 bits, against\n"
-    append o "64 kit `sdfxtp_1` (their layout extracted by the same flow, with their nwell/substrate junction; the kit models no\n"
-    append o "parasitic nwell diode, ps2dn stands in; taps and their nwell not counted).  Clock stopped low, inputs at their isolation\n"
+    append o "64 kit `sdfxtp_1` (their layout extracted by the same flow, with their nwell/substrate junction by the kit's model of it,\n"
+    append o "`sky130_fd_pr__model__parasitic__diode_ps2nw`; taps and their nwell not counted).  Clock stopped low, inputs at their isolation\n"
     append o "levels (data 0, SCE 0, WE 0); mean of the bits all 0 and all 1, every stored state confirmed after every operating point.\n"
     append o "Nominal: VDD, zero bias; best bias at nominal: the lowest of the plane.step grid (VNB 0 .. -0.4 V, VPB - VDD 0 .. 0.4 V).\n"
     append o "Sleep point: VPWR_sleep = the worst retention voltage of 8.7 (every flop, both states, zero and sleep bias, [spec::value retention.samples]\n"
@@ -523,6 +577,18 @@ proc oxb::sleep::bank_main {root b out corners} {
     dict for {c p} $partsd {
         set pp [lrange $p 8 end]
         append o "| $c | [join [lmap {k w} $pp {apply $fmtw [expr {$w/64.0}]}] { | }] |\n"
+    }
+    append o "\nThe macro's wells apart (its dnwell's area, its dnwell's edge, its pwell) and the slices' share through their body\n"
+    append o "terminals (source/drain junctions and GIDL: VNB from the nodes at VPWR, VPB to the nodes at 0) against their channels\n"
+    append o "(VPWR to VGND), per bit at the sleep point; beside them the kit's whole sleep power and its nwell diode's part.  Bound:\n"
+    append o "the wells alone over the kit's whole; where it exceeds the figure's goal no flop however drawn meets it in this bank.\n\n"
+    append o "| corner | dnwell area | dnwell edge | pwell | slices: body terminals | slices: channels | kit sleep (its nwell) | ours wells alone / kit sleep |\n|---|---|---|---|---|---|---|---|\n"
+    dict for {c sp} $splits {
+        set bk [dict get $banks $c]
+        set sl [dict get [lrange [dict get $partsd $c] 8 end] slices]
+        set wsum [expr {[dict get $sp w_dn_area] + [dict get $sp w_dn_edge] + [dict get $sp w_pwell]}]
+        append o "| $c | [apply $fmtw [expr {[dict get $sp w_dn_area]/64.0}]] | [apply $fmtw [expr {[dict get $sp w_dn_edge]/64.0}]] | [apply $fmtw [expr {[dict get $sp w_pwell]/64.0}]] | [apply $fmtw [expr {[dict get $sp slice_body]/64.0}]] | [apply $fmtw [expr {($sl - [dict get $sp slice_body])/64.0}]] | [apply $fmtw [dict get $bk kit_sleep]] ([apply $fmtw [dict get $bk kit_sleep_nwell]]) | [format %.3g [expr {$wsum/64.0/[dict get $bk kit_sleep]}]] |\n"
+        lappend lines [format "bound corner %s wells_over_kit %.6g" $c [expr {$wsum/64.0/[dict get $bk kit_sleep]}]]
     }
     append o "\nEntering and leaving sleep (SPEC.md 8.8: VPWR ramped in [spec::value seq.supply_ramp] s, the bodies in [spec::value seq.bias_ramp] s; one transient of\n"
     append o "the bank's parts, each part's count; a source's energy is counted where it gives energy, never credited where it takes\n"

@@ -118,5 +118,28 @@ if {![file exists $f]} {
     check "delvto at 2 deviations = nominal + 2 x sigma, every device ($nn), within 1 uV" [expr {$nn == [llength $devs] && $worst < 1e-6}] 1
     check "sigma of a minimum nfet_01v8 is not zero" [expr {[lindex $sig 0 1] > 0.01}] 1
 }
+# ---- the kit's nwell diode (its ps2nw, bias/sleep.tcl) beside our dnwell's
+# (ps2dn, bias/wells.tcl) at ss 100 C, 0.44 V: both conduct, and the kit's
+# model leaks less an um2 and an um of edge (measured: 6x and 68x)
+set g [dict create dnw_area 10.0 dnw_perim 10.0 pw_area 0 pw_perim 0]
+set d "* nwell and dnwell diodes\n[oxb::model_lines ss]\n.temp 100\n.option gmin=1e-18 abstol=1e-16\nVpb pb 0 0.44\n"
+append d [oxb::sleep::ps2nw_lines ss_100C_1v60 k $g 0 pb] [oxb::wells::spice o $g 0 0 pb]
+append d [oxb::control] "op\nprint i(vwk_dn) i(vwo_dn)\nquit 0\n.endc\n.end\n"
+set h [open $work/nw.spice w]; puts -nonewline $h $d; close $h
+if {[catch {oxb::ngspice $work/nw.spice $work/nw.log} e]} { puts "BAD  the nwell diode deck: $e"; incr bad } else {
+    set h [open $work/nw.log]; set t [read $h]; close $h
+    if {![regexp -line {^i\(vwk_dn\) = (\S+)$} $t -> ik] || ![regexp -line {^i\(vwo_dn\) = (\S+)$} $t -> io]} {
+        puts "BAD  the nwell diode deck printed no currents ($work/nw.log)"; incr bad
+    } else {
+        check "the kit's nwell diode conducts (> 1 fA at 10 um2, 10 um)" [expr {$ik > 1e-15}] 1
+        check "the kit's nwell diode leaks less than our dnwell's, same geometry" [expr {$ik < $io/5}] 1
+    }
+}
+check "a corner of no kit library stops by name" [regexp {unknown corner} [catch {oxb::sleep::ps2nw_lines nokit_025C k $g 0 pb} e; set e]] 1
+# ---- the macro's wells apart: the dnwell's area, the pwell, each alone
+set sp [oxb::sleep::well_split [dict create dnw_area 5.0 dnw_perim 7.0 pw_area 2.0 pw_perim 3.0]]
+check "split: dnwell area alone" [dict get $sp w_dn_area] {dnw_area 5.0 dnw_perim 0 pw_area 0 pw_perim 0}
+check "split: pwell alone" [dict get $sp w_pwell] {dnw_area 0 dnw_perim 0 pw_area 2.0 pw_perim 3.0}
+
 puts "[expr {$n - $bad}] of $n checks ok"
 exit [expr {$bad ? 1 : 0}]

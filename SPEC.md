@@ -359,14 +359,20 @@ margin, VNB = 0 (its pwell is the substrate), the best VPB of the same grid.  Ch
 `sleep_point_<corner>`: the point is the one the rules give (supply from the retention report,
 bias the plane's minimum).  The bank's sleep power (check `bank_sleep`): 16 slices, the service
 row's cells and the macro's well diodes from its drawn areas, at nominal, at the best bias at
-nominal supply and at the sleep point, beside 64 kit `sdfxtp_1` with their nwell diodes, at
-nominal and at their sleep point; the energy to enter and leave sleep and the break-even time.
+nominal supply and at the sleep point, beside 64 kit `sdfxtp_1` with their nwell diodes (the
+kit's model of that junction, `sky130_fd_pr__model__parasitic__diode_ps2nw` of its ngspice
+library), at nominal and at their sleep point; the energy to enter and leave sleep and the
+break-even time; the macro's wells apart (dnwell area, dnwell edge, pwell), the slices'
+body-terminal share, and the bound the wells alone set (wells / the kit's whole sleep power).
 The entry/exit sequence (checks `sleep_seq_<corner>`, tt and ss in `make test`): on the
 extracted slice with well diodes, Q = 0 and 1 in every bit, clock stopped low, inputs to their
 isolation levels, VPWR ramped to VPWR_sleep, then the bodies to the sleep bias, held, the bodies
-back, VPWR back, then a clean shift.  Where ours sleeps above the kit flop (hot corners: drawn
-source/drain junctions dominate), the junction areas of the devices that leak in sleep are to be
-cut (item `fix.sleep_junctions`, to build).  A Liberty at the tt sleep point (`lib/oxbiasscan__tt_025C_sleep.lib`,
+back, VPWR back, then a clean shift.  Where ours sleeps above the kit flop (hot corners), the
+junction areas of the devices that leak in sleep are to be cut (item `fix.sleep_junctions`, not
+built: at the hot corners the macro's wells alone draw more than the kit's whole sleep power
+(reports/sleep.md, the bound), so no flop drawn on this template meets
+`figure.sleep_vs_kit_sleep` there; the slices' junctions, the part a cut reaches, are under half
+the bank's sleep power and their drawn edges 15-35 % above the rule minimum).  A Liberty at the tt sleep point (`lib/oxbiasscan__tt_025C_sleep.lib`,
 leakage per state; check `sta_read_sleep`).
 
 | id | limit | value |
@@ -533,7 +539,7 @@ them.
 | `fault.lvs_port_swap` | fault | 5.2 | `damage_lvs_port_swap_mux2_past`, `damage_lvs_port_swap_sdfxtp_past` | two ports swapped in a .subckt line: LVS fails naming them |
 | `fault.tap_vpb_cut` | fault | 5.3 | `damage_bank_vpb_strap_cut_past`, `damage_pnr_vpb_strap_cut_past` | a tap's VPB tie cut in the bank and the block: caught though the wells join |
 | `fault.bias_hold_weak` | fault | 8.6 | `damage_bias_hold_weak_past` | a copy whose feedback is weakened so the held bit flips: the bias-transition gate fails |
-| `fix.sleep_junctions` | cell | 8.8 | `sleep_junction_fix` | drawn junction areas of the devices that leak in sleep cut where the kit flop sleeps lower (hot corners), before/after reported |
+| `fix.sleep_junctions` | cell | 8.8 | `sleep_junction_fix` | drawn junction areas of the devices that leak in sleep cut where the kit flop sleeps lower (hot corners), before/after reported (not built: the wells alone exceed the kit, 8.8) |
 | `fault.sleep_keeper` | fault | 8.8 | `damage_sleep_keeper_weak_past`, `damage_sleep_supply_low_past` | weakened keeper: the sleep sequence fails; sleep supply below the worst retention sample plus the margin: the retention gate fails |
 | `block.bank` | block | 6.2 | `macro.drc_magic`, `macro.drc_mr`, `macro.drc_feol`, `macro.lvs`, `macro.bodies`, `macro.func`, `macro.lef_pins`, `macro.lef_equal` | the 8x8 scan bank oxb_cfg8x8 |
 | `block.slice` | block | 6.2 | `tile.drc_magic`, `tile.drc_mr`, `tile.drc_feol`, `tile.lvs`, `tile.bodies`, `tile.sim_tt_025C_1v80` | the 4-bit slice oxb_cfg_tile |
