@@ -265,7 +265,7 @@ local mismatch (200 samples per flop, corner and state; `reports/retention.txt`)
 four sleep corners, the sleep points and the bank's sleep power beside 64 kit `sdfxtp_1` at their own
 best reduced supply (`reports/sleep.md`), the entry/exit sequence on the extracted slice, and a
 Liberty at the tt sleep point.  The unmet list (SPEC.md 10.2) is printed by every run:
-today 6 figures not met, 2 estimated, 40 items not built.
+today 6 figures not met, 2 estimated, 39 items not built (47 rows).
 
 Open, and known:
 - Our flops are slower than the kit's on like-for-like PEX (clock-to-Q 1.2-1.4x at the light load)
@@ -281,15 +281,22 @@ Open, and known:
   the kit's PEX standby at tt and ss (larger junction areas, well diodes), and 1.3-1.5x its
   clock-to-Q; reverse bias slows ours 4 % (tt) to 7 % (ss) at 0.2 V.
 - Sleep (`reports/sleep.md`): the bank holds its bits at 0.35 V (tt), at 13.6 fW a bit, 0.00094x the
-  kit flop at nominal (figure `sleep_vs_nominal` met) and 0.90x the kit flop at its own sleep point
-  (0.30 V); 0.86x at tt 100 C, 0.20x at ff 25 C, but 1.01x at ss 100 C (figure `sleep_vs_kit_sleep`,
-  goal 0.5x, unmet).  Two causes, both measured: our flops' worst retention voltage over mismatch is
-  higher (ss 0.39 V against the kit's 0.32 V: our sleep supply is 0.44 V against its 0.37 V), and
-  when hot the template's well diodes (the macro's dnwell and isolated pwell junctions) are half of
-  the bank's sleep power; at the same supply ours leak 0.85x the kit's.  Cutting drawn junction areas
-  (item `fix.sleep_junctions`) is not done; the retention voltage (keeper and feedback sizing) is the
-  larger lever at ss.  Reverse bias pays in sleep at tt 25 C (VNB -0.2 V) and ff 25 C (VNB -0.4 V,
-  VPB +0.4 V), not when hot.  Entering and leaving sleep costs 7-19 pJ: break-even after 0.8-4.8 ms.
+  kit flop at nominal (figure `sleep_vs_nominal` met) and 0.98x the kit flop at its own sleep point
+  (0.30 V), 0.21x at ff 25 C, but 2.55x at tt 100 C and 4.18x at ss 100 C (figure
+  `sleep_vs_kit_sleep`, goal 0.5x, unmet).  The kit's nwell junction is priced by the kit's own
+  model of it (`..._diode_ps2nw` of its ngspice library); until 2026-12-17 the dnwell model ps2dn
+  stood in for it and overstated the kit's sleep power 4x when hot (ss 100 C: 21.6 pW against
+  5.2 pW), which had put us at 1.01x.  When hot the macro's wells (its dnwell's area 4.4 pW and
+  edge 7.5 pW a bit, its pwell 1.2 pW at ss, by the kit's dnwell models) are 60 % of the bank's
+  sleep power and alone 2.5x (ss) and 1.3x (tt 100 C) the kit flop's whole: no flop drawn on this
+  template meets the figure there, so the junction cut of `fix.sleep_junctions` is not built (the
+  slices' body-terminal current, 94 % of their sleep power at ss, flows through drawn diffusion
+  edges 15-35 % above the rule minimum).  Our worst retention voltage over mismatch is also higher
+  at ss (0.39 V against the kit's 0.32 V).  Reverse bias pays in sleep at tt 25 C (VNB -0.2 V) and
+  ff 25 C (VNB -0.4 V, VPB +0.4 V), not when hot; forward VPB (below VPWR) costs more than it saves
+  on the wells (a hand run, not in `make test`: `oxb__sedfxtp_1` at ss with VPB 0.05 V below VPWR
+  leaks 22 % more).  Entering and leaving sleep costs 7-19 pJ:
+  break-even after 0.8-4.8 ms.
 - Retention voltages (`reports/retention.txt`) are not reproducible to one 0.01 V step: ngspice's
   `op` carries its start over from the op before it in a session, so a sample at its fold can read
   lost in one session and held solved alone (`oxb__sdfxtp_2` sample 77 at tt: lost at 0.29 V in the
