@@ -17,7 +17,7 @@ MACRO_V     := $(foreach c,oxb__sedfxtp_1 oxb__tapvb_1 oxb__clkbuf_16 oxb__buf_8
 MR          := $(R)
 MACRO_CHECKS := tile.drc_magic tile.drc_mr tile.drc_feol tile.lvs tile.bodies tile.sim_tt_025C_1v80 \
                 $(CORNERS:%=tile.shift_%) \
-                macro.drc_magic macro.drc_mr macro.drc_feol macro.lvs macro.bodies macro.func macro.lef_pins \
+                macro.drc_magic macro.drc_mr macro.drc_feol macro.lvs macro.bodies macro.ties macro.func macro.lef_pins \
                 macro.lef_equal
 
 .PHONY: macro macro-test macro-leak
@@ -98,6 +98,12 @@ $(MR)/$(1).bodies.res: $(MB)/flat/$(1).spice tcl/bodies_ok.tcl
 endef
 $(eval $(call mflat,tile,oxb_cfg_tile,$(MB)/mag/oxb_cfg_tile.mag,macro/oxb_cfg_tile.spice))
 $(eval $(call mflat,macro,oxb_cfg8x8,$(MB)/mag/oxb_cfg8x8.mag,macro/oxb_cfg_tile.spice macro/oxb_cfg8x8.spice))
+
+# ---- body ties through drawn metal only (SPEC.md 5.3; ties_check, mk/pnr.mk):
+# the end caps' n-taps reach every tap's nwell, so a tap cut from its strap
+# still joins VPB through the well in the flat LVS; here it does not
+$(MR)/macro.ties.res: $(MB)/mag/oxb_cfg8x8.gds klayout/ties.py $(TIES_DECK) $(SPEC_SRC)
+	$(call ties_check,ties,$<,oxb_cfg8x8,$(MB)/ties,oxb_cfg8x8 body ties through drawn metal only: every n-tap on VPB and p-tap on VNB by tap/licon/li1/metal (no well)$(,) every diffusion within latchup.tap_distance of such a tap)
 
 # ---- function: Icarus on the macro's structural Verilog
 $(MR)/macro.func.res: macro/oxb_cfg8x8.v tests/cases/oxb_cfg8x8_tb.v $(MACRO_V)

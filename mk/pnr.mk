@@ -2,7 +2,7 @@
 # library's own views, merged into one layout by Magic, then checked.
 #
 #   make pnr        floorplan, PDN, placement, routing, DEF/Verilog, merged GDS
-#   make pnr-checks build/results/pnr_drc.res, pnr_lvs.res, pnr_bodies.res,
+#   make pnr-checks build/results/pnr_drc.res, pnr_lvs.res, pnr_bodies.res, pnr_ties.res,
 #                   pnr_sta_<corner>.res (OpenRCX + OpenSTA), pnr_sta_spec.res,
 #                   pnr_sta_selftest.res
 #   make pnr-test   the checks, run again, with their verdicts and the STA table
@@ -30,7 +30,7 @@ PNR_STA_CORNERS := $(shell awk '/^set ::oxb\(sta_corners\)/ { gsub(/[{}]/, ""); 
 ifeq ($(strip $(PNR_STA_CORNERS)),)
   $(error no STA corner read from pnr/config.tcl (set ::oxb(sta_corners) {corner rc ...}))
 endif
-PNR_CHECKS := pnr_drc pnr_lvs pnr_bodies $(PNR_STA_CORNERS:%=pnr_sta_%) pnr_sta_spec pnr_sta_selftest
+PNR_CHECKS := pnr_drc pnr_lvs pnr_bodies pnr_ties $(PNR_STA_CORNERS:%=pnr_sta_%) pnr_sta_spec pnr_sta_selftest
 .PHONY: pnr pnr-checks stage-pnr
 pnr: $(PNR)/mag/$(PNR_TOP).gds
 pnr-checks: $(PNR_CHECKS:%=$(R)/%.res)
@@ -112,6 +112,19 @@ $(R)/pnr_lvs.res: $(PNR)/ext/lvs.rpt tcl/lvs_ok.tcl
 	$(call verdict,tclsh tcl/lvs_ok.tcl $<,$(PNR_TOP) netgen LVS: flat Magic extraction (top-level labels only) vs OpenROAD Verilog + cells/*/*.spice,$$(tclsh tcl/lvs_ok.tcl $< 2>&1 | tail -1) (build/pnr/ext/lvs.rpt))
 $(R)/pnr_bodies.res: $(PNR)/ext/$(PNR_TOP).spice tcl/bodies_ok.tcl
 	$(call verdict,tclsh tcl/bodies_ok.tcl $< >$(PNR)/ext/bodies.txt 2>&1,$(PNR_TOP) bodies reach its VNB/VPB through drawn taps and straps (flat$(,) top-level labels only),$$(tail -1 $(PNR)/ext/bodies.txt) (build/pnr/ext/bodies.txt))
+
+# Body ties through drawn metal only (SPEC.md 5.3, klayout/ties.py), on the
+# merged GDS: every tap's n-tap on VPB and p-tap on VNB through tap, licon,
+# li1 and metal (never a well), every diffusion within latchup.tap_distance
+# (read through tcl/spec.tcl) of a tap so tied.  The layer numbers come from
+# the kit's KLayout LVS deck.  $(call ties_check,name,gds,top,dir,what)
+TIES_DECK := $(TECH)/libs.tech/klayout/lvs/sky130.lvs
+define ties_check
+@mkdir -p $(4) && rm -f $(4)/$(1).txt $(4)/$(1).txt.tmp
+$(call verdict,d=$$(tclsh tcl/spec.tcl value latchup.tap_distance) && $(KLAYOUT) -r klayout/ties.py -rd gds=$(2) -rd top=$(3) -rd deck=$(TIES_DECK) -rd distance=$$d -rd report=$(4)/$(1).txt >$(4)/$(1).log 2>&1 && grep -q '^result PASS' $(4)/$(1).txt,$(5),$$(sed -n 's/^result FAIL //p' $(4)/$(1).txt 2>/dev/null | grep . || echo 'no verdict: see $(4)/$(1).log') ($(4)/$(1).txt))
+endef
+$(R)/pnr_ties.res: $(PNR)/mag/$(PNR_TOP).gds klayout/ties.py $(TIES_DECK) $(SPEC_SRC)
+	$(call ties_check,ties,$<,$(PNR_TOP),$(PNR)/ties,$(PNR_TOP) body ties through drawn metal only: every n-tap on VPB and p-tap on VNB by tap/licon/li1/metal (no well)$(,) every diffusion within latchup.tap_distance of such a tap)
 
 # ---- static timing, per corner (SPEC.md 7.2-7.4)
 # OpenRCX extraction of the routed block with the kit's rules that
