@@ -1,0 +1,198 @@
+# ties.tcl -- damage cases of the body ties through drawn metal only (SPEC.md
+# 5.3, gate.ties_metal_only: macro.ties on the bank oxb_cfg8x8, pnr_ties on the
+# P&R block oxb_block; fault.tap_vpb_cut).  In both, the end caps' n-taps tie
+# every row's nwell to VPB, so a tap whose metal path is cut still joins VPB
+# through the well (the flat LVS and body checks of the bank and block pass);
+# the ties check must fail it, for its term: n-taps not on VPB, p-taps not
+# on VNB by drawn metal.  VPB and VNB alike:
+#   *_via_past          one tap's via1 onto the strap removed (a copy of the
+#                       tap cell without it, for that one tap only)
+#   *_strap_cut_past    the strap cut 0.10 um on both sides of each tap (in the
+#                       tap cell, and in the slices' own strap over the taps)
+#   *_strap_cut_inside  the twin, where metal still reaches the tap:
+#     block: one tap's strap cut on its left side only (a copy of the tap
+#            cell); the block feeds each row's strap from three met4 stripes,
+#            so the strap reaches the tap from the right.
+#     bank:  one tap's strap cut on both sides (a copy of the tap cell) and
+#            drawn again by the bank over the tap.  The bank feeds each row's
+#            strap at its right end only, so any one cut, even on one side of
+#            one tap, leaves the strap left of it (taps, the left end cap's
+#            n-tap) without a metal tie: the check rightly fails that.
+# The one-tap copies are written from the tap's .mag of the copy (made again
+# first, so a restored tap script is built before it is read).
+# Not here: a latch-up distance pair (see the note at the end).
+namespace eval damage::ties {
+    variable tap  cells/oxb__tapvb_1/oxb__tapvb_1.tcl
+    variable tile macro/oxb_cfg_tile.tcl
+    variable bank macro/oxb_cfg8x8.tcl
+    variable tapmag build/mag/oxb__tapvb_1.mag
+    variable tap_end  "oxb::end_cell oxb__tapvb_1 \$outdir"
+    variable bank_end "select top cell\nproperty LEFclass BLOCK"
+    # each strap's y span (the template's names), the tap's via1 on it
+    # (x, y in um) and the strap's band of y in the .mag (0.005 um units)
+    variable strap {VPB {vpb_y0 vpb_y1 0.305 0.60 92 148} VNB {vnb_y0 vnb_y1 0.67 1.50 272 328}}
+    # the cuts (um, tap cell x) and the same in .mag units
+    variable cuts  {left {0 0.10} right {0.82 0.92}}
+}
+
+# ---- every tap: the strap cut 0.10 um at both edges of the tap cell and,
+# in the bank, of the slices' own strap over each tap
+proc damage::ties::cut_all {net {tile 1}} {
+    variable strap; variable cuts
+    lassign [dict get $strap $net] y0 y1
+    set c ""; set t ""
+    dict for {s ab} $cuts {
+        lassign $ab a b
+        append c "oxb::erase_rect metal2 $a \$oxb::$y0 $b \$oxb::$y1\n"
+        append t "foreach x \$oxm::tx { oxb::erase_rect metal2 \[expr {\$x+$a}\] \$oxb::$y0 \[expr {\$x+$b}\] \$oxb::$y1 }\n"
+    }
+    damage::replace $::damage::ties::tap $::damage::ties::tap_end "$c$::damage::ties::tap_end"
+    if {$tile} {
+        set line "oxb::rect metal2 0 \$oxb::$y0 \$W \$oxb::$y1\n"
+        damage::replace $::damage::ties::tile $line "$line$t"
+    }
+}
+
+# ---- one tap: a copy of the tap's .mag, named NAME in build/mag, edited by
+# OP: via (its via1 onto the strap dropped) or cut SIDES (its met2 in the
+# strap's band clipped 0.10 um at those edges).  Returns the new cell's name.
+proc damage::ties::variant {net op {sides {}}} {
+    variable strap; variable cuts
+    # the tap's .mag from the copy's tap script as it is now
+    if {[damage::make [damage::path $::damage::ties::tapmag]]} { error "the tap's .mag did not build" }
+    lassign [dict get $strap $net] - - - - b0 b1
+    set xa 0; set xb 184
+    foreach s $sides {
+        lassign [dict get $cuts $s] a b
+        if {$a == 0} { set xa [expr {round($b*200)}] } else { set xb [expr {round($a*200)}] }
+    }
+    set out {}; set sec ""; set n 0
+    foreach l [split [damage::slurp [damage::path $::damage::ties::tapmag]] \n] {
+        regexp {^<< (\S+) >>} $l -> sec
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $l -> x0 y0 x1 y1] && $y0 >= $b0 && $y1 <= $b1} {
+            if {$op eq "via" && $sec eq "via1"} { incr n; continue }
+            if {$op eq "cut" && $sec eq "metal2"} {
+                incr n
+                set x0 [expr {max($x0, $xa)}]; set x1 [expr {min($x1, $xb)}]
+                if {$x1 > $x0} { lappend out "rect $x0 $y0 $x1 $y1" }
+                continue
+            }
+        }
+        lappend out $l
+    }
+    if {!$n} { error "no $op shape of $net in the tap's layout" }
+    set name oxb__tapvb_1_[join [concat [string tolower $net] $op $sides] _]
+    damage::spit [damage::path build/mag/$name.mag] [join $out \n]
+    damage::say "variant $name: $n shapes of the tap's $net strap band edited ($op $sides)"
+    return $name
+}
+
+# ---- the bank: its service row's first tap (S2, x 3.68) is the one-tap copy;
+# with redraw, the bank draws over it again what the copy lost (the via stack,
+# or the strap across the tap and its cuts)
+proc damage::ties::bank_one {net op {sides {}} {redraw 0}} {
+    variable bank
+    lassign [dict get $::damage::ties::strap $net] y0 y1 vx vy
+    set v [damage::ties::variant $net $op $sides]
+    damage::replace $bank {    lappend uses [list $c S$n $x 0 R0 $w]} \
+        "    if {\$c eq \"oxb__tapvb_1\" && !\[info exists one_tap\]} { set one_tap \$x; set c $v }
+    lappend uses \[list \$c S\$n \$x 0 R0 \$w\]"
+    if {$redraw} {
+        if {$op eq "via"} {
+            set draw "oxb::via_to_m2 \[expr {\$one_tap+$vx}\] $vy\n"
+        } else {
+            set draw "oxb::rect metal2 \[expr {\$one_tap-0.2}\] \$oxb::$y0 \[expr {\$one_tap+1.12}\] \$oxb::$y1\n"
+        }
+        damage::replace $bank $::damage::ties::bank_end "$draw$::damage::ties::bank_end"
+    }
+}
+
+damage::group ties_bank {
+    what "oxb_cfg8x8: the tap, slice and bank layouts edited (the other cells' .mag are seeds); the bank's GDS and its ties check in the copy"
+    prebuild {build/macro/mag/oxb_cfg8x8.gds}
+    seed {build/mag/oxb__sedfxtp_1.mag build/mag/oxb__endcapl_4.mag build/mag/oxb__endcapr_4.mag
+          build/mag/oxb__decap_4.mag build/mag/oxb__decap_8.mag build/mag/oxb__fill_2.mag
+          build/mag/oxb__clkbuf_16.mag build/mag/oxb__buf_8.mag}
+}
+# n: the bank's taps of the kind; one: those of one tap cell (its two n-taps,
+# bottom strip and pfet well, are joined on li1)
+foreach {net tap n one x} {VPB n-tap 94 2 3.860 VNB p-tap 38 1 4.225} {
+    set lc [string tolower $net]
+    set common [list group ties_bank gate "bank body ties through drawn metal" \
+        limit "every $tap reaches $net through tap, licon, li1 and metal (no well)"]
+    damage::case bank_${lc}_via_past [dict merge $common [list side past kind "one tap's $net via" \
+        value "the service row's first tap without its $net via1 (one tap of 38; its well still joins $net)" \
+        edit [list damage::ties::bank_one $net via] \
+        expect [list macro.ties "^FAIL .*: $one of $n ${tap}s not on $net by drawn metal \\(first: $tap of oxb__tapvb_1_${lc}_via at \\($x, "]]]
+    damage::pair bank_${lc}_strap_cut [dict merge $common [list kind "$net strap cut beside the taps"]] [list \
+        value "the service row's first tap with its $net strap cut 0.10 um on both sides, the strap drawn again by the bank across the tap" \
+        edit [list damage::ties::bank_one $net cut {left right} 1] \
+        expect {macro.ties {}}] [list \
+        value "the $net strap cut 0.10 um on both sides of each tap, in the tap and in every slice (the wells still join $net)" \
+        edit [list damage::ties::cut_all $net] \
+        expect [list macro.ties "^FAIL .*: [expr {$n == 94 ? 85 : 38}] of $n ${tap}s not on $net by drawn metal \\(first: $tap of oxb__(tapvb_1|endcapl_4) at "]]
+}
+
+# ---- the block: the routed DEF and every other cell's .mag are seeds; the
+# tap's .mag is built in the copy from its script, so a strap cut in the tap
+# remakes it and the merge.  A DEF edit (a seed, remaking nothing by itself)
+# removes the merged layout so that the merge runs again; every case does.
+set cells [lsort [glob -tails -directory [file join [file dirname [file normalize [info script]]] .. .. .. cells] oxb__*]]
+damage::group ties_pnr [list \
+    what "oxb_block: the tap cell or the routed DEF (seed) edited, merged again over the cells' .mag (seeds but the tap's), its ties check" \
+    prebuild {build/pnr/mag/oxb_block.gds} \
+    seed [concat build/pnr/oxb_block.def [lmap c $cells {if {$c eq "oxb__tapvb_1"} continue; string cat build/mag/ $c .mag}]]]
+unset cells
+proc damage::ties::pnr_fresh {} { file delete -force [damage::path build/pnr/mag] }
+# one tap of the DEF becomes the one-tap copy: the first (in its COMPONENTS
+# order) with a VPB and a VNB stripe (pnr/config.tcl, bias_m4_x) on each
+# side, so that the row's strap is fed left and right of it
+proc damage::ties::pnr_one {net op {sides {}}} {
+    damage::ties::pnr_fresh
+    if {![regexp {set ::oxb\(bias_m4_x\) \{VPB \{([^\}]*)\} VNB \{([^\}]*)\}\}} [damage::slurp [damage::path pnr/config.tcl]] -> xp xn]} {
+        error "no bias_m4_x in pnr/config.tcl"
+    }
+    set lo [expr {max([lindex $xp 0], [lindex $xn 0])}]
+    set hi [expr {min([lindex $xp end], [lindex $xn end])}]
+    set def build/pnr/oxb_block.def
+    set line ""
+    foreach {l inst x} [regexp -all -inline {\n    - (\S+) oxb__tapvb_1 [^\n]*\( (-?\d+) -?\d+ \) N ;} [damage::slurp [damage::path $def]]] {
+        if {$x / 1000.0 > $lo && $x / 1000.0 + 0.92 < $hi} { set line $l; break }
+    }
+    if {$line eq ""} { error "no tap of $def between stripes at $lo and $hi um" }
+    set v [damage::ties::variant $net $op $sides]
+    damage::replace $def $line [string map [list oxb__tapvb_1 $v] $line]
+    damage::say "pnr_one: $inst at x [expr {$x / 1000.0}] um is $v"
+}
+proc damage::ties::pnr_cut_all {net} {
+    damage::ties::pnr_fresh
+    damage::ties::cut_all $net 0
+}
+# that tap is TAP_TAPCELL_ROW_0_18 at x 23.92 um (row 0, between 17.48 and 33.12)
+foreach {net tap n one x} {VPB n-tap 90 2 24.100 VNB p-tap 37 1 24.465} {
+    set lc [string tolower $net]
+    set common [list group ties_pnr gate "P&R block body ties through drawn metal" \
+        limit "every $tap reaches $net through tap, licon, li1 and metal (no well)"]
+    damage::case pnr_${lc}_via_past [dict merge $common [list side past kind "one tap's $net via" \
+        value "one tap of the block (row 0, x 23.92 um) without its $net via1 (one tap; its well still joins $net)" \
+        edit [list damage::ties::pnr_one $net via] \
+        expect [list pnr_ties "^FAIL .*: $one of $n ${tap}s not on $net by drawn metal \\(first: $tap of oxb__tapvb_1_${lc}_via at \\($x, "]]]
+    damage::pair pnr_${lc}_strap_cut [dict merge $common [list kind "$net strap cut beside the taps"]] [list \
+        value "one tap of the block (row 0, x 23.92 um, stripes feed the strap on both sides) with its $net strap cut 0.10 um on its left side only" \
+        edit [list damage::ties::pnr_one $net cut left] \
+        expect {pnr_ties {}}] [list \
+        value "the $net strap cut 0.10 um on both sides of each tap, in the tap cell (the wells still join $net)" \
+        edit [list damage::ties::pnr_cut_all $net] \
+        expect [list pnr_ties "^FAIL .*: \\d+ of $n ${tap}s not on $net by drawn metal \\(first: $tap of oxb__(tapvb_1|endcapl_4) at "]]
+}
+unset net tap n one x lc common
+
+# Not here: a latch-up distance pair (a diffusion just past 15 um from every
+# tied tap, and its twin just inside).  In the bank every diffusion lies
+# within about 10 um of a tied p-tap and n-tap (taps in every slice and in
+# the rows above and below), in the block within about 12.7 um (tap cells
+# every 7 um, staggered); neither has room 15 um from a tap, and moving taps
+# or cells goes by whole sites (0.46 um), so a diffusion cannot be put
+# 0.05 um either side of the limit by an honest edit of either copy.  The
+# distance term is caught, not pinned: the strap-cut cases fail it too (the
+# report lists each far diffusion with its distance).
