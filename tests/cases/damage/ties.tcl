@@ -20,7 +20,7 @@
 #            n-tap) without a metal tie: the check rightly fails that.
 # The one-tap copies are written from the tap's .mag of the copy (made again
 # first, so a restored tap script is built before it is read).
-# Not here: a latch-up distance pair (see the note at the end).
+# The latch-up distance term: see the note at the end.
 namespace eval damage::ties {
     variable tap  cells/oxb__tapvb_1/oxb__tapvb_1.tcl
     variable tile macro/oxb_cfg_tile.tcl
@@ -168,8 +168,13 @@ proc damage::ties::pnr_cut_all {net} {
     damage::ties::pnr_fresh
     damage::ties::cut_all $net 0
 }
-# that tap is TAP_TAPCELL_ROW_0_18 at x 23.92 um (row 0, between 17.48 and 33.12)
-foreach {net tap n one x} {VPB n-tap 90 2 24.100 VNB p-tap 37 1 24.465} {
+# that tap is TAP_TAPCELL_ROW_0_18 at x 23.92 um (row 0, between 17.48 and 33.12).
+# With every tap cut, only the taps under a stripe (fed by its via stack) and
+# the end caps' n-taps stay tied: the farthest diffusions then lie just past
+# latchup.tap_distance (a p-diff 15.127 um from a tied n-tap, an n-diff 15.563
+# um from a tied p-tap), so these cases fail the distance term too, by a
+# measured value the case pins
+foreach {net tap n one x dk dt far} {VPB n-tap 90 2 24.100 p-diff n-tap 15.127 VNB p-tap 37 1 24.465 n-diff p-tap 15.563} {
     set lc [string tolower $net]
     set common [list group ties_pnr gate "P&R block body ties through drawn metal" \
         limit "every $tap reaches $net through tap, licon, li1 and metal (no well)"]
@@ -183,16 +188,18 @@ foreach {net tap n one x} {VPB n-tap 90 2 24.100 VNB p-tap 37 1 24.465} {
         expect {pnr_ties {}}] [list \
         value "the $net strap cut 0.10 um on both sides of each tap, in the tap cell (the wells still join $net)" \
         edit [list damage::ties::pnr_cut_all $net] \
-        expect [list pnr_ties "^FAIL .*: \\d+ of $n ${tap}s not on $net by drawn metal \\(first: $tap of oxb__(tapvb_1|endcapl_4) at "]]
+        measure [list build/pnr/ties/ties.txt "  $dk of \[^,\]+,\[^,\]+,\[^,\]+, (\[0-9.\]+) um from the nearest tied $dt"] \
+        near [list $far 0.0005] \
+        expect [list pnr_ties "^FAIL .*: \\d+ of $n ${tap}s not on $net by drawn metal \\(first: $tap of oxb__(tapvb_1|endcapl_4) at .*; \\d+ of 132 ${dk}usions over \\S+ um from a $net-tied $dt \\(first: $dk of "]]
 }
-unset net tap n one x lc common
+unset net tap n one x dk dt far lc common
 
 # Not here: a latch-up distance pair (a diffusion just past 15 um from every
-# tied tap, and its twin just inside).  In the bank every diffusion lies
-# within about 10 um of a tied p-tap and n-tap (taps in every slice and in
-# the rows above and below), in the block within about 12.7 um (tap cells
-# every 7 um, staggered); neither has room 15 um from a tap, and moving taps
-# or cells goes by whole sites (0.46 um), so a diffusion cannot be put
-# 0.05 um either side of the limit by an honest edit of either copy.  The
-# distance term is caught, not pinned: the strap-cut cases fail it too (the
-# report lists each far diffusion with its distance).
+# tied tap, and its twin just inside).  In the intact bank every diffusion
+# lies within 10.0 um of a tied p-tap and 7.8 um of a tied n-tap (taps in
+# every slice and in the rows above and below), in the block within 6.7 and
+# 4.5 um (tap cells every 7 um, staggered): leaving out one tap, or moving a
+# cell by whole sites (0.46 um), cannot put a diffusion 0.05 um either side
+# of the limit, and neither layout has room 15 um from a tap for a planted
+# one.  The distance term is caught just past the limit by the block's
+# strap-cut cases above (15.127 and 15.563 um, pinned); it has no twin.
