@@ -17,7 +17,7 @@ MACRO_V     := $(foreach c,oxb__sedfxtp_1 oxb__tapvb_1 oxb__clkbuf_16 oxb__buf_8
 MR          := $(R)
 MACRO_CHECKS := tile.drc_magic tile.drc_mr tile.drc_feol tile.lvs tile.bodies tile.sim_tt_025C_1v80 \
                 $(CORNERS:%=tile.shift_%) \
-                macro.drc_magic macro.drc_mr macro.drc_feol macro.lvs macro.bodies macro.ties macro.func macro.lef_pins \
+                macro.drc_magic macro.drc_mr macro.drc_feol macro.lvs macro.bodies macro.ties ties_unit macro.func macro.lef_pins \
                 macro.lef_equal
 
 .PHONY: macro macro-test macro-leak
@@ -104,6 +104,13 @@ $(eval $(call mflat,macro,oxb_cfg8x8,$(MB)/mag/oxb_cfg8x8.mag,macro/oxb_cfg_tile
 # still joins VPB through the well in the flat LVS; here it does not
 $(MR)/macro.ties.res: $(MB)/mag/oxb_cfg8x8.gds klayout/ties.py $(TIES_DECK) $(SPEC_SRC)
 	$(call ties_check,ties,$<,oxb_cfg8x8,$(MB)/ties,oxb_cfg8x8 body ties through drawn metal only: every n-tap on VPB and p-tap on VNB by tap/licon/li1/metal (no well)$(,) every diffusion within latchup.tap_distance of such a tap)
+
+# the ties check itself on layouts drawn by tests/ties_unit.py: the latch-up
+# distance 5 nm either side (along x and a diagonal), min and max in both
+# orders, a tap tied by no metal, an empty layout
+$(MR)/ties_unit.res: tests/ties_unit.py klayout/ties.py $(TIES_DECK) $(SPEC_SRC)
+	@mkdir -p $(MB)/ties_unit && rm -f $(MB)/ties_unit/ties_unit.txt
+	$(call verdict,d=$$(tclsh tcl/spec.tcl value latchup.tap_distance) && $(KLAYOUT) -r tests/ties_unit.py -rd root=$(ROOT) -rd deck=$(TIES_DECK) -rd distance=$$d -rd out=$(MB)/ties_unit >$(MB)/ties_unit/ties_unit.log 2>&1 && grep -q '^result PASS' $(MB)/ties_unit/ties_unit.txt,ties check on drawn layouts: latch-up distance 5 nm inside and past (along x and a diagonal)$(,) min and max in both orders$(,) a tap tied by no metal$(,) nothing to compare,$$(sed -n 's/^result FAIL //p' $(MB)/ties_unit/ties_unit.txt 2>/dev/null | grep . || echo 'no verdict: see $(MB)/ties_unit/ties_unit.log') ($(MB)/ties_unit/ties_unit.txt))
 
 # ---- function: Icarus on the macro's structural Verilog
 $(MR)/macro.func.res: macro/oxb_cfg8x8.v tests/cases/oxb_cfg8x8_tb.v $(MACRO_V)

@@ -203,3 +203,32 @@ unset net tap n one x dk dt far lc common
 # of the limit, and neither layout has room 15 um from a tap for a planted
 # one.  The distance term is caught just past the limit by the block's
 # strap-cut cases above (15.127 and 15.563 um, pinned); it has no twin.
+
+# ---- the distance the ties check reports for a far diffusion: its farthest
+# corner (max) from the nearest tied tap (min).  Each turned in a copy of
+# klayout/ties.py must fail the check's unit test (ties_unit, tests/ties_unit.py)
+# on its far diffusions, the two-tap layouts (near tap drawn first and last)
+# among them: a diffusion 15.005 um away is then reported 15.505 um (max
+# over edges) or 0.500 um (min over corners); the twin, as committed, passes.
+damage::group ties_unit {
+    what "klayout/ties.py turned in the copy (min and max of its reported distance); the ties check's unit test in the copy"
+}
+damage::pair ties_distance_min {
+    group ties_unit gate "ties check: the distance it reports" kind "nearest tied tap: min over taps and edges"
+    limit "a far diffusion's farthest corner from the nearest tied tap (19.5 um in the unit test)"
+} {
+    value "klayout/ties.py as committed"
+    edit {}
+    expect {ties_unit {}}
+} {
+    value "min over the taps' edges turned to max in the copy's klayout/ties.py"
+    edit {damage::replace klayout/ties.py "best = d if best is None else min(best, d)" "best = d if best is None else max(best, d)"}
+    expect {ties_unit {^FAIL .*: 5 of 10 layouts not given their verdict: x_ndiff_past, x_pdiff_past, diag_past, minmax_near_first, minmax_far_first \(first: x_ndiff_past: .*, 15\.505 um from the nearest tied p-tap\)}}
+}
+damage::case ties_distance_max_past {
+    group ties_unit side past gate "ties check: the distance it reports" kind "farthest corner: max over a diffusion's corners"
+    limit "a far diffusion's farthest corner from the nearest tied tap (19.5 um in the unit test)"
+    value "max over the diffusion's corners turned to min in the copy's klayout/ties.py"
+    edit {damage::replace klayout/ties.py "d = max(point_dist(pt, taps) for pt in p.each_point_hull())" "d = min(point_dist(pt, taps) for pt in p.each_point_hull())"}
+    expect {ties_unit {^FAIL .*: 5 of 10 layouts not given their verdict: x_ndiff_past, x_pdiff_past, diag_past, minmax_near_first, minmax_far_first \(first: x_ndiff_past: .*, 0\.500 um from the nearest tied p-tap\)}}
+}
