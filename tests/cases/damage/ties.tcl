@@ -20,7 +20,10 @@
 #            n-tap) without a metal tie: the check rightly fails that.
 # The one-tap copies are written from the tap's .mag of the copy (made again
 # first, so a restored tap script is built before it is read).
-# The latch-up distance term: see the note at the end.
+# The latch-up distance term: the block's strap-cut cases fail it just past
+# the limit (measured, pinned); no pair (see the note below the block's
+# cases).  Last, ties_unit: min and max of the distance the check reports,
+# each turned in a copy of klayout/ties.py.
 namespace eval damage::ties {
     variable tap  cells/oxb__tapvb_1/oxb__tapvb_1.tcl
     variable tile macro/oxb_cfg_tile.tcl
