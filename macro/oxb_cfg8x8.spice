@@ -13,31 +13,31 @@
 + Q[48] Q[49] Q[50] Q[51] Q[52] Q[53] Q[54] Q[55] Q[56] Q[57] Q[58] Q[59] Q[60] Q[61] Q[62] Q[63]
 + VGND VPWR VNB VPB
 * ---- row 0: buffers, taps, decaps, end cells
-XCB CLK VGND VNB VPB VPWR clkb oxb__clkbuf_16
-XSB SCE VGND VNB VPB VPWR sceb oxb__buf_8
-XS0 VGND VNB VPB VPWR oxb__endcapl_4
-XS1 VGND VNB VPB VPWR oxb__decap_4
-XS2 VGND VNB VPB VPWR oxb__tapvb_1
-XS3 VGND VNB VPB VPWR oxb__decap_8
-XS4 VGND VNB VPB VPWR oxb__decap_8
-XS5 VGND VNB VPB VPWR oxb__decap_8
-XS6 VGND VNB VPB VPWR oxb__tapvb_1
-XS7 VGND VNB VPB VPWR oxb__decap_8
-XS8 VGND VNB VPB VPWR oxb__decap_8
-XS9 VGND VNB VPB VPWR oxb__decap_8
-XS10 VGND VNB VPB VPWR oxb__tapvb_1
-XS13 VGND VNB VPB VPWR oxb__tapvb_1
-XS14 VGND VNB VPB VPWR oxb__decap_8
-XS15 VGND VNB VPB VPWR oxb__decap_8
-XS16 VGND VNB VPB VPWR oxb__decap_8
-XS17 VGND VNB VPB VPWR oxb__tapvb_1
-XS18 VGND VNB VPB VPWR oxb__decap_8
-XS19 VGND VNB VPB VPWR oxb__decap_8
-XS20 VGND VNB VPB VPWR oxb__decap_8
-XS21 VGND VNB VPB VPWR oxb__tapvb_1
-XS22 VGND VNB VPB VPWR oxb__fill_2
-XS23 VGND VNB VPB VPWR oxb__decap_4
-XS24 VGND VNB VPB VPWR oxb__endcapr_4
+XCB CLK clkb VGND VPWR VNB VPB oxb__clkbuf_16
+XSB SCE sceb VGND VPWR VNB VPB oxb__buf_8
+XS0 VGND VPWR VNB VPB oxb__endcapl_4
+XS1 VGND VPWR VNB VPB oxb__decap_4
+XS2 VGND VPWR VNB VPB oxb__tapvb_1
+XS3 VGND VPWR VNB VPB oxb__decap_8
+XS4 VGND VPWR VNB VPB oxb__decap_8
+XS5 VGND VPWR VNB VPB oxb__decap_8
+XS6 VGND VPWR VNB VPB oxb__tapvb_1
+XS7 VGND VPWR VNB VPB oxb__decap_8
+XS8 VGND VPWR VNB VPB oxb__decap_8
+XS9 VGND VPWR VNB VPB oxb__decap_8
+XS10 VGND VPWR VNB VPB oxb__tapvb_1
+XS13 VGND VPWR VNB VPB oxb__tapvb_1
+XS14 VGND VPWR VNB VPB oxb__decap_8
+XS15 VGND VPWR VNB VPB oxb__decap_8
+XS16 VGND VPWR VNB VPB oxb__decap_8
+XS17 VGND VPWR VNB VPB oxb__tapvb_1
+XS18 VGND VPWR VNB VPB oxb__decap_8
+XS19 VGND VPWR VNB VPB oxb__decap_8
+XS20 VGND VPWR VNB VPB oxb__decap_8
+XS21 VGND VPWR VNB VPB oxb__tapvb_1
+XS22 VGND VPWR VNB VPB oxb__fill_2
+XS23 VGND VPWR VNB VPB oxb__decap_4
+XS24 VGND VPWR VNB VPB oxb__endcapr_4
 * ---- rows 1..8: words 0..7
 XA1 SI DIN[0] DIN[1] DIN[2] DIN[3] clkb WE[0] sceb Q[0] Q[1] Q[2] Q[3] SI VGND VPWR VNB VPB oxb_cfg_tile
 XB1 Q[3] DIN[4] DIN[5] DIN[6] DIN[7] clkb WE[0] sceb Q[4] Q[5] Q[6] Q[7] SI VGND VPWR VNB VPB oxb_cfg_tile
@@ -56,36 +56,36 @@ XB7 Q[51] DIN[4] DIN[5] DIN[6] DIN[7] clkb WE[6] sceb Q[52] Q[53] Q[54] Q[55] Q[
 XA8 Q[55] DIN[0] DIN[1] DIN[2] DIN[3] clkb WE[7] sceb Q[56] Q[57] Q[58] Q[59] Q[55] VGND VPWR VNB VPB oxb_cfg_tile
 XB8 Q[59] DIN[4] DIN[5] DIN[6] DIN[7] clkb WE[7] sceb Q[60] Q[61] Q[62] Q[63] Q[55] VGND VPWR VNB VPB oxb_cfg_tile
 * ---- end cells and decaps of rows 1..8
-XEL1 VGND VNB VPB VPWR oxb__endcapl_4
-XDL1 VGND VNB VPB VPWR oxb__decap_4
-XDR1 VGND VNB VPB VPWR oxb__decap_4
-XER1 VGND VNB VPB VPWR oxb__endcapr_4
-XEL2 VGND VNB VPB VPWR oxb__endcapl_4
-XDL2 VGND VNB VPB VPWR oxb__decap_4
-XDR2 VGND VNB VPB VPWR oxb__decap_4
-XER2 VGND VNB VPB VPWR oxb__endcapr_4
-XEL3 VGND VNB VPB VPWR oxb__endcapl_4
-XDL3 VGND VNB VPB VPWR oxb__decap_4
-XDR3 VGND VNB VPB VPWR oxb__decap_4
-XER3 VGND VNB VPB VPWR oxb__endcapr_4
-XEL4 VGND VNB VPB VPWR oxb__endcapl_4
-XDL4 VGND VNB VPB VPWR oxb__decap_4
-XDR4 VGND VNB VPB VPWR oxb__decap_4
-XER4 VGND VNB VPB VPWR oxb__endcapr_4
-XEL5 VGND VNB VPB VPWR oxb__endcapl_4
-XDL5 VGND VNB VPB VPWR oxb__decap_4
-XDR5 VGND VNB VPB VPWR oxb__decap_4
-XER5 VGND VNB VPB VPWR oxb__endcapr_4
-XEL6 VGND VNB VPB VPWR oxb__endcapl_4
-XDL6 VGND VNB VPB VPWR oxb__decap_4
-XDR6 VGND VNB VPB VPWR oxb__decap_4
-XER6 VGND VNB VPB VPWR oxb__endcapr_4
-XEL7 VGND VNB VPB VPWR oxb__endcapl_4
-XDL7 VGND VNB VPB VPWR oxb__decap_4
-XDR7 VGND VNB VPB VPWR oxb__decap_4
-XER7 VGND VNB VPB VPWR oxb__endcapr_4
-XEL8 VGND VNB VPB VPWR oxb__endcapl_4
-XDL8 VGND VNB VPB VPWR oxb__decap_4
-XDR8 VGND VNB VPB VPWR oxb__decap_4
-XER8 VGND VNB VPB VPWR oxb__endcapr_4
+XEL1 VGND VPWR VNB VPB oxb__endcapl_4
+XDL1 VGND VPWR VNB VPB oxb__decap_4
+XDR1 VGND VPWR VNB VPB oxb__decap_4
+XER1 VGND VPWR VNB VPB oxb__endcapr_4
+XEL2 VGND VPWR VNB VPB oxb__endcapl_4
+XDL2 VGND VPWR VNB VPB oxb__decap_4
+XDR2 VGND VPWR VNB VPB oxb__decap_4
+XER2 VGND VPWR VNB VPB oxb__endcapr_4
+XEL3 VGND VPWR VNB VPB oxb__endcapl_4
+XDL3 VGND VPWR VNB VPB oxb__decap_4
+XDR3 VGND VPWR VNB VPB oxb__decap_4
+XER3 VGND VPWR VNB VPB oxb__endcapr_4
+XEL4 VGND VPWR VNB VPB oxb__endcapl_4
+XDL4 VGND VPWR VNB VPB oxb__decap_4
+XDR4 VGND VPWR VNB VPB oxb__decap_4
+XER4 VGND VPWR VNB VPB oxb__endcapr_4
+XEL5 VGND VPWR VNB VPB oxb__endcapl_4
+XDL5 VGND VPWR VNB VPB oxb__decap_4
+XDR5 VGND VPWR VNB VPB oxb__decap_4
+XER5 VGND VPWR VNB VPB oxb__endcapr_4
+XEL6 VGND VPWR VNB VPB oxb__endcapl_4
+XDL6 VGND VPWR VNB VPB oxb__decap_4
+XDR6 VGND VPWR VNB VPB oxb__decap_4
+XER6 VGND VPWR VNB VPB oxb__endcapr_4
+XEL7 VGND VPWR VNB VPB oxb__endcapl_4
+XDL7 VGND VPWR VNB VPB oxb__decap_4
+XDR7 VGND VPWR VNB VPB oxb__decap_4
+XER7 VGND VPWR VNB VPB oxb__endcapr_4
+XEL8 VGND VPWR VNB VPB oxb__endcapl_4
+XDL8 VGND VPWR VNB VPB oxb__decap_4
+XDR8 VGND VPWR VNB VPB oxb__decap_4
+XER8 VGND VPWR VNB VPB oxb__endcapr_4
 .ends

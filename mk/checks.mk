@@ -48,10 +48,22 @@ $(R)/%.drc_feol.res: $(B)/ctx/%/ctx.gds $(B)/tech/sky130A_feol.drc tcl/lyrdb_cou
 	@$(call klayout_run,$(B)/tech/sky130A_feol.drc,$<,$(B)/ctx/$*/feol.lyrdb,$(B)/ctx/$*/feol.log)
 	$(call verdict,tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/feol.lyrdb feol,$* KLayout sky130A.lydrc (FEOL on) in context,$$(tclsh tcl/lyrdb_count.tcl $(B)/ctx/$*/feol.lyrdb feol 2>&1) (build/ctx/$*/feol.lyrdb))
 
-# netgen LVS against the hand-written schematic in the cell's folder
-$(R)/%.lvs.res: $(B)/ext/%/lvs.spice cells/$$*/$$*.spice tcl/lvs_ok.tcl $(NETGEN_SETUP) $(SPEC_SRC)
-	@rm -f $(B)/ext/$*/lvs.rpt
-	$(call verdict,$(NETGEN) lvs "$< $*" "cells/$*/$*.spice $*" $(NETGEN_SETUP) $(B)/ext/$*/lvs.rpt >$(B)/ext/$*/lvs.log 2>&1 && tclsh tcl/lvs_ok.tcl $(B)/ext/$*/lvs.rpt,$* netgen LVS vs cells/$*/$*.spice,$$(tclsh tcl/lvs_ok.tcl $(B)/ext/$*/lvs.rpt 2>&1 | tail -1) (build/ext/$*/lvs.rpt and lvs.log))
+# netgen LVS against the hand-written schematic in the cell's folder, and the
+# port order: the layout's .subckt line (port indices) equals the
+# schematic's (SPEC.md 5.2; netgen matches pins by name only)
+$(R)/%.lvs.res: $(B)/ext/%/lvs.spice cells/$$*/$$*.spice tcl/lvs_ok.tcl tcl/port_order.tcl $(NETGEN_SETUP) $(SPEC_SRC)
+	@rm -f $(B)/ext/$*/lvs.rpt $(B)/ext/$*/ports.txt
+	$(call verdict,{ $(NETGEN) lvs "$< $*" "cells/$*/$*.spice $*" $(NETGEN_SETUP) $(B)/ext/$*/lvs.rpt >$(B)/ext/$*/lvs.log 2>&1 && tclsh tcl/lvs_ok.tcl $(B)/ext/$*/lvs.rpt; }; st=$$?; tclsh tcl/port_order.tcl cell $* $< cells/$*/$*.spice >$(B)/ext/$*/ports.txt 2>&1 && exit $$st,$* netgen LVS vs cells/$*/$*.spice$(,) port order,$$(tclsh tcl/lvs_ok.tcl $(B)/ext/$*/lvs.rpt 2>&1 | tail -1); $$(tail -1 $(B)/ext/$*/ports.txt 2>/dev/null || echo 'port order not compared') (build/ext/$*/lvs.rpt$(,) lvs.log$(,) ports.txt))
+
+# every cell's port order is one order in every view listing pins: the
+# layout's (extracted .subckt line) = the schematic's .subckt line = the
+# Verilog model's module header = the regenerated LEF's PIN order (SPEC.md
+# 5.2).  The regenerated LEF, not the committed one: lef_equal holds them
+# equal, and `make` may then update the committed LEF with a new order.
+LIB_CHECKS += lvs_port_order
+$(R)/lvs_port_order.res: $(CELLS:%=$(B)/ext/%/lvs.spice) $(CELLS:%=$(B)/lef/%.lef) $(foreach c,$(CELLS),cells/$(c)/$(c).spice cells/$(c)/$(c).v) tcl/port_order.tcl
+	@mkdir -p $(B)/ports
+	$(call verdict,tclsh tcl/port_order.tcl lib $(ROOT) $(B) $(CELLS) >$(B)/ports/port_order.txt 2>&1,every cell's port order: layout = schematic .subckt = Verilog module = LEF PIN order,$$(tail -1 $(B)/ports/port_order.txt) (build/ports/port_order.txt))
 
 # every LEF pin lies on a labelled shape of the same net and layer in the layout
 $(R)/%.lef_pins.res: $(B)/lef/%.lef $(B)/mag/%.mag tcl/lef_pins.tcl

@@ -1,7 +1,7 @@
 // oxb__buf_16 -- functional model: X = A
 `timescale 1ns / 1ps
 `celldefine
-module oxb__buf_16 (X, A, VPWR, VGND, VPB, VNB);
+module oxb__buf_16 (A, X, VGND, VPWR, VNB, VPB);
     output X;
     input  A;
     inout  VPWR, VGND, VPB, VNB;

@@ -1,7 +1,7 @@
 * oxb__buf_8 -- X = A, 2-finger then 8-finger inverter.  Hand-written schematic for LVS (not from layout).
 * nfet in the isolated pwell (body VNB), pfet_01v8_hvt in nwell (body VPB).
 * One line per stage; m = number of fingers (netgen merges the parallel fingers).
-.subckt oxb__buf_8 A VGND VNB VPB VPWR X
+.subckt oxb__buf_8 A X VGND VPWR VNB VPB
 XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=2
 XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.6 l=0.15 m=2
 XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=8

@@ -1,7 +1,7 @@
 // oxb__edfxtp_1 -- functional model: rising-edge flop with data enable, Q <= DE ? D : Q
 `timescale 1ns / 1ps
 `celldefine
-module oxb__edfxtp_1 (Q, CLK, D, DE, VPWR, VGND, VPB, VNB);
+module oxb__edfxtp_1 (CLK, D, DE, Q, VGND, VPWR, VNB, VPB);
     output Q;
     input  CLK, D, DE;
     inout  VPWR, VGND, VPB, VNB;

@@ -1,7 +1,7 @@
 // oxb__edfxtp_2 -- functional model: rising-edge flop with data enable, double output drive, Q <= DE ? D : Q
 `timescale 1ns / 1ps
 `celldefine
-module oxb__edfxtp_2 (Q, CLK, D, DE, VPWR, VGND, VPB, VNB);
+module oxb__edfxtp_2 (CLK, D, DE, Q, VGND, VPWR, VNB, VPB);
     output Q;
     input  CLK, D, DE;
     inout  VPWR, VGND, VPB, VNB;

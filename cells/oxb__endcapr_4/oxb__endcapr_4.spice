@@ -1,3 +1,3 @@
 * oxb__endcapr_4 -- no devices: wells and taps only.  Hand-written schematic for LVS.
-.subckt oxb__endcapr_4 VGND VNB VPB VPWR
+.subckt oxb__endcapr_4 VGND VPWR VNB VPB
 .ends

@@ -1,7 +1,7 @@
 // oxb__endcapr_4 -- no logic: wells, taps and straps only.
 `timescale 1ns / 1ps
 `celldefine
-module oxb__endcapr_4 (VPWR, VGND, VPB, VNB);
+module oxb__endcapr_4 (VGND, VPWR, VNB, VPB);
     inout VPWR, VGND, VPB, VNB;
 endmodule
 `endcelldefine

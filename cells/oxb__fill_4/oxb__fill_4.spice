@@ -1,3 +1,3 @@
 * oxb__fill_4 -- filler, no devices.  Hand-written schematic for LVS.
-.subckt oxb__fill_4 VGND VNB VPB VPWR
+.subckt oxb__fill_4 VGND VPWR VNB VPB
 .ends

@@ -1,7 +1,7 @@
 // oxb__fill_8 -- filler: no logic, power pins only
 `timescale 1ns / 1ps
 `celldefine
-module oxb__fill_8 (VPWR, VGND, VPB, VNB);
+module oxb__fill_8 (VGND, VPWR, VNB, VPB);
     inout  VPWR, VGND, VPB, VNB;
 endmodule
 `endcelldefine

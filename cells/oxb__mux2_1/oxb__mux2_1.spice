@@ -1,7 +1,7 @@
 * oxb__mux2_1 -- X = S ? A1 : A0.  Hand-written schematic for LVS (not from layout).
 * S inverter -> sb; mux-inverter y = !(S ? A1 : A0); output inverter y -> X.
 * nfets in the isolated pwell (body VNB), pfet_01v8_hvt in nwell (body VPB).
-.subckt oxb__mux2_1 A0 A1 S VGND VNB VPB VPWR X
+.subckt oxb__mux2_1 A0 A1 S X VGND VPWR VNB VPB
 * S inverter
 XMN1 sb S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP1 sb S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15

@@ -1,7 +1,7 @@
 // oxb__mux2_1 -- functional model: X = S ? A1 : A0
 `timescale 1ns / 1ps
 `celldefine
-module oxb__mux2_1 (X, A0, A1, S, VPWR, VGND, VPB, VNB);
+module oxb__mux2_1 (A0, A1, S, X, VGND, VPWR, VNB, VPB);
     output X;
     input  A0, A1, S;
     inout  VPWR, VGND, VPB, VNB;

@@ -2,7 +2,7 @@
 // asynchronous active-low reset (RESET_B = 0 forces Q = 0 at once)
 `timescale 1ns / 1ps
 `celldefine
-module oxb__sdfrtp_1 (Q, CLK, D, SCD, SCE, RESET_B, VPWR, VGND, VPB, VNB);
+module oxb__sdfrtp_1 (CLK, D, SCD, SCE, RESET_B, Q, VGND, VPWR, VNB, VPB);
     output Q;
     input  CLK, D, SCD, SCE, RESET_B;
     inout  VPWR, VGND, VPB, VNB;

@@ -1,7 +1,7 @@
 // oxb__sdfxtp_1 -- functional model: rising-edge scan flop, Q <= SCE ? SCD : D
 `timescale 1ns / 1ps
 `celldefine
-module oxb__sdfxtp_1 (Q, CLK, D, SCD, SCE, VPWR, VGND, VPB, VNB);
+module oxb__sdfxtp_1 (CLK, D, SCD, SCE, Q, VGND, VPWR, VNB, VPB);
     output Q;
     input  CLK, D, SCD, SCE;
     inout  VPWR, VGND, VPB, VNB;

@@ -10,7 +10,7 @@
 *   output: SB -> I8 -> Q, I8 in four parallel fingers; the second I6 finger
 *           keeps SB (five gates: I7 and four I8) from slowing Q's fall
 * nfets in the isolated pwell (body VNB), pfet_01v8_hvt in nwell (body VPB).
-.subckt oxb__sdfxtp_4 CLK D SCD SCE VGND VNB VPB VPWR Q
+.subckt oxb__sdfxtp_4 CLK D SCD SCE Q VGND VPWR VNB VPB
 * I1, I2 clock inverters
 XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP1 cn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -12,7 +12,7 @@
 *   slave:  MB -TG2(on CLK=1)- S; S -> I6 -> SB; SB -> I7 -> R -TGF2(on CLK=0)- S
 *   output: SB -> I8 -> Q
 * nfets in the isolated pwell (body VNB), pfet_01v8_hvt in nwell (body VPB).
-.subckt oxb__sedfxtp_1 CLK D DE SCD SCE VGND VNB VPB VPWR Q
+.subckt oxb__sedfxtp_1 CLK D DE SCD SCE Q VGND VPWR VNB VPB
 * I1, I2 clock inverters
 XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP1 cn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -2,7 +2,7 @@
 // Q <= SCE ? SCD : (DE ? D : Q)
 `timescale 1ns / 1ps
 `celldefine
-module oxb__sedfxtp_1 (Q, CLK, D, DE, SCD, SCE, VPWR, VGND, VPB, VNB);
+module oxb__sedfxtp_1 (CLK, D, DE, SCD, SCE, Q, VGND, VPWR, VNB, VPB);
     output Q;
     input  CLK, D, DE, SCD, SCE;
     inout  VPWR, VGND, VPB, VNB;
