@@ -12,6 +12,10 @@ R := $(B)/results
 CELL_CHECKS := drc_magic drc_mr drc_feol lvs lef_pins bodies xor_kit $(CORNERS:%=sim_%) lef_equal arc \
                $(CORNERS:%=lib_equal_%)
 LIB_CHECKS  := $(CORNERS:%=lib_equal_%) sta_read
+# the per-cell check names, one line (the damage harness's "alone" term)
+.PHONY: cell-checks
+cell-checks:
+	@echo $(CELL_CHECKS)
 # the checks that compare a regenerated view with the committed one: `make`
 # runs every other check and then updates the committed views
 EQUAL_CHECKS := %.lef_equal $(CORNERS:%=%.lib_equal_%) $(CORNERS:%=lib_equal_%) macro.lef_equal

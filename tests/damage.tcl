@@ -3,7 +3,8 @@
 # case is).
 #
 #   tclsh tests/damage.tcl <root> -list
-#       one line per group: group|case,case,...|seed,seed,...  (mk/damage.mk)
+#       one line per group: group|case,case,...|seed,seed,...|cell,cell,...
+#       (mk/damage.mk; the cells are those whose build the copy receives)
 #   tclsh tests/damage.tcl <root> <group> <copy dir> <results dir>
 #       runs the group; writes <results dir>/damage_<case>.res for each case
 #
@@ -13,7 +14,9 @@
 # edit that did not apply, a prebuild that failed or a measured value away
 # from where the case should sit is a harness error: the case FAILs, never
 # counts as caught.  A check that failed for another reason (a crashed tool
-# names itself there) is not a catch either.
+# names itself there) is not a catch either.  A case with `alone CELL` also
+# needs every other check of CELL to PASS on the copy (N/A counts neither
+# way); its result says how many did ("alone: N other checks passed").
 # Between cases the edited files get their text back (with a new time, so
 # make rebuilds what the edit changed).  The exit status is 0 when every case
 # has a result; the results carry the verdicts.
@@ -25,7 +28,7 @@ if {[lindex $argv 1] eq "-list"} {
     dict for {g spec} $damage::groups {
         set cs [damage::group_cases $g]
         if {![llength $cs]} { puts stderr "damage group $g has no case"; exit 1 }
-        puts "$g|[join $cs ,]|[join [dict get $spec seed] ,]"
+        puts "$g|[join $cs ,]|[join [dict get $spec seed] ,]|[join [dict get $spec build] ,]"
     }
     exit 0
 }
@@ -58,6 +61,29 @@ foreach s [dict get $G seed] {
     file mkdir [file dirname $dir/$s]
     exec cp -p $root/$s $dir/$s
     lappend seedopts -o $dir/$s
+}
+# a cell's whole build, times kept (the sources' times were kept by tar):
+# the copy's make finds it up to date and reruns only what an edit reaches
+if {$harness_error eq "" && [llength [dict get $G build]]} {
+    # every cell's layout (each cell's context holds them all) and the run's
+    # tech files, where the project has them
+    set paths [lmap p {build/mag build/tech} {expr {[file exists $root/$p] ? $p : [continue]}}]
+    foreach c [dict get $G build] {
+        set mine [glob -nocomplain -directory $root/build */$c */$c.*]
+        if {![llength [lsearch -all -inline -glob $mine */results/$c.*]]} {
+            set harness_error "the build of $c (its check results) is not in $root/build"; break
+        }
+        foreach p $mine {
+            set rel [string range $p [string length $root/] end]
+            if {![string match build/damage/* $rel]} { lappend paths $rel }
+        }
+    }
+    foreach rel $paths {
+        if {$harness_error ne ""} break
+        if {![file exists $root/$rel]} { set harness_error "$rel is not built in $root"; break }
+        file mkdir [file dirname $dir/$rel]
+        if {[catch {exec cp -a $root/$rel [file dirname $dir/$rel]/} err]} { set harness_error "cannot copy $rel: $err"; break }
+    }
 }
 # the copy's make sees none of the calling run's variables (make exports
 # command-line ones such as CELL, CORNER, RUN to the environment)
@@ -218,6 +244,31 @@ foreach name $cases {
                 lappend verdicts "ok: caught by $chk for its reason: [string range $line 5 end]"
             } else {
                 lappend verdicts "BAD: $chk failed, not for its reason /$re/ (a tool failure is no catch): $line"
+            }
+        }
+        # alone: every other check of the cell passes on the copy (make reruns
+        # those the edit reached; the rest are this run's results)
+        if {[dict exists $c alone]} {
+            set cell [dict get $c alone]
+            if {[catch {exec -ignorestderr {*}$::damage::make -s cell-checks} all] || ![llength [lindex [split [string trim $all] \n] end]]} {
+                lappend verdicts "harness error: make cell-checks gave no check list: $all"
+            } else {
+                set all [lindex [split [string trim $all] \n] end]
+                set others [lmap k $all {expr {"$cell.$k" in $checks ? [continue] : "$cell.$k"}}]
+                if {![llength $others]} { lappend verdicts "harness error: $cell has no check but those named" }
+                damage::make -k {*}[lmap chk $others {string cat $dir/build/results/ $chk .res}]
+                set npass 0; set nna 0; set lone 1
+                foreach chk $others {
+                    set r $dir/build/results/$chk.res
+                    set line [expr {[file exists $r] ? [string trim [damage::slurp $r]] : ""}]
+                    if {[string match "PASS *" $line]} { incr npass
+                    } elseif {[string match "N/A *" $line]} { incr nna
+                    } else {
+                        set lone 0
+                        lappend verdicts "BAD: not alone: $chk [expr {$line eq "" ? "left no result" : "gave: $line"}]"
+                    }
+                }
+                if {$lone} { lappend verdicts "alone: $npass other checks passed[expr {$nna ? " ($nna N/A)" : ""}]" }
             }
         }
         # where the case sits: the measured value

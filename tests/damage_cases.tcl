@@ -15,6 +15,11 @@
 #                 rebuilt there (make -o): views too costly to rebuild per copy.
 #                 Being "old", an edited seed remakes nothing by itself: a
 #                 case that edits one removes what is made from it (pnr.tcl)}
+#       build    {cells: this run's build of each (every build/*/<cell> and
+#                 build/*/<cell>.*, its check results too, and build/mag,
+#                 build/tech) copied into the copy's, times kept: make there
+#                 reruns only what an edit changed, so asking for every check
+#                 of the cell costs the checks the edit reaches}
 #   }
 #   damage::pair NAME {common} {inside twin} {past case}
 #       the twins are cases NAME_inside and NAME_past: common keys, each
@@ -31,6 +36,12 @@
 #       near    {VALUE TOL}   optional: that value must lie within TOL of
 #                VALUE, or the case no longer sits where it should (a
 #                harness error, not a verdict)
+#       alone   CELL  optional: the checks named fail (or pass) alone: every
+#                OTHER check of CELL (CELL_CHECKS of mk/checks.mk, `make
+#                cell-checks`) must PASS on the copy too (N/A counts neither
+#                way); the result says how many passed ("alone: N other
+#                checks passed").  Give the group `build {CELL}`, or the copy
+#                rebuilds every view of the cell
 #   }
 namespace eval damage {
     variable groups [dict create]
@@ -40,9 +51,9 @@ proc damage::group {name spec} {
     variable groups
     if {[dict exists $groups $name]} { error "damage group $name defined twice" }
     foreach k [dict keys $spec] {
-        if {$k ni {what prebuild seed}} { error "damage group $name: unknown key $k" }
+        if {$k ni {what prebuild seed build}} { error "damage group $name: unknown key $k" }
     }
-    dict set groups $name [dict merge {what "" prebuild {} seed {}} $spec]
+    dict set groups $name [dict merge {what "" prebuild {} seed {} build {}} $spec]
 }
 proc damage::case {name spec} {
     variable cases; variable groups
@@ -51,13 +62,14 @@ proc damage::case {name spec} {
         if {![dict exists $spec $k]} { error "damage case $name: no $k" }
     }
     foreach k [dict keys $spec] {
-        if {$k ni {group gate kind side limit value edit expect measure near}} { error "damage case $name: unknown key $k" }
+        if {$k ni {group gate kind side limit value edit expect measure near alone}} { error "damage case $name: unknown key $k" }
     }
     if {[dict get $spec side] ni {inside past}} { error "damage case $name: side must be inside or past" }
     if {![dict exists $groups [dict get $spec group]]} { error "damage case $name: no group [dict get $spec group]" }
     if {[llength [dict get $spec expect]] == 0 || [llength [dict get $spec expect]] % 2} {
         error "damage case $name: expect is {check reason ...}"
     }
+    if {[dict exists $spec alone] && [llength [dict get $spec alone]] != 1} { error "damage case $name: alone names one cell" }
     dict set cases $name $spec
 }
 proc damage::pair {name common inside past} {
