@@ -127,8 +127,16 @@ the others again below.
 
 5.2 LVS.  netgen, the kit's sky130A setup with W and L compared to a relative tolerance, the layout
 extracted by Magic against the hand-written `cells/<cell>/<cell>.spice`; bodies tied only by drawn
-metal.  Port order: the layout's port order equals the schematic's `.subckt` line (to build: 11,
-`gate.lvs_port_order`).
+metal.  Port order: every cell lists its pins in one order in every view that lists them: its
+signal inputs (in the order of its layout's port indices, from 1), then its outputs, then VGND
+VPWR VNB VPB (ports 10 to 13 of the cell frame).  The layout's port indices give this order to the
+extracted netlist and the LEF; the schematic's `.subckt` line and the Verilog model's module
+header list the same pins in the same order, so a cell instantiated by position gets the circuit
+the layout draws.  (Not the kit's SPICE order, which puts the supplies before the outputs.)  Cell
+LVS fails when the layout's `.subckt` line differs from the schematic's, naming the pins out of
+place; check `lvs_port_order` (`gate.lvs_port_order`) compares, for every cell, the layout's order
+with the schematic's, the Verilog model's and the regenerated LEF's.  Damage cases of LVS carry the
+term *alone*: every other check of the cell passes on the damaged copy (10.3).
 
 | id | limit | value |
 |---|---|---|
@@ -439,7 +447,9 @@ empty only when all is built and met; no release (git tag) is cut while it holds
 
 10.3 Damage cases: every gate has a case just past its limit, each side and kind, that must fail by
 its named check for the reason named, and a twin just inside that passes it; cases are patches a
-test applies to a copy (`tests/cases/damage/`), never a switch in the product.  Reported in
+test applies to a copy (`tests/cases/damage/`), never a switch in the product.  A case marked
+*alone* also requires every other check of its cell to pass on the copy (the copy holds this run's
+build of the cell, so make reruns only what the edit reaches); the count is reported.  Reported in
 `reports/damage.md`.
 
 10.4 No false pass: a failed, killed or empty run fails; a check that compared nothing fails; every
