@@ -259,6 +259,12 @@ switch $kind {
 close $r
 if {[llength $faults]} {
     set more [expr {[llength $faults] > 2 ? " ..." : ""}]
-    puts "FAIL: [llength $faults] faults: [join [lrange $faults 0 1] {; }]$more"; exit 1
+    # a logic bench names each bias point's count: a fault at one bias alone
+    # shows the other clean (the first two faults name one bias only)
+    set per ""
+    if {$kind eq "logic"} {
+        set per " ([join [lmap b [list 0 [oxb::deepest_bias]] {string cat "bias $b V: " [llength [lsearch -all $faults "*(bias $b step *"]]}] {, }])"
+    }
+    puts "FAIL: [llength $faults] faults$per: [join [lrange $faults 0 1] {; }]$more"; exit 1
 }
 puts "PASS"

@@ -95,7 +95,7 @@ $(R)/%.arc.res: $(B)/ext/%/pex.spice $(B)/char/%/tt_025C_1v80.lib char/arccheck.
 STA_LIBS := $(if $(filter all,$(RUN)),$(CORNERS:%=$(B)/lib/oxbiasscan__%.lib),$(CORNERS:%=lib/oxbiasscan__%.lib))
 $(R)/sta_read.res: $(STA_LIBS) tcl/sta_read.tcl tcl/sta_ok.tcl
 	@mkdir -p $(B)/sta && rm -f $(B)/sta/read.log
-	$(call verdict,OXB_LIBS="$(STA_LIBS)" $(STA) tcl/sta_read.tcl >$(B)/sta/read.log 2>&1 && tclsh tcl/sta_ok.tcl $(B)/sta/read.log $(CELLS),OpenSTA reads $(notdir $(STA_LIBS)) with every cell,see build/sta/read.log)
+	$(call verdict,OXB_LIBS="$(STA_LIBS)" $(STA) tcl/sta_read.tcl >$(B)/sta/read.log 2>&1 && tclsh tcl/sta_ok.tcl $(B)/sta/read.log $(CELLS),OpenSTA reads $(notdir $(STA_LIBS)) with every cell,$$(tclsh tcl/sta_ok.tcl $(B)/sta/read.log $(CELLS) 2>&1 | tail -1) (build/sta/read.log))
 
 # no kit look-alike: diff/poly/met1 of the Magic GDS XORed against every kit
 # sky130_fd_sc_hd cell of the same width (kit GDS read in place) at each

@@ -11,9 +11,16 @@ set argv [lassign $argv log]
 if {![llength $argv]} { puts "no cell named: nothing to look for"; exit 1 }
 set f [open $log]; set t [read $f]; close $f
 if {[regexp -nocase -line {^.*error.*$} $t m]} { puts $m; exit 1 }
+set libs [regexp -all -inline -line {^LIB (\S+)$} $t]
+set libs [lmap {- l} $libs {set l}]
+if {[llength $libs] != $n_libs} { puts "[llength $libs] Liberty files read ([join $libs {, }]), want $n_libs"; exit 1 }
+# each cell in each file, by the file's name (the corner): one file lacking
+# one cell is named
 foreach c $argv {
-    set n [regexp -all "CELL $c " $t]
-    if {$n < $n_libs} { puts "cell $c read $n times (want $n_libs: one per Liberty file)"; exit 1 }
+    set missing [lmap l $libs { expr {[regexp -line "^CELL $c $l/$c\$" $t] ? [continue] : $l} }]
+    if {[llength $missing]} {
+        puts "cell $c missing from [join $missing {, }] (read from [expr {$n_libs - [llength $missing]}] of $n_libs Liberty files)"; exit 1
+    }
 }
 puts "every cell ([llength $argv]) read in each of $n_libs Liberty files"
 exit 0

@@ -3,6 +3,8 @@
 foreach lib $::env(OXB_LIBS) {
     read_liberty $lib
     set name [file rootname [file tail $lib]]
+    # each file by name, so that a cell missing from one of them is named with it
+    puts "LIB $name"
     foreach cell [get_lib_cells $name/*] {
         puts "CELL [get_name $cell] [get_full_name $cell]"
     }

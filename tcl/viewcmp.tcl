@@ -54,8 +54,15 @@ if {[llength $ta] != [llength $tb]} {
 set lef [expr {[lindex $ta 0] in {VERSION # NAMESCASESENSITIVE BUSBITCHARS MACRO UNITS}}]
 set n 0
 set group ""
+# where a difference lies, for its message: the cell (Liberty cell group, LEF
+# MACRO) and pin it is in
+set where {}
 foreach x $ta y $tb {
     incr n
+    set prev [lrange $ta [expr {$n-4}] [expr {$n-2}]]
+    if {$prev eq [list cell ( \"] || [lindex $prev end] eq "MACRO"} { set where [list cell $x] }
+    if {$prev eq [list pin ( \"] || [lindex $prev end] eq "PIN"} { dict set where pin $x }
+    if {$x eq "OBS"} { dict unset where pin }
     if {$x in {cell_rise cell_fall rise_transition fall_transition rise_power fall_power capacitance value cell_leakage_power area
                rise_constraint fall_constraint min_pulse_width_high min_pulse_width_low RECT SIZE ORIGIN POLYGON}} { set group $x }
     if {$x eq $y} continue
@@ -76,7 +83,8 @@ foreach x $ta y $tb {
             set why [format " (%s; %.3g apart, %.3g%% of the larger; limit %g%% or %g)" $group $d [expr {$m > 0 ? 100.0*$d/$m : 0}] [expr {100*$rel}] $abs]
         }
     }
-    puts "$b: token $n is '$y', regenerated '$x'$why"; exit 1
+    set in [join [lmap {k v} $where {string cat $k " " $v}] ", "]
+    puts "$b: token $n is '$y', regenerated '$x'$why[expr {$in eq "" ? "" : " in $in"}]"; exit 1
 }
 puts "equal: [llength $ta] tokens compared"
 exit 0

@@ -54,3 +54,14 @@ foreach {side k in past} {fast - 0.91 0.89 slow + 1.09 1.11} {
         near {11.0 0.15} \
         expect [list oxb__inv_1.arc "cell_rise table \\${k}11\\.0% off the simulation"]]
 }
+# "Liberty delay halved": the regenerated table x 0.5 where the arc is
+# re-simulated, caught by the arc check (the committed delay x 0.5, caught by
+# the Liberty equality: lib_corner.tcl)
+damage::case lib_delay_halved_arc_past {group lib_inv side past gate "arc re-simulation"
+    kind "Liberty delay halved" limit "10 % of the simulation"
+    value "cell_rise table = simulation x 0.5 at the re-simulated point"
+    edit {damage::arc_scale build/char/oxb__inv_1/tt_025C_1v80.lib oxb__inv_1 cell_rise 0.5}
+    measure {build/sim/oxb__inv_1.arc.txt {^cell_rise .* error ([\d.]+)%}}
+    near {50.0 0.15}
+    expect {oxb__inv_1.arc {cell_rise table -50\.0% off the simulation}}
+}
