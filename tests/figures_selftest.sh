@@ -8,7 +8,8 @@
 #   (d) an input missing, an input unparsable, an id with no proc: unmet
 #       "missing: ..."
 #   (e) each goal's operator at its edge: just past is unmet, just inside and
-#       exactly at "<=" are met; both ways of measuring the CI time
+#       exactly at "<=" are met; both ways of measuring the CI time; a
+#       worst-of figure whose worst item is not the first (named in the row)
 #   (f) FIGURES.md with no row or no table, spec/ that cannot be parsed:
 #       exit 2, release.res FAIL
 #   (g) the committed FIGURES.md: figures whose bench is not built are
@@ -164,6 +165,31 @@ sed -i 's/FIXED_BBOX 0 0 1000 1088/FIXED_BBOX 0 0 1251 1088/' "$b/mag/oxb__sdfxt
 edge "area 1.251x vs <= 1.25" area_sdfxtp_1 unmet
 sed -i 's/FIXED_BBOX 0 0 1251 1088/FIXED_BBOX 0 0 1249 1088/' "$b/mag/oxb__sdfxtp_1.mag"
 edge "area 1.249x vs <= 1.25" area_sdfxtp_1 met
+# worst-of with the worst item not first: the last flop / drive cell past
+# the goal, the first one worse than the rest but inside it; the row must
+# give the last one's ratio and name it (the first one's would be met).
+# Twins: the last one just inside (standby, drive delay: then an item at
+# 1.000 x is the worst, so only the verdict is asked)
+fN=${flops% }; fN=${fN##* }                    # the last flop
+cN=$(for f in $inputs; do c=$(basename "$(dirname "$f")"); [[ $f == *.oxb.txt && $flops != *" $c "* ]] && echo "$c"; done | tail -1)
+fNo=$(pick "$fN" oxb); cNo=$(pick "$cN" oxb)
+[ -n "$fNo" ] && [ -n "$cNo" ] && [ "$fN" != "$f1" ] && [ "$cN" != "$c1" ] || BAD "no second flop or drive cell among the inputs"
+worst() { # what id expect(met|unmet) name: the row's verdict, naming the worst item
+  run; if $3 "$2" && row "$2" | grep -qF "$4"; then ok "(e) worst not first, $1: $3 ($(row "$2" | awk -F'|' '{print $5}' | cut -c1-80))"
+  else BAD "(e) worst not first, $1: not $3 naming $4"; row "$2"; fi
+}
+allmet; seqtxt "$f1o" 0.4200 0.4000 20.00; seqtxt "$fNo" 0.4000 0.4401 20.00   # 1.05x first, 1.1002x last
+worst "clock-to-Q: first 1.05x, last flop's fall 1.1002x vs <= 1.10" flop_clkq unmet "$fN fall: 0.4401 / 0.4000"
+seqtxt "$fNo" 0.4000 0.4399 20.00
+worst "clock-to-Q: first 1.05x, last flop's fall 1.0998x" flop_clkq met "$fN fall: 0.4399 / 0.4000"
+allmet; seqtxt "$f1o" 0.4000 0.4000 19.99; seqtxt "$fNo" 0.4000 0.4000 20.01 # 0.9995x first, 1.0005x last
+worst "standby: first 0.9995x, last flop 1.0005x vs <= 1.00" flop_standby unmet "$fN: 20.01 / 20.00"
+seqtxt "$fNo" 0.4000 0.4000 19.995
+worst "standby: first 0.9995x, last flop 0.99975x" flop_standby met ""
+allmet; combtxt "$c1o" 0.1000 0.0999; combtxt "$cNo" 0.1001 0.1000           # 0.9995x first, 1.0005x last
+worst "drive delay: first 0.9995x, last cell 1.0005x vs <= 1.00" drive_delay unmet "$cN: 0.1001 / 0.1000"
+combtxt "$cNo" 0.1000 0.09995
+worst "drive delay: first 0.9995x, last cell 0.99975x" drive_delay met ""
 # damage stage: an estimate on one core (CPU / 2: 721 CPU s = 6.008 min, 719
 # = 5.992 min), listed either way; its wall time on 2 cores
 est() { # what id: the row says estimate, its verdict says estimate, the list holds it
