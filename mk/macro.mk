@@ -54,7 +54,7 @@ $(MB)/oxb_cfg8x8.lef: $(MB)/mag/oxb_cfg8x8.mag macro/lef.tcl
 	@OXB_TOP=oxb_cfg8x8 OXB_PATH="$(MB)/mag $(B)/mag" OXB_OUT=$@.tmp $(call mstep,lef.tcl,$(MB)/lef.log)
 	@mv $@.tmp $@
 $(MR)/macro.lef_pins.res: $(MB)/oxb_cfg8x8.lef tcl/lef_pins.tcl
-	$(call verdict,tclsh tcl/lef_pins.tcl $< $(MB)/mag/oxb_cfg8x8.mag >$(MB)/lef_pins.log 2>&1,oxb_cfg8x8 Magic LEF pins on layout shapes,see $(MB)/lef_pins.log)
+	$(call verdict,tclsh tcl/lef_pins.tcl $< $(MB)/mag/oxb_cfg8x8.mag >$(MB)/lef_pins.log 2>&1,oxb_cfg8x8 Magic LEF pins on layout shapes,$$(tail -1 $(MB)/lef_pins.log) ($(MB)/lef_pins.log))
 
 # the committed LEF (macro/oxb_cfg8x8.lef, copied by `make`) equals the regenerated one
 $(MR)/macro.lef_equal.res: $(MB)/oxb_cfg8x8.lef tcl/viewcmp.tcl $(SPEC_SRC)

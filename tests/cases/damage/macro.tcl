@@ -206,6 +206,45 @@ damage::group macro_c3_cell {
     what "oxb__sedfxtp_1: D and SCD swapped in its layout and schematic alike; LVS, PEX and its function bench in the copy"
     prebuild {build/ext/oxb__sedfxtp_1/pex.spice}
 }
+# ---- one stage at one clock, at one corner and one bias point: F3's D
+# input (used at clock 1 alone, the write of 0000; scan mode after it, and
+# F3 is the last stage, so nothing downstream repeats its value) pulled up
+# in the copy's PEX netlist: the pin's resistor to the net made 10 kOhm and
+# a resistor from the net to VPWR.  F3 writes 1 instead of 0 when the net
+# sits above its trip point, first at tt and zero bias (Rp 13.20 kOhm; tt at
+# 0.3 V 12.72, ss 12.37 / 12.00 kOhm at 0 / 0.3 V, found by bisection on
+# clock 1 alone).  These run before C3, whose layout edit rebuilds the PEX
+# netlist.
+proc damage::mc::d3_pullup {rp} {
+    set f build/macro/pex/oxb_cfg_tile.pex.spice
+    damage::keep $f
+    set t [damage::slurp [damage::path $f]]
+    # the one resistor from the port D3 to its net
+    set hits [regexp -all -inline -line {^R\S+ D3 D3\.\S+ \S+$} $t]
+    if {[llength $hits] != 1} { error "[llength $hits] resistors from port D3 in $f, want 1" }
+    lassign [lindex $hits 0] r - n
+    set line [lindex $hits 0]
+    set i [string first $line $t]
+    damage::spit [damage::path $f] [string replace $t $i [expr {$i+[string length $line]-1}] "$r D3 $n 10k\nRfault $n VPWR $rp"]
+}
+set common {group macro_c3_slice gate "101101 shift bench" kind "one stage at one clock, one corner, one bias point: F3's write of 0 at clock 1, tt, 0 V"
+    limit "every stage at every clock as written by hand, each corner and bias point"}
+damage::pair shift_one_item $common {
+    value "F3's D net 10 kOhm from its pin and 13.4 kOhm to VPWR (1.5 % weaker than the tt 0 V trip, 13.20 kOhm)"
+    edit {damage::mc::d3_pullup 13.4k}
+    expect {tile.shift_tt_025C_1v80 {}}
+} {
+    value "F3's D net 10 kOhm from its pin and 13.0 kOhm to VPWR (1.5 % stronger than the tt 0 V trip, 13.20 kOhm)"
+    edit {damage::mc::d3_pullup 13.0k}
+    expect {tile.shift_tt_025C_1v80 {FAIL: 1 of 80 stage values wrong at tt_025C_1v80: first, Q3 is 1, must be 0 after clock 1 \(bias 0 V\)}}
+}
+damage::case shift_one_item_ss_inside [dict merge $common {side inside
+    kind "the other corner (ss) with the fault that fails tt at 0 V"
+    value "the 13.0 kOhm pull-up of shift_one_item_past: ss writes 0 at both bias points (its trips 12.37 / 12.00 kOhm)"
+    edit {damage::mc::d3_pullup 13.0k}
+    expect {tile.shift_ss_100C_1v60 {}}
+}]
+unset common
 damage::pair c3_slice {
     group macro_c3_slice gate "101101 shift bench" kind "C3: scan and data inputs of one flop swapped, LVS clean" limit "every stage at every clock as written by hand"
     value "F0's SI and D0 swapped in the slice's layout, netlist and Verilog alike"

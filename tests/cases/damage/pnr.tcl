@@ -76,3 +76,24 @@ damage::case pnr_c2_no_dnwell {
     edit {damage::pnr_mag_drop oxb__mux2_1 dnwell -1000000 1000000}
     expect {pnr_lvs {net counts differ \(\d+ vs \d+\);.* netlists do not match} pnr_bodies {\(on VSUBS x\d+\)}}
 }
+
+# One deck failing alone (the three verdicts are ANDed; the FAIL line gives
+# each deck's count): a met3 wire of a new net whose edges lie 1 nm off the
+# 5 nm manufacturing grid (x.1b), 0.301 um beside a routed wire (clear of
+# met3.2).  sky130A.lydrc checks the grid (OFFGRID on); sky130A_mr.drc runs
+# with its offgrid checks off, as the kit's precheck runs it; Magic's
+# drc(full) has no grid rule.  Twin: the wire on the grid, 0.305 um beside.
+damage::pair pnr_one_deck {
+    group pnr_drc gate "P&R block DRC" kind "one deck alone (sky130A.lydrc): met3 off the manufacturing grid" limit "x.1b: vertices on the 0.005 um grid"
+    measure {build/pnr/def_add_wire.txt {met3 spacing (\S+) um}}
+} {
+    value "a met3 wire of a new net 0.305 um beside a routed met3 wire (on the grid)"
+    edit {damage::pnr_wire 0.005}
+    near {0.305 0.0001}
+    expect {pnr_drc {}}
+} {
+    value "a met3 wire of a new net 0.301 um beside a routed met3 wire (its edges 1 nm off the grid)"
+    edit {damage::pnr_wire 0.001}
+    near {0.301 0.0001}
+    expect {pnr_drc {magic_drc_errors 0 \[\]; mr klayout_drc_errors 0 \(161 rules\); lydrc klayout_drc_errors \d+ \(372 rules\) \[m3_OFFGRID x\d+\] }}
+}
