@@ -25,14 +25,14 @@ damage::pair macro_func_we {group macro_views gate "bank function (macro.func)" 
     expect {macro.func {FAIL \S+.*: Q=[0-9a-f]+ expected [0-9a-f]+}}
 }
 # ---- LEF pins: pin SI (not the first pin), met4, one grid step beyond its shape
-damage::case macro_lef_pin_split_inside {group macro_views side inside gate "bank LEF pins (macro.lef_pins)"
-    kind "pin SI on its shape" limit "pin = shape, to 1 nm"
-    value "pin SI's RECT split in two at y 5.000 (the same area)"
-    edit {damage::replace build/macro/oxb_cfg8x8.lef "RECT 69.950 0.000 70.250 10.285" "RECT 69.950 0.000 70.250 5.000 ;\n        RECT 69.950 5.000 70.250 10.285"}
+damage::case macro_lef_pin_in_inside {group macro_views side inside gate "bank LEF pins (macro.lef_pins)"
+    kind "pin SI on its shape" limit "pin on its labelled shape, to 1 nm"
+    value "pin SI's top edge one grid step in (10.285 -> 10.280): still on its shape, its label inside (a met4 pin may cover less than its shape; li1/met1 may not)"
+    edit {damage::replace build/macro/oxb_cfg8x8.lef "RECT 69.950 0.000 70.250 10.285" "RECT 69.950 0.000 70.250 10.280"}
     expect {macro.lef_pins {}}
 }
 damage::case macro_lef_pin_out_past {group macro_views side past gate "bank LEF pins (macro.lef_pins)"
-    kind "pin SI beyond its shape" limit "pin = shape, to 1 nm"
+    kind "pin SI beyond its shape" limit "pin on its labelled shape, to 1 nm"
     value "pin SI's right edge one grid step out (70.250 -> 70.255)"
     edit {damage::replace build/macro/oxb_cfg8x8.lef "RECT 69.950 0.000 70.250 10.285" "RECT 69.950 0.000 70.255 10.285"}
     expect {macro.lef_pins {1 faults: pin SI: met4 RECT 69950 0 70255 10285 is not on layout paint}}
