@@ -78,22 +78,38 @@ damage::case pnr_c2_no_dnwell {
 }
 
 # One deck failing alone (the three verdicts are ANDed; the FAIL line gives
-# each deck's count): a met3 wire of a new net whose edges lie 1 nm off the
-# 5 nm manufacturing grid (x.1b), 0.301 um beside a routed wire (clear of
-# met3.2).  sky130A.lydrc checks the grid (OFFGRID on); sky130A_mr.drc runs
-# with its offgrid checks off, as the kit's precheck runs it; Magic's
-# drc(full) has no grid rule.  Twin: the wire on the grid, 0.305 um beside.
-damage::pair pnr_one_deck {
-    group pnr_drc gate "P&R block DRC" kind "one deck alone (sky130A.lydrc): met3 off the manufacturing grid" limit "x.1b: vertices on the 0.005 um grid"
-    measure {build/pnr/def_add_wire.txt {met3 spacing (\S+) um}}
-} {
-    value "a met3 wire of a new net 0.305 um beside a routed met3 wire (on the grid)"
-    edit {damage::pnr_wire 0.005}
-    near {0.305 0.0001}
-    expect {pnr_drc {}}
-} {
-    value "a met3 wire of a new net 0.301 um beside a routed met3 wire (its edges 1 nm off the grid)"
-    edit {damage::pnr_wire 0.001}
-    near {0.301 0.0001}
-    expect {pnr_drc {magic_drc_errors 0 \[\]; mr klayout_drc_errors 0 \(161 rules\); lydrc klayout_drc_errors \d+ \(372 rules\) \[m3_OFFGRID x\d+\] }}
+# each deck's count): the tap cell's via1 onto the VNB strap (a seed's .mag,
+# every tap of the block) drawn one grid step narrower than Magic's via1
+# width rule (0.26 um: via.1a 0.15 cut + 2 x via.4a 0.055 enclosure), its
+# met1 and met2 kept whole.  Magic flags the width (drc(full) on its own
+# database); the GDS it writes for a 0.255 um via1 area holds no cut at all
+# (a cut needs 0.15 + 2 x 0.055), so both KLayout decks see whole met1 and
+# met2 and pass.  The twin is pnr_met3_spacing_inside: the block as drawn,
+# the tap's via1 exactly 0.26 um wide, passes all three.
+proc damage::pnr_tap_via_narrow {} {
+    set f build/mag/oxb__tapvb_1.mag
+    damage::keep $f
+    set t [damage::slurp [damage::path $f]]
+    # the via1 area x 108..160, y 274..326 (Magic units of 0.005 um) ends at
+    # x 159; the column 159..160 gets met1 and met2
+    foreach {old new} {
+        "rect 108 317 160 326\n" "rect 108 317 159 326\n"
+        "rect 151 283 160 317\n" "rect 151 283 159 317\n"
+        "rect 108 274 160 283\n" "rect 108 274 159 283\n"
+        "<< metal1 >>\n" "<< metal1 >>\nrect 159 274 160 326\n"
+        "<< metal2 >>\n" "<< metal2 >>\nrect 159 274 160 326\n"} {
+        if {[regexp -all -- [string map {\n \\n + \\+} $old] $t] != 1} { error "'[string trim $old]' is not once in $f" }
+        set t [string map [list $old $new] $t]
+    }
+    damage::spit [damage::path $f] $t
+    foreach g {mag magic_drc.rpt mr.lyrdb mr.lyrdb.rc feol.lyrdb feol.lyrdb.rc} {
+        file delete -force [damage::path build/pnr/$g]
+    }
+}
+damage::case pnr_one_deck_past {
+    group pnr_drc side past gate "P&R block DRC" kind "one deck alone (Magic): the tap's via1 narrower than its rule"
+    limit "via1 width 0.26 um (via.1a + 2 x via.4a)"
+    value "the tap's via1 onto the VNB strap 0.255 um wide (one grid step under), its met1 and met2 whole: every tap of the block"
+    edit {damage::pnr_tap_via_narrow}
+    expect {pnr_drc {magic_drc_errors \d+ \[\d+ x Via1 width < 0\.26um \(via\.1a \+ 2 \* via\.4a\) in [^;]*;\]; mr klayout_drc_errors 0 \(161 rules\); lydrc klayout_drc_errors 0 \(372 rules\) \(build/pnr\)}}
 }

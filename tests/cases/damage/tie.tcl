@@ -62,3 +62,27 @@ damage::pair decap_ratio {
     edit [list damage::replace char/functest.tcl $vline [format $vseries 11.62f]] \
     expect [list oxb__decap_4.sim_$tt {decap C 49\.\d% of the oxide estimate \(limit 50\.0%\)}] \
     near {49.0 0.2}]
+
+# Cells with no device: the four supplies at distinct voltages (VPWR 1.80,
+# VGND 0, VNB -0.3, VPB 2.1 V at tt) must each draw under 1 nA
+# (nodevice.current, SPEC.md 5.4).  A case adds a resistive path from the
+# nwell (VPB) to the pwell (VNB), 2.4 V across, to the copy's PEX netlist of
+# oxb__fill_1: 2.3 GOhm draws 1.043 nA, 2.5 GOhm 0.960 nA.
+damage::group nodevice_fill {
+    what "oxb__fill_1: its PEX netlist edited in the copy; its nodevice bench"
+    prebuild {build/ext/oxb__fill_1/pex.spice}
+}
+damage::pair nodevice_current {group nodevice_fill gate "no-device cells draw no supply current"
+    kind "a leak between the nwell and the pwell" limit "each supply under 1 nA (nodevice.current)"
+    measure {build/sim/oxb__fill_1/func_tt_025C_1v80.txt {^I\(vpb\) = (\S+) A}}
+} {
+    value "2.5 GOhm from VPB to VNB: 0.960 nA"
+    edit {damage::replace build/ext/oxb__fill_1/pex.spice "\n.ends" "\nRfault VPB VNB 2.5G\n.ends"}
+    near {-0.96e-9 0.005e-9}
+    expect {oxb__fill_1.sim_tt_025C_1v80 {}}
+} {
+    value "2.3 GOhm from VPB to VNB: 1.043 nA"
+    edit {damage::replace build/ext/oxb__fill_1/pex.spice "\n.ends" "\nRfault VPB VNB 2.3G\n.ends"}
+    near {-1.043e-9 0.005e-9}
+    expect {oxb__fill_1.sim_tt_025C_1v80 {FAIL: 2 faults: I\(vnb\) = \S+ A \(limit 1e-09 A\); I\(vpb\) = \S+ A \(limit 1e-09 A\)}}
+}
