@@ -74,7 +74,10 @@ if {[catch {exec iverilog -o $outdir/tile_tb_$corner.vvp $tb $root/macro/oxb_cfg
 set vout [lsearch -all -inline -regexp [split [string trim [exec vvp -n $outdir/tile_tb_$corner.vvp]] \n] {=}]
 if {[llength $vout] != [llength $steps]} { puts "FAIL: Verilog printed [llength $vout] steps of [llength $steps]"; exit 1 }
 
-set fails 0; set known 0
+set fails 0; set known 0; set first ""
+# mismatches per bias point and output, for the FAIL line: one item failing
+# alone is named with the rest clean
+set per [dict create]
 set r [open $rpt w]
 puts $r "oxb_cfg_tile (PEX) at $corner"
 foreach bias [oxm::biases] {
@@ -86,7 +89,11 @@ foreach bias [oxm::biases] {
             append line " $o spice=[expr {$v eq {} ? {?} : [format %.3f $v]}]($got) model=$exp"
             if {$exp in {0 1}} {
                 incr known
-                if {$got ne $exp} { incr fails; append line " MISMATCH" }
+                if {$got ne $exp} {
+                    incr fails; append line " MISMATCH"
+                    dict incr per "bias $bias V $o"
+                    if {$first eq ""} { set first "$o is $got, model $exp at step $k (bias $bias V)" }
+                }
             }
         }
         puts $r $line
@@ -95,5 +102,7 @@ foreach bias [oxm::biases] {
 puts $r "[llength $steps] steps x [llength $outs] outputs x 2 bias points, $known compared, $fails mismatches"
 close $r
 if {$known < 100} { puts "FAIL: only $known known model values compared (see $rpt)"; exit 1 }
-if {$fails} { puts "FAIL: $fails mismatches (see $rpt)"; exit 1 }
+if {$fails} {
+    puts "FAIL: $fails mismatches at $corner ([join [lmap {k n} $per {string cat $k " x" $n}] {, }]): first, $first (see $rpt)"; exit 1
+}
 puts "PASS $known compared"

@@ -87,6 +87,22 @@ damage::case vec_tt_zero_ss_inside [dict merge $ttzero {
     expect {oxb__mux2_1.sim_ss_100C_1v60 {}}
 }]
 unset ssdeep ttzero
+# the logic-0 level (func.low_level, 0.2 x VDD): a resistor from X to VPWR
+# lifts X's 0; at tt the deepest bias (the weaker pull-down) is first past
+damage::pair vec_low_level {group vec_mux gate "function vectors" kind "a logic 0 read from the PEX output"
+    limit "a logic 0 below 0.2 x VDD (func.low_level): 0.360 V at tt"
+    measure {build/sim/oxb__mux2_1/func_tt_025C_1v80.txt {^bias 0\.3 step 0 .* X spice=([-\d.]+)}}
+} {
+    value "9.7 kOhm from X to VPWR in the PEX netlist: X's 0 at tt 0.355 V (0.3 V bias), 0.341 V (0 V)"
+    edit {damage::vec_pex_add "Rfault X VPWR 9.7k"}
+    near {0.355 0.003}
+    expect {oxb__mux2_1.sim_tt_025C_1v80 {}}
+} {
+    value "9.5 kOhm from X to VPWR in the PEX netlist: X's 0 at tt 0.363 V (0.3 V bias), 0.348 V (0 V)"
+    edit {damage::vec_pex_add "Rfault X VPWR 9.5k"}
+    near {0.363 0.003}
+    expect {oxb__mux2_1.sim_tt_025C_1v80 {PEX netlist: FAIL: 8 faults \(bias 0 V: 0, bias 0\.3 V: 8\): output mismatch: X spice X model 0 \(bias 0\.3 step 0\)}}
+}
 damage::case vec_mux_inputs_swapped {
     group vec_mux side past gate "function vectors" kind "pins swapped, LVS clean" limit "model = PEX at every step"
     value "A0 and A1 swapped in layout and schematic alike (LVS still matches: lvs_pin_swap_inside)"
