@@ -42,6 +42,14 @@ proc read_vectors {vec ins} {
     return $clocks
 }
 if {[catch {read_vectors $vec $ins} clocks]} { puts "FAIL: $clocks"; exit 1 }
+# the comparison count: ten clocks (SPEC.md 6.3: a write, 101101, three
+# flush clocks) x 4 stages x each bias point, every one measured and compared.
+# Vectors of another length compare another count: failed here, before the run.
+set nclocks 10
+set want [expr {$nclocks * [llength $outs] * [llength [oxm::biases]]}]
+if {[llength $clocks] != $nclocks} {
+    puts "FAIL: [expr {[llength $clocks] * [llength $outs] * [llength [oxm::biases]]}] values to compare of $want: $vec gives [llength $clocks] clocks, SPEC.md 6.3 ten"; exit 1
+}
 
 # ---- the deck: two steps a clock (CLK low with the inputs, CLK high)
 set steps {}
@@ -72,7 +80,8 @@ foreach bias [oxm::biases] {
         foreach o $outs e $exp {
             lassign [oxm::measured $out $bias $k $o $vdd] v got
             append line [format " %s %s/%s (%s)" $o $e $got [expr {$v eq "" ? "-" : [format %.3f $v]}]]
-            incr compared
+            # a value ngspice did not measure is no comparison (and a mismatch)
+            if {$v ne ""} { incr compared }
             if {$got ne $e} {
                 incr fails; append line " MISMATCH"
                 if {$first eq ""} { set first "$o is $got, must be $e after clock [expr {$k+1}] (bias $bias V)" }
@@ -81,7 +90,6 @@ foreach bias [oxm::biases] {
         append r "$line\n"
     }
 }
-set want [expr {[llength $clocks] * [llength $outs] * [llength [oxm::biases]]}]
 append r "[llength $clocks] clocks x [llength $outs] stages x [llength [oxm::biases]] biases: $compared compared, $fails mismatches\n"
 set f [open $rpt w]; puts -nonewline $f $r; close $f
 puts -nonewline $r

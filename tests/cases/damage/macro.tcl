@@ -245,6 +245,17 @@ damage::case shift_one_item_ss_inside [dict merge $common {side inside
     expect {tile.shift_ss_100C_1v60 {}}
 }]
 unset common
+# ---- the shift bench's comparison count: ten clocks (SPEC.md 6.3) x 4
+# stages x 2 bias points = 80, each measured.  Vectors one clock short are
+# failed before ngspice runs (no simulation in this case).  Its twin is every
+# passing run of the bench with the vectors as written (shift_one_item_inside:
+# 80 compared).
+damage::case shift_count_past {group macro_c3_slice side past gate "101101 shift bench" kind "comparison count"
+    limit "10 clocks x 4 stages x 2 bias points = 80 values (SPEC.md 6.3)"
+    value "the last flush clock removed from tests/cases/oxb_cfg_tile_101101.vec: 9 clocks, 72 values"
+    edit {damage::replace tests/cases/oxb_cfg_tile_101101.vec "SI=0                                       | 0 0 0 1     # the last 1 of the pattern leaves Q3\n" ""}
+    expect {tile.shift_tt_025C_1v80 {FAIL: 72 values to compare of 80: \S+oxb_cfg_tile_101101\.vec gives 9 clocks, SPEC\.md 6\.3 ten}}
+}
 damage::pair c3_slice {
     group macro_c3_slice gate "101101 shift bench" kind "C3: scan and data inputs of one flop swapped, LVS clean" limit "every stage at every clock as written by hand"
     value "F0's SI and D0 swapped in the slice's layout, netlist and Verilog alike"
