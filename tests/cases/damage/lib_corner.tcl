@@ -47,6 +47,12 @@ damage::case lib_delay_halved_equal_past [list group lib_corner side past \
     expect [list oxb__inv_1.lib_equal_$tt {\(cell_rise; \S+ apart, 50% of the larger; limit 0\.5% or 1e-05\) in cell oxb__inv_1, pin Y} \
                  lib_equal_$tt {\(cell_rise; \S+ apart, 50% of the larger; limit 0\.5% or 1e-05\) in cell oxb__inv_1, pin Y}]]
 
+damage::case lib_delay_halved_ss_inside [list group lib_corner side inside \
+    gate "regenerated Liberty = committed, per corner" kind "the other corner (ss) while tt's delay is halved" limit "0.5 % of the larger (lib.rel_tol)" \
+    value "the tt edit of lib_delay_halved_equal_past: ss's checks pass" \
+    edit [list damage::lib_set lib/oxbiasscan__$tt.lib build/char/oxb__inv_1/$tt.lib oxb__inv_1 cell_rise 0.5] \
+    expect [list oxb__inv_1.lib_equal_$ss {} lib_equal_$ss {}]]
+
 # ---- sta_read at ss alone: the committed ss library lacks one cell (its
 # group renamed); twin: the group copied under a new name (every cell
 # still in each file, one more in ss)
@@ -67,4 +73,14 @@ damage::pair sta_read_ss $common [list \
     value "oxb__mux2_1's group of the ss library renamed oxb__mux2_1_copy" \
     edit [list damage::lib_rename_cell lib/oxbiasscan__$ss.lib oxb__mux2_1 oxb__mux2_1_copy 0] \
     expect {sta_read {cell oxb__mux2_1 missing from oxbiasscan__ss_100C_1v60 \(read from 1 of 2 Liberty files\)}}]
+# and at tt alone: the tt library lacks oxb__sdfxtp_1 (a flop)
+set common [list group lib_corner gate "OpenSTA reads each library with every cell (sta_read)" \
+    kind "one corner (tt) lacks one cell, ss complete" limit "every cell in each corner's library"]
+damage::pair sta_read_tt $common [list \
+    value "the tt library with oxb__sdfxtp_1's group and a copy of it named oxb__sdfxtp_1_copy" \
+    edit [list damage::lib_rename_cell lib/oxbiasscan__$tt.lib oxb__sdfxtp_1 oxb__sdfxtp_1_copy 1] \
+    expect {sta_read {}}] [list \
+    value "oxb__sdfxtp_1's group of the tt library renamed oxb__sdfxtp_1_copy" \
+    edit [list damage::lib_rename_cell lib/oxbiasscan__$tt.lib oxb__sdfxtp_1 oxb__sdfxtp_1_copy 0] \
+    expect {sta_read {cell oxb__sdfxtp_1 missing from oxbiasscan__tt_025C_1v80 \(read from 1 of 2 Liberty files\)}}]
 unset tt ss common
