@@ -144,6 +144,9 @@ stage-figures: $(if $(CELL),,figure-inputs) $(call res,$(filter figures_selftest
 
 # ---------------------------------------------------------------- top targets
 .PHONY: all test cell help clean lib compare spec
+# (the copy block names make as $(firstword $(MAKE)), not $(MAKE): GNU make
+# runs a recipe line that names $(MAKE) even under -n, and this one writes
+# the committed views)
 all:
 	$(if $(CELL),$(error `make` builds the whole library; one cell: make cell CELL=$(CELL)))
 	@rm -f $(R)/*.res
@@ -156,7 +159,7 @@ all:
 	  cp $(MB)/oxb_cfg8x8.lef macro/oxb_cfg8x8.lef; \
 	  echo "every check passed: committed LEF (cells/, macro/) and Liberty (lib/) updated, then compared"; \
 	  printf '%s\n' $(call run_checks,test,,) >$(R)/expected.txt; \
-	  $(MAKE) --no-print-directory -k $(call res,$(filter $(EQUAL_CHECKS),$(call run_checks,test,,))) >$(R)/equal.log 2>&1 \
+	  $(firstword $(MAKE)) --no-print-directory -k $(call res,$(filter $(EQUAL_CHECKS),$(call run_checks,test,,))) >$(R)/equal.log 2>&1 \
 	    || echo equal >>$(R)/stages.failed; \
 	else echo "committed LEF and Liberty NOT updated: a check failed"; fi
 	@tclsh tcl/report.tcl $(ROOT) $(B) "$(CELLS)" "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)" >$(R)/report.log 2>&1 || echo report >>$(R)/stages.failed
