@@ -45,10 +45,10 @@ if {[catch {read_vectors $vec $ins} clocks]} { puts "FAIL: $clocks"; exit 1 }
 # the comparison count: ten clocks (SPEC.md 6.3: a write, 101101, three
 # flush clocks) x 4 stages x each bias point, every one measured and compared.
 # Vectors of another length compare another count: failed here, before the run.
-set nclocks 10
+set nclocks [spec::value shift.clocks]
 set want [expr {$nclocks * [llength $outs] * [llength [oxm::biases]]}]
 if {[llength $clocks] != $nclocks} {
-    puts "FAIL: [expr {[llength $clocks] * [llength $outs] * [llength [oxm::biases]]}] values to compare of $want: $vec gives [llength $clocks] clocks, SPEC.md 6.3 ten"; exit 1
+    puts "FAIL: [expr {[llength $clocks] * [llength $outs] * [llength [oxm::biases]]}] values to compare of $want: $vec gives [llength $clocks] clocks, SPEC.md 6.3 shift.clocks $nclocks"; exit 1
 }
 
 # ---- the deck: two steps a clock (CLK low with the inputs, CLK high)

@@ -251,10 +251,10 @@ unset common
 # passing run of the bench with the vectors as written (shift_one_item_inside:
 # 80 compared).
 damage::case shift_count_past {group macro_c3_slice side past gate "101101 shift bench" kind "comparison count"
-    limit "10 clocks x 4 stages x 2 bias points = 80 values (SPEC.md 6.3)"
+    limit "shift.clocks 10 clocks x 4 stages x 2 bias points = 80 values (SPEC.md 6.3)"
     value "the last flush clock removed from tests/cases/oxb_cfg_tile_101101.vec: 9 clocks, 72 values"
     edit {damage::replace tests/cases/oxb_cfg_tile_101101.vec "SI=0                                       | 0 0 0 1     # the last 1 of the pattern leaves Q3\n" ""}
-    expect {tile.shift_tt_025C_1v80 {FAIL: 72 values to compare of 80: \S+oxb_cfg_tile_101101\.vec gives 9 clocks, SPEC\.md 6\.3 ten}}
+    expect {tile.shift_tt_025C_1v80 {FAIL: 72 values to compare of 80: \S+oxb_cfg_tile_101101\.vec gives 9 clocks, SPEC\.md 6\.3 shift\.clocks 10}}
 }
 damage::pair c3_slice {
     group macro_c3_slice gate "101101 shift bench" kind "C3: scan and data inputs of one flop swapped, LVS clean" limit "every stage at every clock as written by hand"

@@ -221,7 +221,12 @@ of the slice against its Verilog (5.4 levels); Icarus of the bank; LEF pins (5.5
 6.3 The 101101 shift bench (the VTMOS shift-register paper, section 3.2, as the reference
 pattern): on the slice's PEX at every corner of 4.1, at zero and the deepest reverse offset: clear
 by a write, 101101 through SI, three flush clocks; Q0..Q3 after each of ten clocks equal the
-values written by hand in `tests/cases/oxb_cfg_tile_101101.vec`.
+values written by hand in `tests/cases/oxb_cfg_tile_101101.vec`; every stage at every clock and
+bias point measured and compared, or the bench fails.
+
+| id | limit | value |
+|---|---|---|
+| `shift.clocks` | clocks of the 101101 shift bench compared at every stage and bias point | = 10 count |
 
 ## 7. The P&R block (`pnr/`, `oxb_block`)
 
