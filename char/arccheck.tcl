@@ -13,6 +13,7 @@ lassign $argv root cell corner pex lib work
 source $root/char/corners.tcl
 source $root/char/cellinfo.tcl
 source $root/char/spice.tcl
+source $root/char/ngrun.tcl
 source $root/char/arcs.tcl
 source $root/char/libread.tcl
 
@@ -46,8 +47,8 @@ if {[dict get $info seq]} {
     append d "option abstol=1e-12 trtol=1 noinit\n"
     append d "[oxb::clkq_point $cell $seq $vdd $s $l chk].endc\n.end\n"
     set f [open $work/arc_$corner.spice w]; puts -nonewline $f $d; close $f
-    catch {oxb::ngspice $work/arc_$corner.spice $work/arc_$corner.log}
-    set r [oxb::clkq_result [oxb::slurp $work/arc_$corner.log] $seq $vdd $l chk]
+    if {[catch {oxb::ngrun $work/arc_$corner.spice $work/arc_$corner.log} out]} { puts "FAIL: $out"; exit 1 }
+    set r [oxb::clkq_result $out $seq $vdd $l chk]
     set libtext [oxb::slurp $lib]
     set bad 0
     foreach {kind key} {cell_rise rise cell_fall fall rise_transition rise_tr fall_transition fall_tr} {
@@ -76,8 +77,8 @@ foreach i $ins { append d "V_$i $i 0 PULSE(0 0 0 1p 1p 1 2)\n" }
 foreach o $outs { append d "C_$o $o 0 1f\n" }
 append d "[oxb::control][oxb::arc_point $cell $ins $arc $vdd $s $l chk].endc\n.end\n"
 set f [open $work/arc_$corner.spice w]; puts -nonewline $f $d; close $f
-catch {oxb::ngspice $work/arc_$corner.spice $work/arc_$corner.log}
-set r [oxb::arc_result [oxb::slurp $work/arc_$corner.log] $arc $vdd $l chk]
+if {[catch {oxb::ngrun $work/arc_$corner.spice $work/arc_$corner.log} out]} { puts "FAIL: $out"; exit 1 }
+set r [oxb::arc_result $out $arc $vdd $l chk]
 
 set libtext [oxb::slurp $lib]
 set bad 0

@@ -13,6 +13,7 @@ lassign $argv root model subckt netlist corner out
 source $root/char/corners.tcl
 source $root/char/cellinfo.tcl
 source $root/char/spice.tcl
+source $root/char/ngrun.tcl
 source $root/char/arcs.tcl
 
 set vdd [dict get [oxb::corner $corner] vdd]
@@ -51,8 +52,8 @@ foreach off $offsets {
 append d ".endc\n.end\n"
 set work [file rootname $out]
 set f [open $work.spice w]; puts -nonewline $f $d; close $f
-catch {oxb::ngspice $work.spice $work.log}
-set log [oxb::slurp $work.log]
+# a killed, failing or silent ngspice stops here, by name (char/ngrun.tcl)
+set log [oxb::ngrun $work.spice $work.log]
 proc val {log name} {
     if {![regexp -nocase -line "^$name\\s*=\\s*(\\S+)" $log -> v]} { error "no $name in ngspice output" }
     return $v

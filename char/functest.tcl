@@ -17,13 +17,17 @@ lassign $argv root cell corner pex outdir
 source $root/char/corners.tcl
 source $root/char/cellinfo.tcl
 source $root/char/spice.tcl
+source $root/char/ngrun.tcl
 
 set c [oxb::corner $corner]
 set vdd [dict get $c vdd]
 set info [oxb::verilog_info $root/cells/$cell/$cell.v]
 set ins  [dict get $info inputs]
 set outs [dict get $info outputs]
-set pins [oxb::subckt_pins $pex $cell]
+# an empty or truncated netlist fails by name, not with a Tcl stack
+if {[catch {oxb::subckt_pins $pex $cell} pins]} {
+    puts "FAIL: netlist $pex[expr {[file exists $pex] && [file size $pex] == 0 ? " is empty" : ""}]: $pins"; exit 1
+}
 file mkdir $outdir
 set deck $outdir/func_$corner.spice
 set log  $outdir/func_$corner.log
@@ -143,14 +147,8 @@ switch $kind {
 set f [open $deck w]; puts -nonewline $f $d; close $f
 
 # ---------------------------------------------------------------- run ngspice
-if {[catch {oxb::ngspice $deck $log} err]} {
-    # ngspice returns non-zero on some warnings; the log decides below
-}
-set out [oxb::slurp $log]
-set errs "$out\n[oxb::slurp $log.err]"
-if {[regexp -nocase {\m(error|aborted)\M[^\n]*} $errs m] && ![regexp {No. of Data Rows} $out]} {
-    puts "FAIL: ngspice failed: $m (see $log)"; exit 1
-}
+# a killed, failing or silent ngspice fails the bench by name (char/ngrun.tcl)
+if {[catch {oxb::ngrun $deck $log} out]} { puts "FAIL: $out"; exit 1 }
 
 proc ngval {out name} {
     if {[regexp -nocase -line "^$name\\s*=\\s*(\\S+)" $out -> v]} { return $v }

@@ -8,6 +8,7 @@ lassign $argv root cell corner pex outlib work
 source $root/char/corners.tcl
 source $root/char/cellinfo.tcl
 source $root/char/spice.tcl
+source $root/char/ngrun.tcl
 source $root/char/arcs.tcl
 source $root/char/libfmt.tcl
 
@@ -72,8 +73,8 @@ for {set k 0} {$k < (1 << $n)} {incr k} {
 append d ".endc\n.end\n"
 set f [open $deck w]; puts -nonewline $f $d; close $f
 
-catch {oxb::ngspice $deck $log}
-set out [oxb::slurp $log]
+# a killed, failing or silent ngspice stops here, by name (char/ngrun.tcl)
+set out [oxb::ngrun $deck $log]
 
 # ---------------------------------------------------------------- results
 proc val {out name} {

@@ -2,6 +2,7 @@
 # tile_shift.tcl) share; sourced after char/corners.tcl, char/cellinfo.tcl
 # and char/spice.tcl.
 source [file join [file dirname [file normalize [info script]]] .. tcl spec.tcl]
+source [file join [file dirname [file normalize [info script]]] .. char ngrun.tcl]
 namespace eval oxm {}
 
 # The bias points: zero and the deepest reverse offset the library reports
@@ -10,7 +11,8 @@ proc oxm::biases {} { return [list 0 [oxb::deepest_bias]] }
 
 # Run deck d (header, DUT, sources) at each bias point: a transient to tend
 # (largest step tmax), every output of outs read at every time of times.
-# Writes deck and log; returns ngspice's output; a failed run is an error.
+# Writes deck and log; returns ngspice's output; a failed or killed run is
+# an error naming the deck and ngspice's first error line.
 proc oxm::simulate {d vdd tend tmax times outs deck log} {
     append d [oxb::control]
     # logic levels only: ngspice's default tolerances (char/spice.tcl's tighter
@@ -28,12 +30,16 @@ proc oxm::simulate {d vdd tend tmax times outs deck log} {
     }
     append d ".endc\n.end\n"
     set f [open $deck w]; puts -nonewline $f $d; close $f
-    catch {oxb::ngspice $deck $log}
-    set out [oxb::slurp $log]
-    if {[regexp -nocase {\m(error|aborted)\M[^\n]*} $out m] && ![regexp {No. of Data Rows} $out]} {
-        error "ngspice failed: $m (see $log)"
-    }
-    return $out
+    # a dead, killed or failing ngspice is an error naming it (char/ngrun.tcl)
+    return [oxb::ngrun $deck $log]
+}
+# The DUT line of a bench: cell's pins from netlist, or an error naming the
+# netlist (an empty or truncated one has no .subckt line)
+proc oxm::dut {netlist cell} {
+    if {![file exists $netlist]} { error "no netlist $netlist" }
+    if {[string trim [oxb::slurp $netlist]] eq ""} { error "netlist $netlist is empty" }
+    if {[catch {oxb::subckt_pins $netlist $cell} pins]} { error "netlist $netlist: $pins" }
+    return "XDUT $pins $cell\n"
 }
 proc oxm::mname {bias k o} { return "m_[string map {. p} $bias]_${k}_[string tolower $o]" }
 

@@ -12,10 +12,11 @@ lassign $argv root corner pex outdir
 source $root/char/corners.tcl
 source $root/char/cellinfo.tcl
 source $root/char/spice.tcl
+source $root/macro/bench.tcl
 set cell oxb_cfg_tile_flat
 set c [oxb::corner $corner]
 set vdd [dict get $c vdd]
-set pins [oxb::subckt_pins $pex $cell]
+if {[catch {oxm::dut $pex $cell} dut]} { puts "FAIL: $dut"; exit 1 }
 file mkdir $outdir
 set deck $outdir/leak_$corner.spice
 set log  $outdir/leak_$corner.log
@@ -27,7 +28,7 @@ set d [oxb::deck_header $corner $pex]
 # the header's bias sources are replaced by stepped ones
 regsub {VNB VNB 0 0\n} $d "" d
 regsub "VPB VPB 0 $vdd\n" $d "" d
-append d "XDUT $pins $cell\nVRET RET 0 0\n"
+append d "${dut}VRET RET 0 0\n"
 foreach i {D0 D1 D2 D3 WE} { append d "V_$i $i 0 0\n" }
 # scan load: SI = 1 0 1 1 on four rising edges, then everything at 0
 set si {1 0 1 1}
@@ -66,8 +67,7 @@ foreach {o ta tb} $meas {
 }
 append d ".endc\n.end\n"
 set f [open $deck w]; puts -nonewline $f $d; close $f
-catch {oxb::ngspice $deck $log}
-set out [oxb::slurp $log]
+if {[catch {oxb::ngrun $deck $log} out]} { puts "FAIL: $out"; exit 1 }
 proc ngval {out name} {
     if {[regexp -nocase -line "^$name\\s*=\\s*(\\S+)" $out -> v]} { return $v }
     return ""

@@ -14,7 +14,7 @@ set c [oxb::corner $corner]
 set vdd [dict get $c vdd]
 set ins  {CLK SI SCE WE D0 D1 D2 D3}
 set outs {Q0 Q1 Q2 Q3}
-set pins [oxb::subckt_pins $pex $cell]
+if {[catch {oxm::dut $pex $cell} dut]} { puts "FAIL: $dut"; exit 1 }
 file mkdir $outdir
 set deck $outdir/tile_$corner.spice
 set log  $outdir/tile_$corner.log
@@ -36,7 +36,7 @@ foreach line [split [oxb::slurp $root/tests/cases/oxb_cfg_tile.vec] \n] {
 }
 
 set d [oxb::deck_header $corner $pex]
-append d "XDUT $pins $cell\nVRET RET 0 0\n"
+append d "${dut}VRET RET 0 0\n"
 foreach o $outs { append d "C_$o $o 0 $cl\n" }
 set tend [expr {[llength $steps] * $T}]
 append d [oxb::pwl_sources $steps $ins $T $edge $vdd]

@@ -64,7 +64,7 @@ $(R)/%.bodies.res: $(B)/ctxb/%/bodies.spice tcl/bodies_ok.tcl
 
 # function bench on the PEX netlist, per corner
 define sim_rule
-$(R)/%.sim_$(1).res: $(B)/ext/%/pex.spice cells/$$$$*/$$$$*.v char/functest.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $$$$(wildcard tests/cases/$$$$*.vec) $(SPEC_SRC)
+$(R)/%.sim_$(1).res: $(B)/ext/%/pex.spice cells/$$$$*/$$$$*.v char/functest.tcl char/spice.tcl char/ngrun.tcl char/cellinfo.tcl char/corners.tcl $$$$(wildcard tests/cases/$$$$*.vec) $(SPEC_SRC)
 	@rm -f $(B)/sim/$$*/func_$(1).txt
 	$$(call verdict,tclsh char/functest.tcl $(ROOT) $$* $(1) $$< $(B)/sim/$$* >$(B)/ext/$$*/sim_$(1).log 2>&1,$$* function at $(1) on PEX netlist,$$$$(tail -1 $(B)/ext/$$*/sim_$(1).log) (build/sim/$$*/func_$(1).txt))
 endef

@@ -110,17 +110,17 @@ $(MB)/pex/oxb_cfg_tile.pex.spice: $(MB)/mag/oxb_cfg_tile.mag macro/pex.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
 	@OXB_TOP=oxb_cfg_tile OXB_PATH="$(MB)/mag $(B)/mag" OXB_OUT=$(@D) $(call mstep,pex.tcl,$(@D)/extract.log)
 	@test -f $@ || { echo "FAILED: PEX of oxb_cfg_tile, see $(@D)/extract.log"; exit 1; }
-$(MR)/tile.sim_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_func.tcl macro/bench.tcl macro/oxb_cfg8x8.v tests/cases/oxb_cfg_tile.vec char/spice.tcl char/corners.tcl char/cellinfo.tcl $(MACRO_V) $(SPEC_SRC)
+$(MR)/tile.sim_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_func.tcl macro/bench.tcl char/ngrun.tcl macro/oxb_cfg8x8.v tests/cases/oxb_cfg_tile.vec char/spice.tcl char/corners.tcl char/cellinfo.tcl $(MACRO_V) $(SPEC_SRC)
 	$(call verdict,tclsh macro/tile_func.tcl $(ROOT) $* $< $(MB)/sim >$(MB)/sim_$*.log 2>&1,oxb_cfg_tile shift/write/hold at $* on PEX netlist vs Verilog (0 and 0.3 V reverse bias),$$(tail -1 $(MB)/sim_$*.log) ($(MB)/sim/tile_$*.txt))
 # the 101101 shift bench (SPEC.md 6.3): 101101 through SI, every stage at every clock
 # against values written by hand (no Verilog), zero and deepest reverse bias;
 # its table (expected/measured per stage, clock and bias) is printed by
 # `make test` before the counts (SHIFT_TABLES)
-$(MR)/tile.shift_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_shift.tcl macro/bench.tcl tests/cases/oxb_cfg_tile_101101.vec char/spice.tcl char/corners.tcl char/cellinfo.tcl $(SPEC_SRC)
+$(MR)/tile.shift_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_shift.tcl macro/bench.tcl char/ngrun.tcl tests/cases/oxb_cfg_tile_101101.vec char/spice.tcl char/corners.tcl char/cellinfo.tcl $(SPEC_SRC)
 	@mkdir -p $(MB)/sim && rm -f $(MB)/sim/shift_$*.txt
 	$(call verdict,tclsh macro/tile_shift.tcl $(ROOT) $* $< $(MB)/sim >$(MB)/shift_$*.log 2>&1,oxb_cfg_tile shifts 101101: Q0..Q3 at every clock as written in tests/cases/oxb_cfg_tile_101101.vec at $* (PEX; zero and deepest reverse bias),$$(tail -1 $(MB)/shift_$*.log) ($(MB)/sim/shift_$*.txt))
 SHIFT_TABLES = for c in $(CORNERS); do t=$(MB)/sim/shift_$$c.txt; [ -f $$t ] && cat $$t || echo "oxb_cfg_tile 101101 shift at $$c: no table ($$t)"; done
 
-$(MB)/sim/leak_%.txt: $(MB)/pex/oxb_cfg_tile.pex.spice macro/leakage.tcl char/spice.tcl
+$(MB)/sim/leak_%.txt: $(MB)/pex/oxb_cfg_tile.pex.spice macro/leakage.tcl macro/bench.tcl char/ngrun.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl
 	@mkdir -p $(@D)
 	tclsh macro/leakage.tcl $(ROOT) $* $< $(@D) >$(@D)/leak_$*.out 2>&1 || { cat $(@D)/leak_$*.out; exit 1; }

@@ -73,7 +73,7 @@ $(B)/ctxb/%/bodies.spice: $(MAGS) tcl/oxb_context.tcl tcl/magic/context.tcl tcl/
 	@mv $@.tmp $@
 
 # Liberty group of one cell at one corner, from its PEX netlist
-CHAR_SRC := char/liberty.tcl char/liberty_seq.tcl char/arcs.tcl char/libfmt.tcl char/spice.tcl \
+CHAR_SRC := char/liberty.tcl char/liberty_seq.tcl char/arcs.tcl char/libfmt.tcl char/spice.tcl char/ngrun.tcl \
             char/cellinfo.tcl char/corners.tcl tcl/spec.tcl $(SPEC_CORNERS)
 define char_rule
 $(B)/char/%/$(1).lib: $(B)/ext/%/pex.spice $(B)/mag/%.mag cells/$$$$*/$$$$*.v $(CHAR_SRC)
@@ -94,13 +94,13 @@ KIT_SPICE := $(KIT_SC)/spice/sky130_fd_sc_hd.spice
 kit_of = sky130_fd_sc_hd__$(lastword $(subst :, ,$(filter $(1):%,$(KIT_PAIRS))))
 COMPARE_CELLS := $(foreach p,$(KIT_PAIRS),$(firstword $(subst :, ,$(p))))
 define compare_rule
-$(B)/compare/%/$(1).oxb.txt: $(B)/ext/%/pex.spice char/compare.tcl char/arcs.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_CORNERS)
+$(B)/compare/%/$(1).oxb.txt: $(B)/ext/%/pex.spice char/compare.tcl char/arcs.tcl char/spice.tcl char/ngrun.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_CORNERS)
 	@mkdir -p $$(@D)
 	tclsh char/compare.tcl $(ROOT) $$* $$* $$< $(1) $$@ >$$@.log 2>&1 || { cat $$@.log; exit 1; }
-$(B)/compare/%/$(1).kit.txt: char/compare.tcl char/arcs.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_CORNERS)
+$(B)/compare/%/$(1).kit.txt: char/compare.tcl char/arcs.tcl char/spice.tcl char/ngrun.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_CORNERS)
 	@mkdir -p $$(@D)
 	tclsh char/compare.tcl $(ROOT) $$* $$(call kit_of,$$*) $(KIT_SPICE) $(1) $$@ >$$@.log 2>&1 || { cat $$@.log; exit 1; }
-$(B)/compare/%/$(1).kpex.txt: $$$$(B)/kitext/$$$$(call kit_of,$$$$*)/pex.spice char/compare.tcl char/arcs.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_CORNERS)
+$(B)/compare/%/$(1).kpex.txt: $$$$(B)/kitext/$$$$(call kit_of,$$$$*)/pex.spice char/compare.tcl char/arcs.tcl char/spice.tcl char/ngrun.tcl char/cellinfo.tcl char/corners.tcl $(SPEC_CORNERS)
 	@mkdir -p $$(@D)
 	tclsh char/compare.tcl $(ROOT) $$* $$(call kit_of,$$*) $$< $(1) $$@ >$$@.log 2>&1 || { cat $$@.log; exit 1; }
 endef

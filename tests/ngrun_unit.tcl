@@ -1,0 +1,89 @@
+# ngrun_unit.tcl -- oxb::ngrun (char/ngrun.tcl), the judge of every bench's
+# ngspice run, on every way a run can end: killed, a non-zero exit with an
+# error line, an error line with exit 0, nothing printed, the abort oxb::tran
+# recovers from, a measure that found nothing, a good run; with a stand-in
+# ngspice first on PATH (a shell script that acts out the deck's first line),
+# then with the real ngspice on a deck that makes it abort and on a deck
+# whose netlist is empty.  And the slice benches' netlist guard (oxm::dut,
+# macro/bench.tcl) on an empty and a missing netlist.
+#
+#   tclsh tests/ngrun_unit.tcl <root> <work dir>
+# Prints ok/BAD lines; exit 1 on any BAD.
+lassign $argv root work
+set root [file normalize $root]
+file delete -force $work
+file mkdir $work
+set work [file normalize $work]
+source $root/char/corners.tcl
+source $root/char/cellinfo.tcl
+source $root/char/spice.tcl
+source $root/macro/bench.tcl
+set bad 0
+proc check {what got want} {
+    if {[string match $want $got]} { puts "ok   $what" } else { puts "BAD  $what: got '$got', want '$want'"; incr ::bad }
+}
+proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+# run deck text through oxb::ngrun: "ok <log text>" or "error <message>"
+proc run {name text} {
+    spit $::work/$name.sp $text
+    if {[catch {oxb::ngrun $::work/$name.sp $::work/$name.log} r]} { return "error $r" }
+    return "ok [string trim $r]"
+}
+
+# ---- a stand-in ngspice: the deck's first line says what it does
+set fake $work/bin
+file mkdir $fake
+spit $fake/ngspice {#!/bin/sh
+# -n -b deck
+deck=$3
+case "$(head -1 "$deck")" in
+  killed)   echo "x = 1"; kill -9 $$ ;;
+  exit1)    echo "Circuit: * t"; echo "Error: unknown subckt: x1 a b nosuch" >&2; echo "    Simulation interrupted due to error!" >&2; exit 1 ;;
+  exit1quiet) echo "x = 1"; exit 3 ;;
+  errline)  echo "x = 1"; echo "Warning: Eta0 is negative." >&2; echo "Error: no such vector v(q)" >&2; exit 0 ;;
+  silent)   exit 0 ;;
+  rerun)    echo "tran stopped short: rerun with a smaller largest step"; echo "x = 1"
+            echo "doAnalyses: Timestep too small; time = 1e-09, timestep = 1e-23: trouble with node \"q\"" >&2
+            echo "tran simulation(s) aborted" >&2; exit 0 ;;
+  norerun)  echo "x = 1"; echo "doAnalyses: Timestep too small; time = 1e-09" >&2; echo "tran simulation(s) aborted" >&2; exit 0 ;;
+  measure)  echo "x = 1"; echo "Error: measure  y  when(WHEN) : out of interval" >&2; exit 0 ;;
+  good)     echo "Warning: Eta0 = -0.0286127 is negative." >&2; echo "x = 1"; exit 0 ;;
+esac
+}
+file attributes $fake/ngspice -permissions 0755
+set path $::env(PATH)
+set ::env(PATH) "$fake:$path"
+check "killed: named as killed, with the signal" [run k killed] "error ngspice was killed (k.sp): SIGKILL*"
+check "exit 1: ngspice's first error line" [run e1 exit1] "error ngspice failed (e1.sp): Error: unknown subckt: x1 a b nosuch (see */e1.log.err)"
+check "non-zero exit, no error line: the status" [run e3 exit1quiet] "error ngspice failed (e3.sp): exit status 3*"
+check "an error line with exit 0" [run el errline] "error ngspice failed (el.sp): Error: no such vector v(q)*"
+check "nothing printed" [run si silent] "error ngspice failed (si.sp): it printed nothing*"
+check "the abort oxb::tran reruns is no error" [run rr rerun] "ok tran stopped short*x = 1"
+check "a timestep abort with no rerun is an error" [run nr norerun] "error ngspice failed (nr.sp): doAnalyses: Timestep too small*"
+check "a measure that found nothing is the bench's to name" [run me measure] "ok x = 1"
+check "a good run: its log" [run go good] "ok x = 1"
+# a stale log of an earlier run is not read as this run's
+spit $work/st.log "x = 1\n"
+check "a stale log is not this run's" [run st silent] "error ngspice failed (st.sp): it printed nothing*"
+set ::env(PATH) $path
+
+# ---- the real ngspice
+check "real ngspice: an unknown subcircuit aborts the run" \
+    [run real_abort "* t\nV1 a 0 1\nR1 a 0 1k\nX1 a b no_such_subckt\n.control\nop\nprint v(a)\n.endc\n.end\n"] \
+    "error ngspice failed (real_abort.sp): Error: unknown subckt: x1 a b no_such_subckt*"
+spit $work/empty.spice ""
+check "real ngspice: an empty included netlist, its subcircuit missing" \
+    [run real_empty "* t\n.include $work/empty.spice\nXDUT a b cell\nV1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n"] \
+    "error ngspice failed (real_empty.sp): Error: unknown subckt*"
+check "real ngspice: a good run" [run real_good "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"] "ok*v(a) = 1.000000e+00*"
+
+# ---- the slice benches' netlist guard
+check "oxm::dut: an empty netlist" [catch {oxm::dut $work/empty.spice oxb_cfg_tile_flat} m; set m] "netlist */empty.spice is empty"
+check "oxm::dut: a missing netlist" [catch {oxm::dut $work/none.spice oxb_cfg_tile_flat} m; set m] "no netlist */none.spice"
+spit $work/other.spice ".subckt other A B\n.ends\n"
+check "oxm::dut: no .subckt of the cell" [catch {oxm::dut $work/other.spice oxb_cfg_tile_flat} m; set m] "netlist */other.spice: no .subckt oxb_cfg_tile_flat in *"
+spit $work/tile.spice ".subckt oxb_cfg_tile_flat CLK Q0\n.ends\n"
+check "oxm::dut: the DUT line" [oxm::dut $work/tile.spice oxb_cfg_tile_flat] "XDUT CLK Q0 oxb_cfg_tile_flat\n"
+
+if {$bad} { puts "$bad BAD"; exit 1 }
+puts "all ok"
