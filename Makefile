@@ -76,6 +76,9 @@ include mk/bias_leak.mk
 include mk/sleep.mk
 # the Liberty at the tt sleep point (SPEC.md 8.8): make lib-sleep
 include mk/lib_sleep.mk
+# min and max in both orders; ngspice runs judged by name (minmax_unit,
+# minmax_selftest, ngrun_unit; stage checks)
+include mk/minmax.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
@@ -84,7 +87,7 @@ include mk/lib_sleep.mk
 ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
               $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS) $(SPEC_CHECKS) \
               $(BIAS_CHECKS) $(BIAS_LEAK_CHECKS) \
-              $(DEVICE_CHECKS) $(HOLD_CHECKS) $(SLEEP_CHECKS) $(SEQ_CHECKS) $(LIB_SLEEP_CHECKS)
+              $(DEVICE_CHECKS) $(HOLD_CHECKS) $(SLEEP_CHECKS) $(SEQ_CHECKS) $(LIB_SLEEP_CHECKS) $(MINMAX_CHECKS)
 CHECKS_pnr   := $(PNR_CHECKS)
 CHECKS_sleep := $(SLEEP_CHECKS) $(SEQ_CHECKS) $(LIB_SLEEP_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)

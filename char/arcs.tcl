@@ -111,6 +111,12 @@ proc oxb::arc_point {cell ins arc vdd slew load tag} {
     return $c
 }
 
+# Input capacitance (pF) from the charge through the input source over its
+# rising (qr) and falling (qf) edge windows (C): the larger of the two
+proc oxb::input_cap {qr qf vdd} {
+    return [expr {max(abs($qr), abs($qf)) / $vdd * 1e12}]
+}
+
 # Turn one arc point's measures into {rise_delay fall_delay rise_tr fall_tr
 # rise_energy fall_energy cin} (ns, ns, ns, ns, pJ, pJ, pF), keyed by the
 # OUTPUT edge.
@@ -134,7 +140,7 @@ proc oxb::arc_result {out arc vdd load tag} {
         set dr [dict get $m d_in_f]; set df [dict get $m d_in_r]
         set er [expr {$e_in_f - $eload}]; set ef $e_in_r
     }
-    set cin [expr {max(abs([dict get $m qi_r]), abs([dict get $m qi_f])) / $vdd * 1e12}]
+    set cin [oxb::input_cap [dict get $m qi_r] [dict get $m qi_f] $vdd]
     return [dict create rise [expr {$dr*1e9}] fall [expr {$df*1e9}] \
         rise_tr [expr {[dict get $m tr_rise]*1e9}] fall_tr [expr {[dict get $m tr_fall]*1e9}] \
         rise_e $er fall_e $ef cin $cin]

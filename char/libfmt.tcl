@@ -3,6 +3,12 @@ namespace eval oxb {}
 
 proc oxb::num {v} { format %.5g $v }
 proc oxb::numlist {l} { set r {}; foreach v $l { lappend r [oxb::num $v] }; return "\"[join $r {, }]\"" }
+# the far end of a table index, its largest value: the most a table covers
+# (max_capacitance of an output, the library's default_max_transition)
+proc oxb::table_end {index} {
+    if {![llength $index]} { error "an empty table index has no end" }
+    return [tcl::mathfunc::max {*}$index]
+}
 
 proc oxb::lib_header {corner} {
     set c [oxb::corner $corner]
@@ -29,7 +35,7 @@ proc oxb::lib_header {corner} {
 "
     append h [oxb::lib_units oxbiasscan__$corner $corner [dict get $c temp] $vdd $vdd 0]
     append h "    slew_derate_from_library : 1;
-    default_max_transition : 1.5;
+    default_max_transition : [oxb::num [oxb::table_end [oxb::slew_index]]];
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_inout_pin_cap : 0;
@@ -126,7 +132,7 @@ proc oxb::lib_comb_cell {cell area info leak cin tables slews loads} {
         append t "        pin (\"$o\") {\n            direction : output;\n"
         append t "            function : \"[oxb::libfunc [dict get $info assigns $o]]\";\n"
         append t "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
-        if {[llength $tables]} { append t "            max_capacitance : [oxb::num [lindex $loads end]];\n" }
+        if {[llength $tables]} { append t "            max_capacitance : [oxb::num [oxb::table_end $loads]];\n" }
         foreach tb $tables {
             set arc [dict get $tb arc]
             if {[dict get $arc out] ne $o} continue
@@ -211,7 +217,7 @@ proc oxb::lib_seq_cell {cell area info seq leak cin clkq ctab mpw slews loads cs
         append t "        pin (\"$o\") {\n            direction : output;\n"
         append t "            function : \"$f\";\n"
         append t "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
-        append t "            max_capacitance : [oxb::num [lindex $loads end]];\n"
+        append t "            max_capacitance : [oxb::num [oxb::table_end $loads]];\n"
         append t "            timing () {\n                related_pin : \"$clk\";\n"
         append t "                timing_sense : non_unate;\n                timing_type : rising_edge;\n"
         foreach q {cell_rise rise_transition cell_fall fall_transition} {

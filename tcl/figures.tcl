@@ -136,6 +136,14 @@ proc fig::m_area_sdfxtp_1 {row} {
     return [list [expr {$a/$k}] x [format "%.2f um2 / %.2f um2 of %s" $a $k $kc]]
 }
 
+# the worst so far of a figure that is a ratio ours / kit (the greatest: a
+# goal is "at most"): worst is {ratio text} or "" before the first item; the
+# first of equal ratios stays
+proc fig::worst {worst r text} {
+    if {$worst eq "" || $r > [lindex $worst 0]} { return [list $r $text] }
+    return $worst
+}
+
 # flops: clock-to-Q at the light load, worst of rise and fall over the flops
 proc fig::i_flop_clkq {row} { return [fig::pairfiles [fig::flops] .light] }
 proc fig::m_flop_clkq {row} {
@@ -147,7 +155,7 @@ proc fig::m_flop_clkq {row} {
         foreach e {rise fall} x [dict get $a cq0] y [dict get $z cq0] {
             fig::pos $x "clock-to-Q $e" $f1; fig::pos $y "clock-to-Q $e" $f2
             set r [expr {double($x)/$y}]
-            if {$worst eq "" || $r > [lindex $worst 0]} { set worst [list $r "$c $e: $x / $y ns"] }
+            set worst [fig::worst $worst $r "$c $e: $x / $y ns"]
         }
     }
     return [list [lindex $worst 0] x "[lindex $worst 1], worst of [llength [fig::flops]] flops x 2 edges at $::CORNER"]
@@ -162,7 +170,7 @@ proc fig::m_flop_standby {row} {
         set x [dict get [fig::parse seqparse $f1] st0]; set y [dict get [fig::parse seqparse $f2] st0]
         fig::pos $x "standby at 0 V" $f1; fig::pos $y "standby at 0 V" $f2
         set r [expr {double($x)/$y}]
-        if {$worst eq "" || $r > [lindex $worst 0]} { set worst [list $r "$c: $x / $y pW"] }
+        set worst [fig::worst $worst $r "$c: $x / $y pW"]
     }
     return [list [lindex $worst 0] x "[lindex $worst 1], worst of [llength [fig::flops]] flops at $::CORNER"]
 }
@@ -180,7 +188,7 @@ proc fig::m_drive_delay {row} {
         set x [dict get $a d0]; set y [dict get $z d0]
         fig::pos $x "mean delay" $f1; fig::pos $y "mean delay" $f2
         set r [expr {double($x)/$y}]
-        if {$worst eq "" || $r > [lindex $worst 0]} { set worst [list $r [format "%s: %.4f / %.4f ns" $c $x $y]] }
+        set worst [fig::worst $worst $r [format "%s: %.4f / %.4f ns" $c $x $y]]
     }
     return [list [lindex $worst 0] x "[lindex $worst 1], worst of [llength $cs] cells at $::CORNER"]
 }

@@ -20,6 +20,16 @@ proc ctxrows {b c} {
     return [dict size $rows]
 }
 set corners [dict keys $oxb::corners]
+# the position of the lowest of a list of numbers (the first of equal ones):
+# the lowest standby over the reverse offsets
+proc lowest {vals} {
+    set i -1; set k 0
+    foreach v $vals {
+        if {$i < 0 || $v < [lindex $vals $i]} { set i $k }
+        incr k
+    }
+    return $i
+}
 
 # kit cell areas from the kit LEF, read in place
 set kitlef [slurp $::env(PDK_ROOT)/$::env(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef]
@@ -187,14 +197,13 @@ if {[llength $seqpairs]} {
                 set su ""; set en ""
                 if {[regexp {setup D: rise (\S+) ns fall (\S+) ns} $t -> r f]} { set su "$r / $f" }
                 if {[regexp {toggling (\S+) fJ/cycle; not toggling (\S+) fJ} $t -> e1 e0]} { set en "$e1 / $e0" }
-                set st {}; set best 0.0; set bv ""; set z ""
+                set st {}; set offs {}
                 foreach l [regexp -all -inline -line {^offset .*$} $t] {
                     regexp {offset (\S+) V: .* standby (\S+) pW} $l -> off s
-                    lappend st $s
-                    if {$z eq ""} { set z $s }
-                    if {$bv eq "" || $s < $bv} { set bv $s; set best $off }
+                    lappend st $s; lappend offs $off
                 }
-                set bs [expr {$bv eq "" ? "" : [format "%s V (%.2fx)" $best [expr {$bv/$z}]]}]
+                set i [lowest $st]
+                set bs [expr {$i < 0 ? "" : [format "%s V (%.2fx)" [lindex $offs $i] [expr {double([lindex $st $i])/[lindex $st 0]}]]}]
                 append o "| $name | $net | $area | [lindex $dl 0] | [lindex $dl 1] | $su | $en | [join $st { / }] | $bs |\n"
             }
         }
@@ -222,9 +231,9 @@ if {[llength $seqpairs]} {
                 set st {}
                 foreach l [regexp -all -inline -line {^offset .*$} $t] { regexp {standby (\S+) pW} $l -> s; lappend st $s }
                 if {[llength $st]} {
-                    set m [lindex [lsort -real $st] 0]; set i [lsearch -exact $st $m]
+                    set i [lowest $st]; set m [lindex $st $i]
                     if {$m < [lindex $st 0]} {
-                        lappend pays [format "%s (%s) %.2fx at %s V" [lindex $name 0] $net [expr {$m/[lindex $st 0]}] [lindex {0 0.1 0.2 0.3} $i]]
+                        lappend pays [format "%s (%s) %.2fx at %s V" [lindex $name 0] $net [expr {double($m)/[lindex $st 0]}] [lindex {0 0.1 0.2 0.3} $i]]
                     } else { lappend nopay "[lindex $name 0] ($net)" }
                 }
             }

@@ -24,6 +24,9 @@ source [file join [file dirname [info script]] spec.tcl]
 foreach k {lef.coord_tol lib.rel_tol lib.abs_floor lib.power_rel_tol lib.leakage_rel_tol lib.bisect_tol} {
     set tol($k) [spec::value $k]
 }
+# the base of a relative difference between two numbers: the larger
+# magnitude of the two, whichever side is the committed one
+proc relbase {x y} { return [expr {max(abs($x),abs($y))}] }
 set cell ""
 if {[lindex $argv 0] eq "-cell"} { set argv [lassign $argv - cell] }
 lassign $argv a b
@@ -71,8 +74,8 @@ foreach x $ta y $tb {
             # leakage: no absolute floor (1e-9, far under any value)
             set abs [expr {$group in {rise_constraint fall_constraint min_pulse_width_high min_pulse_width_low} ? $tol(lib.bisect_tol) :
                            $group in {value cell_leakage_power} ? 1e-9 : $tol(lib.abs_floor)}]
-            if {$d <= max($rel*max(abs($x),abs($y)), $abs)} continue
-            set m [expr {max(abs($x),abs($y))}]
+            set m [relbase $x $y]
+            if {$d <= max($rel*$m, $abs)} continue
             set why [format " (%s; %.3g apart, %.3g%% of the larger; limit %g%% or %g)" $group $d [expr {$m > 0 ? 100.0*$d/$m : 0}] [expr {100*$rel}] $abs]
         }
     }
