@@ -416,6 +416,14 @@ proc oxb::bisect_result {out pt res what} {
     return $v
 }
 
+# A clock level's minimum pulse width: the larger of its bisections' values
+# (Q -> 1 and Q -> 0), each the smallest passing width of that direction: a
+# pulse must pass in both
+proc oxb::mpw_of {vals} {
+    if {![llength $vals]} { error "no pulse width to take the larger of" }
+    return [tcl::mathfunc::max {*}$vals]
+}
+
 # ---------------------------------------------------------------- main
 proc oxb::liberty_seq {root cell corner pex outlib work info} {
     set c [oxb::corner $corner]
@@ -753,9 +761,9 @@ proc oxb::liberty_seq {root cell corner pex outlib work info} {
     set f [open $deck w]; puts -nonewline $f $d; close $f
 
     set t0 [clock milliseconds]
-    catch {oxb::ngspice $deck $log}
+    # a killed, failing or silent ngspice stops here, by name (char/ngrun.tcl)
+    set out [oxb::ngrun $deck $log]
     puts "ngspice: [expr {([clock milliseconds]-$t0)/1000.0}] s"
-    set out [oxb::slurp $log]
 
     # ------------------------------------------------ results
     set tables {}
@@ -794,7 +802,7 @@ proc oxb::liberty_seq {root cell corner pex outlib work info} {
     }
     set mpwv {}
     foreach kind {high low} {
-        set m 0
+        set ms {}
         foreach e {1 0} {
             set pt [dict get $mpw $kind $e]
             set v [oxb::ngval $out [dict get $pt tag]]
@@ -803,9 +811,9 @@ proc oxb::liberty_seq {root cell corner pex outlib work info} {
             # a pass at every round means the lower bound (a pulse as short as its
             # two edges) already works: the bound is then the value
             if {$np < 1} { error "min pulse width $kind (Q -> $e): no passing pulse up to [dict get $pt hi]" }
-            set m [expr {max($m, $v)}]
+            lappend ms $v
         }
-        dict set mpwv $kind [expr {$m*1e9}]
+        dict set mpwv $kind [expr {[oxb::mpw_of $ms]*1e9}]
     }
     # asynchronous clear: R->Q tables, recovery/removal, R pulse width
     set clrres {}
@@ -843,7 +851,7 @@ proc oxb::liberty_seq {root cell corner pex outlib work info} {
     set cin {}
     foreach i $ins {
         set qr [oxb::ngval $out cin_[string tolower $i]_r]; set qf [oxb::ngval $out cin_[string tolower $i]_f]
-        dict set cin $i [expr {max(abs($qr), abs($qf))/$vdd*1e12}]
+        dict set cin $i [oxb::input_cap $qr $qf $vdd]
     }
     set leak {}
     foreach ls $leakstates {

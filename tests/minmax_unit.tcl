@@ -7,7 +7,9 @@
 #
 #   max_capacitance, default_max_transition   oxb::table_end (char/libfmt.tcl)
 #   input capacitance, the larger of the
-#     rise and fall windows                   oxb::input_cap (char/arcs.tcl)
+#     rise and fall windows                   oxb::input_cap (char/arcs.tcl; cells and flops)
+#   min_pulse_width, the larger of the two
+#     Q directions                            oxb::mpw_of (char/liberty_seq.tcl)
 #   the bisections' smallest passing value    oxb::bisect (char/liberty_seq.tcl), in ngspice
 #   the figures' worst ratio                  fig::worst (tcl/figures.tcl)
 #   "lowest standby" of reports/cells.md      lowest (tcl/report.tcl)
@@ -92,6 +94,12 @@ proc arc_cin {qr qf} {
 }
 check input_cap "arc point, the rise window larger" [arc_cin 3e-15 -2e-15] $want
 check input_cap "arc point, the fall window larger" [arc_cin -2e-15 3e-15] $want
+
+# ---------------------------------------------------------------- min_pulse_width
+# the larger of the two Q directions' bisections (char/liberty_seq.tcl)
+check mpw "the larger of Q -> 1 and Q -> 0, Q -> 1 larger" [oxb::mpw_of {3.1e-10 2.4e-10}] 3.1e-10
+check mpw "the larger of Q -> 1 and Q -> 0, Q -> 0 larger" [oxb::mpw_of {2.4e-10 3.1e-10}] 3.1e-10
+check mpw "no value is an error" [catch {oxb::mpw_of {}}] 1
 
 # ---------------------------------------------------------------- bisection
 # oxb::bisect in ngspice on a made-up pass rule (ok when mid >= thr): the

@@ -10,6 +10,9 @@ return {
     input_cap char/arcs.tcl
         {return [expr {max(abs($qr), abs($qf)) / $vdd * 1e12}]}
         {return [expr {min(abs($qr), abs($qf)) / $vdd * 1e12}]}
+    mpw char/liberty_seq.tcl
+        {return [tcl::mathfunc::max {*}$vals]}
+        {return [tcl::mathfunc::min {*}$vals]}
     bisect char/liberty_seq.tcl
         {append c "let $res = hi\n}
         {append c "let $res = lo\n}
