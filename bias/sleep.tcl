@@ -43,6 +43,7 @@ namespace eval oxb::sleep {
     variable bits 64
 }
 source [file join [file dirname [file normalize [info script]]] retention.tcl]
+source [file join [file dirname [file normalize [info script]]] .. char ngrun.tcl]
 
 # the bank's parts with devices: dict cell -> count, from the macro's netlist
 proc oxb::sleep::parts {root} {
@@ -469,8 +470,8 @@ proc oxb::sleep::energy {root corner work} {
     file mkdir $work
     set fd $work/energy.spice
     set h [open $fd w]; puts -nonewline $h $d; close $h
-    if {[catch {oxb::ngspice $fd $work/energy.log} e]} { error "ngspice failed on $fd: [lindex [split $e \n] 0] (see $work/energy.log.err)" }
-    set h [open $work/energy.log]; set lg [read $h]; close $h
+    # a killed, failing or silent ngspice stops here, by name (char/ngrun.tcl)
+    set lg [oxb::ngrun $fd $work/energy.log]
     set vals {}
     foreach l [split $lg \n] { if {[regexp {^(e_[a-z0-9_]+)\s*=\s*(\S+)} $l -> k x]} { dict set vals [string tolower $k] $x } }
     set tot 0.0; set per {}; set byph {}

@@ -93,7 +93,7 @@ $(R)/retention_report.res: reports/retention.txt $(filter-out build/spec/%,$(RET
 	$(call verdict,tclsh tcl/srchash.tcl check $(ROOT) reports/retention.txt retention $(RET_REPORT_SRC) >$(SB)/retention_report.log 2>&1,reports/retention.txt is the one the current sources give (make retention),$$(tail -1 $(SB)/retention_report.log))
 
 # ---- the sleep point, the energy, the bank
-SLEEP_SRC := bias/sleep.tcl $(RET_SRC)
+SLEEP_SRC := bias/sleep.tcl char/ngrun.tcl $(RET_SRC)
 SLEEP_NETS := $(MB)/pex/oxb_cfg_tile.pex.spice $(MB)/mag/oxb_cfg_tile.mag $(MB)/mag/oxb_cfg8x8.mag \
               $(MACRO_CELLS:%=$(B)/mag/%.mag) $(foreach c,oxb__clkbuf_16 oxb__buf_8 oxb__decap_8 oxb__decap_4,$(B)/ext/$(c)/pex.spice) \
               $(B)/kitext/$(SLEEP_KIT)/pex.spice macro/oxb_cfg8x8.spice
@@ -113,7 +113,7 @@ $(R)/bank_sleep.res: $(SLEEP_CORNERS:%=$(R)/sleep_point_%.res) $(SLEEP_CORNERS:%
 # bank.txt (the figures' input) is written by its check
 $(SB)/bank.txt: $(R)/bank_sleep.res ;
 
-$(R)/sleep_unit.res: tests/sleep_unit.tcl bias/sleep.tcl bias/retention.tcl char/spice.tcl
+$(R)/sleep_unit.res: tests/sleep_unit.tcl bias/sleep.tcl bias/retention.tcl char/spice.tcl char/ngrun.tcl
 	@mkdir -p $(SB)
 	$(call verdict,tclsh tests/sleep_unit.tcl $(ROOT) $(SB)/unit >$(SB)/unit.log 2>&1,sleep and retention procs on made-up data (both orders); the kit's delvto linear in the draw,$$(grep -m2 '^BAD' $(SB)/unit.log | tr '\n' ' ') (build/sleep/unit.log))
 
