@@ -167,6 +167,8 @@ MHz); above that, split the load.
 | sleep point, energy, the bank (checks `sleep_point_<corner>`, `sleep_energy_<corner>`, `bank_sleep`; `make sleep-report`; SPEC.md 8.8) | standby by operating point (the leak bench's session, lean models) of the bank's parts (16 slices, service-row cells, the macro's well diodes from its drawn areas) and of kit `sdfxtp_1` (with its nwell junction) on the (VNB, VPB) grid at the sleep supply and at nominal; the sleep point judged against the rules (supply from the retention report, bias the grid's lowest); the energy to enter and leave sleep from one transient of the rail ramps; break-even time; figures `sleep_vs_nominal`, `sleep_vs_kit_sleep` | `bias/sleep.tcl` -> `reports/sleep.md` |
 | Liberty at the tt sleep point (`make lib-sleep`; checks `lib_sleep_equal`, `sta_read_sleep`, `lib_sleep_confirm`, `lib_sleep_unit`; SPEC.md 8.8) | leakage per state of every cell at VPWR_sleep and the sleep bias by operating point (flops: Q = 0 and 1 at the isolation levels, SCD = 0 and 1; the state read back), well diodes as in an array, voltage_map at the sleep point, pins and functions from the tt library, no timing; OpenSTA reads it; hand-written decks sharing no code confirm two cells' states within `libsleep.leakage_rel_tol` | `char/liberty_sleep.tcl`, `mk/lib_sleep.mk`, `tests/lib_sleep_confirm.tcl` -> `lib/oxbiasscan__tt_025C_sleep.lib` |
 | sleep entry and exit (checks `sleep_seq_<corner>`, tt and ss in `make test`; `make sleep-seq` all four) | the slice's PEX with well diodes: a pattern loaded, clock stopped, inputs to isolation levels, VPWR to VPWR_sleep, bodies to the sleep bias, dwell, back, then a clean shift and a parallel write; Q never crosses mid-rail of the supply at that instant; weakened-keeper damage pair | `bias/sleepseq.tcl`, `mk/sleep_seq.mk` -> `reports/sleep_sequence.svg` |
+| min and max in both orders (checks `minmax_unit`, `minmax_selftest` in stage checks) | every worst/least/greatest value a check judges, a report prints or the Liberty holds, as a small named proc on made-up unequal inputs in both orders: `max_capacitance`/`default_max_transition` (the table ends), input capacitance (larger of rise and fall), `min_pulse_width` (larger of the two Q directions), the bisections' smallest passing value (in ngspice), the figures' worst ratio at any position, "lowest standby" of `reports/cells.md`, viewcmp's relative base, the device bench's largest difference; the self-test applies each min/max swap of `tests/cases/minmax/swaps.tcl` to a scratch copy and requires the unit test to fail by that value's tag (the sleep and leakage procs: `sleep_unit`, `leak_unit`) | `tests/minmax_unit.tcl`, `tests/minmax_selftest.tcl`, `mk/minmax.mk` |
+| a dead simulator (check `ngrun_unit`; damage group `ngspice`) | every bench's ngspice run (cells' function bench, characterizer, arc check, comparison bench, the slice's benches, the sleep energy) goes through `oxb::ngrun`: a killed run, a non-zero exit, an error line or a run that printed nothing fails the bench as "ngspice failed (<deck>): <ngspice's first error line>" or "ngspice was killed (<deck>): <signal>"; an empty netlist is named; not yet `char/compare_seq.tcl` and `bias/retention.tcl`'s sigma runs (their files stamp `reports/retention.txt`, ~3 CPU h to remake) | `char/ngrun.tcl`, `tests/ngrun_unit.tcl`, `tests/cases/damage/ngspice.tcl` |
 | where the flop's parasitics come from (`make parasitics`, one-off) | bench on schematic, extracted devices, C only, R and C, ours and the kit's; per-net C, R, geometry, knock-outs | `char/parasitics.tcl` -> `reports/parasitics.md` |
 
 Corners: `tt_025C_1v80` (tt, 25 C, 1.80 V) and `ss_100C_1v60` (ss, 100 C, 1.60 V), models from
