@@ -139,6 +139,15 @@ proc caps {file} {
     }
     return $c
 }
+# a net's capacitance to the rails (summed) and its largest coupling partner
+# among the other nets: {to_rails partner fF} (partner "" when none)
+proc coupling {to rails} {
+    set torails 0.0; set big ""; set bv 0.0
+    dict for {m x} $to {
+        if {$m in $rails} { set torails [expr {$torails + $x}] } elseif {$x > $bv} { set bv $x; set big $m }
+    }
+    return [list $torails $big $bv]
+}
 proc ctot {c n} { expr {[dict exists $c $n tot] ? [dict get $c $n tot] : 0.0} }
 proc csum {c nets} { set s 0.0; dict for {n v} $c { if {$n ni $nets} { set s [expr {$s + [dict get $v tot]}] } }; return $s }
 set cC [caps $ext/c.spice]; set cP [caps $ext/pex.spice]
@@ -407,10 +416,7 @@ append o "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
 set cx $res(cx)
 foreach e $ranked {
     lassign $e n c
-    set torails 0.0; set big ""; set bv 0.0
-    dict for {m x} [dict get $cC $n to] {
-        if {$m in $rails} { set torails [expr {$torails + $x}] } elseif {$x > $bv} { set bv $x; set big $m }
-    }
+    lassign [coupling [dict get $cC $n to] $rails] torails big bv
     set bigs [expr {$big eq "" ? "" : [format "%.2f (%s)" $bv [sname $big]]}]
     set rr [expr {[dict exists $rO $n] ? [format "%.0f (%d)" {*}[dict get $rO $n]] : ""}]
     set diff [geo $gO $n ndiff]; set pd [geo $gO $n pdiff]

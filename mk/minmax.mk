@@ -17,12 +17,12 @@
 MINMAX_CHECKS := minmax_unit minmax_selftest ngrun_unit
 
 # the sources minmax_unit reads (its swaps are in these files too)
-MINMAX_SRC := char/libfmt.tcl char/arcs.tcl char/liberty_seq.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl \
+MINMAX_SRC := char/libfmt.tcl char/arcs.tcl char/liberty_seq.tcl char/parasitics.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl \
               tcl/figures.tcl tcl/report.tcl tcl/viewcmp.tcl bias/device.tcl $(SPEC_SRC)
 
 $(R)/minmax_unit.res: tests/minmax_unit.tcl $(MINMAX_SRC)
 	@mkdir -p $(B)/minmax
-	$(call verdict,tclsh tests/minmax_unit.tcl $(ROOT) $(B)/minmax/unit >$(B)/minmax/unit.log 2>&1,min and max in both orders: table ends$(,) input capacitance$(,) min pulse width$(,) bisection$(,) figures' worst$(,) lowest standby$(,) viewcmp's base$(,) device bench's largest difference (tests/minmax_unit.tcl),$$(grep -m2 '^BAD' $(B)/minmax/unit.log | tr '\n' ' ') (build/minmax/unit.log))
+	$(call verdict,tclsh tests/minmax_unit.tcl $(ROOT) $(B)/minmax/unit >$(B)/minmax/unit.log 2>&1,min and max in both orders: table ends$(,) input capacitance$(,) min pulse width$(,) bisection$(,) constraint window$(,) figures' worst$(,) lowest standby$(,) viewcmp's base$(,) device bench's largest difference$(,) parasitics' largest (tests/minmax_unit.tcl),$$(grep -m2 '^BAD' $(B)/minmax/unit.log | tr '\n' ' ') (build/minmax/unit.log))
 
 $(R)/minmax_selftest.res: tests/minmax_selftest.tcl tests/minmax_unit.tcl tests/cases/minmax/swaps.tcl $(MINMAX_SRC)
 	@mkdir -p $(B)/minmax

@@ -2,7 +2,7 @@
 # and max that change places: one scratch copy of the sources the unit test
 # reads (char/ tcl/ bias/ spec/ tests/); the unit test must pass on it as it
 # is; then, one swap at a time (tests/cases/minmax/swaps.tcl: tag, file, the
-# text and its swapped twin), the swap is applied to the copy, the unit test
+# texts and their swapped twins), the swap is applied to the copy, the unit test
 # is run in the copy and must fail with a BAD line of that swap's tag, and
 # the file gets its text back.  A swap that does not apply, or that the unit
 # test does not fail on by its tag, is a BAD line.  No build: the unit test
@@ -43,19 +43,25 @@ say [expr {$st == 0 && ![regexp -line {^BAD} $out]}] "the copy as it is passes t
 
 # ---- each swap
 set swaps [source $root/tests/cases/minmax/swaps.tcl]
-if {![llength $swaps] || [llength $swaps] % 4} { puts "BAD  tests/cases/minmax/swaps.tcl is not a list of tag file old new"; exit 1 }
+if {![llength $swaps] || [llength $swaps] % 3} { puts "BAD  tests/cases/minmax/swaps.tcl is not a list of tag file {old new ...}"; exit 1 }
 set tags {}
-foreach {tag f old new} $swaps {
+foreach {tag f edits} $swaps {
     if {$tag in $tags} { say 0 "swap $tag: the tag twice"; continue }
     lappend tags $tag
     set p $copy/$f
     if {![file exists $p]} { say 0 "swap $tag: no $f"; continue }
+    if {![llength $edits] || [llength $edits] % 2} { say 0 "swap $tag: its edits are not old/new pairs"; continue }
     set orig [slurp $p]
-    set n 0; set s 0
-    while {[set i [string first $old $orig $s]] >= 0} { incr n; set s [expr {$i+1}] }
-    if {$n != 1} { say 0 "swap $tag: its text occurs $n times in $f, not once (the swap did not apply)"; continue }
-    set i [string first $old $orig]
-    spit $p [string replace $orig $i [expr {$i+[string length $old]-1}] $new]
+    set t $orig; set why ""
+    foreach {old new} $edits {
+        set n 0; set s 0
+        while {[set i [string first $old $t $s]] >= 0} { incr n; set s [expr {$i+1}] }
+        if {$n != 1} { set why "a text occurs $n times in $f, not once (the swap did not apply): [string range $old 0 50]"; break }
+        set i [string first $old $t]
+        set t [string replace $t $i [expr {$i+[string length $old]-1}] $new]
+    }
+    if {$why ne ""} { say 0 "swap $tag: $why"; continue }
+    spit $p $t
     lassign [unit] st out
     spit $p $orig
     set own [regexp -all -inline -line "^BAD  \\\[$tag\\\].*\$" $out]
@@ -67,5 +73,5 @@ foreach {tag f old new} $swaps {
         say 1 "swap $tag ($f): caught, [llength $own] BAD line(s): [string range [lindex $own 0] 5 end]"
     }
 }
-puts "[expr {[llength $swaps]/4}] swaps, $bad BAD"
+puts "[expr {[llength $swaps]/3}] swaps, $bad BAD"
 exit [expr {$bad ? 1 : 0}]

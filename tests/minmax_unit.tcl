@@ -16,6 +16,10 @@
 #   viewcmp's relative base                   relbase (tcl/viewcmp.tcl) and the script
 #   the device bench's largest difference
 #     and its relative base                   dev::compare (bias/device.tcl)
+#   the constraint rounds' pass rule (Q's
+#     lowest / highest over the window)       oxb::qwindow (char/liberty_seq.tcl), in ngspice
+#   reports/parasitics.md: largest coupling
+#     partner, largest resistance             coupling, rnets (char/parasitics.tcl)
 #
 #   tclsh tests/minmax_unit.tcl <root> <work dir>
 # Prints ok/BAD lines, each named by its value's tag ([tag]); exit 1 on any BAD.
@@ -122,6 +126,41 @@ proc bisect_run {thr lo hi res} {
 foreach thr {-0.7 0.63} {
     check bisect "bisection of \[-1, 1\], threshold $thr" [bisect_run $thr -1.0 1.0 0.01] "smallest passing"
 }
+
+# ---------------------------------------------------------------- the constraint window
+# oxb::qwindow (char/liberty_seq.tcl), the pass rule of every setup, hold,
+# recovery, removal and pulse-width round: Q's lowest value over the window
+# when Q must be 1, its highest when Q must be 0; a glitch toward the wrong
+# side fails, in ngspice on made-up waveforms of Q (e 1: a dip, e 0: a bump)
+proc qwin_run {name e pwl} {
+    set d "* qwindow\nVq q 0 PWL($pwl)\nRq q 0 1k\n[oxb::control]let w0 = 0.5e-9\ntran 10p 3n\n"
+    append d [oxb::qwindow q $e 3e-9 0.9]
+    append d "print ok\n.endc\n.end\n"
+    spit $::work/qwin_$name.spice $d
+    if {[catch {oxb::ngspice $::work/qwin_$name.spice $::work/qwin_$name.log} e]} { return "ngspice: [lindex [split $e \n] 0]" }
+    if {![regexp -line {^ok\s*=\s*(\S+)} [oxb::slurp $::work/qwin_$name.log] -> v]} { return "no value printed" }
+    return [expr {$v > 0 ? "pass" : "fail"}]
+}
+check qwindow "Q must be 1, a dip to 0.5 V in the window" [qwin_run dip 1 "0 1.8 1n 1.8 1.2n 0.5 1.4n 1.8 3n 1.8"] fail
+check qwindow "Q must be 1, high throughout" [qwin_run high 1 "0 1.8 3n 1.8"] pass
+check qwindow "Q must be 0, a bump to 1.3 V in the window" [qwin_run bump 0 "0 0 1n 0 1.2n 1.3 1.4n 0 3n 0"] fail
+check qwindow "Q must be 0, low throughout" [qwin_run low 0 "0 0 3n 0"] pass
+
+# ---------------------------------------------------------------- the parasitics study
+# reports/parasitics.md (char/parasitics.tcl, make parasitics): a net's
+# largest coupling partner, and its largest resistance between two device
+# terminals (the largest of the shortest paths)
+procs_of $root/char/parasitics.tcl
+check coupling "largest partner first" [coupling {cp 0.9 VGND 1.0 cn 0.4 q 0.2} {VGND VPWR}] {1.0 cp 0.9}
+check coupling "largest partner last" [coupling {q 0.2 cn 0.4 VPWR 0.5 cp 0.9} {VGND VPWR}] {0.5 cp 0.9}
+proc rnet {name lines} {
+    spit $::work/r_$name.spice [join $lines \n]\n
+    return [lindex [dict get [rnets $::work/r_$name.spice] a] 0]
+}
+# terminals a.t1, a.t2, a.t3 and the pin a: a.t2 to a.t3 is the largest, 70 ohm
+set rl {"R1 a.t1 a.n1 10" "R2 a.n1 a.t2 20" "R3 a.n1 a.t3 50" "R4 a a.t1 5"}
+check rnets "largest terminal-to-terminal resistance, resistors in order" [rnet fwd $rl] 70.0
+check rnets "largest terminal-to-terminal resistance, resistors reversed" [rnet rev [lreverse $rl]] 70.0
 
 # ---------------------------------------------------------------- the figures' worst ratio
 procs_of $root/tcl/figures.tcl
