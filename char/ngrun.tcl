@@ -44,12 +44,19 @@ proc oxb::ngjudge {deck st ec msg out err} {
 # Run deck with its output in log (and log.err); returns the log's text, or
 # an error "ngspice failed (<deck>): <first error line> (see <log>.err)" /
 # "ngspice was killed (<deck>): <signal>".
+# a file's text, or "" when it is not there (read here: a bench that
+# sources this file alone, bias/sleep.tcl, has no char/cellinfo.tcl)
+proc oxb::ngrun_text {f} {
+    if {![file exists $f]} { return "" }
+    set h [open $f]; set t [read $h]; close $h
+    return $t
+}
 proc oxb::ngrun {deck log} {
     file delete $log $log.err
     set st [catch {oxb::ngspice $deck $log} msg opts]
     set ec [expr {$st ? [dict get $opts -errorcode] : ""}]
-    set out [expr {[file exists $log] ? [oxb::slurp $log] : ""}]
-    set err [expr {[file exists $log.err] ? [oxb::slurp $log.err] : ""}]
+    set out [oxb::ngrun_text $log]
+    set err [oxb::ngrun_text $log.err]
     lassign [oxb::ngjudge $deck $st $ec $msg $out $err] ok why
     if {!$ok} { error "$why (see $log.err)" }
     return $out
