@@ -138,5 +138,5 @@ damage::pair sta_read_sleep_cells {group lib_sleep gate "OpenSTA reads the sleep
 } {
     value "the group of oxb__tielo_1 removed"
     edit {damage::ls::base; damage::ls::drop oxb__tielo_1}
-    expect {sta_read_sleep {cell oxb__tielo_1 read 0 times}}
+    expect {sta_read_sleep {cell oxb__tielo_1 missing from oxbiasscan__tt_025C_sleep \(read from 0 of 1 Liberty files\)}}
 }
