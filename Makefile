@@ -79,6 +79,7 @@ include mk/lib_sleep.mk
 # min and max in both orders; ngspice runs judged by name (minmax_unit,
 # minmax_selftest, ngrun_unit; stage checks)
 include mk/minmax.mk
+include mk/lean.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
@@ -87,7 +88,7 @@ include mk/minmax.mk
 ALL_CHECKS := $(foreach c,$(CELLS),$(CELL_CHECKS:%=$(c).%)) $(LIB_CHECKS) $(MACRO_CHECKS) $(PNR_CHECKS) \
               $(ENV_CHECKS) $(FIGURE_CHECKS) $(DAMAGE_CHECKS) $(SPEC_CHECKS) \
               $(BIAS_CHECKS) $(BIAS_LEAK_CHECKS) \
-              $(DEVICE_CHECKS) $(HOLD_CHECKS) $(SLEEP_CHECKS) $(SEQ_CHECKS) $(LIB_SLEEP_CHECKS) $(MINMAX_CHECKS)
+              $(DEVICE_CHECKS) $(HOLD_CHECKS) $(SLEEP_CHECKS) $(SEQ_CHECKS) $(LIB_SLEEP_CHECKS) $(MINMAX_CHECKS) $(LEAN_CHECKS)
 CHECKS_pnr   := $(PNR_CHECKS)
 CHECKS_sleep := $(SLEEP_CHECKS) $(SEQ_CHECKS) $(LIB_SLEEP_CHECKS)
 CHECKS_macro := $(MACRO_CHECKS)

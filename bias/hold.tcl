@@ -364,7 +364,7 @@ proc hold::run {root dut corner netlist outdir} {
     lappend nbp [expr {$tend + 1e-6}] 0; lappend pbp [expr {$tend + 1e-6}] $vdd
 
     # ---- the deck
-    set d [oxb::deck_header $corner $netlist]
+    set d [oxb::lean_header $corner $netlist]
     set dpins [lmap p $pins {expr {$p eq "VNB" ? "VNBX" : ($p eq "VPB" ? "VPBX" : $p)}}]
     append d "XDUT [join $dpins] $subckt\n"
     if {"RET" in $pins} { append d "VRET RET 0 0\n" }

@@ -25,7 +25,7 @@ set slew 0.053
 set loads [list 0.005 [expr {0.05*$n}]]
 set offsets $oxb::bias_offsets
 
-set d [oxb::deck_header $corner $netlist]
+set d [oxb::lean_header $corner $netlist]
 append d "XDUT [oxb::subckt_pins $netlist $subckt] $subckt\n"
 foreach i $ins { append d "V_$i $i 0 PULSE(0 0 0 1p 1p 1 2)\n" }
 foreach o $outs { append d "C_$o $o 0 1f\n" }

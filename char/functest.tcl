@@ -83,7 +83,7 @@ if {[llength $ins] == 0 && [llength $outs] == 0} {
     set kind [expr {[regexp {sky130_fd_pr__} [oxb::slurp $pex]] ? "decap" : "nodevice"}]
 }
 
-set d [oxb::deck_header $corner $pex]
+set d [oxb::lean_header $corner $pex]
 append d "XDUT $pins $cell\n"
 
 switch $kind {

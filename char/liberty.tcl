@@ -38,7 +38,7 @@ set slews [oxb::slew_index]
 set loads [oxb::load_index $cell]
 
 # ---------------------------------------------------------------- deck
-set d [oxb::deck_header $corner $pex]
+set d [oxb::lean_header $corner $pex]
 append d "XDUT $pins $cell\n"
 foreach i $ins { append d "V_$i $i 0 PULSE(0 0 0 1p 1p 1 2)\n" }
 foreach o $outs { append d "C_$o $o 0 1f\n" }

@@ -449,7 +449,7 @@ proc oxb::liberty_seq {root cell corner pex outlib work info} {
     set cload [lindex $loads 2]
     set res 5e-12 ;# bisection resolution target
 
-    set d [oxb::deck_header $corner $pex]
+    set d [oxb::lean_header $corner $pex]
     append d "XDUT $pins $cell\n"
     append d [oxb::seq_sources $ins $seq $vdd]
     append d "C_$o $o 0 1f\n[oxb::control]"

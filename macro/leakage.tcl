@@ -24,7 +24,7 @@ set T 4e-9
 set offs {0 0.1 0.2 0.3}
 set t0 40e-9; set ramp 10e-9; set plat 300e-9; set win 150e-9
 
-set d [oxb::deck_header $corner $pex]
+set d [oxb::lean_header $corner $pex]
 # the header's bias sources are replaced by stepped ones
 regsub {VNB VNB 0 0\n} $d "" d
 regsub "VPB VPB 0 $vdd\n" $d "" d

@@ -35,7 +35,7 @@ foreach line [split [oxb::slurp $root/tests/cases/oxb_cfg_tile.vec] \n] {
     lappend steps $cur
 }
 
-set d [oxb::deck_header $corner $pex]
+set d [oxb::lean_header $corner $pex]
 append d "${dut}VRET RET 0 0\n"
 foreach o $outs { append d "C_$o $o 0 $cl\n" }
 set tend [expr {[llength $steps] * $T}]

@@ -61,7 +61,7 @@ set deck $outdir/shift_$corner.spice
 set log  $outdir/shift_$corner.log
 set rpt  $outdir/shift_$corner.txt
 if {[catch {oxm::dut $pex $cell} dut]} { puts "FAIL: $dut"; exit 1 }
-set d [oxb::deck_header $corner $pex]
+set d [oxb::lean_header $corner $pex]
 append d "${dut}VRET RET 0 0\n"
 foreach o $outs { append d "C_$o $o 0 $cl\n" }
 append d [oxb::pwl_sources $steps [concat CLK $ins] $T $edge $vdd]

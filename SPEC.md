@@ -79,6 +79,16 @@ temperature (C), VDD (V):
 |---|---|---|
 | `corner.tt_025C_1v80` | typical, 25 C, 1.80 V | = tt,25,1.80 - |
 | `corner.ss_100C_1v60` | slow, 100 C, 1.60 V | = ss,100,1.60 - |
+| `lean.rel_tol` | a value of a bench with the lean model lines against the kit's whole section | = 1e-6 ratio |
+
+A bench loads only the device models it uses (`oxb::lean_header`: the section's `.param` lines,
+its transistor and diode parameter and model files and the kit cells' special_nfet/pfet files; the
+whole section takes 5-9 CPU s to load, the lean lines 0.1 s); check `lean_models`
+(`tests/lean_guard.tcl`) runs a fixed sample of this run's decks with the whole section instead
+(a combinational table, a function bench, a flop's first bisection and leakage state, at tt and
+ss) and requires every printed value within `lean.rel_tol`.  The benches whose sources stamp a
+committed report (`char/compare_seq.tcl`, `bias/leak.tcl`, `bias/sweep.tcl`, `bias/device.tcl`)
+keep the whole section until those reports are remade.
 
 Corners to build (section 11): tt at 100 C, 1.80 V (the hot point of the offset sweep, 8.5); an ff
 corner (-40 C or 25 C, stated) for retention (8.7); the sleep point of each corner (8.8); a
