@@ -43,24 +43,38 @@ proc full_deck {text corner} {
 }
 # a sampled deck: everything up to the control block's first measurement
 # block, then the blocks (each ending `destroy all`) picked by the regexps,
-# the first block matching each, then the end
+# the first block matching each (a block of bisections: its first), after
+# the blocks that set the reference values it reads, then the end
 proc sample_deck {text pats} {
     set lines [split $text \n]
     set c [lsearch -exact $lines .control]
     if {$c < 0} { error "no .control block" }
     set blocks {}; set cur {}; set head {}; set inblk 0
     foreach l [lrange $lines [expr {$c + 1}] end] {
-        if {!$inblk && [regexp {^(alter|tran|op|meas|let lo = )} $l] && ![regexp {^let (lo|hi|k|mid|npass|ok|w0|tx|tx2|bad|ref_\S+) = 0$} $l]} { set inblk 1 }
+        if {!$inblk && [regexp {^(alter |tran |op$|meas |while )} $l]} { set inblk 1 }
         if {!$inblk} { lappend head $l; continue }
         if {$l in {.endc .end}} break
         lappend cur $l
         if {$l eq "destroy all"} { lappend blocks [join $cur \n]; set cur {} }
     }
-    set out [concat [lrange $lines 0 $c] $head]
+    # each picked block, after the blocks that set the reference values
+    # (ref_*) it reads
+    set pick {}
     foreach p $pats {
         set i [lsearch -regexp $blocks $p]
         if {$i < 0} { error "no block matching '$p'" }
-        lappend out [lindex $blocks $i]
+        foreach r [lsort -unique [regexp -all -inline {ref_[A-Za-z0-9_]+} [lindex $blocks $i]]] {
+            set j [lsearch -regexp $blocks "(^|\n)let $r = (?!0\n)"]
+            if {$j >= 0 && $j != $i && $j ni $pick} { lappend pick $j }
+        }
+        if {$i ni $pick} { lappend pick $i }
+    }
+    set out [concat [lrange $lines 0 $c] $head]
+    foreach i [lsort -integer $pick] {
+        set b [lindex $blocks $i]
+        # a block of many bisections: its first only (up to its result)
+        if {[regexp -indices -line {^print \S+_bad$} $b m]} { set b "[string range $b 0 [lindex $m 1]]\ndestroy all" }
+        lappend out $b
     }
     return "[join $out \n]\nquit 0\n.endc\n.end\n"
 }
