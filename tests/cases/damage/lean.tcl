@@ -4,7 +4,7 @@
 # never rebuilt in the copy); an edit plants lean model lines that load other
 # models than the section's in one deck, the flop's characterization at ss,
 # whose sample the guard runs both ways.
-set seeds {}
+set seeds {build/ext/oxb__inv_1/pex.spice build/ext/oxb__sdfxtp_1/pex.spice}
 foreach c {tt_025C_1v80 ss_100C_1v60} {
     foreach f [list build/char/oxb__inv_1/$c.lib build/char/oxb__inv_1/char_$c.spice build/char/oxb__inv_1/char_$c.log \
                     build/char/oxb__sdfxtp_1/$c.lib build/char/oxb__sdfxtp_1/char_$c.spice \
