@@ -80,6 +80,7 @@ include mk/lib_sleep.mk
 # minmax_selftest, ngrun_unit; stage checks)
 include mk/minmax.mk
 include mk/lean.mk
+include mk/cost.mk
 
 # ---------------------------------------------------------------- runs
 # every check of the library; a run takes a subset:
@@ -225,6 +226,7 @@ help:
 	@echo '  make sleep-seq-svg    reports/sleep_sequence.svg: the timing diagram of the tt sleep sequence'
 	@echo '  make bias-leak        standby by operating point at every corner (build/bias/leak_*.txt, .md); VPWR leakage gates'
 	@echo '  make bias-plane       lowest-standby (VNB, VPB) pair per flop and corner (build/bias/plane_*.txt)'
+	@echo '  make cost-report      where make test'"'"'s CPU goes, beside a baseline run (SPEC.md 10.1): reports/cost.md'
 	@echo '  make retention        retention voltage of every mismatch sample, every flop, sleep corner and bias (SPEC.md 8.7; ~3 CPU h): reports/retention.txt'
 	@echo '  make sleep            the sleep checks (SPEC.md 8.7, 8.8): retention gate, sleep points, energy, the bank'
 	@echo '  make sleep-report     reports/sleep.md from the sleep checks'

@@ -74,7 +74,10 @@ append d ".endc\n.end\n"
 set f [open $deck w]; puts -nonewline $f $d; close $f
 
 # a killed, failing or silent ngspice stops here, by name (char/ngrun.tcl)
+set t0 [clock milliseconds]
 set out [oxb::ngrun $deck $log]
+# the session's seconds, as char/liberty_seq.tcl prints them (tcl/cost.tcl)
+puts "ngspice: [expr {([clock milliseconds]-$t0)/1000.0}] s"
 
 # ---------------------------------------------------------------- results
 proc val {out name} {
