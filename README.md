@@ -146,6 +146,10 @@ MHz); above that, split the load.
 | DRC context (4 rows, odd ones flipped, taps, end caps: the cell beside every other cell; every other cell in sequence above it; the cell repeated; the others again below) | Magic | `tcl/oxb_context.tcl` |
 | DRC | Magic `drc(full)` flat; KLayout `sky130A_mr.drc` (FEOL+BEOL); `sky130A.lydrc` with FEOL on (run-time copy under build/) | `tcl/magic/drc.tcl`, `tcl/lydrc_feol.tcl` |
 | LVS | netgen vs the hand-written `cells/<cell>/<cell>.spice`; the kit's setup with W and L compared exactly (the kit allows 1 %) | `tcl/lvs_ok.tcl`, `tech/netgen_setup.tcl` |
+| port order (cell LVS; check `lvs_port_order` in stage checks) | one order per cell in every view that lists pins: signal inputs (the layout's port indices from 1), outputs, then VGND VPWR VNB VPB; cell LVS fails when the layout's `.subckt` line differs from the schematic's, naming the pins; `lvs_port_order`: layout = schematic = Verilog header = regenerated LEF for every cell (not the kit's SPICE order, which puts the supplies before the outputs) | `tcl/port_order.tcl`, `mk/checks.mk` |
+| body ties through drawn metal (checks `macro.ties`, `pnr_ties`, `ties_unit`; SPEC.md 5.3) | KLayout connectivity of tap, licon, li1, mcon and the metals and vias only (never a well): every n-tap on VPB and p-tap on VNB, every diffusion within `latchup.tap_distance` of a tap so tied, on the bank and the block; `ties_unit` on drawn layouts 5 nm either side of the distance | `klayout/ties.py`, `tests/ties_unit.py` |
+| lean models (check `lean_models`; SPEC.md 4.1) | the benches load only the models they use (`oxb::lean_header`); a fixed sample of this run's decks (inv_1's characterization, sdfxtp_1's function bench, sdfxtp_1's first bisection and leakage state; tt and ss) re-run with the kit's whole section: every printed value within `lean.rel_tol` | `tests/lean_guard.tcl`, `mk/lean.mk` |
+| cost (`make cost-report`) | CPU per stage of the last `make test` beside a baseline run (`tests/cases/cost_baseline.txt`), each characterization session's seconds and transients by kind, the projection for the open issues' cells | `tcl/cost.tcl` -> `reports/cost.md` |
 | bodies | the context with each row's VNB/VPB straps joined to two labelled met3 columns, extracted flat keeping only its own labels (no cell's label names a node): every nfet body is VNB, every pfet body VPB, none a source/drain | `tcl/magic/extract_flat.tcl`, `tcl/bodies_ok.tcl` |
 | PEX | Magic extresist, R and C | `tcl/magic/extract.tcl` |
 | function | ngspice on PEX at tt and ss, zero and 0.3 V reverse bias, vs Icarus on the Verilog model | `char/functest.tcl` |
@@ -154,7 +158,7 @@ MHz); above that, split the load.
 | regenerated = committed | token compare: Liberty numbers within 0.5 % or 1e-5; internal power 2 %; leakage 0.5 %; setup/hold/recovery/removal/pulse widths within one bisection step (5 ps); LEF numbers equal to 0.0005 um; LEF per cell, Liberty per cell group (`-cell`) and whole | `tcl/viewcmp.tcl` |
 | arc re-simulation | one arc between table points: every table of it within 10 % of the simulated value (too fast or too slow alike), the cell's regenerated tt group (which the committed library equals) | `char/arccheck.tcl` |
 | no kit look-alike | KLayout XOR of diff/poly/met1 vs same-width kit cells, at origin and top, mirrored: fails when in some kit cell's window the XOR is below 0.40 of our area there | `klayout/xor_kit.py` |
-| damage cases (stage `damage`; `make damage-test`) | every gate: a case just past its limit must fail the check named for it, for the reason named; its twin just inside must pass it; one scratch copy of the sources per group (`reports/damage.md`) | `tests/damage.tcl`, `tests/damage_cases.tcl`, `tests/cases/damage/*.tcl` |
+| damage cases (stage `damage`; `make damage-test`) | every gate: a case just past its limit must fail the check named for it, for the reason named; its twin just inside must pass it; one scratch copy of the sources per group (`reports/damage.md`); a case marked *alone* (the LVS cases) also requires every other check of its cell to pass on the copy, which holds this run's build of the cell so that make reruns only what the edit reaches (the count is reported) | `tests/damage.tcl`, `tests/damage_cases.tcl`, `tests/cases/damage/*.tcl` |
 | block P&R (stage pnr of `make test`; `make pnr-test`) | OpenROAD (with CTS), merged GDS DRC; LVS and bodies on one netlist extracted flat with the block's own labels only; OpenRCX + OpenSTA at tt (nom RC) and ss (max RC): zero violations, and what STA used read back against SPEC.md 7.2/7.3 (`make test` prints its table) | `pnr/`, `mk/pnr.mk` |
 | macro (stage `macro` of `make test`) | slice and 8x8 bank: DRC (3 decks); LVS and bodies on one netlist extracted flat with the top cell's own labels only (a body joins VNB/VPB only through drawn taps, straps and vias); PEX ngspice of the slice vs its Verilog; the 101101 shift bench (SPEC.md 6.3) on the slice's PEX at tt and ss, zero and 0.3 V reverse bias, against values written by hand (`make test` prints its tables); Icarus of the bank; LEF | `macro/`, `mk/macro.mk`, `tcl/magic/extract_flat.tcl` |
 | held bit through the bias transition (checks `bias_hold_<corner>` in `make test`; `make bias-hold`; SPEC.md 8.6) | ngspice on every flop's PEX and the slice's, one session per netlist and corner: clock low, Q = 0 and 1 (slice 0101, 1010), inputs at sleep levels (SCE = DE = WE = 0, RESET_B = 1; D, SCD, SI at the bit and at its complement), bodies 0 -> 0.4 V and back in 10 ns and in 1 us: Q never crosses 0.5 VDD at any time point (sleep entry and ramps), then the flop captures through D and shifts through SCD (the slice: a write and four shifts through SI); a dead, cut or empty run fails; judge self-test `bias_hold_unit` | `bias/hold.tcl`, `mk/bias_hold.mk` |
