@@ -240,6 +240,47 @@ proc fig::m_ci_time {row} {
     return [list [expr {$c/2.0/60.0}] min [format "estimate: CPU time / 2 (%d cores here), a lower bound of the 2-core wall time: %.0f CPU s of %d stages; stage times of %s" $n $c [llength $t] $when] estimate]
 }
 
+# `make test`'s CPU against the baseline run of tests/cases/cost_baseline.txt
+# (`stage <name> <cpu s>` lines, its commit, date and cores in `#` lines):
+# the sum of user + sys of this run's stages over the baseline's; an
+# estimate where this machine's core count is not the baseline's (CPU
+# seconds of hyper-threads under load are not those of an idle core)
+proc fig::i_ci_cpu_ratio {row} { return {} }
+proc fig::m_ci_cpu_ratio {row} {
+    if {$::stages eq "-"} { fig::miss "not measured by this run: `make test` (.ci/run) measures it" }
+    set f $::root/tests/cases/cost_baseline.txt
+    set base 0.0; set bn ""
+    foreach l [split [fig::need $f] \n] {
+        if {[regexp {^stage (\S+) (\S+)$} $l -> - c]} { fig::num $c "CPU seconds" $f; set base [expr {$base + $c}] }
+        regexp {^# cores (\d+)} $l -> bn
+    }
+    if {$base <= 0} { fig::miss "[fig::rel $f] holds no stage CPU" }
+    lassign [fig::stage_times] t newest
+    set c 0.0; foreach x $t { set c [expr {$c + [lindex $x 1] + [lindex $x 2]}] }
+    set n [fig::nproc]
+    set txt [format "%.0f CPU s of %d stages / %.0f of the baseline (tests/cases/cost_baseline.txt, %s cores; here %d)" $c [llength $t] $base $bn $n]
+    if {$bn ne $n} { return [list [expr {$c/$base}] x "$txt; estimate: another core count" estimate] }
+    return [list [expr {$c/$base}] x $txt]
+}
+# the characterization session of each flop and corner (char/liberty_seq.tcl
+# prints its seconds in build/char/<flop>/liberty_<corner>.log): the median
+proc fig::i_char_flop_median {row} {
+    set fs {}
+    foreach c [fig::flops] { foreach k [spec::ids corner.*] { lappend fs $::b/char/$c/liberty_[string range $k 7 end].log } }
+    return $fs
+}
+proc fig::m_char_flop_median {row} {
+    set v {}
+    foreach f [fig::i_char_flop_median $row] {
+        if {![regexp {ngspice: ([0-9.eE+-]+) s} [fig::need $f] -> x]} { fig::miss "no session seconds in [fig::rel $f]" }
+        fig::num $x "seconds" $f
+        lappend v $x
+    }
+    set v [lsort -real $v]; set n [llength $v]
+    set m [expr {$n % 2 ? [lindex $v [expr {$n/2}]] : ([lindex $v [expr {$n/2-1}]] + [lindex $v [expr {$n/2}]])/2.0}]
+    return [list $m s [format "median of %d flop-corner sessions (%.0f .. %.0f s; wall seconds of one ngspice thread under this run's load)" $n [lindex $v 0] [lindex $v end]]]
+}
+
 # the damage stage on 2 cores: its wall time where nproc is 2, else an
 # estimate, its CPU time / 2 (as for ci_time)
 proc fig::i_damage_time {row} { return {} }

@@ -77,11 +77,15 @@ allmet() {
     c=$(basename "$(dirname "$f")")
     case $f in
       *.mag) mkdir -p "$(dirname "$f")"; printf 'magic\ntech sky130A\nstring FIXED_BBOX 0 0 1000 1088\n' >"$f" ;;
+      */liberty_*.log) mkdir -p "$(dirname "$f")"; printf 'ngspice: 50 s\n' >"$f" ;;
       *.txt) if [[ $flops == *" $c "* ]]; then seqtxt "$f" 0.4000 0.4000 20.00; else combtxt "$f" 0.1000 0.1000; fi ;;
       *) BAD "unexpected input $f" ;;
     esac
   done
   for st in $stages; do echo "wall 100 user 200 sys 100" >"$R/stage-$st.time"; done
+  # the baseline run: twice this run's CPU (ratio 0.5), on 2 cores as (c) runs
+  mkdir -p "$repo/tests/cases"
+  { echo "# cores 2"; for st in $stages; do echo "stage $st 600"; done; } >"$repo/tests/cases/cost_baseline.txt"
   for c in $itemchecks; do echo "PASS $c" >"$R/$c.res"; done
 }
 res() { cat "$R/$1.res" 2>/dev/null; }
@@ -165,6 +169,26 @@ sed -i 's/FIXED_BBOX 0 0 1000 1088/FIXED_BBOX 0 0 1251 1088/' "$b/mag/oxb__sdfxt
 edge "area 1.251x vs <= 1.25" area_sdfxtp_1 unmet
 sed -i 's/FIXED_BBOX 0 0 1251 1088/FIXED_BBOX 0 0 1249 1088/' "$b/mag/oxb__sdfxtp_1.mag"
 edge "area 1.249x vs <= 1.25" area_sdfxtp_1 met
+# CPU against the baseline: 900 CPU s of 3 stages over 1636.4 (0.55001) and
+# over 1636.36 (0.54999); the flop sessions' median: all 60.01 s, all 60 s,
+# then 9 short and 7 long sessions in either order (median short, max long)
+allmet; printf '# cores 2\nstage all 1636.3\n' >"$repo/tests/cases/cost_baseline.txt"
+edge "CPU ratio 0.55003x vs <= 0.55" ci_cpu_ratio unmet
+printf '# cores 2\nstage all 1636.4\n' >"$repo/tests/cases/cost_baseline.txt"
+edge "CPU ratio 0.54999x vs <= 0.55" ci_cpu_ratio met
+printf '# cores 4\nstage all 9000\n' >"$repo/tests/cases/cost_baseline.txt"
+run; row ci_cpu_ratio | grep -q 'estimate: another core count' && ok "(e) CPU ratio against a baseline of another core count: estimate" || { BAD "(e) CPU ratio, another core count: not an estimate"; row ci_cpu_ratio; }
+allmet; logs=$(echo "$inputs" | grep '/liberty_.*\.log$')
+for f in $logs; do printf 'ngspice: 60.01 s\n' >"$f"; done
+edge "flop sessions 60.01 s vs <= 60" char_flop_median unmet
+for f in $logs; do printf 'ngspice: 60 s\n' >"$f"; done
+edge "flop sessions exactly 60 s vs <= 60" char_flop_median met
+k=0; for f in $logs; do k=$((k+1)); if [ $k -le 7 ]; then printf 'ngspice: 100 s\n' >"$f"; else printf 'ngspice: 10 s\n' >"$f"; fi; done
+edge "flop sessions, 7 long first, 9 short: the median, not the longest" char_flop_median met
+k=0; for f in $logs; do k=$((k+1)); if [ $k -le 9 ]; then printf 'ngspice: 10 s\n' >"$f"; else printf 'ngspice: 100 s\n' >"$f"; fi; done
+edge "flop sessions, 9 short first, 7 long: the median, not the longest" char_flop_median met
+k=0; for f in $logs; do k=$((k+1)); if [ $k -le 7 ]; then printf 'ngspice: 10 s\n' >"$f"; else printf 'ngspice: 100 s\n' >"$f"; fi; done
+edge "flop sessions, 7 short first, 9 long: the median, not the shortest" char_flop_median unmet
 # worst-of with the worst item not first: the last flop / drive cell past
 # the goal, the first one worse than the rest but inside it; the row must
 # give the last one's ratio and name it (the first one's would be met).

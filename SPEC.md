@@ -462,6 +462,8 @@ point (about 4 rounds where a full bracket takes 9), falling back to the full br
 |---|---|---|
 | `figure.ci_time` | `.ci/run` from a fresh clone on 2 cores | <= 60 min |
 | `figure.damage_time` | the damage stage on 2 cores | <= 6 min |
+| `figure.ci_cpu_ratio` | make test CPU against the baseline run of tests/cases/cost_baseline.txt | <= 0.55 x |
+| `figure.char_flop_median` | characterization session per flop and corner, median, 1x1 constraint tables | <= 60 s |
 
 10.2 The unmet list, printed by every `make test`: every figure of section 9 and 10.1 not met
 (an estimate is not a measurement) and every item of section 11 not built, one row each.  It is
