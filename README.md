@@ -44,6 +44,14 @@ With sleep mode (SPEC.md 8.7, 8.8): a fresh clone on 8 cores, 2026-12-17 16:13, 
 557 checks, 8,810 CPU s: CPU / 2 = 73.4 minutes (an estimate; damage 1,585 CPU s).  The sleep
 checks add ~700 CPU s (retention gates ~300, sleep planes ~260, sequence 30, energy 50, sleep
 Liberty 25) and their damage groups ~150 CPU s; `make retention` (~2.5 CPU h) is outside `make test`.
+With the checks that fail alone (port order, ties, single items, min/max, dead ngspice) and
+lean model loading: a fresh clone of 63bbe29 (the checks, whole model sections) on 8 cores,
+2026-12-17 19:34, took 1,576 s for 637 checks, 9,776 CPU s (`tests/cases/cost_baseline.txt`); a
+fresh clone of the lean-model commit, 20:14, 1,167 s for 640 checks, **7,598 CPU s (0.78x; figure
+`ci_cpu_ratio`, goal 0.55x, unmet): CPU / 2 = 63.3 minutes**, an estimate.  Per stage and per
+characterization session: `reports/cost.md` (`make cost-report`); the function benches fell from
+394 to 50 CPU s, characterization from 3,326 to 2,489.  No pinned 2-core run was made this time
+(each takes ~100 minutes here).
 Each stage prints its wall time and writes its CPU time (`build/results/stage-*.time`); the
 CI-time figure is the run's wall time on 2 cores, else its CPU time / 2.
 
@@ -271,7 +279,7 @@ local mismatch (200 samples per flop, corner and state; `reports/retention.txt`)
 four sleep corners, the sleep points and the bank's sleep power beside 64 kit `sdfxtp_1` at their own
 best reduced supply (`reports/sleep.md`), the entry/exit sequence on the extracted slice, and a
 Liberty at the tt sleep point.  The unmet list (SPEC.md 10.2) is printed by every run:
-today 6 figures not met, 2 estimated, 39 items not built (47 rows).
+today 8 figures not met, 2 estimated, 34 items not built (44 rows).
 
 Open, and known:
 - Our flops are slower than the kit's on like-for-like PEX (clock-to-Q 1.2-1.4x at the light load)
