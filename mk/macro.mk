@@ -66,7 +66,7 @@ $(MR)/macro.lef_equal.res: $(MB)/oxb_cfg8x8.lef tcl/viewcmp.tcl $(SPEC_SRC)
 define mdrc
 $(MR)/$(1).drc_magic.res: $(3) tcl/magic/drc.tcl tcl/magic/common.tcl
 	@mkdir -p $(4) && rm -f $(4)/$(1)_magic_drc.rpt
-	$$(call verdict,OXB_TOP=$(2) OXB_PATH="$$(dir $(3)) $(B)/mag" OXB_REPORT=$(4)/$(1)_magic_drc.rpt $$(call magic_ok,drc.tcl,$(4)/$(1)_magic_drc.log) && grep -qx 'magic_drc_errors 0' $(4)/$(1)_magic_drc.rpt,$(2) Magic drc(full),$$$$(head -1 $(4)/$(1)_magic_drc.rpt 2>/dev/null || echo 'Magic did not finish: see $(4)/$(1)_magic_drc.log') ($(4)/$(1)_magic_drc.rpt))
+	$$(call verdict,OXB_TOP=$(2) OXB_PATH="$$(dir $(3)) $(B)/mag" OXB_REPORT=$(4)/$(1)_magic_drc.rpt $$(call magic_ok,drc.tcl,$(4)/$(1)_magic_drc.log) && grep -qx 'magic_drc_errors 0' $(4)/$(1)_magic_drc.rpt,$(2) Magic drc(full),$$$$(head -1 $(4)/$(1)_magic_drc.rpt 2>/dev/null || echo 'Magic did not finish: see $(4)/$(1)_magic_drc.log') $$$$(sed -n '1d;s/ : .*//p' $(4)/$(1)_magic_drc.rpt 2>/dev/null | sort | uniq -c | sed 's/^ *\([0-9]*\) \(.*\)/[\2 x\1]/' | tr '\n' ' ')($(4)/$(1)_magic_drc.rpt))
 $(MR)/$(1).drc_mr.res: $(3) tcl/lyrdb_count.tcl
 	@mkdir -p $(4)
 	@$$(call klayout_run,$(MR_DECK),$(3),$(4)/$(1)_mr.lyrdb,$(4)/$(1)_mr.log,-rd topcell=$(2) -rd feol=true -rd beol=true -rd thr=2)
