@@ -214,8 +214,12 @@ damage::group macro_c3_cell {
 # sits above its trip point, first at tt and zero bias (Rp 13.20 kOhm; tt at
 # 0.3 V 12.72, ss 12.37 / 12.00 kOhm at 0 / 0.3 V, found by bisection on
 # clock 1 alone).  These run before C3, whose layout edit rebuilds the PEX
-# netlist.
-proc damage::mc::d3_pullup {rp} {
+# netlist.  to: the node pulled to (VPB, at VDD + the bias, makes the pull-up
+# stronger at the deepest bias point than at zero); pass: with a length, the
+# pin reaches the net through a narrow nfet (w 0.42 um, gate on VPWR, body on
+# VGND) instead of 10 kOhm: weaker at ss (100 C, 1.6 V) than at tt, so the
+# pull-up wins at ss first.
+proc damage::mc::d3_pullup {rp {to VPWR} {pass ""}} {
     set f build/macro/pex/oxb_cfg_tile.pex.spice
     damage::keep $f
     set t [damage::slurp [damage::path $f]]
@@ -225,7 +229,8 @@ proc damage::mc::d3_pullup {rp} {
     lassign [lindex $hits 0] r - n
     set line [lindex $hits 0]
     set i [string first $line $t]
-    damage::spit [damage::path $f] [string replace $t $i [expr {$i+[string length $line]-1}] "$r D3 $n 10k\nRfault $n VPWR $rp"]
+    set feed [expr {$pass eq "" ? "$r D3 $n 10k" : "Xfault D3 VPWR $n VGND sky130_fd_pr__nfet_01v8 w=0.42 l=$pass"}]
+    damage::spit [damage::path $f] [string replace $t $i [expr {$i+[string length $line]-1}] "$feed\nRfault $n $to $rp"]
 }
 set common {group macro_c3_slice gate "101101 shift bench" kind "one stage at one clock, one corner, one bias point: F3's write of 0 at clock 1, tt, 0 V"
     limit "every stage at every clock as written by hand, each corner and bias point"}
@@ -245,6 +250,55 @@ damage::case shift_one_item_ss_inside [dict merge $common {side inside
     expect {tile.shift_ss_100C_1v60 {}}
 }]
 unset common
+# ---- the same fault in the other terms of the shift bench, one item each:
+# one corner (ss fails, tt passes) and one bias point (0.3 V fails, 0 V
+# passes); calibrated on the whole bench by bisection on the pull-up
+set common {group macro_c3_slice gate "101101 shift bench" kind "one stage at one clock, one corner, one bias point: F3's write of 0 at clock 1, ss, 0 V"
+    limit "every stage at every clock as written by hand, each corner and bias point"}
+damage::pair shift_ss_only $common {
+    value "F3's D net reached through an nfet (w 0.42, l 2 um, gate on VPWR) and 75.5 kOhm to VPWR (1.3 % weaker than the ss 0 V trip, 74.5 kOhm)"
+    edit {damage::mc::d3_pullup 75.5k VPWR 2}
+    expect {tile.shift_ss_100C_1v60 {}}
+} {
+    value "F3's D net reached through an nfet (w 0.42, l 2 um, gate on VPWR) and 73.5 kOhm to VPWR (1.3 % stronger than the ss 0 V trip, 74.5 kOhm)"
+    edit {damage::mc::d3_pullup 73.5k VPWR 2}
+    expect {tile.shift_ss_100C_1v60 {FAIL: 1 of 80 stage values wrong at ss_100C_1v60: first, Q3 is 1, must be 0 after clock 1 \(bias 0 V\)}}
+}
+damage::case shift_ss_only_tt_inside [dict merge $common {side inside
+    kind "the other corner (tt) with the fault that fails ss at 0 V"
+    value "the nfet and 73.5 kOhm pull-up of shift_ss_only_past: tt writes 0 at both bias points (it passes with 50 kOhm)"
+    edit {damage::mc::d3_pullup 73.5k VPWR 2}
+    expect {tile.shift_tt_025C_1v80 {}}
+}]
+set common {group macro_c3_slice gate "101101 shift bench" kind "one stage at one clock, one corner, one bias point: F3's write of 0 at clock 1, tt, 0.3 V"
+    limit "every stage at every clock as written by hand, each corner and bias point"}
+damage::pair shift_deep_bias_only $common {
+    value "F3's D net 10 kOhm from its pin and 17.0 kOhm to VPB (1.5 % weaker than the tt 0.3 V trip, 16.75 kOhm)"
+    edit {damage::mc::d3_pullup 17.0k VPB}
+    expect {tile.shift_tt_025C_1v80 {}}
+} {
+    value "F3's D net 10 kOhm from its pin and 16.5 kOhm to VPB (1.5 % stronger than the tt 0.3 V trip, 16.75 kOhm; zero bias, VPB at VDD, trips at 13.2 kOhm)"
+    edit {damage::mc::d3_pullup 16.5k VPB}
+    expect {tile.shift_tt_025C_1v80 {FAIL: 1 of 80 stage values wrong at tt_025C_1v80: first, Q3 is 1, must be 0 after clock 1 \(bias 0.3 V\)}}
+}
+unset common
+# ---- the slice's function bench (tile.sim_tt_025C_1v80, its vectors
+# tests/cases/oxb_cfg_tile.vec): F3's write of 0 (D=0110, step 17) with the
+# pull-up to VPWR, at tt and 0 V alone (the function bench's trip 12.64
+# kOhm, by bisection: 12.58 fails, 12.70 passes; 0.3 V still passes at 12.0).
+# Q3 then holds the wrong 1 through the hold steps until shifted out.
+damage::pair tile_sim_one_item {
+    group macro_c3_slice gate "slice function bench" kind "one output at one bias point: F3's write of 0, tt, 0 V"
+    limit "PEX = the structural Verilog at every step, zero and deepest bias"
+} {
+    value "F3's D net 10 kOhm from its pin and 12.83 kOhm to VPWR (1.5 % weaker than the trip, 12.64 kOhm)"
+    edit {damage::mc::d3_pullup 12.83k}
+    expect {tile.sim_tt_025C_1v80 {}}
+} {
+    value "F3's D net 10 kOhm from its pin and 12.45 kOhm to VPWR (1.5 % stronger than the trip, 12.64 kOhm)"
+    edit {damage::mc::d3_pullup 12.45k}
+    expect {tile.sim_tt_025C_1v80 {FAIL: \d+ mismatches at tt_025C_1v80 \(bias 0 V Q3 x\d+\): first, Q3 is 1, model 0 at step \d+ \(bias 0 V\)}}
+}
 # ---- the shift bench's comparison count: ten clocks (SPEC.md 6.3) x 4
 # stages x 2 bias points = 80, each measured.  Vectors one clock short are
 # failed before ngspice runs (no simulation in this case).  Its twin is every
