@@ -51,7 +51,9 @@ fresh clone of the lean-model commit, 20:14, 1,167 s for 640 checks, **7,598 CPU
 `ci_cpu_ratio`, goal 0.55x, unmet): CPU / 2 = 63.3 minutes**, an estimate.  Per stage and per
 characterization session: `reports/cost.md` (`make cost-report`); the function benches fell from
 394 to 50 CPU s, characterization from 3,326 to 2,489.  No pinned 2-core run was made this time
-(each takes ~100 minutes here).
+(each takes ~100 minutes here).  The checks that fail alone (port order, ties, single items,
+min/max, dead ngspice, slice and bank DRC pairs) add ~780 CPU s of the total (~6.5 minutes on 2
+cores; damage groups ~600 of it).
 Each stage prints its wall time and writes its CPU time (`build/results/stage-*.time`); the
 CI-time figure is the run's wall time on 2 cores, else its CPU time / 2.
 
