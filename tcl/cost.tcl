@@ -62,7 +62,8 @@ foreach d [lsort [glob -nocomplain -type d $build/char/oxb__*]] {
         set k [kinds $deck]
         set n [tcl::mathop::+ 0 {*}[dict values $k]]
         lappend rows [list $cell $corner $secs $n $k]
-        if {$secs ne ""} {
+        # (cells with no transient, the fills, taps, caps: no session to speak of)
+        if {$secs ne "" && $n > 0} {
             if {[dict exists $k mpw]} { lappend seq $secs } else { lappend comb $secs }
         }
     }
@@ -103,7 +104,7 @@ set mc [median $comb]; set ms [median $seq]
 append o [format "\nMedian session: combinational cells %.1f s (%d cell-corners), sequential cells %.1f s (%d; figure\n" $mc [llength $comb] $ms [llength $seq]]
 append o "`char_flop_median`, goal <= 60 s with 1x1 constraint tables).\n\n"
 # projection: the open issues' cells (SPEC.md 3.2, 3.3), 3x3 tables, corners
-set ncomb [llength [lsort -unique [lmap r $rows {expr {[dict exists [lindex $r 4] mpw] ? [continue] : [lindex $r 0]}}]]]
+set ncomb [llength [lsort -unique [lmap r $rows {expr {[dict exists [lindex $r 4] mpw] || [lindex $r 3] == 0 ? [continue] : [lindex $r 0]}}]]]
 set nseq [llength [lsort -unique [lmap r $rows {expr {[dict exists [lindex $r 4] mpw] ? [lindex $r 0] : [continue]}}]]]
 set share 0.0
 set sn 0
@@ -116,7 +117,7 @@ foreach r $rows {
 set share [expr {$sn ? $share/$sn : 0}]
 set p40 [expr {2*(($ncomb+10)*$mc + ($nseq+4)*$ms)}]
 set p33 [expr {2*(($ncomb+10)*$mc + ($nseq+4)*$ms*(1 + 8*$share))}]
-append o [format "Projection (session seconds, transients' share as measured): today %d combinational and %d sequential cells;\n" $ncomb $nseq]
+append o [format "Projection (session seconds, transients' share as measured): today %d combinational cells with devices and %d sequential;\n" $ncomb $nseq]
 append o [format "with the open issues' cells (10 logic, 4 flops: SPEC.md 3.2, 3.3) at tt and ss, %.0f s; with 3x3 constraint\n" $p40]
 append o [format "tables (the searches are %.0f %% of a flop's transients: nine points each) %.0f s; each further corner adds\n" [expr {100*$share}] $p33]
 append o [format "half of that again (%.0f s).  The plan to stay within 60 minutes on 2 cores is SPEC.md 10.1's.\n" [expr {$p33/2}]]

@@ -47,10 +47,13 @@ Liberty 25) and their damage groups ~150 CPU s; `make retention` (~2.5 CPU h) is
 With the checks that fail alone (port order, ties, single items, min/max, dead ngspice) and
 lean model loading: a fresh clone of 63bbe29 (the checks, whole model sections) on 8 cores,
 2026-12-17 19:34, took 1,576 s for 637 checks, 9,776 CPU s (`tests/cases/cost_baseline.txt`); a
-fresh clone of the lean-model commit, 20:14, 1,167 s for 640 checks, **7,598 CPU s (0.78x; figure
-`ci_cpu_ratio`, goal 0.55x, unmet): CPU / 2 = 63.3 minutes**, an estimate.  Per stage and per
-characterization session: `reports/cost.md` (`make cost-report`); the function benches fell from
-394 to 50 CPU s, characterization from 3,326 to 2,489.  No pinned 2-core run was made this time
+fresh clone of the lean-model commit, 20:14, 1,167 s for 640 checks, 7,598 CPU s (0.78x); a fresh
+clone of 7cfdaa6 (11 more damage cases), 20:52, 1,524 s for 651 checks, **9,857 CPU s (1.01x; figure
+`ci_cpu_ratio`, goal 0.55x, unmet): CPU / 2 = 82.1 minutes**, an estimate.  The same stages cost up
+to 40 % more CPU in the second run (characterization 2,489 -> 3,501 CPU s for the same decks): CPU
+seconds of this machine's hyper-threads move with its load, so one run's ratio is not a measurement
+to 10 %.  Per stage and per characterization session: `reports/cost.md` (`make cost-report`); the
+function benches fell from 394 to 50-57 CPU s (lean model loading).  No pinned 2-core run was made this time
 (each takes ~100 minutes here).  The checks that fail alone (port order, ties, single items,
 min/max, dead ngspice, slice and bank DRC pairs) add ~780 CPU s of the total (~6.5 minutes on 2
 cores; damage groups ~600 of it).

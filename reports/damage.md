@@ -140,11 +140,22 @@ verdict says how many did.
 | shift_one_item_inside | 101101 shift bench | one stage at one clock, one corner, one bias point: F3's write of 0 at clock 1, tt, 0 V | inside | every stage at every clock as written by hand, each corner and bias point | F3's D net 10 kOhm from its pin and 13.4 kOhm to VPWR (1.5 % weaker than the tt 0 V trip, 13.20 kOhm) | tile.shift_tt_025C_1v80 | passes |
 | shift_one_item_past | 101101 shift bench | one stage at one clock, one corner, one bias point: F3's write of 0 at clock 1, tt, 0 V | past | every stage at every clock as written by hand, each corner and bias point | F3's D net 10 kOhm from its pin and 13.0 kOhm to VPWR (1.5 % stronger than the tt 0 V trip, 13.20 kOhm) | tile.shift_tt_025C_1v80 | caught |
 | shift_one_item_ss_inside | 101101 shift bench | the other corner (ss) with the fault that fails tt at 0 V | inside | every stage at every clock as written by hand, each corner and bias point | the 13.0 kOhm pull-up of shift_one_item_past: ss writes 0 at both bias points (its trips 12.37 / 12.00 kOhm) | tile.shift_ss_100C_1v60 | passes |
+| shift_ss_only_inside | 101101 shift bench | one stage at one clock, one corner, one bias point: F3's write of 0 at clock 1, ss, 0 V | inside | every stage at every clock as written by hand, each corner and bias point | F3's D net reached through an nfet (w 0.42, l 2 um, gate on VPWR) and 75.5 kOhm to VPWR (1.3 % weaker than the ss 0 V trip, 74.5 kOhm) | tile.shift_ss_100C_1v60 | passes |
+| shift_ss_only_past | 101101 shift bench | one stage at one clock, one corner, one bias point: F3's write of 0 at clock 1, ss, 0 V | past | every stage at every clock as written by hand, each corner and bias point | F3's D net reached through an nfet (w 0.42, l 2 um, gate on VPWR) and 73.5 kOhm to VPWR (1.3 % stronger than the ss 0 V trip, 74.5 kOhm) | tile.shift_ss_100C_1v60 | caught |
+| shift_ss_only_tt_inside | 101101 shift bench | the other corner (tt) with the fault that fails ss at 0 V | inside | every stage at every clock as written by hand, each corner and bias point | the nfet and 73.5 kOhm pull-up of shift_ss_only_past: tt writes 0 at both bias points (it passes with 50 kOhm) | tile.shift_tt_025C_1v80 | passes |
+| shift_deep_bias_only_inside | 101101 shift bench | one stage at one clock, one corner, one bias point: F3's write of 0 at clock 1, tt, 0.3 V | inside | every stage at every clock as written by hand, each corner and bias point | F3's D net 10 kOhm from its pin and 17.0 kOhm to VPB (1.5 % weaker than the tt 0.3 V trip, 16.75 kOhm) | tile.shift_tt_025C_1v80 | passes |
+| shift_deep_bias_only_past | 101101 shift bench | one stage at one clock, one corner, one bias point: F3's write of 0 at clock 1, tt, 0.3 V | past | every stage at every clock as written by hand, each corner and bias point | F3's D net 10 kOhm from its pin and 16.5 kOhm to VPB (1.5 % stronger than the tt 0.3 V trip, 16.75 kOhm; zero bias, VPB at VDD, trips at 13.2 kOhm) | tile.shift_tt_025C_1v80 | caught |
+| tile_sim_one_item_inside | slice function bench | one output at one bias point: F3's write of 0, tt, 0 V | inside | PEX = the structural Verilog at every step, zero and deepest bias | F3's D net 10 kOhm from its pin and 12.83 kOhm to VPWR (1.5 % weaker than the trip, 12.64 kOhm) | tile.sim_tt_025C_1v80 | passes |
+| tile_sim_one_item_past | slice function bench | one output at one bias point: F3's write of 0, tt, 0 V | past | PEX = the structural Verilog at every step, zero and deepest bias | F3's D net 10 kOhm from its pin and 12.45 kOhm to VPWR (1.5 % stronger than the trip, 12.64 kOhm) | tile.sim_tt_025C_1v80 | caught |
 | shift_count_past | 101101 shift bench | comparison count | past | shift.clocks 10 clocks x 4 stages x 2 bias points = 80 values (SPEC.md 6.3) | the last flush clock removed from tests/cases/oxb_cfg_tile_101101.vec: 9 clocks, 72 values | tile.shift_tt_025C_1v80 | caught |
 | c3_slice_inside | 101101 shift bench | C3: scan and data inputs of one flop swapped, LVS clean | inside | every stage at every clock as written by hand | F0's SI and D0 swapped in the slice's layout, netlist and Verilog alike | tile.lvs | passes |
 | c3_slice_past | 101101 shift bench | C3: scan and data inputs of one flop swapped, LVS clean | past | every stage at every clock as written by hand | F0's SI and D0 swapped in the slice's layout, netlist and Verilog alike | tile.shift_tt_025C_1v80, tile.shift_ss_100C_1v60 | caught |
 | c3_cell_inside | flop function vectors | C3: scan and data inputs swapped inside the flop, LVS clean | inside | PEX = the Verilog model at every step, tt and ss | D and SCD swapped in oxb__sedfxtp_1's layout labels and schematic alike (its model unchanged) | oxb__sedfxtp_1.lvs | passes |
 | c3_cell_past | flop function vectors | C3: scan and data inputs swapped inside the flop, LVS clean | past | PEX = the Verilog model at every step, tt and ss | D and SCD swapped in oxb__sedfxtp_1's layout labels and schematic alike (its model unchanged) | oxb__sedfxtp_1.sim_tt_025C_1v80, oxb__sedfxtp_1.sim_ss_100C_1v60 | caught |
+| tile_drc_m3_space_inside | slice DRC (tile.drc_*) | met3 spacing (met3.2 / m3.2) | inside | 0.30 um | every D pad's left edge fx+6.85 -> fx+6.55: 0.30 from its Q bar's rise (fx+6.25) | tile.drc_magic, tile.drc_mr, tile.drc_feol | passes |
+| tile_drc_m3_space_past | slice DRC (tile.drc_*) | met3 spacing (met3.2 / m3.2) | past | 0.30 um | every D pad's left edge fx+6.85 -> fx+6.545: 0.295 from its Q bar's rise | tile.drc_magic, tile.drc_mr, tile.drc_feol | caught |
+| bank_drc_m4_space_inside | bank DRC (macro.drc_*) | met4 spacing (met4.2 / m4.2) | inside | 0.30 um | the VGND column's right edge 0.80 -> 1.10: 0.30 from the VPWR column (1.40) | macro.drc_magic, macro.drc_mr, macro.drc_feol | passes |
+| bank_drc_m4_space_past | bank DRC (macro.drc_*) | met4 spacing (met4.2 / m4.2) | past | 0.30 um | the VGND column's right edge 0.80 -> 1.105: 0.295 from the VPWR column | macro.drc_magic, macro.drc_mr, macro.drc_feol | caught |
 | macro_func_we_inside | bank function (macro.func) | one slice on another word's enable | inside | the bench's reference at every check | A5's and B5's instances written in the other order (the same connections) | macro.func | passes |
 | macro_func_we_past | bank function (macro.func) | one slice on another word's enable | past | the bench's reference at every check | B5's WE pin on WE[5] instead of WE[4] | macro.func | caught |
 | macro_lef_pin_in_inside | bank LEF pins (macro.lef_pins) | pin SI on its shape | inside | pin on its labelled shape, to 1 nm | pin SI's top edge one grid step in (10.285 -> 10.280): still on its shape, its label inside (a met4 pin may cover less than its shape; li1/met1 may not) | macro.lef_pins | passes |
