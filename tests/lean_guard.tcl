@@ -17,12 +17,12 @@
 lassign $argv root build work
 set root [file normalize $root]
 source $root/char/corners.tcl
+source $root/char/cellinfo.tcl
 source $root/char/spice.tcl
 source $root/char/ngrun.tcl
 set tol [spec::value lean.rel_tol]
 file mkdir $work
 
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 
 # the deck with the kit's whole section in place of its model lines: every
@@ -81,7 +81,7 @@ proc sample_deck {text pats} {
 # the printed values of an ngspice log: a list of {name value}
 proc values {log} {
     set out {}
-    foreach l [split [slurp $log] \n] {
+    foreach l [split [oxb::slurp $log] \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.()\[\]]*)\s*=\s*(-?[0-9][0-9.eE+-]*)\s*$} $l -> n v] && [string is double -strict $v]} {
             lappend out [list [string tolower $n] $v]
         }
@@ -118,7 +118,7 @@ foreach corner {tt_025C_1v80 ss_100C_1v60} {
             set log [file rootname $deck].log
             if {![file exists $deck] || ![file exists $log]} { error "no $deck or its log (the bench did not run)" }
             set tag [string map {" " _} $what]_$corner
-            spit $work/$tag.full.spice [full_deck [slurp $deck] $corner]
+            spit $work/$tag.full.spice [full_deck [oxb::slurp $deck] $corner]
             set r [compare $w [values $log] [run_deck $work/$tag.full.spice $work/$tag.full.log]]
             if {$r ne ""} { lappend fails $r } else { incr n [llength [values $log]] }
         } e]} { lappend fails "$w: $e" }
@@ -128,7 +128,7 @@ foreach corner {tt_025C_1v80 ss_100C_1v60} {
     if {[catch {
         set deck $build/char/oxb__sdfxtp_1/char_$corner.spice
         if {![file exists $deck]} { error "no $deck (the characterization did not run)" }
-        set s [sample_deck [slurp $deck] {{while k <} {print lk_}}]
+        set s [sample_deck [oxb::slurp $deck] {{while k <} {print lk_}}]
         spit $work/flop_$corner.lean.spice $s
         spit $work/flop_$corner.full.spice [full_deck $s $corner]
         set lv [run_deck $work/flop_$corner.lean.spice $work/flop_$corner.lean.log]
