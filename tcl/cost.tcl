@@ -14,7 +14,9 @@
 # the value it prints (c_: setup/hold/recovery/removal, mpw_: pulse widths).
 # Timepoints are not counted (ngspice prints none in batch).  The baseline
 # file, when given, holds `stage <name> <cpu s>` lines of another run (the
-# commit an optimisation started from) for the before/after table.
+# commit an optimisation started from) for the before/after table.  The
+# section "## Runs" at the end of an existing report (whole runs: commit,
+# date, machine, cores, wall and CPU, written by hand) is kept as it is.
 lassign $argv root build out base
 set root [file normalize $root]
 source $root/tcl/spec.tcl
@@ -121,6 +123,9 @@ append o [format "Projection (session seconds, transients' share as measured): t
 append o [format "with the open issues' cells (10 logic, 4 flops: SPEC.md 3.2, 3.3) at tt and ss, %.0f s; with 3x3 constraint\n" $p40]
 append o [format "tables (the searches are %.0f %% of a flop's transients: nine points each) %.0f s; each further corner adds\n" [expr {100*$share}] $p33]
 append o [format "half of that again (%.0f s).  The plan to stay within 60 minutes on 2 cores is SPEC.md 10.1's.\n" [expr {$p33/2}]]
+# the history of whole runs (the section "## Runs" of the report, written by
+# hand after each measured run) is carried over from the report as it was
+if {[file exists $out] && [regexp {\n(## Runs\n.*)$} [slurp $out] -> runs]} { append o "\n$runs" }
 set h [open $out.tmp w]; puts -nonewline $h $o; close $h
 file rename -force $out.tmp $out
 puts [format "PASS cost report: %d stages, %.0f CPU s; %d cell-corners characterized (medians %.1f / %.1f s)" [llength $stages] $total [llength $rows] $mc $ms]

@@ -218,8 +218,9 @@ proc fig::nproc {} {
     return $n
 }
 # a measurement on 2 cores returns {value unit text}; anywhere else the CPU
-# time / 2 is an estimate (a lower bound of the 2-core wall time): {value
-# unit text estimate}, listed whatever its value
+# time / 2 is an estimate, no bound either way (CPU seconds of a run on 8
+# cores here are about twice those of the same run pinned to 2): {value unit
+# text estimate}, listed whatever its value
 proc fig::i_ci_time {row} { return {} }
 proc fig::m_ci_time {row} {
     set n [fig::nproc]
@@ -237,14 +238,16 @@ proc fig::m_ci_time {row} {
         return [list [expr {$w/60.0}] min "wall time on 2 cores, sum of [llength $t] stages' wall (OXB_CI_START unset; stage times of $when)"]
     }
     set c 0.0; foreach x $t { set c [expr {$c + [lindex $x 1] + [lindex $x 2]}] }
-    return [list [expr {$c/2.0/60.0}] min [format "estimate: CPU time / 2 (%d cores here), a lower bound of the 2-core wall time: %.0f CPU s of %d stages; stage times of %s" $n $c [llength $t] $when] estimate]
+    return [list [expr {$c/2.0/60.0}] min [format "estimate: CPU time / 2 (%d cores here; no bound of the 2-core wall time: CPU seconds move with the core count and the load): %.0f CPU s of %d stages; stage times of %s" $n $c [llength $t] $when] estimate]
 }
 
 # `make test`'s CPU against the baseline run of tests/cases/cost_baseline.txt
 # (`stage <name> <cpu s>` lines, its commit, date and cores in `#` lines):
-# the sum of user + sys of this run's stages over the baseline's; an
-# estimate where this machine's core count is not the baseline's (CPU
-# seconds of hyper-threads under load are not those of an idle core)
+# the sum of user + sys of this run's stages over the baseline's, measured
+# only between two runs on 2 cores (SPEC.md 10.1: the budget's core count);
+# anything else is an estimate: CPU seconds of a run on 8 cores here are
+# about twice those of the same run pinned to 2 and move up to 40 % with the
+# machine's load, so runs on more cores, or on another count, do not compare
 proc fig::i_ci_cpu_ratio {row} { return {} }
 proc fig::m_ci_cpu_ratio {row} {
     if {$::stages eq "-"} { fig::miss "not measured by this run: `make test` (.ci/run) measures it" }
@@ -260,6 +263,7 @@ proc fig::m_ci_cpu_ratio {row} {
     set n [fig::nproc]
     set txt [format "%.0f CPU s of %d stages / %.0f of the baseline (tests/cases/cost_baseline.txt, %s cores; here %d)" $c [llength $t] $base $bn $n]
     if {$bn ne $n} { return [list [expr {$c/$base}] x "$txt; estimate: another core count" estimate] }
+    if {$n != 2} { return [list [expr {$c/$base}] x "$txt; estimate: only runs on 2 cores compare" estimate] }
     return [list [expr {$c/$base}] x $txt]
 }
 # the characterization session of each flop and corner (char/liberty_seq.tcl
@@ -293,7 +297,7 @@ proc fig::m_damage_time {row} {
     if {![regexp {^wall (\S+) user (\S+) sys (\S+)$} $l -> w u s]} { fig::miss "unparsable [fig::rel $f]: '$l'" }
     foreach x [list $w $u $s] { fig::num $x "seconds" $f }
     if {$n == 2} { return [list [expr {$w/60.0}] min "stage damage, wall time on 2 cores"] }
-    return [list [expr {($u+$s)/2.0/60.0}] min [format "stage damage, estimate: CPU time / 2 (%d cores here), a lower bound of the 2-core wall time: %.0f CPU s" $n [expr {$u+$s}]] estimate]
+    return [list [expr {($u+$s)/2.0/60.0}] min [format "stage damage, estimate: CPU time / 2 (%d cores here; no bound of the 2-core wall time: CPU seconds move with the core count and the load): %.0f CPU s" $n [expr {$u+$s}]] estimate]
 }
 
 # figures whose bench is not built yet (SPEC.md 8.5, 8.8): "not built" until

@@ -178,6 +178,9 @@ printf '# cores 2\nstage all 1636.4\n' >"$repo/tests/cases/cost_baseline.txt"
 edge "CPU ratio 0.54999x vs <= 0.55" ci_cpu_ratio met
 printf '# cores 4\nstage all 9000\n' >"$repo/tests/cases/cost_baseline.txt"
 run; row ci_cpu_ratio | grep -q 'estimate: another core count' && ok "(e) CPU ratio against a baseline of another core count: estimate" || { BAD "(e) CPU ratio, another core count: not an estimate"; row ci_cpu_ratio; }
+# one core here and in the baseline: the same count, but only 2-core runs compare
+printf '# cores 1\nstage all 1636.4\n' >"$repo/tests/cases/cost_baseline.txt"
+cpus=0 run; row ci_cpu_ratio | grep -q 'estimate: only runs on 2 cores compare' && ok "(e) CPU ratio of two 1-core runs: estimate" || { BAD "(e) CPU ratio of two 1-core runs: not an estimate"; row ci_cpu_ratio; }
 allmet; logs=$(echo "$inputs" | grep '/liberty_.*\.log$')
 for f in $logs; do printf 'ngspice: 60.01 s\n' >"$f"; done
 edge "flop sessions 60.01 s vs <= 60" char_flop_median unmet
@@ -217,7 +220,7 @@ worst "drive delay: first 0.9995x, last cell 0.99975x" drive_delay met ""
 # damage stage: an estimate on one core (CPU / 2: 721 CPU s = 6.008 min, 719
 # = 5.992 min), listed either way; its wall time on 2 cores
 est() { # what id: the row says estimate, its verdict says estimate, the list holds it
-  run; if row "$2" | grep -q 'estimate: CPU time / 2 (1 cores here)' && row "$2" | grep -q '| estimate (' \
+  run; if row "$2" | grep -q 'estimate: CPU time / 2 (1 cores here; no bound' && row "$2" | grep -q '| estimate (' \
        && grep -q "^| .*estimate |\$" "$s/out.txt"; then ok "(g) $1: estimate, listed"; else BAD "(g) $1: not an estimate in the list"; row "$2"; cat "$s/out.txt"; fi
 }
 cpus=0

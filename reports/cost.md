@@ -85,3 +85,23 @@ Projection (session seconds, transients' share as measured): today 8 combination
 with the open issues' cells (10 logic, 4 flops: SPEC.md 3.2, 3.3) at tt and ss, 5480 s; with 3x3 constraint
 tables (the searches are 43 % of a flop's transients: nine points each) 21205 s; each further corner adds
 half of that again (10603 s).  The plan to stay within 60 minutes on 2 cores is SPEC.md 10.1's.
+
+## Runs
+
+Whole runs of `make test` from a fresh clone (empty `HOME`), newest last; written by hand after
+each run and kept by `make cost-report`.  CPU = user + sys of every stage.  CPU seconds on this
+machine move with the core count and the load: a run on 8 cores spends about twice the CPU
+seconds of the same run pinned to 2, and the same decks cost up to 40 % more from one 8-core run
+to the next (characterization 2,489 -> 3,501 CPU s).  CPU / 2 of a run on more cores is therefore
+an estimate of the 2-core time, no bound either way; only runs on equal core counts compare.
+
+| commit / what | date (UTC) | cores | wall | CPU s | checks | note |
+|---|---|---|---|---|---|---|
+| before the body-bias gates | 2026-12-17 | 2 (pinned, idle) | 47.1 min | 4,364 (8 cores, idle) | 458 passed | 65.6 min on 2 pinned cores of a loaded machine |
+| body-bias gates, spec, block timing | 2026-12-17 | 6 (`taskset -c 2-7`) | 26.3 min | 8,003 | 510 passed | a 2-core clone beside it: 44.4 min for its first eight stages (views 27.7, drc 9.2), ~70 min projected; per stage: env 58, layout 32, drc 1,078, lvs 42, sim 459, views 3,269, pnr 86, macro 144, checks 748, damage 1,530, figures 557; the body-bias gates ~460 CPU s in checks and ~420 in damage |
+| sleep mode (SPEC.md 8.7, 8.8) | 2026-12-17 16:13 | 8 | 1,474 s | 8,810 | 557 | sleep checks ~700 CPU s, their damage groups ~150; `make retention` (~2.5 CPU h) is outside `make test` |
+| 63bbe29 (baseline of `ci_cpu_ratio`) | 2026-12-17 19:34 | 8 | 1,576 s | 9,776 | 635 passed, 2 failed | `tests/cases/cost_baseline.txt`; whole model sections |
+| lean model loading | 2026-12-17 20:14 | 8 | 1,167 s | 7,598 | 640 | function benches 394 -> 50-57 CPU s |
+| 7cfdaa6 (11 more damage cases) | 2026-12-17 20:52 | 8 | 1,524 s | 9,857 | 651 passed | the checks that fail alone add ~780 CPU s (damage ~600) |
+| 42659b4 | 2026-12-17 evening | 8 | 1,380 s | 8,992 | 651 passed | |
+| cc1d828 | 2026-12-17 | 2 (pinned, quiet machine) | 2,730 s | 5,236 | 651 passed | a review run, its numbers as reported with it (not re-run in this tree); 7cfdaa6, the same checks, spent 9,857 CPU s on 8 cores |
