@@ -218,8 +218,8 @@ proc fig::nproc {} {
     return $n
 }
 # a measurement on 2 cores returns {value unit text}; anywhere else the CPU
-# time / 2 is an estimate, no bound either way (CPU seconds of a run on 8
-# cores here are about twice those of the same run pinned to 2): {value unit
+# time / 2 is an estimate, no bound either way (CPU seconds here move with
+# the core count and the load: reports/cost.md, runs): {value unit
 # text estimate}, listed whatever its value
 proc fig::i_ci_time {row} { return {} }
 proc fig::m_ci_time {row} {
@@ -245,9 +245,9 @@ proc fig::m_ci_time {row} {
 # (`stage <name> <cpu s>` lines, its commit, date and cores in `#` lines):
 # the sum of user + sys of this run's stages over the baseline's, measured
 # only between two runs on 2 cores (SPEC.md 10.1: the budget's core count);
-# anything else is an estimate: CPU seconds of a run on 8 cores here are
-# about twice those of the same run pinned to 2 and move up to 40 % with the
-# machine's load, so runs on more cores, or on another count, do not compare
+# anything else is an estimate: CPU seconds of runs on 8 cores here move by
+# up to 2x with the machine's load, so runs on more cores, or on another
+# count, do not compare
 proc fig::i_ci_cpu_ratio {row} { return {} }
 proc fig::m_ci_cpu_ratio {row} {
     if {$::stages eq "-"} { fig::miss "not measured by this run: `make test` (.ci/run) measures it" }

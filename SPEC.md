@@ -449,7 +449,7 @@ Each figure is measured by `make test` as `FIGURES.md` states; one not measured 
 10.1 `.ci/run` installs what it uses, passes with an empty `HOME`, runs `make test` and prints
 `N passed, N failed` and the unmet list (10.2).  Its time on 2 cores is a figure; measured on more
 cores it is an estimate (CPU time / 2) and says so: no bound either way, since CPU seconds
-of a run on 8 cores here are about twice those of the same run pinned to 2.  Where the CPU goes:
+here move with the core count and the load (`reports/cost.md`, runs).  Where the CPU goes:
 `reports/cost.md` (`make cost-report`: CPU per stage beside the baseline run of
 `tests/cases/cost_baseline.txt`, the characterization's sessions and transients per cell, corner
 and kind, the projection for the cells of 3.2 and 3.3).  The plan to stay within 60 minutes on 2

@@ -90,9 +90,9 @@ half of that again (10603 s).  The plan to stay within 60 minutes on 2 cores is 
 
 Whole runs of `make test` from a fresh clone (empty `HOME`), newest last; written by hand after
 each run and kept by `make cost-report`.  CPU = user + sys of every stage.  CPU seconds on this
-machine move with the core count and the load: a run on 8 cores spends about twice the CPU
-seconds of the same run pinned to 2, and the same decks cost up to 40 % more from one 8-core run
-to the next (characterization 2,489 -> 3,501 CPU s).  CPU / 2 of a run on more cores is therefore
+machine move with the core count and the load: on 8 cores the same checks spent 5,550 CPU s on a
+quiet machine and 9,857 on a loaded one, and the same decks cost up to 40 % more from one 8-core
+run to the next (characterization 2,489 -> 3,501 CPU s).  CPU / 2 of a run on more cores is therefore
 an estimate of the 2-core time, no bound either way; only runs on equal core counts compare.
 
 | commit / what | date (UTC) | cores | wall | CPU s | checks | note |
@@ -105,3 +105,4 @@ an estimate of the 2-core time, no bound either way; only runs on equal core cou
 | 7cfdaa6 (11 more damage cases) | 2026-12-17 20:52 | 8 | 1,524 s | 9,857 | 651 passed | the checks that fail alone add ~780 CPU s (damage ~600) |
 | 42659b4 | 2026-12-17 evening | 8 | 1,380 s | 8,992 | 651 passed | |
 | cc1d828 | 2026-12-17 | 2 (pinned, quiet machine) | 2,730 s | 5,236 | 651 passed | a review run, its numbers as reported with it (not re-run in this tree); 7cfdaa6, the same checks, spent 9,857 CPU s on 8 cores |
+| cc1d828 (with 2625ee7's figure texts: the same checks) | 2026-12-17 23:22 | 8 (quiet machine) | 917 s | 5,550 | 651 passed | in the work tree, empty `HOME`, `bash .ci/run`; ci_time estimate 46.2 min, damage 1,406 CPU s |
