@@ -12,15 +12,15 @@ $(R)/wells_unit.res: tests/wells_unit.tcl bias/wells.tcl
 	$(call verdict,TMPDIR=$(B)/bias tclsh tests/wells_unit.tcl >$(B)/bias/wells_unit.log 2>&1,well diode geometry (bias/wells.tcl) on hand-made layouts,$$(grep -m2 '^BAD' $(B)/bias/wells_unit.log | tr '\n' ' ') (build/bias/wells_unit.log))
 
 # what the kit's models leave out, read from the files the benches load
-# (SPEC.md 4.5, tests/kit_models.tcl; ~1 CPU s): nfet_01v8 agidl = 0 in
-# every bin of every section used, pfet_01v8_hvt agidl != 0 somewhere, the
-# well diodes ps2dn/pw2dn/ps2nw N = 1.0791 and no NS.  Its self-test (~20 CPU
-# s): the kit as installed passes, PDK=nokit fails, and copies of kit files
-# with one planted fault each (tests/cases/kit_models/edits.tcl) fail by the
-# finding named, their inside twins pass.
-KIT_MODEL_FILES := $(SPICE_LIB) $(TECH)/libs.tech/combined/continuous/models_fet.spice \
-                   $(TECH)/libs.tech/combined/continuous/models_diodes.spice \
-                   $(TECH)/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice
+# (SPEC.md 4.5, tests/kit_models.tcl; ~1 CPU s): nfet_01v8 (and the kit
+# cells' special_nfet_01v8) agidl = 0 in every bin of every section used,
+# pfet_01v8_hvt agidl != 0 somewhere, the well diodes ps2dn/pw2dn/ps2nw
+# N = 1.0791 and no NS.  Its self-test (~15 CPU s): the kit as installed
+# passes, PDK=nokit fails, and copies of kit files with one planted fault
+# each (tests/cases/kit_models/edits.tcl) fail by the finding named, their
+# inside twins pass.  Prerequisites: every kit file the check reads (the
+# files each section includes, the kit's ps2nw card).
+KIT_MODEL_FILES := $(shell tclsh tests/kit_models.tcl files $(ROOT))
 BIAS_CHECKS += kit_models kit_models_selftest
 $(R)/kit_models.res: tests/kit_models.tcl $(KIT_MODEL_FILES) $(SPEC_SRC)
 	@mkdir -p $(B)/bias

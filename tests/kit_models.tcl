@@ -1,10 +1,11 @@
 # kit_models.tcl -- what the kit's models leave out, kept true (SPEC.md 4.5):
 # read from the model files the benches load, never from a note.
 #
-#   1. sky130_fd_pr__nfet_01v8 has agidl = 0 (and no binned lagidl, wagidl,
-#      pagidl, nor agisl) in every bin, in every model section the benches
-#      use: the sections of the corners of SPEC.md 4.1, 4.3, 4.4 and their
-#      _mm twins (retention, 8.7).  nfet GIDL is absent.
+#   1. sky130_fd_pr__nfet_01v8 (and the special_nfet_01v8 of the kit cells'
+#      own SPICE) has agidl = 0 (and no binned lagidl, wagidl, pagidl, nor
+#      agisl) in every bin, in every model section the benches use: the
+#      sections of the corners of SPEC.md 4.1, 4.3, 4.4 and their _mm twins
+#      (retention, 8.7).  nfet GIDL is absent.
 #   2. sky130_fd_pr__pfet_01v8_hvt has agidl != 0 in some bin of each of those
 #      sections (pfet GIDL is modelled).
 #   3. The well diodes the benches add (bias/wells.tcl: the sections'
@@ -19,6 +20,9 @@
 #       <out> gets one line per finding; the last line printed is PASS or
 #       FAIL.  -subst reads <copy> wherever the kit's <kit file> is loaded
 #       (the self-test's planted copies).  Exit 1 on FAIL.
+#   tclsh tests/kit_models.tcl files <root>
+#       every kit file the check reads, one a line (its make rule's
+#       prerequisites)
 #   tclsh tests/kit_models.tcl selftest <root> <work>
 #       the check on the kit as installed (must pass), on a kit that is not
 #       there, and on copies of kit files with one planted fault each
@@ -32,7 +36,9 @@ namespace eval km {
     variable fails {}
     # the emission coefficient SPEC.md 4.5 states for the three well diodes
     variable n_stated 1.0791
-    variable nfet sky130_fd_pr__nfet_01v8
+    # ours and the kit cells' extracted layouts use nfet_01v8, the kit
+    # cells' own SPICE also special_nfet_01v8
+    variable nfets {sky130_fd_pr__nfet_01v8 sky130_fd_pr__special_nfet_01v8}
     variable pfet sky130_fd_pr__pfet_01v8_hvt
     variable diodes {sky130_fd_pr__model__parasitic__diode_ps2dn sky130_fd_pr__model__parasitic__diode_pw2dn}
     variable ps2nw sky130_fd_pr__model__parasitic__diode_ps2nw
@@ -210,23 +216,25 @@ proc km::param {f c k {default ""}} {
 
 # ---------------------------------------------------------------- check
 proc km::check_section {lib sec} {
-    variable nfet; variable pfet; variable diodes; variable n_stated
+    variable nfets; variable pfet; variable diodes; variable n_stated
     set files [km::section_files $lib $sec]
     # nfet: every GIDL/GISL amplitude, binned or not, is 0
-    lassign [km::bins $files $nfet nmos] f bins
-    set bad {}
-    foreach c $bins {
-        set a [km::param $f $c agidl]
-        if {$a != 0} { lappend bad "[km::at $f $c]: agidl = $a" }
-        foreach k {lagidl wagidl pagidl agisl lagisl wagisl pagisl} {
-            set v [km::param $f $c $k 0]
-            if {$v != 0} { lappend bad "[km::at $f $c]: $k = $v" }
+    foreach nfet $nfets {
+        lassign [km::bins $files $nfet nmos] f bins
+        set bad {}
+        foreach c $bins {
+            set a [km::param $f $c agidl]
+            if {$a != 0} { lappend bad "[km::at $f $c]: agidl = $a" }
+            foreach k {lagidl wagidl pagidl agisl lagisl wagisl pagisl} {
+                set v [km::param $f $c $k 0]
+                if {$v != 0} { lappend bad "[km::at $f $c]: $k = $v" }
+            }
         }
-    }
-    if {[llength $bad]} {
-        km::fail "section $sec: $nfet has GIDL in [llength $bad] of [llength $bins] bins: [join $bad {; }]"
-    } else {
-        km::say "ok section $sec: $nfet, [llength $bins] bins ([km::rel $f]), agidl = 0 in every one, no lagidl/wagidl/pagidl/agisl"
+        if {[llength $bad]} {
+            km::fail "section $sec: $nfet has GIDL in [llength $bad] of [llength $bins] bins: [join $bad {; }]"
+        } else {
+            km::say "ok section $sec: $nfet, [llength $bins] bins ([km::rel $f]), agidl = 0 in every one, no lagidl/wagidl/pagidl/agisl"
+        }
     }
     # pfet_01v8_hvt: agidl given, a number, not 0 somewhere
     lassign [km::bins $files $pfet pmos] f bins
@@ -294,7 +302,7 @@ proc km::check_main {root out} {
         puts "FAIL the kit's models: [llength $fails] findings (SPEC.md 4.5); first: [lindex $fails 0]"
         return 1
     }
-    puts "PASS the kit's models (SPEC.md 4.5), sections [join $secs {, }]: nfet_01v8 agidl = 0 in every bin, pfet_01v8_hvt agidl != 0, the well diodes ps2dn/pw2dn/ps2nw N = $::km::n_stated and no NS"
+    puts "PASS the kit's models (SPEC.md 4.5), sections [join $secs {, }]: nfet_01v8 and special_nfet_01v8 agidl = 0 in every bin, pfet_01v8_hvt agidl != 0, the well diodes ps2dn/pw2dn/ps2nw N = $::km::n_stated and no NS"
     return 0
 }
 
@@ -424,6 +432,23 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 dict set km::subst [file normalize $k] [file normalize $c]
             }
             exit [km::check_main [file normalize $root] $out]
+        }
+        files {
+            # every kit file the check reads (its make rule's prerequisites);
+            # nothing when the kit is not there (the check then fails)
+            set root [file normalize [lindex $argv 1]]
+            set kit [file join $::env(PDK_ROOT) $::env(PDK)]
+            set fs {}
+            catch {
+                foreach sec [km::sections $root] {
+                    foreach f [km::section_files $kit/libs.tech/combined/sky130.lib.spice $sec] { if {$f ni $fs} { lappend fs $f } }
+                }
+            }
+            set nf [file normalize $kit/libs.tech/ngspice/parasitics/$km::ps2nw.model.spice]
+            if {[file exists $nf]} { lappend fs $nf }
+            if {[llength $fs]} { lappend fs [file normalize $kit/libs.tech/combined/sky130.lib.spice] }
+            puts [join $fs \n]
+            exit 0
         }
         selftest {
             lassign [lrange $argv 1 2] root work

@@ -23,6 +23,8 @@ return [list \
         {could not be read: nshort_model\.5 \([^)]*\) gives no agidl} \
     nfet_agidl_expr    past   $fet {set nshort_model.5 agidl {{0*1}}} \
         {could not be read: nshort_model\.5 \([^)]*\): agidl = \{0\*1\} is not a plain number} \
+    special_agidl_past past   libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__ss.pm3.spice {set sky130_fd_pr__special_nfet_01v8__model.1 agidl 1e-30} \
+        {section ss: sky130_fd_pr__special_nfet_01v8 has GIDL in 1 of 2 bins: sky130_fd_pr__special_nfet_01v8__model\.1 \([^)]*\): agidl = 1e-30$} \
     fet_cut            past   $fet {cut {.model nshort_model.40 nmos}} \
         {could not be read: libs\.tech/combined/continuous/models_fet\.spice: \.subckt sky130_fd_pr__nfet_01v8 has no \.ends} \
     diodes_missing     past   $dio missing \
