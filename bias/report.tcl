@@ -141,6 +141,15 @@ append o "dnwell, sized as a cell in an array).  Clock-to-Q: CLK 50 % to Q 50 %,
 append o "[spec::value sweep.slew] ns; energy per cycle at [spec::value sweep.clock] MHz, D toggling [spec::value sweep.activity] per clock;\n"
 append o "power-delay product PDP = (energy x clock + standby) x mean clock-to-Q.  Ours: Magic PEX (R and C);\n"
 append o "kit: its own layout extracted by the same flow (kit PEX) and its SPICE (no junction areas: low when hot).\n\n"
+# what the kit's models leave out (SPEC.md 4.5, check kit_models)
+append o "What the kit's models leave out (SPEC.md 4.5, check `kit_models`): `sky130_fd_pr__nfet_01v8` has `agidl = 0` in every bin\n"
+append o "of every section, `pfet_01v8_hvt` does not.  nfet GIDL, which grows with the drain-to-body voltage that a lower VNB\n"
+append o "raises, is absent, so every fall of VPWR leakage or standby with reverse offset that comes from our nfets' bodies (and\n"
+append o "the lowest point of the (VNB, VPB) search where VNB is below 0) is an upper bound of what reverse bias saves; the rise\n"
+append o "of the VPB current with offset (pfet GIDL) is modelled.  The kit cells use the same models.  The well diodes' edge\n"
+append o "current is scaled with temperature by NS = 1 (the kit's cards give N = 1.0791 and no NS); our cells sit here as in an\n"
+append o "array, with no dnwell edge and only their pwell's edges counted, which NS scales too; reports/sleep.md gives the\n"
+append o "bank's wells both ways (NS = 1 and NS = N).\n\n"
 set kits {sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1}
 foreach k $corners {
     set L [dict get $leak $k]; set D [dict get $tran $k]

@@ -122,6 +122,25 @@ and ss 100 C (value as in 4.1; the mismatch section is the model section's `_mm`
 |---|---|---|
 | `scorner.ff_025C_1v95` | fast, 25 C, 1.95 V: the fast corner of retention (25 C: at -40 C the leakage currents sit below the solver's resolution) | = ff,25,1.95 - |
 
+4.5 What the kit's models leave out, where results depend on it (check `kit_models`,
+`tests/kit_models.tcl`: read from the model files the benches load, every section of 4.1, 4.3 and
+4.4 and its `_mm` twin; check `kit_models_selftest`: it fails on a kit that is not there and on a
+copy of a kit file with one bin or card changed).
+- `sky130_fd_pr__nfet_01v8` has `agidl = 0` in every bin (48 in the combined library, the same
+  file in every section; no binned `lagidl`, `wagidl`, `pagidl`, no `agisl`): nfet GIDL is absent.
+  `pfet_01v8_hvt` has `agidl != 0`: pfet GIDL is modelled.  GIDL grows with the drain-to-body
+  voltage that reverse bias on VNB raises, so every simulated benefit of reverse bias on the nfets
+  is an upper bound: the VPWR leakage gate of 8.6, the offset sweep and the (VNB, VPB) search of
+  8.5 (`reports/bias.md`), the sleep bias of 8.8 where VNB is below 0 (`reports/sleep.md`).  The
+  kit flops simulated beside ours use the same models and lack it too (their own SPICE also
+  `special_nfet_01v8`, whose bins have `agidl = 0` as well).
+- The well diodes (`sky130_fd_pr__model__parasitic__diode_ps2dn` and `..._pw2dn` of the
+  combined library, the kit's `..._diode_ps2nw`) give `N = 1.0791` and no `NS`: ngspice scales
+  their edge (sidewall) saturation current with temperature by its default `NS = 1`, their area
+  current by `N`.  With `NS = N` the dnwell's edge current at 100 C is about half (the ratio is
+  measured in `reports/sleep.md`).  The figures use the cards as ngspice reads them (`NS = 1`);
+  8.8 reports the bank's wells both ways.
+
 ## 5. Cell sign-off gates
 
 A cell is done when all of these pass in `make test`, from source.
@@ -391,6 +410,10 @@ kit's model of that junction, `sky130_fd_pr__model__parasitic__diode_ps2nw` of i
 library), at nominal and at their sleep point; the energy to enter and leave sleep and the
 break-even time; the macro's wells apart (dnwell area, dnwell edge, pwell), the slices'
 body-terminal share, and the bound the wells alone set (wells / the kit's whole sleep power).
+The wells also with `NS = N` (4.5) at the same sleep points, the kit's nwell diode likewise, and
+the greatest ours / kit sleep ratio that gives: the figures use the cards as ngspice reads them
+(`NS = 1`: the kit's models as given, and the larger dnwell edge current when hot); `NS = N` is
+the sensitivity.
 The entry/exit sequence (checks `sleep_seq_<corner>`, tt and ss in `make test`): on the
 extracted slice with well diodes, Q = 0 and 1 in every bit, clock stopped low, inputs to their
 isolation levels, VPWR ramped to VPWR_sleep, then the bodies to the sleep bias, held, the bodies
