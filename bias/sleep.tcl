@@ -9,7 +9,9 @@
 # their mean), the service row's cells that hold devices (clkbuf_16, buf_8,
 # decap_8, decap_4; counts from macro/oxb_cfg8x8.spice) and the macro's two
 # well diodes sized from its drawn dnwell and pwell, every edge counted
-# (bias/wells.tcl, mode alone; the slices' own diodes are not added again).
+# (bias/wells.tcl, mode alone; the slices' own diodes are not added again),
+# and the same wells with NS = N beside them (oxb::sleep::nsn_lines: the
+# kit's cards give no NS; SPEC.md 4.5).
 # The kit's bank: 64 sdfxtp_1 (their layout extracted by the same flow) with
 # their nwell-to-substrate junction, sized from the kit layout's nwell inside
 # its abutment box, by the kit's own model of that junction,
@@ -79,7 +81,7 @@ proc oxb::sleep::kit_nwell {cell} {
 # subcircuit takes them) from the substrate vsub to a sense source on vpb,
 # Vw<tag>_dn (oxb::wells::sources reads it).  The D card here, not an X: the
 # kit gives ps2nw as a .model only.
-proc oxb::sleep::ps2nw_lines {corner tag geom vsub vpb} {
+proc oxb::sleep::ps2nw_lines {corner tag geom vsub vpb {nsn 0}} {
     set ng $::env(PDK_ROOT)/$::env(PDK)/libs.tech/ngspice
     set lib [dict get [oxb::corner $corner] lib]
     set mf $ng/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice
@@ -92,10 +94,57 @@ proc oxb::sleep::ps2nw_lines {corner tag geom vsub vpb} {
         if {![regexp -line "^\\+\\s*$n\\s*=\\s*(\\S+)" $t -> v]} { error "$cf gives no $n" }
         append s ".param $n = $v\n"
     }
-    append s ".include $mf\n"
+    set model sky130_fd_pr__model__parasitic__diode_ps2nw
+    if {$nsn} {
+        # its NS = N twin, oxb_nsn_ps2nw (oxb::sleep::nsn_card)
+        set h [open $mf]; set t [read $h]; close $h
+        if {[regsub -line "^(\\.model\\s+)${model}(\\s)" $t {\1oxb_nsn_ps2nw\2} t] != 1} { error "$mf: no .model $model line" }
+        append s [oxb::sleep::nsn_card $t "$model ($mf)"] \n
+        set model oxb_nsn_ps2nw
+    } else {
+        append s ".include $mf\n"
+    }
     dict with geom {}
     append s "Vw${tag}_dn $vpb w${tag}_dn 0\n"
-    append s [format "D%s_ps2nw %s w%s_dn sky130_fd_pr__model__parasitic__diode_ps2nw area=%.6g pj=%.6g\n" $tag $vsub $tag $dnw_area $dnw_perim]
+    append s [format "D%s_ps2nw %s w%s_dn %s area=%.6g pj=%.6g\n" $tag $vsub $tag $model $dnw_area $dnw_perim]
+    return $s
+}
+# The well diodes' sidewall current both ways (SPEC.md 4.5).  The kit's
+# cards (ps2dn, pw2dn, ps2nw) give N = 1.0791 and no NS: ngspice then scales
+# their sidewall saturation current with temperature by NS = 1, its default,
+# and their area current by N (check kit_models).  The figures use the cards
+# as given; beside them the report gives the wells with NS = N, read here
+# from the same cards at run time, each with a line "+ ns = <its n>" after
+# its n and a name of its own: oxb_nsn_ps2dn and oxb_nsn_pw2dn (subcircuits
+# taking area and perim, as the kit's) and the model oxb_nsn_ps2nw.
+proc oxb::sleep::nsn_card {text what} {
+    if {[regexp -line -nocase {^\+\s*ns\s*=} $text]} { error "$what gives NS already: no NS = N twin to make" }
+    if {[regexp -all -line -nocase {^\+\s*n\s*=\s*(\S+)} $text] != 1} { error "$what: not one n line" }
+    regexp -line -nocase {^\+\s*n\s*=\s*(\S+)} $text -> n
+    regsub -line -nocase {^(\+\s*n\s*=\s*\S+.*)$} $text "\\1\n+ ns = $n" text
+    return $text
+}
+# the subcircuits oxb_nsn_ps2dn and oxb_nsn_pw2dn of corner's section
+proc oxb::sleep::nsn_lines {corner} {
+    set ml [oxb::model_lines [dict get [oxb::corner $corner] lib]]
+    if {![regexp -line {^\.include (\S+/models_diodes\.spice)$} $ml -> f]} { error "the section of $corner includes no models_diodes.spice" }
+    set h [open $f]; set t [read $h]; close $h
+    set out "* the kit's ps2dn and pw2dn with NS = N (bias/sleep.tcl, oxb::sleep::nsn_lines)\n"
+    foreach d {ps2dn pw2dn} {
+        set k sky130_fd_pr__model__parasitic__diode_$d
+        if {![regexp "\n(\\.subckt\\s+$k\\s.*?\n\\.ends $k)\\s*\n" $t -> body]} { error "no subckt $k in $f" }
+        # the subckt and its card renamed (a model inside a subckt is its
+        # own, but a name of our own says which one a deck holds)
+        set body [string map [list $k oxb_nsn_$d diodeint oxb_nsn_${d}_card] $body]
+        append out [oxb::sleep::nsn_card $body "$k ($f)"] \n
+    }
+    return $out
+}
+# the diode lines of bias/wells.tcl on the NS = N twins
+proc oxb::sleep::nsn_wells {tag geom vsub vnb vpb} {
+    set s [oxb::wells::spice $tag $geom $vsub $vnb $vpb]
+    set n [regsub -all {sky130_fd_pr__model__parasitic__diode_(ps2dn|pw2dn)\M} $s {oxb_nsn_\1} s]
+    if {$n != [llength [oxb::wells::sources $tag $geom]]/2} { error "nsn_wells: $n diode lines renamed, [expr {[llength [oxb::wells::sources $tag $geom]]/2}] diodes" }
     return $s
 }
 # the macro's wells apart, for the report: its dnwell's area alone and its
@@ -129,9 +178,16 @@ proc oxb::sleep::diodes {corner work name geoms pts} {
     append d [oxb::model_lines [dict get [oxb::corner $corner] lib]] ".temp [dict get [oxb::corner $corner] temp]\n"
     append d ".option gmin=1e-18 abstol=1e-16 reltol=1e-4\nVSUBS VSUBS 0 0\nVNBD nbd 0 0\nVPBD pbd 0 0\n"
     set sense {}
+    # a tag ending in _nsn: the same geometry on the NS = N twins
+    if {[llength [lsearch -all -glob [dict keys $geoms] *_nsn]]} { append d [oxb::sleep::nsn_lines $corner] }
     dict for {t g} $geoms {
         # the kit's nwell by its own model, ours by bias/wells.tcl's
-        append d [expr {$t eq "kit" ? [oxb::sleep::ps2nw_lines $corner $t $g VSUBS pbd] : [oxb::wells::spice $t $g VSUBS nbd pbd]}]
+        set nsn [string match *_nsn $t]
+        if {[string match kit* $t]} {
+            append d [oxb::sleep::ps2nw_lines $corner $t $g VSUBS pbd $nsn]
+        } else {
+            append d [expr {$nsn ? [oxb::sleep::nsn_wells $t $g VSUBS nbd pbd] : [oxb::wells::spice $t $g VSUBS nbd pbd]}]
+        }
         dict set sense $t [oxb::wells::sources $t $g]
     }
     append d [oxb::control] "set numdgt=10\n"
@@ -256,6 +312,9 @@ proc oxb::sleep::measure {root corner work} {
     dict set kd wells ""
     set mg [oxb::wells::geometry oxb_cfg8x8 [list $b/macro/mag $b/mag] alone]
     set geoms [dict merge [dict create macro $mg kit [oxb::sleep::kit_nwell $kit]] [oxb::sleep::well_split $mg]]
+    # the same wells with NS = N (the report's other reading; the dnwell's
+    # area alone has no sidewall, the same both ways)
+    foreach t {macro kit w_pwell} { dict set geoms ${t}_nsn [dict get $geoms $t] }
     set out {}
     foreach {sup v duts kgrid} [list sleep [dict get $pt v] [concat $ours [list $kd]] 0 nominal $vdd [concat $ours [list $kd]] 0 ksleep [dict get $kp v] [list $kd] 1] {
         set g [oxb::sleep::grid $v $kgrid]
@@ -278,7 +337,13 @@ proc oxb::sleep::measure {root corner work} {
                 set sp [dict create slice_body [expr {16*[lindex [dict get $sb "oxb_cfg_tile_flat $vnb $vpb"] 2]}]]
                 foreach t {w_dn_area w_pwell} { dict set sp $t [dict get $dio "$t $vnb $vpb"] }
                 dict set sp w_dn_edge [expr {[dict get $dio "macro $vnb $vpb"] - [dict get $sp w_dn_area] - [dict get $sp w_pwell]}]
+                # NS = N: the wells, the pwell, the dnwell's edge, and the
+                # bank per bit with its wells so
+                dict set sp w_macro_nsn [dict get $dio "macro_nsn $vnb $vpb"]
+                dict set sp w_pwell_nsn [dict get $dio "w_pwell_nsn $vnb $vpb"]
+                dict set sp w_dn_edge_nsn [expr {[dict get $sp w_macro_nsn] - [dict get $sp w_dn_area] - [dict get $sp w_pwell_nsn]}]
                 dict set out split $sup $key $sp
+                dict set out ours_nsn $sup $key [expr {($tot - [dict get $dio "macro $vnb $vpb"] + [dict get $sp w_macro_nsn])/$bits}]
                 dict set out ours $sup $key [expr {$tot/$bits}]
             }
             # the kit at its own sleep supply, at nominal, and at ours (the
@@ -287,6 +352,7 @@ proc oxb::sleep::measure {root corner work} {
                 set ks [dict get {ksleep sleep nominal nominal sleep at_ours} $sup]
                 dict set out kit $ks $key [expr {[lindex [dict get $sb "$kit $vnb $vpb"] 1] + [dict get $dio "kit $vnb $vpb"]}]
                 dict set out kitwell $ks $key [dict get $dio "kit $vnb $vpb"]
+                dict set out kitwell_nsn $ks $key [dict get $dio "kit_nsn $vnb $vpb"]
             }
         }
     }
@@ -372,9 +438,15 @@ proc oxb::sleep::point_main {root corner plane out} {
     set zn [oxb::sleep::key 0 $vdd]
     lassign [oxb::sleep::best [dict get $m ours nominal]] nbw nbn nbp
     lassign [oxb::sleep::best [dict get $m kit at_ours]] kow
-    lappend lines [format "bank corner %s ours_nominal %.6g ours_nominal_best %.6g ours_nominal_best_vnb %s ours_nominal_best_vpb %s ours_sleep %.6g kit_nominal %.6g kit_sleep %.6g kit_sleep_nwell %.6g kit_at_ours %.6g vpwr_sleep %s vnb_sleep %s vpb_sleep %s kit_vpwr_sleep %s kit_vpb_sleep %s" \
-        $corner [dict get $m ours nominal $zn] $nbw $nbn $nbp [dict get $m ours sleep [oxb::sleep::key [dict get $pt vnb] [dict get $pt vpb]]] \
-        [dict get $m kit nominal $zn] [dict get $m kit sleep [oxb::sleep::key 0 [dict get $kp vpb]]] [dict get $m kitwell sleep [oxb::sleep::key 0 [dict get $kp vpb]]] $kow [dict get $pt v] [dict get $pt vnb] [dict get $pt vpb] [dict get $kp v] [dict get $kp vpb]]
+    # (and at the same points, the wells with NS = N: ours, the kit's whole
+    # and its nwell; the points are the figures', chosen with NS = 1)
+    set ok [oxb::sleep::key [dict get $pt vnb] [dict get $pt vpb]]
+    set kk [oxb::sleep::key 0 [dict get $kp vpb]]
+    set kns [expr {[dict get $m kit sleep $kk] - [dict get $m kitwell sleep $kk] + [dict get $m kitwell_nsn sleep $kk]}]
+    lappend lines [format "bank corner %s ours_nominal %.6g ours_nominal_best %.6g ours_nominal_best_vnb %s ours_nominal_best_vpb %s ours_sleep %.6g kit_nominal %.6g kit_sleep %.6g kit_sleep_nwell %.6g kit_at_ours %.6g vpwr_sleep %s vnb_sleep %s vpb_sleep %s kit_vpwr_sleep %s kit_vpb_sleep %s ours_sleep_nsn %.6g kit_sleep_nsn %.6g kit_sleep_nwell_nsn %.6g" \
+        $corner [dict get $m ours nominal $zn] $nbw $nbn $nbp [dict get $m ours sleep $ok] \
+        [dict get $m kit nominal $zn] [dict get $m kit sleep $kk] [dict get $m kitwell sleep $kk] $kow [dict get $pt v] [dict get $pt vnb] [dict get $pt vpb] [dict get $kp v] [dict get $kp vpb] \
+        [dict get $m ours_nsn sleep $ok] $kns [dict get $m kitwell_nsn sleep $kk]]
     set h [open $out.tmp w]; puts $h [join $lines \n]; close $h
     file rename -force $out.tmp $out
     if {[llength $fails]} {
@@ -591,6 +663,39 @@ proc oxb::sleep::bank_main {root b out corners} {
         append o "| $c | [apply $fmtw [expr {[dict get $sp w_dn_area]/64.0}]] | [apply $fmtw [expr {[dict get $sp w_dn_edge]/64.0}]] | [apply $fmtw [expr {[dict get $sp w_pwell]/64.0}]] | [apply $fmtw [expr {[dict get $sp slice_body]/64.0}]] | [apply $fmtw [expr {($sl - [dict get $sp slice_body])/64.0}]] | [apply $fmtw [dict get $bk kit_sleep]] ([apply $fmtw [dict get $bk kit_sleep_nwell]]) | [format %.3g [expr {$wsum/64.0/[dict get $bk kit_sleep]}]] |\n"
         lappend lines [format "bound corner %s wells_over_kit %.6g" $c [expr {$wsum/64.0/[dict get $bk kit_sleep]}]]
     }
+    # ---- what the kit's models leave out (SPEC.md 4.5)
+    append o "\nWhat the kit's models leave out (SPEC.md 4.5, check `kit_models`).  The well diodes' cards (`..._diode_ps2dn`, `..._diode_pw2dn`,\n"
+    append o "the kit's `..._diode_ps2nw`) give N = 1.0791 and no NS, so ngspice scales their edge (sidewall) saturation current with\n"
+    append o "temperature by NS = 1, its default, and their area current by N.  The figures and every table above use the cards as\n"
+    append o "ngspice reads them (NS = 1): they are the kit's models as given, and when hot, where the dnwell's edge is the largest\n"
+    append o "part of this bank's wells, the larger edge current of the two readings (near the cards' 30 C reference temperature\n"
+    append o "the two differ little: the ratio column).  NS = N is the sensitivity: the same sleep points (chosen with NS = 1), per\n"
+    append o "bit, the dnwell's area unchanged (it has no edge), the kit's nwell diode with NS = N as well:\n\n"
+    append o "| corner | dnwell edge, NS = 1 | dnwell edge, NS = N | ratio | pwell, NS = 1 | pwell, NS = N | wells, NS = 1 | wells, NS = N | kit's nwell, NS = 1 | kit's nwell, NS = N | ours sleep / kit sleep, NS = 1 | ours sleep / kit sleep, NS = N | ours wells alone / kit sleep, NS = N |\n"
+    append o "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    set nbanks {}; set bnd {}
+    dict for {c sp} $splits {
+        set bk [dict get $banks $c]
+        set e1 [dict get $sp w_dn_edge]; set en [dict get $sp w_dn_edge_nsn]
+        set w1 [expr {[dict get $sp w_dn_area] + $e1 + [dict get $sp w_pwell]}]
+        set wn [dict get $sp w_macro_nsn]
+        append o "| $c | [apply $fmtw [expr {$e1/64.0}]] | [apply $fmtw [expr {$en/64.0}]] | [expr {$e1 > 0 ? [format %.3g [expr {$en/$e1}]] : "-"}] | [apply $fmtw [expr {[dict get $sp w_pwell]/64.0}]] | [apply $fmtw [expr {[dict get $sp w_pwell_nsn]/64.0}]] | [apply $fmtw [expr {$w1/64.0}]] | [apply $fmtw [expr {$wn/64.0}]] | [apply $fmtw [dict get $bk kit_sleep_nwell]] | [apply $fmtw [dict get $bk kit_sleep_nwell_nsn]] | [format %.3g [expr {[dict get $bk ours_sleep]/[dict get $bk kit_sleep]}]] | [format %.3g [expr {[dict get $bk ours_sleep_nsn]/[dict get $bk kit_sleep_nsn]}]] | [format %.3g [expr {$wn/64.0/[dict get $bk kit_sleep_nsn]}]] |\n"
+        lappend lines [format "nsn corner %s dn_edge_ratio %.6g wells %.6g wells_nsn %.6g ours_sleep_nsn %.6g kit_sleep_nsn %.6g wells_over_kit_nsn %.6g" $c [expr {$e1 > 0 ? $en/$e1 : 0}] [expr {$w1/64.0}] [expr {$wn/64.0}] [dict get $bk ours_sleep_nsn] [dict get $bk kit_sleep_nsn] [expr {$wn/64.0/[dict get $bk kit_sleep_nsn]}]]
+        dict set nbanks $c [dict replace $bk ours_sleep [dict get $bk ours_sleep_nsn] kit_sleep [dict get $bk kit_sleep_nsn]]
+        lappend bnd "$c [format %.3g [expr {$w1/64.0/[dict get $bk kit_sleep]}]] and [format %.3g [expr {$wn/64.0/[dict get $bk kit_sleep_nsn]}]]"
+    }
+    set fn [oxb::sleep::figures $nbanks]
+    append o "\nWith NS = N, sleep_vs_kit_sleep (the greatest over the corners, as in SPEC.md 9) would be [format %.3g [dict get $fn sleep_vs_kit_sleep]] at [dict get $fn sleep_vs_kit_sleep_corner],\n"
+    append o "against [format %.3g [dict get $fig sleep_vs_kit_sleep]] at [dict get $fig sleep_vs_kit_sleep_corner] with the cards as given (the figure).  The bound of the wells alone over the\n"
+    append o "kit's whole sleep power, NS = 1 (the table above) and NS = N (the last column): [join $bnd {; }].\n"
+    lappend lines [format "sensitivity sleep_vs_kit_sleep_nsn %.6g corner %s" [dict get $fn sleep_vs_kit_sleep] [dict get $fn sleep_vs_kit_sleep_corner]]
+    set rev {}
+    dict for {c bk} $banks { if {[dict get $bk vnb_sleep] < 0} { lappend rev "$c at VNB [dict get $bk vnb_sleep] V" } }
+    append o "\nThe kit's `nfet_01v8` models have `agidl = 0` in every bin of every section the benches load (the `pfet_01v8_hvt`\n"
+    append o "models do not): nfet GIDL, which grows with the drain-to-body voltage that reverse bias on VNB raises, is absent.  Every\n"
+    append o "simulated saving of reverse bias on the nfets is therefore an upper bound: here the sleep points whose VNB is below 0\n"
+    append o "([expr {[llength $rev] ? [join $rev {, }] : "none"}]), chosen as the grid's lowest, and what the tables and\n"
+    append o "figures give there.  The kit flop's nfets (the same models, and the kit's `special_nfet_01v8`, also `agidl = 0`) lack it too.\n"
     append o "\nEntering and leaving sleep (SPEC.md 8.8: VPWR ramped in [spec::value seq.supply_ramp] s, the bodies in [spec::value seq.bias_ramp] s; one transient of\n"
     append o "the bank's parts, each part's count; a source's energy is counted where it gives energy, never credited where it takes\n"
     append o "some back).  Break-even: the sleep that saves that energy against idling at nominal (zero bias, clock stopped).\n\n"

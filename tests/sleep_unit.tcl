@@ -3,7 +3,8 @@
 # of unequal inputs (a swapped min and max fails here), the supply rule's
 # rounding, the retention judge on every way a result can end; and, with
 # ngspice, the premise of the mismatch bench: the kit's delvto is linear in
-# the draw (AGAUSS redefined to 0, 1 and 2 deviations).
+# the draw (AGAUSS redefined to 0, 1 and 2 deviations), and the wells'
+# NS = N twins beside the kit's cards.
 #
 #   tclsh tests/sleep_unit.tcl <root> <work dir>
 # Prints ok/BAD lines; exit 1 on any BAD.
@@ -136,6 +137,34 @@ if {[catch {oxb::ngspice $work/nw.spice $work/nw.log} e]} { puts "BAD  the nwell
     }
 }
 check "a corner of no kit library stops by name" [regexp {unknown corner} [catch {oxb::sleep::ps2nw_lines nokit_025C k $g 0 pb} e; set e]] 1
+# ---- the wells with NS = N (bias/sleep.tcl, SPEC.md 4.5): the twins of the
+# kit's ps2dn, pw2dn and ps2nw beside the cards as given at ss 100 C, 0.44 V
+# reverse: the same area current, the dnwell's edge current near half
+# (computed from ngspice's sidewall scaling: 0.53)
+set ga [dict create dnw_area 100.0 dnw_perim 0 pw_area 0 pw_perim 0]
+set ge [dict create dnw_area 100.0 dnw_perim 100.0 pw_area 100.0 pw_perim 100.0]
+set d "* NS = N twins\n[oxb::model_lines ss]\n.temp 100\n.option gmin=1e-18 abstol=1e-16 reltol=1e-4\nVpb pb 0 0.44\n[oxb::sleep::nsn_lines ss_100C_1v60]"
+append d [oxb::wells::spice a1 $ga 0 0 pb] [oxb::sleep::nsn_wells an $ga 0 0 pb] [oxb::wells::spice e1 $ge 0 0 pb] [oxb::sleep::nsn_wells en $ge 0 0 pb]
+append d [oxb::sleep::ps2nw_lines ss_100C_1v60 k1 $ge 0 pb] [oxb::sleep::ps2nw_lines ss_100C_1v60 kn $ge 0 pb 1]
+append d [oxb::control] "op\nprint i(vwa1_dn) i(vwan_dn) i(vwe1_dn) i(vwen_dn) i(vwe1_pw) i(vwen_pw) i(vwk1_dn) i(vwkn_dn)\nquit 0\n.endc\n.end\n"
+set h [open $work/nsn.spice w]; puts -nonewline $h $d; close $h
+if {[catch {oxb::ngspice $work/nsn.spice $work/nsn.log} e]} { puts "BAD  the NS = N deck: $e"; incr bad } else {
+    set h [open $work/nsn.log]; set t [read $h]; close $h
+    set iv {}
+    foreach k {a1_dn an_dn e1_dn en_dn e1_pw en_pw k1_dn kn_dn} {
+        if {[regexp -line "^i\\(vw$k\\) = (\\S+)$" $t -> v]} { dict set iv $k $v }
+    }
+    if {[dict size $iv] != 8} { puts "BAD  the NS = N deck printed [dict size $iv] of 8 currents ($work/nsn.log)"; incr bad } else {
+        dict with iv {}
+        check "NS = N: the dnwell's area current unchanged (within 1e-6)" [expr {abs($an_dn - $a1_dn) <= 1e-6*abs($a1_dn)}] 1
+        set r [expr {($en_dn - $an_dn)/($e1_dn - $a1_dn)}]
+        check "NS = N: the dnwell's edge current 0.45 .. 0.6 of NS = 1's at 100 C (got [format %.3g $r])" [expr {$r > 0.45 && $r < 0.6}] 1
+        check "NS = N: the pwell's current falls" [expr {$en_pw < 0.9*$e1_pw && $en_pw > 0}] 1
+        check "NS = N: the kit's nwell current falls" [expr {$kn_dn < 0.9*$k1_dn && $kn_dn > 0}] 1
+    }
+}
+check "NS = N: a card that gives NS already stops by name" [regexp {gives NS already} [catch {oxb::sleep::nsn_card ".model x d\n+ n = 1.0791\n+ ns = 1\n" x} e; set e]] 1
+check "NS = N: a card without an n line stops by name" [regexp {not one n line} [catch {oxb::sleep::nsn_card ".model x d\n+ js = 1\n" x} e; set e]] 1
 # ---- the macro's wells apart: the dnwell's area, the pwell, each alone
 set sp [oxb::sleep::well_split [dict create dnw_area 5.0 dnw_perim 7.0 pw_area 2.0 pw_perim 3.0]]
 check "split: dnwell area alone" [dict get $sp w_dn_area] {dnw_area 5.0 dnw_perim 0 pw_area 0 pw_perim 0}

@@ -420,8 +420,9 @@ isolation levels, VPWR ramped to VPWR_sleep, then the bodies to the sleep bias, 
 back, VPWR back, then a clean shift.  Where ours sleeps above the kit flop (hot corners), the
 junction areas of the devices that leak in sleep are to be cut (item `fix.sleep_junctions`, not
 built: at the hot corners the macro's wells alone draw more than the kit's whole sleep power
-(reports/sleep.md, the bound), so no flop drawn on this template meets
-`figure.sleep_vs_kit_sleep` there; the slices' junctions, the part a cut reaches, are under half
+with the kit's cards as ngspice reads them, and with `NS = N` (4.5) more than the figure's goal
+allows the whole bank (reports/sleep.md, the bound both ways), so no flop drawn on this template
+meets `figure.sleep_vs_kit_sleep` there; the slices' junctions, the part a cut reaches, are under half
 the bank's sleep power and their drawn edges 15-35 % above the rule minimum).  A Liberty at the tt sleep point (`lib/oxbiasscan__tt_025C_sleep.lib`,
 leakage per state; check `sta_read_sleep`).
 

@@ -49,6 +49,31 @@ the wells alone over the kit's whole; where it exceeds the figure's goal no flop
 | ss_100C_1v60 | 4.4 pW | 7.47 pW | 1.21 pW | 8.15 pW | 484 fW | 5.22 pW (371 fW) | 2.5 |
 | ff_025C_1v95 | 1.26 fW | 1.08 fW | 0.268 fW | 18.8 fW | 6.24 fW | 164 fW (0.0359 fW) | 0.0159 |
 
+What the kit's models leave out (SPEC.md 4.5, check `kit_models`).  The well diodes' cards (`..._diode_ps2dn`, `..._diode_pw2dn`,
+the kit's `..._diode_ps2nw`) give N = 1.0791 and no NS, so ngspice scales their edge (sidewall) saturation current with
+temperature by NS = 1, its default, and their area current by N.  The figures and every table above use the cards as
+ngspice reads them (NS = 1): they are the kit's models as given, and when hot, where the dnwell's edge is the largest
+part of this bank's wells, the larger edge current of the two readings (near the cards' 30 C reference temperature
+the two differ little: the ratio column).  NS = N is the sensitivity: the same sleep points (chosen with NS = 1), per
+bit, the dnwell's area unchanged (it has no edge), the kit's nwell diode with NS = N as well:
+
+| corner | dnwell edge, NS = 1 | dnwell edge, NS = N | ratio | pwell, NS = 1 | pwell, NS = N | wells, NS = 1 | wells, NS = N | kit's nwell, NS = 1 | kit's nwell, NS = N | ours sleep / kit sleep, NS = 1 | ours sleep / kit sleep, NS = N | ours wells alone / kit sleep, NS = N |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.503 fW | 0.532 fW | 1.06 | 0.128 fW | 0.131 fW | 1.22 fW | 1.25 fW | 0.0142 fW | 0.0146 fW | 0.979 | 0.981 | 0.0901 |
+| tt_100C_1v80 | 5.94 pW | 3.16 pW | 0.532 | 962 fW | 747 fW | 10.4 pW | 7.4 pW | 351 fW | 241 fW | 2.55 | 2.2 | 0.944 |
+| ss_100C_1v60 | 7.47 pW | 3.97 pW | 0.532 | 1.21 pW | 940 fW | 13.1 pW | 9.31 pW | 371 fW | 255 fW | 4.18 | 3.54 | 1.82 |
+| ff_025C_1v95 | 1.08 fW | 1.14 fW | 1.06 | 0.268 fW | 0.273 fW | 2.61 fW | 2.68 fW | 0.0359 fW | 0.0369 fW | 0.207 | 0.207 | 0.0163 |
+
+With NS = N, sleep_vs_kit_sleep (the greatest over the corners, as in SPEC.md 9) would be 3.54 at ss_100C_1v60,
+against 4.18 at ss_100C_1v60 with the cards as given (the figure).  The bound of the wells alone over the
+kit's whole sleep power, NS = 1 (the table above) and NS = N (the last column): tt_025C_1v80 0.0878 and 0.0901; tt_100C_1v80 1.31 and 0.944; ss_100C_1v60 2.5 and 1.82; ff_025C_1v95 0.0159 and 0.0163.
+
+The kit's `nfet_01v8` models have `agidl = 0` in every bin of every section the benches load (the `pfet_01v8_hvt`
+models do not): nfet GIDL, which grows with the drain-to-body voltage that reverse bias on VNB raises, is absent.  Every
+simulated saving of reverse bias on the nfets is therefore an upper bound: here the sleep points whose VNB is below 0
+(tt_025C_1v80 at VNB -0.2 V, ff_025C_1v95 at VNB -0.4 V), chosen as the grid's lowest, and what the tables and
+figures give there.  The kit flop's nfets (the same models, and the kit's `special_nfet_01v8`, also `agidl = 0`) lack it too.
+
 Entering and leaving sleep (SPEC.md 8.8: VPWR ramped in 1e-6 s, the bodies in 1e-6 s; one transient of
 the bank's parts, each part's count; a source's energy is counted where it gives energy, never credited where it takes
 some back).  Break-even: the sleep that saves that energy against idling at nominal (zero bias, clock stopped).
