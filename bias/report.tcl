@@ -144,9 +144,9 @@ append o "kit: its own layout extracted by the same flow (kit PEX) and its SPICE
 # what the kit's models leave out (SPEC.md 4.5, check kit_models)
 append o "What the kit's models leave out (SPEC.md 4.5, check `kit_models`): `sky130_fd_pr__nfet_01v8` has `agidl = 0` in every bin\n"
 append o "of every section, `pfet_01v8_hvt` does not.  nfet GIDL, which grows with the drain-to-body voltage that a lower VNB\n"
-append o "raises, is absent, so every fall of VPWR leakage or standby with reverse offset that comes from our nfets' bodies (and\n"
-append o "the lowest point of the (VNB, VPB) search where VNB is below 0) is an upper bound of what reverse bias saves; the rise\n"
-append o "of the VPB current with offset (pfet GIDL) is modelled.  The kit cells use the same models.  The well diodes' edge\n"
+append o "raises, is absent, so every fall of VPWR leakage or of standby that reverse bias on our nfets (VNB below 0) gives,\n"
+append o "and the lowest point of the (VNB, VPB) search where VNB is below 0, is an upper bound of what it saves; the rise of\n"
+append o "the VPB current with offset (pfet GIDL) is modelled.  The kit cells use the same models.  The well diodes' edge\n"
 append o "current is scaled with temperature by NS = 1 (the kit's cards give N = 1.0791 and no NS); our cells sit here as in an\n"
 append o "array, with no dnwell edge and only their pwell's edges counted, which NS scales too; reports/sleep.md gives the\n"
 append o "bank's wells both ways (NS = 1 and NS = N).\n\n"
