@@ -231,7 +231,7 @@ proc km::check_section {lib sec} {
             }
         }
         if {[llength $bad]} {
-            km::fail "section $sec: $nfet has GIDL in [llength $bad] of [llength $bins] bins: [join $bad {; }]"
+            km::fail "section $sec: $nfet has a GIDL parameter != 0 in [llength $bad] of [llength $bins] bins: [join $bad {; }]"
         } else {
             km::say "ok section $sec: $nfet, [llength $bins] bins ([km::rel $f]), agidl = 0 in every one, no lagidl/wagidl/pagidl/agisl"
         }

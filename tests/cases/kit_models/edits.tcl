@@ -14,8 +14,10 @@ set ps2dn sky130_fd_pr__model__parasitic__diode_ps2dn
 set pw2dn sky130_fd_pr__model__parasitic__diode_pw2dn
 return [list \
     nfet_agidl_past    past   $fet {set nshort_model.17 agidl 1e-30} \
-        {section tt: sky130_fd_pr__nfet_01v8 has GIDL in 1 of 48 bins: nshort_model\.17 \(libs\.tech/combined/continuous/models_fet\.spice:[0-9]+\): agidl = 1e-30$} \
+        {section tt: sky130_fd_pr__nfet_01v8 has a GIDL parameter != 0 in 1 of 48 bins: nshort_model\.17 \(libs\.tech/combined/continuous/models_fet\.spice:[0-9]+\): agidl = 1e-30$} \
     nfet_agidl_inside  inside $fet {set nshort_model.17 agidl 0.0e+00} {} \
+    nfet_agidl_neg     past   $fet {set nshort_model.17 agidl -1e-30} \
+        {nshort_model\.17 \([^)]*\): agidl = -1e-30$} \
     nfet_lagidl_past   past   $fet {add nshort_model.30 {+ lagidl = 1e-20}} \
         {nshort_model\.30 \([^)]*\): lagidl = 1e-20} \
     nfet_lagidl_inside inside $fet {add nshort_model.30 {+ lagidl = 0}} {} \
@@ -24,7 +26,7 @@ return [list \
     nfet_agidl_expr    past   $fet {set nshort_model.5 agidl {{0*1}}} \
         {could not be read: nshort_model\.5 \([^)]*\): agidl = \{0\*1\} is not a plain number} \
     special_agidl_past past   libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__ss.pm3.spice {set sky130_fd_pr__special_nfet_01v8__model.1 agidl 1e-30} \
-        {section ss: sky130_fd_pr__special_nfet_01v8 has GIDL in 1 of 2 bins: sky130_fd_pr__special_nfet_01v8__model\.1 \([^)]*\): agidl = 1e-30$} \
+        {section ss: sky130_fd_pr__special_nfet_01v8 has a GIDL parameter != 0 in 1 of 2 bins: sky130_fd_pr__special_nfet_01v8__model\.1 \([^)]*\): agidl = 1e-30$} \
     fet_cut            past   $fet {cut {.model nshort_model.40 nmos}} \
         {could not be read: libs\.tech/combined/continuous/models_fet\.spice: \.subckt sky130_fd_pr__nfet_01v8 has no \.ends} \
     diodes_missing     past   $dio missing \
