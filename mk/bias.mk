@@ -12,8 +12,8 @@ $(R)/wells_unit.res: tests/wells_unit.tcl bias/wells.tcl
 	$(call verdict,TMPDIR=$(B)/bias tclsh tests/wells_unit.tcl >$(B)/bias/wells_unit.log 2>&1,well diode geometry (bias/wells.tcl) on hand-made layouts,$$(grep -m2 '^BAD' $(B)/bias/wells_unit.log | tr '\n' ' ') (build/bias/wells_unit.log))
 
 # what the kit's models leave out, read from the files the benches load
-# (SPEC.md 4.5, tests/kit_models.tcl; ~1 CPU s): nfet_01v8 (and the kit
-# cells' special_nfet_01v8) agidl = 0 in every bin of every section used,
+# (SPEC.md 4.5, tests/kit_models.tcl; ~1 CPU s): nfet_01v8 (and the
+# special_nfet_01v8 of the kit flops) agidl = 0 in every bin of every section used,
 # pfet_01v8_hvt agidl != 0 somewhere, the well diodes ps2dn/pw2dn/ps2nw
 # N = 1.0791 and no NS.  Its self-test (~15 CPU s): the kit as installed
 # passes, PDK=nokit fails, and copies of kit files with one planted fault

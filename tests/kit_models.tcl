@@ -1,8 +1,8 @@
 # kit_models.tcl -- what the kit's models leave out, kept true (SPEC.md 4.5):
 # read from the model files the benches load, never from a note.
 #
-#   1. sky130_fd_pr__nfet_01v8 (and the special_nfet_01v8 of the kit cells'
-#      own SPICE) has agidl = 0 (and no binned lagidl, wagidl, pagidl, nor
+#   1. sky130_fd_pr__nfet_01v8 (and the special_nfet_01v8 the kit flops
+#      also use) has agidl = 0 (and no binned lagidl, wagidl, pagidl, nor
 #      agisl) in every bin, in every model section the benches use: the
 #      sections of the corners of SPEC.md 4.1, 4.3, 4.4 and their _mm twins
 #      (retention, 8.7).  nfet GIDL is absent.
@@ -36,8 +36,8 @@ namespace eval km {
     variable fails {}
     # the emission coefficient SPEC.md 4.5 states for the three well diodes
     variable n_stated 1.0791
-    # ours and the kit cells' extracted layouts use nfet_01v8, the kit
-    # cells' own SPICE also special_nfet_01v8
+    # ours use nfet_01v8; the kit flops, extracted or from their SPICE,
+    # also special_nfet_01v8
     variable nfets {sky130_fd_pr__nfet_01v8 sky130_fd_pr__special_nfet_01v8}
     variable pfet sky130_fd_pr__pfet_01v8_hvt
     variable diodes {sky130_fd_pr__model__parasitic__diode_ps2dn sky130_fd_pr__model__parasitic__diode_pw2dn}

@@ -132,7 +132,7 @@ copy of a kit file with one bin or card changed).
   voltage that reverse bias on VNB raises, so every simulated benefit of reverse bias on the nfets
   is an upper bound: the VPWR leakage gate of 8.6, the offset sweep and the (VNB, VPB) search of
   8.5 (`reports/bias.md`), the sleep bias of 8.8 where VNB is below 0 (`reports/sleep.md`).  The
-  kit flops simulated beside ours use the same models and lack it too (their own SPICE also
+  kit flops simulated beside ours use the same models and lack it too (they also use
   `special_nfet_01v8`, whose bins have `agidl = 0` as well).
 - The well diodes (`sky130_fd_pr__model__parasitic__diode_ps2dn` and `..._pw2dn` of the
   combined library, the kit's `..._diode_ps2nw`) give `N = 1.0791` and no `NS`: ngspice scales
