@@ -37,4 +37,4 @@ the unit its proc measures in (`x` for a ratio, `min`, `count`).
 | char_flop_median | characterization session per flop and corner, median, 1x1 constraint tables | <= 60 s | SPEC.md 10.1 | The seconds char/liberty_seq.tcl prints for its ngspice session (`ngspice: N s`) in build/char/<flop>/liberty_<corner>.log, every flop of KIT_SEQ_PAIRS at every corner of SPEC.md 4.1: the median (of an even count, the mean of the middle two).  Wall seconds of one ngspice thread under the run's own load (`make -j` as many jobs as cores): about its CPU.  Missing when a log or its line is missing. |
 | standby_monotonic | total standby power falls monotonically with reverse offset | <= 0 count | SPEC.md 9 | bias/leak.tcl (checks `bias_leak_<corner>`, mk/bias_leak.mk) at tt_025C_1v80 and ss_100C_1v60 (the corners of SPEC.md 4.1), offsets `bias.gate_offsets` (0 .. 0.2 V in 0.05 V steps), every flop of ours and the slice `oxb_cfg_tile` (PEX, with the well diodes of bias/wells.tcl), each stored state (a flop: Q = 0 and Q = 1; the slice: Q0..Q3 all 0 and all 1; clock stopped low, D = Q): DC operating points, the state read back at every point; total standby VDD I(VPWR) - VNB I(VNB) + VPB I(VPB) with the diodes (VNB <= 0) (`standby_pW` of build/bias/leak_<corner>.txt); measured: the number of steps where it does not fall (a rise; an equal value counts too), naming each series with a rise and its count.  "not built" while `bias_leak_<corner>` has not passed in the run or its file is absent; a file unparsable, or a series missing from it: "missing". |
 | sleep_vs_nominal | bank sleep power per held bit against the kit flop at nominal supply | <= 0.001 x | SPEC.md 9 | Check `bank_sleep` (bias/sleep.tcl, SPEC.md 8.8): the bank `oxb_cfg8x8` (16 slices PEX, its service row's cells with devices, the macro's well diodes from its drawn areas) at its tt_025C_1v80 sleep point, over 64 bits, mean of bits all 0 and all 1, clock stopped, inputs at their isolation levels; over kit `sky130_fd_sc_hd__sdfxtp_1` (kit PEX with its nwell/substrate junction, by the kit's model of it, `sky130_fd_pr__model__parasitic__diode_ps2nw`) at 1.80 V, zero bias, same conditions.  From build/sleep/bank.txt; "not built" unless `bank_sleep` passed. |
-| sleep_vs_kit_sleep | bank sleep power per held bit against the kit flop at its own best sleep point | <= 0.5 x | SPEC.md 9 | The same bank figure at each sleep corner (SPEC.md 4.4, 8.8) over kit `sdfxtp_1` at its own sleep point (ksleep.<corner>: its worst retention voltage plus retention.margin, VNB = 0, the grid's best VPB; taps' nwell not counted); measured: the greatest ratio over the corners, naming it.  From build/sleep/bank.txt; "not built" unless `bank_sleep` passed. |
+| sleep_vs_kit_sleep | bank sleep power per held bit against the kit flop at its own best sleep point | <= 0.5 x | SPEC.md 9 | The same bank figure at each sleep corner (SPEC.md 4.4, 8.8) over kit `sdfxtp_1` at its own sleep point (ksleep.<corner>: its worst retention voltage plus retention.margin, VNB = 0, the grid's best VPB; taps' nwell not counted); measured: the greatest ratio over the corners, naming it.  The wells are priced with the kit's well-diode cards as ngspice reads them (NS = 1, SPEC.md 4.5); reports/sleep.md gives the ratio with NS = N beside it (the sensitivity, not the figure).  From build/sleep/bank.txt; "not built" unless `bank_sleep` passed. |

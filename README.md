@@ -96,6 +96,10 @@ both corners of SPEC.md 7.3.  Every gate has damage cases (`reports/damage.md`).
 built or not met is the unmet list, printed by every run.
 
 Open, and known:
+- The kit's models leave out nfet GIDL (`agidl = 0` in every `nfet_01v8` bin) and give the well diodes
+  no `NS` (ngspice takes 1): every simulated saving of reverse bias on the nfets is an upper bound,
+  and the wells' edge current when hot depends on `NS` (SPEC.md 4.5; `reports/sleep.md` gives the
+  bank's sleep power both ways: with `NS = N` the worst ratio to the kit is 3.54x instead of 4.18x).
 - Our flops are slower than the kit's on like-for-like PEX (clock-to-Q 1.2-1.4x at the light load)
   and larger (`oxb__sdfxtp_1` 14 sites = 1.33x the kit's 26.28 um2; the target was 1.25x).
 - Reverse body bias at nominal supply does not pay (`reports/bias.md`, SPEC.md 8.5): the VPWR
