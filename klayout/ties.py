@@ -13,20 +13,36 @@
 #     nwell as a tap's, so a tap whose metal path is cut still reaches VPB
 #     through the well (the cell and slice checks pass); here it does not.
 # (b) Every device diffusion lies within `distance` (latchup.tap_distance,
-#     read by the make rule through tcl/spec.tcl) of a tap of the right kind
-#     tied by (a): each point of every n-diffusion (diff + nsdm) within the
-#     distance of a VNB-tied p-tap, of every p-diffusion (diff + psdm) of a
-#     VPB-tied n-tap.  The reach of the tied taps is their Minkowski sum with a
-#     512-gon inscribed in the circle of that radius (0.3 nm inside the
-#     circle, under the 1 nm grid); a diffusion not wholly inside it fails,
-#     and its distance (its farthest corner from the nearest tied tap) is
-#     reported.  A diffusion with neither implant cannot be judged: it fails.
+#     read by the make rule through tcl/spec.tcl) of a tap of the right kind,
+#     tied by (a), in the same well: each point of every n-diffusion (diff +
+#     nsdm) within the distance of a VNB-tied p-tap of the pwell that holds
+#     it, of every p-diffusion (diff + psdm) of a VPB-tied n-tap of its nwell.
+#     The wells are the connected regions of the kit's layers: an isolated
+#     pwell is one of dnwell minus nwell, a substrate pwell one of the rest
+#     (outside dnwell and nwell; the frame 1 um around the layout joins every
+#     part that reaches the layout's edge), an nwell one of nwell.  A tap of
+#     the row above or below, behind an nwell strip, is in another pwell and
+#     counts for nothing here (the kit's Magic deck, LU.2 / LU.2.1 / LU.3,
+#     grows a tap's reach in steps that stop at the well's edge; here the
+#     distance is the straight one, to the taps of the same well).  A tap
+#     counts by its part inside the well.  The reach of
+#     a well's tied taps is their Minkowski sum with a 512-gon inscribed in
+#     the circle of that radius (0.3 nm inside the circle, under the 1 nm
+#     grid); a diffusion not wholly inside it fails, and its distance (its
+#     farthest corner from the nearest tied tap of its well) and its well are
+#     reported.  A diffusion that is not wholly inside one well of its kind
+#     (in none, partly outside, or across two) cannot be judged: it fails, as
+#     does one with neither implant.  The report lists every well (its tied
+#     taps, its diffusions, the farthest one's distance) and the farthest
+#     diffusion of each kind over all wells (max over a well's diffusions,
+#     max over the wells), on the result line of a pass too.
 #
 # Why KLayout and not Magic: the kit's KLayout LVS deck gives the GDS layer
 # numbers (read from it here, nothing hard-coded), LayoutToNetlist extracts
 # the flat connectivity of exactly the conductors named above (a well is never
-# connected, so nothing has to be erased first), and Region gives the
-# distance test; one KLayout run reads the GDS once, in a few seconds.
+# connected, so nothing has to be erased first), and Region gives the wells
+# and the distance test in each; one KLayout run reads the GDS once, in a few
+# seconds.
 #
 # Names come from the top cell's own labels only (as the flat LVS takes them):
 # a cell's VPB label on its own nwell ties nothing.  A run that finds no tap,
@@ -54,7 +70,7 @@ if not DISTANCE > 0:
 
 # ---- the kit's layer numbers: "name = polygons(L, D)" / "input(L, D)" /
 # "labels(L, D)" lines of its LVS deck
-DRAWN  = ["diff", "tap", "nsdm", "psdm", "licon", "li", "mcon", "met1", "via1", "met2",
+DRAWN  = ["nwell", "dnwell", "diff", "tap", "nsdm", "psdm", "licon", "li", "mcon", "met1", "via1", "met2",
           "via2", "met3", "via3", "met4", "via4", "met5"]
 LABELS = ["li_label", "met1_label", "met2_label", "met3_label", "met4_label", "met5_label"]
 def kit_layers(deck):
@@ -201,21 +217,76 @@ def seg_dist(p, e):
     t = 0.0 if L == 0 else max(0.0, min(1.0, ((p.x - ax) * dx + (p.y - ay) * dy) / L))
     return math.hypot(p.x - ax - t * dx, p.y - ay - t * dy)
 
-def far(diffs, taps):
-    """diffusions not wholly within DISTANCE of taps, in order"""
-    if diffs.is_empty():
-        return []
-    out = diffs - reach(taps)
-    return ordered(diffs.interacting(out))
+# ---- (b) the wells: connected regions of the kit's nwell and dnwell
+frame = pya.Region(top.bbox().enlarged(round(1.0 / dbu), round(1.0 / dbu)))
+WELLS = {"p": [("isolated pwell", w) for w in ordered(R["dnwell"] - R["nwell"])]
+              + [("substrate pwell", w) for w in ordered(frame - R["dnwell"] - R["nwell"])],
+         "n": [("nwell", w) for w in ordered(R["nwell"])]}
 
-def far_text(p, taps):
-    if taps.is_empty():
-        return "no tied tap at all"
-    d = max(point_dist(pt, taps) for pt in p.each_point_hull())
-    return "%.3f um from the nearest" % (d * dbu)
+def dist_um(p, taps):
+    """a diffusion's distance to taps: its farthest corner (max) from the
+    nearest tap (min)"""
+    return max(point_dist(pt, taps) for pt in p.each_point_hull()) * dbu
 
-far_n = far(ndiff, tied_p)   # n-diffusions far from a tied p-tap
-far_p = far(pdiff, tied_n)
+def judge(diffs, kind, taps):
+    """each diffusion against the tied taps of the one well of `kind` that
+    holds it.  Returns (wells, unjudged, far, farthest): wells as (name, tied
+    taps, diffusions wholly inside, farthest distance or None) in order;
+    unjudged as (diffusion, reason); far as (diffusion, text); farthest as
+    (distance, diffusion, well name) over the wells that have a tied tap, or
+    None"""
+    wk = "pwell" if kind == "p" else "nwell"
+    inside = set()  # diffusions that one well holds wholly
+    over = {}       # diffusion -> names of the wells it overlaps
+    wells, far, farthest = [], [], None
+    for what, w in WELLS[kind]:
+        rw = pya.Region(w)
+        name = "%s %s" % (what, box_um(w))
+        for d in diffs.overlapping(rw).each():
+            over.setdefault(str(d), []).append(name)
+        mine = diffs.inside(rw)
+        wtaps = (taps & rw).merged()
+        inside |= {str(d) for d in mine.each()}
+        top_d = None
+        if not mine.is_empty() and not wtaps.is_empty():
+            # the distance of each diffusion, its well's greatest (max)
+            for d in mine.each():
+                v = dist_um(d, wtaps)
+                if top_d is None or v > top_d[0]:
+                    top_d = (v, d)
+            if farthest is None or top_d[0] > farthest[0]:
+                farthest = (top_d[0], top_d[1], name)
+        wells.append((name, wtaps.count(), mine.count(), top_d and top_d[0]))
+        if mine.is_empty():
+            continue
+        for d in ordered(mine.interacting(mine - reach(wtaps))):
+            if wtaps.is_empty():
+                text = "in %s: no tied %s-tap in that well" % (name, kind)
+            else:
+                text = "in %s: %.3f um from the nearest tied %s-tap of that well" % (name, dist_um(d, wtaps), kind)
+            far.append((d, text))
+    unjudged = []
+    for d in ordered(diffs):
+        if str(d) in inside:
+            continue
+        o = over.get(str(d), [])
+        if not o:
+            why = "in no %s" % wk
+        elif len(o) == 1:
+            why = "partly outside its %s, %s" % (wk, o[0])
+        else:
+            why = "across %d %ss: %s" % (len(o), wk, "; ".join(o))
+        unjudged.append((d, why))
+    far.sort(key=lambda f: (f[0].bbox().left, f[0].bbox().bottom, f[0].bbox().right, f[0].bbox().top))
+    return wells, unjudged, far, farthest
+
+wells_p, unjudged_n, far_n, farthest_n = judge(ndiff, "p", tied_p)   # n-diffusions in pwells, p-taps
+wells_n, unjudged_p, far_p, farthest_p = judge(pdiff, "n", tied_n)   # p-diffusions in nwells, n-taps
+
+def farthest_text(f, k):
+    if f is None:
+        return "no %s-diffusion in a well with a tied tap" % k
+    return "%s-diffusion %.3f um (%s-diff of %s at %s in %s)" % (k, f[0], k, owner(f[1], "diff"), box_um(f[1]), f[2])
 
 # ---- report
 lines = ["ties %s (%s), top cell %s" % (TOP, GDS, top.name),
@@ -229,6 +300,13 @@ for name in ("VPB", "VNB"):
 lines += ["n-taps %d, tied to VPB by drawn metal %d" % (ntap.count(), tied_n.count()),
           "p-taps %d, tied to VNB by drawn metal %d" % (ptap.count(), tied_p.count()),
           "n-diffusions %d, p-diffusions %d" % (ndiff.count(), pdiff.count())]
+for kind, wells in (("p", wells_p), ("n", wells_n)):
+    lines.append("%d %swells (dnwell %s, nwell %s):" % (len(wells), kind, KL["dnwell"], KL["nwell"]))
+    lines += ["  %s: %d tied %s-taps, %d %s-diffusions wholly inside%s"
+              % (n, t, kind, d, "n" if kind == "p" else "p", "" if v is None else ", the farthest %.3f um from a tied %s-tap" % (v, kind))
+              for n, t, d, v in wells]
+lines += ["farthest from a tied tap of its own well: " + farthest_text(farthest_n, "n"),
+          "farthest from a tied tap of its own well: " + farthest_text(farthest_p, "p")]
 
 fails = []
 def term(items, text, describe):
@@ -257,16 +335,21 @@ term(ordered(untied_p), "of %d p-taps not on VNB by drawn metal" % ptap.count(),
      lambda p: "p-tap of %s at %s" % (owner(p, "tap"), box_um(p)))
 term(ordered(tap_nokind), "taps with neither nsdm nor psdm", lambda p: "tap of %s at %s" % (owner(p, "tap"), box_um(p)))
 term(ordered(diff_nokind), "diffusions with neither nsdm nor psdm", lambda p: "diff of %s at %s" % (owner(p, "diff"), box_um(p)))
-term(far_p, "of %d p-diffusions over %g um from a VPB-tied n-tap" % (pdiff.count(), DISTANCE),
-     lambda p: "p-diff of %s at %s, %s tied n-tap" % (owner(p, "diff"), box_um(p), far_text(p, tied_n)))
-term(far_n, "of %d n-diffusions over %g um from a VNB-tied p-tap" % (ndiff.count(), DISTANCE),
-     lambda p: "n-diff of %s at %s, %s tied p-tap" % (owner(p, "diff"), box_um(p), far_text(p, tied_p)))
+term(unjudged_p, "of %d p-diffusions not wholly inside one nwell (cannot be judged)" % pdiff.count(),
+     lambda u: "p-diff of %s at %s: %s" % (owner(u[0], "diff"), box_um(u[0]), u[1]))
+term(unjudged_n, "of %d n-diffusions not wholly inside one pwell (cannot be judged)" % ndiff.count(),
+     lambda u: "n-diff of %s at %s: %s" % (owner(u[0], "diff"), box_um(u[0]), u[1]))
+term(far_p, "of %d p-diffusions over %g um from a VPB-tied n-tap of their nwell" % (pdiff.count(), DISTANCE),
+     lambda f: "p-diff of %s at %s %s" % (owner(f[0], "diff"), box_um(f[0]), f[1]))
+term(far_n, "of %d n-diffusions over %g um from a VNB-tied p-tap of their pwell" % (ndiff.count(), DISTANCE),
+     lambda f: "n-diff of %s at %s %s" % (owner(f[0], "diff"), box_um(f[0]), f[1]))
 
 if fails:
     lines.append("result FAIL " + "; ".join(fails))
 else:
-    lines.append("result PASS %d n-taps on VPB and %d p-taps on VNB by drawn metal; %d n- and %d p-diffusions within %g um of such a tap"
-                 % (ntap.count(), ptap.count(), ndiff.count(), pdiff.count(), DISTANCE))
+    lines.append("result PASS %d n-taps on VPB and %d p-taps on VNB by drawn metal; %d n- and %d p-diffusions within %g um of such a tap in their own well (%d pwells, %d nwells); farthest: %s; %s"
+                 % (ntap.count(), ptap.count(), ndiff.count(), pdiff.count(), DISTANCE, len(wells_p), len(wells_n),
+                    farthest_text(farthest_n, "n"), farthest_text(farthest_p, "p")))
 with open(REPORT + ".tmp", "w") as f:
     f.write("\n".join(lines) + "\n")
 os.replace(REPORT + ".tmp", REPORT)

@@ -103,14 +103,14 @@ $(eval $(call mflat,macro,oxb_cfg8x8,$(MB)/mag/oxb_cfg8x8.mag,macro/oxb_cfg_tile
 # the end caps' n-taps reach every tap's nwell, so a tap cut from its strap
 # still joins VPB through the well in the flat LVS; here it does not
 $(MR)/macro.ties.res: $(MB)/mag/oxb_cfg8x8.gds klayout/ties.py $(TIES_DECK) $(SPEC_SRC)
-	$(call ties_check,ties,$<,oxb_cfg8x8,$(MB)/ties,oxb_cfg8x8 body ties through drawn metal only: every n-tap on VPB and p-tap on VNB by tap/licon/li1/metal (no well)$(,) every diffusion within latchup.tap_distance of such a tap)
+	$(call ties_check,ties,$<,oxb_cfg8x8,$(MB)/ties,oxb_cfg8x8 body ties through drawn metal only: every n-tap on VPB and p-tap on VNB by tap/licon/li1/metal (no well)$(,) every diffusion within latchup.tap_distance of such a tap in its own well)
 
 # the ties check itself on layouts drawn by tests/ties_unit.py: the latch-up
-# distance 5 nm either side (along x and a diagonal), min and max in both
-# orders, a tap tied by no metal, an empty layout
+# distance 5 nm either side (along x and a diagonal, within the well), min and
+# max in both orders, a tap tied by no metal, an empty layout
 $(MR)/ties_unit.res: tests/ties_unit.py klayout/ties.py $(TIES_DECK) $(SPEC_SRC)
 	@mkdir -p $(MB)/ties_unit && rm -f $(MB)/ties_unit/ties_unit.txt
-	$(call verdict,d=$$(tclsh tcl/spec.tcl value latchup.tap_distance) && $(KLAYOUT) -r tests/ties_unit.py -rd root=$(ROOT) -rd deck=$(TIES_DECK) -rd distance=$$d -rd out=$(MB)/ties_unit >$(MB)/ties_unit/ties_unit.log 2>&1 && grep -q '^result PASS' $(MB)/ties_unit/ties_unit.txt,ties check on drawn layouts: latch-up distance 5 nm inside and past (along x and a diagonal)$(,) min and max in both orders$(,) a tap tied by no metal$(,) nothing to compare,$$(sed -n 's/^result FAIL //p' $(MB)/ties_unit/ties_unit.txt 2>/dev/null | grep . || echo 'no verdict: see $(MB)/ties_unit/ties_unit.log') ($(MB)/ties_unit/ties_unit.txt))
+	$(call verdict,d=$$(tclsh tcl/spec.tcl value latchup.tap_distance) && $(KLAYOUT) -r tests/ties_unit.py -rd root=$(ROOT) -rd deck=$(TIES_DECK) -rd distance=$$d -rd out=$(MB)/ties_unit >$(MB)/ties_unit/ties_unit.log 2>&1 && grep -q '^result PASS' $(MB)/ties_unit/ties_unit.txt,ties check on drawn layouts: latch-up distance 5 nm inside and past (along x and a diagonal$(,) in its own well beside a nearer tap of another)$(,) a diffusion in no one well$(,) min and max in both orders$(,) a tap tied by no metal$(,) nothing to compare,$$(sed -n 's/^result FAIL //p' $(MB)/ties_unit/ties_unit.txt 2>/dev/null | grep . || echo 'no verdict: see $(MB)/ties_unit/ties_unit.log') ($(MB)/ties_unit/ties_unit.txt))
 
 # ---- function: Icarus on the macro's structural Verilog
 $(MR)/macro.func.res: macro/oxb_cfg8x8.v tests/cases/oxb_cfg8x8_tb.v $(MACRO_V)

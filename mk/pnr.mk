@@ -124,7 +124,7 @@ define ties_check
 $(call verdict,d=$$(tclsh tcl/spec.tcl value latchup.tap_distance) && $(KLAYOUT) -r klayout/ties.py -rd gds=$(2) -rd top=$(3) -rd deck=$(TIES_DECK) -rd distance=$$d -rd report=$(4)/$(1).txt >$(4)/$(1).log 2>&1 && grep -q '^result PASS' $(4)/$(1).txt,$(5),$$(sed -n 's/^result FAIL //p' $(4)/$(1).txt 2>/dev/null | grep . || echo 'no verdict: see $(4)/$(1).log') ($(4)/$(1).txt))
 endef
 $(R)/pnr_ties.res: $(PNR)/mag/$(PNR_TOP).gds klayout/ties.py $(TIES_DECK) $(SPEC_SRC)
-	$(call ties_check,ties,$<,$(PNR_TOP),$(PNR)/ties,$(PNR_TOP) body ties through drawn metal only: every n-tap on VPB and p-tap on VNB by tap/licon/li1/metal (no well)$(,) every diffusion within latchup.tap_distance of such a tap)
+	$(call ties_check,ties,$<,$(PNR_TOP),$(PNR)/ties,$(PNR_TOP) body ties through drawn metal only: every n-tap on VPB and p-tap on VNB by tap/licon/li1/metal (no well)$(,) every diffusion within latchup.tap_distance of such a tap in its own well)
 
 # ---- static timing, per corner (SPEC.md 7.2-7.4)
 # OpenRCX extraction of the routed block with the kit's rules that
