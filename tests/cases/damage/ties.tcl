@@ -20,9 +20,10 @@
 #            n-tap) without a metal tie: the check rightly fails that.
 # The one-tap copies are written from the tap's .mag of the copy (made again
 # first, so a restored tap script is built before it is read).
-# The latch-up distance term: the block's strap-cut cases fail it just past
-# the limit (measured, pinned); no pair (see the note below the block's
-# cases).  Last, ties_unit: min and max of the distance the check reports,
+# The latch-up distance term, each diffusion against the tied taps of its own
+# well: a pair in the bank and one in the block, one tap replaced by
+# oxb__fill_2 (measured distances, pinned); the block's strap-cut cases fail
+# it too.  Last, ties_unit: min and max of the distances the check reports,
 # each turned in a copy of klayout/ties.py.
 namespace eval damage::ties {
     variable tap  cells/oxb__tapvb_1/oxb__tapvb_1.tcl
@@ -136,6 +137,58 @@ foreach {net tap n one x} {VPB n-tap 94 2 3.860 VNB p-tap 38 1 4.225} {
         expect [list macro.ties "^FAIL .*: [expr {$n == 94 ? 85 : 38}] of $n ${tap}s not on $net by drawn metal \\(first: $tap of oxb__(tapvb_1|endcapl_4) at "]]
 }
 
+# ---- the latch-up distance in the bank: each diffusion against the tied taps
+# of its own well (the pwells of the rows are isolated from each other by the
+# nwell strips and the dnwell under them).  One tap replaced by oxb__fill_2:
+# the same two sites, wells, rails and straps, no tap.
+#   past:   slice B of word row 4 (R0, y 21.76) without its first tap (T0,
+#           x 44.62): a copy of the slice's .mag with that one use renamed,
+#           used by that slice only.  Its F1's n-diffusions (x 45.72) lie
+#           16.005 um from the p-tap of its T1 (x 61.725), its F0's (x 44.09)
+#           15.235 um from that of slice A's T1 (x 28.855): the nearest p-taps
+#           of their isolated pwell.  The p-taps of the rows above and below
+#           lie nearer, in other pwells (the check before it measured within
+#           the well passed this layout).
+#   inside: the service row's last tap (x 68.08, its site 140) so replaced:
+#           the row's right decap_4's n-diffusion (x 71.58) then lies 14.665 um
+#           from the nearest p-tap of its pwell (the tap at x 56.12).  The
+#           word rows hold no tap whose loss leaves every diffusion within
+#           15 um, and no tap there has a free site beside it to move into.
+# The farthest n-diffusion from a tied p-tap of its own well (the report's
+# "farthest" line) is the measured value: 10.025 um in the bank as drawn.
+proc damage::ties::bank_slice_notap {k} {
+    set tile build/macro/mag/oxb_cfg_tile.mag
+    if {[damage::make [damage::path $tile]]} { error "the slice's .mag did not build" }
+    set t [damage::slurp [damage::path $tile]]
+    if {[regsub {\nuse oxb__tapvb_1 +T0([^\n]*)\ntimestamp \d+\n} $t "\nuse oxb__fill_2 T0\\1\ntimestamp 0\n" t] != 1} {
+        error "no use T0 of oxb__tapvb_1 in $tile"
+    }
+    damage::spit [damage::path build/macro/mag/oxb_cfg_tile_t0fill.mag] $t
+    damage::replace $::damage::ties::bank {    lappend uses [list oxb_cfg_tile B$k $oxm::xb $y $o $oxm::tilew]} \
+        "    lappend uses \[list \[expr {\$k == $k ? \"oxb_cfg_tile_t0fill\" : \"oxb_cfg_tile\"}\] B\$k \$oxm::xb \$y \$o \$oxm::tilew\]"
+    damage::say "bank_slice_notap: slice B of row $k is oxb_cfg_tile_t0fill (its T0 an oxb__fill_2)"
+}
+proc damage::ties::bank_service_notap {} {
+    damage::replace $::damage::ties::bank {foreach c [concat oxb__endcapl_4 oxb__decap_4 $oxm::srow oxb__decap_4 oxb__endcapr_4] } \
+        {foreach c [concat oxb__endcapl_4 oxb__decap_4 [lreplace $oxm::srow end-1 end-1 oxb__fill_2] oxb__decap_4 oxb__endcapr_4] }
+}
+damage::pair bank_latchup_distance {
+    group ties_bank gate "bank latch-up distance within the well" kind "n-diffusion to a tied p-tap of its own pwell"
+    limit "latchup.tap_distance 15 um (SPEC.md 5.3)"
+} {
+    value "the service row's last tap (x 68.08) replaced by oxb__fill_2: an n-diffusion 14.665 um from the nearest p-tap of its pwell"
+    edit {damage::ties::bank_service_notap}
+    measure {build/macro/ties/ties.txt {^farthest from a tied tap of its own well: n-diffusion ([0-9.]+) um}}
+    near {14.665 0.0005}
+    expect {macro.ties {}}
+} {
+    value "slice B of word row 4 with its first tap (x 44.62) replaced by oxb__fill_2: n-diffusions 16.005 um (its F1) and 15.235 um (its F0) from the nearest p-taps of their pwell"
+    edit {damage::ties::bank_slice_notap 4}
+    measure {build/macro/ties/ties.txt {^farthest from a tied tap of its own well: n-diffusion ([0-9.]+) um}}
+    near {16.005 0.0005}
+    expect {macro.ties {^FAIL .*: 4 of 416 n-diffusions over 15 um from a VNB-tied p-tap of their pwell \(first: n-diff of oxb__sedfxtp_1 at \(36\.980, 24\.400\)-\(44\.090, 24\.820\) um in isolated pwell \(1\.430, 22\.790\)-\(72\.170, 25\.160\) um: 15\.235 um from the nearest tied p-tap of that well\)}}
+}
+
 # ---- the block: the routed DEF and every other cell's .mag are seeds; the
 # tap's .mag is built in the copy from its script, so a strap cut in the tap
 # remakes it and the merge.  A DEF edit (a seed, remaking nothing by itself)
@@ -173,11 +226,13 @@ proc damage::ties::pnr_cut_all {net} {
 }
 # that tap is TAP_TAPCELL_ROW_0_18 at x 23.92 um (row 0, between 17.48 and 33.12).
 # With every tap cut, only the taps under a stripe (fed by its via stack) and
-# the end caps' n-taps stay tied: the farthest diffusions then lie just past
-# latchup.tap_distance (a p-diff 15.127 um from a tied n-tap, an n-diff 15.563
-# um from a tied p-tap), so these cases fail the distance term too, by a
-# measured value the case pins
-foreach {net tap n one x dk dt far} {VPB n-tap 90 2 24.100 p-diff n-tap 15.127 VNB p-tap 37 1 24.465 n-diff p-tap 15.563} {
+# the end caps' n-taps stay tied, so these cases fail the distance term too,
+# by a measured value the case pins (the report's farthest diffusion from a
+# tied tap of its own well): VPB, a p-diffusion 15.127 um from a tied n-tap
+# (the block's nwell is one region); VNB, only the p-taps at x 17.48 of rows 0
+# and 7 (under the stripe) stay tied, the other rows' pwells have none, and an
+# n-diffusion of row 0 lies 37.665 um from its tap
+foreach {net tap n one x dk dt wk far} {VPB n-tap 90 2 24.100 p-diff n-tap nwell 15.127 VNB p-tap 37 1 24.465 n-diff p-tap pwell 37.665} {
     set lc [string tolower $net]
     set common [list group ties_pnr gate "P&R block body ties through drawn metal" \
         limit "every $tap reaches $net through tap, licon, li1 and metal (no well)"]
@@ -191,47 +246,91 @@ foreach {net tap n one x dk dt far} {VPB n-tap 90 2 24.100 p-diff n-tap 15.127 V
         expect {pnr_ties {}}] [list \
         value "the $net strap cut 0.10 um on both sides of each tap, in the tap cell (the wells still join $net)" \
         edit [list damage::ties::pnr_cut_all $net] \
-        measure [list build/pnr/ties/ties.txt "  $dk of \[^,\]+,\[^,\]+,\[^,\]+, (\[0-9.\]+) um from the nearest tied $dt"] \
+        measure [list build/pnr/ties/ties.txt "^farthest from a tied tap of its own well: ${dk}usion (\[0-9.\]+) um"] \
         near [list $far 0.0005] \
-        expect [list pnr_ties "^FAIL .*: \\d+ of $n ${tap}s not on $net by drawn metal \\(first: $tap of oxb__(tapvb_1|endcapl_4) at .*; \\d+ of 132 ${dk}usions over \\S+ um from a $net-tied $dt \\(first: $dk of "]]
+        expect [list pnr_ties "^FAIL .*: \\d+ of $n ${tap}s not on $net by drawn metal \\(first: $tap of oxb__(tapvb_1|endcapl_4) at .*; \\d+ of 132 ${dk}usions over \\S+ um from a $net-tied $dt of their $wk \\(first: $dk of "]]
 }
-unset net tap n one x dk dt far lc common
+unset net tap n one x dk dt wk far lc common
 
-# Not here: a latch-up distance pair (a diffusion just past 15 um from every
-# tied tap, and its twin just inside).  In the intact bank every diffusion
-# lies within 10.0 um of a tied p-tap and 7.8 um of a tied n-tap (taps in
-# every slice and in the rows above and below), in the block within 6.7 and
-# 4.5 um (tap cells every 7 um, staggered): leaving out one tap, or moving a
-# cell by whole sites (0.46 um), cannot put a diffusion 0.05 um either side
-# of the limit, and neither layout has room 15 um from a tap for a planted
-# one.  The distance term is caught just past the limit by the block's
-# strap-cut cases above (15.127 and 15.563 um, pinned); it has no twin.
+# ---- the latch-up distance in the block, within each well as in the bank:
+# one tap of the routed DEF replaced by oxb__fill_2 (the same two sites,
+# wells, rails and straps; tapcell's distance as configured).  Row 2 (y 16.32,
+# R0) holds taps at x 11.5, 25.3, 39.1 and 52.9 um:
+#   past:   the last (x 52.9): the row's right decap_8 n-diffusion (x 57.32)
+#           then lies 17.425 um from the nearest p-tap of its pwell (x 39.1);
+#   inside: the second (x 25.3): an inv_1 n-diffusion (x 26.40) then lies
+#           13.245 um from the nearest (x 39.1).
+# No one tap's loss in the block puts a diffusion nearer the limit: the
+# farthest then lies 13.245 um away or less, or 17.425 um or more (every tap
+# tried on the layout of the same DEF).  The block as routed: 12.325 um.
+proc damage::ties::pnr_notap {row x} {
+    damage::ties::pnr_fresh
+    set def build/pnr/oxb_block.def
+    set t [damage::slurp [damage::path $def]]
+    if {![regexp "\n(    - TAP_TAPCELL_ROW_${row}_\\d+ )oxb__tapvb_1( \[^\n\]*\\( [expr {round($x * 1000)}] -?\\d+ \\) \[^\n\]*)" $t -> head tail]} {
+        error "no tap of row $row at x $x um in $def"
+    }
+    damage::replace $def "${head}oxb__tapvb_1$tail" "${head}oxb__fill_2$tail"
+    damage::say "pnr_notap: [string trim $head] (row $row, x $x um) is an oxb__fill_2"
+}
+damage::pair pnr_latchup_distance {
+    group ties_pnr gate "P&R block latch-up distance within the well" kind "n-diffusion to a tied p-tap of its own pwell"
+    limit "latchup.tap_distance 15 um (SPEC.md 5.3)"
+} {
+    value "row 2's second tap (x 25.3) replaced by oxb__fill_2: an n-diffusion 13.245 um from the nearest p-tap of its pwell"
+    edit {damage::ties::pnr_notap 2 25.3}
+    measure {build/pnr/ties/ties.txt {^farthest from a tied tap of its own well: n-diffusion ([0-9.]+) um}}
+    near {13.245 0.0005}
+    expect {pnr_ties {}}
+} {
+    value "row 2's last tap (x 52.9) replaced by oxb__fill_2: an n-diffusion 17.425 um from the nearest p-tap of its pwell"
+    edit {damage::ties::pnr_notap 2 52.9}
+    measure {build/pnr/ties/ties.txt {^farthest from a tied tap of its own well: n-diffusion ([0-9.]+) um}}
+    near {17.425 0.0005}
+    expect {pnr_ties {^FAIL .*: 1 of 132 n-diffusions over 15 um from a VNB-tied p-tap of their pwell \(first: n-diff of oxb__decap_8 at \(54\.000, 17\.690\)-\(57\.320, 18\.980\) um in isolated pwell \(6\.030, 17\.350\)-\(58\.370, 19\.720\) um: 17\.425 um from the nearest tied p-tap of that well\)}}
+}
 
-# ---- the distance the ties check reports for a far diffusion: its farthest
-# corner (max) from the nearest tied tap (min).  Each turned in a copy of
-# klayout/ties.py must fail the check's unit test (ties_unit, tests/ties_unit.py)
-# on its far diffusions, the two-tap layouts (near tap drawn first and last)
-# among them: a diffusion 15.005 um away is then reported 15.505 um (max
-# over edges) or 0.500 um (min over corners); the twin, as committed, passes.
+# ---- the distance the ties check reports for a diffusion: its farthest
+# corner (max) from the nearest tied tap of its well (min); and the farthest
+# diffusion a passing run reports: the greatest (max) over a well's
+# diffusions and over the wells.  Each turned in a copy of klayout/ties.py
+# must fail the check's unit test (ties_unit, tests/ties_unit.py): the
+# distance's min or max turned fails every layout whose verdict names a
+# distance, the two-tap layouts (near tap drawn first and last) among them (a
+# diffusion 15.005 um away is then reported 15.505 um, max over edges, or
+# 0.500 um, min over corners; one 14.995 um away 15.495 or 0.500 um); the
+# farthest's max turned fails the two mirrored two-well layouts (8.0 um
+# reported for 11.0).  The twin, as committed, passes.
 damage::group ties_unit {
-    what "klayout/ties.py turned in the copy (min and max of its reported distance); the ties check's unit test in the copy"
+    what "klayout/ties.py turned in the copy (min and max of its reported distances); the ties check's unit test in the copy"
 }
+set dist_layouts "x_ndiff_inside, x_ndiff_past, x_pdiff_inside, x_pdiff_past, diag_inside, diag_past, minmax_near_first, minmax_far_first, pwell_own_inside, pwell_own_past, nwell_own_inside, nwell_own_past, farthest_far_well_first, farthest_far_well_last"
 damage::pair ties_distance_min {
     group ties_unit gate "ties check: the distance it reports" kind "nearest tied tap: min over taps and edges"
-    limit "a far diffusion's farthest corner from the nearest tied tap (19.5 um in the unit test)"
+    limit "a diffusion's farthest corner from the nearest tied tap of its well (19.5 um in the unit test)"
 } {
     value "klayout/ties.py as committed"
     edit {}
     expect {ties_unit {}}
+} [list \
+    value "min over the taps' edges turned to max in the copy's klayout/ties.py" \
+    edit {damage::replace klayout/ties.py "best = d if best is None else min(best, d)" "best = d if best is None else max(best, d)"} \
+    expect [list ties_unit "^FAIL .*: 14 of 21 layouts not given their verdict: $dist_layouts \\(first: x_ndiff_inside: result PASS .*; farthest: n-diffusion 15\\.495 um "]]
+damage::case ties_distance_max_past [list \
+    group ties_unit side past gate "ties check: the distance it reports" kind "farthest corner: max over a diffusion's corners" \
+    limit "a diffusion's farthest corner from the nearest tied tap of its well (19.5 um in the unit test)" \
+    value "max over the diffusion's corners turned to min in the copy's klayout/ties.py" \
+    edit {damage::replace klayout/ties.py "return max(point_dist(pt, taps) for pt in p.each_point_hull()) * dbu" "return min(point_dist(pt, taps) for pt in p.each_point_hull()) * dbu"} \
+    expect [list ties_unit "^FAIL .*: 14 of 21 layouts not given their verdict: $dist_layouts \\(first: x_ndiff_inside: result PASS .*; farthest: n-diffusion 0\\.500 um "]]
+unset dist_layouts
+foreach {name kind from to} {
+    ties_farthest_diff_past "farthest diffusion: max over a well's diffusions" "if top_d is None or v > top_d[0]:" "if top_d is None or v < top_d[0]:"
+    ties_farthest_well_past "farthest diffusion: max over the wells" "if farthest is None or top_d[0] > farthest[0]:" "if farthest is None or top_d[0] < farthest[0]:"
 } {
-    value "min over the taps' edges turned to max in the copy's klayout/ties.py"
-    edit {damage::replace klayout/ties.py "best = d if best is None else min(best, d)" "best = d if best is None else max(best, d)"}
-    expect {ties_unit {^FAIL .*: 5 of 10 layouts not given their verdict: x_ndiff_past, x_pdiff_past, diag_past, minmax_near_first, minmax_far_first \(first: x_ndiff_past: .*, 15\.505 um from the nearest tied p-tap\)}}
+    damage::case $name [list group ties_unit side past gate "ties check: the distance it reports" kind $kind \
+        limit "the farthest diffusion of a passing run (11.0 um in the unit test; 3.0 and 8.0 um beside it)" \
+        value "max turned to min in the copy's klayout/ties.py" \
+        edit [list damage::replace klayout/ties.py $from $to] \
+        expect {ties_unit {^FAIL .*: 2 of 21 layouts not given their verdict: farthest_far_well_first, farthest_far_well_last \(first: farthest_far_well_first: result PASS .*; farthest: n-diffusion 8\.000 um }}]
 }
-damage::case ties_distance_max_past {
-    group ties_unit side past gate "ties check: the distance it reports" kind "farthest corner: max over a diffusion's corners"
-    limit "a far diffusion's farthest corner from the nearest tied tap (19.5 um in the unit test)"
-    value "max over the diffusion's corners turned to min in the copy's klayout/ties.py"
-    edit {damage::replace klayout/ties.py "d = max(point_dist(pt, taps) for pt in p.each_point_hull())" "d = min(point_dist(pt, taps) for pt in p.each_point_hull())"}
-    expect {ties_unit {^FAIL .*: 5 of 10 layouts not given their verdict: x_ndiff_past, x_pdiff_past, diag_past, minmax_near_first, minmax_far_first \(first: x_ndiff_past: .*, 0\.500 um from the nearest tied p-tap\)}}
-}
+unset name kind from to
