@@ -155,12 +155,22 @@ term *alone*: every other check of the cell passes on the damaged copy (10.3).
 
 5.3 Bodies and taps.  Every nfet body is the context's VNB and every pfet body its VPB, reached
 through drawn taps, straps and vias (names from the top level only); no body is a source or drain.
-Every diffusion lies within the latch-up distance of a tap tied by drawn metal (Magic's LU.2.1 /
-LU.3; a well is never a tie).  Checks `macro.ties` (the bank) and `pnr_ties` (the block),
-`klayout/ties.py`: connectivity of tap, licon, li1, mcon and the metals and vias only (never a
-well), every n-tap on VPB and p-tap on VNB, every diffusion within the distance of a tap so tied;
-`ties_unit` shows the distance term 5 nm either side of the limit on drawn layouts (the bank's and
-the block's diffusions sit within 10 um of a tied tap: no honest edit puts one just past it).
+Every diffusion lies within the latch-up distance of a tap tied by drawn metal in its own well
+(Magic's LU.2 / LU.2.1 / LU.3; a well is never a tie, and a tap serves only the well it sits in).
+Checks `macro.ties` (the bank) and `pnr_ties` (the block), `klayout/ties.py`: connectivity of tap,
+licon, li1, mcon and the metals and vias only (never a well), every n-tap on VPB and p-tap on VNB;
+each n-diffusion within the distance of such a p-tap of the connected pwell that holds it (dnwell
+minus nwell, or the substrate outside both), each p-diffusion of such an n-tap of its connected
+nwell; a diffusion that no one well of its kind holds fails.  The report names each far diffusion's
+well and distance, and the farthest diffusion of each kind.  `ties_unit` shows the term 5 nm either
+side of the limit on drawn layouts, a nearer tied tap in another well counting for nothing (both
+kinds).  Damage pairs (one tap replaced by `oxb__fill_2`, same sites, wells, rails and straps;
+distances measured and pinned): `bank_latchup_distance` (a slice's first tap in word row 4: an
+n-diffusion 16.005 um from the p-taps of its isolated pwell, past; the service row's last tap:
+14.665 um, inside) and `pnr_latchup_distance` (row 2 of the block: its last tap, 17.425 um, past;
+its second, 13.245 um, inside; no one tap's loss in the block lands between).  The taps of the rows
+above and below sit nearer, in other pwells.  Each layout's nwell is one region holding every n-tap,
+so no one tap's loss moves a p-diffusion near the limit: that kind is shown on drawn layouts only.
 
 | id | limit | value |
 |---|---|---|
