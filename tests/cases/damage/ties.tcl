@@ -151,11 +151,15 @@ foreach {net tap n one x} {VPB n-tap 94 2 3.860 VNB p-tap 38 1 4.225} {
 #           the well passed this layout).
 #   inside: the service row's last tap (x 68.08, its site 140) so replaced:
 #           the row's right decap_4's n-diffusion (x 71.58) then lies 14.665 um
-#           from the nearest p-tap of its pwell (the tap at x 56.12).  The
-#           word rows hold no tap whose loss leaves every diffusion within
-#           15 um, and no tap there has a free site beside it to move into.
+#           from the nearest p-tap of its pwell (the tap at x 56.12).
+# No one tap's loss in the bank lands nearer the limit: the farthest
+# n-diffusion then lies 14.665 um away or less (service row), or 16.005 um or
+# more (word rows: any tap of theirs; every p-tap tried on the bank as drawn).
+# No tap of a word row has a free site beside it to move into.
 # The farthest n-diffusion from a tied p-tap of its own well (the report's
 # "farthest" line) is the measured value: 10.025 um in the bank as drawn.
+# the copy of the slice: its T0 use renamed, with timestamp 0 as
+# oxm::write_uses writes its uses (the fill's own stamp differs)
 proc damage::ties::bank_slice_notap {k} {
     set tile build/macro/mag/oxb_cfg_tile.mag
     if {[damage::make [damage::path $tile]]} { error "the slice's .mag did not build" }
