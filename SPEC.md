@@ -588,7 +588,7 @@ them.
 | `view.lib_reset_pulse` | view | 5.6 | `libbench_tt_025C_1v80`, `libbench_ss_100C_1v60` | RESET_B minimum pulse width that resets Q |
 | `view.lib_sleep` | view | 8.8 | `sta_read_sleep`, `lib_sleep_equal`, `lib_sleep_confirm` | Liberty at the tt sleep point (voltage_map with VPWR_sleep and the bias), leakage per state confirmed by an independent bench |
 | `gate.lvs_port_order` | gate | 5.2 | `lvs_port_order` | layout port order = schematic .subckt order = Verilog and LEF pin order, every cell |
-| `gate.ties_metal_only` | gate | 5.3 | `macro.ties`, `pnr_ties`, `ties_unit` | every tap's p-tap and n-tap reaches its strap through metal, every device within the latch-up distance of such a tap (bank and block) |
+| `gate.ties_metal_only` | gate | 5.3 | `macro.ties`, `pnr_ties`, `ties_unit` | every tap's p-tap and n-tap reaches its strap through metal, every device within the latch-up distance of such a tap in its own well (bank and block) |
 | `gate.block_timing` | gate | 7.4 | `pnr_sta_tt_025C_1v80`, `pnr_sta_ss_100C_1v60`, `pnr_sta_spec` | the block timed at tt/nom and ss/max RC, zero violations, constraints as specified |
 | `gate.leak_monotonic` | gate | 8.6 | `bias_leak_tt_025C_1v80`, `bias_leak_ss_100C_1v60`, `leak_monotonic_tt_025C_1v80`, `leak_monotonic_ss_100C_1v60` | VPWR leakage falls with reverse offset 0..0.2 V, every flop and the slice, each state |
 | `gate.bias_hold` | gate | 8.6 | `bias_hold_tt_025C_1v80`, `bias_hold_ss_100C_1v60` | a held bit survives the bias transition (1 us and the fastest edge), then captures and shifts |
@@ -612,6 +612,7 @@ them.
 | `fault.lvs_wl_schematic` | fault | 5.2 | `damage_lvs_w_schematic_past`, `damage_lvs_l_schematic_past` | W, then L, of one device just past the LVS tolerance in the schematic only: LVS alone fails |
 | `fault.lvs_port_swap` | fault | 5.2 | `damage_lvs_port_swap_mux2_past`, `damage_lvs_port_swap_sdfxtp_past` | two ports swapped in a .subckt line: LVS fails naming them |
 | `fault.tap_vpb_cut` | fault | 5.3 | `damage_bank_vpb_strap_cut_past`, `damage_pnr_vpb_strap_cut_past`, `damage_bank_vnb_strap_cut_past`, `damage_pnr_vnb_strap_cut_past`, `damage_bank_vpb_via_past`, `damage_pnr_vpb_via_past` | a tap's VPB (and VNB) tie cut in the bank and the block: caught though the wells join |
+| `fault.tap_missing` | fault | 5.3 | `damage_bank_latchup_distance_past`, `damage_pnr_latchup_distance_past` | one tap replaced by fill in the bank and in the block: a diffusion past the latch-up distance from every tap of its own pwell, though taps of the neighbouring rows' pwells are nearer |
 | `fault.bias_hold_weak` | fault | 8.6 | `damage_bias_hold_weak_past` | a copy whose feedback is weakened so the held bit flips: the bias-transition gate fails |
 | `fix.sleep_junctions` | cell | 8.8 | `sleep_junction_fix` | drawn junction areas of the devices that leak in sleep cut where the kit flop sleeps lower (hot corners), before/after reported (not built: the wells alone exceed the kit, 8.8) |
 | `fault.sleep_keeper` | fault | 8.8 | `damage_sleep_keeper_weak_past`, `damage_sleep_supply_low_past` | weakened keeper: the sleep sequence fails; sleep supply below the worst retention sample plus the margin: the retention gate fails |

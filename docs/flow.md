@@ -77,8 +77,9 @@ The outer rows of a block (and of a DRC context) are closed by edge wells, dnwel
 
 Flipped rows share a rail and merge their nwell strips around it. Rows are closed left and right
 by `oxb__endcapl_4` / `oxb__endcapr_4` (full-height nwell over the dnwell edge); `oxb__tapvb_1`
-taps the pwell to VNB and both nwell regions to VPB and must sit at most ~25 um apart (latch-up
-LU.2.1/LU.3 at 15 um, checked by Magic's full DRC only). Cell layouts are Magic Tcl scripts with
+taps the pwell to VNB and both nwell regions to VPB and must sit close enough that every diffusion
+lies within 15 um of a tap of its own pwell or nwell (LU.2/LU.2.1/LU.3: Magic's full DRC, and
+`macro.ties`/`pnr_ties` on the bank and the block). Cell layouts are Magic Tcl scripts with
 explicit coordinates (`cells/<cell>/<cell>.tcl`); the `.mag` is rebuilt from them.
 
 Electromigration (drive cells).  SkyWater publishes no current-density limit; we assume the
@@ -99,7 +100,7 @@ MHz); above that, split the load.
 | DRC | Magic `drc(full)` flat; KLayout `sky130A_mr.drc` (FEOL+BEOL); `sky130A.lydrc` with FEOL on (run-time copy under build/) | `tcl/magic/drc.tcl`, `tcl/lydrc_feol.tcl` |
 | LVS | netgen vs the hand-written `cells/<cell>/<cell>.spice`; the kit's setup with W and L compared exactly (the kit allows 1 %) | `tcl/lvs_ok.tcl`, `tech/netgen_setup.tcl` |
 | port order (cell LVS; check `lvs_port_order` in stage checks) | one order per cell in every view that lists pins: signal inputs (the layout's port indices from 1), outputs, then VGND VPWR VNB VPB; cell LVS fails when the layout's `.subckt` line differs from the schematic's, naming the pins; `lvs_port_order`: layout = schematic = Verilog header = regenerated LEF for every cell (not the kit's SPICE order, which puts the supplies before the outputs) | `tcl/port_order.tcl`, `mk/checks.mk` |
-| body ties through drawn metal (checks `macro.ties`, `pnr_ties`, `ties_unit`; SPEC.md 5.3) | KLayout connectivity of tap, licon, li1, mcon and the metals and vias only (never a well): every n-tap on VPB and p-tap on VNB, every diffusion within `latchup.tap_distance` of a tap so tied, on the bank and the block; `ties_unit` on drawn layouts 5 nm either side of the distance | `klayout/ties.py`, `tests/ties_unit.py` |
+| body ties through drawn metal (checks `macro.ties`, `pnr_ties`, `ties_unit`; SPEC.md 5.3) | KLayout connectivity of tap, licon, li1, mcon and the metals and vias only (never a well): every n-tap on VPB and p-tap on VNB, every diffusion within `latchup.tap_distance` of a tap so tied in its own well (the connected pwell, dnwell minus nwell or the substrate, or nwell that holds it), on the bank and the block; `ties_unit` on drawn layouts 5 nm either side of the distance, a nearer tap in another well counting for nothing; damage pairs `bank_latchup_distance` (16.005 / 14.665 um) and `pnr_latchup_distance` (17.425 / 13.245 um) | `klayout/ties.py`, `tests/ties_unit.py` |
 | the kit's models (checks `kit_models`, `kit_models_selftest`; SPEC.md 4.5) | from the model files the benches load: `nfet_01v8` and `special_nfet_01v8` have `agidl = 0` in every bin of every section (nfet GIDL absent: every saving of reverse bias on the nfets is an upper bound), `pfet_01v8_hvt` has it, the well diodes give `N = 1.0791` and no `NS` (ngspice's default `NS = 1` sets their edge current's temperature scaling); copies with one planted fault fail by name | `tests/kit_models.tcl`, `mk/bias.mk` |
 | lean models (check `lean_models`; SPEC.md 4.1) | the benches load only the models they use (`oxb::lean_header`); a fixed sample of this run's decks (inv_1's characterization, sdfxtp_1's function bench, sdfxtp_1's first bisection and leakage state; tt and ss) re-run with the kit's whole section: every printed value within `lean.rel_tol` | `tests/lean_guard.tcl`, `mk/lean.mk` |
 | cost (`make cost-report`) | CPU per stage of the last `make test` beside a baseline run (`tests/cases/cost_baseline.txt`), each characterization session's seconds and transients by kind, the projection for the open issues' cells | `tcl/cost.tcl` -> `reports/cost.md` |
