@@ -95,6 +95,10 @@ damage::case lvs_inner_node_cut {
 # (alone).  netgen resolves these digits: on oxb__inv_1's nfet W 0.6500007
 # (1.08e-6) fails and 0.6500006 (0.92e-6) matches.  Each group gets this
 # run's build of its cell: make reruns the LVS alone.
+# the reason names the tolerance as SPEC.md 5.2 gives it (tcl/lvs_ok.tcl)
+source [file join [file dirname [file normalize [info script]]] .. .. .. tcl spec.tcl]
+set lvs_wtol "lvs\\.w_rel_tol [string map {. \\.} [spec::value lvs.w_rel_tol]] \\(SPEC\\.md 5\\.2\\)"
+set lvs_ltol "lvs\\.l_rel_tol [string map {. \\.} [spec::value lvs.l_rel_tol]] \\(SPEC\\.md 5\\.2\\)"
 damage::group lvs_alone_inv {
     what "oxb__inv_1 (combinational): schematic edited; this run's build of the cell"
     build {oxb__inv_1}
@@ -106,11 +110,10 @@ damage::pair lvs_w_schematic {
     value "nfet XMN W 0.65 -> 0.650000325 in the schematic only (0.5x the tolerance)"
     edit { damage::replace cells/oxb__inv_1/oxb__inv_1.spice "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 " "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.650000325 " }
     expect {oxb__inv_1.lvs {}}
-} {
-    value "nfet XMN W 0.65 -> 0.6500013 in the schematic only (2x the tolerance)"
-    edit { damage::replace cells/oxb__inv_1/oxb__inv_1.spice "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 " "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.6500013 " }
-    expect {oxb__inv_1.lvs {property errors \(w }}
-}
+} [list \
+    value "nfet XMN W 0.65 -> 0.6500013 in the schematic only (2x the tolerance)" \
+    edit {damage::replace cells/oxb__inv_1/oxb__inv_1.spice "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 " "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.6500013 "} \
+    expect [list oxb__inv_1.lvs "property errors \\(w 0\\.6500000 vs 0\\.6500013 \\(\[^)\]*\\mMN, from the netlists\\): relative difference 2e-06, tolerance $lvs_wtol"]]
 damage::pair lvs_l_schematic {
     group lvs_alone_inv gate "LVS" kind "transistor L in the schematic, relative" limit "lvs.l_rel_tol 1e-6"
     alone oxb__inv_1
@@ -118,11 +121,10 @@ damage::pair lvs_l_schematic {
     value "pfet XMP L 0.15 -> 0.150000075 in the schematic only (0.5x the tolerance)"
     edit { damage::replace cells/oxb__inv_1/oxb__inv_1.spice "sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15" "sky130_fd_pr__pfet_01v8_hvt w=1 l=0.150000075" }
     expect {oxb__inv_1.lvs {}}
-} {
-    value "pfet XMP L 0.15 -> 0.1500003 in the schematic only (2x the tolerance)"
-    edit { damage::replace cells/oxb__inv_1/oxb__inv_1.spice "sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15" "sky130_fd_pr__pfet_01v8_hvt w=1 l=0.1500003" }
-    expect {oxb__inv_1.lvs {property errors \(l }}
-}
+} [list \
+    value "pfet XMP L 0.15 -> 0.1500003 in the schematic only (2x the tolerance)" \
+    edit {damage::replace cells/oxb__inv_1/oxb__inv_1.spice "sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15" "sky130_fd_pr__pfet_01v8_hvt w=1 l=0.1500003"} \
+    expect [list oxb__inv_1.lvs "property errors \\(l 0\\.1500000 vs 0\\.1500003 \\(\[^)\]*\\mMP, from the netlists\\): relative difference 2e-06, tolerance $lvs_ltol"]]
 
 damage::group lvs_alone_sdfxtp {
     what "oxb__sdfxtp_1 (flop): schematic edited; this run's build of the cell"
@@ -135,11 +137,10 @@ damage::pair lvs_w_schematic_flop {
     value "clock inverter nfet XN1 W 0.42 -> 0.42000021 in the schematic only (0.5x the tolerance)"
     edit { damage::replace cells/oxb__sdfxtp_1/oxb__sdfxtp_1.spice "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 " "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42000021 " }
     expect {oxb__sdfxtp_1.lvs {}}
-} {
-    value "clock inverter nfet XN1 W 0.42 -> 0.42000084 in the schematic only (2x the tolerance)"
-    edit { damage::replace cells/oxb__sdfxtp_1/oxb__sdfxtp_1.spice "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 " "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42000084 " }
-    expect {oxb__sdfxtp_1.lvs {property errors \(w }}
-}
+} [list \
+    value "clock inverter nfet XN1 W 0.42 -> 0.42000084 in the schematic only (2x the tolerance)" \
+    edit {damage::replace cells/oxb__sdfxtp_1/oxb__sdfxtp_1.spice "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 " "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42000084 "} \
+    expect [list oxb__sdfxtp_1.lvs "property errors \\(w 0\\.42000000 vs 0\\.42000084 \\(\[^)\]*\\mN1, from the netlists\\): relative difference 2e-06, tolerance $lvs_wtol"]]
 damage::pair lvs_l_schematic_flop {
     group lvs_alone_sdfxtp gate "LVS" kind "transistor L in the schematic, relative, flop" limit "lvs.l_rel_tol 1e-6"
     alone oxb__sdfxtp_1
@@ -147,11 +148,10 @@ damage::pair lvs_l_schematic_flop {
     value "clock inverter nfet XN1 L 0.15 -> 0.150000075 in the schematic only (0.5x the tolerance)"
     edit { damage::replace cells/oxb__sdfxtp_1/oxb__sdfxtp_1.spice "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.150000075" }
     expect {oxb__sdfxtp_1.lvs {}}
-} {
-    value "clock inverter nfet XN1 L 0.15 -> 0.1500003 in the schematic only (2x the tolerance)"
-    edit { damage::replace cells/oxb__sdfxtp_1/oxb__sdfxtp_1.spice "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.1500003" }
-    expect {oxb__sdfxtp_1.lvs {property errors \(l }}
-}
+} [list \
+    value "clock inverter nfet XN1 L 0.15 -> 0.1500003 in the schematic only (2x the tolerance)" \
+    edit {damage::replace cells/oxb__sdfxtp_1/oxb__sdfxtp_1.spice "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" "XN1 cn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.1500003"} \
+    expect [list oxb__sdfxtp_1.lvs "property errors \\(l 0\\.1500000 vs 0\\.1500003 \\(\[^)\]*\\mN1, from the netlists\\): relative difference 2e-06, tolerance $lvs_ltol"]]
 # ---- port order (SPEC.md 5.2): two ports swapped in the schematic's .subckt
 # line, devices untouched.  netgen matches pins by name, so only the port
 # order comparison of the cell's LVS sees it; the reason names the pins.
