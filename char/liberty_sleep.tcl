@@ -10,6 +10,9 @@
 #       the library: the header at the sleep point, then every cell's group
 #   tclsh char/liberty_sleep.tcl name <corner>
 #       the library's name (oxbiasscan__tt_025C_sleep for tt_025C_1v80)
+#   tclsh char/liberty_sleep.tcl states <regenerated.lib> <committed.lib>
+#       every leakage value (cell, `when` state) that differs by more than
+#       lib.leakage_rel_tol between the two, named (check lib_sleep_equal)
 #
 # No timing, internal power or pin capacitance is characterized at the sleep
 # point: the bank does not switch while asleep (clock stopped, inputs held,
@@ -279,6 +282,48 @@ proc oxb::slib::header {corner} {
     return $h
 }
 
+# every cell's leakage in a Liberty text: dict cell -> dict state -> value,
+# a state its `when` ("cell_leakage_power" for that attribute)
+proc oxb::slib::leakages {text} {
+    set out {}; set cell ""
+    foreach l [split $text \n] {
+        if {[regexp {^\s*cell\s*\(\s*"?(\w+)"?\s*\)} $l -> cell]} { dict set out $cell {}; continue }
+        if {$cell eq ""} continue
+        if {[regexp {leakage_power\s*\(\s*\)\s*\{\s*when\s*:\s*"([^"]*)"\s*;\s*value\s*:\s*([^;\s]+)\s*;} $l -> w v]} { dict set out $cell $w $v }
+        if {[regexp {^\s*cell_leakage_power\s*:\s*([^;\s]+)\s*;} $l -> v]} { dict set out $cell cell_leakage_power $v }
+    }
+    return $out
+}
+# the leakage values of two Liberty texts that differ by more than
+# lib.leakage_rel_tol (SPEC.md 5.6) of the larger, as tcl/viewcmp.tcl judges
+# them, each naming cell and state (lib_sleep_equal's FAIL line: viewcmp
+# names the cell only); a state in one text only is a difference too
+proc oxb::slib::leak_diffs {new old} {
+    set tol [spec::value lib.leakage_rel_tol]
+    set a [oxb::slib::leakages $new]; set b [oxb::slib::leakages $old]
+    set out {}
+    foreach cell [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        set sa [expr {[dict exists $a $cell] ? [dict get $a $cell] : {}}]
+        set sb [expr {[dict exists $b $cell] ? [dict get $b $cell] : {}}]
+        foreach st [lsort -unique [concat [dict keys $sa] [dict keys $sb]]] {
+            set what [expr {$st eq "cell_leakage_power" ? "$cell cell_leakage_power" : "$cell when \"$st\""}]
+            if {![dict exists $sa $st]} { lappend out "$what: only in the committed file"; continue }
+            if {![dict exists $sb $st]} { lappend out "$what: only in the regenerated file"; continue }
+            set x [dict get $sa $st]; set y [dict get $sb $st]
+            if {![string is double -strict $x] || ![string is double -strict $y]} {
+                if {$x ne $y} { lappend out "$what: committed '$y', regenerated '$x'" }
+                continue
+            }
+            set m [expr {max(abs($x), abs($y))}]
+            set d [expr {abs($x - $y)}]
+            if {$d <= max($tol*$m, 1e-9)} continue
+            lappend out [format "%s: committed %s nW, regenerated %s nW, %.3g apart, %.3g %% of the larger (lib.leakage_rel_tol %g %%, %s)" \
+                $what $y $x $d [expr {100.0*$d/$m}] [expr {100*$tol}] [spec::section lib.leakage_rel_tol]]
+        }
+    }
+    return $out
+}
+
 # ---------------------------------------------------------------- main
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set mode [lindex $argv 0]
@@ -326,6 +371,15 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         file rename -force $out.tmp $out
         exit 0
     }
-    puts stderr "usage: tclsh char/liberty_sleep.tcl cell <root> <corner> <cell> <nominal.lib> <out.lib> <workdir>\n       tclsh char/liberty_sleep.tcl merge <root> <corner> <out.lib> <group.lib>...\n       tclsh char/liberty_sleep.tcl name <corner>"
+    if {$mode eq "states" && [llength $argv] == 3} {
+        lassign [lrange $argv 1 end] new old
+        if {[catch {
+            set d [oxb::slib::leak_diffs [oxb::slib::slurp $new] [oxb::slib::slurp $old]]
+        } err]} { puts "FAIL states: $err"; exit 1 }
+        if {![llength $d]} { puts "every state's leakage within lib.leakage_rel_tol"; exit 0 }
+        puts "leakage of [llength $d] state(s) differ: [join $d {; }]"
+        exit 1
+    }
+    puts stderr "usage: tclsh char/liberty_sleep.tcl cell <root> <corner> <cell> <nominal.lib> <out.lib> <workdir>\n       tclsh char/liberty_sleep.tcl merge <root> <corner> <out.lib> <group.lib>...\n       tclsh char/liberty_sleep.tcl name <corner>\n       tclsh char/liberty_sleep.tcl states <regenerated.lib> <committed.lib>"
     exit 2
 }

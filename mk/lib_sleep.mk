@@ -14,7 +14,9 @@
 #
 # Checks (CPU time on this machine, each alone, the views up to date):
 #   lib_sleep_equal    the regenerated library equals the committed one
-#                      (tcl/viewcmp.tcl: SPEC.md 5.6, leakage 0.5 %): 0.1 s,
+#                      (tcl/viewcmp.tcl: SPEC.md 5.6, leakage 0.5 %; each
+#                      leakage that differs named with its cell and `when`
+#                      state by char/liberty_sleep.tcl states): 0.1 s,
 #                      after 12.3 s to regenerate the library (one ngspice
 #                      session per cell, 20 cells with a device, 0.1-1.1 s each)
 #   sta_read_sleep     OpenSTA reads it and finds every cell: 0.1 s
@@ -59,10 +61,12 @@ SLEEP_CHECKED := $(if $(filter all,$(RUN)),$(B)/lib/$(SLEEP_LIB).lib,lib/$(SLEEP
 LIB_SLEEP_CHECKS := lib_sleep_equal sta_read_sleep lib_sleep_confirm lib_sleep_unit
 EQUAL_CHECKS += lib_sleep_equal
 
-# regenerated = committed (a missing committed file is a FAIL of the check)
-$(R)/lib_sleep_equal.res: $(B)/lib/$(SLEEP_LIB).lib $(wildcard lib/$(SLEEP_LIB).lib) tcl/viewcmp.tcl $(SPEC_SRC)
+# regenerated = committed (a missing committed file is a FAIL of the check);
+# viewcmp names the first difference and its cell, liberty_sleep.tcl states
+# every leakage that differs with its cell and `when` state
+$(R)/lib_sleep_equal.res: $(B)/lib/$(SLEEP_LIB).lib $(wildcard lib/$(SLEEP_LIB).lib) tcl/viewcmp.tcl char/liberty_sleep.tcl $(SPEC_SRC)
 	@mkdir -p $(LS)
-	$(call verdict,tclsh tcl/viewcmp.tcl $< lib/$(SLEEP_LIB).lib >$(LS)/equal.log 2>&1,regenerated sleep Liberty equals lib/$(SLEEP_LIB).lib,$$(cat $(LS)/equal.log))
+	$(call verdict,tclsh tcl/viewcmp.tcl $< lib/$(SLEEP_LIB).lib >$(LS)/equal.log 2>&1; st=$$?; tclsh char/liberty_sleep.tcl states $< lib/$(SLEEP_LIB).lib >>$(LS)/equal.log 2>&1 || st=1; exit $$st,regenerated sleep Liberty equals lib/$(SLEEP_LIB).lib,$$(tr '\n' ' ' <$(LS)/equal.log))
 
 $(R)/sta_read_sleep.res: $(SLEEP_CHECKED) tcl/sta_read.tcl tcl/sta_ok.tcl
 	@mkdir -p $(LS) && rm -f $(LS)/sta_read.log

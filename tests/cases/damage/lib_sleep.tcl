@@ -7,7 +7,8 @@
 # edits what it is about to commit, not an older file.
 #   lib_sleep_equal    regenerated = committed, leakage 0.5 % (tcl/viewcmp.tcl,
 #                      SPEC.md 5.6): the committed sedfxtp_1 Q = 0 leakage set
-#                      to the regenerated one x 1.004 / 1.006, and x 0.996 / 0.994
+#                      to the regenerated one x 1.004 / 1.006, and x 0.996 / 0.994;
+#                      the reason names the cell and the `when` state
 #   lib_sleep_confirm  every state within 10 % of the bench (SPEC.md 8.9): the
 #                      committed sedfxtp_1 Q = 1 leakage set to the bench's x
 #                      1.09 / 1.11 and x 0.91 / 0.89; its Q = 0 and Q = 1
@@ -89,7 +90,7 @@ foreach {side in past} {up 1.004 1.006 down 0.996 0.994} {
         expect {lib_sleep_equal {}}] [list \
         value "committed = regenerated x $past" \
         edit "damage::ls::base\n[list damage::lib_set $damage::ls::lib build/lib/oxbiasscan__tt_025C_sleep.lib $damage::ls::flop "value :" $past]" \
-        expect {lib_sleep_equal {\(value; .*limit 0\.5% or 1e-09\)}}]
+        expect [list lib_sleep_equal "\\(value; .*limit 0\\.5% or 1e-09\\).*$damage::ls::flop when \"[string map {. \\.} $damage::ls::w0]\": committed \\S+ nW, regenerated \\S+ nW, \\S+ apart, 0\\.\[56\]\\d* % of the larger \\(lib\\.leakage_rel_tol 0\\.5 %"]]
 }
 # ---- lib_sleep_confirm: 10 % of the bench, each way
 foreach {side in past sign} {up 1.09 1.11 + down 0.91 0.89 -} {
