@@ -61,3 +61,16 @@ proc oxb::ngrun {deck log} {
     if {!$ok} { error "$why (see $log.err)" }
     return $out
 }
+
+# A run whose error lines its bench judges itself (bias/retention.tcl: an op
+# that does not converge is an outcome there, not a broken run): only the
+# process is judged here.  A killed ngspice, or one that exited non-zero, is
+# an error named as oxb::ngrun names it (deck, signal or status, ngspice's
+# first error line); else returns the log's text.
+proc oxb::ngrun_exit {deck log} {
+    file delete $log $log.err
+    set st [catch {oxb::ngspice $deck $log} msg opts]
+    if {!$st} { return [oxb::ngrun_text $log] }
+    lassign [oxb::ngjudge $deck $st [dict get $opts -errorcode] $msg [oxb::ngrun_text $log] [oxb::ngrun_text $log.err]] ok why
+    error "$why (see $log.err)"
+}

@@ -1,7 +1,9 @@
 # ngrun_unit.tcl -- oxb::ngrun (char/ngrun.tcl), the judge of every bench's
 # ngspice run, on every way a run can end: killed, a non-zero exit with an
 # error line, an error line with exit 0, nothing printed, the abort oxb::tran
-# recovers from, a measure that found nothing, a good run; with a stand-in
+# recovers from, a measure that found nothing, a good run (and oxb::ngrun_exit,
+# which judges the process only, on a kill, two non-zero exits, an error line
+# with exit 0 and a good run); with a stand-in
 # ngspice first on PATH (a shell script that acts out the deck's first line),
 # then with the real ngspice on a deck that makes it abort and on a deck
 # whose netlist is empty.  And the slice benches' netlist guard (oxm::dut,
@@ -62,6 +64,17 @@ check "the abort oxb::tran reruns is no error" [run rr rerun] "ok tran stopped s
 check "a timestep abort with no rerun is an error" [run nr norerun] "error ngspice failed (nr.sp): doAnalyses: Timestep too small*"
 check "a measure that found nothing is the bench's to name" [run me measure] "ok x = 1"
 check "a good run: its log" [run go good] "ok x = 1"
+# oxb::ngrun_exit: the process only (a bench that judges its error lines)
+proc run_exit {name text} {
+    spit $::work/$name.sp $text
+    if {[catch {oxb::ngrun_exit $::work/$name.sp $::work/$name.log} r]} { return "error $r" }
+    return "ok [string trim $r]"
+}
+check "ngrun_exit, killed: named as killed, with the signal" [run_exit xk killed] "error ngspice was killed (xk.sp): SIGKILL*"
+check "ngrun_exit, exit 1: ngspice's first error line" [run_exit xe1 exit1] "error ngspice failed (xe1.sp): Error: unknown subckt: x1 a b nosuch (see */xe1.log.err)"
+check "ngrun_exit, non-zero exit, no error line: the status" [run_exit xe3 exit1quiet] "error ngspice failed (xe3.sp): exit status 3*"
+check "ngrun_exit, an error line with exit 0: the bench's to judge" [run_exit xel errline] "ok x = 1"
+check "ngrun_exit, a good run: its log" [run_exit xgo good] "ok x = 1"
 # a stale log of an earlier run is not read as this run's
 spit $work/st.log "x = 1\n"
 check "a stale log is not this run's" [run st silent] "error ngspice failed (st.sp): it printed nothing*"
