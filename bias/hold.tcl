@@ -125,7 +125,7 @@ proc hold::judge {corner files lim} {
             lappend bad $dut
             continue
         }
-        set vdd ""; set expw -1; set expr_ -1; set gotw 0; set gotr 0
+        set vdd ""; set expw -1; set expr_ -1; set gotw 0; set gotr 0; set runerr 0
         set n0 [expr {[llength $errors] + [llength $crossings] + [llength $wrongreads]}]
         set perramp [dict create]
         foreach line [split [hold::slurp $file] \n] {
@@ -142,7 +142,7 @@ proc hold::judge {corner files lim} {
                     set r [lrange $line 1 end]
                     set expw [dict get $r windows]; set expr_ [dict get $r reads]
                 }
-                error { lappend errors "$dut: [lindex $line 1]" }
+                error { lappend errors "$dut: [lindex $line 1]"; set runerr 1 }
                 window {
                     incr gotw
                     set r [lrange $line 1 end]
@@ -189,7 +189,8 @@ proc hold::judge {corner files lim} {
             }
         }
         if {$expw < 0} { lappend errors "$dut: the run did not finish (no expect line in $file)" }
-        if {$expw >= 0 && ($gotw != $expw || $gotr != $expr_)} {
+        # (a run with an error line left no values: the error names it)
+        if {$expw >= 0 && ($gotw != $expw || $gotr != $expr_) && !$runerr} {
             lappend errors "$dut: $gotw windows and $gotr reads in $file, the bench set $expw and $expr_"
         }
         if {$expw == 0 || $expr_ == 0} { lappend errors "$dut: the bench set no window or no read" }
@@ -398,15 +399,17 @@ proc hold::run {root dut corner netlist outdir} {
     # in the run's own folder: ngspice writes files of its own (bsim4v5.out)
     # into the working directory
     set here [pwd]; cd $outdir
-    set st [catch {oxb::ngspice $deck $log} err]
+    set st [catch {oxb::ngspice $deck $log} err opts]
     cd $here
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set txt [expr {[file exists $log] ? [hold::slurp $log] : ""}]
     set etxt [expr {[file exists $log.err] ? [hold::slurp $log.err] : ""}]
     set src "build/bias/hold/$corner/$dut/[file tail $log]"
     if {$st} {
-        set first [lindex [regexp -inline -line -nocase {^.*\m(error|aborted)\M.*$} "$etxt\n$txt"] 0]
-        append out "error [list "ngspice failed on $dut at $corner: [string trim [expr {$first ne "" ? $first : $err}]] ($log)"]\n"
+        # a killed ngspice named with its signal, one that exited non-zero
+        # with its first error line or status (oxb::ngjudge, char/ngrun.tcl)
+        lassign [oxb::ngjudge $deck $st [dict get $opts -errorcode] $err $txt $etxt] - why
+        append out "error [list "$why: $dut at $corner, deck $deck ($log)"]\n"
     } else {
         # any error in the logs (the one abort that oxb::tran reruns apart)
         set rerun [regexp {tran stopped short} $txt]
@@ -415,6 +418,12 @@ proc hold::run {root dut corner netlist outdir} {
             if {$rerun && [regexp -nocase {timestep too small|simulation\(s\) aborted} $l]} continue
             append out "error [list "ngspice reported on $dut at $corner: [string trim $l] ($log)"]\n"
         }
+    }
+    # a failed run leaves no values: its error lines are what the judge reads
+    if {[regexp -line {^error } $out]} {
+        append out "# ngspice [format %.1f $secs] s: failed, no value read\n"
+        set fh [open $res w]; puts -nonewline $fh $out; close $fh
+        return $res
     }
     set vals [dict create]
     foreach {m k v} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+)} $txt] { dict set vals [string tolower $k] $v }
@@ -519,6 +528,11 @@ proc hold::unit {} {
     set er [mk $dir er "[body $hdr $w0 $w1 $rd 0.002 1.79 0.01]error {ngspice failed on A: Error: x}\n"]
     lassign [hold::judge c [list [list A $er ""]] $lim] l
     expect "an ngspice error fails" [regexp {^FAIL .*ngspice failed on A} $l] 1
+    # a killed run leaves its error line and no values (hold::run)
+    set kd [mk $dir kd "${hdr}error {ngspice was killed (hold.spice): SIGKILL (kill signal): A at c, deck /w/hold.spice (/w/hold.log)}\n"]
+    lassign [hold::judge c [list [list A $good ""] [list B $kd ""]] $lim] l
+    expect "a killed run fails, named first, its missing values not a second error" \
+        [regexp {^FAIL .*: failing B \(1 of 2 netlists\): 1 run errors: B: ngspice was killed \(hold\.spice\): SIGKILL \(kill signal\): A at c, deck /w/hold\.spice \(/w/hold\.log\)$} $l] 1
     set nb [mk $dir nb [string map {{vnb_min -0.4} {vnb_min 0}} [body $hdr $w0 $w1 $rd 0.002 1.79 0.01]]]
     lassign [hold::judge c [list [list A $nb ""]] $lim] l
     expect "bodies not ramped fails" [regexp {^FAIL .*bodies did not reach the offset} $l] 1
@@ -546,6 +560,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             source $root/char/corners.tcl
             source $root/char/cellinfo.tcl
             source $root/char/spice.tcl
+            source $root/char/ngrun.tcl
             if {[catch {hold::run $root $dut $corner $netlist $outdir} err]} {
                 # the judge finds no result file and names this
                 puts "bias/hold.tcl run $dut $corner: $err"

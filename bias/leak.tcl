@@ -49,6 +49,8 @@
 # VDD I(VPWR) + |VNB| I(VNB) + VPB I(VPB) (VGND and the substrate are at 0 V),
 # with the diodes; "nowells" leaves their currents out (same operating point:
 # the diodes hang on source-driven nodes only).
+# oxb::ngrun, the judge of a bench's ngspice run
+source [file join [file dirname [file normalize [info script]]] .. char ngrun.tcl]
 namespace eval oxb::leak {
     # a stored level read back: a logic 1 at least this part of VDD, a 0 at
     # most (the function bench's levels, SPEC.md 5.4 func.high_level/low_level)
@@ -557,18 +559,16 @@ proc oxb::leak::read_ops {log} {
     return $out
 }
 
-# Run the deck: returns the values by op, or an error naming ngspice's error
+# Run the deck: returns the values by op, or an error naming ngspice's error.
+# A killed, failing or silent ngspice stops here, by name, deck and signal or
+# status (oxb::ngrun, char/ngrun.tcl); then this bench's own words on stderr.
 proc oxb::leak::run {deck log} {
-    set st [catch {oxb::ngspice $deck $log} err]
-    set e ""
-    if {[file exists $log.err]} { set h [open $log.err]; set e [read $h]; close $h }
+    oxb::ngrun $deck $log
+    set e [oxb::ngrun_text $log.err]
     # (ngspice warns "IKR too small - model effect disabled" for the diode
     # models as the kit gives them: a warning, not a failure)
     set bad [lsearch -all -inline -regexp [split $e \n] {(?i)error|abort|singular|convergence|not available|not found|unknown}]
-    if {$st || [llength $bad]} {
-        set why [expr {[llength $bad] ? [lindex $bad 0] : [lindex [split [string trim $err] \n] 0]}]
-        error "ngspice failed ([file tail $deck]): $why (see $log.err)"
-    }
+    if {[llength $bad]} { error "ngspice failed ([file tail $deck]): [lindex $bad 0] (see $log.err)" }
     return [oxb::leak::read_ops $log]
 }
 

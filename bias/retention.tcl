@@ -99,8 +99,8 @@ proc oxb::ret::sigmas {corner duts work} {
         append d "Vs0 s_vs 0 0\nRs0 s_vs 0 1\n[oxb::control]${pr}quit 0\n.endc\n.end\n"
         set f $work/sigma$k.spice
         set h [open $f w]; puts -nonewline $h $d; close $h
-        if {[catch {oxb::ngspice $f $work/sigma$k.log} e]} { error "ngspice failed on $f: [lindex [split $e \n] 0] (see $work/sigma$k.log.err)" }
-        set h [open $work/sigma$k.log]; set t [read $h]; close $h
+        # a killed, failing or silent ngspice stops here, by name (char/ngrun.tcl)
+        set t [oxb::ngrun $f $work/sigma$k.log]
         foreach l [split $t \n] { if {[regexp {^(@\S+) = (\S+)$} $l -> n v]} { dict set vals $k [string tolower $n] $v } }
     }
     set out {}
@@ -151,19 +151,17 @@ proc oxb::ret::sample {sig draws i} {
 # not held), not a broken run.  ngspice's words for that on stderr are
 # allowed; any other error fails the run.  Returns oxb::leak::read_ops' dict.
 proc oxb::ret::ngrun {deck log} {
-    set st [catch {oxb::ngspice $deck $log} err]
-    set e ""
-    if {[file exists $log.err]} { set h [open $log.err]; set e [read $h]; close $h }
+    # a killed ngspice, or one that exited non-zero, stops here by name, deck
+    # and signal or status (oxb::ngrun_exit, char/ngrun.tcl)
+    oxb::ngrun_exit $deck $log
+    set e [oxb::ngrun_text $log.err]
     set opfail {^(op simulation\(s\) aborted|doAnalyses: (Too many iterations without convergence|Timestep too small.*|impossible error.*)|Error: The operating point could not be simulated successfully\.|\s*Any of the following steps may fail\.!|Warning from checkvalid: vector \S+ is not available or has zero length\.)$}
     set bad {}
     foreach l [split $e \n] {
         if {[regexp $opfail $l]} continue
         if {[regexp {(?i)error|abort|singular|convergence|not available|not found|unknown|transient op} $l]} { lappend bad $l }
     }
-    if {$st || [llength $bad]} {
-        set why [expr {[llength $bad] ? [lindex $bad 0] : [lindex [split [string trim $err] \n] 0]}]
-        error "ngspice failed ([file tail $deck]): $why (see $log.err)"
-    }
+    if {[llength $bad]} { error "ngspice failed ([file tail $deck]): [lindex $bad 0] (see $log.err)" }
     return [oxb::leak::read_ops $log]
 }
 
@@ -426,7 +424,14 @@ proc oxb::ret::judge {corner files} {
     set margin [spec::value retention.margin]
     set out {}; set fails {}; set judged 0
     dict for {d f} $files {
-        if {![file exists $f]} { lappend fails "$d: no result ([file tail $f]: its run failed, see its .log)"; continue }
+        if {![file exists $f]} {
+            # the run's own last words (its FAIL line: a dead ngspice named)
+            set why ""
+            set lg [file rootname $f].log
+            if {[file exists $lg]} { set h [open $lg]; set why [lindex [split [string trim [read $h]] \n] end]; close $h }
+            lappend fails "$d: no result ([file tail $f]: its run failed[expr {$why ne "" ? ": $why" : ", see its .log"}])"
+            continue
+        }
         set h [open $f]; set t [read $h]; close $h
         set got 0
         foreach l [split $t \n] {

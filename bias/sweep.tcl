@@ -52,6 +52,7 @@ set sweep_dir [file dirname [file normalize [info script]]]
 source [file join $sweep_dir .. char corners.tcl]
 source [file join $sweep_dir .. char cellinfo.tcl]
 source [file join $sweep_dir .. char spice.tcl]
+source [file join $sweep_dir .. char ngrun.tcl]
 # oxb::t, oxb::pwl, oxb::ngval
 source [file join $sweep_dir .. char liberty_seq.tcl]
 
@@ -298,7 +299,7 @@ proc sweep::run {root corner out dutspecs} {
     set ::sweep::clk_tck [exec getconf CLK_TCK]
     set cpu0 [sweep::child_cpu]
     set wall0 [clock milliseconds]
-    set rc [catch {oxb::ngspice $deck $log} msg]
+    set rc [catch {oxb::ngspice $deck $log} msg opts]
     set cpu [expr {[sweep::child_cpu] - $cpu0}]
     set wall [expr {([clock milliseconds] - $wall0)/1000.0}]
     set txt [expr {[file exists $log] ? [oxb::slurp $log] : ""}]
@@ -312,9 +313,15 @@ proc sweep::run {root corner out dutspecs} {
         if {[regexp -nocase {^\s*error:\s*measure\s+(\w+)} $l -> m]} { dict set ::sweep::merr [string tolower $m] [string trim $l]; continue }
         lappend bad [string trim $l]
     }
-    if {$rc || [llength $bad]} {
-        set why [expr {[llength $bad] ? [join [lrange $bad 0 4] "; "] : [string trim $msg]}]
-        error "sweep $corner: ngspice failed on $deck ([expr {$rc ? "exit: [string trim $msg]" : "error in its log"}]): $why"
+    if {$rc} {
+        # killed (its signal) or a non-zero exit (ngspice's first error line or
+        # the status): oxb::ngjudge, char/ngrun.tcl
+        lassign [oxb::ngjudge $deck $rc [dict get $opts -errorcode] $msg $txt $err] - why
+        regsub {^ngspice (was killed|failed) \([^)]*\)} $why "ngspice \\1 on $deck" why
+        error "sweep $corner: $why (see $log.err)"
+    }
+    if {[llength $bad]} {
+        error "sweep $corner: ngspice failed on $deck (error in its log): [join [lrange $bad 0 4] "; "]"
     }
     puts "sweep $corner: ngspice CPU [format %.1f $cpu] s, wall [format %.1f $wall] s"
 
@@ -498,7 +505,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set mode [lindex $argv 0]
     if {$mode eq "run" && [llength $argv] >= 5} {
         lassign $argv - root corner out
-        sweep::run $root $corner $out [lrange $argv 4 end]
+        if {[catch {sweep::run $root $corner $out [lrange $argv 4 end]} err]} { puts "FAIL $err"; exit 1 }
     } elseif {$mode eq "table" && [llength $argv] == 3} {
         lassign $argv - txt md
         set o [sweep::table [sweep::parse [oxb::slurp $txt]]]

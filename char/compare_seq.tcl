@@ -61,6 +61,7 @@ if {$parts ni {all light}} { error "parts '$parts' is neither all nor light" }
 source $root/char/corners.tcl
 source $root/char/cellinfo.tcl
 source $root/char/spice.tcl
+source $root/char/ngrun.tcl
 source $root/char/arcs.tcl
 
 namespace eval oxb {}
@@ -224,9 +225,10 @@ append d ".endc\n.end\n"
 set work [file rootname $out]
 set f [open $work.spice w]; puts -nonewline $f $d; close $f
 set tstart [clock milliseconds]
-catch {oxb::ngspice $work.spice $work.log}
+# a killed, failing or silent ngspice stops here, by name, deck and signal or
+# status, before any value is read (char/ngrun.tcl)
+set log [oxb::ngrun $work.spice $work.log]
 set secs [expr {([clock milliseconds] - $tstart)/1000.0}]
-set log [oxb::slurp $work.log]
 
 # ---------------------------------------------------------------- results
 set vals {}
