@@ -21,11 +21,14 @@
 #                      session per cell, 20 cells with a device, 0.1-1.1 s each)
 #   sta_read_sleep     OpenSTA reads it and finds every cell: 0.1 s
 #   lib_sleep_confirm  its leakage within 10 % of an independent bench
-#                      (SPEC.md 8.9; tests/lib_sleep_confirm.tcl: hand-written
-#                      decks, oxb__sedfxtp_1 Q = 0/1 and oxb__inv_1 A = 0/1),
-#                      the differences of each cell's states too; the
-#                      voltage_map is the sleep point: 13.0 s for the bench
-#                      (two ngspice sessions, the kit's whole model section),
+#                      (SPEC.md 8.9; tests/lib_sleep_confirm.tcl: its own
+#                      decks from each cell's PEX netlist, Verilog and LEF;
+#                      every cell with a transistor, every state: 54 states
+#                      of 20 cells), the differences of each cell's states
+#                      and each cell's mean too; the voltage_map is the sleep
+#                      point: 42 CPU s for the bench (two ngspice sessions,
+#                      the kit's whole model section: one op of the cells
+#                      with no stored state, one DC sweep of the flops),
 #                      0.1 s for the verdict
 #   lib_sleep_unit     the confirm verdict on hand-made inputs: factor 2,
 #                      states swapped (both orders), just inside / past 10 %,
@@ -42,7 +45,7 @@ ifeq ($(strip $(SLEEP_LIB)),)
 endif
 # the nominal Liberty the pins are copied from: the committed one
 SLEEP_NOMINAL := lib/oxbiasscan__$(SLEEP_CORNER).lib
-SLEEP_SRC := char/liberty_sleep.tcl char/corners.tcl char/cellinfo.tcl char/spice.tcl char/libfmt.tcl \
+SLEEP_SRC := char/liberty_sleep.tcl char/corners.tcl char/cellinfo.tcl char/spice.tcl char/ngrun.tcl char/libfmt.tcl \
              bias/leak.tcl bias/wells.tcl $(SPEC_SRC)
 LS := $(B)/lib_sleep
 
@@ -72,15 +75,15 @@ $(R)/sta_read_sleep.res: $(SLEEP_CHECKED) tcl/sta_read.tcl tcl/sta_ok.tcl
 	@mkdir -p $(LS) && rm -f $(LS)/sta_read.log
 	$(call verdict,OXB_LIBS="$(SLEEP_CHECKED)" $(STA) tcl/sta_read.tcl >$(LS)/sta_read.log 2>&1 && tclsh tcl/sta_ok.tcl -libs 1 $(LS)/sta_read.log $(CELLS),OpenSTA reads $(notdir $(SLEEP_CHECKED)) with every cell,$$(tclsh tcl/sta_ok.tcl -libs 1 $(LS)/sta_read.log $(CELLS) 2>&1 | tail -1) (build/lib_sleep/sta_read.log))
 
-# the independent bench (its decks in tests/cases/lib_sleep/), then the verdict
-LS_CONFIRM_CELLS := oxb__sedfxtp_1 oxb__inv_1
-$(LS)/confirm.txt: tests/lib_sleep_confirm.tcl $(wildcard tests/cases/lib_sleep/*.spice) spec/limits.txt \
-                   $(LS_CONFIRM_CELLS:%=$(B)/ext/%/pex.spice) $(foreach c,$(LS_CONFIRM_CELLS),cells/$(c)/$(c).lef)
+# the independent bench (tests/lib_sleep_confirm.tcl writes its decks from
+# each cell's PEX netlist, Verilog and LEF), then the verdict
+$(LS)/confirm.txt: tests/lib_sleep_confirm.tcl spec/limits.txt \
+                   $(CELLS:%=$(B)/ext/%/pex.spice) $(foreach c,$(CELLS),cells/$(c)/$(c).lef cells/$(c)/$(c).v)
 	@mkdir -p $(LS) && rm -f $@
-	@tclsh tests/lib_sleep_confirm.tcl bench $(ROOT) $(SLEEP_CORNER) $(LS)/confirm $@ >$(LS)/confirm_bench.log 2>&1 \
+	@tclsh tests/lib_sleep_confirm.tcl bench $(ROOT) $(SLEEP_CORNER) $(LS)/confirm $@ $(CELLS) >$(LS)/confirm_bench.log 2>&1 \
 	  || { cat $(LS)/confirm_bench.log; echo "FAILED: the bench of lib_sleep_confirm, see build/lib_sleep/confirm/"; exit 1; }
 $(R)/lib_sleep_confirm.res: $(LS)/confirm.txt $(SLEEP_CHECKED) tests/lib_sleep_confirm.tcl spec/limits.txt
-	$(call verdict,tclsh tests/lib_sleep_confirm.tcl check $(ROOT) $(SLEEP_CORNER) $(SLEEP_CHECKED) $(LS)/confirm.txt >$(LS)/confirm.log 2>&1,leakage of $(notdir $(SLEEP_CHECKED)) within 10 % of an independent bench (SPEC.md 8.8$(,) 8.9),$$(tail -1 $(LS)/confirm.log | sed 's/^FAIL //' | cut -c1-900) (build/lib_sleep/confirm.log))
+	$(call verdict,tclsh tests/lib_sleep_confirm.tcl check $(ROOT) $(SLEEP_CORNER) $(SLEEP_CHECKED) $(LS)/confirm.txt >$(LS)/confirm.log 2>&1,leakage of $(notdir $(SLEEP_CHECKED)) within 10 % of an independent bench: every cell with a transistor$(,) every state (SPEC.md 8.8$(,) 8.9),$$(tail -1 $(LS)/confirm.log | sed 's/^FAIL //' | cut -c1-900) (build/lib_sleep/confirm.log))
 
 $(R)/lib_sleep_unit.res: tests/lib_sleep_unit.tcl tests/lib_sleep_confirm.tcl
 	@mkdir -p $(LS)
