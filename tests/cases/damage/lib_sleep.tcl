@@ -15,6 +15,9 @@
 #                      swapped (they differ by ~7 %: each value stays within
 #                      10 %, the difference of the states catches it); VPWR of
 #                      the voltage_map 0.01 V off the sleep point
+#                      every cell is confirmed: sdfxtp_1's Q = 0 and Q = 1
+#                      swapped; its Q = 1 at the bench's x 1.09 / 1.11 and
+#                      x 0.91 / 0.89
 #   sta_read_sleep     every cell found: the tielo_1 group removed
 source [file join [file dirname [file normalize [info script]]] .. .. .. tcl spec.tcl]
 damage::group lib_sleep {
@@ -72,6 +75,32 @@ proc damage::ls::swap {swap} {
     damage::spit [damage::path $lib] $t
     damage::say "ls::swap $swap: Q=0 $v0 -> $n0, Q=1 $v1 -> $n1 nW"
 }
+# the same for any cell: the committed leakage of state WHEN (the Liberty's
+# spelling) of CELL set to the bench's state STATE x FACTOR; two states'
+# values exchanged (swap 1) or written again (swap 0)
+proc damage::ls::bench_set_cell {cell state when factor} {
+    variable lib
+    set b [damage::slurp [damage::path build/lib_sleep/confirm.txt]]
+    if {![regexp -line "^state $cell $state when \\S+ power_W (\\S+) " $b -> p]} { error "no state $state of $cell in build/lib_sleep/confirm.txt" }
+    damage::keep $lib
+    set t [damage::slurp [damage::path $lib]]
+    lassign [damage::ls::value_at $t $cell $when] a c old
+    set new [format %.6g [expr {$p * 1e9 * $factor}]]
+    damage::spit [damage::path $lib] [string replace $t $a $c $new]
+    damage::say "ls::bench_set_cell $cell $state: bench $p W, committed $old -> $new nW (x $factor)"
+}
+proc damage::ls::swap_cell {cell wa wb swap} {
+    variable lib
+    damage::keep $lib
+    set t [damage::slurp [damage::path $lib]]
+    lassign [damage::ls::value_at $t $cell $wa] a0 c0 v0
+    lassign [damage::ls::value_at $t $cell $wb] a1 c1 v1
+    if {$swap} { lassign [list $v1 $v0] n0 n1 } else { lassign [list $v0 $v1] n0 n1 }
+    if {$a1 > $a0} { set t [string replace $t $a1 $c1 $n1]; set t [string replace $t $a0 $c0 $n0] } else {
+        set t [string replace $t $a0 $c0 $n0]; set t [string replace $t $a1 $c1 $n1] }
+    damage::spit [damage::path $lib] $t
+    damage::say "ls::swap_cell $cell $swap: \"$wa\" $v0 -> $n0, \"$wb\" $v1 -> $n1 nW"
+}
 # one cell's group removed from the committed Liberty
 proc damage::ls::drop {cell} {
     variable lib
@@ -117,6 +146,33 @@ damage::pair lib_sleep_confirm_swap {group lib_sleep gate "sleep Liberty = indep
     edit {damage::ls::base; damage::ls::swap 1}
     expect {lib_sleep_confirm {oxb__sedfxtp_1 q1 - q0: .*states swapped}}
 }
+# ---- every cell confirmed, not only sedfxtp_1: sdfxtp_1's Q = 0 and Q = 1
+# (SCD = 0) swapped (they differ by ~32 %), and its Q = 1 just inside / past
+# 10 % of the bench
+set sq0 {!CLK&!D&!SCD&!SCE&!Q}
+set sq1 {!CLK&!D&!SCD&!SCE&Q}
+damage::pair lib_sleep_confirm_swap_sdfxtp [list group lib_sleep gate "sleep Liberty = independent bench" \
+    kind "sdfxtp_1's stored states swapped" limit "10 % of the bench, each state and their difference (SPEC.md 8.9)"] [list \
+    value "sdfxtp_1's Q=0 and Q=1 written again as they are" \
+    edit "damage::ls::base\n[list damage::ls::swap_cell oxb__sdfxtp_1 $sq0 $sq1 0]" \
+    expect {lib_sleep_confirm {}}] [list \
+    value "sdfxtp_1's Q=0 value under Q=1's when and back" \
+    edit "damage::ls::base\n[list damage::ls::swap_cell oxb__sdfxtp_1 $sq0 $sq1 1]" \
+    expect {lib_sleep_confirm {oxb__sdfxtp_1 q0 \(\S+\): Liberty \S+ W, bench \S+ W, \+\S+ %: off by more than 10\S* %; oxb__sdfxtp_1 q1 \(\S+\): Liberty \S+ W, bench \S+ W, -\S+ %: off by more than 10\S* %; oxb__sdfxtp_1 q1 - q0: .*states swapped}}]
+foreach {side in past sign} {up 1.09 1.11 + down 0.91 0.89 -} {
+    damage::pair lib_sleep_confirm_sdfxtp_$side [list group lib_sleep gate "sleep Liberty = independent bench" \
+        kind "leakage of sdfxtp_1 Q=1 [expr {$side eq "up" ? "above" : "below"}] the bench" limit "10 % (SPEC.md 8.9)" \
+        measure {build/lib_sleep/confirm.log {^oxb__sdfxtp_1 q1 \S+ Liberty \S+ W, bench \S+ W, ([-+][\d.]+) %}}] [list \
+        value "Liberty = bench x $in" \
+        edit "damage::ls::base\n[list damage::ls::bench_set_cell oxb__sdfxtp_1 q1 $sq1 $in]" \
+        near [list [expr {($in - 1)*100}] 0.01] \
+        expect {lib_sleep_confirm {}}] [list \
+        value "Liberty = bench x $past" \
+        edit "damage::ls::base\n[list damage::ls::bench_set_cell oxb__sdfxtp_1 q1 $sq1 $past]" \
+        near [list [expr {($past - 1)*100}] 0.01] \
+        expect [list lib_sleep_confirm "oxb__sdfxtp_1 q1 \\S+ Liberty \\S+ W, bench \\S+ W, \\${sign}11\\.00 %: off by more than 10"]]
+}
+unset sq0 sq1
 # the voltage_map at the sleep point (spec sleep.tt_025C_1v80), and 0.01 V off it
 set vs [lindex [split [spec::value sleep.tt_025C_1v80] ,] 0]
 set off [format %.4g [expr {$vs + 0.01}]]
