@@ -7,7 +7,8 @@
 # ngspice first on PATH (a shell script that acts out the deck's first line),
 # then with the real ngspice on a deck that makes it abort and on a deck
 # whose netlist is empty.  And the slice benches' netlist guard (oxm::dut,
-# macro/bench.tcl) on an empty and a missing netlist.
+# macro/bench.tcl) on an empty and a missing netlist; and char/compare_seq.tcl
+# (no check of its own runs it) with a stand-in ngspice that is killed.
 #
 #   tclsh tests/ngrun_unit.tcl <root> <work dir>
 # Prints ok/BAD lines; exit 1 on any BAD.
@@ -97,6 +98,22 @@ spit $work/other.spice ".subckt other A B\n.ends\n"
 check "oxm::dut: no .subckt of the cell" [catch {oxm::dut $work/other.spice oxb_cfg_tile_flat} m; set m] "netlist */other.spice: no .subckt oxb_cfg_tile_flat in *"
 spit $work/tile.spice ".subckt oxb_cfg_tile_flat CLK Q0\n.ends\n"
 check "oxm::dut: the DUT line" [oxm::dut $work/tile.spice oxb_cfg_tile_flat] "XDUT CLK Q0 oxb_cfg_tile_flat\n"
+
+# ---- char/compare_seq.tcl (no check of its own runs it): a killed ngspice
+# stops it naming the deck and the signal, and it writes no values.  The
+# kit's sdfxtp_1 from the kit's SPICE (no build input); a stand-in ngspice
+# that kills itself whatever the deck
+set kfake $work/killbin
+file mkdir $kfake
+spit $kfake/ngspice "#!/bin/sh\nkill -9 \$\$\n"
+file attributes $kfake/ngspice -permissions 0755
+set kit $::env(PDK_ROOT)/$::env(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+set ::env(PATH) "$kfake:$path"
+set st [catch {exec tclsh $root/char/compare_seq.tcl $root oxb__sdfxtp_1 sky130_fd_sc_hd__sdfxtp_1 $kit tt_025C_1v80 $work/cs.txt light 2>@1} out]
+set ::env(PATH) $path
+check "compare_seq: a killed ngspice named with its deck and signal" \
+    [expr {$st ? [lindex [split $out \n] 0] : "exit 0: $out"}] "ngspice was killed (cs.spice): SIGKILL (kill signal) (see */cs.log.err)"
+check "compare_seq: no values after it" [file exists $work/cs.txt] 0
 
 if {$bad} { puts "$bad BAD"; exit 1 }
 puts "all ok"
