@@ -26,16 +26,19 @@
 #                      every cell with a transistor, every state: 54 states
 #                      of 20 cells), the differences of each cell's states
 #                      and each cell's mean too; the voltage_map is the sleep
-#                      point: 42 CPU s for the bench (two ngspice sessions,
-#                      the kit's whole model section: one op of the cells
-#                      with no stored state, one DC sweep of the flops),
-#                      0.1 s for the verdict
+#                      point: 41.5 CPU s for the bench (two ngspice
+#                      sessions, the kit's whole model section: one op of
+#                      the cells with no stored state, one DC sweep of the
+#                      flops; 13.0 s when it covered two cells), 0.1 s for
+#                      the verdict
 #   lib_sleep_unit     the confirm verdict on hand-made inputs: factor 2,
 #                      states swapped (both orders), just inside / past 10 %,
 #                      a wrong supply (tests/lib_sleep_unit.tcl): 0.1 s
 # (each besides make's own 0.4 s reading the makefiles; `make -j2 lib-sleep`
-# from nothing built of this view: 18 s wall, 25 CPU s).  Their damage cases
-# (tests/cases/damage/lib_sleep.tcl, stage damage): 14 cases, 7 CPU s.
+# from nothing built of this view: 18 s wall, 25 CPU s, measured when the
+# bench covered two cells: ~28 CPU s more now, not measured again).  Their
+# damage cases (tests/cases/damage/lib_sleep.tcl, stage damage): 20 cases,
+# 10 CPU s (the group alone, its seeds built).
 # Include after mk/checks.mk and mk/views.mk ($(R), verdict, STA, EQUAL_CHECKS).
 
 SLEEP_CORNER := tt_025C_1v80
