@@ -36,6 +36,7 @@ proc damage::ng::kill_from {file} {
 # the kill script in the copy; returns its path
 proc damage::ng::kill_script {} {
     set k build/damage_ngspice_kill.sh
+    file mkdir [file dirname [damage::path $k]]
     damage::spit [damage::path $k] {#!/bin/sh
 p=$PPID; n=0
 while [ "$p" -gt 1 ] && [ $n -lt 4 ]; do
@@ -139,14 +140,10 @@ damage::case ng_retention_killed_past {
 damage::group ngspice_sweep {
     what "the offset sweep's self-test (tests/bias_sweep_selftest.tcl: real ngspice sessions of bias/sweep.tcl on fake flops) edited in the copy"
 }
-damage::pair ng_sweep_killed {
-    group ngspice_sweep gate "offset sweep run (bias/sweep.tcl)" kind "dead simulator: ngspice killed"
+# (no inside twin: the self-test as committed is the check bias_sweep_selftest itself)
+damage::case ng_sweep_killed_past {
+    group ngspice_sweep side past gate "offset sweep run (bias/sweep.tcl)" kind "dead simulator: ngspice killed"
     limit "a killed ngspice run stops the sweep, named with its deck and signal"
-} {
-    value "the self-test as committed"
-    edit {}
-    expect {bias_sweep_selftest {}}
-} {
     value "a .control block that kills its ngspice (SIGKILL) in the stuck fake flop's netlist"
     edit {damage::replace tests/bias_sweep_selftest.tcl {R2 Q.n0 VGND 1k\n.ends"} "R2 Q.n0 VGND 1k\\n.ends\\n.control\\nshell sh [damage::ng::kill_script]\\n.endc\""}
     expect {bias_sweep_selftest {FAIL a wrong bit fails the run: error 'sweep tt_025C_1v80: ngspice was killed on \S+/stuck/sweep\.spice: SIGKILL \(kill signal\)}}
