@@ -149,9 +149,10 @@ stage-figures: $(if $(CELL),,figure-inputs) $(call res,$(filter figures_selftest
 
 # ---------------------------------------------------------------- top targets
 .PHONY: all test cell help clean lib compare spec
-# (the copy block names make as $(firstword $(MAKE)), not $(MAKE): GNU make
-# runs a recipe line that names $(MAKE) even under -n, and this one writes
-# the committed views)
+# (the copy block names make as $(EQUAL_MAKE), never by the text $(MAKE):
+# GNU make runs a recipe line whose text holds $(MAKE) even under -n, and
+# this one writes the committed views; $(firstword $(MAKE)) holds that text)
+EQUAL_MAKE = $(MAKE)
 all:
 	$(if $(CELL),$(error `make` builds the whole library; one cell: make cell CELL=$(CELL)))
 	@rm -f $(R)/*.res
@@ -164,7 +165,7 @@ all:
 	  cp $(MB)/oxb_cfg8x8.lef macro/oxb_cfg8x8.lef; \
 	  echo "every check passed: committed LEF (cells/, macro/) and Liberty (lib/) updated, then compared"; \
 	  printf '%s\n' $(call run_checks,test,,) >$(R)/expected.txt; \
-	  $(firstword $(MAKE)) --no-print-directory -k $(call res,$(filter $(EQUAL_CHECKS),$(call run_checks,test,,))) >$(R)/equal.log 2>&1 \
+	  $(EQUAL_MAKE) --no-print-directory -k $(call res,$(filter $(EQUAL_CHECKS),$(call run_checks,test,,))) >$(R)/equal.log 2>&1 \
 	    || echo equal >>$(R)/stages.failed; \
 	else echo "committed LEF and Liberty NOT updated: a check failed"; fi
 	@tclsh tcl/report.tcl $(ROOT) $(B) "$(CELLS)" "$(KIT_PAIRS)" "$(KIT_SEQ_PAIRS)" >$(R)/report.log 2>&1 || echo report >>$(R)/stages.failed
