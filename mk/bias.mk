@@ -32,7 +32,7 @@ $(R)/kit_models_selftest.res: tests/kit_models.tcl tests/cases/kit_models/edits.
 # the sweep's table procs (worst/least ratios in both orders) and its
 # failing runs (tests/bias_sweep_selftest.tcl)
 BIAS_CHECKS += bias_sweep_selftest
-$(R)/bias_sweep_selftest.res: tests/bias_sweep_selftest.tcl bias/sweep.tcl char/corners.tcl char/cellinfo.tcl char/spice.tcl char/liberty_seq.tcl char/compare_seq.tcl $(SPEC_SRC)
+$(R)/bias_sweep_selftest.res: tests/bias_sweep_selftest.tcl bias/sweep.tcl char/ngrun.tcl char/corners.tcl char/cellinfo.tcl char/spice.tcl char/liberty_seq.tcl char/compare_seq.tcl $(SPEC_SRC)
 	@mkdir -p $(B)/bias
 	$(call verdict,tclsh tests/bias_sweep_selftest.tcl $(ROOT) $(B)/bias/sweep_selftest >$(B)/bias/sweep_selftest.log 2>&1,offset sweep tables and failing runs (tests/bias_sweep_selftest.tcl),$$(grep -m2 '^FAIL' $(B)/bias/sweep_selftest.log | tr '\n' ' ') (build/bias/sweep_selftest.log))
 
@@ -44,7 +44,7 @@ $(R)/bias_sweep_selftest.res: tests/bias_sweep_selftest.tcl bias/sweep.tcl char/
 # outside `make test`; check bias_report (in `make test`) fails when the
 # committed report was made from other sources than the current ones: every
 # file the sweep's netlists, benches and report come from.
-BIAS_REPORT_SRC := bias/report.tcl bias/leak.tcl bias/plane.tcl bias/sweep.tcl bias/wells.tcl \
+BIAS_REPORT_SRC := bias/report.tcl bias/leak.tcl char/ngrun.tcl bias/plane.tcl bias/sweep.tcl bias/wells.tcl \
                    char/corners.tcl char/cellinfo.tcl char/spice.tcl char/liberty_seq.tcl char/compare_seq.tcl \
                    tcl/spec.tcl spec/limits.txt tcl/oxb_template.tcl tcl/magic/common.tcl tcl/magic/layout.tcl \
                    tcl/magic/extract.tcl tcl/spice_sort.tcl macro/oxb_cfg_tile.tcl macro/oxb_macro.tcl macro/pex.tcl \

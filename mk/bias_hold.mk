@@ -16,7 +16,7 @@ HOLD_FLOPS := $(sort $(patsubst cells/%/,%,$(dir $(shell grep -lE 'always[[:spac
 HOLD_DUTS  := $(HOLD_FLOPS) oxb_cfg_tile
 HOLD_CHECKS := $(CORNERS:%=bias_hold_%) bias_hold_unit
 HB := $(B)/bias/hold
-HOLD_SRC := bias/hold.tcl char/spice.tcl char/corners.tcl char/cellinfo.tcl $(SPEC_SRC)
+HOLD_SRC := bias/hold.tcl char/ngrun.tcl char/spice.tcl char/corners.tcl char/cellinfo.tcl $(SPEC_SRC)
 
 # $(call hold_run,dut,netlist,corner): the session's recipe (it always ends
 # well: the judge reads what it left)

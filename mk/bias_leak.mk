@@ -32,7 +32,7 @@ LEAK_KIT := sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1
 # corners and limits, every cell's Verilog (the flop list), the netlists, the
 # layouts the well diodes are sized from (the flops', the slice's and its
 # cells'), the kit's SPICE
-LEAK_SRC  := bias/leak.tcl bias/wells.tcl char/corners.tcl char/spice.tcl char/compare_seq.tcl \
+LEAK_SRC  := bias/leak.tcl char/ngrun.tcl bias/wells.tcl char/corners.tcl char/spice.tcl char/compare_seq.tcl \
              $(SPEC_SRC) $(wildcard cells/oxb__*/oxb__*.v)
 LEAK_PEX  := $(LEAK_FLOPS:%=$(B)/ext/%/pex.spice) $(LEAK_KIT:%=$(B)/kitext/%/pex.spice)
 LEAK_MAGS := $(LEAK_FLOPS:%=$(B)/mag/%.mag)
@@ -61,7 +61,7 @@ $(R)/leak_monotonic_%.res: $(R)/bias_leak_%.res $(B)/bias/leak_%.txt bias/leak.t
 	$(call verdict,tclsh bias/leak.tcl -monotonic $(ROOT) $* $(B)/bias/leak_$*.txt >$(B)/bias/monotonic_$*.log 2>&1,VPWR leakage falls at every step of bias.gate_offsets at $*$(,) every flop of ours and the slice$(,) each state (SPEC.md 8.6 leak.rises),$$(tail -1 $(B)/bias/monotonic_$*.log | sed 's/^FAIL //' | cut -c1-900) (build/bias/monotonic_$*.log))
 
 # the arithmetic and the gate on hand-made inputs
-$(R)/leak_unit.res: tests/leak_unit.tcl bias/leak.tcl bias/plane.tcl $(SPEC_SRC)
+$(R)/leak_unit.res: tests/leak_unit.tcl bias/leak.tcl char/ngrun.tcl bias/plane.tcl $(SPEC_SRC)
 	@mkdir -p $(B)/bias
 	$(call verdict,TMPDIR=$(B)/bias tclsh tests/leak_unit.tcl $(ROOT) >$(B)/bias/leak_unit.log 2>&1,rise counter$(,) smallest fall$(,) lowest pair$(,) switch-level latch and the leak gate on hand-made inputs (tests/leak_unit.tcl),$$(grep -m2 '^BAD' $(B)/bias/leak_unit.log | tr '\n' ' ') (build/bias/leak_unit.log))
 

@@ -29,7 +29,7 @@ SWEEP_DUTS := $(foreach c,$(SWEEP_FLOPS),oxb_pex:$(c):$(B)/ext/$(c)/pex.spice) \
 SWEEP_NETLISTS := $(SWEEP_FLOPS:%=$(B)/ext/%/pex.spice) $(SWEEP_KIT:%=$(B)/kitext/%/pex.spice) $(KIT_SPICE)
 # every file the session reads (char/compare_seq.tcl: its hold table;
 # char/liberty_seq.tcl: the ngspice text procs)
-SWEEP_SRC := bias/sweep.tcl char/corners.tcl char/cellinfo.tcl char/spice.tcl char/liberty_seq.tcl \
+SWEEP_SRC := bias/sweep.tcl char/ngrun.tcl char/corners.tcl char/cellinfo.tcl char/spice.tcl char/liberty_seq.tcl \
              char/compare_seq.tcl $(SPEC_SRC)
 SWEEP_TXT := $(SWEEP_CORNERS:%=$(B)/bias/sweep_%.txt)
 
@@ -40,10 +40,10 @@ $(SWEEP_TXT): $(B)/bias/sweep_%.txt: $(SWEEP_NETLISTS) $(SWEEP_SRC)
 	@cat $(@D)/sweep_$*.log
 
 # the table: written only when the unit test of its worst/least values passed
-$(SWEEP_TXT:.txt=.md): $(B)/bias/sweep_%.md: $(B)/bias/sweep_%.txt $(B)/bias/sweep_selftest.ok bias/sweep.tcl char/corners.tcl char/cellinfo.tcl char/spice.tcl char/liberty_seq.tcl $(SPEC_SRC)
+$(SWEEP_TXT:.txt=.md): $(B)/bias/sweep_%.md: $(B)/bias/sweep_%.txt $(B)/bias/sweep_selftest.ok bias/sweep.tcl char/ngrun.tcl char/corners.tcl char/cellinfo.tcl char/spice.tcl char/liberty_seq.tcl $(SPEC_SRC)
 	tclsh bias/sweep.tcl table $< $@
 
-$(B)/bias/sweep_selftest.ok: tests/bias_sweep_selftest.tcl bias/sweep.tcl char/corners.tcl char/cellinfo.tcl char/spice.tcl char/liberty_seq.tcl char/compare_seq.tcl $(SPEC_SRC)
+$(B)/bias/sweep_selftest.ok: tests/bias_sweep_selftest.tcl bias/sweep.tcl char/ngrun.tcl char/corners.tcl char/cellinfo.tcl char/spice.tcl char/liberty_seq.tcl char/compare_seq.tcl $(SPEC_SRC)
 	@mkdir -p $(@D)
 	tclsh tests/bias_sweep_selftest.tcl $(ROOT) $(B)/bias/sweep_selftest >$(B)/bias/sweep_selftest.log 2>&1 || { cat $(B)/bias/sweep_selftest.log; exit 1; }
 	@tail -1 $(B)/bias/sweep_selftest.log

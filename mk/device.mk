@@ -61,7 +61,7 @@ $(DEV)/lvs.rpt: $(DEV)/ext/lvs.spice bias/$(DEV_CELL).spice $(NETGEN_SETUP) $(SP
 	@mv $@.tmp $@
 
 # the four verdicts in one file (fails only when a tool did not finish)
-$(DEV)/layout_checks.txt: $(DEV)/magic_drc.rpt $(DEV)/mr.lyrdb $(DEV)/feol.lyrdb $(DEV)/lvs.rpt bias/device.tcl tcl/lyrdb_count.tcl tcl/lvs_ok.tcl
+$(DEV)/layout_checks.txt: $(DEV)/magic_drc.rpt $(DEV)/mr.lyrdb $(DEV)/feol.lyrdb $(DEV)/lvs.rpt bias/device.tcl tcl/lyrdb_count.tcl tcl/lvs_ok.tcl $(SPEC_SRC)
 	@tclsh bias/device.tcl layout $(ROOT) $(DEV) >$(DEV)/layout_checks.log 2>&1 || { cat $(DEV)/layout_checks.log; rm -f $@; exit 1; }
 
 DEVICE_INPUTS := $(DEV)/layout_checks.txt $(DEV)/ext/pex.spice $(DEV)/ext/lvs.spice $(DEV)/$(DEV_CELL).mag $(DEVICE_BENCH_SRC)

@@ -28,6 +28,6 @@ $(R)/minmax_selftest.res: tests/minmax_selftest.tcl tests/minmax_unit.tcl tests/
 	@mkdir -p $(B)/minmax
 	$(call verdict,tclsh tests/minmax_selftest.tcl $(ROOT) $(B)/minmax/selftest >$(B)/minmax/selftest.log 2>&1,every min/max swap of tests/cases/minmax/swaps.tcl fails minmax_unit by its tag (scratch copy),$$(grep -m2 '^BAD' $(B)/minmax/selftest.log | tr '\n' ' ') (build/minmax/selftest.log))
 
-$(R)/ngrun_unit.res: tests/ngrun_unit.tcl char/ngrun.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl macro/bench.tcl $(SPEC_SRC)
+$(R)/ngrun_unit.res: tests/ngrun_unit.tcl char/ngrun.tcl char/compare_seq.tcl char/arcs.tcl char/spice.tcl char/cellinfo.tcl char/corners.tcl macro/bench.tcl $(SPEC_SRC)
 	@mkdir -p $(B)/minmax
 	$(call verdict,tclsh tests/ngrun_unit.tcl $(ROOT) $(B)/minmax/ngrun >$(B)/minmax/ngrun.log 2>&1,ngspice runs judged by name: killed / non-zero / error line / nothing printed fail$(,) the tran rerun and a missed measure do not (tests/ngrun_unit.tcl),$$(grep -m2 '^BAD' $(B)/minmax/ngrun.log | tr '\n' ' ') (build/minmax/ngrun.log))

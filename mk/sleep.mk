@@ -52,7 +52,7 @@ $(call RET_SPEC,$(1)): spec/limits.txt
 	  if cmp -s $$@.tmp $$@; then rm $$@.tmp; else mv $$@.tmp $$@; fi
 endef
 $(foreach k,$(SLEEP_CORNERS),$(eval $(call ret_spec_rule,$(k))))
-RET_SRC := bias/retention.tcl bias/leak.tcl bias/wells.tcl char/spice.tcl char/corners.tcl char/compare_seq.tcl \
+RET_SRC := bias/retention.tcl bias/leak.tcl char/ngrun.tcl bias/wells.tcl char/spice.tcl char/corners.tcl char/compare_seq.tcl \
            tcl/spec.tcl $(SLEEP_SPEC)
 # a DUT's netlist and the layout its well diodes come from
 ret_net = $(if $(filter sky130_%,$(1)),$(B)/kitext/$(1)/pex.spice,$(B)/ext/$(1)/pex.spice $(B)/mag/$(1).mag)
@@ -81,7 +81,7 @@ $(foreach k,$(SLEEP_CORNERS),$(foreach d,$(RET_DUTS),$(eval $(call drv_rules,$(k
 DRV_FILES := $(foreach k,$(SLEEP_CORNERS),$(RET_DUTS:%=$(SB)/drv/$(k)/%.txt))
 # what the report is made from: its benches, the spec lines they read, the
 # layouts and netlists' sources (as reports/bias.md's)
-RET_REPORT_SRC := bias/retention.tcl bias/leak.tcl bias/wells.tcl char/spice.tcl char/corners.tcl char/compare_seq.tcl \
+RET_REPORT_SRC := bias/retention.tcl bias/leak.tcl char/ngrun.tcl bias/wells.tcl char/spice.tcl char/corners.tcl char/compare_seq.tcl \
                   tcl/spec.tcl tcl/srchash.tcl $(SLEEP_CORNERS:%=build/spec/retention_%.txt) tcl/oxb_template.tcl tcl/magic/common.tcl \
                   tcl/magic/layout.tcl tcl/magic/extract.tcl tcl/spice_sort.tcl $(sort $(wildcard cells/*/*.tcl))
 .PHONY: retention
@@ -113,7 +113,7 @@ $(R)/bank_sleep.res: $(SLEEP_CORNERS:%=$(R)/sleep_point_%.res) $(SLEEP_CORNERS:%
 # bank.txt (the figures' input) is written by its check
 $(SB)/bank.txt: $(R)/bank_sleep.res ;
 
-$(R)/sleep_unit.res: tests/sleep_unit.tcl bias/sleep.tcl bias/retention.tcl char/spice.tcl char/ngrun.tcl
+$(R)/sleep_unit.res: tests/sleep_unit.tcl bias/sleep.tcl bias/retention.tcl bias/wells.tcl char/corners.tcl char/spice.tcl char/ngrun.tcl $(SPEC_SRC)
 	@mkdir -p $(SB)
 	$(call verdict,tclsh tests/sleep_unit.tcl $(ROOT) $(SB)/unit >$(SB)/unit.log 2>&1,sleep and retention procs on made-up data (both orders); the kit's delvto linear in the draw,$$(grep -m2 '^BAD' $(SB)/unit.log | tr '\n' ' ') (build/sleep/unit.log))
 

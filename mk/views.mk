@@ -38,7 +38,7 @@ $(B)/ext/%/c.spice: $(B)/ext/%/pex.spice ;
 # simulated beside ours.  The PEX netlist is kept only when the extraction
 # is the kit's circuit (tcl/kitext_ok.tcl: netgen vs the kit's SPICE subckt,
 # equal device counts); the verdict is in kitext.txt.
-$(B)/kitext/%/pex.spice: $(KIT_SC)/mag/%.mag tcl/magic/extract.tcl tcl/spice_sort.tcl tcl/kitext_ok.tcl tcl/lvs_ok.tcl
+$(B)/kitext/%/pex.spice: $(KIT_SC)/mag/%.mag tcl/magic/extract.tcl tcl/spice_sort.tcl tcl/kitext_ok.tcl tcl/lvs_ok.tcl $(SPEC_SRC)
 	@rm -rf $(@D) && mkdir -p $(@D)
 	@OXB_CELL=$* OXB_MAG=$(KIT_SC)/mag OXB_OUT=$(@D) $(call magic_step,extract.tcl,$(@D)/extract.log)
 	@mv $(@D)/$*.lvs.spice $(@D)/lvs.spice && tclsh tcl/spice_sort.tcl $(@D)/$*.c.spice $(@D)/c.spice
@@ -121,7 +121,7 @@ KIT_SEQ_PAIRS_ALL := oxb__sdfxtp_1:sdfxtp_1 oxb__sdfxtp_2:sdfxtp_2 oxb__sdfxtp_4
 KIT_SEQ_PAIRS := $(foreach p,$(KIT_SEQ_PAIRS_ALL),$(if $(filter $(firstword $(subst :, ,$(p))),$(CELLS)),$(p)))
 kit_seq_of = sky130_fd_sc_hd__$(lastword $(subst :, ,$(filter $(1):%,$(KIT_SEQ_PAIRS))))
 COMPARE_SEQ_CELLS := $(foreach p,$(KIT_SEQ_PAIRS),$(firstword $(subst :, ,$(p))))
-SEQ_DEPS := char/compare_seq.tcl char/spice.tcl char/arcs.tcl char/cellinfo.tcl char/corners.tcl tcl/spec.tcl $(SPEC_CORNERS)
+SEQ_DEPS := char/compare_seq.tcl char/ngrun.tcl char/spice.tcl char/arcs.tcl char/cellinfo.tcl char/corners.tcl tcl/spec.tcl $(SPEC_CORNERS)
 define compare_seq_rule
 $(B)/compare/$(1)/$(2).oxb.txt: $(B)/ext/$(1)/pex.spice $(SEQ_DEPS)
 	@mkdir -p $$(@D)

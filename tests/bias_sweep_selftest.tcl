@@ -1,7 +1,7 @@
 # bias_sweep_selftest.tcl -- unit test of bias/sweep.tcl's table: the worst
 # and least ratio over our flops (both orders of the input, ties), the ratios
 # ours / kit, the parser of the sweep text, the D pattern and the hold table
-# read from char/compare_seq.tcl.  No ngspice.  Prints one line per case and
+# read from char/compare_seq.tcl, without ngspice.  Prints one line per case and
 # "N passed, N failed"; exits 1 on a failure or when nothing was tested.
 #
 # The run's failures (no false pass, SPEC.md 10.4) on fake flops in a real
