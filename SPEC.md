@@ -434,7 +434,8 @@ with the kit's cards as ngspice reads them, and with `NS = N` (4.5) more than th
 allows the whole bank (reports/sleep.md, the bound both ways), so no flop drawn on this template
 meets `figure.sleep_vs_kit_sleep` there; the slices' junctions, the part a cut reaches, are under half
 the bank's sleep power and their drawn edges 15-35 % above the rule minimum).  A Liberty at the tt sleep point (`lib/oxbiasscan__tt_025C_sleep.lib`,
-leakage per state; check `sta_read_sleep`).
+leakage per state; check `sta_read_sleep`); check `lib_sleep_confirm` re-measures every state of
+every cell with a transistor with a bench of its own, sharing no code with the characterizer.
 
 | id | limit | value |
 |---|---|---|

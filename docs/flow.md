@@ -123,10 +123,10 @@ MHz); above that, split the load.
 | the offset sweep (`make bias-sweep`, outside `make test`: ~6 CPU min a corner) | the static half above, the (VNB, VPB) plane (`make bias-plane`, ~5 CPU min), the dynamic half (`make bias-sweep-tran`: clock-to-Q and energy per cycle of every flop and the kit's in one session per corner), joined in `reports/bias.md` with plots; check `bias_report` (in `make test`): the committed report was made from the current sources (a hash of every file the sweep comes from); `bias_sweep_selftest`: the tables' worst/least values and failing runs | `bias/plane.tcl`, `bias/sweep.tcl`, `bias/report.tcl`, `mk/bias.mk`, `mk/bias_sweep.mk` -> `reports/bias.md` |
 | retention over mismatch (checks `retention_<corner>` at the four sleep corners; `make retention`, ~3 CPU h, outside `make test`; SPEC.md 8.7) | every flop of ours and kit `sdfxtp_1` (PEX, well diodes), clock stopped, isolation levels with D and SCD at the complement of the bit: every transistor's threshold shift from the kit's mismatch model of the corner's `_mm` section (its nominal and one-deviation `delvto` read back from the kit with AGAUSS redefined; linear in the draw, checked), our own seeded normal draws set by `alter` on the loaded flop (a parse per sample costs too much: ngspice's expansion grows with the square of the instances), one operating point per sample, state and supply from `.nodeset` values at that supply; the gate: all 200 samples of each state hold at VPWR_sleep less the margin, zero and sleep bias; `make retention`: each sample's retention voltage on the 0.01 V grid -> `reports/retention.txt` (check `retention_report`: made from the current sources) | `bias/retention.tcl`, `mk/sleep.mk` |
 | sleep point, energy, the bank (checks `sleep_point_<corner>`, `sleep_energy_<corner>`, `bank_sleep`; `make sleep-report`; SPEC.md 8.8) | standby by operating point (the leak bench's session, lean models) of the bank's parts (16 slices, service-row cells, the macro's well diodes from its drawn areas) and of kit `sdfxtp_1` (with its nwell junction) on the (VNB, VPB) grid at the sleep supply and at nominal; the sleep point judged against the rules (supply from the retention report, bias the grid's lowest); the energy to enter and leave sleep from one transient of the rail ramps; break-even time; figures `sleep_vs_nominal`, `sleep_vs_kit_sleep` | `bias/sleep.tcl` -> `reports/sleep.md` |
-| Liberty at the tt sleep point (`make lib-sleep`; checks `lib_sleep_equal`, `sta_read_sleep`, `lib_sleep_confirm`, `lib_sleep_unit`; SPEC.md 8.8) | leakage per state of every cell at VPWR_sleep and the sleep bias by operating point (flops: Q = 0 and 1 at the isolation levels, SCD = 0 and 1; the state read back), well diodes as in an array, voltage_map at the sleep point, pins and functions from the tt library, no timing; OpenSTA reads it; hand-written decks sharing no code confirm two cells' states within `libsleep.leakage_rel_tol` | `char/liberty_sleep.tcl`, `mk/lib_sleep.mk`, `tests/lib_sleep_confirm.tcl` -> `lib/oxbiasscan__tt_025C_sleep.lib` |
+| Liberty at the tt sleep point (`make lib-sleep`; checks `lib_sleep_equal`, `sta_read_sleep`, `lib_sleep_confirm`, `lib_sleep_unit`; SPEC.md 8.8) | leakage per state of every cell at VPWR_sleep and the sleep bias by operating point (flops: Q = 0 and 1 at the isolation levels, SCD = 0 and 1; the state read back), well diodes as in an array, voltage_map at the sleep point, pins and functions from the tt library, no timing; OpenSTA reads it; a bench of its own (`tests/lib_sleep_confirm.tcl`: decks written from each cell's PEX netlist, Verilog and LEF, no code shared with `char/` or `bias/`) confirms every state of every cell with a transistor (54 states of 20 cells) within `libsleep.leakage_rel_tol`, each cell's mean and the differences of its states too; cells with no transistor at 0 (a swap of a scan flop's SCD = 0 and SCD = 1 states, 1-3 % apart, is under that tolerance and not caught) | `char/liberty_sleep.tcl`, `mk/lib_sleep.mk`, `tests/lib_sleep_confirm.tcl` -> `lib/oxbiasscan__tt_025C_sleep.lib` |
 | sleep entry and exit (checks `sleep_seq_<corner>`, tt and ss in `make test`; `make sleep-seq` all four) | the slice's PEX with well diodes: a pattern loaded, clock stopped, inputs to isolation levels, VPWR to VPWR_sleep, bodies to the sleep bias, dwell, back, then a clean shift and a parallel write; Q never crosses mid-rail of the supply at that instant; weakened-keeper damage pair | `bias/sleepseq.tcl`, `mk/sleep_seq.mk` -> `reports/sleep_sequence.svg` |
 | min and max in both orders (checks `minmax_unit`, `minmax_selftest` in stage checks) | every worst/least/greatest value a check judges, a report prints or the Liberty holds, as a small named proc on made-up unequal inputs in both orders: `max_capacitance`/`default_max_transition` (the table ends), input capacitance (larger of rise and fall), `min_pulse_width` (larger of the two Q directions), the bisections' smallest passing value (in ngspice), the figures' worst ratio at any position, "lowest standby" of `reports/cells.md`, viewcmp's relative base, the device bench's largest difference; the self-test applies each min/max swap of `tests/cases/minmax/swaps.tcl` to a scratch copy and requires the unit test to fail by that value's tag (the sleep and leakage procs: `sleep_unit`, `leak_unit`) | `tests/minmax_unit.tcl`, `tests/minmax_selftest.tcl`, `mk/minmax.mk` |
-| a dead simulator (check `ngrun_unit`; damage group `ngspice`) | every bench's ngspice run (cells' function bench, characterizer, arc check, comparison bench, the slice's benches, the sleep energy) goes through `oxb::ngrun`: a killed run, a non-zero exit, an error line or a run that printed nothing fails the bench as "ngspice failed (<deck>): <ngspice's first error line>" or "ngspice was killed (<deck>): <signal>"; an empty netlist is named; not yet `char/compare_seq.tcl` and `bias/retention.tcl`'s sigma runs (their files stamp `reports/retention.txt`, ~3 CPU h to remake) | `char/ngrun.tcl`, `tests/ngrun_unit.tcl`, `tests/cases/damage/ngspice.tcl` |
+| a dead simulator (check `ngrun_unit`; damage group `ngspice`) | every bench's ngspice run (cells' function bench, characterizer, arc check, comparison benches, the slice's benches, the sleep energy, the leak, hold, sweep and retention runs; the retention sessions through `oxb::ngrun_exit`: the process only, a failed op being a result there) goes through `oxb::ngrun`: a killed run, a non-zero exit, an error line or a run that printed nothing fails the bench as "ngspice failed (<deck>): <ngspice's first error line>" or "ngspice was killed (<deck>): <signal>"; an empty netlist is named; killed-ngspice damage cases for the leak, hold, retention and sweep runs, `char/compare_seq.tcl`'s in `ngrun_unit` | `char/ngrun.tcl`, `tests/ngrun_unit.tcl`, `tests/cases/damage/ngspice.tcl` |
 | where the flop's parasitics come from (`make parasitics`, one-off) | bench on schematic, extracted devices, C only, R and C, ours and the kit's; per-net C, R, geometry, knock-outs | `char/parasitics.tcl` -> `reports/parasitics.md` |
 
 Corners: `tt_025C_1v80` (tt, 25 C, 1.80 V) and `ss_100C_1v60` (ss, 100 C, 1.60 V), models from
