@@ -72,7 +72,7 @@ if {[catch {oxm::simulate $d $vdd $tend [expr {$T/20}] $times $outs $deck $log} 
 
 # ---- expected against measured, every stage at every clock and bias
 set compared 0; set fails 0; set first ""
-set r "oxb_cfg_tile: 101101 shifted in through SI, PEX netlist, $corner ($vec)\n"
+set r "oxb_cfg_tile: 101101 shifted in through SI, PEX netlist, $corner (tests/cases/oxb_cfg_tile_101101.vec)\n"
 foreach bias [oxm::biases] {
     append r "bias $bias V (VNB = [expr {-$bias}] V, VPB = [expr {$vdd+$bias}] V): stage expected/measured (V)\n"
     for {set k 0} {$k < [llength $clocks]} {incr k} {

@@ -5,6 +5,15 @@
 set ::oxb(root)   $::env(OXB_ROOT)
 set ::oxb(build)  $::env(OXB_BUILD)
 set ::oxb(tech)   $::env(PDK_ROOT)/$::env(PDK)
+# a path as the logs write it: relative to the repository when it lies in
+# it, so that no log names where the tree lies and a moved tree reads its own
+# files (tcl/sta_spec.tcl resolves such a path from the repository)
+proc oxb_rel {path} {
+    set p [file normalize $path]
+    set r [file normalize $::oxb(root)]
+    if {[string first $r/ $p] == 0} { return [string range $p [string length $r/] end] }
+    return $p
+}
 
 # ---- design
 set ::oxb(design)  oxb_block

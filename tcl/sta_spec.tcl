@@ -14,6 +14,11 @@
 # Numbers are equal within 1e-9 in the specification's unit; a value that
 # could not be read back is a mismatch; nothing compared is a failure.
 source [file join [file dirname [file normalize [info script]]] spec.tcl]
+# the logs name files relative to the repository (pnr/config.tcl oxb_rel):
+# they are read from this repository, wherever it lies; an absolute path is
+# read as it is
+set root [file dirname [file dirname [file normalize [info script]]]]
+proc rooted {p} { return [file normalize [file join $::root $p]] }
 set tol 1e-9
 set i [lsearch -exact $argv --]
 if {$i < 1} { puts stderr "usage: tclsh tcl/sta_spec.tcl <out> <sta log>... -- <rcx log>..."; exit 2 }
@@ -53,7 +58,7 @@ set rcx {}   ;# spef -> {corner rc rules}
 foreach f $rcxlogs {
     if {![file exists $f]} continue
     foreach {- c rc rules spef} [regexp -all -inline -line {^rcx corner (\S+) rc (\S+) rules (\S+) spef (\S+)$} [slurp $f]] {
-        dict set rcx $spef [list $c $rc $rules]
+        dict set rcx [rooted $spef] [list $c $rc $rules]
     }
 }
 set corners {}
@@ -161,23 +166,24 @@ foreach c $corners {
     set spef [lindex [logv $c spef {(\S+)}] 0]
     if {[catch {spec::limit sta.rc.$c}]} {
         # a corner the specification does not have (counted above)
-    } elseif {$spef eq "" || ![dict exists $rcx $spef]} {
+    } elseif {$spef eq "" || ![dict exists $rcx [rooted $spef]]} {
         unread "RC rules" sta.rc.$c "$c: [expr {$spef eq "" ? "no 'sta spef' line" : "no extraction log names $spef"}]"
     } else {
-        lassign [dict get $rcx $spef] rc_corner rc rules
+        lassign [dict get $rcx [rooted $spef]] rc_corner rc rules
         set want [file normalize [file join $::env(PDK_ROOT) $::env(PDK) libs.tech openlane rules.openrcx.$::env(PDK).[spec::value sta.rc.$c].calibre]]
         incr ncompared
         if {$rc_corner ne $c} {
             bad "SPEF" "extracted for $rc_corner" "extracted for $c" [spec::section sta.rc.$c] $c
         }
         incr ncompared
-        if {[file normalize $rules] ne $want} {
+        if {[rooted $rules] ne $want} {
             bad "RC rules" [file tail $rules] [file tail $want] [spec::section sta.rc.$c] $c
         }
     }
 
     # ---- the constraints as OpenSTA holds them
     set sdcf [lindex [logv $c sdc_written {(\S+)}] 0]
+    if {$sdcf ne ""} { set sdcf [rooted $sdcf] }
     if {$sdcf eq "" || ![file exists $sdcf]} {
         foreach id {sta.clock_port sta.clock_period sta.input_delay sta.output_delay sta.output_load
                     sta.derate_early sta.derate_late sta.max_transition sta.max_capacitance sta.max_fanout} {

@@ -2,7 +2,8 @@
 # (OXB_CORNER): the kit's OpenRCX rules that pnr/config.tcl pairs with that
 # corner (SPEC.md 7.3), SPEF written to build/pnr/rcx/<corner>.spef.  The
 # line "rcx corner ... rules ... spef ..." says which rules made which SPEF
-# (read back by tcl/sta_spec.tcl).
+# (read back by tcl/sta_spec.tcl; the SPEF's path is relative to the
+# repository, pnr/config.tcl oxb_rel).
 source $::env(OXB_ROOT)/pnr/scripts/common.tcl
 set corner $::env(OXB_CORNER)
 if {![dict exists $::oxb(sta_corners) $corner]} {
@@ -21,4 +22,5 @@ define_process_corner -ext_model_index 0 $rc
 extract_parasitics -ext_model_file $rules
 write_spef $spef
 if {![file exists $spef] || [file size $spef] == 0} { oxb_fail "OpenRCX wrote no SPEF ($spef)" }
-puts "rcx corner $corner rc $rc rules $rules spef $spef"
+# (the SPEF named from the repository: the log holds no path of the tree)
+puts "rcx corner $corner rc $rc rules $rules spef [oxb_rel $spef]"

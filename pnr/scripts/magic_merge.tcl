@@ -98,12 +98,17 @@ foreach {l a b c d} [oxb::edge_wells $ox0 $oy0 $ox1 $oy1] {
 }
 puts "merge: [llength $insts] instances, $n dnwell rectangles repeated in $design; rows $ox0 $oy0 $ox1 $oy1 closed by edge wells"
 select top cell
-save $out/$design.mag
+# saved by its name from the output directory (the working directory): saved
+# under a path, Magic renames the cell to that path, and the GDS's top cell
+# would carry where the tree lies
+save $design
 # Magic records a wrong relative path to the cells ("mag" for build/mag seen
-# from build/pnr/mag): write the cells' directory as given (both under build/).
+# from build/pnr/mag), and an absolute one would tie the layout to where the
+# tree lies: the use lines name no path, and every reader finds the cells on
+# its search path (OXB_PATH: build/mag).
 set f [open $out/$design.mag]; set t [read $f]; close $f
-regsub -all -line {^(use \S+\s+\S+)\s+\S+$} $t "\\1 [file normalize $magdir]" t
+regsub -all -line {^(use \S+\s+\S+)\s+\S+$} $t {\1} t
 set f [open $out/$design.mag w]; puts -nonewline $f $t; close $f
-gds write $out/$design.gds
+gds write $design
 set f [open $out/merge.done w]; puts $f ok; close $f
 quit -noprompt

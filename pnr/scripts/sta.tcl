@@ -8,7 +8,9 @@
 # tcl/sta_spec.tcl); "sta done" is the last line of a whole run.  The
 # constraints as OpenSTA holds them are written back (write_sdc) to
 # build/pnr/sta/<corner>.sdc for tcl/sta_spec.tcl.  Times in ns, loads in pF
-# (the Liberty's units, logged as "sta units").
+# (the Liberty's units, logged as "sta units").  Files are named relative to
+# the repository (pnr/config.tcl oxb_rel): the log holds no path of the tree,
+# and a moved tree is judged from its own files.
 source $::env(OXB_ROOT)/pnr/config.tcl
 set corner $::env(OXB_CORNER)
 set pnr     [file normalize $::oxb(build)/pnr]
@@ -38,25 +40,25 @@ set L [lindex $libs 0]
 set oc [$L default_operating_conditions]
 if {$oc eq "NULL"} { error "$lib has no default operating conditions" }
 # (OpenSTA holds them as single-precision floats: 6 digits say what was read)
-puts "sta liberty $lib library [get_name $L] process [format %.6g [$oc process]] temperature [format %.6g [$oc temperature]] voltage [format %.6g [$oc voltage]]"
+puts "sta liberty [oxb_rel $lib] library [get_name $L] process [format %.6g [$oc process]] temperature [format %.6g [$oc temperature]] voltage [format %.6g [$oc voltage]]"
 puts "sta units time [sta::unit_scale_abbreviation time][sta::unit_suffix time] capacitance [sta::unit_scale_abbreviation capacitance][sta::unit_suffix capacitance]"
 
 read_verilog $netlist
 link_design $::oxb(design)
-puts "sta netlist $netlist"
+puts "sta netlist [oxb_rel $netlist]"
 foreach p [get_ports *] {
     puts "sta port [get_property $p direction] [get_full_name $p]"
 }
 
 read_sdc $sdc
-puts "sta sdc $sdc"
+puts "sta sdc [oxb_rel $sdc]"
 set_propagated_clock [all_clocks]
 foreach c [all_clocks] {
     puts "sta clock [get_name $c] period [num [get_property $c period]] propagated [get_property $c is_propagated] sources [lmap s [get_property $c sources] {get_full_name $s}]"
 }
 
 read_spef $spef
-puts "sta spef $spef"
+puts "sta spef [oxb_rel $spef]"
 # every driver annotated from the SPEF, or the SPEF was not what was timed;
 # a driver pin on no net (the dummy load CTS adds has an open output) has
 # nothing to annotate
@@ -81,7 +83,7 @@ puts "sta annotation unannotated $unann partial $partial"
 # the constraints as OpenSTA holds them (6 digits: the SDC's own numbers
 # survive OpenSTA's single-precision floats)
 write_sdc -digits 6 $out/$corner.sdc
-puts "sta sdc_written $out/$corner.sdc"
+puts "sta sdc_written [oxb_rel $out/$corner.sdc]"
 
 # endpoints: every one with its setup and hold slack (Inf: unconstrained)
 set n 0; set constrained 0
