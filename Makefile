@@ -221,6 +221,7 @@ help:
 	@echo '  make pnr / pnr-test   the P&R block (pnr/) and its checks (DRC, LVS, bodies, STA per corner, STA vs SPEC.md)'
 	@echo '  make macro / macro-test / macro-leak  the scan bank (macro/) and its checks'
 	@echo '  make damage-test      every gate: a case just past its limit must fail, its twin just inside pass'
+	@echo '  make deps-trace       what each step of the block'"'"'s and bank'"'"'s checks reads, traced (strace): tests/cases/deps_inputs.txt'
 	@echo '  make bias-hold        held bit through the body-bias ramps (SPEC.md 8.6), every flop and the slice, per corner'
 	@echo '  make sleep-seq        sleep entry/exit on the slice with well diodes (SPEC.md 8.8), every sleep corner'
 	@echo '  make sleep-seq-svg    reports/sleep_sequence.svg: the timing diagram of the tt sleep sequence'

@@ -23,7 +23,9 @@ set ::oxb(sdc)     $::oxb(root)/pnr/oxb_block.sdc
 # ---- platform: the kit's tech LEF in place, our SITE, the cells' LEFs
 set ::oxb(tech_lef) $::oxb(tech)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 set ::oxb(site_lef) $::oxb(root)/tech/oxbiasscan.lef
-set ::oxb(cell_lefs) [lsort [glob $::oxb(build)/lef/oxb__*.lef]]
+# (none found is an error where they are read, oxb_read_platform: STA, which
+# reads no LEF, does not depend on what build/lef holds)
+set ::oxb(cell_lefs) [lsort [glob -nocomplain $::oxb(build)/lef/oxb__*.lef]]
 set ::oxb(libs) [list $::oxb(build)/lib/oxbiasscan__tt_025C_1v80.lib]
 set ::oxb(site) oxb_site
 

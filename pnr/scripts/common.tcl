@@ -3,6 +3,7 @@ source $::env(OXB_ROOT)/pnr/config.tcl
 set ::oxb(out) $::oxb(build)/pnr
 
 proc oxb_read_platform {} {
+    if {![llength $::oxb(cell_lefs)]} { oxb_fail "no cell LEF in $::oxb(build)/lef" }
     read_lef $::oxb(tech_lef)
     read_lef $::oxb(site_lef)
     foreach l $::oxb(cell_lefs) { read_lef $l }
