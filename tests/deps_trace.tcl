@@ -25,8 +25,10 @@
 # *.py): check make_deps fails when a traced script changed since, so the
 # list is traced again (this command) before it can go stale.
 #
-# Cost: the steps rerun once each (about N CPU minutes, see the list's
-# header); strace's seccomp filter stops only the traced calls.
+# Cost: the steps rerun once each (the list's header gives the wall time;
+# about 2.5 minutes on 8 loaded cores); strace's seccomp filter stops only the
+# traced calls.  It needs strace (not installed by .ci/install.sh: CI never
+# traces, it checks the committed list).
 set root [file normalize [lindex $argv 0]]
 set listf [lindex $argv 1]
 set work [file normalize [lindex $argv 2]]
@@ -100,6 +102,7 @@ foreach st $steps {
     file delete -force $tr; file mkdir $tr
     puts "trace $tgt"
     set cmd [list strace -f -ff -qq --seccomp-bpf -y -s 4096 -e trace=open,openat,rename,renameat,renameat2,clone,clone3,fork,vfork,execve -o $tr/t \
+                 env -u MAKEFLAGS -u MAKEOVERRIDES -u MFLAGS -u MAKELEVEL -u CELL -u CORNER -u RUN -u VIEW \
                  make --no-print-directory --debug=jobs -j1 $root/$tgt]
     if {[catch {exec {*}$cmd >$tr/make.log 2>@1} err]} {
         lappend errors "$tgt: make failed under strace: see $tr/make.log"

@@ -77,3 +77,17 @@ damage::pair moved_rcx_log {
     edit {damage::patch tests/cases/damage/moved_rcx_abs.patch pnr/scripts/6_rcx.tcl}
     expect {tree_moved {in the copy: FAIL oxb_block STA used what SPEC\.md 7\.2/7\.3 give[^;]*RC rules not read back}}
 }
+
+# the checks' own input: a list that cannot be read is never a pass
+damage::case deps_list_garbled {
+    group make_deps side past gate "every rule lists the files its tool reads (make_deps)" kind "its list garbled"
+    limit "every line of tests/cases/deps_inputs.txt read" value "one step line of the list garbled (stop for step)"
+    edit {damage::replace tests/cases/deps_inputs.txt "\nstep build/pnr/magic_drc.rpt " "\nstop build/pnr/magic_drc.rpt "}
+    expect {make_deps {unparsed line in tests/cases/deps_inputs.txt: stop build/pnr/magic_drc\.rpt}}
+}
+damage::case moved_list_empty {
+    group tree_moved side past gate "no check depends on where the tree lies (tree_moved)" kind "its list empty"
+    limit "the files the checks read, as traced" value "tests/cases/deps_inputs.txt emptied"
+    edit {damage::keep tests/cases/deps_inputs.txt; damage::spit [damage::path tests/cases/deps_inputs.txt] ""}
+    expect {tree_moved {no list tests/cases/deps_inputs.txt}}
+}
