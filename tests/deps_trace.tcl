@@ -179,7 +179,8 @@ if {[llength $errors]} {
 set h [open $listf.tmp w]
 puts $h "# deps_inputs.txt -- the inputs each step of the block's and the bank's checks opened,"
 puts $h "# traced by tests/deps_trace.tcl (make deps-trace): never edit by hand."
-puts $h "# commit [exec git rev-parse --short HEAD] [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, [exec hostname], [expr {[clock seconds] - $t0}] s wall"
+set ntraced [expr {[llength $only] ? [llength $only] : [llength $steps]}]
+puts $h "# commit [exec git rev-parse --short HEAD] [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, [exec hostname], [expr {[clock seconds] - $t0}] s wall: $ntraced of [llength $steps] steps traced[expr {[llength $only] ? ", the others' lines kept" : ""}]"
 puts $h {#   step <target> [<sibling>...] code <sha256 of its *.tcl/*.sh/*.py inputs, or ->}
 puts $h "#   in <file it read>"
 puts $h "#   out <file it wrote besides its targets: a reader of it names the step's target>"
