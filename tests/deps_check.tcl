@@ -129,6 +129,7 @@ foreach d [glob -nocomplain -types d -directory $root *] {
 }
 foreach f [glob -nocomplain -types f -directory $root *] { set t0 [expr {max($t0, [file mtime $f])}] }
 incr t0
+if {$t0 > [clock seconds] + 5} { lappend why "a source of the tree is dated [expr {$t0 - [clock seconds]}] s in the future: no scratch time can follow it"; finish }
 while {[clock seconds] <= $t0 + 1} { after 200 }
 proc settle {} { exec find $::sb -type f -exec touch -h -d @$::t0 "{}" + }
 # make's name of a file: build/ files under the scratch build, sources as the
@@ -201,6 +202,7 @@ dict for {s is} $miss { lappend why "[named $s] reads [join $is {, }]: not liste
 # 3. one input at a time: every check that reads it through the traced chain
 # is remade (the spot inputs are no step's targets)
 set nspot 0
+set spotn {}
 foreach i $SPOT {
     set want {}
     foreach r $results {
@@ -214,8 +216,9 @@ foreach i $SPOT {
     set t [run $dir/spot[incr nspot].log --debug=b {*}$hold {*}[W $i] {*}[lmap r $want {mk $r}]]
     set got [remade $t]
     set not [lmap r $want {expr {$r in $got ? [continue] : [file rootname [file tail $r]]}}]
+    lappend spotn "[file tail $i] [llength $want]"
     if {[llength $not]} { lappend why "touching $i does not remake [join $not {, }]" }
 }
 
-set sum "[llength $order] steps of [llength $results] block and bank checks, $npairs traced inputs each named by its rule (make -t -W in a scratch build, $nrun runs); [llength $SPOT] inputs touched alone remake every check that reads them"
+set sum "[llength $order] steps of [llength $results] block and bank checks, $npairs traced inputs each named by its rule (make -t -W in a scratch build, $nrun runs); [llength $SPOT] inputs touched alone remake every check that reads them ([join $spotn {, }] checks)"
 finish
