@@ -14,8 +14,10 @@
 #    namespace where the tree is hidden (an empty tmpfs over <root>: a path
 #    into it finds nothing), the copy's make reruns every STA check of the
 #    block (pnr_sta_<corner>, pnr_sta_spec, pnr_sta_selftest: their logs name
-#    the SPEF, SDC and netlist read): each must PASS, and no file they read
-#    or wrote in the copy holds the copy's path.
+#    the SPEF, SDC and netlist read) and its Magic DRC, LVS and body checks
+#    (Magic reads the merged layout, whose uses name the cells: pnr_drc,
+#    pnr_lvs, pnr_bodies; the KLayout decks' reports are copied): each must
+#    PASS, and no file they read or wrote in the copy holds the copy's path.
 set -u
 root=$(cd "$1" && pwd -P); list=$2; dir=$3; out=$4
 sum="no check ran"; why=()
@@ -39,11 +41,14 @@ done
 [ ${#held[@]} -eq 0 ] || why+=("files the checks read hold the tree's path $root/: ${held[*]}")
 nclean=$((nread - ${#held[@]}))
 
-# ---- 2. the STA checks rerun in a copy, the tree hidden
-# the steps rerun: every pnr_sta result; their build/ inputs that no rerun step makes are the seeds
-mapfile -t rerun < <(sed -n 's/^step \(build\/results\/pnr_sta_[^ ]*\.res\) .*/\1/p' "$list")
-[ ${#rerun[@]} -gt 0 ] || { why+=("no pnr_sta step in $list"); finish; }
-mapfile -t seeds < <(awk -v r="$(printf '%s\n' "${rerun[@]}")" '
+# ---- 2. the block's checks rerun in a copy, the tree hidden
+# the steps rerun (their results are the goals); their build/ inputs that no
+# rerun step makes are the seeds
+mapfile -t steps < <(sed -n 's/^step \(build\/[^ ]*\) .*/\1/p' "$list" \
+    | grep -E '^build/(results/pnr_(sta_[^ ]*|drc|lvs|bodies)\.res|pnr/magic_drc\.rpt|pnr/ext/.*)$')
+mapfile -t rerun < <(printf '%s\n' "${steps[@]}" | grep '^build/results/')
+[ ${#rerun[@]} -gt 0 ] || { why+=("no pnr_sta, pnr_drc, pnr_lvs or pnr_bodies step in $list"); finish; }
+mapfile -t seeds < <(awk -v r="$(printf '%s\n' "${steps[@]}")" '
     BEGIN { n = split(r, a, "\n"); for (i = 1; i <= n; i++) re[a[i]] = 1 }
     /^step / { cur = $2 } /^out / { if (cur in re) made[$2] = 1 }
     /^in build\// { if (cur in re) want[$2] = 1 }
@@ -71,11 +76,11 @@ for r in "${rerun[@]}"; do
     elif grep -q '^PASS ' "$copy/$r"; then npass=$((npass + 1))
     else why+=("in the copy: $(cut -c1-1000 "$copy/$r")"); fi
 done
-# what the rerun steps read or wrote in the copy names no path of the copy
-mapfile -t mine < <(cd "$copy" && find build/pnr/sta build/pnr/rcx -type f 2>/dev/null | sort)
+# what the checks read in the copy (those the rerun steps wrote among them)
+# names no path of the copy
 held=()
-for f in "${mine[@]}"; do grep -qaF "$copy/" "$copy/$f" && held+=("$f"); done
-[ ${#held[@]} -eq 0 ] || why+=("in the copy, files of the STA checks hold the copy's path: ${held[*]}")
+for f in "${ins[@]}"; do [ -e "$copy/$f" ] && grep -qaF "$copy/" "$copy/$f" && held+=("$f"); done
+[ ${#held[@]} -eq 0 ] || why+=("in the copy, files the checks read hold the copy's path: ${held[*]}")
 cp "$copy"/build/pnr/sta/*.txt "$dir/" 2>/dev/null
-sum="$nclean of $nread files the block and bank checks read hold no path of the tree; a copy elsewhere, the tree hidden: $npass of ${#rerun[@]} STA checks pass (${#seeds[@]} build files copied)"
+sum="$nclean of $nread files the block and bank checks read hold no path of the tree; a copy elsewhere, the tree hidden: $npass of ${#rerun[@]} checks of the block pass (${#seeds[@]} build files copied)"
 finish
