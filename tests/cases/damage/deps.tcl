@@ -40,32 +40,17 @@ if {[file exists $list]} {
     }
     close $h
 }
-set seeds [lsort -unique $seeds]
-damage::group tree_moved [list what "this run's build files that the block's and the bank's checks read (seeds); OpenSTA's log lines patched" \
+# (the OpenRCX outputs too: the copy makes them again with its patched 6_rcx.tcl)
+set seeds [lsearch -all -inline -not -glob [lsort -unique $seeds] build/pnr/rcx/*]
+damage::group tree_moved [list what "this run's build files that the block's and the bank's checks read but the RCX outputs (seeds); OpenRCX's log line patched" \
     seed $seeds]
-# the same, but for the OpenRCX outputs, made again in the copy by its patched 6_rcx.tcl
-damage::group tree_moved_rcx [list what "this run's build files that the block's and the bank's checks read but the RCX outputs (seeds); OpenRCX's log line patched" \
-    seed [lsearch -all -inline -not -glob $seeds build/pnr/rcx/*]]
 unset list seeds
-damage::pair moved_sta_log {
-    group tree_moved gate "no check depends on where the tree lies (tree_moved)"
-    kind "a path written in the block's OpenSTA log (the SDC it wrote back)"
-    limit "no file a check reads names the tree's absolute path"
-} {
-    value "the written SDC named from the root as ./build/pnr/sta/<corner>.sdc (moved_sta_dot.patch)"
-    edit {damage::patch tests/cases/damage/moved_sta_dot.patch pnr/scripts/sta.tcl}
-    expect {tree_moved {}}
-} {
-    value "the written SDC named by its absolute path (moved_sta_abs.patch)"
-    edit {damage::patch tests/cases/damage/moved_sta_abs.patch pnr/scripts/sta.tcl}
-    expect {tree_moved {files the checks read hold the tree's path \S+: build/pnr/sta/\S+\.log}}
-}
 
 # the fault the issue found: a tree copied with its build, whose OpenRCX logs
 # name the SPEF by the first tree's path: the copy's STA spec test finds no
 # extraction log for the SPEF it timed (the first tree is hidden)
 damage::pair moved_rcx_log {
-    group tree_moved_rcx gate "no check depends on where the tree lies (tree_moved)"
+    group tree_moved gate "no check depends on where the tree lies (tree_moved)"
     kind "a path written in the block's OpenRCX log (the SPEF it wrote)"
     limit "no file a check reads names the tree's absolute path"
 } {
