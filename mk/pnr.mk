@@ -194,12 +194,13 @@ DEPS_LIST := tests/cases/deps_inputs.txt
 # the sources the traced steps read (the check hashes the scripts among them)
 DEPS_SRC := $(sort $(filter-out build/%,$(shell sed -n 's/^in //p' $(DEPS_LIST) 2>/dev/null)))
 LIB_CHECKS += make_deps tree_moved
+# make deps-trace STEPS="<first target>..." traces those steps again only
 .PHONY: deps-trace
 deps-trace:
 	tclsh tests/deps_trace.tcl $(ROOT) $(DEPS_LIST) $(B)/deps_trace $(STEPS)
 
-# every traced input of every step is named by the step's own rule (make -n
-# -W in a scratch build of empty files, B=build/make_deps/build: nothing runs)
+# every traced input of every step is named by the step's own rule (make -t
+# -W in a scratch build of empty files, B=build/make_deps/build: no tool runs)
 $(R)/make_deps.res: tests/deps_check.tcl $(DEPS_LIST) tcl/srchash.tcl Makefile $(wildcard mk/*.mk) $(DEPS_SRC)
 	@rm -f $(B)/make_deps.txt
 	$(call verdict,tclsh tests/deps_check.tcl $(ROOT) $(DEPS_LIST) $(B)/make_deps $(B)/make_deps.txt >$(B)/make_deps.log 2>&1,every rule of the block's and the bank's checks lists what its tool reads (traced: $(DEPS_LIST)): $$(sed -n 1p $(B)/make_deps.txt 2>/dev/null),$$(sed -n 2p $(B)/make_deps.txt 2>/dev/null | grep . || echo 'no verdict: see build/make_deps.log') (build/make_deps.txt))
