@@ -197,7 +197,15 @@ foreach s $order {
         if {!$ok} { dict lappend miss $s $i }
     }
 }
-dict for {s is} $miss { lappend why "[named $s] reads [join $is {, }]: not listed by its rule" }
+# (one cell's file stands for many: files named by a cell are counted, by pattern)
+proc brief {files} {
+    set groups {}
+    foreach f $files { dict lappend groups [regsub -all {oxb__[a-z0-9_]+} $f {oxb__*}] $f }
+    set out {}
+    dict for {pat fs} $groups { lappend out [expr {[llength $fs] > 3 ? "$pat ([llength $fs] files)" : [join $fs {, }]}] }
+    return [join $out {, }]
+}
+dict for {s is} $miss { lappend why "[named $s] reads [brief $is]: not listed by its rule" }
 
 # 3. one input at a time: every check that reads it through the traced chain
 # is remade (the spot inputs are no step's targets)
