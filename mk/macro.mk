@@ -60,7 +60,7 @@ $(MR)/macro.lef_pins.res: $(MB)/oxb_cfg8x8.lef $(MB)/mag/oxb_cfg8x8.mag tcl/lef_
 	$(call verdict,tclsh tcl/lef_pins.tcl $< $(MB)/mag/oxb_cfg8x8.mag >$(MB)/lef_pins.log 2>&1,oxb_cfg8x8 Magic LEF pins on layout shapes,$$(tail -1 $(MB)/lef_pins.log) ($(MB)/lef_pins.log))
 
 # the committed LEF (macro/oxb_cfg8x8.lef, copied by `make`) equals the regenerated one
-$(MR)/macro.lef_equal.res: $(MB)/oxb_cfg8x8.lef macro/oxb_cfg8x8.lef tcl/viewcmp.tcl $(SPEC_READ)
+$(MR)/macro.lef_equal.res: $(MB)/oxb_cfg8x8.lef macro/oxb_cfg8x8.lef tcl/viewcmp.tcl $(SPEC_SRC)
 	$(call verdict,tclsh tcl/viewcmp.tcl $< macro/oxb_cfg8x8.lef >$(MB)/lef_cmp.log 2>&1,oxb_cfg8x8 regenerated LEF equals macro/oxb_cfg8x8.lef,$$(cat $(MB)/lef_cmp.log))
 
 # ---- DRC: Magic drc(full) flat, KLayout mr deck (feol+beol), lydrc FEOL on.
@@ -95,7 +95,7 @@ $(MB)/flat/$(1).spice: $(3) $(MB)/mag/oxb_cfg_tile.mag $(MACRO_MAGS) tcl/magic/e
 	@mkdir -p $$(@D) && rm -f $$@
 	@OXB_TOP=$(2) OXB_PATH="$$(dir $(3)) $(B)/mag" OXB_OUT=$$@.tmp $$(call magic_step,extract_flat.tcl,$$(@D)/$(1).log)
 	@mv $$@.tmp $$@
-$(MR)/$(1).lvs.res: $(MB)/flat/$(1).spice $(4) $(MACRO_SPICE) macro/lvs.tcl tcl/lvs_ok.tcl $(NETGEN_SETUP) $(SPEC_READ)
+$(MR)/$(1).lvs.res: $(MB)/flat/$(1).spice $(4) $(MACRO_SPICE) macro/lvs.tcl tcl/lvs_ok.tcl $(NETGEN_SETUP) $(SPEC_SRC)
 	@rm -f $(MB)/flat/$(1).lvs.rpt
 	$$(call verdict,cd $(MB)/flat && OXB_ROOT=$(ROOT) OXB_LAYOUT=$$< OXB_SCHEM="$(addprefix $(ROOT)/,$(4))" OXB_TOP=$(2) OXB_SETUP=$(NETGEN_SETUP) OXB_REPORT=$(1).lvs.rpt OXB_CELLS="$(MACRO_CELLS)" $(NETGEN) source $(ROOT)/macro/lvs.tcl >$(1).lvs.log 2>&1 && cd $(ROOT) && tclsh tcl/lvs_ok.tcl $(MB)/flat/$(1).lvs.rpt,$(2) netgen LVS (flat$(,) top-level labels only) vs $(lastword $(4)),$$$$(tclsh tcl/lvs_ok.tcl $(MB)/flat/$(1).lvs.rpt 2>&1 | tail -1) ($(MB)/flat/$(1).lvs.rpt))
 $(MR)/$(1).bodies.res: $(MB)/flat/$(1).spice tcl/bodies_ok.tcl
@@ -128,13 +128,13 @@ $(MB)/pex/oxb_cfg_tile.pex.spice: $(MB)/mag/oxb_cfg_tile.mag $(MACRO_MAGS) macro
 	@rm -rf $(@D) && mkdir -p $(@D)
 	@OXB_TOP=oxb_cfg_tile OXB_PATH="$(MB)/mag $(B)/mag" OXB_OUT=$(@D) $(call mstep,pex.tcl,$(@D)/extract.log)
 	@test -f $@ || { echo "FAILED: PEX of oxb_cfg_tile, see $(@D)/extract.log"; exit 1; }
-$(MR)/tile.sim_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_func.tcl macro/bench.tcl char/ngrun.tcl macro/oxb_cfg8x8.v tests/cases/oxb_cfg_tile.vec char/spice.tcl char/corners.tcl char/cellinfo.tcl $(MACRO_V) $(SPEC_READ)
+$(MR)/tile.sim_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_func.tcl macro/bench.tcl char/ngrun.tcl macro/oxb_cfg8x8.v tests/cases/oxb_cfg_tile.vec char/spice.tcl char/corners.tcl char/cellinfo.tcl $(MACRO_V) $(SPEC_SRC)
 	$(call verdict,tclsh macro/tile_func.tcl $(ROOT) $* $< $(MB)/sim >$(MB)/sim_$*.log 2>&1,oxb_cfg_tile shift/write/hold at $* on PEX netlist vs Verilog (0 and 0.3 V reverse bias),$$(tail -1 $(MB)/sim_$*.log) ($(MB)/sim/tile_$*.txt))
 # the 101101 shift bench (SPEC.md 6.3): 101101 through SI, every stage at every clock
 # against values written by hand (no Verilog), zero and deepest reverse bias;
 # its table (expected/measured per stage, clock and bias) is printed by
 # `make test` before the counts (SHIFT_TABLES)
-$(MR)/tile.shift_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_shift.tcl macro/bench.tcl char/ngrun.tcl tests/cases/oxb_cfg_tile_101101.vec char/spice.tcl char/corners.tcl char/cellinfo.tcl $(SPEC_READ)
+$(MR)/tile.shift_%.res: $(MB)/pex/oxb_cfg_tile.pex.spice macro/tile_shift.tcl macro/bench.tcl char/ngrun.tcl tests/cases/oxb_cfg_tile_101101.vec char/spice.tcl char/corners.tcl char/cellinfo.tcl $(SPEC_SRC)
 	@mkdir -p $(MB)/sim && rm -f $(MB)/sim/shift_$*.txt
 	$(call verdict,tclsh macro/tile_shift.tcl $(ROOT) $* $< $(MB)/sim >$(MB)/shift_$*.log 2>&1,oxb_cfg_tile shifts 101101: Q0..Q3 at every clock as written in tests/cases/oxb_cfg_tile_101101.vec at $* (PEX; zero and deepest reverse bias),$$(tail -1 $(MB)/shift_$*.log) ($(MB)/sim/shift_$*.txt))
 SHIFT_TABLES = for c in $(CORNERS); do t=$(MB)/sim/shift_$$c.txt; [ -f $$t ] && cat $$t || echo "oxb_cfg_tile 101101 shift at $$c: no table ($$t)"; done

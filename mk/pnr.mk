@@ -18,9 +18,6 @@ PNR_COMMON := pnr/config.tcl pnr/scripts/common.tcl
 PNR_VIEWS  := $(CELLS:%=$(B)/lef/%.lef) $(B)/lib/oxbiasscan__tt_025C_1v80.lib \
               tech/oxbiasscan.lef pnr/oxb_block.v
 OPENROAD := openroad -no_init -no_splash -exit
-# what tcl/spec.tcl reads: both tables of the specification (SPEC_SRC, mk/setup.mk,
-# names limits.txt only; the block's and the bank's rules list this)
-SPEC_READ := $(SPEC_SRC) spec/items.txt
 , := ,
 
 # Part of `make test` (stage pnr, after the views: it needs the tt Liberty);
@@ -111,7 +108,7 @@ $(PNR)/ext/$(PNR_TOP).spice: $(PNR)/mag/$(PNR_TOP).mag $(MAGS) tcl/magic/extract
 	@OXB_TOP=$(PNR_TOP) OXB_PATH="$(PNR)/mag $(B)/mag" OXB_OUT=$@.tmp \
 	  $(call magic_step,extract_flat.tcl,$(@D)/extract.log)
 	@mv $@.tmp $@
-$(PNR)/ext/lvs.rpt: $(PNR)/ext/$(PNR_TOP).spice $(PNR)/$(PNR_TOP).v pnr/scripts/netgen_lvs.tcl $(NETGEN_SETUP) $(foreach c,$(CELLS),cells/$(c)/$(c).spice) $(SPEC_READ)
+$(PNR)/ext/lvs.rpt: $(PNR)/ext/$(PNR_TOP).spice $(PNR)/$(PNR_TOP).v pnr/scripts/netgen_lvs.tcl $(NETGEN_SETUP) $(foreach c,$(CELLS),cells/$(c)/$(c).spice) $(SPEC_SRC)
 	@rm -f $@.tmp && cd $(@D) && OXB_ROOT=$(ROOT) OXB_LAYOUT=$< OXB_VERILOG=$(PNR)/$(PNR_TOP).v OXB_TOP=$(PNR_TOP) \
 	  OXB_SETUP=$(NETGEN_SETUP) OXB_REPORT=$@.tmp OXB_CELLS="$(CELLS)" \
 	  $(NETGEN) source $(ROOT)/pnr/scripts/netgen_lvs.tcl >$(@D)/lvs.log 2>&1 \
@@ -130,7 +127,7 @@ $(R)/pnr_bodies.res: $(PNR)/ext/$(PNR_TOP).spice tcl/bodies_ok.tcl
 TIES_DECK := $(TECH)/libs.tech/klayout/lvs/sky130.lvs
 define ties_check
 @mkdir -p $(4) && rm -f $(4)/$(1).txt $(4)/$(1).txt.tmp
-$(call verdict,d=$$(tclsh tcl/spec.tcl value latchup.tap_distance) && $(KLAYOUT) -r klayout/ties.py -rd gds=$(2) -rd top=$(3) -rd deck=$(TIES_DECK) -rd distance=$$d -rd report=$(4)/$(1).txt >$(4)/$(1).log 2>&1 && grep -q '^result PASS' $(4)/$(1).txt,$(5),$$(sed -n 's/^result FAIL //p' $(4)/$(1).txt 2>/dev/null | grep . || echo 'no verdict: see $(4)/$(1).log') ($(4)/$(1).txt))
+$(call verdict,d=$$(tclsh tcl/spec.tcl value latchup.tap_distance) && $(KLAYOUT) -r klayout/ties.py -rd gds=$(call rootrel,$(2)) -rd top=$(3) -rd deck=$(TIES_DECK) -rd distance=$$d -rd report=$(4)/$(1).txt >$(4)/$(1).log 2>&1 && grep -q '^result PASS' $(4)/$(1).txt,$(5),$$(sed -n 's/^result FAIL //p' $(4)/$(1).txt 2>/dev/null | grep . || echo 'no verdict: see $(4)/$(1).log') ($(4)/$(1).txt))
 endef
 $(R)/pnr_ties.res: $(PNR)/mag/$(PNR_TOP).gds klayout/ties.py $(TIES_DECK) $(SPEC_SRC)
 	$(call ties_check,ties,$<,$(PNR_TOP),$(PNR)/ties,$(PNR_TOP) body ties through drawn metal only: every n-tap on VPB and p-tap on VNB by tap/licon/li1/metal (no well)$(,) every diffusion within latchup.tap_distance of such a tap in its own well)
@@ -167,7 +164,7 @@ $(PNR_STA_CORNERS:%=$(R)/pnr_sta_%.res): $(R)/pnr_sta_%.res: $(PNR)/rcx/%.spef $
 # rule for the log alone would let a missing result stay unmade and the log
 # of an earlier run be read.
 $(R)/pnr_sta_spec.res: $(PNR_STA_CORNERS:%=$(R)/pnr_sta_%.res) $(PNR_STA_CORNERS:%=$(PNR)/rcx/%.log) \
-    tcl/sta_spec.tcl $(SPEC_READ)
+    tcl/sta_spec.tcl $(SPEC_SRC)
 	@rm -f $(PNR)/sta/spec.txt
 	$(call verdict,tclsh tcl/sta_spec.tcl $(PNR)/sta/spec.txt $(PNR_STA_CORNERS:%=$(PNR)/sta/%.log) -- $(PNR_STA_CORNERS:%=$(PNR)/rcx/%.log),$(PNR_TOP) STA used what SPEC.md 7.2/7.3 give: $$(sed -n 1p $(PNR)/sta/spec.txt 2>/dev/null),$$(sed -n 2p $(PNR)/sta/spec.txt 2>/dev/null | grep . || echo 'no verdict: see build/pnr/sta') (build/pnr/sta/spec.txt))
 
@@ -176,7 +173,7 @@ $(R)/pnr_sta_spec.res: $(PNR_STA_CORNERS:%=$(R)/pnr_sta_%.res) $(PNR_STA_CORNERS
 # (tests/sta_selftest.sh, on the first corner's run: its killed OpenSTA reads
 # that corner's Liberty, SPEF and half the netlist)
 $(R)/pnr_sta_selftest.res: $(PNR_STA_CORNERS:%=$(R)/pnr_sta_%.res) $(PNR_STA_CORNERS:%=$(PNR)/rcx/%.log) tests/sta_selftest.sh \
-    tcl/sta_block_ok.tcl tcl/sta_spec.tcl $(SPEC_READ) pnr/scripts/sta.tcl pnr/config.tcl \
+    tcl/sta_block_ok.tcl tcl/sta_spec.tcl $(SPEC_SRC) pnr/scripts/sta.tcl pnr/config.tcl \
     $(B)/lib/oxbiasscan__$(firstword $(PNR_STA_CORNERS)).lib $(PNR)/rcx/$(firstword $(PNR_STA_CORNERS)).spef $(PNR)/$(PNR_TOP).sta.v
 	$(call verdict,STA="$(STA)" bash tests/sta_selftest.sh $(ROOT) $(B) $(B)/sta_selftest $(firstword $(PNR_STA_CORNERS)) >$(B)/sta_selftest.log 2>&1,STA verdicts: a killed OpenSTA$(,) a cut log$(,) no exit status$(,) no endpoint timed$(,) an unannotated driver$(,) counts against slacks$(,) a spec test not read back fail; this run passes,$$(grep -m2 '^BAD' $(B)/sta_selftest.log | tr '\n' ' ') (build/sta_selftest.log))
 

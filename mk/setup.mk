@@ -49,8 +49,8 @@ STA       := sta -no_init -no_splash -exit
 # the kit setup with exact W/L (tech/netgen_setup.tcl)
 NETGEN_SETUP := $(ROOT)/tech/netgen_setup.tcl
 # the machine-readable specification: every rule whose scripts read a limit
-# (tcl/spec.tcl) lists these
-SPEC_SRC := tcl/spec.tcl spec/limits.txt
+# (tcl/spec.tcl, which loads both tables) lists these
+SPEC_SRC := tcl/spec.tcl spec/limits.txt spec/items.txt
 # the characterizer and the kit comparisons read only the corners and bias
 # points (char/corners.tcl): they list this stamp, whose text is those lines
 # of spec/limits.txt and which is rewritten only when they change, so a new
