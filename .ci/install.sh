@@ -18,8 +18,10 @@ cd "$(dirname "$0")/.."
 # what the Makefile, mk/*.mk, .ci/run, tests/*.sh and the Tcl scripts call:
 #   bash (SHELL), make, tclsh (tcl: /usr/bin/tclsh), git (ls-files for the
 #   scratch copies), tar, coreutils (env, date, mkdir, cp, mv, rm, cat, head,
-#   tail, tr, wc, nproc, dirname), grep, sed, diffutils (cmp)
-APT_PACKAGES="bash make tcl git tar coreutils grep sed diffutils"
+#   tail, tr, wc, nproc, dirname), grep, sed, diffutils (cmp), util-linux
+#   (taskset: the figures' self-test; unshare: tree_moved), mount (tree_moved
+#   hides the tree under a tmpfs), strace (make deps-trace, outside make test)
+APT_PACKAGES="bash make tcl git tar coreutils grep sed diffutils util-linux mount strace"
 # modules the project's Python may import (standard library ones it uses, and
 # KLayout's own)
 PY_ALLOWED="os sys re math pya"

@@ -518,6 +518,20 @@ entry point exits non-zero on a failure; no committed view is overwritten by one
 failed.  Determinism: one run folder per worker, one ngspice thread per run, fixed seeds, limits by
 count, never by seconds; no run reads the user's rc files.
 
+10.5 Verdicts that cannot go stale, a tree that can move.  Every rule lists every file its tool
+reads.  Check `make_deps` (`tests/deps_check.tcl`) holds the rules of the block's and the bank's
+checks against `tests/cases/deps_inputs.txt`, the files each step's processes opened, traced with
+strace on a built tree (`make deps-trace`, outside `make test`; never read from the rules): with
+`make -t -W` in a scratch build of empty files, touching each traced input remakes that check,
+and a traced script changed since the trace fails the check until the trace is made again.  Check
+`tree_moved` (`tests/tree_moved.sh`): no build file the block's and the bank's checks read holds
+the tree's path, and a copy of the tree elsewhere, the original hidden, passes the block's STA,
+DRC, LVS and body checks.  Damage pairs `deps_magic_drc_def` (the block's Magic DRC rule without
+its DEF) and `moved_rcx_log` (an OpenRCX log naming its rules by the tree's path).  Not yet: the
+cells' rules (`mk/checks.mk`, `mk/views.mk`) traced alike, and every other check (the cells' DRC
+contexts, the characterization and lean decks, the bias benches, which name netlists by the tree's
+path) run in a moved tree (items `gate.deps_cells`, `gate.tree_moved_all`).
+
 ## 11. Items: built and to build
 
 `spec/items.txt` holds these rows; an item is built when every check in its "built when" column
@@ -590,6 +604,10 @@ them.
 | `view.lib_sleep` | view | 8.8 | `sta_read_sleep`, `lib_sleep_equal`, `lib_sleep_confirm` | Liberty at the tt sleep point (voltage_map with VPWR_sleep and the bias), leakage per state confirmed by an independent bench |
 | `gate.lvs_port_order` | gate | 5.2 | `lvs_port_order` | layout port order = schematic .subckt order = Verilog and LEF pin order, every cell |
 | `gate.ties_metal_only` | gate | 5.3 | `macro.ties`, `pnr_ties`, `ties_unit` | every tap's p-tap and n-tap reaches its strap through metal, every device within the latch-up distance of such a tap in its own well (bank and block) |
+| `gate.make_deps` | gate | 10.5 | `make_deps` | every rule of the block's and the bank's checks lists the files its tool reads (traced) |
+| `gate.tree_moved` | gate | 10.5 | `tree_moved` | no check of the block or the bank depends on where the tree lies |
+| `gate.deps_cells` | gate | 10.5 | `make_deps_cells` | the cells' rules (mk/checks.mk, mk/views.mk) traced and held like the block's |
+| `gate.tree_moved_all` | gate | 10.5 | `tree_moved_all` | every check passes in a moved tree (cells' DRC contexts, characterization and lean decks, bias benches) |
 | `gate.block_timing` | gate | 7.4 | `pnr_sta_tt_025C_1v80`, `pnr_sta_ss_100C_1v60`, `pnr_sta_spec` | the block timed at tt/nom and ss/max RC, zero violations, constraints as specified |
 | `gate.leak_monotonic` | gate | 8.6 | `bias_leak_tt_025C_1v80`, `bias_leak_ss_100C_1v60`, `leak_monotonic_tt_025C_1v80`, `leak_monotonic_ss_100C_1v60` | VPWR leakage falls with reverse offset 0..0.2 V, every flop and the slice, each state |
 | `gate.bias_hold` | gate | 8.6 | `bias_hold_tt_025C_1v80`, `bias_hold_ss_100C_1v60` | a held bit survives the bias transition (1 us and the fastest edge), then captures and shifts |
@@ -614,6 +632,8 @@ them.
 | `fault.lvs_port_swap` | fault | 5.2 | `damage_lvs_port_swap_mux2_past`, `damage_lvs_port_swap_sdfxtp_past` | two ports swapped in a .subckt line: LVS fails naming them |
 | `fault.tap_vpb_cut` | fault | 5.3 | `damage_bank_vpb_strap_cut_past`, `damage_pnr_vpb_strap_cut_past`, `damage_bank_vnb_strap_cut_past`, `damage_pnr_vnb_strap_cut_past`, `damage_bank_vpb_via_past`, `damage_pnr_vpb_via_past` | a tap's VPB (and VNB) tie cut in the bank and the block: caught though the wells join |
 | `fault.tap_missing` | fault | 5.3 | `damage_bank_latchup_distance_past`, `damage_pnr_latchup_distance_past` | one tap replaced by fill in the bank and in the block: a diffusion past the latch-up distance from every tap of its own pwell, though taps of the neighbouring rows' pwells are nearer |
+| `fault.stale_rule` | fault | 10.5 | `damage_deps_magic_drc_def_past` | the block's Magic DRC rule without the DEF its tool reads: make_deps fails naming the rule and the file |
+| `fault.moved_tree` | fault | 10.5 | `damage_moved_rcx_log_past` | an OpenRCX log naming its SPEF by the tree's absolute path: tree_moved fails, the block's STA checks failing in the copy |
 | `fault.bias_hold_weak` | fault | 8.6 | `damage_bias_hold_weak_past` | a copy whose feedback is weakened so the held bit flips: the bias-transition gate fails |
 | `fix.sleep_junctions` | cell | 8.8 | `sleep_junction_fix` | drawn junction areas of the devices that leak in sleep cut where the kit flop sleeps lower (hot corners), before/after reported (not built: the wells alone exceed the kit, 8.8) |
 | `fault.sleep_keeper` | fault | 8.8 | `damage_sleep_keeper_weak_past`, `damage_sleep_supply_low_past` | weakened keeper: the sleep sequence fails; sleep supply below the worst retention sample plus the margin: the retention gate fails |

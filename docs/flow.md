@@ -112,6 +112,7 @@ MHz); above that, split the load.
 | regenerated = committed | token compare: Liberty numbers within 0.5 % or 1e-5; internal power 2 %; leakage 0.5 %; setup/hold/recovery/removal/pulse widths within one bisection step (5 ps); LEF numbers equal to 0.0005 um; LEF per cell, Liberty per cell group (`-cell`) and whole | `tcl/viewcmp.tcl` |
 | arc re-simulation | one arc between table points: every table of it within 10 % of the simulated value (too fast or too slow alike), the cell's regenerated tt group (which the committed library equals) | `char/arccheck.tcl` |
 | no kit look-alike | KLayout XOR of diff/poly/met1 vs same-width kit cells, at origin and top, mirrored: fails when in some kit cell's window the XOR is below 0.40 of our area there | `klayout/xor_kit.py` |
+| rules that cannot go stale, a tree that can move (checks `make_deps`, `tree_moved`; SPEC.md 10.5) | every rule of the block's and the bank's checks lists the files its tools read: `make_deps` holds the rules against `tests/cases/deps_inputs.txt`, which `make deps-trace` writes by running each step under strace on a built tree (about 2 minutes); after changing a script a traced step reads, run `make deps-trace` (or `make deps-trace STEPS=<target>`) and commit the list, or `make_deps` fails naming the step.  No check of the block or the bank depends on where the tree lies: `tree_moved` finds no tree path in the files they read, copies the tree elsewhere, hides the original and reruns the block's STA, DRC, LVS and body checks in the copy | `tests/deps_check.tcl`, `tests/deps_trace.tcl`, `tests/tree_moved.sh`, `mk/pnr.mk` |
 | damage cases (stage `damage`; `make damage-test`) | every gate: a case just past its limit must fail the check named for it, for the reason named; its twin just inside must pass it; one scratch copy of the sources per group (`reports/damage.md`); a case marked *alone* (the LVS cases) also requires every other check of its cell to pass on the copy, which holds this run's build of the cell so that make reruns only what the edit reaches (the count is reported) | `tests/damage.tcl`, `tests/damage_cases.tcl`, `tests/cases/damage/*.tcl` |
 | block P&R (stage pnr of `make test`; `make pnr-test`) | OpenROAD (with CTS), merged GDS DRC; LVS and bodies on one netlist extracted flat with the block's own labels only; OpenRCX + OpenSTA at tt (nom RC) and ss (max RC): zero violations, and what STA used read back against SPEC.md 7.2/7.3 (`make test` prints its table) | `pnr/`, `mk/pnr.mk` |
 | macro (stage `macro` of `make test`) | slice and 8x8 bank: DRC (3 decks); LVS and bodies on one netlist extracted flat with the top cell's own labels only (a body joins VNB/VPB only through drawn taps, straps and vias); PEX ngspice of the slice vs its Verilog; the 101101 shift bench (SPEC.md 6.3) on the slice's PEX at tt and ss, zero and 0.3 V reverse bias, against values written by hand (`make test` prints its tables); Icarus of the bank; LEF | `macro/`, `mk/macro.mk`, `tcl/magic/extract_flat.tcl` |
