@@ -47,38 +47,9 @@ proc damage::ls::value_at {t cell when} {
     lassign $idx a b
     return [list $a $b [string range $t $a $b]]
 }
-# the committed leakage of state WHEN set to the bench's (seeded results,
-# state STATE, W) x FACTOR, in nW
-proc damage::ls::bench_set {state when factor} {
-    variable lib; variable flop
-    set b [damage::slurp [damage::path build/lib_sleep/confirm.txt]]
-    if {![regexp -line "^state $flop $state when \\S+ power_W (\\S+) " $b -> p]} { error "no state $state of $flop in build/lib_sleep/confirm.txt" }
-    damage::keep $lib
-    set t [damage::slurp [damage::path $lib]]
-    lassign [damage::ls::value_at $t $flop $when] a c old
-    set new [format %.6g [expr {$p * 1e9 * $factor}]]
-    damage::spit [damage::path $lib] [string replace $t $a $c $new]
-    damage::say "ls::bench_set $flop $state: bench $p W, committed $old -> $new nW (x $factor)"
-}
-# the committed values of the states w0 and w1 exchanged (swap 1) or written
-# again as they are (swap 0)
-proc damage::ls::swap {swap} {
-    variable lib; variable flop; variable w0; variable w1
-    damage::keep $lib
-    set t [damage::slurp [damage::path $lib]]
-    lassign [damage::ls::value_at $t $flop $w0] a0 c0 v0
-    lassign [damage::ls::value_at $t $flop $w1] a1 c1 v1
-    if {$swap} { lassign [list $v1 $v0] n0 n1 } else { lassign [list $v0 $v1] n0 n1 }
-    # the later span first, so the earlier one's indices hold
-    if {$a1 > $a0} { set t [string replace $t $a1 $c1 $n1]; set t [string replace $t $a0 $c0 $n0] } else {
-        set t [string replace $t $a0 $c0 $n0]; set t [string replace $t $a1 $c1 $n1] }
-    damage::spit [damage::path $lib] $t
-    damage::say "ls::swap $swap: Q=0 $v0 -> $n0, Q=1 $v1 -> $n1 nW"
-}
-# the same for any cell: the committed leakage of state WHEN (the Liberty's
-# spelling) of CELL set to the bench's state STATE x FACTOR; two states'
-# values exchanged (swap 1) or written again (swap 0)
-proc damage::ls::bench_set_cell {cell state when factor} {
+# the committed leakage of state WHEN (the Liberty's spelling) of CELL set to
+# the bench's (seeded results) state STATE x FACTOR, in nW
+proc damage::ls::bench_set {cell state when factor} {
     variable lib
     set b [damage::slurp [damage::path build/lib_sleep/confirm.txt]]
     if {![regexp -line "^state $cell $state when \\S+ power_W (\\S+) " $b -> p]} { error "no state $state of $cell in build/lib_sleep/confirm.txt" }
@@ -87,19 +58,22 @@ proc damage::ls::bench_set_cell {cell state when factor} {
     lassign [damage::ls::value_at $t $cell $when] a c old
     set new [format %.6g [expr {$p * 1e9 * $factor}]]
     damage::spit [damage::path $lib] [string replace $t $a $c $new]
-    damage::say "ls::bench_set_cell $cell $state: bench $p W, committed $old -> $new nW (x $factor)"
+    damage::say "ls::bench_set $cell $state: bench $p W, committed $old -> $new nW (x $factor)"
 }
-proc damage::ls::swap_cell {cell wa wb swap} {
+# the committed values of CELL's states WA and WB exchanged (swap 1) or
+# written again as they are (swap 0)
+proc damage::ls::swap {cell wa wb swap} {
     variable lib
     damage::keep $lib
     set t [damage::slurp [damage::path $lib]]
     lassign [damage::ls::value_at $t $cell $wa] a0 c0 v0
     lassign [damage::ls::value_at $t $cell $wb] a1 c1 v1
     if {$swap} { lassign [list $v1 $v0] n0 n1 } else { lassign [list $v0 $v1] n0 n1 }
+    # the later span first, so the earlier one's indices hold
     if {$a1 > $a0} { set t [string replace $t $a1 $c1 $n1]; set t [string replace $t $a0 $c0 $n0] } else {
         set t [string replace $t $a0 $c0 $n0]; set t [string replace $t $a1 $c1 $n1] }
     damage::spit [damage::path $lib] $t
-    damage::say "ls::swap_cell $cell $swap: \"$wa\" $v0 -> $n0, \"$wb\" $v1 -> $n1 nW"
+    damage::say "ls::swap $cell $swap: \"$wa\" $v0 -> $n0, \"$wb\" $v1 -> $n1 nW"
 }
 # one cell's group removed from the committed Liberty
 proc damage::ls::drop {cell} {
@@ -121,58 +95,41 @@ foreach {side in past} {up 1.004 1.006 down 0.996 0.994} {
         edit "damage::ls::base\n[list damage::lib_set $damage::ls::lib build/lib/oxbiasscan__tt_025C_sleep.lib $damage::ls::flop "value :" $past]" \
         expect [list lib_sleep_equal "\\(value; .*limit 0\\.5% or 1e-09\\).*$damage::ls::flop when \"[string map {. \\.} $damage::ls::w0]\": committed \\S+ nW, regenerated \\S+ nW, \\S+ apart, 0\\.\[56\]\\d* % of the larger \\(lib\\.leakage_rel_tol 0\\.5 %"]]
 }
-# ---- lib_sleep_confirm: 10 % of the bench, each way
-foreach {side in past sign} {up 1.09 1.11 + down 0.91 0.89 -} {
-    damage::pair lib_sleep_confirm_$side [list group lib_sleep gate "sleep Liberty = independent bench" \
-        kind "leakage of sedfxtp_1 Q=1 [expr {$side eq "up" ? "above" : "below"}] the bench" limit "10 % (SPEC.md 8.9)" \
-        measure {build/lib_sleep/confirm.log {^oxb__sedfxtp_1 q1 \S+ Liberty \S+ W, bench \S+ W, ([-+][\d.]+) %}}] [list \
-        value "Liberty = bench x $in" \
-        edit "damage::ls::base\n[list damage::ls::bench_set q1 $damage::ls::w1 $in]" \
-        near [list [expr {($in - 1)*100}] 0.01] \
+# ---- lib_sleep_confirm (every state of every cell with a transistor), on two
+# flops: Q = 1 within / past 10 % of the bench each way, and Q = 0 and Q = 1
+# swapped (sedfxtp_1's differ by ~7 %, so only their difference fails;
+# sdfxtp_1's, SCD = 0, by ~32 %, so each state fails too).  Cases
+# lib_sleep_confirm_<side> and _swap (sedfxtp_1), lib_sleep_confirm_sdfxtp_<side>
+# and _swap_sdfxtp (sdfxtp_1).
+foreach {cell pre swap w0 w1 caught} [list \
+    oxb__sedfxtp_1 lib_sleep_confirm_ lib_sleep_confirm_swap $damage::ls::w0 $damage::ls::w1 \
+        {oxb__sedfxtp_1 q1 - q0: .*states swapped} \
+    oxb__sdfxtp_1 lib_sleep_confirm_sdfxtp_ lib_sleep_confirm_swap_sdfxtp {!CLK&!D&!SCD&!SCE&!Q} {!CLK&!D&!SCD&!SCE&Q} \
+        {oxb__sdfxtp_1 q0 \(\S+\): Liberty \S+ W, bench \S+ W, \+\S+ %: off by more than 10\S* %; oxb__sdfxtp_1 q1 \(\S+\): Liberty \S+ W, bench \S+ W, -\S+ %: off by more than 10\S* %; oxb__sdfxtp_1 q1 - q0: .*states swapped}] {
+    set short [string range $cell 5 end]
+    foreach {side in past sign} {up 1.09 1.11 + down 0.91 0.89 -} {
+        damage::pair $pre$side [list group lib_sleep gate "sleep Liberty = independent bench" \
+            kind "leakage of $short Q=1 [expr {$side eq "up" ? "above" : "below"}] the bench" limit "10 % (SPEC.md 8.9)" \
+            measure [list build/lib_sleep/confirm.log "^$cell q1 \\S+ Liberty \\S+ W, bench \\S+ W, (\[-+\]\[\\d.\]+) %"]] [list \
+            value "Liberty = bench x $in" \
+            edit "damage::ls::base\n[list damage::ls::bench_set $cell q1 $w1 $in]" \
+            near [list [expr {($in - 1)*100}] 0.01] \
+            expect {lib_sleep_confirm {}}] [list \
+            value "Liberty = bench x $past" \
+            edit "damage::ls::base\n[list damage::ls::bench_set $cell q1 $w1 $past]" \
+            near [list [expr {($past - 1)*100}] 0.01] \
+            expect [list lib_sleep_confirm "$cell q1 \\S+ Liberty \\S+ W, bench \\S+ W, \\${sign}11\\.00 %: off by more than 10"]]
+    }
+    damage::pair $swap [list group lib_sleep gate "sleep Liberty = independent bench" \
+        kind "${short}'s stored states swapped" limit "10 % of the bench, each state and their difference (SPEC.md 8.9)"] [list \
+        value "${short}'s Q=0 and Q=1 written again as they are" \
+        edit "damage::ls::base\n[list damage::ls::swap $cell $w0 $w1 0]" \
         expect {lib_sleep_confirm {}}] [list \
-        value "Liberty = bench x $past" \
-        edit "damage::ls::base\n[list damage::ls::bench_set q1 $damage::ls::w1 $past]" \
-        near [list [expr {($past - 1)*100}] 0.01] \
-        expect [list lib_sleep_confirm "oxb__sedfxtp_1 q1 \\S+ Liberty \\S+ W, bench \\S+ W, \\${sign}11\\.00 %: off by more than 10"]]
+        value "${short}'s Q=0 value under Q=1's when and back" \
+        edit "damage::ls::base\n[list damage::ls::swap $cell $w0 $w1 1]" \
+        expect [list lib_sleep_confirm $caught]]
 }
-damage::pair lib_sleep_confirm_swap {group lib_sleep gate "sleep Liberty = independent bench"
-    kind "sedfxtp_1's stored states swapped" limit "their difference within 10 % of the larger (SPEC.md 8.9)"
-} {
-    value "Q=0 and Q=1 written again as they are"
-    edit {damage::ls::base; damage::ls::swap 0}
-    expect {lib_sleep_confirm {}}
-} {
-    value "Q=0's value under Q=1's when and back"
-    edit {damage::ls::base; damage::ls::swap 1}
-    expect {lib_sleep_confirm {oxb__sedfxtp_1 q1 - q0: .*states swapped}}
-}
-# ---- every cell confirmed, not only sedfxtp_1: sdfxtp_1's Q = 0 and Q = 1
-# (SCD = 0) swapped (they differ by ~32 %), and its Q = 1 just inside / past
-# 10 % of the bench
-set sq0 {!CLK&!D&!SCD&!SCE&!Q}
-set sq1 {!CLK&!D&!SCD&!SCE&Q}
-damage::pair lib_sleep_confirm_swap_sdfxtp [list group lib_sleep gate "sleep Liberty = independent bench" \
-    kind "sdfxtp_1's stored states swapped" limit "10 % of the bench, each state and their difference (SPEC.md 8.9)"] [list \
-    value "sdfxtp_1's Q=0 and Q=1 written again as they are" \
-    edit "damage::ls::base\n[list damage::ls::swap_cell oxb__sdfxtp_1 $sq0 $sq1 0]" \
-    expect {lib_sleep_confirm {}}] [list \
-    value "sdfxtp_1's Q=0 value under Q=1's when and back" \
-    edit "damage::ls::base\n[list damage::ls::swap_cell oxb__sdfxtp_1 $sq0 $sq1 1]" \
-    expect {lib_sleep_confirm {oxb__sdfxtp_1 q0 \(\S+\): Liberty \S+ W, bench \S+ W, \+\S+ %: off by more than 10\S* %; oxb__sdfxtp_1 q1 \(\S+\): Liberty \S+ W, bench \S+ W, -\S+ %: off by more than 10\S* %; oxb__sdfxtp_1 q1 - q0: .*states swapped}}]
-foreach {side in past sign} {up 1.09 1.11 + down 0.91 0.89 -} {
-    damage::pair lib_sleep_confirm_sdfxtp_$side [list group lib_sleep gate "sleep Liberty = independent bench" \
-        kind "leakage of sdfxtp_1 Q=1 [expr {$side eq "up" ? "above" : "below"}] the bench" limit "10 % (SPEC.md 8.9)" \
-        measure {build/lib_sleep/confirm.log {^oxb__sdfxtp_1 q1 \S+ Liberty \S+ W, bench \S+ W, ([-+][\d.]+) %}}] [list \
-        value "Liberty = bench x $in" \
-        edit "damage::ls::base\n[list damage::ls::bench_set_cell oxb__sdfxtp_1 q1 $sq1 $in]" \
-        near [list [expr {($in - 1)*100}] 0.01] \
-        expect {lib_sleep_confirm {}}] [list \
-        value "Liberty = bench x $past" \
-        edit "damage::ls::base\n[list damage::ls::bench_set_cell oxb__sdfxtp_1 q1 $sq1 $past]" \
-        near [list [expr {($past - 1)*100}] 0.01] \
-        expect [list lib_sleep_confirm "oxb__sdfxtp_1 q1 \\S+ Liberty \\S+ W, bench \\S+ W, \\${sign}11\\.00 %: off by more than 10"]]
-}
-unset sq0 sq1
+unset cell pre swap w0 w1 caught short side in past sign
 # the voltage_map at the sleep point (spec sleep.tt_025C_1v80), and 0.01 V off it
 set vs [lindex [split [spec::value sleep.tt_025C_1v80] ,] 0]
 set off [format %.4g [expr {$vs + 0.01}]]

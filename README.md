@@ -50,10 +50,10 @@ block: `pnr/scripts/bias.tcl`).
 
 ## Headline figures
 
-From `make test` of cc1d828 (with 2625ee7's figure texts), 2026-12-17 23:22 UTC, this machine
-(8 cores), `bash .ci/run` with an empty `HOME`: 651 passed, 0 failed; ours (Magic PEX) over the
-kit's cell extracted by the same flow, in the same bench (`FIGURES.md` says how each is measured;
-SPEC.md 9, 10.1 set the goals).
+From `bash .ci/run` on a fresh clone of c77a5b8, empty `HOME`, pinned to 2 cores of this machine
+(`taskset -c 0,1`), 2026-12-18 00:40-01:22 UTC: 677 passed, 0 failed, 2,502 s.  Ours (Magic PEX)
+over the kit's cell extracted by the same flow, in the same bench (`FIGURES.md` says how each is
+measured; SPEC.md 9 and 10.1 set the goals).
 
 | figure | goal | measured |
 |---|---|---|
@@ -64,10 +64,14 @@ SPEC.md 9, 10.1 set the goals).
 | bank sleep power per bit / kit `sdfxtp_1` at nominal, tt 25 C | <= 0.001x | 0.00094x (met) |
 | bank sleep power per bit / kit `sdfxtp_1` at its own sleep point | <= 0.5x | tt 25 C 0.98x, ff 25 C 0.21x, tt 100 C 2.55x, ss 100 C 4.18x |
 | total standby falls with reverse offset 0 .. 0.2 V | 0 rises | 141 of 144 steps rise |
-| CI time on 2 cores | <= 60 min | an estimate only: 5,550 CPU s / 2 = 46.2 min (8 cores) |
+| CI time on 2 cores | <= 60 min | 41.7 min (met) |
+| the damage stage on 2 cores | <= 6 min | 11.1 min |
+| flop characterization session, median | <= 60 s | 83.3 s |
 
-Every other row of the unmet list is an item not built yet (cells of SPEC.md 3.2 and 3.3, the
-independent Liberty bench, forward bias, the ORFS platform): 44 rows in that run.
+`make test`'s CPU over the baseline (`ci_cpu_ratio`, goal 0.55x) is an estimate only: the baseline
+ran on 8 cores (4,814 CPU s here against its 9,776).  Every other row of the unmet list (45 in that
+run) is an item not built yet: the cells of SPEC.md 3.2 and 3.3, the independent Liberty bench,
+forward bias, the ORFS platform, the cells' rules traced and a moved tree for every check (10.5).
 
 ## Map
 
@@ -92,8 +96,11 @@ All 27 cells pass every per-cell check of `make test` from a rebuild from source
 decks in 4-row contexts, LVS, bodies, function on PEX at tt and ss and at zero and deepest
 reverse bias, LEF and Liberty equal to the committed ones, arc re-simulation, no kit look-alike);
 the bank and the P&R block pass DRC, LVS, the body and tie checks, and the block times clean at
-both corners of SPEC.md 7.3.  Every gate has damage cases (`reports/damage.md`).  What is not
-built or not met is the unmet list, printed by every run.
+both corners of SPEC.md 7.3.  The tie check measures every diffusion against the taps of its own
+well (SPEC.md 5.3).  The block's and the bank's rules list every file their tools read (check
+`make_deps`, against a strace of each step) and their checks pass in a copy of the tree with the
+original hidden (`tree_moved`; SPEC.md 10.5).  Every gate has damage cases (`reports/damage.md`).
+What is not built or not met is the unmet list, printed by every run.
 
 Open, and known:
 - The kit's models leave out nfet GIDL (`agidl = 0` in every `nfet_01v8` bin) and give the well diodes

@@ -24,6 +24,12 @@ verdict says how many did.
 | bodies_nfet_on_vgnd_past | bodies | nfet body (isolated pwell) tied to a rail | past | nfet bodies on VNB only | the same p-tap joined on li1 to the nfet source (VGND) | oxb__inv_1.bodies | caught |
 | bodies_pfet_on_vpwr_inside | bodies | pfet body (nwell) tied to a rail | inside | pfet bodies on VPB only | an n-tap in the bottom nwell strip (joined to the pfet nwell through dnwell) reaching the VPB strap through mcon and via1 | oxb__inv_1.bodies | passes |
 | bodies_pfet_on_vpwr_past | bodies | pfet body (nwell) tied to a rail | past | pfet bodies on VPB only | an n-tap in the pfet nwell above the pfet, under the li1 of the pfet source (VPWR) | oxb__inv_1.bodies | caught |
+| deps_magic_drc_def_inside | every rule lists the files its tool reads (make_deps) | the block's Magic DRC report: the routed DEF (and the cells' .mag, tcl/magic/common.tcl) read by its tool | inside | each file the step's tools opened named by its rule | the DEF named by a rule line of its own, the rest as in mk/pnr.mk (deps_def_line.patch) | make_deps | passes |
+| deps_magic_drc_def_past | every rule lists the files its tool reads (make_deps) | the block's Magic DRC report: the routed DEF (and the cells' .mag, tcl/magic/common.tcl) read by its tool | past | each file the step's tools opened named by its rule | the rule of cc1d828 restored: the merged .mag and the script only (deps_stale_rule.patch) | make_deps | caught |
+| moved_rcx_log_inside | no check depends on where the tree lies (tree_moved) | a path written in the block's OpenRCX log (the SPEF it wrote) | inside | no file a check reads names the tree's absolute path | the SPEF named from the root as ./build/pnr/rcx/<corner>.spef (moved_rcx_dot.patch) | tree_moved | passes |
+| moved_rcx_log_past | no check depends on where the tree lies (tree_moved) | a path written in the block's OpenRCX log (the SPEF it wrote) | past | no file a check reads names the tree's absolute path | the SPEF named by its absolute path, as in cc1d828 (moved_rcx_abs.patch) | tree_moved | caught |
+| deps_list_garbled | every rule lists the files its tool reads (make_deps) | its list garbled | past | every line of tests/cases/deps_inputs.txt read | one step line of the list garbled (stop for step) | make_deps | caught |
+| moved_list_empty | no check depends on where the tree lies (tree_moved) | its list empty | past | the files the checks read, as traced | tests/cases/deps_inputs.txt emptied | tree_moved | caught |
 | device_value_inside | device bench = committed report | one current of reports/device.md | inside | within 0.5 % of the larger value (or 1e-16 A) | tt_025C_1v80 VAN family, Vgs 0.2 V, VAN 0 V: Id x 1.004 in reports/device.md (0.40 % of the larger) | device_bench | passes (measured 0.40) |
 | device_value_past | device bench = committed report | one current of reports/device.md | past | within 0.5 % of the larger value (or 1e-16 A) | tt_025C_1v80 VAN family, Vgs 0.2 V, VAN 0 V: Id x 1.006 in reports/device.md (0.60 % of the larger) | device_bench | caught (measured 0.60) |
 | device_corner_past | device bench = committed report | one corner's tables of reports/device.md | past | within 0.5 % of the larger value (or 1e-16 A) | every current of both ss_100C_1v60 tables x 1.006 in reports/device.md, tt_025C_1v80 untouched | device_bench | caught (measured 0.60) |
@@ -98,6 +104,12 @@ verdict says how many did.
 | lib_sleep_confirm_down_past | sleep Liberty = independent bench | leakage of sedfxtp_1 Q=1 below the bench | past | 10 % (SPEC.md 8.9) | Liberty = bench x 0.89 | lib_sleep_confirm | caught (measured -11.00) |
 | lib_sleep_confirm_swap_inside | sleep Liberty = independent bench | sedfxtp_1's stored states swapped | inside | their difference within 10 % of the larger (SPEC.md 8.9) | Q=0 and Q=1 written again as they are | lib_sleep_confirm | passes |
 | lib_sleep_confirm_swap_past | sleep Liberty = independent bench | sedfxtp_1's stored states swapped | past | their difference within 10 % of the larger (SPEC.md 8.9) | Q=0's value under Q=1's when and back | lib_sleep_confirm | caught |
+| lib_sleep_confirm_swap_sdfxtp_inside | sleep Liberty = independent bench | sdfxtp_1's stored states swapped | inside | 10 % of the bench, each state and their difference (SPEC.md 8.9) | sdfxtp_1's Q=0 and Q=1 written again as they are | lib_sleep_confirm | passes |
+| lib_sleep_confirm_swap_sdfxtp_past | sleep Liberty = independent bench | sdfxtp_1's stored states swapped | past | 10 % of the bench, each state and their difference (SPEC.md 8.9) | sdfxtp_1's Q=0 value under Q=1's when and back | lib_sleep_confirm | caught |
+| lib_sleep_confirm_sdfxtp_up_inside | sleep Liberty = independent bench | leakage of sdfxtp_1 Q=1 above the bench | inside | 10 % (SPEC.md 8.9) | Liberty = bench x 1.09 | lib_sleep_confirm | passes (measured +9.00) |
+| lib_sleep_confirm_sdfxtp_up_past | sleep Liberty = independent bench | leakage of sdfxtp_1 Q=1 above the bench | past | 10 % (SPEC.md 8.9) | Liberty = bench x 1.11 | lib_sleep_confirm | caught (measured +11.00) |
+| lib_sleep_confirm_sdfxtp_down_inside | sleep Liberty = independent bench | leakage of sdfxtp_1 Q=1 below the bench | inside | 10 % (SPEC.md 8.9) | Liberty = bench x 0.91 | lib_sleep_confirm | passes (measured -9.00) |
+| lib_sleep_confirm_sdfxtp_down_past | sleep Liberty = independent bench | leakage of sdfxtp_1 Q=1 below the bench | past | 10 % (SPEC.md 8.9) | Liberty = bench x 0.89 | lib_sleep_confirm | caught (measured -11.00) |
 | lib_sleep_confirm_vpwr_inside | sleep Liberty = independent bench | VPWR of the voltage_map | inside | the sleep point, sleep.tt_025C_1v80 (SPEC.md 8.8) | voltage_map ("VPWR", 0.35) written again | lib_sleep_confirm | passes |
 | lib_sleep_confirm_vpwr_past | sleep Liberty = independent bench | VPWR of the voltage_map | past | the sleep point, sleep.tt_025C_1v80 (SPEC.md 8.8) | voltage_map ("VPWR", 0.36) | lib_sleep_confirm | caught |
 | sta_read_sleep_cells_inside | OpenSTA reads the sleep Liberty with every cell | a cell missing | inside | every cell of cells/ read | every cell's group there | sta_read_sleep | passes |
@@ -169,6 +181,10 @@ verdict says how many did.
 | ng_func_abort_past | cell function bench | dead simulator: ngspice aborts | past | a failed ngspice run fails the bench, named with ngspice's error | an instance of a subcircuit that does not exist appended to oxb__inv_1's PEX netlist | oxb__inv_1.sim_tt_025C_1v80 | caught |
 | ng_func_empty_past | cell function bench | dead simulator: empty netlist | past | a failed ngspice run fails the bench, named with ngspice's error | oxb__inv_1's PEX netlist emptied | oxb__inv_1.sim_tt_025C_1v80 | caught |
 | ng_func_killed_past | cell function bench | dead simulator: ngspice killed | past | a killed ngspice run fails the bench, named as killed | a .control block appended to oxb__inv_1's PEX netlist that kills its ngspice (SIGKILL) | oxb__inv_1.sim_tt_025C_1v80 | caught |
+| ng_leak_killed_past | leak run (bias/leak.tcl) | dead simulator: ngspice killed | past | a killed ngspice run fails the check, named with its deck and signal | a .control block appended to oxb__sdfxtp_1's PEX netlist that kills its ngspice (SIGKILL) as the session loads it | bias_leak_tt_025C_1v80 | caught |
+| ng_hold_killed_past | held-bit run (bias/hold.tcl) | dead simulator: ngspice killed | past | a killed ngspice run fails the check, named with its deck and signal | a .control block appended to oxb__sdfxtp_1's PEX netlist that kills its ngspice (SIGKILL) | bias_hold_tt_025C_1v80 | caught |
+| ng_retention_killed_past | retention gate (bias/retention.tcl) | dead simulator: ngspice killed | past | a killed ngspice run fails the check, named with its deck and signal | a .control block appended to oxb__sdfxtp_1's PEX netlist that kills its ngspice (SIGKILL); its gate at tt run again | retention_tt_025C_1v80 | caught |
+| ng_sweep_killed_past | offset sweep run (bias/sweep.tcl) | dead simulator: ngspice killed | past | a killed ngspice run stops the sweep, named with its deck and signal | a .control block that kills its ngspice (SIGKILL) in the stuck fake flop's netlist | bias_sweep_selftest | caught |
 | pnr_met3_spacing_inside | P&R block DRC | routed met3 spacing | inside | met3.2: 0.3 um | a met3 wire of a new net 0.300 um beside a routed met3 wire | pnr_drc | passes (measured 0.300) |
 | pnr_met3_spacing_past | P&R block DRC | routed met3 spacing | past | met3.2: 0.3 um | a met3 wire of a new net 0.295 um beside a routed met3 wire (one 5 nm grid step under) | pnr_drc | caught (measured 0.295) |
 | pnr_c1a_tap_via | P&R block LVS and bodies | C1a: tap's VNB via | past | every pwell reaches VNB through a drawn tap | the tap's via1 onto the VNB strap removed (every tap of the block; the tap's .mag, y 1.36..1.64 um) | pnr_lvs, pnr_bodies | caught |
@@ -218,15 +234,21 @@ verdict says how many did.
 | bank_vnb_via_past | bank body ties through drawn metal | one tap's VNB via | past | every p-tap reaches VNB through tap, licon, li1 and metal (no well) | the service row's first tap without its VNB via1 (one tap of 38; its well still joins VNB) | macro.ties | caught |
 | bank_vnb_strap_cut_inside | bank body ties through drawn metal | VNB strap cut beside the taps | inside | every p-tap reaches VNB through tap, licon, li1 and metal (no well) | the service row's first tap with its VNB strap cut 0.10 um on both sides, the strap drawn again by the bank across the tap | macro.ties | passes |
 | bank_vnb_strap_cut_past | bank body ties through drawn metal | VNB strap cut beside the taps | past | every p-tap reaches VNB through tap, licon, li1 and metal (no well) | the VNB strap cut 0.10 um on both sides of each tap, in the tap and in every slice (the wells still join VNB) | macro.ties | caught |
+| bank_latchup_distance_inside | bank latch-up distance within the well | n-diffusion to a tied p-tap of its own pwell | inside | latchup.tap_distance 15 um (SPEC.md 5.3) | the service row's last tap (x 68.08) replaced by oxb__fill_2: an n-diffusion 14.665 um from the nearest p-tap of its pwell | macro.ties | passes (measured 14.665) |
+| bank_latchup_distance_past | bank latch-up distance within the well | n-diffusion to a tied p-tap of its own pwell | past | latchup.tap_distance 15 um (SPEC.md 5.3) | slice B of word row 4 with its first tap (x 44.62) replaced by oxb__fill_2: n-diffusions 16.005 um (its F1) and 15.235 um (its F0) from the nearest p-taps of their pwell | macro.ties | caught (measured 16.005) |
 | pnr_vpb_via_past | P&R block body ties through drawn metal | one tap's VPB via | past | every n-tap reaches VPB through tap, licon, li1 and metal (no well) | one tap of the block (row 0, x 23.92 um) without its VPB via1 (one tap; its well still joins VPB) | pnr_ties | caught |
 | pnr_vpb_strap_cut_inside | P&R block body ties through drawn metal | VPB strap cut beside the taps | inside | every n-tap reaches VPB through tap, licon, li1 and metal (no well) | one tap of the block (row 0, x 23.92 um, stripes feed the strap on both sides) with its VPB strap cut 0.10 um on its left side only | pnr_ties | passes |
 | pnr_vpb_strap_cut_past | P&R block body ties through drawn metal | VPB strap cut beside the taps | past | every n-tap reaches VPB through tap, licon, li1 and metal (no well) | the VPB strap cut 0.10 um on both sides of each tap, in the tap cell (the wells still join VPB) | pnr_ties | caught (measured 15.127) |
 | pnr_vnb_via_past | P&R block body ties through drawn metal | one tap's VNB via | past | every p-tap reaches VNB through tap, licon, li1 and metal (no well) | one tap of the block (row 0, x 23.92 um) without its VNB via1 (one tap; its well still joins VNB) | pnr_ties | caught |
 | pnr_vnb_strap_cut_inside | P&R block body ties through drawn metal | VNB strap cut beside the taps | inside | every p-tap reaches VNB through tap, licon, li1 and metal (no well) | one tap of the block (row 0, x 23.92 um, stripes feed the strap on both sides) with its VNB strap cut 0.10 um on its left side only | pnr_ties | passes |
-| pnr_vnb_strap_cut_past | P&R block body ties through drawn metal | VNB strap cut beside the taps | past | every p-tap reaches VNB through tap, licon, li1 and metal (no well) | the VNB strap cut 0.10 um on both sides of each tap, in the tap cell (the wells still join VNB) | pnr_ties | caught (measured 15.563) |
-| ties_distance_min_inside | ties check: the distance it reports | nearest tied tap: min over taps and edges | inside | a far diffusion's farthest corner from the nearest tied tap (19.5 um in the unit test) | klayout/ties.py as committed | ties_unit | passes |
-| ties_distance_min_past | ties check: the distance it reports | nearest tied tap: min over taps and edges | past | a far diffusion's farthest corner from the nearest tied tap (19.5 um in the unit test) | min over the taps' edges turned to max in the copy's klayout/ties.py | ties_unit | caught |
-| ties_distance_max_past | ties check: the distance it reports | farthest corner: max over a diffusion's corners | past | a far diffusion's farthest corner from the nearest tied tap (19.5 um in the unit test) | max over the diffusion's corners turned to min in the copy's klayout/ties.py | ties_unit | caught |
+| pnr_vnb_strap_cut_past | P&R block body ties through drawn metal | VNB strap cut beside the taps | past | every p-tap reaches VNB through tap, licon, li1 and metal (no well) | the VNB strap cut 0.10 um on both sides of each tap, in the tap cell (the wells still join VNB) | pnr_ties | caught (measured 37.665) |
+| pnr_latchup_distance_inside | P&R block latch-up distance within the well | n-diffusion to a tied p-tap of its own pwell | inside | latchup.tap_distance 15 um (SPEC.md 5.3) | row 2's second tap (x 25.3) replaced by oxb__fill_2: an n-diffusion 13.245 um from the nearest p-tap of its pwell | pnr_ties | passes (measured 13.245) |
+| pnr_latchup_distance_past | P&R block latch-up distance within the well | n-diffusion to a tied p-tap of its own pwell | past | latchup.tap_distance 15 um (SPEC.md 5.3) | row 2's last tap (x 52.9) replaced by oxb__fill_2: an n-diffusion 17.425 um from the nearest p-tap of its pwell | pnr_ties | caught (measured 17.425) |
+| ties_distance_min_inside | ties check: the distance it reports | nearest tied tap: min over taps and edges | inside | a diffusion's farthest corner from the nearest tied tap of its well (19.5 um in the unit test) | klayout/ties.py as committed | ties_unit | passes |
+| ties_distance_min_past | ties check: the distance it reports | nearest tied tap: min over taps and edges | past | a diffusion's farthest corner from the nearest tied tap of its well (19.5 um in the unit test) | min over the taps' edges turned to max in the copy's klayout/ties.py | ties_unit | caught |
+| ties_distance_max_past | ties check: the distance it reports | farthest corner: max over a diffusion's corners | past | a diffusion's farthest corner from the nearest tied tap of its well (19.5 um in the unit test) | max over the diffusion's corners turned to min in the copy's klayout/ties.py | ties_unit | caught |
+| ties_farthest_diff_past | ties check: the distance it reports | farthest diffusion: max over a well's diffusions | past | the farthest diffusion of a passing run (11.0 um in the unit test; 3.0 and 8.0 um beside it) | max turned to min in the copy's klayout/ties.py | ties_unit | caught |
+| ties_farthest_well_past | ties check: the distance it reports | farthest diffusion: max over the wells | past | the farthest diffusion of a passing run (11.0 um in the unit test; 3.0 and 8.0 um beside it) | max turned to min in the copy's klayout/ties.py | ties_unit | caught |
 | vec_one_vector_inside | function vectors | one output on one vector | inside | model = PEX at every step, tt and ss | the model unchanged | oxb__mux2_1.sim_tt_025C_1v80, oxb__mux2_1.sim_ss_100C_1v60 | passes |
 | vec_one_vector_past | function vectors | one output on one vector | past | model = PEX at every step, tt and ss | the model's X inverted on the one vector S=1 A1=0 A0=1 | oxb__mux2_1.sim_tt_025C_1v80, oxb__mux2_1.sim_ss_100C_1v60 | caught |
 | vec_model_undefined | function vectors | model undefined | past | model 0/1 where compared | the model gives X = 1'bx (the bench must not pass on nothing compared) | oxb__mux2_1.sim_tt_025C_1v80 | caught |
