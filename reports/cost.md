@@ -107,3 +107,4 @@ an estimate of the 2-core time, no bound either way; only runs on equal core cou
 | cc1d828 | 2026-12-17 | 2 (pinned, quiet machine) | 2,730 s | 5,236 | 651 passed | a review run, its numbers as reported with it (not re-run in this tree); 7cfdaa6, the same checks, spent 9,857 CPU s on 8 cores |
 | cc1d828 (with 2625ee7's figure texts: the same checks) | 2026-12-17 23:22 | 8 (quiet machine) | 917 s | 5,550 | 651 passed | in the work tree, empty `HOME`, `bash .ci/run`; ci_time estimate 46.2 min, damage 1,406 CPU s |
 | c77a5b8 (issue 'Latch-up distance within each well...': same-well ties, make_deps, tree_moved, kit_models, every sleep state confirmed) | 2026-12-18 00:40 | 2 (`taskset -c 0,1`, fresh clone, empty `HOME`; the machine otherwise idle) | 2,502 s | 4,814 | 677 passed | per stage: env 19, layout 16, drc 624, lvs 22, sim 25, views 1,550, pnr 58, macro 69, checks 870, damage 1,306, figures 256; ci_time 41.7 min (met), damage stage 11.05 min, flop sessions median 83.3 s |
+| ea03175 (the same checks) | 2026-12-18 01:29 | 8 (fresh clone, empty `HOME`, machine otherwise idle) | 829 s | 5,362 | 677 passed | the 2-core run of c77a5b8 spent 4,814 CPU s on the same checks |

@@ -102,14 +102,14 @@ verdict says how many did.
 | lib_sleep_confirm_up_past | sleep Liberty = independent bench | leakage of sedfxtp_1 Q=1 above the bench | past | 10 % (SPEC.md 8.9) | Liberty = bench x 1.11 | lib_sleep_confirm | caught (measured +11.00) |
 | lib_sleep_confirm_down_inside | sleep Liberty = independent bench | leakage of sedfxtp_1 Q=1 below the bench | inside | 10 % (SPEC.md 8.9) | Liberty = bench x 0.91 | lib_sleep_confirm | passes (measured -9.00) |
 | lib_sleep_confirm_down_past | sleep Liberty = independent bench | leakage of sedfxtp_1 Q=1 below the bench | past | 10 % (SPEC.md 8.9) | Liberty = bench x 0.89 | lib_sleep_confirm | caught (measured -11.00) |
-| lib_sleep_confirm_swap_inside | sleep Liberty = independent bench | sedfxtp_1's stored states swapped | inside | their difference within 10 % of the larger (SPEC.md 8.9) | Q=0 and Q=1 written again as they are | lib_sleep_confirm | passes |
-| lib_sleep_confirm_swap_past | sleep Liberty = independent bench | sedfxtp_1's stored states swapped | past | their difference within 10 % of the larger (SPEC.md 8.9) | Q=0's value under Q=1's when and back | lib_sleep_confirm | caught |
-| lib_sleep_confirm_swap_sdfxtp_inside | sleep Liberty = independent bench | sdfxtp_1's stored states swapped | inside | 10 % of the bench, each state and their difference (SPEC.md 8.9) | sdfxtp_1's Q=0 and Q=1 written again as they are | lib_sleep_confirm | passes |
-| lib_sleep_confirm_swap_sdfxtp_past | sleep Liberty = independent bench | sdfxtp_1's stored states swapped | past | 10 % of the bench, each state and their difference (SPEC.md 8.9) | sdfxtp_1's Q=0 value under Q=1's when and back | lib_sleep_confirm | caught |
+| lib_sleep_confirm_swap_inside | sleep Liberty = independent bench | sedfxtp_1's stored states swapped | inside | 10 % of the bench, each state and their difference (SPEC.md 8.9) | sedfxtp_1's Q=0 and Q=1 written again as they are | lib_sleep_confirm | passes |
+| lib_sleep_confirm_swap_past | sleep Liberty = independent bench | sedfxtp_1's stored states swapped | past | 10 % of the bench, each state and their difference (SPEC.md 8.9) | sedfxtp_1's Q=0 value under Q=1's when and back | lib_sleep_confirm | caught |
 | lib_sleep_confirm_sdfxtp_up_inside | sleep Liberty = independent bench | leakage of sdfxtp_1 Q=1 above the bench | inside | 10 % (SPEC.md 8.9) | Liberty = bench x 1.09 | lib_sleep_confirm | passes (measured +9.00) |
 | lib_sleep_confirm_sdfxtp_up_past | sleep Liberty = independent bench | leakage of sdfxtp_1 Q=1 above the bench | past | 10 % (SPEC.md 8.9) | Liberty = bench x 1.11 | lib_sleep_confirm | caught (measured +11.00) |
 | lib_sleep_confirm_sdfxtp_down_inside | sleep Liberty = independent bench | leakage of sdfxtp_1 Q=1 below the bench | inside | 10 % (SPEC.md 8.9) | Liberty = bench x 0.91 | lib_sleep_confirm | passes (measured -9.00) |
 | lib_sleep_confirm_sdfxtp_down_past | sleep Liberty = independent bench | leakage of sdfxtp_1 Q=1 below the bench | past | 10 % (SPEC.md 8.9) | Liberty = bench x 0.89 | lib_sleep_confirm | caught (measured -11.00) |
+| lib_sleep_confirm_swap_sdfxtp_inside | sleep Liberty = independent bench | sdfxtp_1's stored states swapped | inside | 10 % of the bench, each state and their difference (SPEC.md 8.9) | sdfxtp_1's Q=0 and Q=1 written again as they are | lib_sleep_confirm | passes |
+| lib_sleep_confirm_swap_sdfxtp_past | sleep Liberty = independent bench | sdfxtp_1's stored states swapped | past | 10 % of the bench, each state and their difference (SPEC.md 8.9) | sdfxtp_1's Q=0 value under Q=1's when and back | lib_sleep_confirm | caught |
 | lib_sleep_confirm_vpwr_inside | sleep Liberty = independent bench | VPWR of the voltage_map | inside | the sleep point, sleep.tt_025C_1v80 (SPEC.md 8.8) | voltage_map ("VPWR", 0.35) written again | lib_sleep_confirm | passes |
 | lib_sleep_confirm_vpwr_past | sleep Liberty = independent bench | VPWR of the voltage_map | past | the sleep point, sleep.tt_025C_1v80 (SPEC.md 8.8) | voltage_map ("VPWR", 0.36) | lib_sleep_confirm | caught |
 | sta_read_sleep_cells_inside | OpenSTA reads the sleep Liberty with every cell | a cell missing | inside | every cell of cells/ read | every cell's group there | sta_read_sleep | passes |
