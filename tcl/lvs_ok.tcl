@@ -67,6 +67,9 @@ proc digits {a b} {
 if {[regexp {Property errors were found} $x]} {
     set files [netfiles [lindex $argv 0]]
     set tols [dict create w lvs.w_rel_tol l lvs.l_rel_tol]
+    # the tolerances, read once for every property error
+    set spec_err ""
+    if {[catch {source [file join [file dirname [file normalize [info script]]] spec.tcl]; spec::value lvs.l_rel_tol} err]} { set spec_err $err }
     set errs {}
     set pair ""
     foreach l [split $x \n] {
@@ -94,10 +97,9 @@ if {[regexp {Property errors were found} $x]} {
             set e "$prop $fa vs $fb ($m1 $i1 / $i2, from $src): relative difference $rel"
             if {[dict exists $tols [string tolower $prop]]} {
                 set id [dict get $tols [string tolower $prop]]
-                if {[catch {
-                    source [file join [file dirname [file normalize [info script]]] spec.tcl]
+                if {$spec_err eq ""} {
                     append e ", tolerance $id [spec::value $id] ([spec::section $id])"
-                } err]} { append e ", tolerance not read: $err" }
+                } else { append e ", tolerance not read: $spec_err" }
             } elseif {$co ne ""} { append e ", netgen's cutoff $co %" }
         }
         lappend errs $e
